@@ -1,0 +1,52 @@
+# ---------------------------------------------------------------------------
+# Makefile  natiq build, benches and sign-off
+# ---------------------------------------------------------------------------
+CORNER  ?= tt
+CH      ?= 2441
+HOP     ?= 2480
+PYTHON  ?= python3
+STAMP   := build/.setup
+
+export CORNER
+
+.PHONY: all setup rtl blocks vco dtc-bench pump divider loop model logic dtc datasheet test check signoff clean
+
+all: rtl
+
+# ---------------------------------------------------------------- set-up
+$(STAMP): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
+setup: $(STAMP)
+
+rtl: $(STAMP)
+	$(PYTHON) -m natiq.rtl
+
+# ---------------------------------------------------------------- benches
+blocks: $(STAMP)
+	$(PYTHON) -m natiq.benches.vco
+	$(PYTHON) -m natiq.benches.dtc
+	$(PYTHON) -m natiq.benches.pump
+	$(PYTHON) -m natiq.benches.divider
+
+loop: rtl
+	$(PYTHON) -m natiq.benches.loop --whole --channel $(CH)
+
+model: $(STAMP)
+	$(PYTHON) -m natiq.benches.loop --model-only --channel $(CH) --hop $(HOP)
+
+logic dtc datasheet:
+	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+
+# ---------------------------------------------------------------- checks
+test: $(STAMP)
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run signoff/natiq.toml
+
+check: rtl test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,117 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  review findings and the runs that cover them
+.. ---------------------------------------------------------------------------
+
+=====================
+natiq design review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by working concrete cases through it. The table
+below holds each finding, its severity, the fix written into the plan and the test or run that
+covers it. Status gives what the current landing runs. A finding whose test is not built yet
+stands in ``signoff/pending`` as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 24 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - At 2402 MHz the DTC code followed acc(j-1) with the wrong sign while divider edge j is
+       early by acc(j-2)/M of a VCO period. The residual of 17 ps at 2 MHz gives -22 dBc.
+     - serious
+     - The code is round(g (M - acc(j-2))/M + ...), one register stage behind the ratio, and
+       the LMS pairs each sign with the residue applied to that edge.
+     - ``tests/test_logic.py`` (linear DTC at 2402, 2441 and 2480 MHz, residual within 2 LSB
+       and g within 1%), loop bench ``phase_error_ps`` (row lock_phase), model frac_spur.
+     - logic test and lock_phase run; frac_spur not built
+   * - 2
+     - A parabolic DTC bow of 10 ps puts 4.05 ps at 2 MHz (-35 dBc), which the sign LMS on
+       (r - 1/2) cannot see, and the closed-loop gain at 2 MHz reaches 0.84.
+     - serious
+     - A bow loop on ((r - 1/2)^2 - 1/12) and a 1.5 ps spur budget at the PFD.
+     - Model frac_spur with the DTC curve plus a 10 ps parabola, and a unit test of 0.5% gain
+       error giving 0.66 ps at 2 MHz.
+     - not built (bow loop and frac_spur come with the edge model's spur run)
+   * - 3
+     - At ss and 2402 MHz a DTC full scale of 1065 to 1091 ps makes the LSB nearly equal the
+       8.67 ps residue step, and plain rounding leaves a 1-LSB sawtooth (-36 to -38 dBc).
+     - serious
+     - First-order error feedback in the code's rounding.
+     - ``tests/test_logic.py`` checks the error feedback against the golden model; model
+       frac_spur with the DTC curve scaled over 1000 to 1100 ps and 540 to 560 ps.
+     - rounding built and tested; frac_spur sweep not built
+   * - 4
+     - At ss and 2390 MHz the filter's time constants grow by 1.3 while the pump current is never
+       measured, and b = 22, p3 = 45 fall to 48 to 50 degrees.
+     - serious
+     - b = 30 and p3 = 60, 20 us counts in CAL and 12.5 uA pump steps.
+     - Model rows phase_margin and bandwidth at every corner over 2390 to 2495 MHz, with the
+       filter's R and C fitted to the cell at the corner and the pump measured by code.
+     - model rows run at tt, ss and ff; the pump-one-code-high and worst-count cases are not built
+   * - 5
+     - C3 planned at 0.5 pF "including the varactors" leaves 42 to 50 degrees once 1 to 3 pF of
+       varactor load sits on vctrl.
+     - serious
+     - C3 = 2.0 pF including the measured varactor load.
+     - The vco bench prints ``cvctrl_pf`` at each corner, and the model adds it to C3.
+     - run
+   * - 6
+     - 32 bands of 32.5 MHz give a Kvco of 30 MHz/V against the filter's 80 MHz/V, and the crossover
+       falls to 0.55 MHz.
+     - serious
+     - Kvco of 80 MHz/V, 16 bands stepping 20 MHz with 60 MHz overlap, 5-bit pump to 387.5 uA.
+     - The vco bench prints Kvco per band at every corner, and model bandwidth_low.
+     - run
+   * - 7
+     - With plain parallel coupling both quadrature modes exist, and mismatch picks the one that
+       reverses image rejection and moves every band by 73 MHz.
+     - serious
+     - A 30 to 60 degree phase shift in the coupling.
+     - The vco bench starts the QVCO from rest and from the wrong sequence at the top and bottom
+       bands and prints ``iq_error_deg`` (rows quadrature and quadrature_mismatch).
+     - run
+   * - 8
+     - Settling a 100 ps step on the whole transistor core takes about a CPU hour a corner.
+     - serious
+     - A settling run with a fitted behavioural oscillator and divider, and ten cycles of the
+       whole transistor core started in lock (rows transistor_count and transistor_correction).
+     - Loop bench, which prints ``settling_cpu_s`` and ``core_cpu_s``.
+     - run
+   * - 9
+     - One 5 us count over 0.57 V reads Kvco to 10%.
+     - minor
+     - 20 us counts in CAL only.
+     - CAL in the model with a random count phase at ss and ff.
+     - not built (calibration logic)
+   * - 10
+     - Swapping DTC bits 0 and 1 or 3 and 4 leaves the spur at -58 to -72 dBc, so such a planted
+       fault proves nothing.
+     - minor
+     - The planted fault swaps bits 5 and 6, in the schematic and in the layout script.
+     - The fault entry failing frac_spur at tt, ss and ff.
+     - not built (listed in ``signoff/pending``)
+   * - 11
+     - prog_latch reloads the ratio bits while cells 1 and 2 read them, so a carry can act one
+       cycle late and the DTC is then wrong by 416 ps once in 48 cycles.
+     - serious
+     - prog_latch loads after the cells have read and before the bits change, and the latency is
+       measured from d to the changed period.
+     - Divider bench ``latency_edges`` and ``count_errors``, loop bench ``count_errors`` on the
+       whole core against the ratio presented one divider edge before.
+     - see section 2
+   * - 12
+     - A 4-bit flop trim of 1 ps steps covers only +/-8 ps, while 5% pump mismatch with a 400 ps
+       reset moves the balance point by 20 ps and leaves a -29 dBc spur.
+     - serious
+     - A wider trim at the same step, and the worst mismatch offset in the frac_spur model.
+     - DTC bench ``flop_offset_ps`` and ``trim_step_ps``; frac_spur with the mismatch seeds.
+     - still open (listed in ``signoff/pending``)

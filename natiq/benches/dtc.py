@@ -1,0 +1,270 @@
+# ---------------------------------------------------------------------------
+# natiq/benches/dtc.py  DTC transfer curve, sampling flop and glitches
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from natiq import dtc_measure, kit, ngspice
+from natiq.measure import MeasureError, crossings
+
+CELLS = ["ref_buffer", "dtc"]
+PERIOD = 1 / 96e6
+CODES = 128
+SETTLE = 6
+MAX_STEP = "20p"
+
+# ---------------------------------------------------------------- stimulus
+SOURCE_AMPLITUDE = 0.4
+SOURCE_OHMS = 50
+LOGIC_OHMS = 500
+LOGIC_EDGE = 60e-12
+DIV_HIGH = 5e-9
+
+# ---------------------------------------------------------------- loads
+# PFD input estimated as one inverter gate, the logic clock as its tree root
+LOADS = """\
+cpfd     out   0  5f
+cw_out   out   0  10f
+cw_ref   din   0  10f
+cclock   clk   0  10f
+cw_clk   clk   0  20f
+cw_div   div   0  10f
+clogic   sign  0  5f
+cw_sign  sign  0  10f
+"""
+
+# ---------------------------------------------------------------- sweeps
+GLITCH_CODES = [127, 0, 64, 63]
+GLITCH_OFFSETS = [-30e-12, 40e-12, 150e-12]
+CURVE_SPAN = 12e-12
+TRIM_OFFSETS = {0: np.arange(-26e-12, 7e-12, 2e-12), 15: np.arange(-6e-12, 27e-12, 2e-12)}
+
+# The flop threshold moves by up to 0.7 ps from code to code (seen at ss and -40 C), so points
+# taken along the curve may disagree by that much.
+THRESHOLD_SPREAD = 1e-12
+
+
+class Schedule:
+    """Per-period code, trim, code step time and divider edge of one run."""
+
+    def __init__(self):
+        self.codes = []
+        self.trims = []
+        self.code_offsets = []
+        self.div_times = []
+
+    def add(self, code, trim=8, code_offset=0.0, div_time=None):
+        self.codes.append(code)
+        self.trims.append(trim)
+        self.code_offsets.append(code_offset)
+        self.div_times.append(div_time)
+
+    def __len__(self):
+        return len(self.codes)
+
+
+def _pwl(points):
+    pairs = [f"{time:.6e} {value:.4g}" for time, value in points]
+    lines = [" ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def _word_source(name, values, times, vdd):
+    """A logic bit that holds values[n] from times[n] on, with real edges."""
+    level = values[0] * vdd
+    points = [(0.0, level)]
+    for value, time in zip(values[1:], times[1:]):
+        new = value * vdd
+        if new != level:
+            points += [(time - LOGIC_EDGE / 2, level), (time + LOGIC_EDGE / 2, new)]
+            level = new
+    return f"v{name} {name}_drive 0 {_pwl(points)}\nr{name} {name}_drive {name} {LOGIC_OHMS}"
+
+
+def _deck(schedule, fall_offset, vdd, max_step):
+    """Deck body for one schedule; codes and trims step at the falling edge of the DTC input."""
+    periods = len(schedule)
+    change_times = [(n - 1) * PERIOD + fall_offset + schedule.code_offsets[n] for n in range(periods)]
+    body = ["vdd vdd 0 {vdd}",
+            f"vref source 0 sin({{vdd/2}} {SOURCE_AMPLITUDE} 96e6)",
+            f"rref source rin {SOURCE_OHMS}",
+            "xref vdd 0 rin din clk ref_buffer",
+            "xdtc vdd 0 din code6 code5 code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 div out sign dtc",
+            LOADS]
+
+    # code and trim words
+    for bit in range(7):
+        values = [(code >> bit) & 1 for code in schedule.codes]
+        body.append(_word_source(f"code{bit}", values, change_times, vdd))
+    for bit in range(4):
+        values = [(trim >> bit) & 1 for trim in schedule.trims]
+        body.append(_word_source(f"trim{bit}", values, change_times, vdd))
+
+    # divider edges, idle low where none is planned
+    points = [(0.0, 0.0)]
+    for n, time in enumerate(schedule.div_times):
+        if time is not None:
+            rise = n * PERIOD + time
+            points += [(rise - LOGIC_EDGE / 2, 0.0), (rise + LOGIC_EDGE / 2, vdd),
+                       (rise + DIV_HIGH - LOGIC_EDGE / 2, vdd), (rise + DIV_HIGH + LOGIC_EDGE / 2, 0.0)]
+    body.append(f"vdiv div_drive 0 {_pwl(points)}\nrdiv div_drive div {LOGIC_OHMS}")
+
+    # Trap with a tight truncation tolerance and a 20 ps step limit. Looser settings leave 20 to
+    # 100 ps between points on the slow node ahead of the output, which moves delays by 1 to 2 ps.
+    body += [".option method=trap trtol=1",
+             f".tran 10p {periods * PERIOD:.6e} 0 {max_step}",
+             ".control", "run",
+             "wrdata data.txt v(rin) v(din) v(out) v(div) v(sign) v(clk) i(vdd)",
+             ".endc"]
+    return "\n".join(body)
+
+
+def _simulate(folder, name, schedule, fall_offset, max_step=MAX_STEP):
+    """One run; the waveforms by name."""
+    run = Path(folder) / name
+    run.mkdir(exist_ok=True)
+    ngspice.simulate(run, name, _deck(schedule, fall_offset, kit.vdd(), max_step), CELLS)
+    table = ngspice.read_table(run / "data.txt", 7)
+    names = ["time", "rin", "din", "out", "div", "sign", "clk", "ivdd"]
+    return {key: table[:, index] for index, key in enumerate(names)}
+
+
+def _reference_rises(wave, periods, vdd):
+    """Rising crossings of the source, one each period, checked against the period grid."""
+    rises = crossings(wave["time"], wave["rin"], vdd / 2, "rise")
+    found = []
+    for time in np.arange(periods) * PERIOD:
+        near = rises[np.abs(rises - time) < PERIOD / 4]
+        if near.size != 1:
+            raise MeasureError(f"the source has {near.size} rising edges near {time:.4g} s")
+        found.append(near[0])
+    return np.array(found)
+
+
+def _edges_after(starts, edges):
+    """Time from each source edge to the next given edge. The buffer's coupled input leads the
+    source, so the search opens a quarter period early and an edge ahead of the source comes out
+    negative."""
+    return dtc_measure.edge_delays(starts - PERIOD / 4, edges, PERIOD / 2) - PERIOD / 4
+
+
+# ---------------------------------------------------------------- runs
+def timing(folder):
+    """Falling edge of the DTC input at code 0, and the output's rising edge at codes 0, 64 and 127."""
+    vdd = kit.vdd()
+    schedule = Schedule()
+    for _ in range(SETTLE + 2):
+        schedule.add(0)
+    schedule.add(64)
+    schedule.add(CODES - 1)
+    wave = _simulate(folder, "dtc_timing", schedule, PERIOD / 2)
+    starts = _reference_rises(wave, len(schedule), vdd)[SETTLE + 1:]
+    falls = crossings(wave["time"], wave["din"], vdd / 2, "fall")
+    fall = _edges_after(starts[:1] + PERIOD / 2, falls)[0]
+    outs = crossings(wave["time"], wave["out"], vdd / 2, "rise")
+    guide = np.polyfit([0, 64, CODES - 1], _edges_after(starts, outs), 2)
+    return PERIOD / 2 + fall, guide
+
+
+def main_run(folder, flop=True):
+    """Every code once a period, then code steps across the falling input edge, then trim sweeps.
+
+    The divider edge in each curve period is placed around the expected output edge, so the
+    curve also sweeps the flop at trim 8. The offsets that count are measured afterwards.
+    """
+    fall_offset, guide = timing(folder)
+    first = np.polyval(guide, 0)
+    schedule = Schedule()
+    for _ in range(SETTLE):
+        schedule.add(0)
+    for code in range(CODES):
+        expected = np.polyval(guide, code)
+        offset = CURVE_SPAN * (2 * code / (CODES - 1) - 1)
+        schedule.add(code, div_time=expected + offset if flop else None)
+    for offset in GLITCH_OFFSETS:
+        for code in GLITCH_CODES:
+            schedule.add(code, code_offset=offset)
+    if flop:
+        for trim, offsets in TRIM_OFFSETS.items():
+            schedule.add(0, trim)
+            for offset in offsets:
+                schedule.add(0, trim, div_time=first + offset)
+    schedule.add(0)
+    wave = _simulate(folder, "dtc_curve", schedule, fall_offset)
+    return wave, schedule
+
+
+def curve_figures(wave, schedule):
+    """Delay by code from the source edge, extra output edges, and supply power over the curve."""
+    vdd = kit.vdd()
+    starts = _reference_rises(wave, len(schedule), vdd)
+    curve_end = SETTLE + CODES
+    glitch_end = curve_end + len(GLITCH_OFFSETS) * len(GLITCH_CODES)
+    outs = crossings(wave["time"], wave["out"], vdd / 2, "rise")
+    delays = _edges_after(starts[SETTLE:curve_end], outs)
+
+    # whole periods from the first code step to the last glitch step
+    bounds = np.append(starts[SETTLE:glitch_end], starts[glitch_end - 1] + PERIOD)
+    glitches = dtc_measure.extra_edges(wave["time"], wave["out"], vdd / 2, bounds)
+
+    window = (wave["time"] >= starts[SETTLE]) & (wave["time"] < starts[curve_end])
+    power = -vdd * float(np.mean(wave["ivdd"][window]))
+    return delays, glitches, power
+
+
+def flop_threshold(wave, schedule, trim):
+    """Div-minus-out offset at which sign turns to 1, for one trim."""
+    vdd = kit.vdd()
+    starts = _reference_rises(wave, len(schedule), vdd)
+    periods = [n for n in range(len(schedule)) if schedule.trims[n] == trim and schedule.div_times[n] is not None]
+    if not periods:
+        raise MeasureError(f"no flop sweep at trim {trim}")
+    begin = starts[periods]
+    outs = crossings(wave["time"], wave["out"], vdd / 2, "rise")
+    divs = crossings(wave["time"], wave["div"], vdd / 2, "rise")
+    out_times = begin + _edges_after(begin, outs)
+    div_times = begin + _edges_after(begin, divs)
+    signs = dtc_measure.levels(wave["time"], wave["sign"], div_times + DIV_HIGH - 1e-9, vdd)
+    middle, _ = dtc_measure.threshold(div_times - out_times, signs, THRESHOLD_SPREAD)
+    return middle
+
+
+def curve(folder):
+    """DTC delay in seconds by code, from the source's rising edge, at the run's corner."""
+    wave, schedule = main_run(folder, flop=False)
+    delays, _, _ = curve_figures(wave, schedule)
+    return delays
+
+
+def main():
+    folder = ngspice.run_folder("dtc")
+    try:
+        wave, schedule = main_run(folder)
+        delays, glitches, power = curve_figures(wave, schedule)
+        figures = dtc_measure.linearity(delays)
+        offsets = {trim: flop_threshold(wave, schedule, trim) for trim in (0, 8, 15)}
+    except (ngspice.SimulationError, MeasureError) as error:
+        print(f"dtc bench failed: {error}", file=sys.stderr)
+        return 1
+
+    with open(folder / "dtc_curve.csv", "w") as table:
+        table.write("code,delay_ps\n")
+        for code, delay in enumerate(delays - delays[0]):
+            table.write(f"{code},{delay * 1e12:.3f}\n")
+
+    ngspice.emit("range_ps", figures["range"] * 1e12)
+    ngspice.emit("lsb_ps", figures["lsb"] * 1e12)
+    ngspice.emit("inl_ps", figures["inl"] * 1e12)
+    ngspice.emit("dnl_lsb", figures["dnl"])
+    ngspice.emit("delay0_ps", delays[0] * 1e12)
+    ngspice.emit("flop_offset_ps", offsets[8] * 1e12)
+    ngspice.emit("trim_step_ps", (offsets[15] - offsets[0]) / 15 * 1e12)
+    ngspice.emit("glitches", glitches)
+    ngspice.emit("power_mw", power * 1e3)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

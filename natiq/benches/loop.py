@@ -1,0 +1,488 @@
+# ---------------------------------------------------------------------------
+# natiq/benches/loop.py  closed-loop runs and the loop model
+# ---------------------------------------------------------------------------
+import argparse
+import resource
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+from natiq import kit, lock_measure, measure, ngspice, rtl
+
+REFERENCE = 96e6
+PERIOD = 1 / REFERENCE
+MODULUS = 6144
+CONTROL_WINDOW = (0.35, 1.45)
+PUMP_CODE = 16
+PUMP_STEP = 12.5e-6
+SETTLING_CYCLES = 200
+SETTLING_STEP = 100e-12
+SETTLING_MAX_STEP = 100e-12
+LATCH_START = 2.2
+XSPICE_TRTOL = 1
+CLOSE_CYCLE = 3
+CORE_CYCLES = 10
+CORE_STEP = 20e-12
+CORE_STEP_CYCLE = 5
+
+SETTLING_CELLS = ["bias", "ref_buffer", "dtc", "pfd", "pump", "loop_filter"]
+ALL_CELLS = ["bias", "qvco", "coil", "lo_buffer", "div_tap", "cml_div23", "cml_to_cmos", "cmos_div23",
+             "prog_latch", "ref_buffer", "dtc", "pfd", "pump", "loop_filter"]
+
+# Bits of the logic's output vector, MSB first, as rtl/natiq_cosim.sv packs them.
+OUTPUTS = ([f"code{bit}" for bit in range(6, -1, -1)] + [f"d{bit}" for bit in range(3, -1, -1)]
+           + [f"band{bit}" for bit in range(3, -1, -1)] + [f"icode{bit}" for bit in range(4, -1, -1)]
+           + ["preset1", "preset0"] + [f"trim{bit}" for bit in range(3, -1, -1)])
+
+
+def bus(name, width):
+    return " ".join(f"{name}{bit}" for bit in range(width - 1, -1, -1))
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# ---------------------------------------------------------------------------
+# logic in the loop
+# ---------------------------------------------------------------------------
+def logic_model_file(folder):
+    """The compiled logic, linked into the run folder: ngspice lowers the case of paths in sim_args."""
+    link = Path(folder) / "natiq_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(rtl.build("natiq_cosim"))
+    return link.name
+
+
+STATIC = {"band": 4, "icode": 5, "preset": 2, "trim": 4}
+
+
+def static_lines(settings):
+    """The preset registers' outputs (band, pump code, filter preset, flop trim), held from the start."""
+    lines = []
+    for name, width in STATIC.items():
+        value = int(settings[name])
+        for bit in range(width):
+            level = "{vdd}" if value >> bit & 1 else "0"
+            lines.append(f"vs_{name}{bit} s_{name}{bit} 0 {level}")
+            lines.append(f"rs_{name}{bit} s_{name}{bit} {name}{bit} 500")
+    return "\n".join(lines)
+
+
+def logic_lines(settings, folder, release):
+    """The co-simulated loop logic; its DTC code and ratio bits drive the blocks through 500 Ohm."""
+    target = logic_model_file(folder)
+    arguments = " ".join(f'"+{name}={value}"' for name, value in settings.items())
+    digital = " ".join(f"l_{name}" for name in OUTPUTS)
+    driven = " ".join(f"g_{name}" for name in OUTPUTS)
+    series = "\n".join(f"rg_{name} g_{name} {name} 500" for name in OUTPUTS if name.startswith(("code", "d")))
+    return f"""
+* ---------------------------------------------------------------- loop logic
+.model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
+ain [clk sign] [l_clk l_sign] to_logic
+vrst rst_source 0 pwl(0 {{vdd}} {release * 1e12:.1f}p {{vdd}} {release * 1e12 + 100:.1f}p 0)
+ainr [rst_source] [l_rst] to_logic
+.model loop_logic d_cosim simulation="ivlng" sim_args=["{target}" {arguments}]
+alogic [l_clk l_rst l_sign] [{digital}] loop_logic
+.model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=100p t_fall=100p
+aout [{digital}] [{driven}] to_analog
+{series}
+{static_lines(settings)}
+"""
+
+
+# ---------------------------------------------------------------------------
+# settling run: transistor reference path, detector, pump and filter
+# ---------------------------------------------------------------------------
+def oscillator_expression(curve):
+    """The fitted oscillator, f(vctrl) in Hz, as an ngspice expression held inside the window."""
+    coefficients = curve.convert().coef
+    control = f"min(max(v(vctrl),{CONTROL_WINDOW[0] - 0.2}),{CONTROL_WINDOW[1] + 0.2})"
+    return "+".join(f"({value:.9e})*pwr({control},{power})" if power else f"({value:.9e})"
+                    for power, value in enumerate(coefficients))
+
+
+def preset(vctrl):
+    """The filter's nodes preset to the fitted lock voltage."""
+    return " ".join(f"v({node})={vctrl:.4f}" for node in ("filterin", "vctrl", "xfilter.zero"))
+
+
+def settling_deck(plan):
+    stop = (SETTLING_CYCLES + 0.5) * PERIOD
+    ratio = "(16 + 8*v(n3)/{vdd} + 4*v(n2)/{vdd} + 2*v(n1)/{vdd} + v(n0)/{vdd})"
+    frequency = oscillator_expression(plan["curve"])
+    return f"""
+.option method=trap
+.param fref={REFERENCE} tstep={CLOSE_CYCLE * PERIOD} step={SETTLING_STEP}
+
+* ---------------------------------------------------------------- supply and reference
+vsupply vdd 0 {{vdd}}
+vpower en 0 {{vdd}}
+vref refsource 0 sin({{vdd/2}} 0.4 {{fref}} 0 0 0)
+bstep refstep 0 v = {{vdd/2}} + 0.4*sin(2*pi*fref*(time - step*(time > tstep)))
+rref refstep refin 50
+
+* ---------------------------------------------------------------- transistor blocks
+xbias vdd 0 en ib_pump ib_cml1 ib_cml2 ib_vco bias
+xload1 ib_cml1 ib_cml1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+xload2 ib_cml2 ib_cml2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+xload3 ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+xref vdd 0 refin refout clk ref_buffer
+xdtc vdd 0 refout {bus('code', 7)} {bus('trim', 4)} div refdel sign dtc
+xpfd vdd 0 refdel div up upb dn dnb wide pfd
+xpump vdd 0 ib_pump up upb dn dnb {bus('icode', 5)} pumpout pump
+vfilter pumpout filterin 0
+xfilter vdd 0 filterin vctrl preset1 preset0 loop_filter
+
+* ---------------------------------------------------------------- fitted oscillator and divider
+* the varactor load that the oscillator bench measured at this corner
+cvaractor vctrl 0 {plan['varactor']:.4e}
+* divider phase against the reference, in reference cycles
+bphase 0 theta i = 1e-9*(({frequency})/{ratio} - fref)
+cphase theta 0 1e-9
+bdivider div 0 v = {{vdd}}*(0.5 + 0.5*tanh(60*sin(2*pi*(fref*time + v(theta)))))
+* oscillator phase against the channel, in cycles
+bdrift 0 drift i = 1e-9*(({frequency}) - {plan['channel'] * 1e6})
+cdrift drift 0 1e-9
+* the ratio bits load at each divider edge, as prog_latch does, once the logic drives them
+.model to_divider adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
+vlatching latching 0 pwl(0 0 {LATCH_START * PERIOD * 1e12:.1f}p 0 {LATCH_START * PERIOD * 1e12 + 10:.1f}p {{vdd}})
+adivider [div latching] [l_div l_latching] to_divider
+.model latch_gate d_and rise_delay=1p fall_delay=1p
+agate [l_div l_latching] l_load latch_gate
+.model ratio_low d_dff clk_delay=50p set_delay=50p reset_delay=50p ic=0 rise_delay=10p fall_delay=10p
+.model ratio_high d_dff clk_delay=50p set_delay=50p reset_delay=50p ic=1 rise_delay=10p fall_delay=10p
+alatch3 l_d3 l_load null null m3 null ratio_high
+alatch2 l_d2 l_load null null m2 null ratio_low
+alatch1 l_d1 l_load null null m1 null ratio_low
+alatch0 l_d0 l_load null null m0 null ratio_high
+.model latch_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10p t_fall=10p
+alatched [m3 m2 m1 m0] [n3 n2 n1 n0] latch_out
+{logic_lines(plan['logic'], plan['folder'], 1.25 * PERIOD)}
+.ic v(theta)={plan['theta']:.6f} v(drift)=0 {preset(plan['vctrl'])}
+.tran 5p {stop * 1e12:.1f}p 0 {SETTLING_MAX_STEP * 1e12:.0f}p
+.control
+set xtrtol={XSPICE_TRTOL}
+run
+wrdata settling.txt v(refdel) v(div) v(vctrl) v(drift) i(vfilter) v(sign) v(theta)
+.endc
+"""
+
+
+def _whole_cycles(time, phase):
+    """Times at which a rising phase (in cycles) passes each whole number."""
+    marks = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
+    if marks.size == 0 or np.any(np.diff(phase) <= 0):
+        raise measure.MeasureError("the divider phase must rise through at least one whole cycle")
+    return np.interp(marks, phase, time)
+
+
+def settling_run(folder, plan):
+    started = cpu_seconds()
+    ngspice.simulate(folder, "settling", settling_deck(plan), SETTLING_CELLS, timeout=3000)
+    table = ngspice.read_table(folder / "settling.txt", 7)
+    supply = kit.vdd()
+    time = table[:, 0]
+    reference = measure.crossings(time, table[:, 1], supply / 2)
+    # the fitted divider's edges, where its phase passes a whole cycle; its phase is smooth in time,
+    # so it interpolates far better than its sharp output
+    phase = REFERENCE * time + table[:, 7]
+    divider = _whole_cycles(time, phase)
+    stop = time[-1]
+    start = stop - 20 * PERIOD
+    return {
+        "lock_ppm": abs(lock_measure.frequency_error_ppm(time, table[:, 4], start, stop, plan["channel"] * 1e6)),
+        "phase_error_ps": lock_measure.last_cycles_error(divider, reference, PERIOD) * 1e12,
+        "vctrl": float(table[-1, 3]),
+        "cpu": cpu_seconds() - started,
+        "table": table,
+        "reference": reference,
+        "divider": divider,
+    }
+
+
+# ---------------------------------------------------------------------------
+# whole transistor core, started in lock
+# ---------------------------------------------------------------------------
+WARM_UP = 14e-9
+ALIGN_STOP = 28e-9
+ALIGN_WINDOW = 6e-9
+MIXER_LOAD = "w=10 l=10"
+
+
+def core_deck(plan, shift, pump_on, step_time, stop, name):
+    """Every analog block on transistors. The reference runs from the start, shifted by shift (s), and is
+    delayed by CORE_STEP from step_time on; the divider leaves reset at WARM_UP, and the pump code steps
+    from 0 to its value at pump_on, as the sequencer's CLOSE does."""
+    logic = dict(plan["logic"], icode=0)
+    probes = " ".join(f"v(g_d{bit})" for bit in range(4))
+    code = int(plan["logic"]["icode"])
+    pump = "\n".join(f"vp_icode{bit} pump_icode{bit} 0 pwl(0 0 {pump_on * 1e12:.1f}p 0 {pump_on * 1e12 + 100:.1f}p {{vdd}})"
+                     f"\nrp_icode{bit} pump_icode{bit} pump{bit} 500" if code >> bit & 1 else
+                     f"vp_icode{bit} pump_icode{bit} 0 0\nrp_icode{bit} pump_icode{bit} pump{bit} 500"
+                     for bit in range(5))
+    return f"""
+.include "{kit.CIRCUITS / 'oscillator.spice'}"
+.include "{kit.CIRCUITS / 'divider.spice'}"
+.option method=trap
+.param fref={REFERENCE} shift={shift} tstep={step_time} step={CORE_STEP}
+
+* ---------------------------------------------------------------- supply and reference
+vsupply vdd 0 {{vdd}}
+vpower en 0 {{vdd}}
+bref refstep 0 v = {{vdd/2}} + 0.4*sin(2*pi*fref*(time - shift - step*(time > tstep)))
+rref refstep refin 50
+
+* ---------------------------------------------------------------- blocks
+xbias vdd 0 en ib_pump ib_cml1 ib_cml2 ib_vco bias
+xref vdd 0 refin refout clk ref_buffer
+xdtc vdd 0 refout {bus('code', 7)} {bus('trim', 4)} div refdel sign dtc
+xpfd vdd 0 refdel div up upb dn dnb wide pfd
+xpump vdd 0 ib_pump up upb dn dnb {bus('pump', 5)} pumpout pump
+vfilter pumpout filterin 0
+xfilter vdd 0 filterin vctrl preset1 preset0 loop_filter
+xosc vdd 0 vctrl {bus('band', 4)} ib_vco lo_ip lo_in lo_qp lo_qn tap_p tap_n oscillator
+xdiv vdd 0 ib_cml1 ib_cml2 divreset tap_p tap_n {bus('d', 4)} div divider
+xmixip lo_ip 0 sky130_fd_pr__cap_mim_m3_1 {MIXER_LOAD}
+xmixin lo_in 0 sky130_fd_pr__cap_mim_m3_1 {MIXER_LOAD}
+xmixqp lo_qp 0 sky130_fd_pr__cap_mim_m3_1 {MIXER_LOAD}
+xmixqn lo_qn 0 sky130_fd_pr__cap_mim_m3_1 {MIXER_LOAD}
+
+* ---------------------------------------------------------------- sequencer steps played by the bench
+vdivreset divreset_source 0 pwl(0 {{vdd}} {WARM_UP * 1e12:.1f}p {{vdd}} {WARM_UP * 1e12 + 100:.1f}p 0)
+rdivreset divreset_source divreset 500
+{pump}
+{logic_lines(logic, plan['folder'], 0.75 * PERIOD + shift)}
+
+.ic v(xosc.ip)=1.0 v(xosc.in)=0.9 {preset(plan['vctrl'])}
+.tran 4p {stop * 1e12:.1f}p 0 8p
+.control
+run
+wrdata {name}.txt v(refdel) v(div) v(tap_p) i(vfilter) i(vsupply) {probes}
+.endc
+"""
+
+
+def core_run(folder, plan, shift, pump_on, step_time, stop, name):
+    ngspice.simulate(folder, name, core_deck(plan, shift, pump_on, step_time, stop, name), ALL_CELLS, timeout=3000)
+    table = ngspice.read_table(folder / f"{name}.txt", 9)
+    supply = kit.vdd()
+    time = table[:, 0]
+    return {
+        "time": time,
+        "reference": measure.crossings(time, table[:, 1], supply / 2),
+        "divider": measure.crossings(time, table[:, 2], supply / 2),
+        "oscillator": measure.crossings(time, table[:, 3], supply / 2),
+        "current": table[:, 4],
+        "supply": table[:, 5],
+        "bits": table[:, 6:],
+    }
+
+
+def expected_ratios(run, supply):
+    """For each divider period, the ratio that the logic presented at the divider edge that opened it."""
+    time = run["time"]
+    ratios = []
+    for edge in run["divider"][:-1]:
+        row = np.searchsorted(time, edge - 50e-12)
+        bits = (run["bits"][row] > supply / 2).astype(int)
+        ratios.append(16 + 8 * bits[0] + 4 * bits[1] + 2 * bits[2] + bits[3])
+    return np.array(ratios)
+
+
+def core_figures(folder, plan, cycles):
+    """A short run with the pump off finds the first divider edge and the oscillator's frequency in the
+    whole core. The second run shifts the reference so that a delayed reference edge meets that divider
+    edge, trims vctrl to the channel, turns the pump on and delays the reference by CORE_STEP from
+    cycle CORE_STEP_CYCLE on."""
+    started = cpu_seconds()
+    supply = kit.vdd()
+
+    quiet = dict(plan, logic=dict(plan["logic"], icode=0))
+    first = core_run(folder, quiet, 0.0, 1.0, 1.0, ALIGN_STOP, "core_align")
+    divider = first["divider"][first["divider"] > WARM_UP]
+    settled = first["oscillator"][first["oscillator"] > WARM_UP - ALIGN_WINDOW]
+    if divider.size == 0 or settled.size < 3 or first["reference"].size < 2:
+        raise ngspice.SimulationError("the alignment run gave no divider edge, no oscillation or no reference")
+    settled = settled[settled < divider[0]]
+    frequency = (settled.size - 1) / (settled[-1] - settled[0])
+    slope = float(plan["curve"].deriv()(plan["vctrl"]))
+    change = plan["channel"] * 1e6 / frequency - 1
+    trimmed = dict(plan, vctrl=plan["vctrl"] + change * frequency / slope)
+
+    # the trimmed oscillator reaches the first divider edge earlier by its share of the phase run so far
+    meeting = divider[0] - change * divider[0]
+    before = first["reference"][first["reference"] <= divider[0]]
+    shift = (meeting - before[-1]) % PERIOD if before.size else (meeting - first["reference"][0]) % PERIOD
+    pump_on = meeting + 0.3 * PERIOD
+    step_time = meeting + (CORE_STEP_CYCLE + 0.5) * PERIOD
+    stop = meeting + (cycles + 1.5) * PERIOD
+
+    run = core_run(folder, trimmed, shift, pump_on, step_time, stop, "core")
+    figures = {"cpu": cpu_seconds() - started, "core_frequency": frequency, "vctrl": trimmed["vctrl"]}
+
+    # count over the periods after the first aligned edge
+    edges = run["divider"][run["divider"] > meeting - PERIOD / 2]
+    counts = lock_measure.periods_in_cycles(run["oscillator"], edges)
+    figures["count_errors"] = lock_measure.count_errors(counts, expected_ratios({**run, "divider": edges}, supply))
+    figures["periods"] = int(counts.size)
+
+    # net pump charge a cycle, between the middles of reference periods, against its trend before the step
+    bounds = run["reference"][run["reference"] > meeting - PERIOD / 2][:cycles + 1] + PERIOD / 2
+    charges = lock_measure.charge_per_cycle(run["time"], run["current"], bounds)
+    affected = run["reference"][run["reference"] > step_time]
+    if affected.size == 0:
+        raise measure.MeasureError("no reference edge follows the step")
+    step_cycle = int(np.searchsorted(bounds, affected[0])) - 1
+    figures["correction_sign"] = lock_measure.correction_sign(charges, step_cycle, CORE_STEP, plan["icp"])
+    figures["step_charge_fc"] = lock_measure.step_charge(charges, step_cycle) * 1e15
+    figures["charges"] = charges
+
+    # supply power over the same cycles
+    inside = (run["time"] >= bounds[0]) & (run["time"] <= bounds[-1])
+    figures["power_mw"] = float(-np.trapezoid(run["supply"][inside], run["time"][inside])
+                                / (bounds[-1] - bounds[0]) * supply * 1e3)
+    _, phase = lock_measure.phase_errors(run["divider"], run["reference"], PERIOD)
+    figures["errors_ps"] = phase * 1e12
+    figures["run"] = run
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# block characterisation at this corner
+# ---------------------------------------------------------------------------
+def lock_voltage(curve, frequency):
+    grid = np.linspace(CONTROL_WINDOW[0] - 0.1, CONTROL_WINDOW[1] + 0.1, 1201)
+    values = curve(grid) - frequency
+    crossing = np.nonzero(np.sign(values[:-1]) != np.sign(values[1:]))[0]
+    if crossing.size == 0:
+        raise ngspice.SimulationError(f"the band does not reach {frequency / 1e6:.1f} MHz near the control window")
+    index = crossing[np.argmin(np.abs(grid[crossing] - np.mean(CONTROL_WINDOW)))]
+    return float(np.interp(0.0, [values[index], values[index + 1]], [grid[index], grid[index + 1]]))
+
+
+def choose_band(folder, channel, supply):
+    """The band whose mid-rail frequency lies nearest the channel, found from a few bands."""
+    from natiq.benches import vco
+    voltages = [CONTROL_WINDOW[0], supply / 2, CONTROL_WINDOW[1]]
+    seen = {}
+
+    def look(bands):
+        todo = [band for band in bands if 0 <= band <= 15 and band not in seen]
+        if todo:
+            result = vco.characterise(folder, todo, voltages, name=f"bands_{'_'.join(map(str, todo))}")
+            for band in todo:
+                seen[band] = result["results"][band]
+                seen[band]["varactor"] = result["capacitance"]
+
+    look([7, 8])
+    middle = {band: float(seen[band]["curve"](supply / 2)) for band in seen}
+    per_band = middle[8] - middle[7]
+    guess = int(np.clip(round(8 + (channel * 1e6 - middle[8]) / per_band), 0, 15))
+    look([guess - 1, guess, guess + 1])
+    middle = {band: float(seen[band]["curve"](supply / 2)) for band in seen}
+    band = min(middle, key=lambda key: abs(middle[key] - channel * 1e6))
+    return band, seen[band]
+
+
+# ---------------------------------------------------------------------------
+# the model on the same starts
+# ---------------------------------------------------------------------------
+def model_params(plan, filter_values, icp_up, icp_down):
+    from natiq import edge_model
+    curve = plan["curve"]
+    vctrl = plan["vctrl"]
+    kvco = float(curve.deriv()(vctrl))
+    return edge_model.Params(filter=filter_values, dtc_curve=plan["delays"] - plan["delays"][0],
+                             channel=plan["channel"], icp_up=icp_up, icp_down=icp_down, kvco=kvco,
+                             v0=vctrl, f0=plan["channel"] * 1e6, dtc_gain=float(plan["logic"]["gain"]))
+
+
+def settling_gap(settled, params):
+    """Largest gap between the model's and the settling run's response to the reference step, as a
+    share of the step. Both are taken against their own mean over the last 20 cycles."""
+    from natiq import edge_model
+    _, measured = lock_measure.phase_errors(settled["divider"], settled["reference"], PERIOD)
+    step_index = CLOSE_CYCLE
+    run = edge_model.simulate(params, measured.size, edge_model.Start(vctrl=params.v0, step=SETTLING_STEP,
+                                                                       step_cycle=step_index))
+    modelled = run.phase_error[:measured.size]
+    measured = measured - np.mean(measured[-20:])
+    modelled = modelled - np.mean(modelled[-20:])
+    window = slice(step_index + 1, measured.size)
+    return float(np.max(np.abs(measured[window] - modelled[window])) / SETTLING_STEP)
+
+
+def plan_for(folder, channel):
+    from natiq.benches import dtc
+    supply = kit.vdd()
+    band, oscillator = choose_band(folder, channel, supply)
+    curve = oscillator["curve"]
+    delays = np.asarray(dtc.curve(folder), dtype=float)
+    lsb = (delays[-1] - delays[0]) / (delays.size - 1)
+    vco_period = 1 / (channel * 1e6)
+    gain = vco_period / lsb
+    if gain > 127:
+        raise ngspice.SimulationError(f"the DTC spans {delays[-1] - delays[0]:.3e} s, under one VCO period")
+    icode = PUMP_CODE
+    vctrl = lock_voltage(curve, channel * 1e6)
+    return {
+        "folder": folder,
+        "channel": channel,
+        "band": band,
+        "curve": curve,
+        "varactor": oscillator["varactor"],
+        "vctrl": vctrl,
+        "icp": icode * PUMP_STEP,
+        "lsb": lsb,
+        "delays": delays,
+        # the divider edge where the delayed reference edge falls at the first code, g
+        "theta": -float(np.interp(gain, np.arange(delays.size), delays)) / PERIOD,
+        "logic": {"channel": channel, "gain": f"{gain:.6f}", "mu": 6, "lms": 1, "band": band,
+                  "icode": icode, "preset": 0, "trim": 8},
+    }
+
+
+# ---------------------------------------------------------------------------
+# command line
+# ---------------------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser(description="closed-loop runs of the synthesizer at one corner")
+    parser.add_argument("--channel", type=int, default=2441)
+    parser.add_argument("--hop", type=int, default=2480)
+    parser.add_argument("--model-only", action="store_true", help="characterise the blocks and run the loop model")
+    parser.add_argument("--whole", action="store_true", help="only the whole transistor core, 40 reference cycles")
+    arguments = parser.parse_args()
+    folder = ngspice.run_folder("model" if arguments.model_only else "loop")
+
+    try:
+        if arguments.model_only:
+            from natiq.benches import model
+            model.run(folder, arguments.channel, arguments.hop)
+            return
+        plan = plan_for(folder, arguments.channel)
+        ngspice.emit("band", plan["band"])
+        ngspice.emit("lock_vctrl_v", plan["vctrl"], "V")
+        if arguments.whole:
+            figures = core_figures(folder, plan, 40)
+        else:
+            settled = settling_run(folder, plan)
+            ngspice.emit("lock_ppm", settled["lock_ppm"], "ppm, settling run")
+            ngspice.emit("phase_error_ps", settled["phase_error_ps"], "ps, settling run")
+            ngspice.emit("settling_cpu_s", settled["cpu"], "s")
+            figures = core_figures(folder, plan, CORE_CYCLES)
+        ngspice.emit("count_errors", figures["count_errors"], "whole transistor core")
+        ngspice.emit("correction_sign", figures["correction_sign"], "whole transistor core")
+        ngspice.emit("step_charge_fc", figures["step_charge_fc"], "fC per cycle")
+        ngspice.emit("power_mw", figures["power_mw"], "mW, whole transistor core")
+        ngspice.emit("core_start_error_ps", figures["start_error_ps"], "ps")
+        ngspice.emit("core_cpu_s", figures["cpu"], "s")
+    except (ngspice.SimulationError, measure.MeasureError, rtl.RtlError) as error:
+        sys.exit(f"loop: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,88 @@
+# ---------------------------------------------------------------------------
+# natiq/kit.py  corners, model headers and cell netlists
+# ---------------------------------------------------------------------------
+import os
+import re
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "natiq.limits.toml"
+CIRCUITS = ROOT / "circuits"
+
+
+def corners():
+    """The specification's corners, by name."""
+    table = tomllib.loads(LIMITS.read_text())
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER") or "tt"
+
+
+def corner():
+    name = corner_name()
+    known = corners()
+    if name not in known:
+        raise SystemExit(f"unknown corner {name!r}; the specification has {', '.join(known)}")
+    return known[name]
+
+
+def _library_section(path, section):
+    text = path.read_text()
+    match = re.search(rf"^\.lib {section}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not match:
+        raise SystemExit(f"{path} has no section {section}")
+    for line in match[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def header_text(entry, seed=None):
+    """Model cards, temperature and supply for one corner, as a standalone run needs them."""
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    section = entry["process"] + ("_mm" if seed else "")
+    lines = list(_library_section(library, section))
+
+    # passive corners ride on the transistor section
+    res, cap = entry.get("res", "typ"), entry.get("cap", "typ")
+    if res != "typ":
+        text = "\n".join(lines)
+        text = text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
+        text = text.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
+        lines = text.split("\n")
+
+    lines += [f".option seed={seed or 1}", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def header_path(folder):
+    """The run's model header: signoff's where it gives one, else one written for the corner."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given:
+        return Path(given)
+    path = Path(folder) / "header.spice"
+    path.write_text(header_text(corner()))
+    return path
+
+
+def netlist_path(folder, cells):
+    """The run's cell netlist: signoff's where it gives one, else the schematics of the named cells."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given)
+    path = Path(folder) / "cells.spice"
+    path.write_text("".join((CIRCUITS / f"{cell}.spice").read_text() for cell in cells))
+    return path
+
+
+def vdd():
+    return float(os.environ.get("SIGNOFF_VDD") or corner()["vdd"])
+
+
+def temperature():
+    return float(os.environ.get("SIGNOFF_TEMP") or corner()["temp"])

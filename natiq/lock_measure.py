@@ -1,0 +1,104 @@
+# ---------------------------------------------------------------------------
+# natiq/lock_measure.py  lock, count and correction measurements
+# ---------------------------------------------------------------------------
+import numpy as np
+
+from .measure import MeasureError
+
+
+def _edges(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} must be a list of edge times")
+    if np.any(np.diff(values) <= 0):
+        raise MeasureError(f"{name} must rise from edge to edge")
+    return values
+
+
+def phase_errors(divider_edges, reference_edges, period):
+    """Divider edge minus the nearest delayed reference edge, for each divider edge that has one within half a period."""
+    divider = _edges(divider_edges, "divider edges")
+    reference = _edges(reference_edges, "reference edges")
+    index = np.clip(np.searchsorted(reference, divider), 1, reference.size - 1)
+    nearer = np.where(np.abs(reference[index - 1] - divider) < np.abs(reference[index] - divider), index - 1, index)
+    errors = divider - reference[nearer]
+    keep = np.abs(errors) < period / 2
+    if not np.any(keep):
+        raise MeasureError("no divider edge lies within half a period of a reference edge")
+    return divider[keep], errors[keep]
+
+
+def last_cycles_error(divider_edges, reference_edges, period, cycles=20):
+    """Largest absolute divider-to-reference time error over the last cycles edges."""
+    _, errors = phase_errors(divider_edges, reference_edges, period)
+    if errors.size < cycles:
+        raise MeasureError(f"{errors.size} paired edges, {cycles} asked for")
+    return float(np.max(np.abs(errors[-cycles:])))
+
+
+def frequency_error_ppm(time, phase_cycles, start, stop, target):
+    """Mean frequency error from an oscillator phase taken against the target, in ppm of the target."""
+    time = _edges(time, "time")
+    phase_cycles = np.asarray(phase_cycles, dtype=float)
+    if phase_cycles.shape != time.shape or not np.all(np.isfinite(phase_cycles)):
+        raise MeasureError("the phase must match the time points")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the window lies outside the run")
+    drift = np.interp(stop, time, phase_cycles) - np.interp(start, time, phase_cycles)
+    return float(drift / (stop - start) / target * 1e6)
+
+
+def periods_in_cycles(oscillator_edges, divider_edges):
+    """Oscillator rising edges in each divider period (between successive divider rising edges)."""
+    oscillator = _edges(oscillator_edges, "oscillator edges")
+    divider = _edges(divider_edges, "divider edges")
+    if divider.size < 2:
+        raise MeasureError("a count needs two divider edges or more")
+    if oscillator[0] > divider[0] or oscillator[-1] < divider[-1]:
+        raise MeasureError("the oscillator edges do not span the divider edges")
+    counts = np.diff(np.searchsorted(oscillator, divider))
+    return counts.astype(int)
+
+
+def count_errors(counts, expected):
+    """Divider periods whose length differs from the expected ratio."""
+    counts = np.asarray(counts)
+    expected = np.asarray(expected)
+    if counts.shape != expected.shape or counts.size == 0:
+        raise MeasureError("counts and expected ratios must be the same non-empty length")
+    return int(np.count_nonzero(counts != expected))
+
+
+def charge_per_cycle(time, current, reference_edges):
+    """Charge into the filter over each reference period."""
+    time = _edges(time, "time")
+    current = np.asarray(current, dtype=float)
+    reference = _edges(reference_edges, "reference edges")
+    if current.shape != time.shape or not np.all(np.isfinite(current)):
+        raise MeasureError("the current must match the time points")
+    if reference.size < 2 or reference[0] < time[0] or reference[-1] > time[-1]:
+        raise MeasureError("the reference edges must lie inside the run")
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    return np.diff(np.interp(reference, time, charge))
+
+
+def step_charge(charges, step_cycle):
+    """Mean charge a cycle from step_cycle on, less the straight-line trend of the cycles before it."""
+    charges = np.asarray(charges, dtype=float)
+    if not 2 <= step_cycle < charges.size or not np.all(np.isfinite(charges)):
+        raise MeasureError("the step must fall inside the charge record, with two cycles or more before it")
+    before = np.arange(step_cycle)
+    after = np.arange(step_cycle, charges.size)
+    trend = np.polyval(np.polyfit(before, charges[:step_cycle], 1), after)
+    return float(np.mean(charges[step_cycle:] - trend))
+
+
+def correction_sign(charges, step_cycle, step, current):
+    """+1 where a reference delayed by step (s) drives net charge out of the filter by at least a quarter of
+    current * step a cycle beyond the trend before it, -1 where it drives charge the wrong way, 0 where no
+    correction is seen."""
+    change = step_charge(charges, step_cycle)
+    expected = -current * step
+    if abs(change) < 0.25 * abs(expected):
+        return 0
+    return 1 if np.sign(change) == np.sign(expected) else -1

@@ -1,0 +1,142 @@
+# ---------------------------------------------------------------------------
+# natiq/pump_measure.py  detector and pump measurements
+# ---------------------------------------------------------------------------
+import numpy as np
+
+from .measure import MeasureError, crossings
+
+
+def _series(*arrays, size=2):
+    arrays = [np.asarray(array, dtype=float) for array in arrays]
+    shape = arrays[0].shape
+    for array in arrays:
+        if array.ndim != 1 or array.shape != shape or array.size < size:
+            raise MeasureError(f"expected matching one-dimensional arrays of {size} values or more")
+        if not np.all(np.isfinite(array)):
+            raise MeasureError("an input holds a value that is not a number")
+    return arrays
+
+
+# ---------------------------------------------------------------- static currents
+
+def window_mismatch_pct(voltage, up_current, down_current, low, high):
+    """Largest |up - down| over their mean inside [low, high], in percent, with its sign."""
+    voltage, up_current, down_current = _series(voltage, up_current, down_current)
+    if voltage.min() > low + 1e-9 or voltage.max() < high - 1e-9:
+        raise MeasureError(f"the sweep {voltage.min():g} to {voltage.max():g} V does not cover {low:g} to {high:g} V")
+    inside = (voltage >= low - 1e-9) & (voltage <= high + 1e-9)
+    mean = 0.5 * (up_current[inside] + down_current[inside])
+    if np.any(mean <= 0):
+        raise MeasureError("the pump gives no current somewhere in the window")
+    mismatch = 100.0 * (up_current[inside] - down_current[inside]) / mean
+    return float(mismatch[np.argmax(np.abs(mismatch))])
+
+
+def value_at(voltage, current, point):
+    """Current at one output voltage of a sweep, interpolated."""
+    voltage, current = _series(voltage, current)
+    if np.any(np.diff(voltage) <= 0):
+        raise MeasureError("the sweep voltage must rise")
+    if not voltage[0] <= point <= voltage[-1]:
+        raise MeasureError(f"{point:g} V lies outside the sweep")
+    return float(np.interp(point, voltage, current))
+
+
+# ---------------------------------------------------------------- pulses and charge
+
+def pulse_widths(time, value, level):
+    """Width of every high pulse that both starts and ends inside the record."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise MeasureError("no complete pulse")
+    return np.asarray(widths)
+
+
+def cycle_charges(time, current, edges, period):
+    """Charge of current in a window of one period centred on each edge."""
+    time, current = _series(time, current, size=3)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise from point to point")
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0 or period <= 0:
+        raise MeasureError("no edges or no period to take charges over")
+    if edges[0] - period / 2 < time[0] or edges[-1] + period / 2 > time[-1]:
+        raise MeasureError("a charge window runs past the record")
+    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    start = np.interp(edges - period / 2, time, cumulative)
+    stop = np.interp(edges + period / 2, time, cumulative)
+    return stop - start
+
+
+def charge_gain(phase_plus, charge_plus, phase_minus, charge_minus):
+    """Charge per unit of phase error between two opposite errors, e.g. C per s."""
+    span = phase_plus - phase_minus
+    if not np.isfinite(span) or span <= 0:
+        raise MeasureError("the two phase errors must differ, the first being the later divider edge")
+    if not (np.isfinite(charge_plus) and np.isfinite(charge_minus)):
+        raise MeasureError("a charge is not a number")
+    return (charge_plus - charge_minus) / span
+
+
+def check_transfer(points):
+    """Raises unless charge rises with phase error over the (phase, charge) points."""
+    if len(points) < 2:
+        raise MeasureError("a transfer needs two points or more")
+    phases, charges = _series(*zip(*sorted(points)))
+    if np.any(np.diff(phases) <= 0):
+        raise MeasureError("two points share a phase error")
+    if np.any(np.diff(charges) <= 0):
+        raise MeasureError("the pump's charge does not rise with the phase error")
+
+
+# ---------------------------------------------------------------- ripple and spur
+
+def tone_amplitude(time, value, frequency, cycles, points=256):
+    """Peak amplitude at frequency over the last whole cycles, after removing a straight line."""
+    time, value = _series(time, value, size=3)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise from point to point")
+    if frequency <= 0 or cycles < 2:
+        raise MeasureError("a tone needs a positive frequency and two cycles or more")
+    span = cycles / frequency
+    if time[-1] - time[0] < span * (1 - 1e-9):
+        raise MeasureError(f"the record holds fewer than {cycles} cycles")
+
+    # uniform samples of whole cycles
+    grid = time[-1] - span + np.arange(cycles * points) * (span / (cycles * points))
+    sampled = np.interp(grid, time, value)
+    trend = np.polyfit(grid - grid[0], sampled, 1)
+    residual = sampled - np.polyval(trend, grid - grid[0])
+
+    phase = 2 * np.pi * frequency * grid
+    return float(2 * abs(np.mean(residual * np.exp(-1j * phase))))
+
+
+def spur_dbc(kvco_hz_per_v, amplitude, reference_hz):
+    """Narrow-band FM sideband from a control ripple of the given peak amplitude."""
+    if not (kvco_hz_per_v > 0 and reference_hz > 0 and amplitude > 0):
+        raise MeasureError("Kvco, reference and ripple amplitude must be positive")
+    return float(20 * np.log10(kvco_hz_per_v * amplitude / (2 * reference_hz)))
+
+
+# ---------------------------------------------------------------- start-up
+
+def settling_time(time, value, tolerance, final):
+    """First time after which value stays within tolerance (relative) of a positive final value."""
+    time, value = _series(time, value, size=3)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise from point to point")
+    if not final > 0 or not 0 < tolerance < 1:
+        raise MeasureError("settling needs a positive final value and a tolerance between 0 and 1")
+    outside = np.nonzero(np.abs(value - final) > tolerance * final)[0]
+    if outside.size == 0:
+        return float(time[0])
+    if outside[-1] == time.size - 1:
+        raise MeasureError(f"the waveform ends at {value[-1]:.4g}, outside {tolerance:.0%} of {final:.4g}")
+    return float(time[outside[-1] + 1])

@@ -1,0 +1,90 @@
+// ---------------------------------------------------------------------------
+// natiq_dtc_code.sv  DTC code with first-order error feedback
+// ---------------------------------------------------------------------------
+`timescale 1ps/1ps
+
+module natiq_dtc_code
+  import natiq_pkg::*;
+(
+  input  logic                        clk,
+  input  logic                        rst,
+  input  logic [12:0]                 residue,       // accumulator, updated on the rising edge
+  input  logic [GAIN_WIDTH-1:0]       gain,          // g * MODULUS * 2^16
+  input  logic signed [BOW_WIDTH-1:0] bow,           // h * 2^16
+  output logic [6:0]                  code,
+  output logic [12:0]                 edge_residue   // residue behind the last reference edge
+);
+
+  // ---------------------------------------------------------------- code sum
+  // Reference edge j takes acc(j-2). At rising edge k the accumulator still holds
+  // acc(k-1), which sets the code for edge k + 1. Units of 2^-16 / MODULUS^2 LSB:
+  //   linear  gain * (MODULUS - a)
+  //   bow     h * ((a - MODULUS/2)^2 - MODULUS^2/12)
+  logic signed [SUM_WIDTH-1:0] error;
+  logic signed [SUM_WIDTH-1:0] linear;
+  logic signed [SUM_WIDTH-1:0] parabola;
+  logic signed [SUM_WIDTH-1:0] bow_term;
+  logic signed [SUM_WIDTH-1:0] sum;
+  logic signed [14:0]          centred;
+
+  assign centred  = 15'(residue) - 15'(HALF_MODULUS);
+  assign linear   = SUM_WIDTH'(gain) * SUM_WIDTH'(13'(MODULUS) - residue);
+  assign parabola = SUM_WIDTH'(centred) * SUM_WIDTH'(centred) - SUM_WIDTH'(BOW_OFFSET);
+  assign bow_term = SUM_WIDTH'(bow) * parabola;
+  assign sum      = linear + bow_term + error;
+
+  // ---------------------------------------------------------------- rounding
+  // Round half up by whole units of 9 * 2^38, then divide by 9 as w * 7282 >> 16,
+  // which is exact for w below 32760.
+  logic signed [SUM_WIDTH-1:0] biased;
+  logic signed [SUM_WIDTH-1:0] whole;
+  logic [31:0]                 nearest;
+  logic signed [SUM_WIDTH-1:0] rest;
+  logic                        low;
+  logic                        high;
+
+  assign biased  = sum + (SUM_WIDTH'(9) <<< (UNIT_SHIFT - 1));
+  assign whole   = biased >>> UNIT_SHIFT;
+  assign nearest = (32'(whole[13:0]) * 32'd7282) >> 16;
+  assign low     = whole < 0;
+  assign high    = !low && nearest > 32'd127;
+  assign rest    = sum - (SUM_WIDTH'(signed'(nearest)) * SUM_WIDTH'(9) <<< UNIT_SHIFT);
+
+  // ---------------------------------------------------------------- rising edge
+  // A saturated code drops its error, so the feedback cannot wind up at the range ends.
+  logic [6:0]  code_next;
+  logic [12:0] code_residue;
+
+  always_ff @(posedge clk) begin
+    if (rst) begin
+      code_next    <= '0;
+      error        <= '0;
+      code_residue <= '0;
+      edge_residue <= '0;
+    end else begin
+      if (low) begin
+        code_next <= 7'd0;
+        error     <= '0;
+      end else if (high) begin
+        code_next <= 7'd127;
+        error     <= '0;
+      end else begin
+        code_next <= nearest[6:0];
+        error     <= rest;
+      end
+      code_residue <= residue;
+      edge_residue <= code_residue;
+    end
+  end
+
+  // ---------------------------------------------------------------- falling edge
+  // The code changes one reference cycle behind the ratio. Only a register copy
+  // crosses the half period.
+  always_ff @(negedge clk) begin
+    if (rst)
+      code <= '0;
+    else
+      code <= code_next;
+  end
+
+endmodule

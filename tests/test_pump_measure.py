@@ -1,0 +1,214 @@
+# ---------------------------------------------------------------------------
+# tests/test_pump_measure.py  detector, pump and bias measurements
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from natiq import pump_measure as pm
+from natiq.measure import MeasureError
+
+REFERENCE = 96e6
+PERIOD = 1 / REFERENCE
+
+
+START = PERIOD
+
+
+def pulse_train(widths, current, start=START, step=1e-12):
+    """A current that is on for widths[k] from the start of cycle k."""
+    time = np.arange(0, start + len(widths) * PERIOD + PERIOD, step)
+    value = np.zeros_like(time)
+    for cycle, width in enumerate(widths):
+        begin = start + cycle * PERIOD
+        value[(time >= begin) & (time < begin + width)] = current
+    return time, value
+
+
+# ---------------------------------------------------------------- static currents
+
+def test_mismatch_of_known_currents():
+    voltage = np.linspace(0.3, 1.5, 25)
+    up = np.full_like(voltage, 210e-6)
+    down = np.full_like(voltage, 190e-6)
+    assert pm.window_mismatch_pct(voltage, up, down, 0.35, 1.45) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("low_side, high_side, expected", [(5.0, -8.0, -8.0), (-8.0, 5.0, -8.0), (8.0, -5.0, 8.0)])
+def test_mismatch_picks_the_worst_end_in_either_order(low_side, high_side, expected):
+    voltage = np.linspace(0.3, 1.5, 25)
+    mismatch = np.interp(voltage, [0.35, 1.45], [low_side, high_side])
+    down = np.full_like(voltage, 200e-6)
+    up = down * (200 + mismatch) / (200 - mismatch)
+    assert pm.window_mismatch_pct(voltage, up, down, 0.35, 1.45) == pytest.approx(expected, rel=1e-6)
+
+
+def test_mismatch_ignores_points_outside_the_window():
+    voltage = np.linspace(0.2, 1.6, 29)
+    up = np.where(voltage > 1.5, 100e-6, 200e-6)
+    down = np.full_like(voltage, 200e-6)
+    assert pm.window_mismatch_pct(voltage, up, down, 0.35, 1.45) == pytest.approx(0.0)
+
+
+def test_mismatch_needs_a_sweep_over_the_window():
+    voltage = np.linspace(0.5, 1.5, 21)
+    with pytest.raises(MeasureError):
+        pm.window_mismatch_pct(voltage, voltage * 0 + 1e-4, voltage * 0 + 1e-4, 0.35, 1.45)
+
+
+def test_mismatch_refuses_garbled_input():
+    voltage = np.linspace(0.3, 1.5, 25)
+    up = np.full_like(voltage, 200e-6)
+    up[4] = np.nan
+    with pytest.raises(MeasureError):
+        pm.window_mismatch_pct(voltage, up, np.full_like(voltage, 200e-6), 0.35, 1.45)
+    with pytest.raises(MeasureError):
+        pm.window_mismatch_pct(voltage, up[:10], np.full_like(voltage, 200e-6), 0.35, 1.45)
+    with pytest.raises(MeasureError):
+        pm.window_mismatch_pct(voltage, np.zeros_like(voltage), np.zeros_like(voltage), 0.35, 1.45)
+
+
+def test_value_at_interpolates_and_refuses_outside():
+    voltage = np.array([0.3, 0.9, 1.5])
+    current = np.array([100e-6, 200e-6, 300e-6])
+    assert pm.value_at(voltage, current, 0.6) == pytest.approx(150e-6)
+    with pytest.raises(MeasureError):
+        pm.value_at(voltage, current, 1.6)
+    with pytest.raises(MeasureError):
+        pm.value_at(voltage[::-1], current, 0.9)
+
+
+# ---------------------------------------------------------------- pulses and charge
+
+def test_pulse_widths_of_known_pulses():
+    time, value = pulse_train([250e-12, 300e-12], 1.8)
+    assert pm.pulse_widths(time, value, 0.9) == pytest.approx([250e-12, 300e-12], abs=2e-12)
+
+
+def test_pulse_widths_needs_a_whole_pulse():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(MeasureError):
+        pm.pulse_widths(time, np.where(time > 0.5e-9, 1.8, 0.0), 0.9)
+
+
+def test_cycle_charges_of_known_pulses():
+    time, value = pulse_train([100e-12, 200e-12, 100e-12], 200e-6)
+    edges = START + PERIOD * np.arange(3)
+    charges = pm.cycle_charges(time, value, edges, PERIOD)
+    assert charges == pytest.approx([20e-15, 40e-15, 20e-15], rel=0.02)
+
+
+def test_cycle_charges_keeps_the_sign():
+    time, value = pulse_train([100e-12], -200e-6)
+    assert pm.cycle_charges(time, value, [START], PERIOD)[0] == pytest.approx(-20e-15, rel=0.02)
+
+
+def test_cycle_charges_refuses_a_window_past_the_record():
+    time, value = pulse_train([100e-12], 200e-6)
+    with pytest.raises(MeasureError):
+        pm.cycle_charges(time, value, [time[-1]], PERIOD)
+    with pytest.raises(MeasureError):
+        pm.cycle_charges(time, value * np.nan, [START], PERIOD)
+
+
+def test_charge_gain_from_known_pulses():
+    # up is on for 250 ps plus the error, down for 250 ps
+    current = 200e-6
+    charges = {}
+    for error in (5e-12, -5e-12, 100e-12, -100e-12):
+        time, up = pulse_train([250e-12 + error], current)
+        _, down = pulse_train([250e-12], current)
+        charges[error] = (error, pm.cycle_charges(time, up - down, [START], PERIOD)[0])
+    small = pm.charge_gain(*charges[5e-12], *charges[-5e-12])
+    large = pm.charge_gain(*charges[100e-12], *charges[-100e-12])
+    assert small == pytest.approx(current, rel=0.05)
+    assert large == pytest.approx(current, rel=0.01)
+
+
+def test_charge_gain_shows_a_dead_zone():
+    # a pump that gives nothing below 10 ps of error
+    def charge(error):
+        return 200e-6 * np.sign(error) * max(abs(error) - 10e-12, 0.0)
+    small = pm.charge_gain(5e-12, charge(5e-12), -5e-12, charge(-5e-12))
+    large = pm.charge_gain(100e-12, charge(100e-12), -100e-12, charge(-100e-12))
+    assert small / large == pytest.approx(0.0)
+
+
+def test_charge_gain_refuses_swapped_errors():
+    with pytest.raises(MeasureError):
+        pm.charge_gain(-5e-12, -1e-15, 5e-12, 1e-15)
+    with pytest.raises(MeasureError):
+        pm.charge_gain(5e-12, np.nan, -5e-12, 1e-15)
+
+
+def test_transfer_must_rise_in_any_listed_order():
+    points = [(0.0, 1e-15), (5e-12, 2e-15), (-5e-12, 0.0), (100e-12, 21e-15), (-100e-12, -19e-15)]
+    pm.check_transfer(points)
+    pm.check_transfer(points[::-1])
+
+
+def test_transfer_refuses_a_fold_or_a_reversal():
+    with pytest.raises(MeasureError):
+        pm.check_transfer([(0.0, 0.0), (5e-12, 1.4e-12), (100e-12, 0.7e-12)])
+    with pytest.raises(MeasureError):
+        pm.check_transfer([(-100e-12, 20e-15), (100e-12, -20e-15)])
+    with pytest.raises(MeasureError):
+        pm.check_transfer([(0.0, float("nan")), (5e-12, 1e-15)])
+
+
+# ---------------------------------------------------------------- ripple and spur
+
+def test_tone_amplitude_of_a_known_ripple():
+    rng = np.random.default_rng(3)
+    time = np.sort(rng.uniform(0, 12 * PERIOD, 6000))
+    value = (0.9 + 2e3 * time + 50e-6 * np.sin(2 * np.pi * REFERENCE * time + 0.4)
+             + 30e-6 * np.sin(4 * np.pi * REFERENCE * time))
+    assert pm.tone_amplitude(time, value, REFERENCE, 8) == pytest.approx(50e-6, rel=0.02)
+
+
+def test_tone_amplitude_is_not_fooled_by_a_ramp():
+    time = np.linspace(0, 10 * PERIOD, 5001)
+    assert pm.tone_amplitude(time, 0.9 + 1e4 * time, REFERENCE, 8) < 1e-9
+
+
+def test_tone_amplitude_needs_enough_cycles():
+    time = np.linspace(0, 4 * PERIOD, 2001)
+    value = np.sin(2 * np.pi * REFERENCE * time)
+    with pytest.raises(MeasureError):
+        pm.tone_amplitude(time, value, REFERENCE, 8)
+    with pytest.raises(MeasureError):
+        pm.tone_amplitude(time, value * np.nan, REFERENCE, 2)
+
+
+def test_spur_of_a_known_deviation():
+    # 100 MHz/V times 1.92 mV is 192 kHz of deviation, a modulation index of 2e-3
+    assert pm.spur_dbc(100e6, 1.92e-3, REFERENCE) == pytest.approx(-60.0, abs=1e-6)
+    assert pm.spur_dbc(200e6, 1.92e-3, REFERENCE) == pytest.approx(-60.0 + 20 * np.log10(2), abs=1e-6)
+
+
+def test_spur_refuses_missing_values():
+    with pytest.raises(MeasureError):
+        pm.spur_dbc(100e6, 0.0, REFERENCE)
+    with pytest.raises(MeasureError):
+        pm.spur_dbc(float("nan"), 1e-5, REFERENCE)
+
+
+# ---------------------------------------------------------------- start-up
+
+def test_settling_of_a_known_exponential():
+    time = np.linspace(0, 5e-6, 5001)
+    value = 25e-6 * (1 - np.exp(-time / 0.2e-6))
+    assert pm.settling_time(time, value, 0.05, 25e-6) == pytest.approx(0.2e-6 * np.log(20), rel=0.01)
+
+
+def test_settling_from_above():
+    time = np.linspace(0, 5e-6, 5001)
+    value = 25e-6 * (1 + 3 * np.exp(-time / 0.2e-6))
+    assert pm.settling_time(time, value, 0.05, 25e-6) == pytest.approx(0.2e-6 * np.log(60), rel=0.01)
+
+
+def test_settling_refuses_a_stuck_start():
+    time = np.linspace(0, 5e-6, 5001)
+    with pytest.raises(MeasureError):
+        pm.settling_time(time, np.zeros_like(time), 0.05, 25e-6)
+    with pytest.raises(MeasureError):
+        pm.settling_time(time, np.zeros_like(time), 0.05, 0.0)
