@@ -60,6 +60,20 @@ def periods_in_cycles(oscillator_edges, divider_edges):
     return counts.astype(int)
 
 
+def ratios_at(time, levels, edges, supply, ahead=50e-12):
+    """The ratio N = 16 + d that the bits d3..d0 (columns of levels, MSB first) present just before each edge."""
+    time = _edges(time, "time")
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 2 or levels.shape != (time.size, 4) or not np.all(np.isfinite(levels)):
+        raise MeasureError("the bit levels must be four columns on the time points")
+    edges = _edges(edges, "edges")
+    if edges[0] - ahead < time[0] or edges[-1] > time[-1]:
+        raise MeasureError("an edge lies outside the run")
+    rows = np.searchsorted(time, edges - ahead)
+    bits = (levels[rows] > supply / 2).astype(int)
+    return 16 + bits @ np.array([8, 4, 2, 1])
+
+
 def count_errors(counts, expected):
     """Divider periods whose length differs from the expected ratio."""
     counts = np.asarray(counts)

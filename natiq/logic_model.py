@@ -29,6 +29,11 @@ def preset_gain(preset):
     return GAIN_LIMIT if preset & 0x8000 else (preset * 3) << 19
 
 
+def reset_code(gain_preset):
+    """The code of a cleared accumulator: the preset gain rounded to whole LSBs."""
+    return min((gain_preset + 128) >> 8, 127)
+
+
 def gain_lsb(gain):
     """Code LSBs per VCO period held by a gain register."""
     return gain / (MODULUS * 2**16)
@@ -58,8 +63,8 @@ class LoopLogic:
         self.residue = 0
         self.ratio_next = 9
         self.ratio = 9
-        self.code_next = 0
-        self.code = 0
+        self.code_next = reset_code(self.settings.gain_preset)
+        self.code = self.code_next
         self.error = 0
         self.code_residue = 0
         self.edge_residue = 0

@@ -95,6 +95,26 @@ def check_transfer(points):
         raise MeasureError("the pump's charge does not rise with the phase error")
 
 
+def zero_crossing(points):
+    """Phase error at which the charge a cycle is zero, interpolated between the two
+    neighbouring (phase, charge) points that bracket it."""
+    if len(points) < 2:
+        raise MeasureError("a zero crossing needs two points or more")
+    phases, charges = _series(*zip(*sorted(points)))
+    if np.any(np.diff(phases) <= 0):
+        raise MeasureError("two points share a phase error")
+    exact = np.nonzero(charges == 0)[0]
+    signs = np.sign(charges)
+    changes = np.nonzero(signs[:-1] * signs[1:] < 0)[0]
+    if exact.size + changes.size != 1:
+        raise MeasureError(f"the charge crosses zero {exact.size + changes.size} times, not once")
+    if exact.size:
+        return float(phases[exact[0]])
+    left = changes[0]
+    span = charges[left + 1] - charges[left]
+    return float(phases[left] - charges[left] * (phases[left + 1] - phases[left]) / span)
+
+
 # ---------------------------------------------------------------- ripple and spur
 
 def tone_amplitude(time, value, frequency, cycles, points=256):

@@ -72,13 +72,18 @@ module natiq_cosim (
     .gain_stuck    ()
   );
 
-  // Until the reference has clocked the logic, its registers are unknown to Icarus. The outputs
-  // then show the reset state, as a synthesizer whose logic has been held in reset would.
+  // Until the reference has clocked the logic in reset, its registers are unknown to Icarus. The
+  // outputs then show the reset state, as they would after a long reset.
   logic clocked = 1'b0;
 
-  always @(negedge control[2]) clocked <= 1'b1;
+  always @(negedge control[2])
+    if (control[1]) clocked <= 1'b1;
 
+  logic [8:0] preset_whole;
+  logic [6:0] reset_code;
+
+  assign preset_whole = 9'((17'(gain_preset) + 17'd128) >> 8);
+  assign reset_code   = preset_whole > 9'd127 ? 7'd127 : preset_whole[6:0];
   assign analog = clocked ? {code, ratio, band, icode, preset, trim}
-                          : {7'd0, 4'd9, 4'(band_value), 5'(icode_value), 2'(preset_value), 4'(trim_value)};
-
+                          : {reset_code, 4'd9, 4'(band_value), 5'(icode_value), 2'(preset_value), 4'(trim_value)};
 endmodule

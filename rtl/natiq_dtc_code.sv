@@ -8,6 +8,7 @@ module natiq_dtc_code
 (
   input  logic                        clk,
   input  logic                        rst,
+  input  logic [6:0]                  reset_code,    // code of a cleared accumulator
   input  logic [12:0]                 residue,       // accumulator, updated on the rising edge
   input  logic [GAIN_WIDTH-1:0]       gain,          // g * MODULUS * 2^16
   input  logic signed [BOW_WIDTH-1:0] bow,           // h * 2^16
@@ -57,7 +58,7 @@ module natiq_dtc_code
 
   always_ff @(posedge clk) begin
     if (rst) begin
-      code_next    <= '0;
+      code_next    <= reset_code;
       error        <= '0;
       code_residue <= '0;
       edge_residue <= '0;
@@ -82,7 +83,7 @@ module natiq_dtc_code
   // crosses the half period.
   always_ff @(negedge clk) begin
     if (rst)
-      code <= '0;
+      code <= reset_code;
     else
       code <= code_next;
   end

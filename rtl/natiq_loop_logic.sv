@@ -49,9 +49,19 @@ module natiq_loop_logic
     .ratio           (ratio)
   );
 
+  // ---------------------------------------------------------------- reset code
+  // The cleared accumulator asks for g LSBs at the first edges, so the code resets to the
+  // preset gain rounded, and the loop sees no jump when the reset is released.
+  logic [8:0] preset_whole;
+  logic [6:0] reset_code;
+
+  assign preset_whole = 9'((17'(gain_preset) + 17'd128) >> 8);
+  assign reset_code   = preset_whole > 9'd127 ? 7'd127 : preset_whole[6:0];
+
   natiq_dtc_code dtc_code (
     .clk          (clk),
     .rst          (rst),
+    .reset_code   (reset_code),
     .residue      (residue),
     .gain         (gain),
     .bow          (bow),

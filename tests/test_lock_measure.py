@@ -46,6 +46,20 @@ def test_counts_and_errors():
     assert lock.count_errors(counts, ratios[::-1]) == 4
 
 
+def test_ratios_read_msb_first():
+    time = np.linspace(0, 10e-9, 1001)
+    levels = np.zeros((time.size, 4))
+    levels[:, 0] = 1.8                              # d3
+    levels[time > 5e-9, 2] = 1.8                    # d1 from 5 ns: 26
+    levels[time <= 5e-9, 3] = 1.8                   # d0 up to 5 ns: 25
+    assert list(lock.ratios_at(time, levels, [2e-9, 8e-9], 1.8)) == [25, 26]
+    assert list(lock.ratios_at(time, levels[:, ::-1], [2e-9, 8e-9], 1.8)) == [16 + 8 + 1, 16 + 4 + 1]
+    with pytest.raises(MeasureError):
+        lock.ratios_at(time, levels[:, :3], [2e-9], 1.8)
+    with pytest.raises(MeasureError):
+        lock.ratios_at(time, levels, [20e-9], 1.8)
+
+
 def test_charge_and_correction_sign():
     time = np.linspace(0, 10 * PERIOD, 100001)
     reference = np.arange(11) * PERIOD

@@ -17,15 +17,17 @@ MODULUS = 6144
 CONTROL_WINDOW = (0.35, 1.45)
 PUMP_CODE = 16
 PUMP_STEP = 12.5e-6
-SETTLING_CYCLES = 200
+SETTLING_CYCLES = 150
 SETTLING_STEP = 100e-12
 SETTLING_MAX_STEP = 100e-12
-LATCH_START = 2.2
-XSPICE_TRTOL = 1
+LATCH_START = 1.1
+REFERENCE_SHIFT = 0.5
+RESET_RATIO = 25
+XSPICE_TRTOL = 3
 CLOSE_CYCLE = 3
 CORE_CYCLES = 10
 CORE_STEP = 20e-12
-CORE_STEP_CYCLE = 5
+CORE_STEP_CYCLE = 6
 
 SETTLING_CELLS = ["bias", "ref_buffer", "dtc", "pfd", "pump", "loop_filter"]
 ALL_CELLS = ["bias", "qvco", "coil", "lo_buffer", "div_tap", "cml_div23", "cml_to_cmos", "cmos_div23",
@@ -116,13 +118,12 @@ def settling_deck(plan):
     frequency = oscillator_expression(plan["curve"])
     return f"""
 .option method=trap
-.param fref={REFERENCE} tstep={CLOSE_CYCLE * PERIOD} step={SETTLING_STEP}
+.param fref={REFERENCE} shift={REFERENCE_SHIFT * PERIOD} tstep={(CLOSE_CYCLE + REFERENCE_SHIFT + 0.25) * PERIOD} step={SETTLING_STEP}
 
 * ---------------------------------------------------------------- supply and reference
 vsupply vdd 0 {{vdd}}
 vpower en 0 {{vdd}}
-vref refsource 0 sin({{vdd/2}} 0.4 {{fref}} 0 0 0)
-bstep refstep 0 v = {{vdd/2}} + 0.4*sin(2*pi*fref*(time - step*(time > tstep)))
+bstep refstep 0 v = {{vdd/2}} + 0.4*sin(2*pi*fref*(time - shift - step*(time > tstep)))
 rref refstep refin 50
 
 * ---------------------------------------------------------------- transistor blocks
@@ -161,7 +162,7 @@ alatch1 l_d1 l_load null null m1 null ratio_low
 alatch0 l_d0 l_load null null m0 null ratio_high
 .model latch_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10p t_fall=10p
 alatched [m3 m2 m1 m0] [n3 n2 n1 n0] latch_out
-{logic_lines(plan['logic'], plan['folder'], 1.25 * PERIOD)}
+{logic_lines(plan['logic'], plan['folder'], (REFERENCE_SHIFT + 0.75) * PERIOD)}
 .ic v(theta)={plan['theta']:.6f} v(drift)=0 {preset(plan['vctrl'])}
 .tran 5p {stop * 1e12:.1f}p 0 {SETTLING_MAX_STEP * 1e12:.0f}p
 .control
@@ -209,21 +210,17 @@ def settling_run(folder, plan):
 # ---------------------------------------------------------------------------
 WARM_UP = 14e-9
 ALIGN_STOP = 28e-9
+RESET_RELEASE = 0.75
 ALIGN_WINDOW = 6e-9
 MIXER_LOAD = "w=10 l=10"
 
 
-def core_deck(plan, shift, pump_on, step_time, stop, name):
-    """Every analog block on transistors. The reference runs from the start, shifted by shift (s), and is
-    delayed by CORE_STEP from step_time on; the divider leaves reset at WARM_UP, and the pump code steps
-    from 0 to its value at pump_on, as the sequencer's CLOSE does."""
-    logic = dict(plan["logic"], icode=0)
-    probes = " ".join(f"v(g_d{bit})" for bit in range(4))
-    code = int(plan["logic"]["icode"])
-    pump = "\n".join(f"vp_icode{bit} pump_icode{bit} 0 pwl(0 0 {pump_on * 1e12:.1f}p 0 {pump_on * 1e12 + 100:.1f}p {{vdd}})"
-                     f"\nrp_icode{bit} pump_icode{bit} pump{bit} 500" if code >> bit & 1 else
-                     f"vp_icode{bit} pump_icode{bit} 0 0\nrp_icode{bit} pump_icode{bit} pump{bit} 500"
-                     for bit in range(5))
+def core_deck(plan, shift, step_time, stop, name):
+    """Every analog block on transistors. The divider leaves reset at WARM_UP. The reference rests at its
+    mean, which keeps the AC-coupled buffer settled, starts rising at shift (s), and is delayed by
+    CORE_STEP from step_time on."""
+    logic = plan["logic"]
+    probes = " ".join(f"v(g_d{bit})" for bit in range(3, -1, -1))
     return f"""
 .include "{kit.CIRCUITS / 'oscillator.spice'}"
 .include "{kit.CIRCUITS / 'divider.spice'}"
@@ -233,7 +230,7 @@ def core_deck(plan, shift, pump_on, step_time, stop, name):
 * ---------------------------------------------------------------- supply and reference
 vsupply vdd 0 {{vdd}}
 vpower en 0 {{vdd}}
-bref refstep 0 v = {{vdd/2}} + 0.4*sin(2*pi*fref*(time - shift - step*(time > tstep)))
+bref refstep 0 v = {{vdd/2}} + 0.4*sin(2*pi*fref*(time - shift - step*(time > tstep)))*(time > shift)
 rref refstep refin 50
 
 * ---------------------------------------------------------------- blocks
@@ -241,7 +238,7 @@ xbias vdd 0 en ib_pump ib_cml1 ib_cml2 ib_vco bias
 xref vdd 0 refin refout clk ref_buffer
 xdtc vdd 0 refout {bus('code', 7)} {bus('trim', 4)} div refdel sign dtc
 xpfd vdd 0 refdel div up upb dn dnb wide pfd
-xpump vdd 0 ib_pump up upb dn dnb {bus('pump', 5)} pumpout pump
+xpump vdd 0 ib_pump up upb dn dnb {bus('icode', 5)} pumpout pump
 vfilter pumpout filterin 0
 xfilter vdd 0 filterin vctrl preset1 preset0 loop_filter
 xosc vdd 0 vctrl {bus('band', 4)} ib_vco lo_ip lo_in lo_qp lo_qn tap_p tap_n oscillator
@@ -254,8 +251,7 @@ xmixqn lo_qn 0 sky130_fd_pr__cap_mim_m3_1 {MIXER_LOAD}
 * ---------------------------------------------------------------- sequencer steps played by the bench
 vdivreset divreset_source 0 pwl(0 {{vdd}} {WARM_UP * 1e12:.1f}p {{vdd}} {WARM_UP * 1e12 + 100:.1f}p 0)
 rdivreset divreset_source divreset 500
-{pump}
-{logic_lines(logic, plan['folder'], 0.75 * PERIOD + shift)}
+{logic_lines(logic, plan['folder'], shift + RESET_RELEASE * PERIOD)}
 
 .ic v(xosc.ip)=1.0 v(xosc.in)=0.9 {preset(plan['vctrl'])}
 .tran 4p {stop * 1e12:.1f}p 0 8p
@@ -266,8 +262,8 @@ wrdata {name}.txt v(refdel) v(div) v(tap_p) i(vfilter) i(vsupply) {probes}
 """
 
 
-def core_run(folder, plan, shift, pump_on, step_time, stop, name):
-    ngspice.simulate(folder, name, core_deck(plan, shift, pump_on, step_time, stop, name), ALL_CELLS, timeout=3000)
+def core_run(folder, plan, shift, step_time, stop, name):
+    ngspice.simulate(folder, name, core_deck(plan, shift, step_time, stop, name), ALL_CELLS, timeout=3000)
     table = ngspice.read_table(folder / f"{name}.txt", 9)
     supply = kit.vdd()
     time = table[:, 0]
@@ -284,45 +280,40 @@ def core_run(folder, plan, shift, pump_on, step_time, stop, name):
 
 def expected_ratios(run, supply):
     """For each divider period, the ratio that the logic presented at the divider edge that opened it."""
-    time = run["time"]
-    ratios = []
-    for edge in run["divider"][:-1]:
-        row = np.searchsorted(time, edge - 50e-12)
-        bits = (run["bits"][row] > supply / 2).astype(int)
-        ratios.append(16 + 8 * bits[0] + 4 * bits[1] + 2 * bits[2] + bits[3])
-    return np.array(ratios)
+    return lock_measure.ratios_at(run["time"], run["bits"], run["divider"][:-1], supply)
 
 
 def core_figures(folder, plan, cycles):
-    """A short run with the pump off finds the first divider edge and the oscillator's frequency in the
-    whole core. The second run shifts the reference so that a delayed reference edge meets that divider
-    edge, trims vctrl to the channel, turns the pump on and delays the reference by CORE_STEP from
-    cycle CORE_STEP_CYCLE on."""
+    """A short run without the reference finds the first divider edge and the oscillator's frequency in
+    the whole core. The second run starts the reference so that its third delayed edge, the first that
+    follows the accumulator, meets the third divider edge, with vctrl trimmed to the channel, and delays
+    the reference by CORE_STEP from cycle CORE_STEP_CYCLE on."""
     started = cpu_seconds()
     supply = kit.vdd()
 
-    quiet = dict(plan, logic=dict(plan["logic"], icode=0))
-    first = core_run(folder, quiet, 0.0, 1.0, 1.0, ALIGN_STOP, "core_align")
+    first = core_run(folder, plan, 1.0, 1.0, ALIGN_STOP, "core_align")
     divider = first["divider"][first["divider"] > WARM_UP]
     settled = first["oscillator"][first["oscillator"] > WARM_UP - ALIGN_WINDOW]
-    if divider.size == 0 or settled.size < 3 or first["reference"].size < 2:
-        raise ngspice.SimulationError("the alignment run gave no divider edge, no oscillation or no reference")
+    if divider.size == 0 or settled.size < 3:
+        raise ngspice.SimulationError("the alignment run gave no divider edge or no oscillation")
     settled = settled[settled < divider[0]]
     frequency = (settled.size - 1) / (settled[-1] - settled[0])
     slope = float(plan["curve"].deriv()(plan["vctrl"]))
     change = plan["channel"] * 1e6 / frequency - 1
     trimmed = dict(plan, vctrl=plan["vctrl"] + change * frequency / slope)
 
-    # the trimmed oscillator reaches the first divider edge earlier by its share of the phase run so far
-    meeting = divider[0] - change * divider[0]
-    before = first["reference"][first["reference"] <= divider[0]]
-    shift = (meeting - before[-1]) % PERIOD if before.size else (meeting - first["reference"][0]) % PERIOD
-    pump_on = meeting + 0.3 * PERIOD
-    step_time = meeting + (CORE_STEP_CYCLE + 0.5) * PERIOD
-    stop = meeting + (cycles + 1.5) * PERIOD
+    # The trimmed oscillator reaches the first divider edge earlier by its share of the phase run so far.
+    # Two periods at the reset ratio follow, and the delayed edge then carries the code of a cleared
+    # accumulator, about g.
+    meeting = divider[0] - change * divider[0] + 2 * RESET_RATIO / (plan["channel"] * 1e6)
+    delay = float(np.interp(float(plan["logic"]["gain"]), np.arange(plan["delays"].size), plan["delays"]))
+    shift = meeting - delay - 2 * PERIOD
+    step_time = shift + (CORE_STEP_CYCLE + 0.5) * PERIOD
+    stop = shift + (cycles + 2.5) * PERIOD
 
-    run = core_run(folder, trimmed, shift, pump_on, step_time, stop, "core")
+    run = core_run(folder, trimmed, shift, step_time, stop, "core")
     figures = {"cpu": cpu_seconds() - started, "core_frequency": frequency, "vctrl": trimmed["vctrl"]}
+    meeting = shift
 
     # count over the periods after the first aligned edge
     edges = run["divider"][run["divider"] > meeting - PERIOD / 2]
@@ -336,10 +327,12 @@ def core_figures(folder, plan, cycles):
     affected = run["reference"][run["reference"] > step_time]
     if affected.size == 0:
         raise measure.MeasureError("no reference edge follows the step")
+    # the first cycle carries the reset kick, so the trend starts after it
     step_cycle = int(np.searchsorted(bounds, affected[0])) - 1
-    figures["correction_sign"] = lock_measure.correction_sign(charges, step_cycle, CORE_STEP, plan["icp"])
-    figures["step_charge_fc"] = lock_measure.step_charge(charges, step_cycle) * 1e15
-    figures["charges"] = charges
+    figures["correction_sign"] = lock_measure.correction_sign(charges[1:], step_cycle - 1, CORE_STEP, plan["icp"])
+    figures["step_charge_fc"] = lock_measure.step_charge(charges[1:], step_cycle - 1) * 1e15
+    figures["charges"] = charges[1:]
+    figures["step_cycle"] = step_cycle - 1
 
     # supply power over the same cycles
     inside = (run["time"] >= bounds[0]) & (run["time"] <= bounds[-1])
@@ -406,7 +399,7 @@ def settling_gap(settled, params):
     share of the step. Both are taken against their own mean over the last 20 cycles."""
     from natiq import edge_model
     _, measured = lock_measure.phase_errors(settled["divider"], settled["reference"], PERIOD)
-    step_index = CLOSE_CYCLE
+    step_index = CLOSE_CYCLE + 1
     run = edge_model.simulate(params, measured.size, edge_model.Start(vctrl=params.v0, step=SETTLING_STEP,
                                                                        step_cycle=step_index))
     modelled = run.phase_error[:measured.size]
@@ -414,6 +407,44 @@ def settling_gap(settled, params):
     modelled = modelled - np.mean(modelled[-20:])
     window = slice(step_index + 1, measured.size)
     return float(np.max(np.abs(measured[window] - modelled[window])) / SETTLING_STEP)
+
+
+def core_gap(core, params):
+    """Largest gap between the model's and the core run's extra charge a cycle after the reference step,
+    as a share of the pump current times the step."""
+    from natiq import edge_model
+    charges = core["charges"]
+    step_cycle = core["step_cycle"]
+    cycles = charges.size + 1
+    plain = edge_model.simulate(params, cycles + 1, edge_model.Start(vctrl=params.v0))
+    stepped = edge_model.simulate(params, cycles + 1, edge_model.Start(vctrl=params.v0, step=CORE_STEP,
+                                                                     step_cycle=step_cycle + 1))
+    modelled = (stepped.pump_charge - plain.pump_charge)[1:cycles]
+    measured = charges[step_cycle:] - np.polyval(np.polyfit(np.arange(step_cycle), charges[:step_cycle], 1),
+                                                 np.arange(step_cycle, charges.size))
+    scale = params.icp_up * CORE_STEP
+    return float(np.max(np.abs(measured - modelled[step_cycle:charges.size])) / scale)
+
+
+def model_gaps(folder, plan, settled, core):
+    from natiq.benches import model
+    frequency, response = model.filter_response(folder)
+    filter_values, _ = model.fitted_filter(frequency, response)
+    filter_values = filter_values.loaded(plan["varactor"])
+    currents, _ = model.pump_currents(folder)
+    icp = float(currents[int(plan["logic"]["icode"])])
+    params = model_params(plan, filter_values, icp, icp)
+    return {"settling": settling_gap(settled, params), "core": core_gap(core, params)}
+
+
+def start_phase(delays, gain, channel):
+    """The fitted divider's phase at the start. The logic leaves reset after the first reference edge, so
+    the two divider periods up to edge 2 run at the reset ratio of 25 while the DTC holds the reset code,
+    about g. Edge 2 then meets its delayed reference edge, and later edges follow the accumulator."""
+    vco_period = 1 / (channel * 1e6)
+    delay = float(np.interp(gain, np.arange(delays.size), delays))
+    first = (REFERENCE_SHIFT + 2) * PERIOD + delay - 2 * RESET_RATIO * vco_period
+    return -first / PERIOD
 
 
 def plan_for(folder, channel):
@@ -439,8 +470,7 @@ def plan_for(folder, channel):
         "icp": icode * PUMP_STEP,
         "lsb": lsb,
         "delays": delays,
-        # the divider edge where the delayed reference edge falls at the first code, g
-        "theta": -float(np.interp(gain, np.arange(delays.size), delays)) / PERIOD,
+        "theta": start_phase(delays, gain, channel),
         "logic": {"channel": channel, "gain": f"{gain:.6f}", "mu": 6, "lms": 1, "band": band,
                   "icode": icode, "preset": 0, "trim": 8},
     }
@@ -466,20 +496,25 @@ def main():
         plan = plan_for(folder, arguments.channel)
         ngspice.emit("band", plan["band"])
         ngspice.emit("lock_vctrl_v", plan["vctrl"], "V")
-        if arguments.whole:
-            figures = core_figures(folder, plan, 40)
-        else:
+        ngspice.emit("plan_cpu_s", cpu_seconds(), "s")
+        if not arguments.whole:
             settled = settling_run(folder, plan)
-            ngspice.emit("lock_ppm", settled["lock_ppm"], "ppm, settling run")
-            ngspice.emit("phase_error_ps", settled["phase_error_ps"], "ps, settling run")
+            ngspice.emit("lock_ppm", settled["lock_ppm"], "ppm, settling run, schematic")
+            ngspice.emit("phase_error_ps", settled["phase_error_ps"], "ps, settling run, schematic")
             ngspice.emit("settling_cpu_s", settled["cpu"], "s")
-            figures = core_figures(folder, plan, CORE_CYCLES)
-        ngspice.emit("count_errors", figures["count_errors"], "whole transistor core")
-        ngspice.emit("correction_sign", figures["correction_sign"], "whole transistor core")
-        ngspice.emit("step_charge_fc", figures["step_charge_fc"], "fC per cycle")
-        ngspice.emit("power_mw", figures["power_mw"], "mW, whole transistor core")
-        ngspice.emit("core_start_error_ps", figures["start_error_ps"], "ps")
-        ngspice.emit("core_cpu_s", figures["cpu"], "s")
+        core = core_figures(folder, plan, 40 if arguments.whole else CORE_CYCLES)
+        ngspice.emit("count_errors", core["count_errors"], "whole transistor core, schematic")
+        ngspice.emit("counted_periods", core["periods"])
+        ngspice.emit("correction_sign", core["correction_sign"], "whole transistor core, schematic")
+        ngspice.emit("step_charge_fc", core["step_charge_fc"], "fC a cycle")
+        ngspice.emit("power_mw", core["power_mw"], "mW, whole transistor core, schematic")
+        ngspice.emit("core_start_error_ps", core["errors_ps"][0], "ps")
+        ngspice.emit("core_cpu_s", core["cpu"], "s")
+        if not arguments.whole:
+            gap = model_gaps(folder, plan, settled, core)
+            ngspice.emit("settling_model_error_pct", gap["settling"] * 100, "%")
+            ngspice.emit("core_model_error_pct", gap["core"] * 100, "%")
+            ngspice.emit("model_error_pct", max(gap.values()) * 100, "%, model against schematic runs")
     except (ngspice.SimulationError, measure.MeasureError, rtl.RtlError) as error:
         sys.exit(f"loop: {error}")
 

@@ -218,6 +218,14 @@ def lock_run(folder, offset):
     return amplitude, wave
 
 
+def lock_point(wave, supply):
+    """Mean phase error and charge a cycle of a lock run, after the first cycles."""
+    reference, divider = _edges(wave, supply)
+    charges = pm.cycle_charges(wave["time"], wave["current"], reference, PERIOD)
+    cycles = slice(SKIP, None)
+    return float(np.mean(divider[cycles] - reference[cycles])), float(np.mean(charges[cycles]))
+
+
 def largest_kvco(folder, kvco=None):
     """The VCO bench's largest Kvco at this corner in Hz/V, or the given value in MHz/V."""
     if kvco is not None:
@@ -258,9 +266,14 @@ def main(argv=None):
     large = pm.charge_gain(*charges[LARGE], *charges[-LARGE])
     ngspice.emit("small_gain_ratio", small / large)
 
-    # reference spur in lock
+    # static offset, the lock run adding a point near the zero of the charge
     offset = charges[0.0][0] - charges[0.0][1] / small
-    amplitude, _ = lock_run(folder, offset)
+    amplitude, lock = lock_run(folder, offset)
+    points = list(charges.values()) + [lock_point(lock, supply)]
+    ngspice.emit("net_charge_fc", charges[0.0][1] * 1e15, "fC")
+    ngspice.emit("static_offset_ps", pm.zero_crossing(points) * 1e12, "ps")
+
+    # reference spur in lock
     kvco = largest_kvco(folder, arguments.kvco)
     ngspice.emit("ref_spur_dbc", pm.spur_dbc(kvco, amplitude, REFERENCE), "dBc")
     ngspice.emit("reset_ps", reset_pulse(wave, reference, supply) * 1e12, "ps")

@@ -2,6 +2,7 @@
 # natiq/benches/vco.py  QVCO band, gain and quadrature bench
 # ---------------------------------------------------------------------------
 import csv
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -329,6 +330,16 @@ def _write_table(path, results):
 def main():
     folder = ngspice.run_folder("vco")
     supply = kit.vdd()
+
+    # A mismatch sample is judged on quadrature alone, so it runs the end bands and their start-ups.
+    if os.environ.get("SIGNOFF_SEED"):
+        results = _characterise(folder, [BANDS[0], BANDS[-1]], WINDOW, "bands", processes=2)
+        startups = _startups(folder, results, supply)
+        leads = [lead for result in results.values() for lead in result["quadrature"]]
+        leads += [lead for pair in startups.values() for lead in pair]
+        ngspice.emit("iq_error_deg", quadrature_error_deg(leads), "deg, end bands and start-ups")
+        return
+
     results = _characterise(folder, BANDS, WINDOW, "bands", processes=4)
     startups = _startups(folder, results, supply)
     _write_table(folder / "vco_table.csv", results)
