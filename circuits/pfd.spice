@@ -87,18 +87,19 @@ xnrstb    rstb   rst    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 a
 
 * -------------------- output drivers
 * Each output passes two stages from the flop, one of them a transmission gate on the
-* true side, so that a pair crosses together. 32/16 drives about 0.3 pF of switch and
-* dummy gates in the pump.
-xnoupt    upx    vdd    qub    vss  sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpoupt    upx    vss    qub    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* true side, so that a pair crosses together. 32/16 drives the switch and dummy gates
+* in the pump (up to 0.3 pF). The 4/8 gates balance the two paths, which sets the
+* pump's net charge at aligned edges (a 5/10 gate adds about 2.5 fC a cycle).
+xnoupt    upx    vdd    qub    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpoupt    upx    vss    qub    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpoup2    up     upx    vdd    vdd  sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xnoup2    up     upx    vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpoupb1   upbx   qub    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnoupb1   upbx   qub    vss    vss  sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpoupb2   upb    upbx   vdd    vdd  sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xnoupb2   upb    upbx   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnodnt    dnx    vdd    qdb    vss  sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpodnt    dnx    vss    qdb    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnodnt    dnx    vdd    qdb    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpodnt    dnx    vss    qdb    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpodn2    dn     dnx    vdd    vdd  sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xnodn2    dn     dnx    vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpodnb1   dnbx   qdb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

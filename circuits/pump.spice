@@ -6,8 +6,8 @@
 * -------------------- reference mirrors
 * diode for the 25 uA from the bias cell, two 12.5 uA units
 xnref      ib     ib     vss    vss  sky130_fd_pr__nfet_01v8   w=24    l=2     m=2   ad=6.96 as=6.96 pd=48.58 ps=48.58
-* 25 uA into the PMOS diode, narrowed 5% to balance the pair at mid-window
-xnpref     pbias  ib     vss    vss  sky130_fd_pr__nfet_01v8   w=22.75 l=2     m=2   ad=6.597 as=6.597 pd=46.08 ps=46.08
+* 25 uA into the PMOS diode, narrowed 4.6% to balance the pair at mid-window
+xnpref     pbias  ib     vss    vss  sky130_fd_pr__nfet_01v8   w=22.9  l=2     m=2   ad=6.641 as=6.641 pd=46.38 ps=46.38
 * PMOS diode, two units
 xpref      pbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=48    l=2     m=2   ad=13.92 as=13.92 pd=96.58 ps=96.58
 
@@ -89,34 +89,41 @@ xnsrc0     nd     ng0    vss    vss  sky130_fd_pr__nfet_01v8   w=24    l=2      
 xpup       out    upb    pu     vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=0.35        ad=11.6 as=11.6 pd=80.58 ps=80.58
 * precharge: holds pu at the dump level while up is off, same size as the switch
 xppre      dump   up     pu     vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=0.35        ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 15 um: about 20 mV drop at 200 uA with out = 0.35 V
-xndn       out    dn     nd     vss  sky130_fd_pr__nfet_01v8   w=15    l=0.15        ad=4.35 as=4.35 pd=30.58 ps=30.58
+* The down pair mirrors the up pair: a low-threshold device with a large gate that
+* conducts only near the top of its swing. The width sets the balance of the up and
+* down windows (about 0.35 fC a cycle for every um), and 50 um holds the net charge
+* at aligned edges within 1 fC of zero.
+xndn       out    dn     nd     vss  sky130_fd_pr__nfet_01v8_lvt w=50    l=0.35        ad=14.5 as=14.5 pd=100.6 ps=100.6
 * precharge, same size as the switch
-xnpre      dump   dnb    nd     vss  sky130_fd_pr__nfet_01v8   w=15    l=0.15        ad=4.35 as=4.35 pd=30.58 ps=30.58
-* Dummy gates give up, upb, dn and dnb the same load, so that the detector's
-* outputs switch together.
+xnpre      dump   dnb    nd     vss  sky130_fd_pr__nfet_01v8_lvt w=50    l=0.35        ad=14.5 as=14.5 pd=100.6 ps=100.6
+* Small dummies on the rails complete each line's load, NMOS on the up lines and
+* PMOS on the down lines. A large PMOS dummy would hold dn slow over most of its
+* swing and open the down switch about 15 ps early.
 xdup       vss    up     vss    vss  sky130_fd_pr__nfet_01v8   w=15    l=0.15        ad=4.35 as=4.35 pd=30.58 ps=30.58
 xdupb      vss    upb    vss    vss  sky130_fd_pr__nfet_01v8   w=15    l=0.15        ad=4.35 as=4.35 pd=30.58 ps=30.58
-xddn       vdd    dn     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=0.35        ad=11.6 as=11.6 pd=80.58 ps=80.58
-xddnb      vdd    dnb    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=0.35        ad=11.6 as=11.6 pd=80.58 ps=80.58
+xddn       vdd    dn     vdd    vdd  sky130_fd_pr__pfet_01v8   w=15    l=0.15        ad=4.35 as=4.35 pd=30.58 ps=30.58
+xddnb      vdd    dnb    vdd    vdd  sky130_fd_pr__pfet_01v8   w=15    l=0.15        ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * -------------------- dump follower
 * Complementary pairs hold dump at the level of out, so that pu and nd see no step when
 * the switches change over. The follower also carries the up/down mismatch while both
-* are off, and its offset (that current over about 0.7 mS) times the 0.7 pF on pu and nd
-* is the pump's main net charge per cycle.
-* 25 uA tail; the NMOS pair covers the upper half of the window
-xntail     tn     ib     vss    vss  sky130_fd_pr__nfet_01v8   w=24    l=2     m=2   ad=6.96 as=6.96 pd=48.58 ps=48.58
-xna1       fa     out    tn     vss  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5         ad=1.16 as=1.16 pd=8.58 ps=8.58
-xna2       dump   dump   tn     vss  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5         ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa1       fa     fa     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5         ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa2       dump   fa     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5         ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 25 uA tail; the PMOS pair covers the lower half
-xptail     tp     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=48    l=2     m=2   ad=13.92 as=13.92 pd=96.58 ps=96.58
-xpb1       fb     out    tp     vdd  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5         ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpb2       dump   dump   tp     vdd  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5         ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnb1       fb     fb     vss    vss  sky130_fd_pr__nfet_01v8   w=2     l=0.5         ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb2       dump   fb     vss    vss  sky130_fd_pr__nfet_01v8   w=2     l=0.5         ad=0.58 as=0.58 pd=4.58 ps=4.58
+* are off, and its offset times the 0.7 pF on pu and nd reaches out each cycle. With
+* 25 uA tails the offset ran from -11 mV at ss to +6 mV at ff, 12 fC a cycle apart.
+* Tails of about 100 uA and devices four times as wide hold it within a few mV.
+* L = 0.5 gives about 100 uA from the 25 uA diodes with a quarter of their gate area
+xntail     tn     ib     vss    vss  sky130_fd_pr__nfet_01v8   w=24    l=0.5   m=2   ad=6.96 as=6.96 pd=48.58 ps=48.58
+* NMOS pair, upper half of the window
+xna1       fa     out    tn     vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.5         ad=4.64 as=4.64 pd=32.58 ps=32.58
+xna2       dump   dump   tn     vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.5         ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpa1       fa     fa     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.5         ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpa2       dump   fa     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.5         ad=4.64 as=4.64 pd=32.58 ps=32.58
+* same for the PMOS tail
+xptail     tp     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=48    l=0.5   m=2   ad=13.92 as=13.92 pd=96.58 ps=96.58
+* PMOS pair, lower half
+xpb1       fb     out    tp     vdd  sky130_fd_pr__pfet_01v8_lvt w=32    l=0.5         ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpb2       dump   dump   tp     vdd  sky130_fd_pr__pfet_01v8_lvt w=32    l=0.5         ad=9.28 as=9.28 pd=64.58 ps=64.58
+xnb1       fb     fb     vss    vss  sky130_fd_pr__nfet_01v8   w=8     l=0.5         ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnb2       dump   fb     vss    vss  sky130_fd_pr__nfet_01v8   w=8     l=0.5         ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 0.85 pF holds dump through the switching and sets the follower's dominant pole
 xcdump     dump   vss    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

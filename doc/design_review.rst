@@ -105,13 +105,16 @@ stands in ``signoff/pending`` as well.
      - serious
      - prog_latch loads after the cells have read and before the bits change, and the latency is
        measured from d to the changed period.
-     - Divider bench ``latency_edges`` and ``count_errors``, loop bench ``count_errors`` on the
-       whole core against the ratio presented one divider edge before.
-     - see section 2
+     - Divider bench ``latency_edges`` (own row divider_latency) and ``count_errors``, loop bench
+       ``count_errors`` on the whole core against the ratio presented one divider edge before.
+     - fixed: prog_latch is clocked by cell 3's modulus output, three VCO cycles before div, and the
+       latency is 2 edges for b0 and b1 at tt, ss and ff
    * - 12
      - A 4-bit flop trim of 1 ps steps covers only +/-8 ps, while 5% pump mismatch with a 400 ps
        reset moves the balance point by 20 ps and leaves a -29 dBc spur.
      - serious
      - A wider trim at the same step, and the worst mismatch offset in the frac_spur model.
-     - DTC bench ``flop_offset_ps`` and ``trim_step_ps``; frac_spur with the mismatch seeds.
-     - still open (listed in ``signoff/pending``)
+     - DTC bench ``flop_offset_ps`` and ``trim_step_ps``, pump bench ``static_offset_ps``;
+       frac_spur with the mismatch seeds.
+     - still open (listed in ``signoff/pending``): the pump's static offset is now 0.3 to 3 ps at
+       code 16, but the trim still reaches only about -9.6 to +2.5 ps at ff

@@ -155,6 +155,36 @@ def test_transfer_refuses_a_fold_or_a_reversal():
         pm.check_transfer([(0.0, float("nan")), (5e-12, 1e-15)])
 
 
+def test_zero_crossing_of_a_known_offset():
+    # 200 uA per ps of error, zero at -8 ps
+    points = [(phase, 200e-6 * (phase + 8e-12)) for phase in (0.0, 5e-12, -5e-12, 100e-12, -100e-12)]
+    assert pm.zero_crossing(points) == pytest.approx(-8e-12, rel=1e-6)
+    assert pm.zero_crossing(points[::-1]) == pytest.approx(-8e-12, rel=1e-6)
+
+
+def test_zero_crossing_uses_the_nearest_bracket():
+    # steeper near zero, so a line through the outer points would miss
+    points = [(-100e-12, -12e-15), (-5e-12, -0.5e-15), (-2e-12, 0.4e-15), (0.0, 1e-15), (100e-12, 21e-15)]
+    assert pm.zero_crossing(points) == pytest.approx(-5e-12 + 3e-12 * 0.5 / 0.9, rel=1e-6)
+
+
+def test_zero_crossing_on_a_point():
+    assert pm.zero_crossing([(5e-12, 1e-15), (0.0, 0.0), (-5e-12, -1e-15)]) == 0.0
+
+
+def test_zero_crossing_refuses_no_or_several_crossings():
+    with pytest.raises(MeasureError):
+        pm.zero_crossing([(0.0, 1e-15), (5e-12, 2e-15), (-5e-12, 0.5e-15)])
+    with pytest.raises(MeasureError):
+        pm.zero_crossing([(-5e-12, -1e-15), (0.0, 1e-15), (5e-12, -1e-15)])
+    with pytest.raises(MeasureError):
+        pm.zero_crossing([(0.0, float("nan")), (5e-12, 1e-15)])
+    with pytest.raises(MeasureError):
+        pm.zero_crossing([(0.0, -1e-15), (0.0, 1e-15)])
+    with pytest.raises(MeasureError):
+        pm.zero_crossing([(0.0, 1e-15)])
+
+
 # ---------------------------------------------------------------- ripple and spur
 
 def test_tone_amplitude_of_a_known_ripple():

@@ -17,7 +17,7 @@ MODULUS = 6144
 CONTROL_WINDOW = (0.35, 1.45)
 PUMP_CODE = 16
 PUMP_STEP = 12.5e-6
-SETTLING_CYCLES = 150
+SETTLING_CYCLES = 400
 SETTLING_STEP = 100e-12
 SETTLING_MAX_STEP = 100e-12
 LATCH_START = 1.1
@@ -183,7 +183,7 @@ def _whole_cycles(time, phase):
 
 def settling_run(folder, plan):
     started = cpu_seconds()
-    ngspice.simulate(folder, "settling", settling_deck(plan), SETTLING_CELLS, timeout=3000)
+    ngspice.simulate(folder, "settling", settling_deck(plan), SETTLING_CELLS, timeout=5400)
     table = ngspice.read_table(folder / "settling.txt", 7)
     supply = kit.vdd()
     time = table[:, 0]
@@ -211,7 +211,6 @@ def settling_run(folder, plan):
 WARM_UP = 14e-9
 ALIGN_STOP = 28e-9
 RESET_RELEASE = 0.75
-ALIGN_WINDOW = 6e-9
 MIXER_LOAD = "w=10 l=10"
 
 
@@ -263,7 +262,7 @@ wrdata {name}.txt v(refdel) v(div) v(tap_p) i(vfilter) i(vsupply) {probes}
 
 
 def core_run(folder, plan, shift, step_time, stop, name):
-    ngspice.simulate(folder, name, core_deck(plan, shift, step_time, stop, name), ALL_CELLS, timeout=3000)
+    ngspice.simulate(folder, name, core_deck(plan, shift, step_time, stop, name), ALL_CELLS, timeout=5400)
     table = ngspice.read_table(folder / f"{name}.txt", 9)
     supply = kit.vdd()
     time = table[:, 0]
@@ -284,35 +283,39 @@ def expected_ratios(run, supply):
 
 
 def core_figures(folder, plan, cycles):
-    """A short run without the reference finds the first divider edge and the oscillator's frequency in
-    the whole core. The second run starts the reference so that its third delayed edge, the first that
-    follows the accumulator, meets the third divider edge, with vctrl trimmed to the channel, and delays
-    the reference by CORE_STEP from cycle CORE_STEP_CYCLE on."""
+    """Two short runs without the reference trim vctrl to the channel in the whole core and find the
+    first divider edge. The core run then starts the reference so that its third delayed edge, the first
+    that follows the accumulator, meets the third divider edge, and delays the reference by CORE_STEP
+    from cycle CORE_STEP_CYCLE on."""
     started = cpu_seconds()
     supply = kit.vdd()
 
-    first = core_run(folder, plan, 1.0, 1.0, ALIGN_STOP, "core_align")
-    divider = first["divider"][first["divider"] > WARM_UP]
-    settled = first["oscillator"][first["oscillator"] > WARM_UP - ALIGN_WINDOW]
-    if divider.size == 0 or settled.size < 3:
-        raise ngspice.SimulationError("the alignment run gave no divider edge or no oscillation")
-    settled = settled[settled < divider[0]]
-    frequency = (settled.size - 1) / (settled[-1] - settled[0])
-    slope = float(plan["curve"].deriv()(plan["vctrl"]))
-    change = plan["channel"] * 1e6 / frequency - 1
-    trimmed = dict(plan, vctrl=plan["vctrl"] + change * frequency / slope)
+    def first_edge(plan, name):
+        run = core_run(folder, plan, 1.0, 1.0, ALIGN_STOP, name)
+        divider = run["divider"][run["divider"] > WARM_UP]
+        # the divider loads the taps, so the frequency is read once it runs
+        settled = run["oscillator"][run["oscillator"] > WARM_UP + 1e-9]
+        settled = settled[settled < divider[0]] if divider.size else settled[:0]
+        if settled.size < 3:
+            raise ngspice.SimulationError(f"{name}: no divider edge or no oscillation")
+        return divider[0], (settled.size - 1) / (settled[-1] - settled[0])
 
-    # The trimmed oscillator reaches the first divider edge earlier by its share of the phase run so far.
-    # Two periods at the reset ratio follow, and the delayed edge then carries the code of a cleared
-    # accumulator, about g.
-    meeting = divider[0] - change * divider[0] + 2 * RESET_RATIO / (plan["channel"] * 1e6)
+    # the oscillator trimmed to the channel, then its first divider edge as it will be in the core run
+    _, frequency = first_edge(plan, "core_align")
+    slope = float(plan["curve"].deriv()(plan["vctrl"]))
+    trimmed = dict(plan, vctrl=plan["vctrl"] + (plan["channel"] * 1e6 - frequency) / slope)
+    divider, trimmed_frequency = first_edge(trimmed, "core_trimmed")
+
+    # Two periods at the reset ratio follow the first divider edge, and the third delayed edge then
+    # carries the code of a cleared accumulator, about g.
+    meeting = divider + 2 * RESET_RATIO / (plan["channel"] * 1e6)
     delay = float(np.interp(float(plan["logic"]["gain"]), np.arange(plan["delays"].size), plan["delays"]))
     shift = meeting - delay - 2 * PERIOD
     step_time = shift + (CORE_STEP_CYCLE + 0.5) * PERIOD
     stop = shift + (cycles + 2.5) * PERIOD
 
     run = core_run(folder, trimmed, shift, step_time, stop, "core")
-    figures = {"cpu": cpu_seconds() - started, "core_frequency": frequency, "vctrl": trimmed["vctrl"]}
+    figures = {"cpu": cpu_seconds() - started, "core_frequency": trimmed_frequency, "vctrl": trimmed["vctrl"]}
     meeting = shift
 
     # count over the periods after the first aligned edge

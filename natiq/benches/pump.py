@@ -269,9 +269,9 @@ def main(argv=None):
     # static offset, the lock run adding a point near the zero of the charge
     offset = charges[0.0][0] - charges[0.0][1] / small
     amplitude, lock = lock_run(folder, offset)
-    points = list(charges.values()) + [lock_point(lock, supply)]
+    transfer = list(charges.values()) + [lock_point(lock, supply)]
     ngspice.emit("net_charge_fc", charges[0.0][1] * 1e15, "fC")
-    ngspice.emit("static_offset_ps", pm.zero_crossing(points) * 1e12, "ps")
+    ngspice.emit("static_offset_ps", pm.zero_crossing(transfer) * 1e12, "ps")
 
     # reference spur in lock
     kvco = largest_kvco(folder, arguments.kvco)

@@ -16,7 +16,33 @@ bias: pump, CML and VCO tail references
 
 ## 1. Results
 
-RESULTS_TABLE
+The figures below are the worst over the corners tt (1.8 V, 27 C), ss (1.71 V, 85 C, passives high)
+and ff (1.89 V, -40 C, passives low). Every block figure comes from the schematic with junction areas
+and estimated wire loads, through the command benches in `natiq/benches/`, run by
+`signoff run signoff/natiq.toml` on 2026-12-20. The model figures come from the linear loop model fed
+with the same runs' block characterisation. No layout is drawn yet, so no figure is extracted.
+
+| Row | Limit | Figure | Corner | Run | Source |
+|---|---|---|---|---|---|
+| Lowest frequency, lowest band | at most 2390 MHz | 2275.6 MHz | ff | vco bench | schematic |
+| Highest frequency, highest band | at least 2495 MHz | 2613.2 MHz | ss | vco bench | schematic |
+| Band overlap | at least 15 MHz | 28.7 MHz | ss | vco bench | schematic |
+| Quadrature error | at most 5 deg | 0.24 deg | ff | vco bench | schematic |
+| Quadrature error, five mismatch seeds (stretch) | at most 2 deg | 2.14 deg, missed | tt | vco bench | schematic |
+| DTC full scale | at least 418 ps | 479.9 ps | ff | dtc bench | schematic (the row asks for extracted) |
+| Reference spur | at most -40 dBc | -92.0 dBc | ff | pump bench | schematic |
+| Reference spur, ten mismatch seeds | at most -40 dBc | -86.4 dBc | tt | pump bench | schematic |
+| Pump gain at 5 ps over 100 ps | at least 0.8 | 1.12 | ss | pump bench | schematic |
+| Divider count errors, 24 to 26 at 2.75 GHz | 0 | 0 | all | divider bench | schematic |
+| Divider latency, d to new period | 2 edges | 2 edges | all | divider bench | schematic |
+| Bandwidth, lowest | at least 0.6 MHz | 0.82 MHz | ff | model bench | model |
+| Bandwidth, highest | at most 1.5 MHz | 1.20 MHz | ss | model bench | model |
+| Phase margin | at least 50 deg | 51.8 deg | ss | model bench | model |
+LOOP_ROWS
+| Hop, fractional spur, jitter | 40 us, -40 dBc, 2.0 ps | not built | | | |
+| Logic bench, reset test, flow | 0, 0, no negative slack | not built | | | |
+
+Rows that are not built or not met stand in `signoff/pending` with their figure or reason.
 
 ## 2. Sign-off
 
