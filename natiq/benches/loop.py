@@ -4,30 +4,28 @@
 import argparse
 import resource
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
 
 from natiq import kit, lock_measure, measure, ngspice, rtl
 
-REFERENCE = 96e6
-PERIOD = 1 / REFERENCE
-MODULUS = 6144
-CONTROL_WINDOW = (0.35, 1.45)
-PUMP_CODE = 16
-PUMP_STEP = 12.5e-6
-SETTLING_CYCLES = 400
-SETTLING_STEP = 100e-12
+REFERENCE         = 96e6
+PERIOD            = 1 / REFERENCE
+CONTROL_WINDOW    = (0.35, 1.45)
+PUMP_CODE         = 16
+PUMP_STEP         = 12.5e-6
+SETTLING_CYCLES   = 400
+SETTLING_STEP     = 100e-12
 SETTLING_MAX_STEP = 100e-12
-LATCH_START = 1.1
-REFERENCE_SHIFT = 0.5
-RESET_RATIO = 25
-XSPICE_TRTOL = 3
-CLOSE_CYCLE = 3
-CORE_CYCLES = 10
-CORE_STEP = 20e-12
-CORE_STEP_CYCLE = 6
+LATCH_START       = 1.1
+REFERENCE_SHIFT   = 0.5
+RESET_RATIO       = 25
+XSPICE_TRTOL      = 3
+CLOSE_CYCLE       = 3
+CORE_CYCLES       = 10
+CORE_STEP         = 20e-12
+CORE_STEP_CYCLE   = 6
 
 SETTLING_CELLS = ["bias", "ref_buffer", "dtc", "pfd", "pump", "loop_filter"]
 ALL_CELLS = ["bias", "qvco", "coil", "lo_buffer", "div_tap", "cml_div23", "cml_to_cmos", "cmos_div23",
@@ -367,10 +365,10 @@ def choose_band(folder, channel, supply):
     seen = {}
 
     def look(bands):
-        todo = [band for band in bands if 0 <= band <= 15 and band not in seen]
-        if todo:
-            result = vco.characterise(folder, todo, voltages, name=f"bands_{'_'.join(map(str, todo))}")
-            for band in todo:
+        missing = [band for band in bands if 0 <= band <= 15 and band not in seen]
+        if missing:
+            result = vco.characterise(folder, missing, voltages, name=f"bands_{'_'.join(map(str, missing))}")
+            for band in missing:
                 seen[band] = result["results"][band]
                 seen[band]["varactor"] = result["capacitance"]
 

@@ -38,7 +38,12 @@ with the same runs' block characterisation. No layout is drawn yet, so no figure
 | Bandwidth, lowest | at least 0.6 MHz | 0.82 MHz | ff | model bench | model |
 | Bandwidth, highest | at most 1.5 MHz | 1.20 MHz | ss | model bench | model |
 | Phase margin | at least 50 deg | 51.8 deg | ss | model bench | model |
-LOOP_ROWS
+| Lock, mean frequency error, last 20 cycles | at most 10 ppm | 1.7 at tt, 51.6 at ss (missed), 1.8 at ff | all | loop bench, settling run of 400 cycles | schematic, fitted oscillator and divider |
+| Lock, largest divider-to-reference error | at most 25 ps | 23.6 at tt, 14.9 at ss, 33.6 at ff (missed) | all | loop bench, settling run | schematic, fitted oscillator and divider |
+| Wrong divider periods, whole core | 0 | 0 | tt | loop bench, ten-cycle core run | schematic |
+| Correction after a 20 ps step, whole core | +1 | +1 (-12.8 fC a cycle) | tt | loop bench, ten-cycle core run | schematic |
+| Power, buffers and loads included | at most 60 mW | 29.4 mW | tt | loop bench, ten-cycle core run | schematic |
+| Model against the loop runs | at most 20% | about 320%, missed | tt | loop bench | model against schematic |
 | Hop, fractional spur, jitter | 40 us, -40 dBc, 2.0 ps | not built | | | |
 | Logic bench, reset test, flow | 0, 0, no negative slack | not built | | | |
 
