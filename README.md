@@ -31,23 +31,26 @@ with the same runs' block characterisation. No layout is drawn yet, so no figure
 | Quadrature error, five mismatch seeds (stretch) | at most 2 deg | 2.14 deg, missed | tt | vco bench | schematic |
 | DTC full scale | at least 418 ps | 479.9 ps | ff | dtc bench | schematic (the row asks for extracted) |
 | Reference spur | at most -40 dBc | -92.0 dBc | ff | pump bench | schematic |
-| Reference spur, ten mismatch seeds | at most -40 dBc | -86.4 dBc | tt | pump bench | schematic |
+| Reference spur, ten mismatch seeds | at most -40 dBc | -91.0 dBc | tt | pump bench | schematic |
 | Pump gain at 5 ps over 100 ps | at least 0.8 | 1.12 | ss | pump bench | schematic |
 | Divider count errors, 24 to 26 at 2.75 GHz | 0 | 0 | all | divider bench | schematic |
 | Divider latency, d to new period | 2 edges | 2 edges | all | divider bench | schematic |
 | Bandwidth, lowest | at least 0.6 MHz | 0.82 MHz | ff | model bench | model |
 | Bandwidth, highest | at most 1.5 MHz | 1.20 MHz | ss | model bench | model |
-| Phase margin | at least 50 deg | 51.8 deg | ss | model bench | model |
+| Phase margin | at least 50 deg | 51.6 deg | ss | model bench | model |
 | Lock, mean frequency error, last 20 cycles | at most 10 ppm | 1.7 at tt, 51.6 at ss (missed), 1.8 at ff | all | loop bench, settling run of 400 cycles | schematic, fitted oscillator and divider |
 | Lock, largest divider-to-reference error | at most 25 ps | 23.6 at tt, 14.9 at ss, 33.6 at ff (missed) | all | loop bench, settling run | schematic, fitted oscillator and divider |
-| Wrong divider periods, whole core | 0 | 0 | tt | loop bench, ten-cycle core run | schematic |
-| Correction after a 20 ps step, whole core | +1 | +1 (-12.8 fC a cycle) | tt | loop bench, ten-cycle core run | schematic |
+| Wrong divider periods, whole core | 0 | 0 | all | loop bench, ten-cycle core run | schematic |
+| Correction after a 20 ps step, whole core | +1 | +1 (-12.8 fC a cycle) | all | loop bench, ten-cycle core run | schematic |
 | Power, buffers and loads included | at most 60 mW | 29.4 mW | tt | loop bench, ten-cycle core run | schematic |
-| Model against the loop runs | at most 20% | about 320%, missed | tt | loop bench | model against schematic |
+| Model against the loop runs | at most 20% | 369%, missed | ss | loop bench | model against schematic |
 | Hop, fractional spur, jitter | 40 us, -40 dBc, 2.0 ps | not built | | | |
 | Logic bench, reset test, flow | 0, 0, no negative slack | not built | | | |
 
-Rows that are not built or not met stand in `signoff/pending` with their figure or reason.
+Rows that are not built or not met stand in `signoff/pending` with their figure or reason. The whole
+CI run of this landing (`bash .ci/run` on a clean clone) took 42 minutes of wall time on 8 cores and
+137 CPU minutes, most of it in the loop bench (about 12 CPU minutes a corner for the settling run of
+400 cycles and 13 for the three whole-core runs).
 
 ## 2. Sign-off
 
