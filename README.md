@@ -17,8 +17,8 @@ bias: pump, CML and VCO tail references
 ## 1. Results
 
 The figures below are the worst over the corners tt (1.8 V, 27 C), ss (1.71 V, 85 C, passives high)
-and ff (1.89 V, -40 C, passives low). Every block figure comes from the schematic with junction areas
-and estimated wire loads, through the command benches in `natiq/benches/`, run by
+and ff (1.89 V, -40 C, passives low). Every block figure comes from the schematic with junction areas,
+and with wire loads estimated in the benches where a net is long, through the command benches in `natiq/benches/`, run by
 `signoff run signoff/natiq.toml` on 2026-12-20. The model figures come from the linear loop model fed
 with the same runs' block characterisation. No layout is drawn yet, so no figure is extracted.
 
