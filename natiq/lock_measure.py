@@ -96,15 +96,19 @@ def charge_per_cycle(time, current, reference_edges):
     return np.diff(np.interp(reference, time, charge))
 
 
-def step_charge(charges, step_cycle):
-    """Mean charge a cycle from step_cycle on, less the straight-line trend of the cycles before it."""
+def after_trend(charges, step_cycle):
+    """Charge a cycle from step_cycle on, less the straight-line trend of the cycles before it."""
     charges = np.asarray(charges, dtype=float)
     if not 2 <= step_cycle < charges.size or not np.all(np.isfinite(charges)):
         raise MeasureError("the step must fall inside the charge record, with two cycles or more before it")
     before = np.arange(step_cycle)
     after = np.arange(step_cycle, charges.size)
-    trend = np.polyval(np.polyfit(before, charges[:step_cycle], 1), after)
-    return float(np.mean(charges[step_cycle:] - trend))
+    return charges[step_cycle:] - np.polyval(np.polyfit(before, charges[:step_cycle], 1), after)
+
+
+def step_charge(charges, step_cycle):
+    """Mean charge a cycle from step_cycle on, less the straight-line trend of the cycles before it."""
+    return float(np.mean(after_trend(charges, step_cycle)))
 
 
 def correction_sign(charges, step_cycle, step, current):

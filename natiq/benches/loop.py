@@ -421,8 +421,7 @@ def core_gap(core, params):
     stepped = edge_model.simulate(params, cycles + 1, edge_model.Start(vctrl=params.v0, step=CORE_STEP,
                                                                      step_cycle=step_cycle + 1))
     modelled = (stepped.pump_charge - plain.pump_charge)[1:cycles]
-    measured = charges[step_cycle:] - np.polyval(np.polyfit(np.arange(step_cycle), charges[:step_cycle], 1),
-                                                 np.arange(step_cycle, charges.size))
+    measured = lock_measure.after_trend(charges, step_cycle)
     scale = params.icp_up * CORE_STEP
     return float(np.max(np.abs(measured - modelled[step_cycle:charges.size])) / scale)
 
