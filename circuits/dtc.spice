@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * dtc.spice  7-bit delay converter with bang-bang sampling flop
 * ---------------------------------------------------------------------------
-.subckt dtc vdd vss in code6 code5 code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 div out sign
+.subckt dtc vdd vss in code6 code5 code4 code3 code2 code1 code0 trim5 trim4 trim3 trim2 trim1 trim0 div out sign
 
 * ---------- delay stage ---------------------------------------------------
 * The pull-down sets the full scale against the 127-unit bank (about 480 ps at ff). The
@@ -104,9 +104,11 @@ xout3_n    out    y2     vss    vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad
 xout3_p    out    y2     vdd    vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58
 
 * ---------- flop input buffers --------------------------------------------
-* The two paths are identical apart from their gate capacitor banks. The out path carries the
-* trim bank and four fixed units on, and the div path nineteen units off. That balances trim 8
-* for a divider edge slower than the DTC output (60 ps through 500 Ohm against about 45 ps).
+* The two paths are identical apart from their gate capacitor banks of 63 units each. The out
+* path carries the 6-bit trim bank, and the div path two units on and 61 off. That balances
+* trim 32 within about 1 ps for a divider edge slower than the DTC output (60 ps through
+* 500 Ohm against about 45 ps). An on unit adds 0.7 to 0.9 ps at tt, so the trim spans about
+* -21 to +26 ps from the middle, for the loop's static offset with mismatch.
 * first stage sized so one trim unit adds about 1 ps, second stage minimum
 xbufa1_n   a1     out    vss    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
 xbufa1_p   a1     out    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94   ps=3.94
@@ -119,14 +121,20 @@ xbufb2_p   b      b1     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad
 
 * Trim units are minimum nfet gate capacitors whose channel is tied low (on) or high (off) by
 * the trim driver. Only the on units are inverted while a1 falls through mid-rail.
+xtrim5     t5     a1     t5     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=32
+xtrim4     t4     a1     t4     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=16
 xtrim3     t3     a1     t3     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=8
 xtrim2     t2     a1     t2     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=4
 xtrim1     t1     a1     t1     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=2
 xtrim0     t0     a1     t0     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-* fixed skew and match, same unit
-xskew      vss    a1     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=4
-xmatch     vdd    b1     vdd    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=19
+* fixed match on the div path, same unit
+xmatchon   vss    b1     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=2
+xmatchoff  vdd    b1     vdd    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=61
 * trim drivers, minimum because the bits are static
+xtdrv5_n   t5     trim5  vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xtdrv5_p   t5     trim5  vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xtdrv4_n   t4     trim4  vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xtdrv4_p   t4     trim4  vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
 xtdrv3_n   t3     trim3  vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 xtdrv3_p   t3     trim3  vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
 xtdrv2_n   t2     trim2  vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42

@@ -5,9 +5,11 @@
 + wp=120 wn=48 wc=24 mcore=36 mcpl=24 rlag=1.5 clag=4 wvar=6 mvar=18 ccouple=19 cunit=6.2 cfix=19.8
 
 * ---------------------------------------------------------------- tail bias
-* The mirror gates sit behind an RC so that tail ripple stays off ib.
+* The mirror gates sit behind an RC so that tail ripple stays off ib. The resistor is
+* about 1.5 kOhm against the tails' 4 pF of gate, so that the charge pushed through their
+* overlap while the tanks start up is gone within about 10 ns.
 xmbias  ib     ib     vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 mult=2 m=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xrbias  ib     nbias  vss sky130_fd_pr__res_high_po w=0.69 l=20
+xrbias  ib     nbias  vss sky130_fd_pr__res_high_po w=0.69 l=2
 xcbias  nbias  vss    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xmti    taili  nbias  vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 mult={mcore} m={mcore} ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmtq    tailq  nbias  vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 mult={mcore} m={mcore} ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -46,9 +48,12 @@ xmcq2   qn  gin tailcq vss sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.15 nf=6 ad={wc
 * The varactor gates are ac coupled. Half of them are held at 0.45 vdd and
 * half at 0.75 vdd, so that the C-V curves overlap into a wide, nearly
 * straight tuning curve whatever the tank's common mode.
-xrvtop  vdd     vbiashi vss sky130_fd_pr__res_high_po w=0.35 l=30
-xrvmid  vbiashi vbiaslo vss sky130_fd_pr__res_high_po w=0.35 l=36
-xrvbot  vbiaslo vss     vss sky130_fd_pr__res_high_po w=0.35 l=54
+* The ladder is about 4 kOhm (0.8 mW), so that the charge that the gates take while the
+* tanks start up leaves the bias within about 10 ns. At 110 kOhm the bias and every
+* tuning curve drifted for over 200 ns.
+xrvtop  vdd     vbiashi vss sky130_fd_pr__res_high_po w=1.41 l=3.1
+xrvmid  vbiashi vbiaslo vss sky130_fd_pr__res_high_po w=1.41 l=4.0
+xrvbot  vbiaslo vss     vss sky130_fd_pr__res_high_po w=1.41 l=6.6
 xcvhi   vbiashi vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcvlo   vbiaslo vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xvarip  vss vctrl vbiaslo vbiashi ip qvco_varactor wvar={wvar} mvar={mvar} ccouple={ccouple}
@@ -79,7 +84,7 @@ rwqn    qn  ln2 sky130_fd_pr__res_generic_m5 w=10 l=40
 .ends qvco
 
 * the varactors of one tank node, in two halves on their own gate bias
-* The 5 kOhm gate resistors keep the gate bias settling within about 10 ns.
+* The 3.6 kOhm gate resistors settle the gates against their coupling plates in about 3 ns.
 .subckt qvco_varactor vss vctrl biaslo biashi tank wvar=6 mvar=18 ccouple=19
 xcclo   tank glo sky130_fd_pr__cap_mim_m3_1 w={ccouple} l={ccouple}
 xcchi   tank ghi sky130_fd_pr__cap_mim_m3_1 w={ccouple} l={ccouple}

@@ -48,6 +48,18 @@ def frequency_error_ppm(time, phase_cycles, start, stop, target):
     return float(drift / (stop - start) / target * 1e6)
 
 
+def high_share(time, level, sample_times, supply):
+    """Share of the samples at which a logic level stands above half the supply."""
+    time = _edges(time, "time")
+    level = np.asarray(level, dtype=float)
+    if level.shape != time.shape or not np.all(np.isfinite(level)):
+        raise MeasureError("the level must match the time points")
+    samples = _edges(sample_times, "sample times")
+    if samples[0] < time[0] or samples[-1] > time[-1]:
+        raise MeasureError("a sample lies outside the run")
+    return float(np.mean(np.interp(samples, time, level) > supply / 2))
+
+
 def periods_in_cycles(oscillator_edges, divider_edges):
     """Oscillator rising edges in each divider period (between successive divider rising edges)."""
     oscillator = _edges(oscillator_edges, "oscillator edges")

@@ -84,6 +84,25 @@ def charge_gain(phase_plus, charge_plus, phase_minus, charge_minus):
     return (charge_plus - charge_minus) / span
 
 
+def dead_zone_ratio(small_gain, large_gain):
+    """Gain at a small error over that at a large one. A detector whose large-error charge goes the
+    wrong way gets the negative of the magnitude, so that two wrong signs cannot pass as a ratio."""
+    if not (np.isfinite(small_gain) and np.isfinite(large_gain)):
+        raise MeasureError("a gain is not a number")
+    if large_gain == 0:
+        raise MeasureError("the pump gives no charge at the large phase error")
+    ratio = small_gain / large_gain
+    return float(ratio if large_gain > 0 else -abs(ratio))
+
+
+def window_offset(voltage, up_current, down_current, low, high, reset):
+    """Static phase offset (s) that the largest up/down mismatch inside [low, high] gives with the
+    detector's reset pulse overlapping both currents, with its sign (positive when up is larger)."""
+    if not (np.isfinite(reset) and reset > 0):
+        raise MeasureError("the reset pulse must be a positive time")
+    return window_mismatch_pct(voltage, up_current, down_current, low, high) / 100.0 * reset
+
+
 def check_transfer(points):
     """Raises unless charge rises with phase error over the (phase, charge) points."""
     if len(points) < 2:

@@ -97,3 +97,22 @@ def test_step_charge_removes_the_trend():
 def test_garbled_inputs_raise(call):
     with pytest.raises(MeasureError):
         call()
+
+
+# ---------------------------------------------------------------- sign balance
+def test_high_share_of_a_known_pattern():
+    time = np.arange(0, 100e-9, 1e-11)
+    level = np.where((time // 10e-9) % 4 == 0, 1.8, 0.0)
+    samples = np.arange(10) * 10e-9 + 5e-9
+    assert lock.high_share(time, level, samples, 1.8) == pytest.approx(0.3)
+    assert lock.high_share(time, 1.8 - level, samples, 1.8) == pytest.approx(0.7)
+
+
+def test_high_share_refuses_samples_outside_or_garbled_levels():
+    time = np.arange(0, 100e-9, 1e-11)
+    level = np.zeros(time.size)
+    with pytest.raises(MeasureError):
+        lock.high_share(time, level, [50e-9, 120e-9], 1.8)
+    level[3] = np.nan
+    with pytest.raises(MeasureError):
+        lock.high_share(time, level, [50e-9], 1.8)

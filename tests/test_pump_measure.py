@@ -242,3 +242,44 @@ def test_settling_refuses_a_stuck_start():
         pm.settling_time(time, np.zeros_like(time), 0.05, 25e-6)
     with pytest.raises(MeasureError):
         pm.settling_time(time, np.zeros_like(time), 0.05, 0.0)
+
+
+# ---------------------------------------------------------------- dead zone and offsets
+def test_dead_zone_ratio_of_known_gains():
+    assert pm.dead_zone_ratio(0.5e-3, 1e-3) == pytest.approx(0.5)
+    assert pm.dead_zone_ratio(1.2e-3, 1e-3) == pytest.approx(1.2)
+
+
+def test_dead_zone_ratio_of_a_reversed_detector_is_negative():
+    # the shorted reset at ss: almost no small gain, and the large errors pump the wrong way
+    assert pm.dead_zone_ratio(6.6e-6, -2.8e-3) < 0
+    assert pm.dead_zone_ratio(-6.6e-6, -2.8e-3) < 0
+
+
+@pytest.mark.parametrize("small, large", [(1e-3, 0.0), (np.nan, 1e-3), (1e-3, np.inf)])
+def test_dead_zone_ratio_refuses_garbled_gains(small, large):
+    with pytest.raises(MeasureError):
+        pm.dead_zone_ratio(small, large)
+
+
+def test_window_offset_is_mismatch_times_reset():
+    voltage = np.linspace(0.3, 1.5, 13)
+    up = np.full(13, 210e-6)
+    down = np.full(13, 190e-6)
+    # 10% of mismatch over a 300 ps overlap
+    assert pm.window_offset(voltage, up, down, 0.35, 1.45, 300e-12) == pytest.approx(30e-12, rel=1e-9)
+    assert pm.window_offset(voltage, down, up, 0.35, 1.45, 300e-12) == pytest.approx(-30e-12, rel=1e-9)
+
+
+def test_window_offset_takes_only_its_own_range():
+    voltage = np.linspace(0.3, 1.5, 13)
+    up = np.where(voltage > 1.2, 230e-6, 200e-6)
+    down = np.full(13, 200e-6)
+    assert pm.window_offset(voltage, up, down, 0.75, 1.05, 300e-12) == pytest.approx(0.0, abs=1e-18)
+    assert pm.window_offset(voltage, up, down, 0.35, 1.45, 300e-12) > 30e-12
+
+
+def test_window_offset_refuses_a_missing_reset():
+    voltage = np.linspace(0.3, 1.5, 13)
+    with pytest.raises(MeasureError):
+        pm.window_offset(voltage, np.ones(13), np.ones(13), 0.35, 1.45, 0.0)

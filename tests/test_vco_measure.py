@@ -110,3 +110,26 @@ def test_kvco_needs_points_near_the_middle():
         vco.kvco([0.35, 0.4, 1.4, 1.45], [1.0, 2.0, 3.0, 4.0])
     with pytest.raises(measure.MeasureError):
         vco.kvco([0.8, 0.9], [1.0, 2.0, 3.0])
+
+
+# ---------------------------------------------------------------- drift
+def test_drift_of_a_chirp_is_its_rate_times_the_gap():
+    time, value = chirp(2.4e9, 4e13, duration=260e-9, points=2_000_000)
+    # 4e13 Hz/s over the 195 ns between window centres is 7.8 MHz
+    assert vco.drift(time, value) == pytest.approx(7.8e6, rel=0.02)
+
+
+def test_drift_keeps_its_sign():
+    time, value = chirp(2.4e9, -4e13, duration=260e-9, points=2_000_000)
+    assert vco.drift(time, value) == pytest.approx(-7.8e6, rel=0.02)
+
+
+def test_drift_of_a_steady_tone_is_nought():
+    time, value = chirp(2.4e9, 0.0, duration=260e-9, points=2_000_000)
+    assert abs(vco.drift(time, value)) < 1e3
+
+
+def test_drift_needs_both_windows():
+    time, value = chirp(2.4e9, 0.0, duration=100e-9, points=500_000)
+    with pytest.raises(measure.MeasureError):
+        vco.drift(time, value)

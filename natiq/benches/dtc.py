@@ -39,7 +39,11 @@ cw_sign  sign  0  10f
 GLITCH_CODES = [127, 0, 64, 63]
 GLITCH_OFFSETS = [-30e-12, 40e-12, 150e-12]
 CURVE_SPAN = 12e-12
-TRIM_OFFSETS = {0: np.arange(-26e-12, 7e-12, 2e-12), 15: np.arange(-6e-12, 27e-12, 2e-12)}
+TRIM_BITS = 6
+TRIM_MIDDLE = 32
+TRIM_TOP = 2**TRIM_BITS - 1
+# about 0.8 ps (ff) to 1.3 ps (ss) a trim step either side of the middle
+TRIM_OFFSETS = {0: np.arange(-60e-12, -10e-12, 2e-12), TRIM_TOP: np.arange(10e-12, 60e-12, 2e-12)}
 
 # The flop threshold moves by up to 0.7 ps from code to code (seen at ss and -40 C), so points
 # taken along the curve may disagree by that much.
@@ -55,7 +59,7 @@ class Schedule:
         self.code_offsets = []
         self.div_times = []
 
-    def add(self, code, trim=8, code_offset=0.0, div_time=None):
+    def add(self, code, trim=TRIM_MIDDLE, code_offset=0.0, div_time=None):
         self.codes.append(code)
         self.trims.append(trim)
         self.code_offsets.append(code_offset)
@@ -91,14 +95,14 @@ def _deck(schedule, fall_offset, vdd, max_step):
             f"vref source 0 sin({{vdd/2}} {SOURCE_AMPLITUDE} 96e6)",
             f"rref source rin {SOURCE_OHMS}",
             "xref vdd 0 rin din clk ref_buffer",
-            "xdtc vdd 0 din code6 code5 code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 div out sign dtc",
+            "xdtc vdd 0 din code6 code5 code4 code3 code2 code1 code0 trim5 trim4 trim3 trim2 trim1 trim0 div out sign dtc",
             LOADS]
 
     # code and trim words
     for bit in range(7):
         values = [(code >> bit) & 1 for code in schedule.codes]
         body.append(_word_source(f"code{bit}", values, change_times, vdd))
-    for bit in range(4):
+    for bit in range(TRIM_BITS):
         values = [(trim >> bit) & 1 for trim in schedule.trims]
         body.append(_word_source(f"trim{bit}", values, change_times, vdd))
 
@@ -172,7 +176,7 @@ def main_run(folder, flop=True):
     """Every code once a period, then code steps across the falling input edge, then trim sweeps.
 
     The divider edge in each curve period is placed around the expected output edge, so the
-    curve also sweeps the flop at trim 8. The offsets that count are measured afterwards.
+    curve also sweeps the flop at the middle trim. The offsets that count are measured afterwards.
     """
     fall_offset, guide = timing(folder)
     first = np.polyval(guide, 0)
@@ -244,7 +248,7 @@ def main():
         wave, schedule = main_run(folder)
         delays, glitches, power = curve_figures(wave, schedule)
         figures = dtc_measure.linearity(delays)
-        offsets = {trim: flop_threshold(wave, schedule, trim) for trim in (0, 8, 15)}
+        offsets = {trim: flop_threshold(wave, schedule, trim) for trim in (0, TRIM_MIDDLE, TRIM_TOP)}
     except (ngspice.SimulationError, MeasureError) as error:
         print(f"dtc bench failed: {error}", file=sys.stderr)
         return 1
@@ -259,8 +263,10 @@ def main():
     ngspice.emit("inl_ps", figures["inl"] * 1e12)
     ngspice.emit("dnl_lsb", figures["dnl"])
     ngspice.emit("delay0_ps", delays[0] * 1e12)
-    ngspice.emit("flop_offset_ps", offsets[8] * 1e12)
-    ngspice.emit("trim_step_ps", (offsets[15] - offsets[0]) / 15 * 1e12)
+    ngspice.emit("flop_offset_ps", offsets[TRIM_MIDDLE] * 1e12)
+    ngspice.emit("trim_step_ps", (offsets[TRIM_TOP] - offsets[0]) / TRIM_TOP * 1e12)
+    ngspice.emit("trim_low_ps", (offsets[0] - offsets[TRIM_MIDDLE]) * 1e12, "ps from the middle trim")
+    ngspice.emit("trim_high_ps", (offsets[TRIM_TOP] - offsets[TRIM_MIDDLE]) * 1e12, "ps from the middle trim")
     ngspice.emit("glitches", glitches)
     ngspice.emit("power_mw", power * 1e3)
     return 0

@@ -57,7 +57,7 @@ def logic_model_file(folder):
     return link.name
 
 
-STATIC = {"band": 4, "icode": 5, "preset": 2, "trim": 4}
+STATIC = {"band": 4, "icode": 5, "preset": 2, "trim": 6}
 
 
 def static_lines(settings):
@@ -130,7 +130,7 @@ xload1 ib_cml1 ib_cml1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 xload2 ib_cml2 ib_cml2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 xload3 ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 xref vdd 0 refin refout clk ref_buffer
-xdtc vdd 0 refout {bus('code', 7)} {bus('trim', 4)} div refdel sign dtc
+xdtc vdd 0 refout {bus('code', 7)} {bus("trim", 6)} div refdel sign dtc
 xpfd vdd 0 refdel div up upb dn dnb wide pfd
 xpump vdd 0 ib_pump up upb dn dnb {bus('icode', 5)} pumpout pump
 vfilter pumpout filterin 0
@@ -233,7 +233,7 @@ rref refstep refin 50
 * ---------------------------------------------------------------- blocks
 xbias vdd 0 en ib_pump ib_cml1 ib_cml2 ib_vco bias
 xref vdd 0 refin refout clk ref_buffer
-xdtc vdd 0 refout {bus('code', 7)} {bus('trim', 4)} div refdel sign dtc
+xdtc vdd 0 refout {bus('code', 7)} {bus("trim", 6)} div refdel sign dtc
 xpfd vdd 0 refdel div up upb dn dnb wide pfd
 xpump vdd 0 ib_pump up upb dn dnb {bus('icode', 5)} pumpout pump
 vfilter pumpout filterin 0
@@ -472,7 +472,7 @@ def plan_for(folder, channel):
         "delays": delays,
         "theta": start_phase(delays, gain, channel),
         "logic": {"channel": channel, "gain": f"{gain:.6f}", "mu": 6, "lms": 1, "band": band,
-                  "icode": icode, "preset": 0, "trim": 8},
+                  "icode": icode, "preset": 0, "trim": 32},
     }
 
 

@@ -14,6 +14,9 @@ REFERENCE = 96e6
 PERIOD = 1 / REFERENCE
 WINDOW = (0.35, 1.45)
 MIDDLE = 0.9
+# SEARCH picks the band whose mid-rail frequency lies nearest the channel, so the loop locks
+# within about 0.15 V of mid-rail, where the offset must fit the flop's trim.
+LOCK_RANGE = (0.75, 1.05)
 NOMINAL_CODE = 16
 EDGE_CODES = (1, 31)
 
@@ -261,10 +264,17 @@ def main(argv=None):
 
     # gain at small and large phase errors
     charges, wave, reference = phase_run(folder, supply)
-    pm.check_transfer(list(charges.values()))
     small = pm.charge_gain(*charges[SMALL], *charges[-SMALL])
     large = pm.charge_gain(*charges[LARGE], *charges[-LARGE])
-    ngspice.emit("small_gain_ratio", small / large)
+    ngspice.emit("small_gain_ratio", pm.dead_zone_ratio(small, large))
+
+    # A broken detector ends the bench here with its failing ratio printed; the figures that
+    # need a working transfer are then missing, so their rows fail too.
+    try:
+        pm.check_transfer(list(charges.values()))
+    except measure.MeasureError as error:
+        print(f"pump: broken detector, {error}: {sorted(charges.items())}", file=sys.stderr)
+        return 0
 
     # static offset, the lock run adding a point near the zero of the charge
     offset = charges[0.0][0] - charges[0.0][1] / small
@@ -276,7 +286,12 @@ def main(argv=None):
     # reference spur in lock
     kvco = largest_kvco(folder, arguments.kvco)
     ngspice.emit("ref_spur_dbc", pm.spur_dbc(kvco, amplitude, REFERENCE), "dBc")
-    ngspice.emit("reset_ps", reset_pulse(wave, reference, supply) * 1e12, "ps")
+    reset = reset_pulse(wave, reference, supply)
+    ngspice.emit("reset_ps", reset * 1e12, "ps")
+    ngspice.emit("window_offset_ps", pm.window_offset(voltage, up, down, *WINDOW, reset) * 1e12,
+                 "ps, mismatch times reset pulse at the worst point of the window")
+    ngspice.emit("lock_offset_ps", pm.window_offset(voltage, up, down, *LOCK_RANGE, reset) * 1e12,
+                 "ps, the same within 0.15 V of mid-rail")
     ngspice.emit("power_mw", power(wave, reference, supply) * 1e3, "mW")
     return 0
 

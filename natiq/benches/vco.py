@@ -20,7 +20,12 @@ TABLE_STEP = 0.05
 
 # ---------------------------------------------------------------- timing
 STEP = 7e-12
-SETTLE = 8e-9
+# The tanks' start-up pushes charge into the varactor and tail bias, which settle within about
+# 50 ns; the sweep starts after that, and the drift run shows what is left.
+SETTLE = 50e-9
+DRIFT_BAND = 8
+DRIFT_EARLY = (45e-9, 55e-9)
+DRIFT_LATE = (240e-9, 250e-9)
 RAMP_RATE = 30e6
 RAMP_MARGIN = 0.08
 HOLD = 3e-9
@@ -146,6 +151,18 @@ def cycle_means(time, value, edges):
     integral = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))])
     at_edges = np.interp(edges, time, integral)
     return np.diff(at_edges) / np.diff(edges)
+
+
+def drift(time, value, early=DRIFT_EARLY, late=DRIFT_LATE):
+    """Mean frequency over the late window less that over the early window, in Hz."""
+    centres, frequencies = cycle_frequencies(time, value)
+    means = []
+    for start, stop in (early, late):
+        inside = (centres >= start) & (centres <= stop)
+        if np.count_nonzero(inside) < 3:
+            raise measure.MeasureError(f"fewer than three cycles between {start:.3e} and {stop:.3e} s")
+        means.append(np.mean(frequencies[inside]))
+    return float(means[1] - means[0])
 
 
 def quadrature_error_deg(lead_deg):
@@ -316,6 +333,14 @@ def _startups(folder, results, supply):
     return {tag: _quadrature(wave, SEQUENCE_TIME - PHASE_TIME, SEQUENCE_TIME, supply) for tag, wave in waves.items()}
 
 
+def _drift_run(folder, supply):
+    """One band held at mid-window from rest for the whole drift window."""
+    points = [(0, MIDDLE), (1, MIDDLE)]
+    waves = _run(folder, "drift", [("drift", DRIFT_BAND, points, DRIFT_LATE[1] + 1e-9, 0)], supply)
+    wave = waves["drift"]
+    return drift(wave["time"], wave["ip"] - wave["in"])
+
+
 def _write_table(path, results):
     grid = np.round(np.arange(WINDOW[0], WINDOW[1] + TABLE_STEP / 2, TABLE_STEP), 3)
     with open(path, "w", newline="") as handle:
@@ -342,6 +367,7 @@ def main():
 
     results = _characterise(folder, BANDS, WINDOW, "bands", processes=4)
     startups = _startups(folder, results, supply)
+    settling = _drift_run(folder, supply)
     _write_table(folder / "vco_table.csv", results)
 
     ranges = [results[band]["range"] for band in BANDS]
@@ -363,6 +389,7 @@ def main():
         ngspice.emit(f"kvco_b{band:02d}_mhz_per_v", results[band]["kvco"] / 1e6, "MHz/V")
     ngspice.emit("cvctrl_pf", max(result["capacitance"] for result in results.values()) * 1e12, "pF")
     ngspice.emit("power_mw", results[BANDS[len(BANDS) // 2]]["power"] * 1e3, "mW")
+    ngspice.emit("drift_mhz", settling / 1e6, f"MHz, band {DRIFT_BAND} at {MIDDLE} V, 250 ns against 50 ns")
 
 
 if __name__ == "__main__":
