@@ -18,6 +18,9 @@ SOURCES = [RTL / name for name in (
     "natiq_accumulator.sv",
     "natiq_dtc_code.sv",
     "natiq_gain_lms.sv",
+    "natiq_bow_lms.sv",
+    "natiq_offset_loop.sv",
+    "natiq_sign_monitor.sv",
     "natiq_loop_logic.sv",
 )]
 TOPS = {

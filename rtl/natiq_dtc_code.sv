@@ -8,6 +8,7 @@ module natiq_dtc_code
 (
   input  logic                        clk,
   input  logic                        rst,
+  input  logic                        hold,          // restart as from reset
   input  logic [6:0]                  reset_code,    // code of a cleared accumulator
   input  logic [12:0]                 residue,       // accumulator, updated on the rising edge
   input  logic [GAIN_WIDTH-1:0]       gain,          // g * MODULUS * 2^16
@@ -57,7 +58,7 @@ module natiq_dtc_code
   logic [12:0] code_residue;
 
   always_ff @(posedge clk) begin
-    if (rst) begin
+    if (rst || hold) begin
       code_next    <= reset_code;
       error        <= '0;
       code_residue <= '0;

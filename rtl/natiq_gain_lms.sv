@@ -9,13 +9,18 @@ module natiq_gain_lms
   input  logic                  clk,
   input  logic                  rst,
   input  logic                  enable,
-  input  logic                  hold,           // integer channel
   input  logic                  sign,           // 1: divider edge after the delayed reference
   input  logic [12:0]           edge_residue,   // acc behind the edge that sign belongs to
-  input  logic [15:0]           preset,         // code LSBs per VCO period, 8 fraction bits
+  input  logic [12:0]           mean_residue,   // mean of the residues the channel visits
   input  logic [4:0]            step_shift,     // mu = 2^-step_shift
+  input  logic [15:0]           preset,         // code LSBs per VCO period, 8 fraction bits
+  input  logic                  load,
+  input  logic                  rescale,        // start g = g * from / to
+  input  logic [11:0]           from_channel,
+  input  logic [11:0]           to_channel,
   output logic [GAIN_WIDTH-1:0] gain,           // g * MODULUS * 2^16
-  output logic                  stuck
+  output logic                  busy,
+  output logic                  at_limit
 );
 
   // ---------------------------------------------------------------- preset
@@ -26,24 +31,55 @@ module natiq_gain_lms
                                   : (GAIN_WIDTH'(preset) * GAIN_WIDTH'(3)) << 19;
 
   // ---------------------------------------------------------------- update
-  // (r - 1/2) * MODULUS * 2^16 with r = (MODULUS - a) / MODULUS is (MODULUS/2 - a) << 16.
+  // (mean - a) << 16 is (r - mean r) * MODULUS * 2^16 with r = (MODULUS - a) / MODULUS.
   logic signed [33:0] offset;
   logic signed [33:0] delta;
   logic signed [37:0] next;
 
-  always_comb begin
-    offset = (34'(HALF_MODULUS) - 34'(edge_residue)) <<< 16;
-    delta  = offset >>> step_shift;
-    if (sign)
-      next = 38'(gain) + 38'(delta);
-    else
-      next = 38'(gain) - 38'(delta);
-  end
+  assign offset = (34'(mean_residue) - 34'(edge_residue)) <<< 16;
+  assign delta  = offset >>> step_shift;
+  assign next   = sign ? 38'(gain) + 38'(delta) : 38'(gain) - 38'(delta);
+
+  // ---------------------------------------------------------------- rescale
+  // The gain is held per reference period, G = N g, across a channel write: the
+  // dividend g * from + to / 2 is divided by the new channel, one bit a cycle.
+  logic [RESCALE_BITS-1:0] dividend;
+  logic [12:0]             remainder;
+  logic [11:0]             divisor;
+  logic [5:0]              count;
+  logic [12:0]             trial;
+  logic                    fits;
+
+  assign trial = {remainder[11:0], dividend[RESCALE_BITS-1]};
+  assign fits  = trial >= 13'(divisor);
 
   always_ff @(posedge clk) begin
-    if (rst)
+    if (rst) begin
+      gain      <= preset_gain;
+      busy      <= 1'b0;
+      dividend  <= '0;
+      remainder <= '0;
+      divisor   <= '0;
+      count     <= '0;
+    end else if (load) begin
       gain <= preset_gain;
-    else if (enable && !hold) begin
+      busy <= 1'b0;
+    end else if (rescale && to_channel != 12'd0) begin
+      busy      <= 1'b1;
+      dividend  <= RESCALE_BITS'(gain) * RESCALE_BITS'(from_channel) + RESCALE_BITS'(to_channel >> 1);
+      remainder <= '0;
+      divisor   <= to_channel;
+      count     <= 6'(RESCALE_BITS);
+    end else if (busy) begin
+      remainder <= fits ? trial - 13'(divisor) : trial;
+      dividend  <= {dividend[RESCALE_BITS-2:0], fits};
+      count     <= count - 6'd1;
+      if (count == 6'd1) begin
+        busy <= 1'b0;
+        gain <= {dividend[RESCALE_BITS-2:0], fits} > RESCALE_BITS'(GAIN_LIMIT)
+                ? GAIN_WIDTH'(GAIN_LIMIT) : GAIN_WIDTH'({dividend[RESCALE_BITS-2:0], fits});
+      end
+    end else if (enable) begin
       if (next < 0)
         gain <= '0;
       else if (next > 38'(GAIN_LIMIT))
@@ -53,26 +89,6 @@ module natiq_gain_lms
     end
   end
 
-  // ---------------------------------------------------------------- stuck sign
-  // A dead sampling flop, or a DTC that cannot reach the divider edge, gives one sign
-  // for ever, and the gain then only wanders. Flag it after STUCK_LIMIT equal signs.
-  logic        last_sign;
-  logic [12:0] run_length;
-
-  always_ff @(posedge clk) begin
-    if (rst) begin
-      last_sign  <= 1'b0;
-      run_length <= '0;
-      stuck      <= 1'b0;
-    end else if (enable && !hold) begin
-      last_sign <= sign;
-      if (sign != last_sign)
-        run_length <= '0;
-      else if (run_length != 13'(STUCK_LIMIT - 1))
-        run_length <= run_length + 13'd1;
-      else
-        stuck <= 1'b1;
-    end
-  end
+  assign at_limit = (gain == '0) || (gain == GAIN_WIDTH'(GAIN_LIMIT));
 
 endmodule

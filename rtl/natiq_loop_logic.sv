@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// natiq_loop_logic.sv  ratio, DTC code and gain loop at 96 MHz
+// natiq_loop_logic.sv  accumulator, DTC code and the LOCKED loops
 // ---------------------------------------------------------------------------
 `timescale 1ps/1ps
 
@@ -11,14 +11,22 @@ module natiq_loop_logic
 
   // settings
   input  logic [11:0]                 channel,
+  input  logic                        channel_load,   // new channel: rescale the gain
   input  logic [15:0]                 gain_preset,
-  input  logic signed [BOW_WIDTH-1:0] bow,
-  input  logic [4:0]                  step_shift,
+  input  logic                        gain_load,
+  input  logic signed [BOW_WIDTH-1:0] bow_preset,
+  input  logic                        bow_load,
+  input  logic [TRIM_WIDTH-1:0]       trim_preset,
+  input  logic                        trim_load,
+  input  logic [4:0]                  gain_shift,
+  input  logic [4:0]                  bow_shift,
   input  logic                        lms_enable,
-  input  logic [3:0]                  band_preset,
-  input  logic [4:0]                  icode_preset,
-  input  logic [1:0]                  filter_preset,
-  input  logic [3:0]                  trim_preset,
+  input  logic                        offset_enable,
+  input  logic [15:0]                 settle_cycles,
+
+  // sequencer
+  input  logic                        locked,         // LOCKED state
+  input  logic                        count_mode,     // ratio 21, code held
 
   // sampling flop
   input  logic                        sign,
@@ -26,30 +34,49 @@ module natiq_loop_logic
   // analog side
   output logic [6:0]                  code,
   output logic [3:0]                  ratio,
-  output logic [3:0]                  band,
-  output logic [4:0]                  icode,
-  output logic [1:0]                  preset,
-  output logic [3:0]                  trim,
+  output logic [TRIM_WIDTH-1:0]       trim,
 
   // status
   output logic [GAIN_WIDTH-1:0]       gain,
-  output logic                        gain_stuck
+  output logic signed [BOW_WIDTH-1:0] bow,
+  output logic                        lms_running,
+  output logic                        gain_limit,
+  output logic                        bow_limit,
+  output logic                        trim_limit,
+  output logic                        sign_balanced,
+  output logic                        one_sided
 );
 
+  // ---------------------------------------------------------------- channel
+  // The accumulator follows the register block's channel at once, and the
+  // gain is rescaled from the one it was learnt at.
+  logic [11:0] learnt_channel;
+
+  always_ff @(posedge clk) begin
+    if (rst || channel_load)
+      learnt_channel <= channel;
+  end
+
+  // ---------------------------------------------------------------- accumulator
   logic [12:0] residue;
   logic [12:0] edge_residue;
+  logic [12:0] mean_residue;
+  logic [23:0] bow_mean;
   logic        integer_channel;
 
   natiq_accumulator accumulator (
     .clk             (clk),
     .rst             (rst),
     .channel         (channel),
+    .count_mode      (count_mode),
     .residue         (residue),
     .integer_channel (integer_channel),
+    .mean_residue    (mean_residue),
+    .bow_mean        (bow_mean),
     .ratio           (ratio)
   );
 
-  // ---------------------------------------------------------------- reset code
+  // ---------------------------------------------------------------- DTC code
   // The cleared accumulator asks for g LSBs at the first edges, so the code resets to the
   // preset gain rounded, and the loop sees no jump when the reset is released.
   logic [8:0] preset_whole;
@@ -61,6 +88,7 @@ module natiq_loop_logic
   natiq_dtc_code dtc_code (
     .clk          (clk),
     .rst          (rst),
+    .hold         (count_mode),
     .reset_code   (reset_code),
     .residue      (residue),
     .gain         (gain),
@@ -69,25 +97,74 @@ module natiq_loop_logic
     .edge_residue (edge_residue)
   );
 
+  // ---------------------------------------------------------------- LOCKED order
+  // The offset loop runs alone for settle_cycles, then slowly under the gain and
+  // bow loops, which are gated while the sign is unbalanced.
+  logic [15:0] settled;
+  logic        settle_done;
+  logic        gain_busy;
+
+  always_ff @(posedge clk) begin
+    if (rst || !locked)
+      settled <= '0;
+    else if (!settle_done)
+      settled <= settled + 16'd1;
+  end
+
+  assign settle_done = (settled >= settle_cycles);
+  assign lms_running = locked && lms_enable && settle_done && sign_balanced && !integer_channel && !gain_busy;
+
+  natiq_sign_monitor sign_monitor (
+    .clk       (clk),
+    .rst       (rst),
+    .enable    (locked),
+    .sign      (sign),
+    .balanced  (sign_balanced),
+    .one_sided (one_sided)
+  );
+
+  natiq_offset_loop offset_loop (
+    .clk      (clk),
+    .rst      (rst),
+    .enable   (locked && offset_enable),
+    .slow     (settle_done),
+    .sign     (sign),
+    .preset   (trim_preset),
+    .load     (trim_load),
+    .trim     (trim),
+    .at_limit (trim_limit)
+  );
+
   natiq_gain_lms gain_lms (
     .clk          (clk),
     .rst          (rst),
-    .enable       (lms_enable),
-    .hold         (integer_channel),
+    .enable       (lms_running),
     .sign         (sign),
     .edge_residue (edge_residue),
+    .mean_residue (mean_residue),
+    .step_shift   (gain_shift),
     .preset       (gain_preset),
-    .step_shift   (step_shift),
+    .load         (gain_load),
+    .rescale      (channel_load && channel != learnt_channel),
+    .from_channel (learnt_channel),
+    .to_channel   (channel),
     .gain         (gain),
-    .stuck        (gain_stuck)
+    .busy         (gain_busy),
+    .at_limit     (gain_limit)
   );
 
-  // ---------------------------------------------------------------- static outputs
-  always_ff @(posedge clk) begin
-    band   <= band_preset;
-    icode  <= icode_preset;
-    preset <= filter_preset;
-    trim   <= trim_preset;
-  end
+  natiq_bow_lms bow_lms (
+    .clk          (clk),
+    .rst          (rst),
+    .enable       (lms_running),
+    .sign         (sign),
+    .edge_residue (edge_residue),
+    .bow_mean     (bow_mean),
+    .step_shift   (bow_shift),
+    .preset       (bow_preset),
+    .load         (bow_load),
+    .bow          (bow),
+    .at_limit     (bow_limit)
+  );
 
 endmodule

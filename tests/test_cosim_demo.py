@@ -29,7 +29,7 @@ def short_run(monkeypatch):
 
 
 def test_words_are_read_in_bit_order(short_run):
-    words = [0b1000000_1001_0001_10000_10_0001, 0b0000001_1010_1000_00001_01_1000, 0]
+    words = [0b1000000_1001_0001_10000_10_000001, 0b0000001_1010_1000_00001_01_100000, 0]
     found = demo.decode(table_for(words), VDD)
     assert demo.field(found[0], "code", 7) == 64
     assert demo.field(found[0], "d", 4) == 9
@@ -38,12 +38,13 @@ def test_words_are_read_in_bit_order(short_run):
     assert demo.field(found[1], "d", 4) == 10
     assert demo.field(found[1], "band", 4) == 8
     assert demo.field(found[1], "preset", 2) == 1
-    assert demo.field(found[1], "trim", 4) == 8
+    assert demo.field(found[1], "trim", 6) == 32
+    assert demo.field(found[0], "trim", 6) == 1
     assert demo.field(found[2], "code", 7) == 0
 
 
 def test_a_word_one_cycle_late_is_seen_late(short_run):
-    words = [5 << 19, 9 << 19, 17 << 19]
+    words = [5 << 21, 9 << 21, 17 << 21]
     found = demo.decode(table_for(words, shift=1.0), VDD)
     assert [demo.field(word, "code", 7) for word in found] == [0, 5, 9]
 
@@ -62,7 +63,7 @@ def test_a_short_run_raises(short_run):
 
 
 def test_sign_source_changes_after_the_edge():
-    records = [(0, 9, 0, 0, 0.0), (1, 9, 0, 0, 0.0), (1, 9, 0, 0, 0.0), (0, 9, 0, 0, 0.0)]
+    records = [(0, 9, 0, 0, 0.0, 32, 0), (1, 9, 0, 0, 0.0, 32, 0), (1, 9, 0, 0, 0.0, 32, 0), (0, 9, 0, 0, 0.0, 32, 0)]
     points = demo.sign_source(records, VDD).split()
     times = [float(item[:-1]) for item in points[0::2]]
     values = [float(item) for item in points[1::2]]

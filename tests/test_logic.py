@@ -1,8 +1,9 @@
 # ---------------------------------------------------------------------------
-# tests/test_logic.py  loop logic against its golden model
+# tests/test_logic.py  loop core against its golden model
 # ---------------------------------------------------------------------------
 import re
 
+import numpy as np
 import pytest
 
 from natiq import logic_model as model
@@ -20,9 +21,9 @@ WINDOW = 2000
 
 # Listed misses of the noiseless and jittered loops, kept as cases.
 MISSES = {
-    (2402, LSB_SLOW, 0.0): "residual 2.02 LSB peak to peak, gain 0.51% low (sign-LMS bias from the quantization pattern)",
-    (2402, LSB_SLOW, JITTER_PS): "residual 2.03 LSB peak to peak, gain 0.50% low (sign-LMS bias from the quantization pattern)",
-    (2480, LSB_SLOW, 0.0): "gain 1.52% low in a dead zone of the period-6 sign pattern; 0.3 ps of jitter removes it",
+    (2402, LSB_SLOW, 0.0, 0.0): "residual 2.07 LSB peak to peak, gain 0.5% low (sign-LMS bias from the quantization pattern)",
+    (2402, LSB_FAST, JITTER_PS, 20.0): "residual 2.04 LSB peak to peak: error feedback alone leaves 1.95 to 1.98, "
+                                       "and the bow loop's wander of 0.1 LSB takes the rest of the margin",
 }
 
 
@@ -40,6 +41,23 @@ def result(text):
 
 def preset_for(channel, lsb_ps, ratio=0.9):
     return model.gain_preset_word(ratio * 1e6 / channel / lsb_ps)
+
+
+def vector_lines(records):
+    return "".join(f"{sign} {ratio} {code} {gain:x} {trim} {bow}\n"
+                   for sign, ratio, code, gain, _, trim, bow in records)
+
+
+def close_loop(logic, dtc, cycles, sign=0):
+    """Signs and trims of the model around a linear DTC, from the logic's present state."""
+    signs, trims = [], []
+    for _ in range(cycles):
+        logic.rise(sign)
+        _, sign = dtc.edge(logic.code, logic.ratio, logic.trim)
+        signs.append(sign)
+        trims.append(logic.trim)
+        logic.fall()
+    return np.array(signs), np.array(trims)
 
 
 # ---------------------------------------------------------------- golden model
@@ -64,6 +82,21 @@ def test_ratio_bits_take_24_25_26():
     assert seen == {24, 25, 26}
 
 
+def test_visited_residues_match_a_direct_walk():
+    for channel in range(2390, 2496):
+        _, step = model.split_channel(channel)
+        residues, residue = set(), 0
+        while residue not in residues:
+            residues.add(residue)
+            residue = (residue + step) % model.MODULUS
+        values = np.array(sorted(residues), dtype=np.int64)
+        mean, bow_mean = model.visited(channel)
+        assert 2 * mean == 2 * values.mean()
+        assert bow_mean == int(np.sum((values - model.HALF_MODULUS) ** 2)) // len(values)
+    assert model.visited(2402)[0] == model.MODULUS * 47 // 96
+    assert model.visited(2400) == (0, model.MODULUS**2 // 4)
+
+
 def test_error_feedback_keeps_the_running_sum():
     # With the gain fixed, the codes add up to the exact delays within one LSB.
     settings = model.Settings(2402, model.gain_preset_word(107.3), lms_enable=False)
@@ -83,81 +116,241 @@ def test_error_feedback_keeps_the_running_sum():
     assert logic.error != 0
 
 
-def test_gain_step_has_the_sign_of_the_residue():
-    settings = model.Settings(2402, 0x6F00, step_shift=6)
+def test_gain_step_has_the_sign_of_the_centred_residue():
+    settings = model.Settings(2402, 0x6F00, step_shift=6, settle_cycles=0)
     logic = model.LoopLogic(settings)
     start = logic.gain
-    logic.edge_residue = 1000              # r above one half
+    mean, _ = model.visited(2402)
+    logic.edge_residue = 1000              # r above its mean
     logic.rise(1)
-    assert logic.gain - start == ((model.HALF_MODULUS - 1000) << 16) >> 6
+    assert logic.gain - start == ((mean - 1000) << 16) >> 6
+    assert logic.gain > start
     logic.edge_residue = 1000
     logic.rise(0)
     assert logic.gain == start
+
+
+def test_bow_step_has_the_sign_of_the_parabola():
+    settings = model.Settings(2441, 0x6F00, settle_cycles=0)
+    logic = model.LoopLogic(settings)
+    _, bow_mean = model.visited(2441)
+    logic.edge_residue = 0                  # an end of the range, parabola above its mean
+    logic.rise(1)
+    assert logic.bow == (model.HALF_MODULUS**2 - bow_mean) >> model.BOW_SHIFT
+    assert logic.bow > 0
+    logic.edge_residue = model.HALF_MODULUS
+    logic.rise(1)
+    assert logic.bow < (model.HALF_MODULUS**2 - bow_mean) >> model.BOW_SHIFT
+
+
+def test_centred_regressors_add_to_nothing_over_the_channel():
+    for channel in (2402, 2441, 2480, 2391):
+        _, step = model.split_channel(channel)
+        mean, bow_mean = model.visited(channel)
+        count = model.MODULUS // np.gcd(step, model.MODULUS)
+        residues = (np.arange(count, dtype=np.int64) * step) % model.MODULUS
+        assert np.sum(mean - residues) == 0
+        assert 0 <= np.sum((residues - model.HALF_MODULUS) ** 2 - bow_mean) < count
+
+
+def test_one_sided_sign_closes_the_gate():
+    settings = model.Settings(2402, 0x6F00, settle_cycles=0, offset_enable=False)
+    logic = model.LoopLogic(settings)
+    gains = []
+    for _ in range(2000):
+        logic.rise(1)
+        logic.fall()
+        gains.append(logic.gain)
+    assert not logic.sign_balanced
+    assert not logic.lms_running()
+    assert len(set(gains[100:])) == 1
+
+
+def test_lms_waits_for_the_offset_loop():
+    settings = model.Settings(2441, preset_for(2441, LSB_FAST), settle_cycles=1024)
+    logic = model.LoopLogic(settings)
+    dtc = model.LinearDtc(2441, LSB_FAST, offset_ps=10.0)
+    start = logic.gain
+    close_loop(logic, dtc, 1024)
+    assert logic.gain == start and logic.bow == 0
+    assert logic.trim != model.TRIM_MIDDLE
+    close_loop(logic, dtc, 200)
+    assert logic.gain != start
+
+
+@pytest.mark.parametrize("channel", CHANNELS)
+@pytest.mark.parametrize("offset_ps", [25.0, -25.0])
+@pytest.mark.parametrize("lsb_ps", [LSB_FAST, LSB_SLOW])
+def test_offset_loop_balances_a_one_sided_sign(channel, offset_ps, lsb_ps):
+    # The linear DTC starts with a slow phase transient, so the trim waits for it to pass.
+    settings = model.Settings(channel, model.gain_preset_word(1e6 / channel / lsb_ps), offset_enable=False,
+                              lms_enable=False)
+    logic = model.LoopLogic(settings)
+    dtc = model.LinearDtc(channel, lsb_ps, offset_ps=offset_ps)
+    signs, _ = close_loop(logic, dtc, 600)
+    assert np.all(signs[-100:] == (offset_ps > 0))
+
+    settings.offset_enable = True
+    signs, trims = close_loop(logic, dtc, 1000, signs[-1])
+    assert abs(trims[250] - (model.TRIM_MIDDLE + offset_ps)) <= 3
+    assert 0.4 <= signs[250:].mean() <= 0.6
+
+
+def test_offset_loop_slows_under_the_lms_loops():
+    settings = model.Settings(2441, 0x6F00, settle_cycles=100, lms_enable=False)
+    logic = model.LoopLogic(settings)
+    trims = []
+    for _ in range(100 + 8 * model.OFFSET_SLOW):
+        logic.rise(1)
+        logic.fall()
+        trims.append(logic.trim)
+    assert trims[99] - model.TRIM_MIDDLE == 100 // model.OFFSET_FAST
+    assert trims[-1] - trims[99] in (7, 8)
+
+
+def test_trim_stops_at_its_limits_and_flags_them():
+    settings = model.Settings(2441, 0x6F00, lms_enable=False)
+    logic = model.LoopLogic(settings)
+    for _ in range(model.STUCK_LIMIT + 400):
+        logic.rise(1)
+        logic.fall()
+    assert logic.trim == model.TRIM_TOP and logic.trim_limit and logic.one_sided
+    settings = model.Settings(2441, 0x6F00, lms_enable=False)
+    logic = model.LoopLogic(settings)
+    for _ in range(400):
+        logic.rise(0)
+        logic.fall()
+    assert logic.trim == 0 and logic.trim_limit and not logic.one_sided
+
+
+def test_gain_is_held_per_reference_period_across_a_hop():
+    settings = model.Settings(2402, preset_for(2402, LSB_FAST, 1.0), lms_enable=False)
+    logic = model.LoopLogic(settings)
+    logic.rise(0)
+    logic.fall()
+    before = logic.gain
+    settings.channel = 2480
+    logic.rise(0, channel_load=True)
+    for _ in range(model.RESCALE_BITS - 1):
+        assert logic.busy and logic.gain == before
+        logic.rise(0)
+    logic.rise(0)
+    assert not logic.busy
+    assert logic.gain == model.rescaled(before, 2402, 2480)
+    assert model.gain_lsb(logic.gain) == pytest.approx(model.gain_lsb(before) * 2402 / 2480, rel=1e-9)
+    assert logic.learnt_channel == 2480
+
+
+def test_integer_channel_holds_gain_and_bow():
+    settings = model.Settings(2400, 0x6F00, bow=3 << 16, settle_cycles=0)
+    records, logic = model.run_closed_loop(settings, model.LinearDtc(2400, LSB_FAST), 3000)
+    assert logic.gain == model.preset_gain(0x6F00) and logic.bow == 3 << 16
 
 
 def test_model_converges_and_inverted_sign_does_not():
     channel = 2441
     target = 1e6 / channel / LSB_FAST
     settings = model.Settings(channel, preset_for(channel, LSB_FAST))
-    records, logic = model.run_closed_loop(settings, model.LinearDtc(channel, LSB_FAST), 6000)
+    records, logic = model.run_closed_loop(settings, model.LinearDtc(channel, LSB_FAST), 8000)
     assert abs(model.gain_lsb(logic.gain) / target - 1) < 0.01
 
     # a loop that feeds the sign back inverted runs away from T / LSB
     logic = model.LoopLogic(settings)
     dtc = model.LinearDtc(channel, LSB_FAST)
     sign = 0
-    for _ in range(6000):
+    for _ in range(8000):
         logic.rise(1 - sign)
-        _, sign = dtc.edge(logic.code, logic.ratio)
+        _, sign = dtc.edge(logic.code, logic.ratio, logic.trim)
         logic.fall()
     assert abs(model.gain_lsb(logic.gain) / target - 1) > 0.05
 
 
-# ---------------------------------------------------------------- RTL against the golden model
-@pytest.mark.parametrize("channel", CHANNELS)
-def test_every_ratio_code_and_gain_match(bench, tmp_path, channel):
-    settings = model.Settings(channel, preset_for(channel, LSB_FAST))
-    dtc = model.LinearDtc(channel, LSB_FAST, jitter_ps=JITTER_PS)
-    records, _ = model.run_closed_loop(settings, dtc, 3000, gear=(1500, 9))
-    vectors = tmp_path / "vectors.txt"
-    vectors.write_text("".join(f"{sign} {ratio} {code} {gain:x}\n" for sign, ratio, code, gain, _ in records))
+def test_stuck_flag_waits_for_its_limit():
+    logic = model.LoopLogic(model.Settings(2402, 0x6F00))
+    for _ in range(model.STUCK_LIMIT):
+        logic.rise(1)
+        logic.fall()
+    assert not logic.one_sided
+    logic.rise(1)
+    assert logic.one_sided
+    logic.rise(0)
+    assert not logic.one_sided
 
-    text = rtl.run(bench, ["mode=vectors", f"vectors={vectors}", f"channel={channel}",
-                           f"gain={settings.gain_preset}", "mu=6", "mu_final=9", "gear=1500", "cycles=3000"])
-    found = result(text)
+
+# ---------------------------------------------------------------- RTL against the golden model
+def run_vectors(bench, tmp_path, records, settings, extra=()):
+    vectors = tmp_path / "vectors.txt"
+    vectors.write_text(vector_lines(records))
+    text = rtl.run(bench, ["mode=vectors", f"vectors={vectors}", f"channel={settings.channel}",
+                           f"gain={settings.gain_preset}", f"bow={settings.bow}", f"mu={settings.step_shift}",
+                           f"wait={settings.settle_cycles}", f"trim={settings.trim_preset}",
+                           f"offset={int(settings.offset_enable)}", f"cycles={len(records)}", *extra])
+    return result(text), text
+
+
+@pytest.mark.parametrize("channel", CHANNELS)
+def test_every_register_matches_with_an_offset(bench, tmp_path, channel):
+    settings = model.Settings(channel, preset_for(channel, LSB_FAST), settle_cycles=1024)
+    dtc = model.LinearDtc(channel, LSB_FAST, jitter_ps=JITTER_PS, offset_ps=20.0)
+    records, _ = model.run_closed_loop(settings, dtc, 3000, gear=(2000, 9))
+    found, text = run_vectors(bench, tmp_path, records, settings, ["mu_final=9", "gear=2000"])
     assert found["failures"] == "0", text
     assert found["unknowns"] == "0"
+    assert {trim for *_, trim, _ in records} >= {model.TRIM_MIDDLE, model.TRIM_MIDDLE + 15}
     if channel == 2400:
-        assert {ratio for _, ratio, _, _, _ in records} == {9}
+        assert {record[1] for record in records} == {9}
     else:
-        assert {ratio for _, ratio, _, _, _ in records} >= {9, 10}
+        assert {record[1] for record in records} >= {9, 10}
+        assert len({record[6] for record in records}) > 10
+
+
+def test_offset_loop_matches_on_a_sign_stream(bench, tmp_path):
+    settings = model.Settings(2441, preset_for(2441, LSB_FAST), settle_cycles=300)
+    random = np.random.default_rng(7)
+    chances = np.concatenate([np.full(400, 0.9), np.full(400, 0.1), np.full(1200, 0.5)])
+    signs = (random.random(len(chances)) < chances).astype(int)
+    seen = model.replay_all(settings, signs)
+    records = [(sign, ratio, code, gain, 0.0, trim, bow) for sign, (ratio, code, gain, trim, bow) in zip(signs, seen)]
+    found, text = run_vectors(bench, tmp_path, records, settings)
+    assert found["failures"] == "0", text
+    trims = [record[5] for record in records]
+    assert max(trims) >= model.TRIM_MIDDLE + 20 and min(trims[400:800]) < max(trims[:400])
+
+
+def test_hop_rescale_matches(bench, tmp_path):
+    settings = model.Settings(2402, preset_for(2402, LSB_FAST), settle_cycles=200)
+    records, logic = model.run_closed_loop(settings, model.LinearDtc(2402, LSB_FAST, jitter_ps=JITTER_PS),
+                                           1500, hop=(1000, 2480))
+    found, text = run_vectors(bench, tmp_path, records, settings, ["hop=2480", "hop_cycle=1000"])
+    assert found["failures"] == "0", text
+    assert records[1001][3] == records[999][3] or records[1000][3] == records[999][3]
+    assert records[1000 + model.RESCALE_BITS][3] != records[999][3]
 
 
 @pytest.mark.parametrize("bow_lsb, preset_lsb, clipped", [(20, 126.0, 127), (-20, 100.0, 0)])
 def test_bow_term_and_code_limits_match(bench, tmp_path, bow_lsb, preset_lsb, clipped):
     settings = model.Settings(2441, model.gain_preset_word(preset_lsb), bow=bow_lsb * 2**16)
     records, _ = model.run_closed_loop(settings, model.LinearDtc(2441, LSB_FAST), 600)
-    assert clipped in {code for _, _, code, _, _ in records}
-    vectors = tmp_path / "vectors.txt"
-    vectors.write_text("".join(f"{sign} {ratio} {code} {gain:x}\n" for sign, ratio, code, gain, _ in records))
-
-    found = result(rtl.run(bench, ["mode=vectors", f"vectors={vectors}", "channel=2441",
-                                   f"gain={settings.gain_preset}", f"bow={settings.bow}", "cycles=600"]))
-    assert found["failures"] == "0"
+    assert clipped in {record[2] for record in records}
+    found, text = run_vectors(bench, tmp_path, records, settings)
+    assert found["failures"] == "0", text
 
 
 def test_a_wrong_vector_is_reported(bench, tmp_path):
     settings = model.Settings(2402, preset_for(2402, LSB_FAST))
     records, _ = model.run_closed_loop(settings, model.LinearDtc(2402, LSB_FAST), 200)
-    lines = [f"{sign} {ratio} {code} {gain:x}" for sign, ratio, code, gain, _ in records]
-    sign, ratio, code, gain = lines[150].split()
-    lines[150] = f"{sign} {ratio} {int(code) + 1} {gain}"
-    vectors = tmp_path / "vectors.txt"
-    vectors.write_text("\n".join(lines) + "\n")
-    found = result(rtl.run(bench, ["mode=vectors", f"vectors={vectors}", "channel=2402",
-                                   f"gain={settings.gain_preset}", "cycles=200"]))
+    records[150] = records[150][:2] + (records[150][2] + 1,) + records[150][3:]
+    found, _ = run_vectors(bench, tmp_path, records, settings)
     assert found["failures"] == "1"
     assert found["verdict"] == "FAIL"
+
+
+def test_a_wrong_trim_is_reported(bench, tmp_path):
+    settings = model.Settings(2402, preset_for(2402, LSB_FAST))
+    records, _ = model.run_closed_loop(settings, model.LinearDtc(2402, LSB_FAST, offset_ps=-9.0), 200)
+    records[120] = records[120][:5] + (records[120][5] - 1, records[120][6])
+    found, _ = run_vectors(bench, tmp_path, records, settings)
+    assert found["failures"] == "1"
 
 
 def test_a_missing_vector_file_fails(bench, tmp_path):
@@ -167,7 +360,7 @@ def test_a_missing_vector_file_fails(bench, tmp_path):
 
 def test_a_short_vector_file_fails(bench, tmp_path):
     vectors = tmp_path / "vectors.txt"
-    vectors.write_text("0 9 0 0\n")
+    vectors.write_text("0 9 0 0 32 0\n")
     found = result(rtl.run(bench, ["mode=vectors", f"vectors={vectors}", "cycles=5"]))
     assert found["verdict"] == "FAIL"
 
@@ -177,32 +370,53 @@ PIPELINE_CASES = [(channel, lsb_ps, jitter_ps) for channel in FRACTIONAL
                   for lsb_ps in (LSB_FAST, LSB_SLOW) for jitter_ps in (0.0, JITTER_PS)]
 
 
-@pytest.mark.parametrize("channel, lsb_ps, jitter_ps", PIPELINE_CASES)
-def test_gain_loop_converges_with_the_pipeline(bench, tmp_path, channel, lsb_ps, jitter_ps):
+def run_pipeline(bench, tmp_path, channel, lsb_ps, jitter_ps, offset_ps=0.0):
     preset = preset_for(channel, lsb_ps)
     trace = tmp_path / "trace.txt"
     text = rtl.run(bench, ["mode=loop", f"channel={channel}", f"gain={preset}", "mu=6",
                            f"mu_final={GEAR[1]}", f"gear={GEAR[0]}", f"lsb_ps={lsb_ps}",
-                           f"jitter_ps={jitter_ps}", f"cycles={CYCLES}", f"window={WINDOW}",
-                           f"trace={trace}"])
+                           f"jitter_ps={jitter_ps}", f"offset_ps={offset_ps}", f"cycles={CYCLES}",
+                           f"window={WINDOW}", f"trace={trace}"])
     found = result(text)
     assert found["failures"] == "0", text
     assert found["stuck"] == "0"
 
-    # the same signs through the golden model give every ratio, code and gain
+    # the same signs through the golden model give every ratio, code, gain, trim and bow
     rows = [line.split() for line in trace.read_text().splitlines()]
     signs = [int(row[0]) for row in rows]
-    seen = model.replay(model.Settings(channel, preset), signs, gear=GEAR)
-    assert [(int(row[1]), int(row[2]), int(row[3], 16)) for row in rows] == seen
+    seen = model.replay_all(model.Settings(channel, preset), signs, gear=GEAR)
+    assert [(int(row[1]), int(row[2]), int(row[3], 16), int(row[4]), int(row[5])) for row in rows] == seen
+    return found, rows
 
-    # convergence, with the listed misses kept as expected failures
+
+def misses(found):
     missed = []
     if float(found["residual_pp_lsb"]) > 2.0:
         missed.append(f"residual {found['residual_pp_lsb']} LSB peak to peak")
     if abs(float(found["error_percent"])) >= 1.0:
         missed.append(f"gain error {found['error_percent']}%")
     assert (found["verdict"] == "CALFAIL") == bool(missed), found
-    reason = MISSES.get((channel, lsb_ps, jitter_ps))
+    return missed
+
+
+@pytest.mark.parametrize("channel, lsb_ps, jitter_ps", PIPELINE_CASES)
+def test_gain_loop_converges_with_the_pipeline(bench, tmp_path, channel, lsb_ps, jitter_ps):
+    found, _ = run_pipeline(bench, tmp_path, channel, lsb_ps, jitter_ps)
+    missed = misses(found)
+    reason = MISSES.get((channel, lsb_ps, jitter_ps, 0.0))
+    if reason:
+        assert missed, f"a listed miss now passes: {reason}"
+        pytest.xfail(f"{reason}; bench: {', '.join(missed)}")
+    assert not missed, found
+
+
+@pytest.mark.parametrize("channel", FRACTIONAL)
+def test_offset_loop_removes_a_static_offset(bench, tmp_path, channel):
+    found, rows = run_pipeline(bench, tmp_path, channel, LSB_FAST, JITTER_PS, offset_ps=20.0)
+    trims = [int(row[4]) for row in rows[-WINDOW:]]
+    assert all(abs(trim - model.TRIM_MIDDLE - 20) <= 2 for trim in trims)
+    missed = misses(found)
+    reason = MISSES.get((channel, LSB_FAST, JITTER_PS, 20.0))
     if reason:
         assert missed, f"a listed miss now passes: {reason}"
         pytest.xfail(f"{reason}; bench: {', '.join(missed)}")
@@ -224,15 +438,6 @@ def test_stuck_sign_is_reported_as_a_calibration_failure(bench):
     found = result(text)
     assert found["verdict"] == "CALFAIL"
     assert found["stuck"] == "1"
+    assert found["trim"] == str(model.TRIM_TOP)
     assert "CALFAIL channel 2441: sign stuck" in text
     assert abs(float(found["error_percent"])) > 1.0 or float(found["residual_pp_lsb"]) > 2.0
-
-
-def test_stuck_flag_waits_for_its_limit():
-    logic = model.LoopLogic(model.Settings(2402, 0x6F00))
-    for _ in range(model.STUCK_LIMIT):
-        logic.rise(1)
-        logic.fall()
-    assert not logic.stuck
-    logic.rise(1)
-    assert logic.stuck

@@ -16,22 +16,25 @@ RESET_CYCLES = 4
 LSB_PS = 3.75                       # DTC target full scale of 480 ps over 128 codes
 START_ERROR = 0.9                   # gain preset against T / LSB, so the LMS moves
 STEP_SHIFT = 6
-BAND, ICODE, PRESET, TRIM = 8, 16, 2, 8
+WAIT = 100                          # offset loop alone, so the LMS loops run too
+BAND, ICODE, PRESET, TRIM = 8, 16, 2, logic_model.TRIM_MIDDLE
+OFFSET_PS = 6.0                     # static offset at the sampling flop, so the trim moves
 REFERENCE_PS = 1e6 / logic_model.REFERENCE_MHZ
 SIGN_DELAY_PS = 300.0               # sampling flop clock-to-output after the reference edge
 
 # Bits of the output vector, MSB first, as the wrapper packs them.
 OUTPUTS = ([f"code{bit}" for bit in range(6, -1, -1)] + [f"d{bit}" for bit in range(3, -1, -1)]
            + [f"band{bit}" for bit in range(3, -1, -1)] + [f"icode{bit}" for bit in range(4, -1, -1)]
-           + ["preset1", "preset0"] + [f"trim{bit}" for bit in range(3, -1, -1)])
+           + ["preset1", "preset0"] + [f"trim{bit}" for bit in range(5, -1, -1)])
 
 
 def golden():
     """Settings, the sign sequence and the expected outputs at each rising edge."""
     target = 1e6 / CHANNEL / LSB_PS
     settings = logic_model.Settings(CHANNEL, logic_model.gain_preset_word(START_ERROR * target),
-                                    step_shift=STEP_SHIFT)
-    records, _ = logic_model.run_closed_loop(settings, logic_model.LinearDtc(CHANNEL, LSB_PS), CYCLES)
+                                    step_shift=STEP_SHIFT, settle_cycles=WAIT)
+    dtc = logic_model.LinearDtc(CHANNEL, LSB_PS, offset_ps=OFFSET_PS)
+    records, _ = logic_model.run_closed_loop(settings, dtc, CYCLES)
     return settings, records
 
 
@@ -54,8 +57,8 @@ def deck(settings, records, target):
     release_ps = (RESET_CYCLES - 0.25) * REFERENCE_PS
     preset = settings.gain_preset / 256
     arguments = " ".join(f'"+{name}={value}"' for name, value in (
-        ("channel", CHANNEL), ("gain", f"{preset:.8f}"), ("mu", STEP_SHIFT), ("lms", 1),
-        ("band", BAND), ("icode", ICODE), ("preset", PRESET), ("trim", TRIM)))
+        ("channel", CHANNEL), ("gain", f"{preset:.8f}"), ("mu", STEP_SHIFT), ("lms", 1), ("offset", 1),
+        ("wait", WAIT), ("band", BAND), ("icode", ICODE), ("preset", PRESET), ("trim", TRIM)))
     digital = " ".join(f"n{name}" for name in OUTPUTS)
     analog = " ".join(OUTPUTS)
     probes = " ".join(f"v({name})" for name in OUTPUTS)
@@ -120,10 +123,10 @@ def main():
     table = ngspice.read_table(folder / "outputs.txt", 1 + len(OUTPUTS))
     mismatches = 0
     for index, (word, record) in enumerate(zip(decode(table, vdd), records)):
-        _, ratio, code, _, _ = record
+        _, ratio, code, _, _, trim, _ = record
         seen = (field(word, "code", 7), field(word, "d", 4), field(word, "band", 4),
-                field(word, "icode", 5), field(word, "preset", 2), field(word, "trim", 4))
-        expected = (code, ratio, BAND, ICODE, PRESET, TRIM)
+                field(word, "icode", 5), field(word, "preset", 2), field(word, "trim", 6))
+        expected = (code, ratio, BAND, ICODE, PRESET, trim)
         if seen != expected:
             mismatches += 1
             if mismatches <= 10:

@@ -20,10 +20,17 @@ module natiq_loop_tb;
   int    mu          = 6;
   int    mu_final    = -1;                   // smaller step from cycle gear on
   int    gear        = 0;
+  int    hop_channel = 0;                    // channel written at cycle hop_cycle
+  int    hop_cycle   = -1;
   int    cycles      = 6000;
   int    window      = 1000;
   int    stuck_value = -1;                   // -1: the flop works
   int    expect_hold = 0;
+  int    settle      = SETTLE_CYCLES;
+  int    offset_on   = 1;
+  int    trim_start  = TRIM_MIDDLE;
+  real   offset_ps   = 0.0;                  // static offset at the sampling flop
+  real   trim_ps     = 1.0;
   real   lsb_ps      = 3.75;
   real   phase_gain  = 1.0 / 64.0;
   real   jitter_ps   = 0.0;
@@ -33,36 +40,49 @@ module natiq_loop_tb;
   logic                  clk = 1'b0;
   logic                  rst = 1'b1;
   logic                  sign = 1'b0;
-  logic [6:0]            code;
-  logic [3:0]            ratio;
-  logic [3:0]            band;
-  logic [4:0]            icode;
-  logic [1:0]            preset;
-  logic [3:0]            trim;
-  logic [GAIN_WIDTH-1:0] gain;
-  logic                  gain_stuck;
+  logic                  channel_load = 1'b0;
+  logic [6:0]                  code;
+  logic [3:0]                  ratio;
+  logic [TRIM_WIDTH-1:0]       trim;
+  logic [GAIN_WIDTH-1:0]       gain;
+  logic signed [BOW_WIDTH-1:0] bow;
+  logic                        lms_running;
+  logic                        gain_limit;
+  logic                        bow_limit;
+  logic                        trim_limit;
+  logic                        sign_balanced;
+  logic                        gain_stuck;
 
   natiq_loop_logic dut (
     .clk           (clk),
     .rst           (rst),
     .channel       (12'(channel)),
+    .channel_load  (channel_load),
     .gain_preset   (16'(gain_word)),
-    .bow           (24'(bow_value)),
-    .step_shift    (5'(mu)),
+    .gain_load     (1'b0),
+    .bow_preset    (BOW_WIDTH'(bow_value)),
+    .bow_load      (1'b0),
+    .trim_preset   (TRIM_WIDTH'(trim_start)),
+    .trim_load     (1'b0),
+    .gain_shift    (5'(mu)),
+    .bow_shift     (5'(BOW_SHIFT)),
     .lms_enable    (1'b1),
-    .band_preset   (4'd8),
-    .icode_preset  (5'd16),
-    .filter_preset (2'd2),
-    .trim_preset   (4'd8),
+    .offset_enable (offset_on != 0),
+    .settle_cycles (16'(settle)),
+    .locked        (1'b1),
+    .count_mode    (1'b0),
     .sign          (sign),
     .code          (code),
     .ratio         (ratio),
-    .band          (band),
-    .icode         (icode),
-    .preset        (preset),
     .trim          (trim),
     .gain          (gain),
-    .gain_stuck    (gain_stuck)
+    .bow           (bow),
+    .lms_running   (lms_running),
+    .gain_limit    (gain_limit),
+    .bow_limit     (bow_limit),
+    .trim_limit    (trim_limit),
+    .sign_balanced (sign_balanced),
+    .one_sided     (gain_stuck)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -90,7 +110,7 @@ module natiq_loop_tb;
 
   // ---------------------------------------------------------------- one cycle
   task automatic check_cycle(input int index);
-    int   expected_sign, expected_ratio, expected_code, found;
+    int   expected_sign, expected_ratio, expected_code, expected_trim, expected_bow, found;
     logic [GAIN_WIDTH-1:0] expected_gain;
     logic next_sign;
     real  noisy;
@@ -99,26 +119,40 @@ module natiq_loop_tb;
     if (mu_final >= 0 && index == gear - 1)
       mu = mu_final;
 
-    if ($isunknown({code, ratio, band, icode, preset, trim, gain, gain_stuck})) begin
+    // so does a channel write at cycle hop_cycle
+    channel_load = (index == hop_cycle - 1);
+    if (channel_load) begin
+      channel = hop_channel;
+      vco_ps  = 1.0e6 / real'(channel);
+    end
+
+    // An XOR reduction is x when any bit is x or z. Icarus 13's $isunknown can call a
+    // known word unknown, so it is not used here.
+    if ((^{code, ratio, trim, gain, bow, lms_running, gain_limit, bow_limit, trim_limit,
+           sign_balanced, gain_stuck}) === 1'bx) begin
       unknowns++;
       fail($sformatf("cycle %0d: unknown output after reset", index));
     end
 
     if (mode == "vectors") begin
-      found = $fscanf(vectors, "%d %d %d %h\n", expected_sign, expected_ratio, expected_code, expected_gain);
-      if (found != 4) begin
+      found = $fscanf(vectors, "%d %d %d %h %d %d\n", expected_sign, expected_ratio, expected_code,
+                      expected_gain, expected_trim, expected_bow);
+      if (found != 6) begin
         fail($sformatf("cycle %0d: vector file ended", index));
         return;
       end
-      if (ratio !== 4'(expected_ratio) || code !== 7'(expected_code) || gain !== expected_gain)
-        fail($sformatf("cycle %0d: ratio %0d code %0d gain %h, golden %0d %0d %h", index, ratio, code,
-                       gain, expected_ratio, expected_code, expected_gain));
+      if (ratio !== 4'(expected_ratio) || code !== 7'(expected_code) || gain !== expected_gain
+          || trim !== TRIM_WIDTH'(expected_trim) || bow !== BOW_WIDTH'(expected_bow))
+        fail($sformatf("cycle %0d: ratio %0d code %0d gain %h trim %0d bow %0d, golden %0d %0d %h %0d %0d",
+                       index, ratio, code, gain, trim, bow, expected_ratio, expected_code, expected_gain,
+                       expected_trim, expected_bow));
       next_sign = expected_sign[0];
     end else begin
       // Divider edge j ends a cycle of the ratio loaded at edge j - 1, and the
       // reference edge is delayed by code LSBs.
       residual  = divider_ps - real'(code) * lsb_ps;
-      noisy     = residual + jitter_ps * real'($dist_normal(seed, 0, 1000000)) / 1.0e6;
+      noisy     = residual + offset_ps - real'(int'(trim) - TRIM_MIDDLE) * trim_ps
+                  + jitter_ps * real'($dist_normal(seed, 0, 1000000)) / 1.0e6;
       next_sign = stuck_value < 0 ? noisy > 0.0 : stuck_value[0];
       divider_ps += real'(RATIO_BASE + ratio) * vco_ps - REFERENCE_PS - phase_gain * residual;
       if (index >= cycles - window) begin
@@ -128,7 +162,7 @@ module natiq_loop_tb;
     end
 
     if (trace != 0)
-      $fdisplay(trace, "%0d %0d %0d %h %.6f", next_sign, ratio, code, gain, residual);
+      $fdisplay(trace, "%0d %0d %0d %h %0d %0d %.6f", next_sign, ratio, code, gain, trim, bow, residual);
     #(SIGN_DELAY) sign = next_sign;
   endtask
 
@@ -147,6 +181,8 @@ module natiq_loop_tb;
     void'($value$plusargs("mu=%d", mu));
     void'($value$plusargs("mu_final=%d", mu_final));
     void'($value$plusargs("gear=%d", gear));
+    void'($value$plusargs("hop=%d", hop_channel));
+    void'($value$plusargs("hop_cycle=%d", hop_cycle));
     void'($value$plusargs("jitter_ps=%f", jitter_ps));
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("cycles=%d", cycles));
@@ -154,9 +190,13 @@ module natiq_loop_tb;
     void'($value$plusargs("stuck=%d", stuck_value));
     void'($value$plusargs("hold=%d", expect_hold));
     void'($value$plusargs("lsb_ps=%f", lsb_ps));
+    void'($value$plusargs("wait=%d", settle));
+    void'($value$plusargs("offset=%d", offset_on));
+    void'($value$plusargs("trim=%d", trim_start));
+    void'($value$plusargs("offset_ps=%f", offset_ps));
+    void'($value$plusargs("trim_ps=%f", trim_ps));
     vco_ps     = 1.0e6 / real'(channel);
     divider_ps = vco_ps;
-    target = vco_ps / lsb_ps;
 
     if (mode == "vectors") begin
       vectors = $fopen(vector_file, "r");
@@ -179,6 +219,7 @@ module natiq_loop_tb;
     end
 
     // ---------------------------------------------------------------- verdict
+    target        = vco_ps / lsb_ps;
     found_gain    = gain_lsb(gain);
     error_percent = 100.0 * (found_gain / target - 1.0);
     spread        = high_lsb - low_lsb;
@@ -206,9 +247,9 @@ module natiq_loop_tb;
     if (failures != 0)
       verdict = "FAIL";
 
-    $display("RESULT mode %s channel %0d cycles %0d failures %0d unknowns %0d gain %.6f target %.6f error_percent %.4f residual_pp_lsb %.4f stuck %0d verdict %s",
+    $display("RESULT mode %s channel %0d cycles %0d failures %0d unknowns %0d gain %.6f target %.6f error_percent %.4f residual_pp_lsb %.4f trim %0d stuck %0d verdict %s",
              mode, channel, cycles, failures, unknowns, found_gain, target, error_percent, spread,
-             gain_stuck, verdict);
+             trim, gain_stuck, verdict);
     if (trace != 0)
       $fclose(trace);
     $finish;

@@ -3,47 +3,62 @@
 ## 1. Design
 
 The loop logic is synthesisable SystemVerilog clocked by the 96 MHz reference (clk from
-ref_buffer). It holds the channel accumulator, the DTC code pipeline with first-order error
-feedback and the sign-LMS loop on the DTC gain. The sequencer, band search, calibration counts,
-bow and offset loops, lock detection and the register block are not built yet. They will sit
-around natiq_loop_logic and drive its settings ports, which are now tied to preset values.
+ref_buffer). Its loop core holds the channel accumulator, the DTC code pipeline with first-order
+error feedback and the three loops of the LOCKED state: the offset loop on the sampling flop's
+trim, and the sign-LMS loops on the DTC gain and bow. The sequencer, band search, calibration
+counts, lock detection and the register block are not built yet. They will sit around
+natiq_loop_logic and drive its settings and sequencer ports.
 
 The modules are listed below.
 
 | File | Module | Contents |
 |---|---|---|
-| rtl/natiq_pkg.sv | natiq_pkg | modulus, fixed-point widths, stuck limit |
-| rtl/natiq_accumulator.sv | natiq_accumulator | channel split, accumulator, ratio bits |
+| rtl/natiq_pkg.sv | natiq_pkg | modulus, fixed-point widths, loop constants |
+| rtl/natiq_accumulator.sv | natiq_accumulator | channel split, accumulator, ratio bits, mean residues |
 | rtl/natiq_dtc_code.sv | natiq_dtc_code | code sum, rounding with error feedback, residue pipeline |
-| rtl/natiq_gain_lms.sv | natiq_gain_lms | gain register, LMS update, stuck-sign flag |
-| rtl/natiq_loop_logic.sv | natiq_loop_logic | the three blocks and the static outputs |
+| rtl/natiq_gain_lms.sv | natiq_gain_lms | gain register, LMS update, rescale at a channel write |
+| rtl/natiq_bow_lms.sv | natiq_bow_lms | bow register and its LMS update |
+| rtl/natiq_offset_loop.sv | natiq_offset_loop | sign count and flop trim |
+| rtl/natiq_sign_monitor.sv | natiq_sign_monitor | running sign balance, one-sided runs |
+| rtl/natiq_loop_logic.sv | natiq_loop_logic | the loop core and the LOCKED order |
 | rtl/natiq_cosim.sv | natiq_cosim | d_cosim wrapper for ngspice (simulation only) |
-| rtl/tb/natiq_loop_tb.sv | natiq_loop_tb | self-checking testbench |
+| rtl/tb/natiq_loop_tb.sv | natiq_loop_tb | self-checking testbench of the core |
 
 natiq/logic_model.py is the golden model. It repeats the integer arithmetic register for
-register, so every ratio, code and gain word of the RTL must equal the model's exactly.
+register, so every ratio, code, trim, gain and bow word of the RTL must equal the model's exactly.
 
 ## 2. Ports
 
 The ports of natiq_loop_logic are shown below. The reset is synchronous and active high, and
-it is sampled on both clock edges.
+it is sampled on both clock edges. A load input copies its preset into the register on the
+next rising edge.
 
 | Port | Dir | Width | Function |
 |---|---|---|---|
 | clk | in | 1 | 96 MHz reference clock |
 | rst | in | 1 | synchronous reset |
 | channel | in | 12 | channel in MHz, 2390 to 2495 |
-| gain_preset | in | 16 | DTC gain g in code LSBs per VCO period, 8 fraction bits |
-| bow | in | 24 | bow weight h in code LSBs, signed, 16 fraction bits (0 until the bow loop exists) |
-| step_shift | in | 5 | LMS step mu = 2^-step_shift |
-| lms_enable | in | 1 | gain loop runs (LOCKED state) |
-| band_preset, icode_preset, filter_preset, trim_preset | in | 4, 5, 2, 4 | static analog settings |
+| channel_load | in | 1 | a new channel was written, the gain is rescaled to it |
+| gain_preset, gain_load | in | 16, 1 | DTC gain g in code LSBs per VCO period, 8 fraction bits |
+| bow_preset, bow_load | in | 24, 1 | bow weight h in code LSBs, signed, 16 fraction bits |
+| trim_preset, trim_load | in | 6, 1 | flop trim, 32 in the middle |
+| gain_shift | in | 5 | gain loop step, mu = 2^-gain_shift |
+| bow_shift | in | 5 | bow loop step, mu = 576 x 2^-bow_shift |
+| lms_enable | in | 1 | gain and bow loops may run |
+| offset_enable | in | 1 | offset loop may run |
+| settle_cycles | in | 16 | cycles of the offset loop alone, 1024 by default |
+| locked | in | 1 | LOCKED state |
+| count_mode | in | 1 | ratio 21 and the code held, for the beat counts |
 | sign | in | 1 | DTC sampling flop, 1 when the divider edge came after the delayed reference edge |
 | code | out | 7 | DTC code, changes on the falling edge |
 | ratio | out | 4 | divider bits d[3:0], N = 16 + d, changes on the falling edge |
-| band, icode, preset, trim | out | 4, 5, 2, 4 | registered copies of the presets |
+| trim | out | 6 | flop trim, changes on the falling edge |
 | gain | out | 36 | gain register, g x 6144 x 2^16 |
-| gain_stuck | out | 1 | the sign stayed constant for 4096 updates |
+| bow | out | 24 | bow register, h x 2^16 |
+| lms_running | out | 1 | the gain and bow loops update in this cycle |
+| gain_limit, bow_limit, trim_limit | out | 1 each | the register sits at an end of its range |
+| sign_balanced | out | 1 | the running mean of the sign lies within one half of zero |
+| one_sided | out | 1 | the sign has not changed for 4096 cycles |
 
 ## 3. Arithmetic
 
@@ -68,20 +83,60 @@ up to whole LSBs (a division by 9 x 2^38, done as a shift and w x 7282 >> 16), a
 is kept for the next code. A code outside 0 to 127 is clipped and its error is dropped, so the
 feedback cannot wind up at the ends of the range.
 
-### 3.3 Gain loop
+### 3.3 LOCKED order
 
-On each rising edge with lms_enable asserted and a fractional channel, the gain register is
-updated with the sign of reference edge j and the residue a = acc(j-2) that set its delay:
+In LOCKED the offset loop runs alone for settle_cycles (1024) and then keeps running slowly
+under the gain and bow loops. The gain and bow loops update only while the sign is balanced,
+on a fractional channel and outside a rescale. The sign monitor keeps a running mean of the
+sign as +-1,
 
-    G += (+1 if sign else -1) x (((M/2 - a) << 16) >>> step_shift)
+    s += (+256 if sign else -256) - (s >>> 6)
 
-This is g += mu sign (r - 1/2) with r = (M - a)/M. The loop holds its state at integer
-channels because the residue carries no information there. The preset is loaded on reset as
-G = preset x 3 << 19, and G is clipped to 0 and 128 x M x 2^16 - 1. gain_stuck is set after
-4096 equal signs in a row and is cleared only by reset. A dead sampling flop gives such a run.
-With the golden model closed around a linear DTC, no channel from 2390 to 2495 MHz gives a run
-longer than 253 cycles with g started 50% low to 10% high. A future FINE word close to an
-integer channel can give runs of thousands of cycles, and the limit must then be raised.
+with a time constant of 64 cycles and a full scale of 16384. The sign counts as balanced while
+|s| < 8192. Leaving LOCKED clears the settle count and the monitor.
+
+### 3.4 Offset loop
+
+The loop's static offset (pump mismatch times the reset pulse, the detector's input edges) moves
+the balance point of the sampling flop by up to about 25 ps, so the flop gives one sign until
+its trim takes the offset up. A higher trim delays the flop's reference side by about 1 ps a
+step. The offset loop keeps an up/down count of the sign and moves the trim one step up at +K
+and one step down at -K, restarting the count after each step. K is 8 while the loop runs alone,
+so a one-sided sign moves the trim by 1 ps every 8 cycles, 25 ps in 200 cycles, and K is 64
+under the LMS loops. The trim stops at 0 and 63. It changes on the falling edge, like the code,
+because the trim stage carries the reference edge just after the rising edge.
+
+### 3.5 Gain and bow loops
+
+On each rising edge with lms_running asserted, the gain and bow registers are updated with the
+sign of reference edge j and the residue a = acc(j-2) that set its delay. Both regressors are
+centred on their mean over the residues that the channel visits, so a one-sided sign moves
+neither loop. A channel with an accumulator step s visits the M/d residues spaced by d =
+gcd(s, M), whose mean is (M - d)/2 (47/96 of M at 2402 MHz) and whose mean of (a - M/2)^2 is
+M^2/12 + d^2/6.
+
+    G += (+1 if sign else -1) x ((((M - d)/2 - a) << 16) >>> gain_shift)
+    H += (+1 if sign else -1) x (((a - M/2)^2 - M^2/12 - d^2/6) >>> bow_shift)
+
+The first is g += mu sign (r - mean r) with r = (M - a)/M. The second is h += mu_h sign
+((r - 1/2)^2 - its mean) with mu_h = 576 x 2^-bow_shift, 0.0176 at the default bow_shift of 15.
+The preset is loaded on reset as G = preset x 3 << 19, and G is clipped to 0 and 128 x M x 2^16
+- 1. H is clipped to +-(2^23 - 1). Both loops hold their state at integer channels, because the
+residue carries no information there.
+
+### 3.6 Gain across a channel write
+
+The gain is held per reference period, G = N g, so a hop from 2402 to 2480 MHz does not arrive
+with g 3.2% off. At channel_load the core computes g_new = (g_old x ch_old + ch_new/2) / ch_new
+with a restoring divider, one quotient bit a cycle over 48 cycles. The gain loop is stopped
+meanwhile (lms_running is low), and the result is clipped to the register's range.
+
+### 3.7 Status
+
+gain_limit, bow_limit and trim_limit are set while the register sits at an end of its range.
+one_sided is set after 4096 equal signs in a row in LOCKED and clears at the next change of the
+sign. A dead sampling flop, or an offset beyond the trim, gives such a run, which the 1 ns
+window flop cannot see.
 
 ## 4. Timing
 
@@ -92,9 +147,11 @@ The pipeline is shown below for rising edge k, where acc(k) is the accumulator a
 | rising k | accumulator | acc(k) |
 | rising k | ratio_next | N0 + carry(k) - 16 |
 | rising k | code_next, error | code from acc(k-1), the code of reference edge k + 1 |
-| rising k | gain | update with the sign of edge k - 1 and acc(k-3) |
+| rising k | gain, bow | update with the sign of edge k - 1 and acc(k-3) |
+| rising k | trim_next | offset loop count with the sign of edge k - 1 |
 | falling k + 1/2 | ratio | ratio_next |
 | falling k + 1/2 | code | code_next |
+| falling k + 1/2 | trim | trim_next |
 
 prog_latch loads the ratio at divider edge k + 1, and the divider uses it for the cycle that
 ends at edge k + 2, which is therefore early by acc(k)/M of a VCO period. The code of reference
@@ -115,7 +172,12 @@ the d_cosim instance's port lists.
 | Vector | Width | Bits |
 |---|---|---|
 | control | 3 | clk rst sign |
-| analog | 26 | code6..code0 d3..d0 band3..band0 icode4..icode0 preset1 preset0 trim3..trim0 |
+| analog | 28 | code6..code0 d3..d0 band3..band0 icode4..icode0 preset1 preset0 trim5..trim0 |
+
+The loop bench plays CAL, SEARCH and CLOSE itself, so the wrapper holds the core's locked input
+high and the core starts in its LOCKED behaviour from the presets when rst falls. Band, pump
+code and filter preset are registered copies of their plusargs. Until the reference has clocked
+the logic in reset, the outputs show the reset state, as they would after a long reset.
 
 Three rules of ivlng (ngspice 45 with Icarus 13) must be kept. ivlng takes the first root
 module, so the .vvp must be compiled with -s natiq_cosim. ivlng advances Icarus in steps of the
@@ -132,15 +194,19 @@ are shown below.
 |---|---|---|
 | +channel= | 2441 | channel in MHz |
 | +gain= | 111.0 | preset g in code LSBs per VCO period (real, rounded to 8 fraction bits) |
-| +bow= | 0 | h x 2^16 |
-| +mu= | 6 | step_shift |
+| +bow= | 0 | preset h x 2^16 |
+| +mu= | 6 | gain_shift |
+| +bow_mu= | 15 | bow_shift |
 | +lms= | 1 | lms_enable |
-| +band= +icode= +preset= +trim= | 8, 16, 2, 8 | static outputs |
+| +offset= | 1 | offset_enable |
+| +wait= | 1024 | settle_cycles |
+| +trim= | 32 | start value of the trim, 0 to 63 |
+| +band= +icode= +preset= | 8, 16, 2 | static outputs |
 
 A model line is written as follows.
 
     .model loop_logic d_cosim simulation="ivlng"
-    + sim_args=["/work/main/build/rtl/natiq_cosim.vvp" "+channel=2402" "+gain=99.91796875" "+mu=6"]
+    + sim_args=["/work/main/build/rtl/natiq_cosim.vvp" "+channel=2402" "+gain=99.91796875" "+trim=32"]
 
 ### 5.3 Build
 
@@ -152,12 +218,13 @@ rule can call the command with the .sv files as prerequisites.
 ### 5.4 Demonstration deck
 
 natiq/benches/cosim_demo.py runs the wrapper in ngspice for 300 reference cycles after four
-cycles of reset. The 96 MHz clock is a pulse source with 100 ps edges behind 50 Ohm and 20 fF.
-Reset and sign are PWL sources behind 1 kOhm. All three enter through adc_bridge with the
-threshold at vdd/2 and 1 ps delays, and the 26 outputs leave through dac_bridge with 100 ps
-edges. The sign sequence comes from the golden model closed around a linear DTC (3.75 ps LSB,
-gain preset 10% low) at 2402 MHz. Each output word is sampled a quarter period after each
-rising edge and compared with the model. The bench exits non-zero on any mismatch or on an
+cycles of reset, with the offset loop alone for the first 100. The 96 MHz clock is a pulse
+source with 100 ps edges behind 50 Ohm and 20 fF. Reset and sign are PWL sources behind 1 kOhm.
+All three enter through adc_bridge with the threshold at vdd/2 and 1 ps delays, and the 28
+outputs leave through dac_bridge with 100 ps edges. The sign sequence comes from the golden
+model closed around a linear DTC (3.75 ps LSB, gain preset 10% low, 6 ps of offset at the flop)
+at 2402 MHz, so the trim, gain and bow all move. Each output word is sampled a quarter period
+after each rising edge and compared with the model. The bench exits non-zero on any mismatch or on an
 output between levels.
 
 The results are shown below. CPU time is that of the ngspice process, including 0.27 s for
@@ -165,51 +232,65 @@ the model header that the bench runner always loads.
 
 | Corner | Cycles | Mismatches | CPU time (s) |
 |---|---|---|---|
-| tt | 300 | 0 | 2.2 |
-| ss | 300 | 0 | 2.4 |
-| ff | 300 | 0 | 2.4 |
+| tt | 300 | 0 | 1.5 |
+| ss | 300 | 0 | 1.4 |
+| ff | 300 | 0 | 1.2 |
 
 ## 6. Verification
 
 tests/test_logic.py compiles natiq_loop_tb with Icarus and runs it in two modes. In vector
-mode the golden model is closed around a linear DTC, and the testbench drives its sign sequence
-and compares every ratio, code and gain word on every cycle. In loop mode the testbench closes
-the loop itself around a linear DTC with an ideal divider and a slow phase loop (gain 1/64 a
-cycle), and the test replays the recorded signs through the golden model. The testbench also
-counts any unknown output after reset.
+mode a stimulus from the golden model drives the testbench, which compares every ratio, code,
+gain, trim and bow word on every cycle. In loop mode the testbench closes the loop itself around
+a linear DTC with an ideal divider, a slow phase loop (gain 1/64 a cycle) and a static offset at
+the sampling flop that the trim takes up at 1 ps a step, and the test replays the recorded signs
+through the golden model. The testbench also counts any unknown output after reset.
 
 The cases are listed below.
 
 | Case | Pass rule |
 |---|---|
-| channels 2402, 2441, 2480, 2400, 3000 cycles, vector mode | no mismatch |
+| channels 2402, 2441, 2480, 2400 with 20 ps of offset and 0.3 ps rms jitter, 3000 cycles, vector mode | no mismatch |
+| random sign stream, 90% high, then 10%, then balanced, vector mode | no mismatch |
+| hop from 2402 to 2480 MHz at cycle 1000, vector mode | no mismatch, gain rescaled 48 cycles after the write |
 | bow of +20 and -20 LSB with the code clipped at 127 and 0 | no mismatch |
 | pipeline at 2402, 2441, 2480 with LSB 3.75 and 8.33 ps, noiseless and with 0.3 ps rms jitter | residual within 2 LSB peak to peak over the last 2000 of 14000 cycles, g within 1% of T/LSB |
+| the same at 3.75 ps and 0.3 ps with 20 ps of offset | as above, and the trim within 2 steps of 20 ps |
 | channel 2400 | gain unchanged, residual within 2 LSB peak to peak |
-| sign stuck at 1 | reported as a calibration failure with gain_stuck set |
-| wrong, short or missing vector file | reported as a failure |
+| sign stuck at 1 | reported as a calibration failure, one_sided set and the trim at 63 |
+| wrong code, wrong trim, short or missing vector file | reported as a failure |
 
-The pipeline cases start with g 10% low, use mu = 2^-6 for 4000 cycles and then 2^-9. Their
-results are shown below.
+The golden model's own tests add a one-sided sign at +-25 ps of offset, for which the trim must
+lie within 3 steps of the offset 250 cycles after the offset loop starts (it gets there in 160
+to 250 cycles), the closed gate under a one-sided sign, the wait of 1024 cycles, the slow count
+under the LMS loops, the trim's limits, the rescale and the centred regressors, which add to
+zero over the channel's residues.
 
-| LSB (ps) | Channel | Jitter (ps rms) | g error (%) | Residual (LSB p-p) | Verdict |
-|---|---|---|---|---|---|
-| 3.75 | 2402 | 0 | +0.045 | 1.958 | pass |
-| 3.75 | 2402 | 0.3 | +0.011 | 1.960 | pass |
-| 3.75 | 2441 | 0 | -0.031 | 1.951 | pass |
-| 3.75 | 2441 | 0.3 | -0.023 | 1.929 | pass |
-| 3.75 | 2480 | 0 | +0.113 | 1.412 | pass |
-| 3.75 | 2480 | 0.3 | +0.040 | 1.418 | pass |
-| 8.33 | 2402 | 0 | -0.510 | 2.024 | listed miss |
-| 8.33 | 2402 | 0.3 | -0.496 | 2.031 | listed miss |
-| 8.33 | 2441 | 0 | -0.146 | 1.973 | pass |
-| 8.33 | 2441 | 0.3 | -0.003 | 1.969 | pass |
-| 8.33 | 2480 | 0 | -1.520 | 1.362 | listed miss |
-| 8.33 | 2480 | 0.3 | -0.074 | 1.357 | pass |
+The pipeline cases start with g 10% low and no offset, use mu = 2^-6 for 4000 cycles and then
+2^-9. Their results are shown below.
 
-The listed misses are kept as expected failures and are explained in
-doc/notes/logic-lms-quantization-bias.md. Note that first-order error feedback alone leaves
-up to 2 LSB peak to peak (1.95 to 1.98 LSB with g exact), so the 2 LSB rule has almost no margin
-for gain error. With the code one reference cycle late, every pipeline case fails by more than
-100 LSB. With the LMS paired with the residue of the edge before or after, 2441 and 2480 MHz
-fail with g 4 to 23% off, while 2402 MHz passes because its residue moves by only 1/48 a cycle.
+| LSB (ps) | Channel | Jitter (ps rms) | Offset (ps) | g error (%) | Residual (LSB p-p) | Verdict |
+|---|---|---|---|---|---|---|
+| 3.75 | 2402 | 0 | 0 | -0.066 | 1.981 | pass |
+| 3.75 | 2402 | 0.3 | 0 | -0.056 | 1.978 | pass |
+| 3.75 | 2402 | 0.3 | 20 | -0.072 | 2.037 | listed miss |
+| 3.75 | 2441 | 0 | 0 | -0.056 | 1.977 | pass |
+| 3.75 | 2441 | 0.3 | 0 | -0.054 | 1.992 | pass |
+| 3.75 | 2441 | 0.3 | 20 | -0.054 | 1.992 | pass |
+| 3.75 | 2480 | 0 | 0 | -0.872 | 1.973 | pass |
+| 3.75 | 2480 | 0.3 | 0 | -0.170 | 1.563 | pass |
+| 3.75 | 2480 | 0.3 | 20 | -0.170 | 1.563 | pass |
+| 8.33 | 2402 | 0 | 0 | -0.499 | 2.068 | listed miss |
+| 8.33 | 2402 | 0.3 | 0 | -0.472 | 1.984 | pass |
+| 8.33 | 2441 | 0 | 0 | -0.177 | 1.975 | pass |
+| 8.33 | 2441 | 0.3 | 0 | -0.013 | 1.974 | pass |
+| 8.33 | 2480 | 0 | 0 | +0.626 | 1.365 | pass |
+| 8.33 | 2480 | 0.3 | 0 | +0.603 | 1.363 | pass |
+
+The listed misses are kept as expected failures. Note that first-order error feedback alone
+leaves 1.95 to 1.98 LSB peak to peak with g exact, so the 2 LSB rule has almost no margin. The
+case at 8.33 ps and 2402 MHz is explained in doc/notes/logic-lms-quantization-bias.md. With 20 ps
+of offset at 2402 MHz the trim settles at 52 and stays there, and the bow register wanders by
+about 0.1 LSB in the sign-LMS dead zone, which takes the residual 0.04 LSB over the rule.
+With the code one reference cycle late, every pipeline case fails by more than 100 LSB. With the
+LMS paired with the residue of the edge before or after, 2441 and 2480 MHz fail with g 4 to 23%
+off, while 2402 MHz passes because its residue moves by only 1/48 a cycle.

@@ -36,3 +36,10 @@ fractional spur budget allows, so the model's frac_spur run at ss must use the L
 this arithmetic rather than an exact gain. Dither in the code rounding could break the
 correlation, but it adds its own spread to the residual. A DTC full scale outside the window at
 ss would move the case away. Neither has been tried.
+
+## 4. After the offset loop and the bow loop
+
+With the regressors centred on the channel's mean residue, the wait of 1024 cycles and the bow
+loop, the case at 2402 MHz without jitter stays a miss (g 0.50% low, residual 2.07 LSB), and
+with 0.3 ps of jitter it now passes (1.98 LSB). The dead zone at 2480 MHz no longer stops the
+gain 1.5% low (+0.63% noiseless), because the bow loop moves the sign pattern with it.
