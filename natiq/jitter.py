@@ -5,10 +5,12 @@ import math
 
 import numpy as np
 
+from .measure import MeasureError
+
 BOLTZMANN = 1.380649e-23
 
 
-class JitterError(ValueError):
+class JitterError(MeasureError):
     pass
 
 
@@ -192,3 +194,137 @@ def transition_window(time, value, crossing, rail, level):
     if before.size == 0:
         raise JitterError("the node never rests at its rail before the edge")
     return crossing - time[before[-1]]
+
+
+# ---------------------------------------------------------------------------
+# Impulse sensitivity
+# ---------------------------------------------------------------------------
+
+def kick_phase_shifts(crossings, kicks, period, before=(5.0, 0.5), after=(5.0, 9.5)):
+    """Phase of each kick within the cycle (rad from the rising crossing before it) and the phase
+    step it leaves (rad, positive when later edges come early). The crossings in the before and
+    after windows are fitted together with a slowly changing period and a step at the kick, so
+    that an oscillator still settling does not read as a step."""
+    crossings = np.asarray(crossings, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    period = _positive("period", period)
+    if crossings.ndim != 1 or crossings.size < 3 or np.any(np.diff(crossings) <= 0):
+        raise JitterError("kick phases need three or more rising crossings in time order")
+    if kicks.ndim != 1 or kicks.size == 0 or not np.all(np.isfinite(kicks)):
+        raise JitterError("kick times must be finite")
+    phases, steps = [], []
+    for kick in kicks:
+        previous = np.nonzero(crossings <= kick)[0]
+        if previous.size == 0:
+            raise JitterError(f"no crossing before the kick at {kick:.6g} s")
+        cycles = np.arange(crossings.size) - previous[-1]
+        local = np.mean(np.diff(crossings[max(previous[-1] - 4, 0):previous[-1] + 6]))
+        early = (crossings > kick - before[0] * local) & (crossings < kick - before[1] * local)
+        late = (crossings > kick + after[0] * local) & (crossings < kick + after[1] * local)
+        if np.count_nonzero(early) < 2 or np.count_nonzero(late) < 2:
+            raise JitterError(f"too few crossings around the kick at {kick:.6g} s")
+        used = early | late
+        n = cycles[used].astype(float)
+        matrix = np.column_stack([np.ones_like(n), n, n ** 2, late[used].astype(float)])
+        fit, *_ = np.linalg.lstsq(matrix, crossings[used], rcond=None)
+        steps.append(-2 * np.pi * fit[3] / fit[1])
+        phases.append(2 * np.pi * ((kick - crossings[previous[-1]]) / fit[1] % 1.0))
+    return np.array(phases), np.array(steps)
+
+
+def fourier_fit(phases, values, harmonics):
+    """Least-squares Fourier coefficients [a0, a1, b1, a2, b2, ...] of a periodic function of phase."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.shape != values.shape or phases.ndim != 1 or not np.all(np.isfinite(values)):
+        raise JitterError("a Fourier fit needs matching finite phases and values")
+    if phases.size < 2 * harmonics + 2:
+        raise JitterError(f"{phases.size} points cannot fit {harmonics} harmonics")
+    span = np.sort(np.mod(phases, 2 * np.pi))
+    gaps = np.diff(np.concatenate([span, [span[0] + 2 * np.pi]]))
+    if gaps.max() > 2 * np.pi / (harmonics + 1):
+        raise JitterError(f"the phases leave a gap of {np.degrees(gaps.max()):.0f} degrees")
+    matrix = _fourier_matrix(phases, harmonics)
+    coefficients, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    return coefficients
+
+
+def fourier_value(coefficients, phases, shift=0.0):
+    """The fitted function at phases + shift."""
+    coefficients = np.asarray(coefficients, dtype=float)
+    harmonics = (coefficients.size - 1) // 2
+    return _fourier_matrix(np.asarray(phases, dtype=float) + shift, harmonics) @ coefficients
+
+
+def _fourier_matrix(phases, harmonics):
+    columns = [np.ones_like(phases)]
+    for n in range(1, harmonics + 1):
+        columns += [np.cos(n * phases), np.sin(n * phases)]
+    return np.stack(columns, axis=-1)
+
+
+def oscillator_phase_noise(offsets, white_rate, flicker_rate):
+    """One-sided phase noise (rad^2/Hz) of a free-running oscillator from the phase-rate densities that
+    its noise sources leave through the ISF: white_rate ((rad/s)^2/Hz, the cycle's mean) and
+    flicker_rate ((rad/s)^2/Hz at each offset, coherent over the cycle)."""
+    offsets = np.asarray(offsets, dtype=float)
+    flicker_rate = np.broadcast_to(np.asarray(flicker_rate, dtype=float), offsets.shape)
+    if white_rate < 0 or np.any(flicker_rate < 0) or np.any(offsets <= 0):
+        raise JitterError("phase-rate densities and offsets must be positive")
+    return (white_rate + flicker_rate) / (2 * np.pi * offsets) ** 2
+
+
+# ---------------------------------------------------------------------------
+# Switched sources
+# ---------------------------------------------------------------------------
+
+def switched_spectrum(frequency, density, duty, rate, offsets, harmonics=200):
+    """Low-frequency density of a noise current that reaches the output only during a window of the
+    given duty once every 1/rate: d^2 S(f) plus the bands folded from each harmonic."""
+    frequency, density = _spectrum(frequency, density)
+    if not 0 < duty <= 1:
+        raise JitterError(f"a duty must lie in (0, 1], not {duty!r}")
+    rate = _positive("rate", rate)
+    offsets = np.asarray(offsets, dtype=float)
+    total = duty ** 2 * interpolate(frequency, density, offsets)
+    for k in range(1, harmonics + 1):
+        weight = (duty * np.sinc(k * duty)) ** 2
+        for sign in (1, -1):
+            total = total + weight * interpolate(frequency, density, np.abs(offsets + sign * k * rate))
+    return total
+
+
+# ---------------------------------------------------------------------------
+# Loop transfers and integration
+# ---------------------------------------------------------------------------
+
+def reference_transfer(loop, frequency):
+    """Output phase per reference phase: N times the closed-loop gain."""
+    return loop.n * loop.closed_loop(frequency)
+
+
+def oscillator_transfer(loop, frequency):
+    """Output phase per free-running oscillator phase: |1 / (1 + G)|."""
+    return np.abs(1 / (1 + loop.gain(frequency)))
+
+
+def control_transfer(loop, frequency):
+    """Output phase (rad) per volt of noise at the oscillator's control input."""
+    frequency = np.asarray(frequency, dtype=float)
+    return loop.kvco / frequency * oscillator_transfer(loop, frequency)
+
+
+def pump_transfer(loop, frequency):
+    """Output phase (rad) per ampere of noise at the pump output."""
+    return 2 * np.pi / loop.icp * reference_transfer(loop, frequency)
+
+
+def rms_jitter(offsets, phase_noise, carrier, low=10e3, high=10e6):
+    """rms time jitter (s) of a carrier from its one-sided phase noise (rad^2/Hz) over low to high."""
+    carrier = _positive("carrier", carrier)
+    return math.sqrt(integrate(offsets, phase_noise, low, high)) / (2 * np.pi * carrier)
+
+
+def dbc(phase_noise):
+    """Single-sideband L(f) in dBc/Hz from a one-sided phase noise density."""
+    return 10 * np.log10(np.asarray(phase_noise, dtype=float) / 2)

@@ -141,3 +141,153 @@ def test_stage_circuit_holds_its_own_devices_and_refuses_a_wrong_gate():
         bench.device_lines(CELL, "buffer", ["xc_n"])
     with pytest.raises(bench.ngspice.SimulationError):
         bench.device_lines(CELL, "other", ["xa_n"])
+
+
+# ---------------------------------------------------------------- impulse sensitivity
+def kicked_crossings(sensitivity, charge=20e-15, period=400e-12, spacing=10, kicks=24, chirp=0.0):
+    """Rising crossings of an oscillator whose period drifts by chirp each cycle, kicked once every
+    spacing cycles at evenly spread phases, each kick stepping the phase by sensitivity(phase) * charge."""
+    cycles = spacing * (kicks + 2)
+    periods = period + chirp * np.arange(cycles)
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    times, phases = [], []
+    for index in range(kicks):
+        start = spacing * (index + 1)
+        phase = 2 * np.pi * index / kicks
+        time = edges[start] + phase / (2 * np.pi) * periods[start]
+        step = sensitivity(phase) * charge
+        edges[start + 1:] -= step / (2 * np.pi) * period
+        times.append(time)
+        phases.append(phase)
+    return edges, np.array(times), np.array(phases)
+
+
+def test_isf_from_known_kicks():
+    def sensitivity(phase):
+        return 3e11 * np.cos(phase + 0.7) + 0.5e11
+
+    crossings, times, expected = kicked_crossings(sensitivity, chirp=-2e-15)
+    phases, steps = jitter.kick_phase_shifts(crossings, times, 400e-12)
+    assert np.allclose(phases, expected, atol=0.02)
+    assert np.allclose(steps / 20e-15, sensitivity(expected), rtol=0.02, atol=0.02e11)
+    coefficients = jitter.fourier_fit(phases, steps / 20e-15, 3)
+    assert coefficients[0] == pytest.approx(0.5e11, rel=0.05)
+    assert jitter.fourier_value(coefficients, np.array([-0.7]))[0] == pytest.approx(3.5e11, rel=0.02)
+    # a quarter-cycle shift reads the same function later in the cycle
+    assert jitter.fourier_value(coefficients, np.array([0.0]), shift=np.pi / 2)[0] == \
+        pytest.approx(sensitivity(np.pi / 2), rel=0.02)
+
+
+def test_a_later_edge_is_a_negative_step():
+    crossings, times, _ = kicked_crossings(lambda phase: -1e11, kicks=4)
+    _, steps = jitter.kick_phase_shifts(crossings, times, 400e-12)
+    assert np.all(steps < 0)
+
+
+def test_kicks_without_crossings_or_phases_with_a_gap_raise():
+    crossings, times, _ = kicked_crossings(lambda phase: 1e11, kicks=4)
+    with pytest.raises(jitter.JitterError):
+        jitter.kick_phase_shifts(crossings[:30], times, 400e-12)
+    with pytest.raises(jitter.JitterError):
+        jitter.fourier_fit(np.linspace(0, np.pi, 12), np.ones(12), 3)
+    with pytest.raises(jitter.JitterError):
+        jitter.fourier_fit(np.linspace(0, 2 * np.pi, 6, endpoint=False), np.ones(6), 3)
+
+
+def test_oscillator_phase_noise_falls_as_the_square_of_the_offset():
+    offsets = np.array([1e5, 1e6])
+    noise = jitter.oscillator_phase_noise(offsets, 100.0, np.array([0.0, 0.0]))
+    assert noise[0] == pytest.approx(100.0 / (2 * np.pi * 1e5) ** 2)
+    assert noise[0] / noise[1] == pytest.approx(100.0)
+    with pytest.raises(jitter.JitterError):
+        jitter.oscillator_phase_noise(offsets, -1.0, 0.0)
+
+
+# ---------------------------------------------------------------- switched sources
+def test_switched_white_noise_keeps_its_duty_and_slow_noise_its_duty_squared():
+    white = np.full(FREQUENCY.size, 1e-22)
+    offsets = np.array([1e5, 1e7])
+    switched = jitter.switched_spectrum(FREQUENCY, white, 0.025, RATE, offsets)
+    assert switched[0] == pytest.approx(0.025 * 1e-22, rel=0.03)
+    slow = 1e-12 / FREQUENCY
+    switched = jitter.switched_spectrum(FREQUENCY, slow, 0.025, RATE, np.array([1e4]))
+    assert switched[0] == pytest.approx(0.025 ** 2 * 1e-16, rel=0.02)
+    with pytest.raises(jitter.JitterError):
+        jitter.switched_spectrum(FREQUENCY, white, 1.5, RATE, offsets)
+
+
+# ---------------------------------------------------------------- loop transfers
+def model_loop():
+    from natiq import loop
+    values = loop.Filter(r1=10.4e3, r2=7.4e3, c1=2.9e-12, c2=86e-12, c3=2.0e-12)
+    return loop.Loop(values, 200e-6, 80e6, 25.4)
+
+
+def test_transfers_at_the_crossover_and_far_from_it():
+    loop_model = model_loop()
+    crossover = loop_model.bandwidth()
+    margin = np.radians(loop_model.phase_margin())
+    peak = 1 / (2 * np.sin(margin / 2))
+    assert jitter.oscillator_transfer(loop_model, crossover) == pytest.approx(peak, rel=1e-6)
+    assert jitter.reference_transfer(loop_model, crossover) == pytest.approx(25.4 * peak, rel=1e-6)
+    assert jitter.reference_transfer(loop_model, 1e3) == pytest.approx(25.4, rel=1e-3)
+    assert jitter.oscillator_transfer(loop_model, 1e3) < 1e-4
+    assert jitter.oscillator_transfer(loop_model, 1e9) == pytest.approx(1.0, rel=1e-3)
+    assert jitter.control_transfer(loop_model, 1e9) == pytest.approx(80e6 / 1e9, rel=1e-3)
+    assert jitter.pump_transfer(loop_model, 1e3) == pytest.approx(2 * np.pi * 25.4 / 200e-6, rel=1e-3)
+
+
+def test_known_phase_noise_integrates_to_known_jitter():
+    # -100 dBc/Hz flat from 10 kHz to 10 MHz at 2441 MHz is 2.917 ps rms
+    flat = np.full(FREQUENCY.size, 2e-10)
+    assert jitter.rms_jitter(FREQUENCY, flat, 2441e6) == pytest.approx(2.9169e-12, rel=1e-3)
+    assert jitter.rms_jitter(FREQUENCY, 4 * flat, 2441e6) == pytest.approx(2 * 2.9169e-12, rel=1e-3)
+    assert jitter.dbc(2e-10) == pytest.approx(-100.0)
+    with pytest.raises(jitter.JitterError):
+        jitter.rms_jitter(FREQUENCY, flat, 0.0)
+
+
+# ---------------------------------------------------------------- ngspice files
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def test_raw_reader_keeps_names_and_points():
+    raw = bench.read_raw(CASES / "noise_two_devices.raw")
+    assert list(raw) == ["frequency", "onoise.m.xa.msky130_fd_pr__nfet_01v8",
+                         "onoise.m.xa.msky130_fd_pr__nfet_01v8.1overf", "onoise_spectrum"]
+    assert raw["frequency"].tolist() == [1e3, 1e6]
+    assert raw["onoise.m.xa.msky130_fd_pr__nfet_01v8.1overf"].tolist() == [2e-9, 5e-11]
+
+
+def test_raw_reader_refuses_a_short_or_missing_file(tmp_path):
+    text = (CASES / "noise_two_devices.raw").read_text().splitlines()
+    short = tmp_path / "short.raw"
+    short.write_text("\n".join(text[:-3]) + "\n")
+    with pytest.raises(bench.ngspice.SimulationError):
+        bench.read_raw(short)
+    with pytest.raises(bench.ngspice.SimulationError):
+        bench.read_raw(tmp_path / "absent.raw")
+
+
+OSCILLATOR = """\
+.subckt qvco vdd vss vctrl ib ip in qp qn
++ rlag=1.5
+xmn ip in tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xrlqp qp gqp vss sky130_fd_pr__res_high_po w=0.69 l={rlag}
+xrlqn qn gqn vss sky130_fd_pr__res_high_po w=0.69 l={rlag}
+xrlip ip gip vss sky130_fd_pr__res_high_po w=0.69 l={rlag}
+xrlin in gin vss sky130_fd_pr__res_high_po w=0.69 l={rlag}
+.ends qvco
+"""
+
+
+def test_frozen_oscillator_moves_each_lag_resistor_onto_its_offset_source():
+    text, terminals, lags = bench.frozen_oscillator(OSCILLATOR, 1.8, 0.8, 5)
+    assert ".param rlag=1.5" in text
+    assert "xrlqp lag_gqp gqp vss" in text
+    assert "vlag_gqp lag_gqp qp dc 0" in text
+    assert terminals == {"xmn": ("ip", "tail")}
+    assert lags == {"gqp": "qp", "gqn": "qn", "gip": "ip", "gin": "in"}
+    assert "vband0 band0 0 1.8" in text and "vband1 band1 0 0" in text
+    with pytest.raises(bench.ngspice.SimulationError):
+        bench.frozen_oscillator(OSCILLATOR.replace("xrlin in gin", "xrlin in other"), 1.8, 0.8, 5)
