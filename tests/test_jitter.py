@@ -291,3 +291,28 @@ def test_frozen_oscillator_moves_each_lag_resistor_onto_its_offset_source():
     assert "vband0 band0 0 1.8" in text and "vband1 band1 0 0" in text
     with pytest.raises(bench.ngspice.SimulationError):
         bench.frozen_oscillator(OSCILLATOR.replace("xrlin in gin", "xrlin in other"), 1.8, 0.8, 5)
+
+
+NOR = """\
+.subckt gate vdd vss a b y
+xpa s a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xpb y b s vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xinv z y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends gate
+"""
+
+
+def test_a_stage_follows_its_stack_and_holds_only_outside_nodes():
+    _, _, body = bench.subcircuit(NOR, "gate")
+    stage, stack = bench.channel_stage(body, "y", ["vdd", "vss", "a", "b", "y"])
+    assert sorted(words[0] for words in stage) == ["xna", "xnb", "xpa", "xpb"]
+    assert stack == {"s"}
+    assert bench.held_nodes(stage, "y", stack) == ["a", "b"]
+    text, source = bench.detector_stage_circuit(2, stage, "y", stack, {"a": 0.9, "b": 0.1}, 1.8)
+    assert "xpb_2 drain2 held2_b stack2_s vdd" in text
+    assert "vheld2_a held2_a 0 dc 0.900000" in text
+    assert source == "vheld2_a"
+    with pytest.raises(bench.ngspice.SimulationError):
+        bench.channel_stage(body, "nothing", ["vdd", "vss"])

@@ -712,12 +712,172 @@ def _noise_table_single(path):
 
 
 # ---------------------------------------------------------------------------
+# Detector edges in lock
+# ---------------------------------------------------------------------------
+
+# Every node from each flop's clock input to its pump switch gate, in order. Each node's stage is
+# every device whose channel reaches it, through stack nodes that gate nothing.
+DETECTOR_PATHS = {"up": ["rckb", "rck", "rs1", "qu", "qub", "upx", "up"],
+                  "dn": ["dckb", "dck", "ds1", "qd", "qdb", "dnx", "dn"]}
+DETECTOR_PORTS = ["vdd", "vss", "ref", "div", "up", "upb", "dn", "dnb", "wide"]
+DETECTOR_CYCLES = 2
+DETECTOR_START = 3e-9
+
+
+def channel_stage(body, node, ports):
+    """The devices whose channels reach node, directly or through stack nodes (nodes that are no port
+    and gate no device), and the stack nodes passed."""
+    devices = [words for words in body if words[0].lower().startswith("x") and len(words) > 5
+               and "fet" in words[5]]
+    gates = {words[2] for words in devices}
+    rails = {"vdd", "vss"}
+    stage, stack, frontier = [], set(), [node]
+    while frontier:
+        current = frontier.pop()
+        for words in devices:
+            if words in stage or current not in (words[1], words[3]):
+                continue
+            stage.append(words)
+            for far in (words[1], words[3]):
+                if far != node and far not in rails and far not in ports and far not in gates and far not in stack:
+                    stack.add(far)
+                    frontier.append(far)
+    if not stage:
+        raise ngspice.SimulationError(f"no device drives {node}")
+    return stage, stack
+
+
+def held_nodes(stage, node, stack):
+    return sorted({word for words in stage for word in words[1:5]} - {node, "vdd", "vss"} - stack)
+
+
+def detector_stage_circuit(index, stage, node, stack, voltages, supply):
+    """A stage of the detector with every outside node held at its value at the crossing and the
+    output held at mid-rail through a 0 V sensor."""
+    names = {"vdd": "vdd", "vss": "0", node: f"drain{index}"}
+    names.update({name: f"stack{index}_{name}" for name in stack})
+    lines = [f"* stage {index}: pfd {node}",
+             f"vdrain{index} hold{index} 0 dc {supply / 2:.6f}",
+             f"vsense{index} hold{index} drain{index} 0",
+             f"hsense{index} probe{index} 0 vsense{index} 1"]
+    for held in held_nodes(stage, node, stack):
+        names[held] = f"held{index}_{held}"
+        lines.append(f"vheld{index}_{held} held{index}_{held} 0 dc {voltages[held]:.6f} ac 1")
+    for words in stage:
+        lines.append(" ".join([f"{words[0]}_{index}", *(names[word] for word in words[1:5]), *words[5:]]))
+    return "\n".join(lines), f"vheld{index}_{held_nodes(stage, node, stack)[0]}"
+
+
+def _detector_probe(node):
+    return node if node in DETECTOR_PORTS else f"xpfd.{node}"
+
+
+def detector_edges(folder, code, vctrl):
+    """Time-error spectra (s^2/Hz at OFFSETS) of the up and dn rising edges with aligned inputs, stage by
+    stage, by the same estimate as the DTC's edges."""
+    from natiq.benches import pump
+    folder = Path(folder)
+    supply = kit.vdd()
+    text = Path(kit.netlist_path(folder, ["bias", "pfd", "pump"])).read_text()
+    _, _, body = subcircuit(text, "pfd")
+    stages = {}
+    for side, path in DETECTOR_PATHS.items():
+        for node in path:
+            stage, stack = channel_stage(body, node, DETECTOR_PORTS)
+            stages[node] = (side, stage, stack)
+    probes = sorted({held for _, stage, stack in stages.values() for held in held_nodes(stage, None, stack)}
+                    | set(stages))
+    probes = [node for node in probes if node not in ("vdd", "vss")]
+
+    # aligned edges, the pump output held at the lock voltage
+    edges = DETECTOR_START + PERIOD * np.arange(DETECTOR_CYCLES)
+    bits = "\n".join(f"vcode{bit} code{bit} 0 {{vdd*{code >> bit & 1}}}" for bit in range(5))
+    fixture = f"""
+vdd vdd 0 {{vdd}}
+vdrv vdrv 0 {{vdd}}
+{pump._clock("ref", edges)}{pump._clock("div", edges)}
+xpfd vdd 0 ref div up upb dn dnb wide pfd
+{pump._bias_loads("", "vdd")}
+{bits}
+xpump vdd 0 ib up upb dn dnb code4 code3 code2 code1 code0 pout pump
+vout pout 0 dc {vctrl:.6f}
+"""
+    stop = edges[-1] + 2e-9
+    deck = fixture + f"""
+.option method=trap trtol=1
+.tran 1p {stop:.6e} 0 {EDGE_STEP}
+.control
+run
+wrdata detector.txt {' '.join(f'v({_detector_probe(node)})' for node in probes)}
+.endc
+"""
+    ngspice.simulate(folder, "detector", deck, ["bias", "pfd", "pump"])
+    table = ngspice.read_table(folder / "detector.txt", len(probes))
+    time = table[:, 0]
+    wave = {node: table[:, index + 1] for index, node in enumerate(probes)}
+
+    # crossings along each path from the last aligned edge
+    points = {}
+    for side, path in DETECTOR_PATHS.items():
+        after = edges[-1] - 50e-12
+        for node in path:
+            value = wave[node]
+            direction = "fall" if np.interp(after, time, value) > supply / 2 else "rise"
+            crossing, slope, _ = jitter.edge_at(time, value, supply / 2, direction, after, after + 2e-9)
+            rail = supply if direction == "fall" else 0.0
+            points[node] = {"time": crossing, "slope": slope, "edge": direction,
+                            "window": jitter.transition_window(time, value, crossing, rail, supply / 2),
+                            "voltages": {name: float(np.interp(crossing, time, wave[name])) for name in probes}}
+            after = crossing - 50e-12
+
+    # noise at each crossing
+    circuits, inputs = [], []
+    for index, node in enumerate(stages):
+        side, stage, stack = stages[node]
+        circuit, source = detector_stage_circuit(index, stage, node, stack, points[node]["voltages"], supply)
+        circuits.append(circuit)
+        inputs.append(source)
+    count = len(stages)
+    lines = [f"noise v(probe{index}) {inputs[index]} {NOISE_SWEEP}" for index in range(count)]
+    lines = [line for index, analysis in enumerate(lines)
+             for line in (analysis, f"wrdata detector_noise_{index}.txt noise{2 * index + 1}.onoise_spectrum")]
+    for tag, shift in (("mid", 0.0), ("high", CONDUCTANCE_STEP), ("low", -CONDUCTANCE_STEP)):
+        lines += [f"alter vdrain{index} dc = {supply / 2 + shift:.6f}" for index in range(count)]
+        lines.append("op")
+        lines += [f"let i{tag}{index} = i(vsense{index})\nprint i{tag}{index}" for index in range(count)]
+    body_text = "vdd vdd 0 {vdd}\n" + "\n".join(circuits) + "\n.option sparse\n.control\n" + "\n".join(lines) + "\n.endc\n"
+    values = ngspice.measures(ngspice.simulate(folder, "detector_noise", body_text, ["pfd"]))
+
+    spectra = {}
+    for index, node in enumerate(stages):
+        side = stages[node][0]
+        point = points[node]
+        keys = [f"i{tag}{index}" for tag in ("mid", "high", "low")]
+        if any(key not in values for key in keys):
+            raise ngspice.SimulationError(f"detector_noise printed no current for {node}")
+        current = values[keys[0]]
+        if np.sign(current) != (1 if point["edge"] == "fall" else -1):
+            raise jitter.JitterError(f"the pfd stage at {node} drives against its {point['edge']} at the crossing")
+        conductance = (values[keys[1]] - values[keys[2]]) / (2 * CONDUCTANCE_STEP)
+        if conductance <= 0:
+            raise jitter.JitterError(f"the pfd stage at {node} shows no output conductance at its crossing")
+        frequency, output, _ = _noise_table_single(folder / f"detector_noise_{index}.txt")
+        capacitance = abs(current / point["slope"])
+        spectra[f"pfd.{node}"] = {
+            "spectrum": jitter.slewing_edge_spectrum(frequency, output ** 2, current, point["window"], REFERENCE,
+                                                     OFFSETS, capacitance / conductance),
+            "current": abs(current), "slope": point["slope"], "window": point["window"],
+            "capacitance": capacitance, "time_constant": capacitance / conductance, "side": side}
+    return spectra
+
+
+# ---------------------------------------------------------------------------
 # Estimate
 # ---------------------------------------------------------------------------
 
 REFERENCE_FLOOR = -150.0
 BAND = (10e3, 10e6)
-SOURCES = ["vco", "pump", "dtc", "ref_buffer", "filter", "reference"]
+SOURCES = ["vco", "pump", "pfd", "dtc", "ref_buffer", "filter", "reference"]
 CAVEAT = ("model estimate from .noise and simulated sensitivities: ngspice has no periodic noise analysis, "
           "so each source's noise comes from .noise at bias points taken from a transient")
 
@@ -754,7 +914,8 @@ def estimate(folder, channel=2441, oscillator=None, filter_values=None, pump_cur
     frequency, density = pump_noise(folder, plan["code"], plan["vctrl"])
     pump_current_noise = jitter.switched_spectrum(frequency, density, width * REFERENCE, REFERENCE, offsets)
 
-    # reference edge, DTC edge and filter
+    # detector, reference edge, DTC edge and filter
+    detector = detector_edges(folder, plan["code"], plan["vctrl"])
     stages = edge_noise(folder)
     frequency, filter_density = filter_noise(folder, plan["varactor"])
     timing["other"] = cpu_seconds() - started - sum(timing.values())
@@ -763,6 +924,7 @@ def estimate(folder, channel=2441, oscillator=None, filter_values=None, pump_cur
     sources = {
         "vco": free * jitter.oscillator_transfer(model_loop, offsets) ** 2,
         "pump": pump_current_noise * jitter.pump_transfer(model_loop, offsets) ** 2,
+        "pfd": (2 * np.pi * carrier) ** 2 * path_spectrum(detector, "pfd") * closed ** 2,
         "dtc": (2 * np.pi * carrier) ** 2 * path_spectrum(stages, "dtc") * closed ** 2,
         "ref_buffer": (2 * np.pi * carrier) ** 2 * path_spectrum(stages, "ref_buffer") * closed ** 2,
         "filter": jitter.interpolate(frequency, filter_density, offsets)
@@ -774,7 +936,8 @@ def estimate(folder, channel=2441, oscillator=None, filter_values=None, pump_cur
                for name, spectrum in sources.items()}
     figures["jitter_ps"] = jitter.rms_jitter(offsets, total, carrier, *BAND) * 1e12
     return {"figures": figures, "offsets": offsets, "sources": sources, "total": total, "free_running": free,
-            "plan": plan, "isf": isf, "oscillator_noise": noise, "stages": stages, "reset_width": width,
+            "plan": plan, "isf": isf, "oscillator_noise": noise, "stages": {**stages, **detector},
+            "reset_width": width,
             "carrier": carrier, "cpu": timing, "pushing": push}
 
 
@@ -833,7 +996,7 @@ def plot(result, path):
                    f"(model estimate)", fontsize=9)
     axes.grid(True, which="both", color="0.85", linewidth=0.5)
     axes.legend(fontsize=7, ncol=2, loc="upper right")
-    figure.text(0.01, 0.99, f"Generated by CORNER={kit.corner_name()} python3 -m natiq.benches.jitter --plot",
+    figure.text(0.01, 0.99, f"Generated by CORNER={kit.corner_name()} python3 -m natiq.benches.jitter --plot {path}",
                 fontsize=6, color="0.4", va="top")
     figure.tight_layout(rect=(0, 0, 1, 0.97))
     figure.savefig(path)
