@@ -7,8 +7,6 @@ import numpy as np
 
 from .measure import MeasureError
 
-BOLTZMANN = 1.380649e-23
-
 
 class JitterError(MeasureError):
     pass
@@ -94,31 +92,6 @@ def _tail_weight(frequency, duration, time_constant):
     leak = 0.0 if math.isinf(time_constant) else math.exp(-duration / time_constant)
     rate = 0.0 if math.isinf(time_constant) else 1 / time_constant
     return (1 + leak ** 2) / ((2 * np.pi * frequency) ** 2 + rate ** 2)
-
-
-def _window_grid(duration, low):
-    """Frequencies for an integral against the window: logarithmic below 1/(50 T), linear to 40/T."""
-    top = 40.0 / duration
-    start = min(low, 1 / (50 * duration))
-    logarithmic = np.geomspace(start, 1 / (50 * duration), 400)
-    linear = np.arange(1 / (50 * duration), top, 1 / (40 * duration))
-    return np.unique(np.concatenate([logarithmic, linear, [top]])), top
-
-
-def charge_variance(frequency, current_density, duration, low, time_constant=math.inf):
-    """Variance (C^2) of the charge that a noise current (one-sided A^2/Hz) leaves on a node over a
-    window of the given duration, counting frequencies above low."""
-    frequency, current_density = _spectrum(frequency, current_density, "current density")
-    duration, low = _positive("duration", duration), _positive("low", low)
-    time_constant = _positive("time constant", time_constant, infinite=True)
-    grid, top = _window_grid(duration, low)
-    grid = grid[grid >= low]
-    values = interpolate(frequency, current_density, grid) * node_weight(grid, duration, time_constant)
-    inside = np.trapezoid(values, grid)
-    tail_grid = np.geomspace(top, max(top, frequency[-1]) * 100, 400)
-    tail = np.trapezoid(interpolate(frequency, current_density, tail_grid)
-                        * _tail_weight(tail_grid, duration, time_constant), tail_grid)
-    return inside + tail
 
 
 def slewing_edge_spectrum(frequency, current_density, current, duration, rate, offsets, time_constant=math.inf):

@@ -38,19 +38,14 @@ def test_integral_rejects_a_band_outside_the_spectrum_or_garbled_data():
 
 
 # ---------------------------------------------------------------- edge noise
-def test_white_current_over_a_window_gives_half_its_density_times_the_window():
-    density = np.full(FREQUENCY.size, 3e-24)
-    window = 200e-12
-    variance = jitter.charge_variance(FREQUENCY, density, window, 1e3)
-    assert variance == pytest.approx(3e-24 * window / 2, rel=0.02)
-
-
 def test_leaky_node_settles_to_its_time_constant():
     # a long window on a node with a time constant keeps S/(4 tau) of charge per unit current squared
     density = np.full(FREQUENCY.size, 3e-24)
-    tau = 50e-12
-    variance = jitter.charge_variance(FREQUENCY, density, 2e-9, 1e3, time_constant=tau)
-    assert variance == pytest.approx(3e-24 * tau / 4, rel=0.03)
+    tau, current = 50e-12, 1e-3
+    offsets = np.geomspace(1e3, RATE / 2, 201)
+    spectrum = jitter.slewing_edge_spectrum(FREQUENCY, density, current, 2e-9, RATE, offsets, time_constant=tau)
+    variance = jitter.integrate(offsets, spectrum, 1e3, RATE / 2)
+    assert variance == pytest.approx(3e-24 * tau / (4 * current ** 2), rel=0.03)
     weight = jitter.node_weight(np.array([1e3, 1 / (2 * np.pi * tau)]), 1e-6, tau)
     assert weight[0] == pytest.approx(tau ** 2, rel=1e-3)
     assert weight[1] == pytest.approx(tau ** 2 / 2, rel=1e-3)

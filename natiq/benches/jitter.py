@@ -39,7 +39,7 @@ class Stage:
 
 
 # Each stage's output edge, in order from the source's rising edge. The ref_buffer's input node g
-# is AC coupled and slow, so its own noise is read as a voltage at the crossing as well.
+# is AC coupled and slow, so its noise voltage is added through the first stage's transconductance.
 REFERENCE_STAGES = [
     Stage("ref_buffer", "xref", "xsquare1", "g",  "s1",  "fall"),
     Stage("ref_buffer", "xref", "xsquare2", "s1", "s2",  "rise"),
@@ -680,7 +680,7 @@ wrdata pump_noise.txt noise1.onoise_spectrum
 .endc
 """
     ngspice.simulate(folder, "pump_noise", body, ["bias", "pump"])
-    frequency, output, _ = _noise_table_single(Path(folder) / "pump_noise.txt")
+    frequency, output = _noise_table_single(Path(folder) / "pump_noise.txt")
     return frequency, output ** 2
 
 
@@ -700,7 +700,7 @@ wrdata filter_noise.txt noise1.onoise_spectrum
 .endc
 """
     ngspice.simulate(folder, "filter_noise", body, ["loop_filter"])
-    frequency, output, _ = _noise_table_single(Path(folder) / "filter_noise.txt")
+    frequency, output = _noise_table_single(Path(folder) / "filter_noise.txt")
     return frequency, output ** 2
 
 
@@ -708,7 +708,7 @@ def _noise_table_single(path):
     table = ngspice.read_table(path, 1)
     if not np.all(np.isfinite(table)) or np.any(table[:, 1] <= 0):
         raise ngspice.SimulationError(f"{path.name} holds a noise density that is zero, negative or not a number")
-    return table[:, 0], table[:, 1], None
+    return table[:, 0], table[:, 1]
 
 
 # ---------------------------------------------------------------------------
@@ -861,7 +861,7 @@ wrdata detector.txt {' '.join(f'v({_detector_probe(node)})' for node in probes)}
         conductance = (values[keys[1]] - values[keys[2]]) / (2 * CONDUCTANCE_STEP)
         if conductance <= 0:
             raise jitter.JitterError(f"the pfd stage at {node} shows no output conductance at its crossing")
-        frequency, output, _ = _noise_table_single(folder / f"detector_noise_{index}.txt")
+        frequency, output = _noise_table_single(folder / f"detector_noise_{index}.txt")
         capacitance = abs(current / point["slope"])
         spectra[f"pfd.{node}"] = {
             "spectrum": jitter.slewing_edge_spectrum(frequency, output ** 2, current, point["window"], REFERENCE,

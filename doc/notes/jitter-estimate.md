@@ -91,7 +91,7 @@ schematics. The row limit is the specification's 2.0 ps rms.
 | jitter_ps (limit 2.0) | 2.63, missed | 2.57, missed | 3.51, missed |
 | DTC edge, per edge (fs rms) | 481 | 754 | 308 |
 | reference buffer edge, per edge (fs rms) | 3198 | 3667 | 2880 |
-| CPU time of the estimate (s) | 116 | 123 | 121 |
+| CPU time of the simulations (s) | 152 | 123 | 121 |
 
 The two sources over their shares are the VCO's tail bias mirror (see QVCO tail bias flicker) and
 the reference buffer's first stage (see Reference buffer squarer flicker). The divider and the
