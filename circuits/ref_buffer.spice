@@ -11,14 +11,15 @@
 xcin       in     g      sky130_fd_pr__cap_mim_m3_1  w=16 l=16
 xrbias     g      trip   vss    sky130_fd_pr__res_high_po  w=0.35 l=12
 * replica, same sizes as the first stage so the trip points match
-xtrip_n    trip   trip   vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-xtrip_p    trip   trip   vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xtrip_n    trip   trip   vss    vss  sky130_fd_pr__nfet_01v8  w=1.68  l=0.6   ad=0.4872  as=0.4872  pd=3.94   ps=3.94
+xtrip_p    trip   trip   vdd    vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.6   ad=0.9744  as=0.9744  pd=7.3    ps=7.3
 
 * ---------- squaring ------------------------------------------------------
-* The first stage sits near its trip point through most of the cycle. It is kept at minimum
-* for its crowbar current, and the second stage at twice that.
-xsquare1_n s1     g      vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-xsquare1_p s1     g      vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+* The first stage sits near its trip point through most of the cycle, where its flicker becomes
+* edge time at the sine's slope of 0.23 V/ns. It has minimum W/L for its crowbar current, at
+* 16 times the minimum gate area to cut that flicker by 12 dB, and the second stage is small.
+xsquare1_n s1     g      vss    vss  sky130_fd_pr__nfet_01v8  w=1.68  l=0.6   ad=0.4872  as=0.4872  pd=3.94   ps=3.94
+xsquare1_p s1     g      vdd    vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.6   ad=0.9744  as=0.9744  pd=7.3    ps=7.3
 xsquare2_n s2     s1     vss    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
 xsquare2_p s2     s1     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94   ps=3.94
 

@@ -84,15 +84,27 @@ def charge_gain(phase_plus, charge_plus, phase_minus, charge_minus):
     return (charge_plus - charge_minus) / span
 
 
-def dead_zone_ratio(small_gain, large_gain):
-    """Gain at a small error over that at a large one. A detector whose large-error charge goes the
-    wrong way gets the negative of the magnitude, so that two wrong signs cannot pass as a ratio."""
+def dead_zone_ratio(small_gain, large_gain, rises=True):
+    """Gain at a small error over that at a large one. A detector whose charge does not rise with
+    the error over the whole transfer (rises false), or whose large-error charge goes the wrong way,
+    has no such ratio and gets the negative of the magnitude, so that it can never pass."""
     if not (np.isfinite(small_gain) and np.isfinite(large_gain)):
         raise MeasureError("a gain is not a number")
     if large_gain == 0:
         raise MeasureError("the pump gives no charge at the large phase error")
     ratio = small_gain / large_gain
-    return float(ratio if large_gain > 0 else -abs(ratio))
+    return float(ratio if large_gain > 0 and rises else -abs(ratio))
+
+
+def transfer_rises(points):
+    """True when charge rises with phase error over the (phase, charge) points."""
+    try:
+        check_transfer(points)
+    except MeasureError as error:
+        if "does not rise" not in str(error):
+            raise
+        return False
+    return True
 
 
 def window_offset(voltage, up_current, down_current, low, high, reset):

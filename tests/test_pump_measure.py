@@ -283,3 +283,19 @@ def test_window_offset_refuses_a_missing_reset():
     voltage = np.linspace(0.3, 1.5, 13)
     with pytest.raises(MeasureError):
         pm.window_offset(voltage, np.ones(13), np.ones(13), 0.35, 1.45, 0.0)
+
+
+def test_dead_zone_ratio_of_a_folded_transfer_is_negative():
+    # the shorted reset at ff: a steep middle, but the charge falls again at -100 ps
+    points = [(-100e-12, -46e-15), (-5e-12, -538e-15), (0.0, -323e-15), (5e-12, 497e-15), (100e-12, 600e-15)]
+    assert not pm.transfer_rises(points)
+    assert pm.transfer_rises([(-100e-12, -40e-15), (0.0, 0.0), (100e-12, 40e-15)])
+    assert pm.dead_zone_ratio(0.1, 3.2e-3, pm.transfer_rises(points)) < 0
+    assert pm.dead_zone_ratio(0.1, 3.2e-3, True) == pytest.approx(31.25)
+
+
+def test_transfer_rises_refuses_a_garbled_transfer():
+    with pytest.raises(MeasureError):
+        pm.transfer_rises([(0.0, 1e-15)])
+    with pytest.raises(MeasureError):
+        pm.transfer_rises([(0.0, 1e-15), (0.0, 2e-15)])

@@ -15,14 +15,16 @@ PERIOD            = 1 / REFERENCE
 CONTROL_WINDOW    = (0.35, 1.45)
 PUMP_CODE         = 16
 PUMP_STEP         = 12.5e-6
-SETTLING_CYCLES   = 400
+SETTLING_CYCLES   = 300
 SETTLING_STEP     = 100e-12
+STEP_CYCLE        = 60
 SETTLING_MAX_STEP = 100e-12
+SETTLING_RELTOL   = 1e-3
+SIGN_CYCLES       = 64
 LATCH_START       = 1.1
 REFERENCE_SHIFT   = 0.5
 RESET_RATIO       = 25
 XSPICE_TRTOL      = 3
-CLOSE_CYCLE       = 3
 CORE_CYCLES       = 10
 CORE_STEP         = 20e-12
 CORE_STEP_CYCLE   = 6
@@ -34,7 +36,7 @@ ALL_CELLS = ["bias", "qvco", "coil", "lo_buffer", "div_tap", "cml_div23", "cml_t
 # Bits of the logic's output vector, MSB first, as rtl/natiq_cosim.sv packs them.
 OUTPUTS = ([f"code{bit}" for bit in range(6, -1, -1)] + [f"d{bit}" for bit in range(3, -1, -1)]
            + [f"band{bit}" for bit in range(3, -1, -1)] + [f"icode{bit}" for bit in range(4, -1, -1)]
-           + ["preset1", "preset0"] + [f"trim{bit}" for bit in range(3, -1, -1)])
+           + ["preset1", "preset0"] + [f"trim{bit}" for bit in range(5, -1, -1)])
 
 
 def bus(name, width):
@@ -57,11 +59,12 @@ def logic_model_file(folder):
     return link.name
 
 
-STATIC = {"band": 4, "icode": 5, "preset": 2, "trim": 6}
+STATIC = {"band": 4, "icode": 5, "preset": 2}
+DRIVEN = ("code", "d", "trim")
 
 
 def static_lines(settings):
-    """The preset registers' outputs (band, pump code, filter preset, flop trim), held from the start."""
+    """The preset registers' outputs (band, pump code, filter preset), held from the start."""
     lines = []
     for name, width in STATIC.items():
         value = int(settings[name])
@@ -72,18 +75,25 @@ def static_lines(settings):
     return "\n".join(lines)
 
 
+def _release_line(release):
+    """The logic's reset, released at a fixed time (s) or at a time given as an expression."""
+    if isinstance(release, str):
+        return f"vrst_ground rst_ground 0 0\nbrst rst_source rst_ground v = {{vdd}}*0.5*(1 - tanh((time - ({release}))/25p))"
+    return f"vrst rst_source 0 pwl(0 {{vdd}} {release * 1e12:.1f}p {{vdd}} {release * 1e12 + 100:.1f}p 0)"
+
+
 def logic_lines(settings, folder, release):
-    """The co-simulated loop logic; its DTC code and ratio bits drive the blocks through 500 Ohm."""
+    """The co-simulated loop logic; its DTC code, ratio bits and flop trim drive the blocks through 500 Ohm."""
     target = logic_model_file(folder)
     arguments = " ".join(f'"+{name}={value}"' for name, value in settings.items())
     digital = " ".join(f"l_{name}" for name in OUTPUTS)
     driven = " ".join(f"g_{name}" for name in OUTPUTS)
-    series = "\n".join(f"rg_{name} g_{name} {name} 500" for name in OUTPUTS if name.startswith(("code", "d")))
+    series = "\n".join(f"rg_{name} g_{name} {name} 500" for name in OUTPUTS if name.startswith(DRIVEN))
     return f"""
 * ---------------------------------------------------------------- loop logic
 .model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
 ain [clk sign] [l_clk l_sign] to_logic
-vrst rst_source 0 pwl(0 {{vdd}} {release * 1e12:.1f}p {{vdd}} {release * 1e12 + 100:.1f}p 0)
+{_release_line(release)}
 ainr [rst_source] [l_rst] to_logic
 .model loop_logic d_cosim simulation="ivlng" sim_args=["{target}" {arguments}]
 alogic [l_clk l_rst l_sign] [{digital}] loop_logic
@@ -110,13 +120,29 @@ def preset(vctrl):
     return " ".join(f"v({node})={vctrl:.4f}" for node in ("filterin", "vctrl", "xfilter.zero"))
 
 
+EDGE_WINDOW = (-0.1e-9, 1.7e-9)
+
+
+def grid_lines(step):
+    """A source whose corners put a time point every step (s) from just before each reference edge to
+    past the detector's reset, where the buffer, DTC, detector and flop switch, and none between."""
+    if not step:
+        return ""
+    times = np.arange(EDGE_WINDOW[0], EDGE_WINDOW[1], step) % PERIOD
+    times = np.unique(np.concatenate([[0.0], np.sort(times), [PERIOD]]))
+    points = " ".join(f"{time * 1e12:.2f}p {index % 2}" for index, time in enumerate(times))
+    start = REFERENCE_SHIFT * PERIOD
+    return f"* time points at the edges\nvgrid grid 0 pwl({points}) r=0 td={start * 1e12:.1f}p\nrgrid grid 0 1meg"
+
+
 def settling_deck(plan):
     stop = (SETTLING_CYCLES + 0.5) * PERIOD
     ratio = "(16 + 8*v(n3)/{vdd} + 4*v(n2)/{vdd} + 2*v(n1)/{vdd} + v(n0)/{vdd})"
     frequency = oscillator_expression(plan["curve"])
     return f"""
 .option method=trap
-.param fref={REFERENCE} shift={REFERENCE_SHIFT * PERIOD} tstep={(CLOSE_CYCLE + REFERENCE_SHIFT + 0.25) * PERIOD} step={SETTLING_STEP}
+.option reltol={plan.get("reltol", SETTLING_RELTOL)}
+.param fref={REFERENCE} shift={REFERENCE_SHIFT * PERIOD} tstep={(STEP_CYCLE + REFERENCE_SHIFT + 0.25) * PERIOD} step={SETTLING_STEP}
 
 * ---------------------------------------------------------------- supply and reference
 vsupply vdd 0 {{vdd}}
@@ -161,12 +187,13 @@ alatch0 l_d0 l_load null null m0 null ratio_high
 .model latch_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10p t_fall=10p
 alatched [m3 m2 m1 m0] [n3 n2 n1 n0] latch_out
 {logic_lines(plan['logic'], plan['folder'], (REFERENCE_SHIFT + 0.75) * PERIOD)}
+{grid_lines(plan.get("grid"))}
 .ic v(theta)={plan['theta']:.6f} v(drift)=0 {preset(plan['vctrl'])}
 .tran 5p {stop * 1e12:.1f}p 0 {SETTLING_MAX_STEP * 1e12:.0f}p
 .control
-set xtrtol={XSPICE_TRTOL}
+set xtrtol={plan.get("trtol", XSPICE_TRTOL)}
 run
-wrdata settling.txt v(refdel) v(div) v(vctrl) v(drift) i(vfilter) v(sign) v(theta)
+wrdata settling.txt v(refdel) v(div) v(vctrl) v(drift) i(vfilter) v(sign) v(theta) {" ".join(f"v(trim{bit})" for bit in range(5, -1, -1))}
 .endc
 """
 
@@ -179,10 +206,11 @@ def _whole_cycles(time, phase):
     return np.interp(marks, phase, time)
 
 
-def settling_run(folder, plan):
+def settling_run(folder, plan, name="settling"):
     started = cpu_seconds()
-    ngspice.simulate(folder, "settling", settling_deck(plan), SETTLING_CELLS, timeout=5400)
-    table = ngspice.read_table(folder / "settling.txt", 7)
+    deck = settling_deck(plan).replace("wrdata settling.txt", f"wrdata {name}.txt")
+    ngspice.simulate(folder, name, deck, SETTLING_CELLS, timeout=5400)
+    table = ngspice.read_table(folder / f"{name}.txt", 13)
     supply = kit.vdd()
     time = table[:, 0]
     reference = measure.crossings(time, table[:, 1], supply / 2)
@@ -192,10 +220,19 @@ def settling_run(folder, plan):
     divider = _whole_cycles(time, phase)
     stop = time[-1]
     start = stop - 20 * PERIOD
+
+    # the flop's sign just before each of the last reference edges, long after its capture
+    samples = reference[-SIGN_CYCLES:] - PERIOD / 4
+    trim = (table[-1, 8:] > supply / 2) @ (1 << np.arange(5, -1, -1))
+    step_at = (STEP_CYCLE + REFERENCE_SHIFT + 0.25) * PERIOD
     return {
         "lock_ppm": abs(lock_measure.frequency_error_ppm(time, table[:, 4], start, stop, plan["channel"] * 1e6)),
         "phase_error_ps": lock_measure.last_cycles_error(divider, reference, PERIOD) * 1e12,
+        "sign_high": lock_measure.high_share(time, table[:, 6], samples, supply),
+        "trim": int(trim),
         "vctrl": float(table[-1, 3]),
+        "step_vctrl": float(np.interp(step_at, time, table[:, 3])),
+        "step_time": step_at,
         "cpu": cpu_seconds() - started,
         "table": table,
         "reference": reference,
@@ -206,29 +243,54 @@ def settling_run(folder, plan):
 # ---------------------------------------------------------------------------
 # whole transistor core, started in lock
 # ---------------------------------------------------------------------------
-WARM_UP = 14e-9
-ALIGN_STOP = 28e-9
+# The oscillator's bias settles within about 40 ns of a start (vco bench drift_mhz), so the divider
+# leaves reset only then.
+WARM_UP = 40e-9
 RESET_RELEASE = 0.75
 MIXER_LOAD = "w=10 l=10"
+CORE_COLUMNS = 10
 
 
-def core_deck(plan, shift, step_time, stop, name):
-    """Every analog block on transistors. The divider leaves reset at WARM_UP. The reference rests at its
-    mean, which keeps the AC-coupled buffer settled, starts rising at shift (s), and is delayed by
-    CORE_STEP from step_time on."""
+def reference_offset(plan):
+    """Time from the divider's first edge to the reference's first rising edge. The logic leaves reset
+    after that edge and holds the reset ratio for two more divider periods, so the third delayed edge,
+    the first that carries a cleared accumulator's code (about g), meets the divider's fourth edge."""
+    delay = float(np.interp(float(plan["logic"]["gain"]), np.arange(plan["delays"].size), plan["delays"]))
+    return 3 * RESET_RATIO / (plan["channel"] * 1e6) - delay - 2 * PERIOD
+
+
+def core_deck(plan, cycles, name):
+    """Every analog block on transistors. The divider leaves reset at WARM_UP, and the bench notes the
+    time of its first rising edge in tfirst (ns). The reference rests at its mean, which keeps the
+    AC-coupled buffer settled, starts rising reference_offset later, and is delayed by CORE_STEP from
+    cycle CORE_STEP_CYCLE on."""
     logic = plan["logic"]
+    offset = reference_offset(plan)
+    shift = f"(v(tfirst)*1e-9 + {offset:.6e})"
+    stop = WARM_UP + 3 * RESET_RATIO / (plan["channel"] * 1e6) + (cycles + 3.5) * PERIOD
     probes = " ".join(f"v(g_d{bit})" for bit in range(3, -1, -1))
     return f"""
 .include "{kit.CIRCUITS / 'oscillator.spice'}"
 .include "{kit.CIRCUITS / 'divider.spice'}"
-.option method=trap
-.param fref={REFERENCE} shift={shift} tstep={step_time} step={CORE_STEP}
+* KLU gives the same edges within 0.1 ps in 0.6 of the time on this deck
+.option method=trap klu
+.param fref={REFERENCE} step={CORE_STEP}
 
 * ---------------------------------------------------------------- supply and reference
 vsupply vdd 0 {{vdd}}
 vpower en 0 {{vdd}}
-bref refstep 0 v = {{vdd/2}} + 0.4*sin(2*pi*fref*(time - shift - step*(time > tstep)))*(time > shift)
+bref refstep 0 v = {{vdd/2}} + 0.4*sin(2*pi*fref*(time - {shift} - step*(time > {shift} + {(CORE_STEP_CYCLE + 0.5) * PERIOD:.6e})))*(time > {shift})
 rref refstep refin 50
+
+* ---------------------------------------------------------------- reference timing
+* armed once the divider output is low after its reset, seen at its first rising edge, and tfirst
+* follows time (1 V a ns) until then
+carmed armed 0 1p
+barmed 0 armed i = 0.1*((v(div) < {{vdd/4}} && time > {WARM_UP:.6e}) || v(armed) > 0.5)*(1.1 - v(armed))
+cseen seen 0 1p
+bseen 0 seen i = 0.1*((v(div) > {{vdd/2}} && v(armed) > 0.5) || v(seen) > 0.5)*(1.1 - v(seen))
+ctfirst tfirst 0 1p
+btfirst 0 tfirst i = 1e-3*(v(seen) < 0.5)
 
 * ---------------------------------------------------------------- blocks
 xbias vdd 0 en ib_pump ib_cml1 ib_cml2 ib_vco bias
@@ -248,22 +310,25 @@ xmixqn lo_qn 0 sky130_fd_pr__cap_mim_m3_1 {MIXER_LOAD}
 * ---------------------------------------------------------------- sequencer steps played by the bench
 vdivreset divreset_source 0 pwl(0 {{vdd}} {WARM_UP * 1e12:.1f}p {{vdd}} {WARM_UP * 1e12 + 100:.1f}p 0)
 rdivreset divreset_source divreset 500
-{logic_lines(logic, plan['folder'], shift + RESET_RELEASE * PERIOD)}
+{logic_lines(logic, plan['folder'], f"{shift} + {RESET_RELEASE * PERIOD:.6e}")}
 
-.ic v(xosc.ip)=1.0 v(xosc.in)=0.9 {preset(plan['vctrl'])}
+.ic v(xosc.ip)=1.0 v(xosc.in)=0.9 v(armed)=0 v(seen)=0 v(tfirst)=0 {preset(plan['vctrl'])}
 .tran 4p {stop * 1e12:.1f}p 0 8p
 .control
 run
-wrdata {name}.txt v(refdel) v(div) v(tap_p) i(vfilter) i(vsupply) {probes}
+wrdata {name}.txt v(refdel) v(div) v(tap_p) i(vfilter) i(vsupply) {probes} v(tfirst)
 .endc
 """
 
 
-def core_run(folder, plan, shift, step_time, stop, name):
-    ngspice.simulate(folder, name, core_deck(plan, shift, step_time, stop, name), ALL_CELLS, timeout=5400)
-    table = ngspice.read_table(folder / f"{name}.txt", 9)
+def core_run(folder, plan, cycles, name="core"):
+    ngspice.simulate(folder, name, core_deck(plan, cycles, name), ALL_CELLS, timeout=5400)
+    table = ngspice.read_table(folder / f"{name}.txt", CORE_COLUMNS)
     supply = kit.vdd()
     time = table[:, 0]
+    first = float(table[-1, -1]) * 1e-9
+    if not WARM_UP < first < time[-1]:
+        raise measure.MeasureError("the divider gave no rising edge after its reset")
     return {
         "time": time,
         "reference": measure.crossings(time, table[:, 1], supply / 2),
@@ -271,7 +336,8 @@ def core_run(folder, plan, shift, step_time, stop, name):
         "oscillator": measure.crossings(time, table[:, 3], supply / 2),
         "current": table[:, 4],
         "supply": table[:, 5],
-        "bits": table[:, 6:],
+        "bits": table[:, 6:10],
+        "first": first,
     }
 
 
@@ -281,39 +347,20 @@ def expected_ratios(run, supply):
 
 
 def core_figures(folder, plan, cycles):
-    """Two short runs without the reference trim vctrl to the channel in the whole core and find the
-    first divider edge. The core run then starts the reference so that its third delayed edge, the first
-    that follows the accumulator, meets the third divider edge, and delays the reference by CORE_STEP
-    from cycle CORE_STEP_CYCLE on."""
+    """One run of the whole core from rest: the oscillator settles with the divider in reset, the
+    reference starts from the divider's first edge, and the run goes on for cycles reference cycles."""
     started = cpu_seconds()
     supply = kit.vdd()
-
-    def first_edge(plan, name):
-        run = core_run(folder, plan, 1.0, 1.0, ALIGN_STOP, name)
-        divider = run["divider"][run["divider"] > WARM_UP]
-        # the divider loads the taps, so the frequency is read once it runs
-        settled = run["oscillator"][run["oscillator"] > WARM_UP + 1e-9]
-        settled = settled[settled < divider[0]] if divider.size else settled[:0]
-        if settled.size < 3:
-            raise ngspice.SimulationError(f"{name}: no divider edge or no oscillation")
-        return divider[0], (settled.size - 1) / (settled[-1] - settled[0])
-
-    # the oscillator trimmed to the channel, then its first divider edge as it will be in the core run
-    _, frequency = first_edge(plan, "core_align")
-    slope = float(plan["curve"].deriv()(plan["vctrl"]))
-    trimmed = dict(plan, vctrl=plan["vctrl"] + (plan["channel"] * 1e6 - frequency) / slope)
-    divider, trimmed_frequency = first_edge(trimmed, "core_trimmed")
-
-    # Two periods at the reset ratio follow the first divider edge, and the third delayed edge then
-    # carries the code of a cleared accumulator, about g.
-    meeting = divider + 2 * RESET_RATIO / (plan["channel"] * 1e6)
-    delay = float(np.interp(float(plan["logic"]["gain"]), np.arange(plan["delays"].size), plan["delays"]))
-    shift = meeting - delay - 2 * PERIOD
+    run = core_run(folder, plan, cycles)
+    shift = run["first"] + reference_offset(plan)
     step_time = shift + (CORE_STEP_CYCLE + 0.5) * PERIOD
-    stop = shift + (cycles + 2.5) * PERIOD
 
-    run = core_run(folder, trimmed, shift, step_time, stop, "core")
-    figures = {"cpu": cpu_seconds() - started, "core_frequency": trimmed_frequency, "vctrl": trimmed["vctrl"]}
+    # the oscillator between the divider's release and the reference's start, against the channel
+    free = run["oscillator"][(run["oscillator"] > WARM_UP) & (run["oscillator"] < shift)]
+    if free.size < 3:
+        raise measure.MeasureError("no oscillation between the divider's release and the reference")
+    frequency = (free.size - 1) / (free[-1] - free[0])
+    figures = {"cpu": cpu_seconds() - started, "core_frequency": frequency, "vctrl": plan["vctrl"]}
     meeting = shift
 
     # count over the periods after the first aligned edge
@@ -339,8 +386,10 @@ def core_figures(folder, plan, cycles):
     inside = (run["time"] >= bounds[0]) & (run["time"] <= bounds[-1])
     figures["power_mw"] = float(-np.trapezoid(run["supply"][inside], run["time"][inside])
                                 / (bounds[-1] - bounds[0]) * supply * 1e3)
-    _, phase = lock_measure.phase_errors(run["divider"], run["reference"], PERIOD)
-    figures["errors_ps"] = phase * 1e12
+    # errors from the first edge that follows the accumulator, the third after the reference starts
+    divider, phase = lock_measure.phase_errors(run["divider"], run["reference"], PERIOD)
+    figures["errors_ps"] = phase[divider > shift + 1.5 * PERIOD] * 1e12
+    figures["frequency_error_ppm"] = (frequency / (plan["channel"] * 1e6) - 1) * 1e6
     figures["run"] = run
     return figures
 
@@ -395,19 +444,31 @@ def model_params(plan, filter_values, icp_up, icp_down):
                              v0=vctrl, f0=plan["channel"] * 1e6, dtc_gain=float(plan["logic"]["gain"]))
 
 
+STEP_LEAD = 8
+
+
+def step_response(settled):
+    """The settling run's error from STEP_LEAD cycles before the step on, less its mean over those
+    cycles, and the index of the first edge that the step delays."""
+    divider, measured = lock_measure.phase_errors(settled["divider"], settled["reference"], PERIOD)
+    first = int(np.searchsorted(divider, settled["step_time"]))
+    if first < STEP_LEAD or first >= measured.size - 20:
+        raise measure.MeasureError("the step must fall after the lead cycles and 20 cycles before the end")
+    response = measured[first - STEP_LEAD:]
+    return response - np.mean(response[:STEP_LEAD]), STEP_LEAD
+
+
 def settling_gap(settled, params):
     """Largest gap between the model's and the settling run's response to the reference step, as a
-    share of the step. Both are taken against their own mean over the last 20 cycles."""
+    share of the step. The model starts in lock from the run's own control voltage at the step, and
+    both responses are taken against their own mean over the cycles before it."""
     from natiq import edge_model
-    _, measured = lock_measure.phase_errors(settled["divider"], settled["reference"], PERIOD)
-    step_index = CLOSE_CYCLE + 1
+    measured, step_index = step_response(settled)
     run = edge_model.simulate(params, measured.size, edge_model.Start(vctrl=params.v0, step=SETTLING_STEP,
                                                                        step_cycle=step_index))
     modelled = run.phase_error[:measured.size]
-    measured = measured - np.mean(measured[-20:])
-    modelled = modelled - np.mean(modelled[-20:])
-    window = slice(step_index + 1, measured.size)
-    return float(np.max(np.abs(measured[window] - modelled[window])) / SETTLING_STEP)
+    modelled = modelled - np.mean(modelled[:step_index])
+    return float(np.max(np.abs(measured[step_index:] - modelled[step_index:])) / SETTLING_STEP)
 
 
 def core_gap(core, params):
@@ -433,8 +494,10 @@ def model_gaps(folder, plan, settled, core):
     filter_values = filter_values.loaded(plan["varactor"])
     currents, _ = model.pump_currents(folder)
     icp = float(currents[int(plan["logic"]["icode"])])
+    # the settling run is in lock at its own control voltage when the step comes
+    at_step = model_params(dict(plan, vctrl=settled["step_vctrl"]), filter_values, icp, icp)
     params = model_params(plan, filter_values, icp, icp)
-    return {"settling": settling_gap(settled, params), "core": core_gap(core, params)}
+    return {"settling": settling_gap(settled, at_step), "core": core_gap(core, params)}
 
 
 def start_phase(delays, gain, channel):
@@ -471,7 +534,7 @@ def plan_for(folder, channel):
         "lsb": lsb,
         "delays": delays,
         "theta": start_phase(delays, gain, channel),
-        "logic": {"channel": channel, "gain": f"{gain:.6f}", "mu": 6, "lms": 1, "band": band,
+        "logic": {"channel": channel, "gain": f"{gain:.6f}", "lms": 1, "offset": 1, "band": band,
                   "icode": icode, "preset": 0, "trim": 32},
     }
 
@@ -501,6 +564,8 @@ def main():
             settled = settling_run(folder, plan)
             ngspice.emit("lock_ppm", settled["lock_ppm"], "ppm, settling run, schematic")
             ngspice.emit("phase_error_ps", settled["phase_error_ps"], "ps, settling run, schematic")
+            ngspice.emit("sign_high_share", settled["sign_high"], f"of the last {SIGN_CYCLES} cycles, settling run, schematic")
+            ngspice.emit("final_trim", settled["trim"])
             ngspice.emit("settling_cpu_s", settled["cpu"], "s")
         core = core_figures(folder, plan, 40 if arguments.whole else CORE_CYCLES)
         ngspice.emit("count_errors", core["count_errors"], "whole transistor core, schematic")
@@ -509,6 +574,7 @@ def main():
         ngspice.emit("step_charge_fc", core["step_charge_fc"], "fC a cycle")
         ngspice.emit("power_mw", core["power_mw"], "mW, whole transistor core, schematic")
         ngspice.emit("core_start_error_ps", core["errors_ps"][0], "ps")
+        ngspice.emit("core_frequency_error_ppm", core["frequency_error_ppm"], "ppm before the reference starts")
         ngspice.emit("core_cpu_s", core["cpu"], "s")
         if not arguments.whole:
             gap = model_gaps(folder, plan, settled, core)

@@ -266,14 +266,14 @@ def main(argv=None):
     charges, wave, reference = phase_run(folder, supply)
     small = pm.charge_gain(*charges[SMALL], *charges[-SMALL])
     large = pm.charge_gain(*charges[LARGE], *charges[-LARGE])
-    ngspice.emit("small_gain_ratio", pm.dead_zone_ratio(small, large))
+    rises = pm.transfer_rises(list(charges.values()))
+    ngspice.emit("small_gain_ratio", pm.dead_zone_ratio(small, large, rises))
 
     # A broken detector ends the bench here with its failing ratio printed; the figures that
     # need a working transfer are then missing, so their rows fail too.
-    try:
-        pm.check_transfer(list(charges.values()))
-    except measure.MeasureError as error:
-        print(f"pump: broken detector, {error}: {sorted(charges.items())}", file=sys.stderr)
+    if not rises:
+        print(f"pump: broken detector, the charge does not rise with the phase error: {sorted(charges.items())}",
+              file=sys.stderr)
         return 0
 
     # static offset, the lock run adding a point near the zero of the charge
