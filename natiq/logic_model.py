@@ -40,13 +40,20 @@ def split_channel(channel):
     return quotient, remainder * 64
 
 
-def visited(channel):
-    """Mean residue and mean of (a - M/2)^2 (rounded down) over the residues a channel visits."""
+def accumulator_step(channel, fine=0):
+    return split_channel(channel)[1] + fine
+
+
+def visited(channel, fine=0):
+    """Twice the mean residue, and the mean of (a - M/2)^2 rounded down, over the residues
+    that a channel visits."""
     remainder = (channel - (((channel >> 5) * 171) >> 9) * 96) & 0x7F
-    twos = next((bit for bit in range(5) if remainder >> bit & 1), 5)
-    threes = (((remainder * 171) >> 9) * 3) & 0x7F == remainder
-    spacing = (3 if threes else 1) * 64 << twos
-    return HALF_MODULUS - spacing // 2, BOW_OFFSET + spacing * spacing // 6
+    step = accumulator_step(channel, fine)
+    twos = next((bit for bit in range(11) if step >> bit & 1), 11)
+    digits = remainder + fine
+    threes = (((digits * 683) >> 11) * 3) & 0xFF == digits
+    spacing = (3 if threes else 1) << twos
+    return MODULUS - spacing, BOW_OFFSET + spacing * spacing // 6
 
 
 def preset_gain(preset):
@@ -88,6 +95,7 @@ class Settings:
     offset_enable: bool = True
     settle_cycles: int = SETTLE_CYCLES
     trim_preset: int = TRIM_MIDDLE
+    fine: int = 0
 
 
 class LoopLogic:
@@ -137,7 +145,7 @@ class LoopLogic:
     # ---------------------------------------------------------------- combinational
     @property
     def integer_channel(self):
-        return split_channel(self.settings.channel)[1] == 0
+        return accumulator_step(self.settings.channel, self.settings.fine) == 0
 
     @property
     def settle_done(self):
@@ -169,8 +177,9 @@ class LoopLogic:
         """Every register of the rising edge, from the values before it."""
         settings = self.settings
         channel = settings.channel
-        quotient, step = split_channel(channel)
-        mean_residue, bow_mean = visited(channel)
+        quotient, _ = split_channel(channel)
+        step = accumulator_step(channel, settings.fine)
+        twice_mean, bow_mean = visited(channel, settings.fine)
         residue, edge_residue = self.residue, self.edge_residue
         gain, bow = self.gain, self.bow
         running = self.lms_running(locked)
@@ -249,7 +258,7 @@ class LoopLogic:
                 self.busy = False
                 self.gain = min(self.dividend, GAIN_LIMIT)
         elif running:
-            offset = (mean_residue - edge_residue) << 16
+            offset = (twice_mean - 2 * edge_residue) << 15
             delta = offset >> settings.step_shift
             self.gain = clamp(gain + delta if sign else gain - delta, 0, GAIN_LIMIT)
 
@@ -365,3 +374,499 @@ def replay_all(settings, signs, gear=None):
         logic.fall()
         sign = next_sign
     return seen
+
+
+# ---------------------------------------------------------------------------
+# Whole logic
+# ---------------------------------------------------------------------------
+OFF, BIAS, CAL, SEARCH, CLOSE, ACQUIRE, LOCKED, FAIL = range(8)
+STATES = ("OFF", "BIAS", "CAL", "SEARCH", "CLOSE", "ACQUIRE", "LOCKED", "FAIL")
+CAUSE_NONE, CAUSE_ENTRY, CAUSE_ORDER, CAUSE_HOLE, CAUSE_SPAN, CAUSE_LIMIT, CAUSE_COUNTS, CAUSE_ACQUIRE = range(8)
+CAUSES = ("none", "entry", "order", "hole", "span", "limit", "counts", "acquire")
+PRESET_OFF, PRESET_THIRD, PRESET_HALF, PRESET_TWO = range(4)
+
+BIAS_CYCLES = 192
+PRESET_CYCLES = 768
+BAND_CYCLES = 16
+CAL_CYCLES = 1920
+SEARCH_CYCLES = 480
+QUIET_CYCLES = 256
+ACQUIRE_CYCLES = 3840
+LOSS_LIMIT = 16
+SEARCH_TRIES = 4
+
+COUNT_LOW = 8
+COUNT_HIGH = 900
+SLOPE_LOW = 16
+SLOPE_HIGH = 128
+PRODUCT = 5851
+CHANNEL_LOW = 2390
+CHANNEL_HIGH = 2495
+
+# register map
+CTRL, CHANNEL, FINE, STATUS, BAND, ICODE, GAIN, GAIN_NOW, STEPS, BOW_NOW, TRIM, TABLE_SELECT, TABLE_DATA = range(13)
+
+
+def wrap(value, bits, signed=False):
+    value &= (1 << bits) - 1
+    if signed and value >> (bits - 1):
+        value -= 1 << bits
+    return value
+
+
+def count_of(frequency_mhz):
+    """21 times the 20 us beat count of a frequency against ratio 21."""
+    return 20 * frequency_mhz - 40320
+
+
+def reach_of(low, high):
+    return wrap(wrap(high - low, 12) * 3, 12) >> 3 & 0x7FF
+
+
+class BeatCounter:
+    def __init__(self):
+        self.last_sign = 0
+        self.remaining = 0
+        self.busy = False
+        self.done = False
+        self.count = 0
+
+    def rise(self, start, length, sign):
+        done = False
+        if start:
+            self.remaining, self.busy, self.count = length, True, 0
+        elif self.busy:
+            if sign and not self.last_sign and self.count != 0x7FF:
+                self.count += 1
+            self.remaining -= 1
+            if self.remaining == 0:
+                self.busy, done = False, True
+        self.done = done
+        self.last_sign = sign
+
+
+class LockDetect:
+    def __init__(self):
+        self.quiet_count = 0
+        self.acquire_count = 0
+        self.quiet = False
+        self.timeout = False
+        self.wide_count = 0
+        self.lost = False
+
+    def rise(self, acquire, locked, wide):
+        if not acquire:
+            self.quiet_count = self.acquire_count = 0
+            self.quiet = self.timeout = False
+        else:
+            self.quiet = not wide and self.quiet_count == QUIET_CYCLES - 1
+            self.quiet_count = 0 if wide else (self.quiet_count + 1) & 0x1FF
+            self.timeout = self.acquire_count == ACQUIRE_CYCLES - 2
+            if self.acquire_count != ACQUIRE_CYCLES - 1:
+                self.acquire_count += 1
+        if not locked:
+            self.wide_count, self.lost = 0, False
+        else:
+            self.lost = bool(wide) and self.wide_count == LOSS_LIMIT - 1
+            if wide and self.wide_count != LOSS_LIMIT:
+                self.wide_count += 1
+            elif not wide and self.wide_count:
+                self.wide_count -= 1
+
+
+class Calibration:
+    IDLE, SETTLE, COUNT, CODE = range(4)
+
+    def __init__(self):
+        self.phase = self.IDLE
+        self.band = 0
+        self.preset = PRESET_THIRD
+        self.timer = 0
+        self.second = False
+        self.first_count = 0
+        self.cause = CAUSE_NONE
+        self.valid = False
+        self.low = [0] * 16
+        self.high = [0] * 16
+        self.icode = [0] * 16
+        self.slope_held = 0
+        self.trial = 0
+        self.product = 0
+        self.best = 0
+        self.best_error = 0
+        self.count_start = self.done = self.fail = False
+
+    def checks(self, count_value):
+        """New entry and the entry, order, hole and span checks of the RTL."""
+        band = self.band
+        new_low, new_high = (count_value, self.first_count) if band & 1 else (self.first_count, count_value)
+        slope = wrap(new_high - new_low, 12)
+        reach = wrap(slope * 3, 12) >> 3
+        below = (band - 1) & 15
+        below_reach = reach_of(self.low[below], self.high[below])
+        bad_entry = (new_low < COUNT_LOW or new_high > COUNT_HIGH or new_high < new_low + SLOPE_LOW
+                     or new_high > new_low + SLOPE_HIGH)
+        bad_order = band != 0 and new_low + new_high <= self.low[below] + self.high[below]
+        bad_hole = band != 0 and new_low > self.high[below] + below_reach + reach
+        bottom_reach = reach_of(self.low[0], self.high[0])
+        bad_span = (self.low[0] * 21 > count_of(CHANNEL_LOW) + bottom_reach * 21
+                    or (new_high + reach) * 21 < count_of(CHANNEL_HIGH))
+        return new_low, new_high, slope, bad_entry, bad_order, bad_hole, bad_span
+
+    def rise(self, start, count_done, count_value):
+        count_start = done = fail = False
+        if start:
+            self.phase, self.band, self.preset = self.SETTLE, 0, PRESET_THIRD
+            self.timer, self.second, self.cause, self.valid = PRESET_CYCLES, False, CAUSE_NONE, False
+        elif self.phase == self.SETTLE:
+            if self.timer == 1:
+                count_start, self.phase = True, self.COUNT
+            self.timer = (self.timer - 1) & 0x3FF
+        elif self.phase == self.COUNT and count_done:
+            if not self.second:
+                self.first_count, self.second = count_value, True
+                self.preset = PRESET_TWO if self.preset == PRESET_THIRD else PRESET_THIRD
+                self.timer, self.phase = PRESET_CYCLES, self.SETTLE
+            else:
+                new_low, new_high, slope, bad_entry, bad_order, bad_hole, bad_span = self.checks(count_value)
+                self.low[self.band], self.high[self.band] = new_low, new_high
+                if bad_entry or bad_order or bad_hole or (self.band == 15 and bad_span):
+                    self.phase, fail = self.IDLE, True
+                    self.cause = (CAUSE_ENTRY if bad_entry else CAUSE_ORDER if bad_order
+                                  else CAUSE_HOLE if bad_hole else CAUSE_SPAN)
+                else:
+                    first = wrap(slope << 3, 17)
+                    self.slope_held, self.trial, self.product, self.best = slope, 1, first, 1
+                    self.best_error = abs(first - PRODUCT)
+                    self.phase = self.CODE
+        elif self.phase == self.CODE:
+            product = wrap(self.product + (self.slope_held << 3), 17)
+            error = abs(product - PRODUCT)
+            trial = self.trial
+            better = error < self.best_error
+            if trial == 30:
+                self.icode[self.band] = 31 if better else self.best
+                if self.band == 15:
+                    self.phase, done, self.valid = self.IDLE, True, True
+                else:
+                    self.band += 1
+                    self.second, self.timer, self.phase = False, BAND_CYCLES, self.SETTLE
+            if better:
+                self.best, self.best_error = trial + 1, error
+            self.trial, self.product = (trial + 1) & 0x1F, product
+        self.count_start, self.done, self.fail = count_start, done, fail
+
+
+class BandSearch:
+    IDLE, PICK, SETTLE, COUNT = range(4)
+
+    def __init__(self):
+        self.phase = self.IDLE
+        self.scan = 0
+        self.best = 0
+        self.best_distance = 0
+        self.drift = 0
+        self.tries = 0
+        self.previous = 0
+        self.band = 8
+        self.timer = 0
+        self.cause = CAUSE_NONE
+        self.count_start = self.done = self.fail = False
+
+    def reaches(self, channel, low, high):
+        band = self.band
+        reach = reach_of(low[band], high[band])
+        target = wrap(40 * channel - 80640, 21, True)
+        bottom = wrap(21 * (2 * low[band] - 2 * reach + self.drift), 21, True)
+        top = wrap(21 * (2 * high[band] + 2 * reach + self.drift), 21, True)
+        return bottom <= target <= top
+
+    def distance(self, channel, low, high):
+        index = self.scan & 15
+        target = wrap(40 * channel - 80640, 21, True)
+        predicted = wrap(21 * (low[index] + high[index] + self.drift), 21, True)
+        return wrap(abs(predicted - target), 21)
+
+    def rise(self, start, channel, low, high, count_done, count_value):
+        count_start = done = fail = False
+        if start:
+            self.phase, self.scan, self.drift, self.tries, self.cause = self.PICK, 0, 0, 0, CAUSE_NONE
+        elif self.phase == self.PICK:
+            distance = self.distance(channel, low, high)
+            scan, best = self.scan, self.best
+            if scan == 0 or (scan != 16 and distance < self.best_distance):
+                self.best, self.best_distance = scan & 15, distance
+            self.scan = scan + 1
+            if scan == 16:
+                self.scan = 0
+                if self.tries == 0:
+                    self.band, self.timer, self.phase = best, PRESET_CYCLES, self.SETTLE
+                elif best == self.band or best == self.previous:
+                    self.phase = self.IDLE
+                    if self.reaches(channel, low, high):
+                        done = True
+                    else:
+                        fail, self.cause = True, CAUSE_LIMIT
+                elif self.tries == SEARCH_TRIES:
+                    self.phase, fail, self.cause = self.IDLE, True, CAUSE_COUNTS
+                else:
+                    self.previous, self.band = self.band, best
+                    self.timer, self.phase = BAND_CYCLES, self.SETTLE
+        elif self.phase == self.SETTLE:
+            if self.timer == 1:
+                count_start, self.phase = True, self.COUNT
+            self.timer = (self.timer - 1) & 0x3FF
+        elif self.phase == self.COUNT and count_done:
+            self.drift = wrap(8 * count_value - low[self.band] - high[self.band], 16, True)
+            self.tries += 1
+            self.phase = self.PICK
+        self.count_start, self.done, self.fail = count_start, done, fail
+
+
+class Sequencer:
+    def __init__(self):
+        self.state = OFF
+        self.timer = 0
+        self.cause = CAUSE_NONE
+        self.cal_start = self.search_start = self.lost_event = False
+
+    def rise(self, enable, channel_written, band_override, table_valid, calibration, search, lock):
+        cal_start = search_start = lost_event = False
+        state = self.state
+        search_or_close = CLOSE if band_override else SEARCH
+        if not enable:
+            self.state, self.timer, self.cause = OFF, 0, CAUSE_NONE
+        elif state == OFF:
+            self.state, self.timer = BIAS, BIAS_CYCLES - 1
+        elif state == BIAS:
+            if self.timer == 0:
+                self.state, cal_start = CAL, True
+            self.timer = (self.timer - 1) & 0xFF
+        elif state == CAL:
+            if calibration.fail:
+                self.state, self.cause = FAIL, calibration.cause
+            elif calibration.done:
+                self.state, search_start = search_or_close, not band_override
+        elif state == SEARCH:
+            if channel_written:
+                search_start = True
+            elif search.fail:
+                self.state, self.cause = FAIL, search.cause
+            elif search.done:
+                self.state = CLOSE
+        elif state in (CLOSE, ACQUIRE, LOCKED):
+            if channel_written or (state == LOCKED and lock.lost):
+                self.state, search_start = search_or_close, not band_override
+                lost_event = state == LOCKED and not channel_written
+            elif state == CLOSE:
+                self.state = ACQUIRE
+            elif state == ACQUIRE and lock.quiet:
+                self.state = LOCKED
+            elif state == ACQUIRE and lock.timeout:
+                self.state, self.cause = FAIL, CAUSE_ACQUIRE
+        elif state == FAIL and channel_written:
+            self.cause = CAUSE_NONE
+            if table_valid:
+                self.state, search_start = search_or_close, not band_override
+            else:
+                self.state, cal_start = CAL, True
+        self.cal_start, self.search_start, self.lost_event = cal_start, search_start, lost_event
+
+
+class Registers:
+    def __init__(self):
+        self.enable = False
+        self.lms_enable = True
+        self.offset_enable = True
+        self.band_override = False
+        self.icode_override = False
+        self.channel = 2441
+        self.fine = 0
+        self.band_value = 8
+        self.icode_value = 16
+        self.gain_preset = 0x6C00
+        self.gain_shift = GAIN_SHIFT
+        self.bow_shift = BOW_SHIFT
+        self.trim_preset = TRIM_MIDDLE
+        self.table_band = 0
+        self.table_field = 0
+        self.refused = False
+        self.lost_flag = False
+        self.channel_written = self.gain_load = self.trim_load = False
+
+    @staticmethod
+    def in_range(data):
+        return CHANNEL_LOW <= data & 0xFFF <= CHANNEL_HIGH and data >> 12 == 0
+
+    @staticmethod
+    def error(bus):
+        psel, penable, pwrite, address, data = bus
+        writable = address <= TABLE_SELECT and address not in (GAIN_NOW, BOW_NOW)
+        return bool(psel and penable and pwrite and (not writable or (address == CHANNEL and not Registers.in_range(data))))
+
+    def rise(self, bus, lost_event):
+        psel, penable, pwrite, address, data = bus
+        self.channel_written = self.gain_load = self.trim_load = False
+        if lost_event:
+            self.lost_flag = True
+        if not (psel and penable and pwrite):
+            return
+        if address == CTRL:
+            self.enable, self.lms_enable, self.offset_enable = bool(data & 1), bool(data & 2), bool(data & 4)
+            self.band_override, self.icode_override = bool(data & 8), bool(data & 16)
+        elif address == CHANNEL:
+            if self.in_range(data):
+                self.channel, self.channel_written = data & 0xFFF, True
+            else:
+                self.refused = True
+        elif address == FINE:
+            self.fine, self.channel_written = data & 0x3F, True
+        elif address == STATUS:
+            if data >> 6 & 1:
+                self.refused = False
+            if data >> 7 & 1:
+                self.lost_flag = False
+        elif address == BAND:
+            self.band_value = data & 0xF
+        elif address == ICODE:
+            self.icode_value = data & 0x1F
+        elif address == GAIN:
+            self.gain_preset, self.gain_load = data & 0xFFFF, True
+        elif address == STEPS:
+            self.gain_shift, self.bow_shift = data & 0x1F, data >> 5 & 0x1F
+        elif address == TRIM:
+            self.trim_preset, self.trim_load = data & 0x3F, True
+        elif address == TABLE_SELECT:
+            self.table_band, self.table_field = data & 0xF, data >> 4 & 3
+
+
+IDLE_BUS = (0, 0, 0, 0, 0)
+
+
+class Logic:
+    """Register-for-register copy of natiq_logic, stepped one clock edge at a time."""
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.registers = Registers()
+        self.sequencer = Sequencer()
+        self.counter = BeatCounter()
+        self.calibration = Calibration()
+        self.search = BandSearch()
+        self.lock = LockDetect()
+        self.core = LoopLogic(self.core_settings())
+        self.enable = False
+        self.divider_restart = False
+        self.band = 8
+        self.icode = 0
+        self.preset = PRESET_HALF
+
+    def core_settings(self):
+        registers = self.registers
+        return Settings(channel=registers.channel, gain_preset=registers.gain_preset, bow=0,
+                        step_shift=registers.gain_shift, lms_enable=registers.lms_enable,
+                        bow_shift=registers.bow_shift, offset_enable=registers.offset_enable,
+                        settle_cycles=SETTLE_CYCLES, trim_preset=registers.trim_preset, fine=registers.fine)
+
+    # ---------------------------------------------------------------- outputs
+    @property
+    def state(self):
+        return self.sequencer.state
+
+    @property
+    def code(self):
+        return self.core.code
+
+    @property
+    def ratio(self):
+        return self.core.ratio
+
+    @property
+    def trim(self):
+        return self.core.trim
+
+    @property
+    def closed(self):
+        return self.state in (CLOSE, ACQUIRE, LOCKED)
+
+    @property
+    def loop_band(self):
+        return self.registers.band_value if self.registers.band_override else self.search.band
+
+    def table_data(self):
+        registers, calibration = self.registers, self.calibration
+        field, band = registers.table_field, registers.table_band
+        return (calibration.low[band] if field == 0 else calibration.high[band] if field == 1
+                else calibration.icode[band] if field == 2 else 0)
+
+    def status(self):
+        core, registers = self.core, self.registers
+        return (self.state | self.sequencer.cause << 3 | registers.refused << 6 | registers.lost_flag << 7
+                | self.calibration.valid << 8 | (self.state == LOCKED) << 9 | core.gain_limit << 10
+                | core.bow_limit << 11 | core.trim_limit << 12 | core.one_sided << 13 | core.sign_balanced << 14)
+
+    def read(self, address):
+        registers, core = self.registers, self.core
+        if address == CTRL:
+            return (registers.enable | registers.lms_enable << 1 | registers.offset_enable << 2
+                    | registers.band_override << 3 | registers.icode_override << 4)
+        if address == CHANNEL:
+            return registers.channel
+        if address == FINE:
+            return registers.fine
+        if address == STATUS:
+            return self.status()
+        if address == BAND:
+            return registers.band_value | self.band << 8
+        if address == ICODE:
+            return registers.icode_value | self.icode << 8
+        if address == GAIN:
+            return registers.gain_preset
+        if address == GAIN_NOW:
+            return core.gain >> 20 & 0xFFFF
+        if address == STEPS:
+            return registers.gain_shift | registers.bow_shift << 5
+        if address == BOW_NOW:
+            return core.bow >> 8 & 0xFFFF
+        if address == TRIM:
+            return registers.trim_preset | core.trim << 8
+        if address == TABLE_SELECT:
+            return registers.table_band | registers.table_field << 4
+        if address == TABLE_DATA:
+            return self.table_data()
+        return 0
+
+    # ---------------------------------------------------------------- rising edge
+    def rise(self, sign, wide, bus=IDLE_BUS):
+        registers, sequencer, calibration, search = self.registers, self.sequencer, self.calibration, self.search
+        counter, lock, core = self.counter, self.lock, self.core
+        state, closed, loop_band = self.state, self.closed, self.loop_band
+        low, high = list(calibration.low), list(calibration.high)
+        table_icode = calibration.icode[loop_band]
+        count_done, count_value = counter.done, counter.count
+        core.settings = self.core_settings()
+        channel_written, gain_load, trim_load = registers.channel_written, registers.gain_load, registers.trim_load
+        enable, band_override, table_valid = registers.enable, registers.band_override, calibration.valid
+        cal_start, search_start, lost_event = sequencer.cal_start, sequencer.search_start, sequencer.lost_event
+        count_start = calibration.count_start or search.count_start
+
+        # analog controls, from the values before the edge
+        self.enable = state != OFF
+        self.divider_restart = state == CLOSE
+        self.band = calibration.band if state == CAL else loop_band
+        self.icode = 0 if not closed else registers.icode_value if registers.icode_override else table_icode
+        self.preset = calibration.preset if state == CAL else PRESET_OFF if closed else PRESET_HALF
+
+        sequencer.rise(enable, channel_written, band_override, table_valid, calibration, search, lock)
+        counter.rise(count_start, CAL_CYCLES if state == CAL else SEARCH_CYCLES, sign)
+        calibration.rise(cal_start, count_done, count_value)
+        search.rise(search_start, core.settings.channel, low, high, count_done, count_value)
+        lock.rise(state == ACQUIRE, state == LOCKED, wide)
+        core.rise(sign, locked=state == LOCKED, count_mode=not closed, channel_load=channel_written,
+                  gain_load=gain_load, trim_load=trim_load)
+        registers.rise(bus, lost_event)
+
+    def fall(self):
+        self.core.fall()

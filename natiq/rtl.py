@@ -22,10 +22,18 @@ SOURCES = [RTL / name for name in (
     "natiq_offset_loop.sv",
     "natiq_sign_monitor.sv",
     "natiq_loop_logic.sv",
+    "natiq_beat_counter.sv",
+    "natiq_lock_detect.sv",
+    "natiq_calibration.sv",
+    "natiq_band_search.sv",
+    "natiq_sequencer.sv",
+    "natiq_registers.sv",
+    "natiq_logic.sv",
 )]
 TOPS = {
     "natiq_cosim": [RTL / "natiq_cosim.sv"],
     "natiq_loop_tb": [RTL / "tb" / "natiq_loop_tb.sv"],
+    "natiq_logic_tb": [RTL / "tb" / "natiq_logic_tb.sv"],
 }
 
 

@@ -9,10 +9,11 @@ module natiq_accumulator
   input  logic        clk,
   input  logic        rst,
   input  logic [11:0] channel,          // MHz
+  input  logic [5:0]  fine,             // 15.625 kHz steps
   input  logic        count_mode,       // ratio 21 for the beat counts, accumulator cleared
   output logic [12:0] residue,          // accumulator, 0 to MODULUS - 1
   output logic        integer_channel,
-  output logic [12:0] mean_residue,     // (MODULUS - d) / 2, d = gcd(step, MODULUS)
+  output logic [12:0] twice_mean,       // MODULUS - d, d = gcd(step, MODULUS)
   output logic [23:0] bow_mean,         // MODULUS^2 / 12 + d^2 / 6, rounded down
   output logic [3:0]  ratio
 );
@@ -27,45 +28,49 @@ module natiq_accumulator
   assign coarse          = channel[11:5];
   assign quotient        = 7'((16'(coarse) * 16'd171) >> 9);
   assign remainder       = channel - 12'(quotient) * 12'd96;
-  assign step            = {remainder[6:0], 6'b0};
-  assign integer_channel = (remainder == 12'd0);
+  assign step            = {remainder[6:0], fine};
+  assign integer_channel = (step == 13'd0);
 
   // ---------------------------------------------------------------- visited residues
-  // The channel visits MODULUS / d residues spaced by d = 64 gcd(remainder, 96). Their mean
-  // and the mean of (a - MODULUS/2)^2 centre the LMS regressors, so a one-sided sign moves
-  // neither loop. gcd(remainder, 96) is 2^min(tz, 5), times 3 when 3 divides the remainder.
-  logic [2:0] twos;
-  logic       threes;
-  logic [6:0] third;
-
-  assign third  = 7'((14'(remainder[6:0]) * 14'd171) >> 9);
-  assign threes = (7'(third * 7'd3) == remainder[6:0]);
-
-  assign twos = remainder[0] ? 3'd0 : remainder[1] ? 3'd1 : remainder[2] ? 3'd2 :
-                remainder[3] ? 3'd3 : remainder[4] ? 3'd4 : 3'd5;
-
-  logic [12:0] half_spacing;
+  // The channel visits MODULUS / d residues spaced by d = gcd(step, MODULUS), that is
+  // 2^min(tz, 11), times 3 when 3 divides the step. Their mean and the mean of
+  // (a - MODULUS/2)^2 centre the LMS regressors, so a one-sided sign moves neither loop.
+  // The step is 64 remainder + fine, and 64 is 1 modulo 3.
+  logic [3:0]  twos;
+  logic        threes;
+  logic [7:0]  digits;
+  logic [7:0]  third;
+  logic [12:0] spacing;
   logic [23:0] spread;
 
-  assign half_spacing = threes ? 13'(96 << twos) : 13'(32 << twos);
-  assign mean_residue = 13'(HALF_MODULUS) - half_spacing;
-  assign bow_mean     = 24'(BOW_OFFSET) + spread;
+  assign twos = step[0] ? 4'd0 : step[1] ? 4'd1 : step[2] ? 4'd2 : step[3] ? 4'd3 :
+                step[4] ? 4'd4 : step[5] ? 4'd5 : step[6] ? 4'd6 : step[7] ? 4'd7 :
+                step[8] ? 4'd8 : step[9] ? 4'd9 : step[10] ? 4'd10 : 4'd11;
+
+  assign digits     = 8'(remainder[6:0]) + 8'(fine);
+  assign third      = 8'((19'(digits) * 19'd683) >> 11);
+  assign threes     = (8'(third * 8'd3) == digits);
+  assign spacing    = threes ? 13'(13'd3 << twos) : 13'(13'd1 << twos);
+  assign twice_mean = 13'(MODULUS) - spacing;
+  assign bow_mean   = 24'(BOW_OFFSET) + spread;
 
   always_comb begin
-    case ({threes, twos})
-      {1'b0, 3'd0}: spread = 24'd682;
-      {1'b0, 3'd1}: spread = 24'd2730;
-      {1'b0, 3'd2}: spread = 24'd10922;
-      {1'b0, 3'd3}: spread = 24'd43690;
-      {1'b0, 3'd4}: spread = 24'd174762;
-      {1'b0, 3'd5}: spread = 24'd699050;
-      {1'b1, 3'd0}: spread = 24'd6144;
-      {1'b1, 3'd1}: spread = 24'd24576;
-      {1'b1, 3'd2}: spread = 24'd98304;
-      {1'b1, 3'd3}: spread = 24'd393216;
-      {1'b1, 3'd4}: spread = 24'd1572864;
-      default:      spread = 24'd6291456;
-    endcase
+    if (threes)
+      spread = (twos == 4'd0) ? 24'd1 : 24'(24'd3 << (2 * twos - 1));
+    else
+      case (twos)
+        4'd0, 4'd1: spread = 24'd0;
+        4'd2:       spread = 24'd2;
+        4'd3:       spread = 24'd10;
+        4'd4:       spread = 24'd42;
+        4'd5:       spread = 24'd170;
+        4'd6:       spread = 24'd682;
+        4'd7:       spread = 24'd2730;
+        4'd8:       spread = 24'd10922;
+        4'd9:       spread = 24'd43690;
+        4'd10:      spread = 24'd174762;
+        default:    spread = 24'd699050;
+      endcase
   end
 
   // ---------------------------------------------------------------- accumulator

@@ -66,6 +66,7 @@ module natiq_cosim
     .clk           (clk),
     .rst           (rst),
     .channel       (12'(channel)),
+    .fine          (6'd0),
     .channel_load  (1'b0),
     .gain_preset   (gain_preset),
     .gain_load     (1'b0),

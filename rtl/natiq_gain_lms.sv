@@ -11,7 +11,7 @@ module natiq_gain_lms
   input  logic                  enable,
   input  logic                  sign,           // 1: divider edge after the delayed reference
   input  logic [12:0]           edge_residue,   // acc behind the edge that sign belongs to
-  input  logic [12:0]           mean_residue,   // mean of the residues the channel visits
+  input  logic [12:0]           twice_mean,     // twice the mean of the residues the channel visits
   input  logic [4:0]            step_shift,     // mu = 2^-step_shift
   input  logic [15:0]           preset,         // code LSBs per VCO period, 8 fraction bits
   input  logic                  load,
@@ -31,12 +31,13 @@ module natiq_gain_lms
                                   : (GAIN_WIDTH'(preset) * GAIN_WIDTH'(3)) << 19;
 
   // ---------------------------------------------------------------- update
-  // (mean - a) << 16 is (r - mean r) * MODULUS * 2^16 with r = (MODULUS - a) / MODULUS.
+  // (2 mean - 2a) << 15 is (r - mean r) * MODULUS * 2^16 with r = (MODULUS - a) / MODULUS.
+  // The mean is a half-integer for an odd step.
   logic signed [33:0] offset;
   logic signed [33:0] delta;
   logic signed [37:0] next;
 
-  assign offset = (34'(mean_residue) - 34'(edge_residue)) <<< 16;
+  assign offset = (34'(twice_mean) - (34'(edge_residue) << 1)) <<< 15;
   assign delta  = offset >>> step_shift;
   assign next   = sign ? 38'(gain) + 38'(delta) : 38'(gain) - 38'(delta);
 

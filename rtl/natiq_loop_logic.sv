@@ -11,6 +11,7 @@ module natiq_loop_logic
 
   // settings
   input  logic [11:0]                 channel,
+  input  logic [5:0]                  fine,
   input  logic                        channel_load,   // new channel: rescale the gain
   input  logic [15:0]                 gain_preset,
   input  logic                        gain_load,
@@ -60,7 +61,7 @@ module natiq_loop_logic
   // ---------------------------------------------------------------- accumulator
   logic [12:0] residue;
   logic [12:0] edge_residue;
-  logic [12:0] mean_residue;
+  logic [12:0] twice_mean;
   logic [23:0] bow_mean;
   logic        integer_channel;
 
@@ -68,10 +69,11 @@ module natiq_loop_logic
     .clk             (clk),
     .rst             (rst),
     .channel         (channel),
+    .fine            (fine),
     .count_mode      (count_mode),
     .residue         (residue),
     .integer_channel (integer_channel),
-    .mean_residue    (mean_residue),
+    .twice_mean      (twice_mean),
     .bow_mean        (bow_mean),
     .ratio           (ratio)
   );
@@ -141,7 +143,7 @@ module natiq_loop_logic
     .enable       (lms_running),
     .sign         (sign),
     .edge_residue (edge_residue),
-    .mean_residue (mean_residue),
+    .twice_mean   (twice_mean),
     .step_shift   (gain_shift),
     .preset       (gain_preset),
     .load         (gain_load),

@@ -44,4 +44,52 @@ package natiq_pkg;
   // ---------------------------------------------------------------- gain rescale
   localparam int     RESCALE_BITS  = 48;              // dividend width, one bit a cycle
 
+  // ---------------------------------------------------------------- sequencer
+  localparam logic [2:0] OFF     = 3'd0;
+  localparam logic [2:0] BIAS    = 3'd1;
+  localparam logic [2:0] CAL     = 3'd2;
+  localparam logic [2:0] SEARCH  = 3'd3;
+  localparam logic [2:0] CLOSE   = 3'd4;
+  localparam logic [2:0] ACQUIRE = 3'd5;
+  localparam logic [2:0] LOCKED  = 3'd6;
+  localparam logic [2:0] FAIL    = 3'd7;
+
+  // FAIL causes in STATUS
+  localparam logic [2:0] CAUSE_NONE    = 3'd0;
+  localparam logic [2:0] CAUSE_ENTRY   = 3'd1;     // implausible count or Kvco
+  localparam logic [2:0] CAUSE_ORDER   = 3'd2;     // a band not above the one below
+  localparam logic [2:0] CAUSE_HOLE    = 3'd3;     // adjacent bands do not overlap
+  localparam logic [2:0] CAUSE_SPAN    = 3'd4;     // the table misses 2390 or 2495 MHz
+  localparam logic [2:0] CAUSE_LIMIT   = 3'd5;     // the search ran past band 0 or 15
+  localparam logic [2:0] CAUSE_COUNTS  = 3'd6;     // four counts without a band
+  localparam logic [2:0] CAUSE_ACQUIRE = 3'd7;     // no lock within 40 us
+
+  // filter presets
+  localparam logic [1:0] PRESET_OFF    = 2'd0;
+  localparam logic [1:0] PRESET_THIRD  = 2'd1;
+  localparam logic [1:0] PRESET_HALF   = 2'd2;
+  localparam logic [1:0] PRESET_TWO    = 2'd3;
+
+  // ---------------------------------------------------------------- waits, in reference cycles
+  localparam int     BIAS_CYCLES    = 192;            // 2 us
+  localparam int     PRESET_CYCLES  = 768;            // 8 us, the filter preset settling
+  localparam int     BAND_CYCLES    = 16;             // a band change with the preset held
+  localparam int     CAL_CYCLES     = 1920;           // 20 us counts
+  localparam int     SEARCH_CYCLES  = 480;            // 5 us counts
+  localparam int     QUIET_CYCLES   = 256;
+  localparam int     ACQUIRE_CYCLES = 3840;           // 40 us
+  localparam int     LOSS_LIMIT     = 16;             // net window-flop hits
+  localparam int     SEARCH_TRIES   = 4;
+
+  // ---------------------------------------------------------------- band table
+  // Counts are beats against ratio 21 in 20 us, so a count c is 21 (96 + c / 20) MHz and
+  // 21 c = 20 f - 40320 with f in MHz.
+  localparam int     COUNT_LOW      = 8;              // 2024 MHz, just above the fold
+  localparam int     COUNT_HIGH     = 900;            // 2961 MHz
+  localparam int     SLOPE_LOW      = 16;             // 28 MHz/V over vdd / 3
+  localparam int     SLOPE_HIGH     = 128;            // 224 MHz/V
+  localparam int     PRODUCT        = 5851;           // 8 x 80 MHz/V x 200 uA in count x code units
+  localparam int     CHANNEL_LOW    = 2390;
+  localparam int     CHANNEL_HIGH   = 2495;
+
 endpackage

@@ -82,18 +82,19 @@ def test_ratio_bits_take_24_25_26():
     assert seen == {24, 25, 26}
 
 
-def test_visited_residues_match_a_direct_walk():
+@pytest.mark.parametrize("fine", [0, 1, 3, 21, 32, 63])
+def test_visited_residues_match_a_direct_walk(fine):
     for channel in range(2390, 2496):
-        _, step = model.split_channel(channel)
+        step = model.accumulator_step(channel, fine)
         residues, residue = set(), 0
         while residue not in residues:
             residues.add(residue)
             residue = (residue + step) % model.MODULUS
         values = np.array(sorted(residues), dtype=np.int64)
-        mean, bow_mean = model.visited(channel)
-        assert 2 * mean == 2 * values.mean()
+        twice_mean, bow_mean = model.visited(channel, fine)
+        assert twice_mean == 2 * values.mean()
         assert bow_mean == int(np.sum((values - model.HALF_MODULUS) ** 2)) // len(values)
-    assert model.visited(2402)[0] == model.MODULUS * 47 // 96
+    assert model.visited(2402)[0] == model.MODULUS * 47 // 48
     assert model.visited(2400) == (0, model.MODULUS**2 // 4)
 
 
@@ -120,10 +121,10 @@ def test_gain_step_has_the_sign_of_the_centred_residue():
     settings = model.Settings(2402, 0x6F00, step_shift=6, settle_cycles=0)
     logic = model.LoopLogic(settings)
     start = logic.gain
-    mean, _ = model.visited(2402)
+    twice_mean, _ = model.visited(2402)
     logic.edge_residue = 1000              # r above its mean
     logic.rise(1)
-    assert logic.gain - start == ((mean - 1000) << 16) >> 6
+    assert logic.gain - start == ((twice_mean - 2000) << 15) >> 6
     assert logic.gain > start
     logic.edge_residue = 1000
     logic.rise(0)
@@ -146,10 +147,10 @@ def test_bow_step_has_the_sign_of_the_parabola():
 def test_centred_regressors_add_to_nothing_over_the_channel():
     for channel in (2402, 2441, 2480, 2391):
         _, step = model.split_channel(channel)
-        mean, bow_mean = model.visited(channel)
+        twice_mean, bow_mean = model.visited(channel)
         count = model.MODULUS // np.gcd(step, model.MODULUS)
         residues = (np.arange(count, dtype=np.int64) * step) % model.MODULUS
-        assert np.sum(mean - residues) == 0
+        assert np.sum(twice_mean - 2 * residues) == 0
         assert 0 <= np.sum((residues - model.HALF_MODULUS) ** 2 - bow_mean) < count
 
 

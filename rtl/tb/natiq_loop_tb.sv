@@ -57,6 +57,7 @@ module natiq_loop_tb;
     .clk           (clk),
     .rst           (rst),
     .channel       (12'(channel)),
+    .fine          (6'd0),
     .channel_load  (channel_load),
     .gain_preset   (16'(gain_word)),
     .gain_load     (1'b0),
