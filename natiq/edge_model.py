@@ -377,3 +377,513 @@ def step_response(params, step, cycles=300, vctrl=None, accumulator=0):
     """Phase error (s) of every cycle after a reference step (s), started in lock."""
     run = simulate(params, cycles, Start(vctrl=vctrl, accumulator=accumulator, step=step))
     return run.phase_error
+
+
+# ---------------------------------------------------------------------------
+# Block figures of one corner
+# ---------------------------------------------------------------------------
+
+TUNING_CENTRE = 0.9
+BANDS = 16
+PUMP_CODES = 32
+DTC_CODES = 128
+TRIM_BITS = 6
+TRIM_MID = 32
+RATIO_BASE = 16
+PRESETS = (1, 2, 3)
+
+
+def _finite_list(name, values, size=None):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0 or (size is not None and array.size != size):
+        raise ModelError(f"{name} needs {size or 'some'} values, not {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ModelError(f"{name} holds a value that is not a number")
+    return array
+
+
+@dataclass
+class Blocks:
+    """Every block figure of one corner that the plant needs."""
+    corner: str
+    vdd: float
+    tuning: list                 # per band, powers of (vctrl - TUNING_CENTRE) in Hz
+    tuning_span: tuple           # vctrl range of the fit (V)
+    kvco: list                   # mid-window Kvco per band (Hz/V)
+    filter: Filter               # at the corner, varactor load in C3
+    varactor: float              # varactor load on vctrl (F), already in filter.c3
+    pump_up: list                # by code (A)
+    pump_down: list
+    aligned_charge: float        # net charge a cycle at aligned edges beyond the current mismatch (C)
+    reset: float                 # PFD reset pulse (s)
+    window: tuple                # lead that sets wide, reference first and divider first (s)
+    dtc_curve: list              # delay by code from the reference edge (s)
+    flop_offset: float           # divider-minus-output time at which the sign turns, at mid trim (s)
+    trim_step: float             # threshold change a trim code (s)
+    preset_levels: tuple         # vctrl held by presets 1, 2 and 3 (V)
+    preset_conductance: tuple    # tap switches at in and out (S)
+    dtc_jitter: float = 0.0      # rms of each DTC output edge (s)
+    seed: int = 1
+    source: str = ""
+
+    def __post_init__(self):
+        if not isinstance(self.filter, Filter):
+            raise ModelError("filter must be a loop.Filter")
+        for name in ("vdd", "reset", "trim_step"):
+            value = float(getattr(self, name))
+            if not math.isfinite(value) or value <= 0:
+                raise ModelError(f"{name} must be positive, not {value!r}")
+            setattr(self, name, value)
+        for name in ("aligned_charge", "flop_offset", "dtc_jitter", "varactor"):
+            value = float(getattr(self, name))
+            if not math.isfinite(value):
+                raise ModelError(f"{name} must be a number, not {value!r}")
+            setattr(self, name, value)
+        if self.dtc_jitter < 0:
+            raise ModelError("dtc_jitter must be zero or positive")
+
+        if len(self.tuning) != BANDS:
+            raise ModelError(f"the tuning table needs {BANDS} bands, not {len(self.tuning)}")
+        self.tuning = [_finite_list(f"band {band} tuning", coefficients).tolist()
+                       for band, coefficients in enumerate(self.tuning)]
+        low, high = _finite_list("tuning_span", self.tuning_span, 2)
+        if not low < TUNING_CENTRE < high:
+            raise ModelError(f"the tuning span {low} to {high} V must hold {TUNING_CENTRE} V")
+        self.tuning_span = (float(low), float(high))
+        self.kvco = _finite_list("kvco", self.kvco, BANDS).tolist()
+
+        up = _finite_list("pump_up", self.pump_up, PUMP_CODES)
+        down = _finite_list("pump_down", self.pump_down, PUMP_CODES)
+        if np.any(up[1:] <= 0) or np.any(down[1:] <= 0) or up[0] < 0 or down[0] < 0:
+            raise ModelError("every pump code from 1 on must give current both ways")
+        self.pump_up, self.pump_down = up.tolist(), down.tolist()
+
+        curve = _finite_list("dtc_curve", self.dtc_curve, DTC_CODES)
+        if curve[-1] <= curve[0]:
+            raise ModelError("the DTC curve must rise from the first code to the last")
+        self.dtc_curve = curve.tolist()
+
+        window = _finite_list("window", self.window, 2)
+        if np.any(window <= 0):
+            raise ModelError("the lock window must be positive on both sides")
+        self.window = tuple(window.tolist())
+        levels = _finite_list("preset_levels", self.preset_levels, 3)
+        if np.any(levels <= 0) or np.any(levels >= self.vdd):
+            raise ModelError("every preset level must lie between the rails")
+        self.preset_levels = tuple(levels.tolist())
+        conductance = _finite_list("preset_conductance", self.preset_conductance, 2)
+        if np.any(conductance <= 0):
+            raise ModelError("the preset taps must conduct")
+        self.preset_conductance = tuple(conductance.tolist())
+
+    # ---------------------------------------------------------------- oscillator
+    def frequency(self, band, vctrl):
+        """VCO frequency (Hz) and its slope (Hz/V), straight beyond the fitted span."""
+        coefficients = self.tuning[band]
+        low, high = self.tuning_span
+        edge = min(max(vctrl, low), high)
+        x = edge - TUNING_CENTRE
+        value = slope = 0.0
+        for power in range(len(coefficients) - 1, -1, -1):
+            slope = slope * x + value
+            value = value * x + coefficients[power]
+        return value + slope * (vctrl - edge), slope
+
+    # ---------------------------------------------------------------- files
+    def to_dict(self):
+        data = {name: getattr(self, name) for name in self.__dataclass_fields__ if name != "filter"}
+        data["filter"] = {name: getattr(self.filter, name) for name in ("r1", "r2", "c1", "c2", "c3")}
+        data["tuning_span"] = list(self.tuning_span)
+        for name in ("window", "preset_levels", "preset_conductance"):
+            data[name] = list(data[name])
+        return data
+
+    @classmethod
+    def from_dict(cls, data):
+        data = dict(data)
+        data.pop("generator", None)
+        try:
+            data["filter"] = Filter(**data["filter"])
+            return cls(**data)
+        except (KeyError, TypeError) as error:
+            raise ModelError(f"the block figures are incomplete or garbled: {error}") from error
+
+    @classmethod
+    def load(cls, path):
+        import json
+        from pathlib import Path
+        try:
+            data = json.loads(Path(path).read_text())
+        except (OSError, ValueError) as error:
+            raise ModelError(f"cannot read block figures from {path}: {error}") from error
+        if not isinstance(data, dict):
+            raise ModelError(f"{path} does not hold a table of block figures")
+        return cls.from_dict(data)
+
+
+# ---------------------------------------------------------------------------
+# Cycle-stepped plant
+# ---------------------------------------------------------------------------
+
+class _Network:
+    """Filter nodes (in, C2, out) in modal form, as deviations from a base voltage."""
+
+    def __init__(self, filter, taps=(0.0, 0.0), base=0.0):
+        capacitance = np.array([filter.c1, filter.c2, filter.c3])
+        g1, g2 = 1.0 / filter.r1, 1.0 / filter.r2
+        conductance = np.array([[g1 + g2 + taps[0], -g1, -g2],
+                                [-g1, g1, 0.0],
+                                [-g2, 0.0, g2 + taps[1]]])
+        root = 1.0 / np.sqrt(capacitance)
+        values, vectors = np.linalg.eigh(root[:, None] * conductance * root[None, :])
+        if not any(taps):
+            values[np.argmin(np.abs(values))] = 0.0
+        self.rates = [float(-v) for v in values]
+        self.to_nodes = root[:, None] * vectors
+        self.from_nodes = vectors.T / root[None, :]
+        self.inject = [float(x) for x in self.from_nodes[:, 0] / capacitance[0]]
+        self.out = [float(x) for x in self.to_nodes[2, :]]
+        self.input = [float(x) for x in self.to_nodes[0, :]]
+        self.base = base
+
+    def modes(self, nodes):
+        return [float(x) for x in self.from_nodes @ (np.asarray(nodes, dtype=float) - self.base)]
+
+    def nodes(self, modes):
+        return self.to_nodes @ np.asarray(modes) + self.base
+
+
+@dataclass
+class Cycle:
+    sign: int             # flop after the window, 1 when the divider edge lagged
+    wide: int             # window flop after the last reset
+    error: float          # divider edge minus delayed reference edge of this cycle (s), nan without one
+    vctrl: float          # at the end of the window (V)
+    frequency: float      # VCO at the end of the window (Hz)
+    phase: float          # VCO cycles at the end of the window
+    time: float           # end of the window (s)
+    charge: float         # pump charge into the filter in the window (C)
+    reference: float      # delayed reference edge (s)
+
+
+class Plant:
+    """Reference path, DTC, divider, PFD, pump, filter and VCO, one reference cycle a call.
+
+    Cycle j spans the logic's falling edges around rising edge j, at (j - 1/2) T to (j + 1/2) T,
+    so that the code and ratio bits stay constant over it. The source's rising edge j sits at
+    j T and the DTC output follows by the curve's delay.
+    """
+
+    def __init__(self, blocks, vctrl=None, seed=1, band=8):
+        if not isinstance(blocks, Blocks):
+            raise ModelError("the plant needs a Blocks table")
+        self.blocks = blocks
+        self.period = 1.0 / F_REF
+        self.random = np.random.default_rng(seed)
+        self.networks = {0: _Network(blocks.filter)}
+        for preset, level in zip(PRESETS, blocks.preset_levels):
+            self.networks[preset] = _Network(blocks.filter, blocks.preset_conductance, level)
+        start = blocks.vdd / 2 if vctrl is None else float(vctrl)
+        if not 0 <= start <= blocks.vdd:
+            raise ModelError(f"vctrl {start} V lies outside the rails")
+        self.preset = 0
+        self.network = self.networks[0]
+        self.state = self.network.modes([start] * 3)
+        self.band = band
+        self.cycle_index = 0
+        self.time = -self.period / 2
+        self.phase = 0.0
+
+        # divider, detector and flop
+        frequency, _ = blocks.frequency(band, start)
+        self.target = frequency * (blocks.dtc_curve[0] - self.time)
+        self.up = self.down = False
+        self.up_since = self.down_since = 0.0
+        self.reset_at = math.inf
+        self.sign = 0
+        self.wide = 0
+        self.last_rise = -math.inf
+        self.last_fall = -math.inf
+
+    # ---------------------------------------------------------------- filter state
+    def nodes(self):
+        return self.network.nodes(self.state)
+
+    def vctrl(self):
+        return self.network.base + sum(c * z for c, z in zip(self.network.out, self.state))
+
+    def _input(self):
+        return self.network.base + sum(c * z for c, z in zip(self.network.input, self.state))
+
+    def _use_preset(self, preset):
+        if preset == self.preset:
+            return
+        nodes = self.nodes()
+        self.preset = preset
+        self.network = self.networks[preset]
+        self.state = self.network.modes(nodes)
+
+    # ---------------------------------------------------------------- one interval
+    def _look(self, span, current):
+        network = self.network
+        state = []
+        integral = 0.0
+        for rate, beta, c, z in zip(network.rates, network.inject, network.out, self.state):
+            first = _phi1(rate, span)
+            state.append(z * math.exp(rate * span) + beta * current * first)
+            integral += c * (z * first + beta * current * _phi2(rate, span))
+        control = network.base * span + integral
+        phase = self.phase + self.free * span + self.gain * control
+        return state, phase
+
+    def _advance(self, span, current):
+        self.state, self.phase = self._look(span, current)
+        self.time += span
+
+    def _rate(self, state):
+        control = self.network.base + sum(c * z for c, z in zip(self.network.out, state))
+        return self.free + self.gain * control
+
+    def _to_target(self, limit, current):
+        """Span to the divider's next edge, or None beyond limit."""
+        state, phase = self._look(limit, current)
+        if phase < self.target:
+            return None
+        low, high = 0.0, limit
+        rate = self._rate(self.state)
+        span = min(max((self.target - self.phase) / rate, low), high) if rate > 0 else 0.5 * limit
+        for _ in range(60):
+            state, phase = self._look(span, current)
+            error = phase - self.target
+            if error > 0:
+                high = span
+            else:
+                low = span
+            rate = self._rate(state)
+            following = span - error / rate if rate > 0 else 0.5 * (low + high)
+            if not low <= following <= high:
+                following = 0.5 * (low + high)
+            if abs(following - span) < 1e-18:
+                return following
+            span = following
+        return span
+
+    # ---------------------------------------------------------------- one reference cycle
+    def cycle(self, band, ratio, code, icode, preset, trim, offset=0.0, restart=False):
+        """One reference cycle with the logic's outputs held over it; restart starts the divider
+        afresh at this cycle's delayed reference edge, as CLOSE does."""
+        blocks = self.blocks
+        for name, value, top in (("band", band, BANDS), ("ratio", ratio, 16), ("code", code, DTC_CODES),
+                                 ("icode", icode, PUMP_CODES), ("preset", preset, 4),
+                                 ("trim", trim, 2 ** TRIM_BITS)):
+            if not (isinstance(value, (int, np.integer)) and 0 <= value < top):
+                raise ModelError(f"{name} must be a whole number from 0 to {top - 1}, not {value!r}")
+        if not math.isfinite(offset):
+            raise ModelError("the flop offset must be a number")
+        self._use_preset(int(preset))
+        self.band = int(band)
+
+        # VCO linearised around this cycle's control voltage
+        start_control = self.vctrl()
+        frequency, slope = blocks.frequency(self.band, start_control)
+        self.gain = slope
+        self.free = frequency - slope * start_control
+
+        period = self.period
+        start = self.time
+        stop = start + period
+        reference = start + period / 2 + blocks.dtc_curve[code]
+        if blocks.dtc_jitter:
+            reference += blocks.dtc_jitter * float(self.random.standard_normal())
+        threshold = blocks.flop_offset + blocks.trim_step * (trim - TRIM_MID) + offset
+        up_current = blocks.pump_up[icode]
+        down_current = blocks.pump_down[icode]
+        headroom = 0.15
+        longest = 2e-9
+        charge = 0.0
+        divided = math.nan
+        referenced = False
+
+        while True:
+            events = [stop, self.reset_at]
+            if not referenced:
+                events.append(reference)
+            event = min(events)
+
+            current = 0.0
+            if icode:
+                level = self._input()
+                if self.up and level < blocks.vdd - headroom:
+                    current += up_current
+                if self.down and level > headroom:
+                    current -= down_current
+            limit = event - self.time
+            if current and limit > longest:
+                limit, event = longest, None
+
+            # divider edge ahead of the event
+            span = self._to_target(limit, current)
+            if span is not None:
+                self._advance(span, current)
+                charge += current * span
+                self._divider_edge(ratio, threshold)
+                if math.isnan(divided):
+                    divided = self.time
+                continue
+
+            self._advance(limit, current)
+            charge += current * limit
+            if event is None:
+                continue
+            if event == stop:
+                break
+            if event == self.reset_at:
+                self._reset(icode)
+            else:
+                referenced = True
+                self.last_rise = self.time
+                self.last_fall = start + period + blocks.dtc_curve[0]
+                if restart:
+                    self.up = self.down = False
+                    self.reset_at = math.inf
+                    self.target = self.phase + RATIO_BASE + ratio
+                else:
+                    self._reference_edge()
+
+        self.time = stop
+        self.cycle_index += 1
+        frequency, _ = blocks.frequency(self.band, self.vctrl())
+        return Cycle(sign=self.sign, wide=self.wide, error=divided - reference, vctrl=self.vctrl(), frequency=frequency,
+                     phase=self.phase, time=self.time, charge=charge, reference=reference)
+
+    # ---------------------------------------------------------------- edges
+    def _reference_edge(self):
+        if not self.up:
+            self.up = True
+            self.up_since = self.time
+            if self.down and self.reset_at == math.inf:
+                self.reset_at = self.time + self.blocks.reset
+
+    def _divider_edge(self, ratio, threshold):
+        # The flop's arbiter gives 1 when the DTC output was already high as div rose
+        sample = self.time - threshold
+        self.sign = int(self.last_rise <= sample < self.last_fall)
+        if not self.down:
+            self.down = True
+            self.down_since = self.time
+            if self.up and self.reset_at == math.inf:
+                self.reset_at = self.time + self.blocks.reset
+        self.target += RATIO_BASE + ratio
+
+    def _reset(self, icode):
+        lead = self.down_since - self.up_since
+        window = self.blocks.window[0] if lead > 0 else self.blocks.window[1]
+        self.wide = int(abs(lead) > window)
+        self.up = self.down = False
+        self.reset_at = math.inf
+        if icode:
+            self.state = [z + beta * self.blocks.aligned_charge
+                          for z, beta in zip(self.state, self.network.inject)]
+
+
+# ---------------------------------------------------------------------------
+# Tones and spurs
+# ---------------------------------------------------------------------------
+
+def _whole_periods(values, period_cycles, periods):
+    values = np.asarray(values, dtype=float)
+    if not float(period_cycles).is_integer() or period_cycles < 2:
+        raise ModelError(f"a tone period must be a whole number of cycles, not {period_cycles!r}")
+    length = int(period_cycles) * int(periods)
+    if values.ndim != 1 or values.size < length:
+        raise ModelError(f"{periods} periods of {period_cycles} cycles need {length} samples, not {values.size}")
+    tail = values[-length:]
+    if not np.all(np.isfinite(tail)):
+        raise ModelError("the record holds a value that is not a number")
+    return tail
+
+
+def tone_amplitude(values, period_cycles, periods=1, harmonic=1):
+    """Peak amplitude of a harmonic of a tone that repeats every period_cycles samples, over the
+    last whole periods."""
+    tail = _whole_periods(values, period_cycles, periods)
+    index = np.arange(tail.size)
+    return float(2 * abs(np.mean(tail * np.exp(-2j * np.pi * harmonic * index / period_cycles))))
+
+
+def spur_dbc(phase, period_cycles, periods=64):
+    """Largest sideband at the multiples of the tone frequency, in dBc, from the output phase in
+    cycles sampled once a reference cycle. The mean frequency is taken between the ends of the
+    whole periods, where the periodic part cancels."""
+    tail = _whole_periods(phase, period_cycles, periods + 1)
+    tail = tail[-(int(period_cycles) * periods + 1):]
+    slope = (tail[-1] - tail[0]) / (tail.size - 1)
+    deviation = tail[:-1] - slope * np.arange(tail.size - 1)
+    deviation -= np.mean(deviation)
+    spectrum = np.fft.fft(np.exp(2j * np.pi * deviation))
+    carrier = abs(spectrum[0])
+    step = periods
+    sidebands = [max(abs(spectrum[k * step]), abs(spectrum[-k * step]))
+                 for k in range(1, int(period_cycles) // 2 + 1)]
+    return float(20 * np.log10(max(sidebands) / carrier))
+
+
+# ---------------------------------------------------------------------------
+# The logic around the plant
+# ---------------------------------------------------------------------------
+
+def lock_point(blocks, channel):
+    """Band whose mid-rail frequency lies nearest the channel (MHz), and vctrl there."""
+    target = channel * 1e6
+    middle = blocks.vdd / 2
+    band = min(range(BANDS), key=lambda band: abs(blocks.frequency(band, middle)[0] - target))
+    vctrl = middle
+    for _ in range(50):
+        frequency, slope = blocks.frequency(band, vctrl)
+        if slope <= 0:
+            raise ModelError(f"band {band} does not rise with vctrl near {vctrl:.3f} V")
+        vctrl -= (frequency - target) / slope
+    if abs(blocks.frequency(band, vctrl)[0] - target) > 1.0 or not 0 < vctrl < blocks.vdd:
+        raise ModelError(f"band {band} does not reach {channel} MHz between the rails")
+    return band, vctrl
+
+
+@dataclass
+class Trace:
+    sign: np.ndarray
+    wide: np.ndarray
+    error: np.ndarray
+    ratio: np.ndarray
+    code: np.ndarray
+    gain: np.ndarray
+    trim: np.ndarray
+    vctrl: np.ndarray
+    deviation: np.ndarray     # output phase against the channel (cycles)
+    cpu: float                # process time a cycle (s)
+
+
+def close_loop(blocks, logic, channel, band, icode, cycles, vctrl, seed=1, offset=0.0, trim=TRIM_MID,
+               restart=2):
+    """The logic's golden model and the plant, cycle by cycle: rising edge with the last sign,
+    the outputs held until the falling edge, and the plant's cycle. The divider restarts at
+    cycle restart, once the logic's pipeline holds the channel's ratio and code."""
+    import time
+    plant = Plant(blocks, vctrl=vctrl, seed=seed, band=band)
+    target = channel * 1e6
+    columns = {name: np.zeros(cycles) for name in ("sign", "wide", "error", "ratio", "code", "gain", "trim",
+                                                   "vctrl", "deviation")}
+    sign = 0
+    began = time.process_time()
+    for cycle in range(cycles):
+        logic.rise(sign)
+        step_trim = int(getattr(logic, "trim", trim))
+        result = plant.cycle(band, int(logic.ratio), int(logic.code), icode, 0, step_trim, offset,
+                             restart=cycle == restart)
+        sign = result.sign
+        for name, value in (("sign", sign), ("wide", result.wide), ("error", result.error),
+                            ("ratio", logic.ratio), ("code", logic.code), ("gain", logic.gain),
+                            ("trim", step_trim), ("vctrl", result.vctrl),
+                            ("deviation", result.phase - target * result.time)):
+            columns[name][cycle] = value
+        logic.fall()
+    return Trace(cpu=(time.process_time() - began) / cycles, **columns)

@@ -141,6 +141,40 @@ def pump_code(kvco, n, filter, bandwidth=TARGET_BANDWIDTH, step=PUMP_STEP, codes
 
 
 # ---------------------------------------------------------------------------
+# Calibration counts
+# ---------------------------------------------------------------------------
+
+COUNT_RATIO = 21
+COUNT_TIME = 20e-6
+DESIGN_PRODUCT = 80e6 * 200e-6
+NOMINAL_VDD = 1.8
+
+
+def beat_count(frequency, count_time=COUNT_TIME, phase=0.0, ratio=COUNT_RATIO, f_ref=F_REF):
+    """Beats between the reference and the VCO over ratio in one count; phase (0 to 1) is where
+    the first beat falls in the count window."""
+    beat = _positive("frequency", frequency) / ratio - f_ref
+    if beat <= 0 or beat >= f_ref / 2:
+        raise LoopError(f"{frequency / 1e6:.1f} MHz folds in a count against {ratio}")
+    if not 0 <= phase < 1:
+        raise LoopError(f"the count phase must lie in [0, 1), not {phase!r}")
+    return math.floor(beat * count_time + phase)
+
+
+def counted_frequency(count, count_time=COUNT_TIME, ratio=COUNT_RATIO, f_ref=F_REF):
+    return ratio * (f_ref + count / count_time)
+
+
+def cal_pump_code(low, high, vdd=NOMINAL_VDD, step=PUMP_STEP, codes=PUMP_CODES):
+    """The pump code from two counted frequencies at 1/3 and 2/3 of the supply. The logic knows
+    no supply, so it divides by a third of the nominal one."""
+    kvco = (high - low) / (vdd / 3)
+    if not math.isfinite(kvco) or kvco <= 0:
+        raise LoopError(f"the counts give no positive Kvco ({low / 1e6:.3f} and {high / 1e6:.3f} MHz)")
+    return int(min(max(round(DESIGN_PRODUCT / (kvco * step)), codes[0]), codes[1])), kvco
+
+
+# ---------------------------------------------------------------------------
 # Channel sweep
 # ---------------------------------------------------------------------------
 
@@ -177,12 +211,13 @@ def _current_table(pump_current):
 
 
 def sweep(frequency, kvco, filter, pump_current, channels=range(2390, 2496), f_ref=F_REF,
-          vdd=1.8, code_offset=0, bandwidth=TARGET_BANDWIDTH, nominal_filter=None):
+          vdd=1.8, code_offset=0, bandwidth=TARGET_BANDWIDTH, nominal_filter=None, codes=None):
     """Bandwidth and phase margin over channels (MHz).
 
     frequency(band, vctrl) gives the VCO frequency in Hz and kvco[band] the measured gain
-    in Hz/V that the logic uses for the band's pump code. pump_current is a table by code
-    or a function of the code. code_offset forces every pump code up or down.
+    in Hz/V that the logic uses for the band's pump code, unless codes gives the code of
+    every band. pump_current is a table by code or a function of the code. code_offset
+    forces every pump code up or down.
     """
     # The logic's code table is built for the nominal filter, never the one at the corner
     nominal_filter = filter if nominal_filter is None else nominal_filter
@@ -197,8 +232,13 @@ def sweep(frequency, kvco, filter, pump_current, channels=range(2390, 2496), f_r
     # Band table at mid-rail
     mid_rail = vdd / 2
     centres = np.array([frequency(band, mid_rail) for band in range(measured.size)], dtype=float)
-    codes_by_band = [pump_code(measured[band], centres[band] / f_ref, nominal_filter, bandwidth)
-                     for band in range(measured.size)]
+    if codes is None:
+        codes_by_band = [pump_code(measured[band], centres[band] / f_ref, nominal_filter, bandwidth)
+                         for band in range(measured.size)]
+    else:
+        codes_by_band = [int(code) for code in codes]
+        if len(codes_by_band) != measured.size or min(codes_by_band) < 0 or max(codes_by_band) > PUMP_CODES[1]:
+            raise LoopError(f"a pump code from 0 to {PUMP_CODES[1]} is needed for each of {measured.size} bands")
 
     count = channels.size
     result = Sweep(channels=channels, bands=np.zeros(count, dtype=int), codes=np.zeros(count, dtype=int),

@@ -110,6 +110,35 @@ def test_pump_code_holds_bandwidth():
 
 
 # ---------------------------------------------------------------------------
+# Calibration counts
+# ---------------------------------------------------------------------------
+
+def test_beat_count_against_21_references():
+    # 2390 MHz / 21 beats at 17.81 MHz against 96 MHz, 356.19 beats in 20 us
+    assert loop.beat_count(2390e6) == 356
+    assert loop.beat_count(2390e6, phase=0.9) == 357
+    assert loop.beat_count(2390e6, count_time=5e-6) == 89
+    assert loop.counted_frequency(356) == pytest.approx(21 * (96e6 + 356 / 20e-6))
+    with pytest.raises(loop.LoopError):
+        loop.beat_count(2000e6)
+    with pytest.raises(loop.LoopError):
+        loop.beat_count(3100e6)
+    with pytest.raises(loop.LoopError):
+        loop.beat_count(2390e6, phase=1.0)
+
+
+def test_cal_pump_code_from_two_counts():
+    assert loop.cal_pump_code(2350e6, 2398e6) == (16, pytest.approx(80e6))
+    assert loop.cal_pump_code(2350e6, 2374e6)[0] == 31
+    assert loop.cal_pump_code(2350e6, 2446e6)[0] == 8
+    # at 1.71 V the presets span 0.57 V, which the logic still reads as 0.6 V
+    code, kvco = loop.cal_pump_code(2350e6, 2350e6 + 80e6 * 0.57)
+    assert kvco == pytest.approx(76e6) and code == 17
+    with pytest.raises(loop.LoopError):
+        loop.cal_pump_code(2398e6, 2350e6)
+
+
+# ---------------------------------------------------------------------------
 # Channel sweep
 # ---------------------------------------------------------------------------
 
@@ -142,6 +171,20 @@ def test_sweep_finds_a_misread_band_in_either_place(fast_band):
     assert result.bandwidth_high > 1.3e6
     assert result.phase_margin[np.argmin(result.phase_margin)] == result.phase_margin_min
     assert result.bands[np.argmin(result.phase_margin)] == fast_band
+
+
+def test_sweep_takes_given_codes():
+    filter = loop.design(200e-6, 80e6, 25.4)
+    gains = [80e6] * 16
+    table = [12.5e-6 * code for code in range(32)]
+    low = loop.sweep(linear_bands(gains), gains, filter, table, channels=[2441], codes=[12] * 16)
+    high = loop.sweep(linear_bands(gains), gains, filter, table, channels=[2441], codes=[24] * 16)
+    assert low.codes[0] == 12 and high.codes[0] == 24
+    assert high.bandwidth_high > low.bandwidth_high
+    with pytest.raises(loop.LoopError):
+        loop.sweep(linear_bands(gains), gains, filter, table, channels=[2441], codes=[12] * 15)
+    with pytest.raises(loop.LoopError):
+        loop.sweep(linear_bands(gains), gains, filter, table, channels=[2441], codes=[32] * 16)
 
 
 def test_sweep_code_offset_raises_bandwidth():

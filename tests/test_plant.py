@@ -1,0 +1,241 @@
+# ---------------------------------------------------------------------------
+# tests/test_plant.py  cycle-stepped plant and its block table
+# ---------------------------------------------------------------------------
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from natiq import edge_model as em
+from natiq import logic_model, loop
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 1 / 96e6
+LSB = 5.4e-12
+
+
+def blocks(**changes):
+    settings = dict(
+        corner="test", vdd=1.8,
+        tuning=[[2330e6 + 20e6 * band, 80e6] for band in range(16)], tuning_span=(0.3, 1.5),
+        kvco=[80e6] * 16, filter=loop.design(200e-6, 80e6, 25.4), varactor=0.0,
+        pump_up=[12.5e-6 * code for code in range(32)], pump_down=[12.5e-6 * code for code in range(32)],
+        aligned_charge=0.0, reset=250e-12, window=(1e-9, 1e-9),
+        dtc_curve=[600e-12 + LSB * code for code in range(128)], flop_offset=0.0, trim_step=1e-12,
+        preset_levels=(0.6, 0.9, 1.2), preset_conductance=(1 / 3e3, 1 / 3e3))
+    settings.update(changes)
+    return em.Blocks(**settings)
+
+
+def integer_lock(table, cycles=1500, code=64, icode=16, trim=32, offset=0.0):
+    """Band 3 at 2400 MHz, ratio 25, started at its lock voltage."""
+    plant = em.Plant(table, vctrl=1.025, band=3)
+    return plant, [plant.cycle(3, 9, code, icode, 0, trim, offset) for _ in range(cycles)]
+
+
+def beats(signs):
+    signs = np.asarray(signs)
+    return int(np.count_nonzero((signs[1:] == 1) & (signs[:-1] == 0)))
+
+
+# ---------------------------------------------------------------------------
+# Block table
+# ---------------------------------------------------------------------------
+
+def test_tuning_curve_and_its_straight_ends():
+    table = blocks(tuning=[[2400e6, 80e6, 20e6]] * 16)
+    assert table.frequency(0, 1.1) == pytest.approx((2400e6 + 16e6 + 0.8e6, 80e6 + 8e6))
+    value, slope = table.frequency(0, 1.7)
+    end, end_slope = table.frequency(0, 1.5)
+    assert slope == end_slope == pytest.approx(80e6 + 24e6)
+    assert value == pytest.approx(end + 0.2 * end_slope)
+
+
+def test_blocks_survive_a_round_trip():
+    table = blocks(dtc_jitter=0.3e-12, seed=4)
+    again = em.Blocks.from_dict(json.loads(json.dumps(table.to_dict())))
+    assert again == table
+
+
+def test_garbled_blocks_raise(tmp_path):
+    with pytest.raises(em.ModelError):
+        blocks(tuning=[[2400e6, 80e6]] * 15)
+    with pytest.raises(em.ModelError):
+        blocks(pump_up=[12.5e-6] * 31)
+    with pytest.raises(em.ModelError):
+        blocks(pump_down=[0.0] * 32)
+    with pytest.raises(em.ModelError):
+        blocks(dtc_curve=[1e-9 - LSB * code for code in range(128)])
+    with pytest.raises(em.ModelError):
+        blocks(window=(1e-9, math.nan))
+    with pytest.raises(em.ModelError):
+        blocks(preset_levels=(0.6, 0.9, 1.9))
+    with pytest.raises(em.ModelError):
+        em.Blocks.load(tmp_path / "missing.json")
+    data = blocks().to_dict()
+    del data["reset"]
+    (tmp_path / "short.json").write_text(json.dumps(data))
+    with pytest.raises(em.ModelError):
+        em.Blocks.load(tmp_path / "short.json")
+    (tmp_path / "list.json").write_text("[1, 2]")
+    with pytest.raises(em.ModelError):
+        em.Blocks.load(tmp_path / "list.json")
+
+
+def test_plant_refuses_settings_out_of_range():
+    plant = em.Plant(blocks(), band=3)
+    for settings in [(16, 9, 64, 16, 0, 32), (3, 9, 128, 16, 0, 32), (3, 9, 64, 32, 0, 32),
+                     (3, 9, 64, 16, 4, 32), (3, 9, 64, 16, 0, 64), (3, -1, 64, 16, 0, 32), (3, 9.0, 64, 16, 0, 32)]:
+        with pytest.raises(em.ModelError):
+            plant.cycle(*settings)
+    with pytest.raises(em.ModelError):
+        plant.cycle(3, 9, 64, 16, 0, 32, offset=math.nan)
+
+
+# ---------------------------------------------------------------------------
+# Lock at an integer channel
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("up, down, charge, expected", [
+    (200e-6, 200e-6, 0.0, 0.0),
+    (200e-6, 210e-6, 0.0, 12.5e-12),      # reset 250 ps x 5%
+    (210e-6, 200e-6, 0.0, -12.5e-12),
+    (200e-6, 200e-6, -2e-15, 10e-12),     # 2 fC over 200 uA
+])
+def test_locked_integer_channel_holds_its_static_error(up, down, charge, expected):
+    table = blocks(pump_up=[0.0] + [up] * 31, pump_down=[0.0] + [down] * 31, aligned_charge=charge)
+    _, cycles = integer_lock(table)
+    errors = np.array([cycle.error for cycle in cycles[-200:]])
+    assert np.ptp(errors) < 0.01e-12
+    assert np.mean(errors) == pytest.approx(expected, abs=0.05e-12)
+    assert cycles[-1].frequency == pytest.approx(2400e6, abs=100.0)
+    assert cycles[-1].wide == 0
+
+
+def test_code_delays_the_reference_edge_of_its_own_cycle():
+    plant, cycles = integer_lock(blocks(), cycles=800)
+    before = cycles[-1].error
+    moved = plant.cycle(3, 9, 74, 16, 0, 32)
+    assert moved.error - before == pytest.approx(-10 * LSB, abs=0.1e-12)
+
+
+def test_ratio_sets_the_period_after_its_divider_edge():
+    plant, cycles = integer_lock(blocks(), cycles=800)
+    before = cycles[-1].error
+    same = plant.cycle(3, 10, 64, 16, 0, 32)
+    longer = plant.cycle(3, 9, 64, 16, 0, 32)
+    assert same.error == pytest.approx(before, abs=0.1e-12)
+    assert longer.error - before == pytest.approx(1 / 2400e6, abs=3e-12)
+
+
+# ---------------------------------------------------------------------------
+# Sampling flop and window flop
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("trim, offset, sign", [(32, 0.0, 1), (52, 0.0, 0), (32, 20e-12, 0), (12, 0.0, 1),
+                                                (45, -20e-12, 1), (43, 0.0, 1), (46, 0.0, 0)])
+def test_sign_follows_the_error_against_trim_and_offset(trim, offset, sign):
+    # The loop sits at +12.5 ps, and each trim code adds 1 ps to the flop's threshold
+    table = blocks(pump_down=[0.0] + [210e-6] * 31, pump_up=[0.0] + [200e-6] * 31, flop_offset=0.5e-12)
+    _, cycles = integer_lock(table, cycles=1200, trim=trim, offset=offset)
+    assert {cycle.sign for cycle in cycles[-100:]} == {sign}
+
+
+def test_sign_flips_with_the_error():
+    table = blocks()
+    plant, cycles = integer_lock(table, cycles=800)
+    assert plant.cycle(3, 9, 62, 16, 0, 32).sign == 1
+    assert plant.cycle(3, 9, 66, 16, 0, 32).sign == 0
+
+
+def test_window_flop_opens_out_of_lock_only():
+    table = blocks()
+    _, cycles = integer_lock(table, cycles=800)
+    assert not any(cycle.wide for cycle in cycles[-100:])
+    plant = em.Plant(table, vctrl=0.9, band=3)
+    wide = [plant.cycle(3, 9, 64, 0, 2, 32).wide for _ in range(300)]
+    # Edges that walk past each other stay within 1 ns on one side or the other for 2 ns of 10.4
+    assert 0.7 < np.mean(wide) < 0.9
+
+
+# ---------------------------------------------------------------------------
+# Counts, preset and start
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("band", [3, 0, 12])
+def test_sign_beats_at_the_offset_from_21_references(band):
+    table = blocks()
+    plant = em.Plant(table, vctrl=0.9, band=band)
+    signs = [plant.cycle(band, 5, 64, 0, 2, 32).sign for _ in range(960)]
+    expected = ((2330e6 + 20e6 * band) / 21 - 96e6) * 960 * PERIOD
+    assert abs(beats(signs) - expected) <= 1
+
+
+def test_preset_holds_vctrl_and_lets_go():
+    table = blocks()
+    plant = em.Plant(table, vctrl=0.9, band=3)
+    for preset, level in zip((1, 3), (0.6, 1.2)):
+        for _ in range(1500):
+            held = plant.cycle(3, 9, 64, 0, preset, 32)
+        assert held.vctrl == pytest.approx(level, abs=1e-3)
+        assert held.frequency == pytest.approx(2390e6 + 80e6 * (level - 0.9), abs=0.2e6)
+    released = [plant.cycle(3, 9, 64, 0, 0, 32).vctrl for _ in range(50)]
+    assert released[-1] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_closing_from_a_preset_locks_the_loop():
+    plant = em.Plant(blocks(), vctrl=0.9, band=3)
+    for _ in range(300):
+        plant.cycle(3, 9, 64, 0, 2, 32)
+    plant.cycle(3, 9, 64, 16, 0, 32, restart=True)
+    cycles = [plant.cycle(3, 9, 64, 16, 0, 32) for _ in range(3000)]
+    assert abs(cycles[-1].error) < 0.05e-12
+    assert cycles[-1].vctrl == pytest.approx(1.025, abs=1e-4)
+
+
+def test_dtc_jitter_is_seeded():
+    table = blocks(dtc_jitter=1e-12)
+    runs = []
+    for seed in (1, 1, 2):
+        plant = em.Plant(table, vctrl=1.025, band=3, seed=seed)
+        runs.append([plant.cycle(3, 9, 64, 16, 0, 32).reference for _ in range(400)])
+    assert runs[0] == runs[1] != runs[2]
+    spread = np.diff(runs[0]) - PERIOD
+    assert np.std(spread) == pytest.approx(np.sqrt(2) * 1e-12, rel=0.15)
+
+
+# ---------------------------------------------------------------------------
+# Corner tables
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_corner_tables_lock_a_fractional_channel(corner):
+    path = CASES / f"blocks_{corner}.json"
+    assert "generator" in json.loads(path.read_text())
+    table = em.Blocks.load(path)
+    assert table.corner == corner
+
+    # the golden logic with its gain at one VCO period, LMS held
+    channel = 2441
+    lsb = (table.dtc_curve[-1] - table.dtc_curve[0]) / 127
+    gain = 1 / (channel * 1e6 * lsb)
+    logic = logic_model.LoopLogic(logic_model.Settings(channel=channel, gain_preset=logic_model.gain_preset_word(gain),
+                                                       lms_enable=False))
+    band = min(range(16), key=lambda band: abs(table.frequency(band, table.vdd / 2)[0] - channel * 1e6))
+    vctrl = table.vdd / 2
+    for _ in range(40):
+        frequency, slope = table.frequency(band, vctrl)
+        vctrl -= (frequency - channel * 1e6) / slope
+    plant = em.Plant(table, vctrl=vctrl, band=band)
+    errors = []
+    for cycle in range(3000):
+        logic.rise(0)
+        result = plant.cycle(band, logic.ratio, logic.code, 16, 0, 32, restart=cycle == 2)
+        errors.append(result.error)
+        logic.fall()
+    tail = np.array(errors[-480:])
+    assert np.ptp(tail) < 2.5 * lsb
+    assert abs(np.mean(tail)) < 30e-12
+    assert result.frequency == pytest.approx(channel * 1e6, rel=2e-6)
