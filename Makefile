@@ -36,7 +36,10 @@ loop: rtl
 model: $(STAMP)
 	$(PYTHON) -m natiq.benches.loop --model-only --channel $(CH) --hop $(HOP)
 
-logic dtc datasheet:
+logic: $(STAMP)
+	$(PYTHON) -m natiq.benches.logic
+
+dtc datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 # ---------------------------------------------------------------- checks

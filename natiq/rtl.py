@@ -34,6 +34,7 @@ TOPS = {
     "natiq_cosim": [RTL / "natiq_cosim.sv"],
     "natiq_loop_tb": [RTL / "tb" / "natiq_loop_tb.sv"],
     "natiq_logic_tb": [RTL / "tb" / "natiq_logic_tb.sv"],
+    "natiq_reset_tb": [RTL / "tb" / "natiq_reset_tb.sv"],
 }
 
 

@@ -3,74 +3,212 @@
 ## 1. Design
 
 The loop logic is synthesisable SystemVerilog clocked by the 96 MHz reference (clk from
-ref_buffer). Its loop core holds the channel accumulator, the DTC code pipeline with first-order
-error feedback and the three loops of the LOCKED state: the offset loop on the sampling flop's
-trim, and the sign-LMS loops on the DTC gain and bow. The sequencer, band search, calibration
-counts, lock detection and the register block are not built yet. They will sit around
-natiq_loop_logic and drive its settings and sequencer ports.
+ref_buffer). Its top, natiq_logic, holds the register block, the sequencer from OFF to LOCKED,
+the band calibration and band search by beat counts against ratio 21, lock and loss-of-lock
+detection from the detector's window flop, and the loop core. The loop core holds the channel
+accumulator, the DTC code pipeline with first-order error feedback and the three loops of the
+LOCKED state: the offset loop on the sampling flop's trim, and the sign-LMS loops on the DTC
+gain and bow.
 
-The modules are listed below.
+The modules are listed below, one a file.
 
 | File | Module | Contents |
 |---|---|---|
-| rtl/natiq_pkg.sv | natiq_pkg | modulus, fixed-point widths, loop constants |
+| rtl/natiq_pkg.sv | natiq_pkg | modulus, fixed-point widths, waits, limits, state and cause codes |
+| rtl/natiq_logic.sv | natiq_logic | top, state decode and the registered analog controls |
+| rtl/natiq_registers.sv | natiq_registers | APB-style register block |
+| rtl/natiq_sequencer.sv | natiq_sequencer | states OFF to FAIL and their waits |
+| rtl/natiq_calibration.sv | natiq_calibration | band table, pump codes and table checks |
+| rtl/natiq_band_search.sv | natiq_band_search | band for a channel from mid-rail counts |
+| rtl/natiq_beat_counter.sv | natiq_beat_counter | beats of the divider at the sampling flop |
+| rtl/natiq_lock_detect.sv | natiq_lock_detect | lock, acquire time-out and loss of lock |
+| rtl/natiq_loop_logic.sv | natiq_loop_logic | the loop core and the LOCKED order |
 | rtl/natiq_accumulator.sv | natiq_accumulator | channel split, accumulator, ratio bits, mean residues |
 | rtl/natiq_dtc_code.sv | natiq_dtc_code | code sum, rounding with error feedback, residue pipeline |
 | rtl/natiq_gain_lms.sv | natiq_gain_lms | gain register, LMS update, rescale at a channel write |
 | rtl/natiq_bow_lms.sv | natiq_bow_lms | bow register and its LMS update |
 | rtl/natiq_offset_loop.sv | natiq_offset_loop | sign count and flop trim |
 | rtl/natiq_sign_monitor.sv | natiq_sign_monitor | running sign balance, one-sided runs |
-| rtl/natiq_loop_logic.sv | natiq_loop_logic | the loop core and the LOCKED order |
-| rtl/natiq_cosim.sv | natiq_cosim | d_cosim wrapper for ngspice (simulation only) |
-| rtl/tb/natiq_loop_tb.sv | natiq_loop_tb | self-checking testbench of the core |
+| rtl/natiq_cosim.sv | natiq_cosim | d_cosim wrapper of the loop core for ngspice (simulation only) |
+| rtl/tb/natiq_loop_tb.sv | natiq_loop_tb | self-checking testbench of the loop core |
+| rtl/tb/natiq_logic_tb.sv | natiq_logic_tb | the whole logic against golden-model vectors |
+| rtl/tb/natiq_reset_tb.sv | natiq_reset_tb | reset from every state with unknown inputs |
 
-natiq/logic_model.py is the golden model. It repeats the integer arithmetic register for
-register, so every ratio, code, trim, gain and bow word of the RTL must equal the model's exactly.
+natiq/logic_model.py is the golden model. It repeats every module register for register
+(LoopLogic for the core, Logic for the top), so every output word of the RTL must equal the
+model's exactly on the same stimulus.
 
 ## 2. Ports
 
-The ports of natiq_loop_logic are shown below. The reset is synchronous and active high, and
-it is sampled on both clock edges. A load input copies its preset into the register on the
-next rising edge.
+The ports of natiq_logic are shown below. The reset is synchronous and active high. Every
+analog control leaves a register, so no decode of the state can glitch into an analog block.
 
 | Port | Dir | Width | Function |
 |---|---|---|---|
 | clk | in | 1 | 96 MHz reference clock |
 | rst | in | 1 | synchronous reset |
-| channel | in | 12 | channel in MHz, 2390 to 2495 |
-| channel_load | in | 1 | a new channel was written, the gain is rescaled to it |
+| psel, penable, pwrite | in | 1 each | register bus, a write in the access cycle |
+| paddr, pwdata | in | 8, 16 | register address and write data |
+| prdata | out | 16 | read data of paddr, 0 in reset |
+| pready, pslverr | out | 1 each | always ready, error for a refused or read-only write |
+| sign | in | 1 | DTC sampling flop, 1 when the divider edge came after the delayed reference edge |
+| wide | in | 1 | PFD window flop, 1 when the last edges were more than about 1 ns apart |
+| enable | out | 1 | bias and VCO on |
+| divider_restart | out | 1 | one reference period in CLOSE, the divider restarts on the edge that ends it |
+| code | out | 7 | DTC code, changes on the falling edge |
+| ratio | out | 4 | divider bits d[3:0], N = 16 + d, changes on the falling edge |
+| band | out | 4 | VCO band |
+| icode | out | 5 | pump code, 12.5 uA a step, 0 while the loop is open |
+| preset | out | 2 | filter preset: 0 off, 1 one third, 2 one half, 3 two thirds of vdd |
+| trim | out | 6 | sampling flop trim, changes on the falling edge |
+| state | out | 3 | sequencer state |
+
+## 3. Registers
+
+The register map is shown below. Addresses and data are those of the APB-style port. A write
+to a read-only or unknown address, or a refused channel, sets pslverr in its access cycle and
+changes nothing.
+
+| Address | Name | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0x00 | CTRL | RW | 0x0006 | [0] enable, [1] LMS loops, [2] offset loop, [3] band override, [4] pump code override |
+| 0x01 | CHANNEL | RW | 2441 | [11:0] channel in MHz, 2390 to 2495; a write starts a search |
+| 0x02 | FINE | RW | 0 | [5:0] offset of 15.625 kHz steps added to the accumulator step; a write starts a search |
+| 0x03 | STATUS | R, W1C | 0 | see below |
+| 0x04 | BAND | RW | 8 | [3:0] band override; reads [11:8] as the band in use |
+| 0x05 | ICODE | RW | 16 | [4:0] pump code override; reads [12:8] as the code in use |
+| 0x06 | GAIN | RW | 0x6C00 | DTC gain preset in LSBs per VCO period, 8 fraction bits; a write loads the gain register |
+| 0x07 | GAIN_NOW | R | | the gain register's bits [35:20], g x 384 |
+| 0x08 | STEPS | RW | 0x01E6 | [4:0] gain loop step shift (6), [9:5] bow loop step shift (15) |
+| 0x09 | BOW_NOW | R | | the bow register's bits [23:8], h x 256, signed |
+| 0x0A | TRIM | RW | 32 | [5:0] trim preset, a write loads the trim; reads [13:8] as the trim in use |
+| 0x0B | TABLE_SELECT | RW | 0 | [3:0] band, [5:4] field: 0 count at 1/3, 1 count at 2/3, 2 pump code |
+| 0x0C | TABLE_DATA | R | | the selected field of the band table |
+
+The STATUS bits are listed below. The refused and lost bits hold until a 1 is written to them.
+
+| Bits | Name | Meaning |
+|---|---|---|
+| [2:0] | state | sequencer state (section 4) |
+| [5:3] | cause | why FAIL was entered (section 4), 0 elsewhere |
+| [6] | refused | a channel outside 2390 to 2495 MHz was written |
+| [7] | lost | LOCKED was left on loss of lock |
+| [8] | table | the band table is complete and passed its checks |
+| [9] | locked | the state is LOCKED |
+| [10] | gain_limit | the DTC gain register sits at 0 or at its top |
+| [11] | bow_limit | the bow register sits at a limit |
+| [12] | trim_limit | the trim sits at 0 or 63 |
+| [13] | one_sided | the sign has not changed for 4096 cycles in LOCKED |
+| [14] | balanced | the running mean of the sign lies within one half of zero |
+
+A channel outside 2390 to 2495 MHz is refused: CHANNEL keeps its value, STATUS.refused is set
+and the loop is not disturbed. The table's own span is checked once, in CAL, so that every
+channel that the register accepts lies within reach of a band.
+
+## 4. States
+
+The sequencer's states are shown below. Every wait is a count of reference cycles.
+
+| Code | State | Action | Leaves |
+|---|---|---|---|
+| 0 | OFF | everything off, preset at one half | to BIAS when CTRL.enable is set |
+| 1 | BIAS | bias and VCO on | to CAL after 192 cycles (2 us) |
+| 2 | CAL | builds the band table (section 5.1) | to SEARCH, or FAIL on a bad table |
+| 3 | SEARCH | picks the band for the channel (section 5.2) | to CLOSE, or FAIL |
+| 4 | CLOSE | preset off, accumulator and code pipeline restarted, divider restart raised, pump code on | to ACQUIRE after 1 cycle |
+| 5 | ACQUIRE | waits for the window flop to stay quiet for 256 cycles | to LOCKED, or FAIL after 3840 cycles (40 us) |
+| 6 | LOCKED | the loop core's loops (section 6.3) | to SEARCH on loss of lock or a channel write |
+| 7 | FAIL | holds, cause in STATUS | to SEARCH on a channel write with a valid table, to CAL without one |
+
+Clearing CTRL.enable returns to OFF from any state, and so does a reset. A channel write in
+SEARCH restarts the search, and one in CLOSE, ACQUIRE or LOCKED starts a new one. With the band
+override set the search is skipped and CLOSE follows CAL or the channel write directly. The
+divider runs at ratio 21 and the DTC code holds the preset's value in every state but CLOSE,
+ACQUIRE and LOCKED.
+
+The FAIL causes are listed below.
+
+| Cause | Name | Meaning |
+|---|---|---|
+| 1 | entry | a count outside 8 to 900, or a slope outside 16 to 128 counts |
+| 2 | order | a band not above the band below it at mid-rail |
+| 3 | hole | a band that does not overlap the band below within the control window |
+| 4 | span | band 0 does not reach down to 2390 MHz, or band 15 up to 2495 MHz |
+| 5 | limit | the search needs a band beyond 0 or 15 |
+| 6 | counts | four counts without a band |
+| 7 | acquire | no lock within 40 us |
+
+Loss of lock is a leaky count of the window flop in LOCKED, up by one for a wide cycle and
+down by one for a quiet one. It is declared at 16, so a lone disturbance decays while a loop
+that slips cycles sets wide most of the time and leaves within about 20 cycles.
+
+## 5. Calibration and search
+
+### 5.1 Band table
+
+A count is the number of rising edges of the sign over a window, with the divider at ratio 21
+and the DTC code held. The divider then beats with the reference at f/21 - 96 MHz, which keeps
+one sign for any band above 2016 MHz and stays under half the reference up to 3024 MHz. A count
+c over 20 us therefore stands for f = 21 (96 + c / 20) MHz, or 21 c = 20 f - 40320, and resolves
+1.05 MHz.
+
+CAL counts every band for 20 us (1920 cycles) with the filter preset at 1/3 and at 2/3 of vdd.
+Even bands are counted at 1/3 first and odd bands at 2/3 first, so the preset changes only once
+a band, and each preset change is followed by 768 cycles (8 us) for the filter to settle, a band
+change alone by 16. The slope s = c(2/3) - c(1/3) stands for Kvco = 1.75 s MHz/V with vdd taken
+as 1.8 V. The pump code is the k from 1 to 31 whose product with the slope lies nearest 731.4,
+the count of the design product of 80 MHz/V and 200 uA (k s x 21.875 MHz uA/V), found by
+stepping k once a cycle. The table takes about 75 000 cycles (0.8 ms).
+
+Each band is checked as it is entered, and the first bad entry sends the sequencer to FAIL.
+A band reaches 3/8 of its slope beyond each count point, which is about the 0.35 to 1.45 V
+control window. A hole is a band whose reach stops below the reach of the band under it.
+
+### 5.2 Search
+
+SEARCH works in units of 1/42 count, where a channel f sits at 40 f - 80640 and band b at
+21 (c1(b) + c2(b) + drift). It first picks the band whose table mid-point lies nearest the
+channel with no drift, and counts it for 5 us (480 cycles) at mid-rail, after 768 cycles for
+the preset. The drift is then 8 x count - c1 - c2, the departure of the band from its table,
+and the band nearest the channel with that drift is picked again. A pick equal to the band
+just counted, or to the one before it, ends the search if the channel lies within the band's
+reach, and fails with cause limit if it does not. Any other pick is counted in its turn, after
+16 cycles, up to four counts, after which the search fails with cause counts. One count serves
+when the table holds, and a hop or a drift of one band takes two.
+
+## 6. Loop core
+
+natiq_loop_logic is the loop core, which natiq_logic drives from its registers and its
+sequencer, and which natiq_cosim drives from plusargs. Its ports beyond the top's are listed
+below. A load input copies its preset into the register on the next rising edge.
+
+| Port | Dir | Width | Function |
+|---|---|---|---|
+| channel, fine | in | 12, 6 | channel in MHz and FINE word |
+| channel_load | in | 1 | a channel was written, the gain is rescaled to it |
 | gain_preset, gain_load | in | 16, 1 | DTC gain g in code LSBs per VCO period, 8 fraction bits |
 | bow_preset, bow_load | in | 24, 1 | bow weight h in code LSBs, signed, 16 fraction bits |
 | trim_preset, trim_load | in | 6, 1 | flop trim, 32 in the middle |
-| gain_shift | in | 5 | gain loop step, mu = 2^-gain_shift |
-| bow_shift | in | 5 | bow loop step, mu = 576 x 2^-bow_shift |
-| lms_enable | in | 1 | gain and bow loops may run |
-| offset_enable | in | 1 | offset loop may run |
-| settle_cycles | in | 16 | cycles of the offset loop alone, 1024 by default |
+| gain_shift, bow_shift | in | 5 each | loop steps, mu = 2^-gain_shift and mu_h = 576 x 2^-bow_shift |
+| lms_enable, offset_enable | in | 1 each | the LMS loops and the offset loop may run |
+| settle_cycles | in | 16 | cycles of the offset loop alone, 1024 in natiq_logic |
 | locked | in | 1 | LOCKED state |
-| count_mode | in | 1 | ratio 21 and the code held, for the beat counts |
-| sign | in | 1 | DTC sampling flop, 1 when the divider edge came after the delayed reference edge |
-| code | out | 7 | DTC code, changes on the falling edge |
-| ratio | out | 4 | divider bits d[3:0], N = 16 + d, changes on the falling edge |
-| trim | out | 6 | flop trim, changes on the falling edge |
-| gain | out | 36 | gain register, g x 6144 x 2^16 |
-| bow | out | 24 | bow register, h x 2^16 |
+| count_mode | in | 1 | ratio 21, accumulator and code pipeline held as after reset |
+| gain, bow | out | 36, 24 | the registers, g x 6144 x 2^16 and h x 2^16 |
 | lms_running | out | 1 | the gain and bow loops update in this cycle |
-| gain_limit, bow_limit, trim_limit | out | 1 each | the register sits at an end of its range |
-| sign_balanced | out | 1 | the running mean of the sign lies within one half of zero |
-| one_sided | out | 1 | the sign has not changed for 4096 cycles |
+| gain_limit, bow_limit, trim_limit, sign_balanced, one_sided | out | 1 each | status (section 6.7) |
 
-## 3. Arithmetic
-
-### 3.1 Accumulator and ratio
+### 6.1 Accumulator and ratio
 
 The modulus is M = 6144. A channel of ch MHz is split into N0 = floor(ch / 96) and a step of
-(ch mod 96) x 64. The division is done as ((ch >> 5) x 171) >> 9, which is exact for every
+(ch mod 96) x 64 + FINE. The division is done as ((ch >> 5) x 171) >> 9, which is exact for every
 12-bit channel. The accumulator adds the step on each rising edge, and its carry gives
 N = N0 + carry, so the band from 2390 to 2495 MHz uses the ratios 24, 25 and 26 (d = 8, 9 and 10).
-Channel 2400 has a zero step. The ratio register resets to d = 9.
+Channel 2400 with FINE at 0 has a zero step. The ratio register resets to d = 9. In count mode
+the accumulator is held at 0 and the ratio at d = 5 (21), and CLOSE releases it as a reset
+would, so the first edges after CLOSE follow the same pipeline as those after a reset.
 
-### 3.2 DTC code
+### 6.2 DTC code
 
 Reference edge j is delayed by
 
@@ -83,7 +221,8 @@ up to whole LSBs (a division by 9 x 2^38, done as a shift and w x 7282 >> 16), a
 is kept for the next code. A code outside 0 to 127 is clipped and its error is dropped, so the
 feedback cannot wind up at the ends of the range.
 
-### 3.3 LOCKED order
+### 6.3 LOCKED order
+
 
 In LOCKED the offset loop runs alone for settle_cycles (1024) and then keeps running slowly
 under the gain and bow loops. The gain and bow loops update only while the sign is balanced,
@@ -95,7 +234,7 @@ sign as +-1,
 with a time constant of 64 cycles and a full scale of 16384. The sign counts as balanced while
 |s| < 8192. Leaving LOCKED clears the settle count and the monitor.
 
-### 3.4 Offset loop
+### 6.4 Offset loop
 
 The loop's static offset (pump mismatch times the reset pulse, the detector's input edges) moves
 the balance point of the sampling flop by up to about 25 ps, so the flop gives one sign until
@@ -106,16 +245,17 @@ so a one-sided sign moves the trim by 1 ps every 8 cycles, 25 ps in 200 cycles, 
 under the LMS loops. The trim stops at 0 and 63. It changes on the falling edge, like the code,
 because the trim stage carries the reference edge just after the rising edge.
 
-### 3.5 Gain and bow loops
+### 6.5 Gain and bow loops
 
 On each rising edge with lms_running asserted, the gain and bow registers are updated with the
 sign of reference edge j and the residue a = acc(j-2) that set its delay. Both regressors are
 centred on their mean over the residues that the channel visits, so a one-sided sign moves
 neither loop. A channel with an accumulator step s visits the M/d residues spaced by d =
 gcd(s, M), whose mean is (M - d)/2 (47/96 of M at 2402 MHz) and whose mean of (a - M/2)^2 is
-M^2/12 + d^2/6.
+M^2/12 + d^2/6 (kept rounded down). d is 2^min(tz(s), 11), times 3 when 3 divides s, so both
+come from a small table.
 
-    G += (+1 if sign else -1) x ((((M - d)/2 - a) << 16) >>> gain_shift)
+    G += (+1 if sign else -1) x (((M - d - 2a) << 15) >>> gain_shift)
     H += (+1 if sign else -1) x (((a - M/2)^2 - M^2/12 - d^2/6) >>> bow_shift)
 
 The first is g += mu sign (r - mean r) with r = (M - a)/M. The second is h += mu_h sign
@@ -124,21 +264,21 @@ The preset is loaded on reset as G = preset x 3 << 19, and G is clipped to 0 and
 - 1. H is clipped to +-(2^23 - 1). Both loops hold their state at integer channels, because the
 residue carries no information there.
 
-### 3.6 Gain across a channel write
+### 6.6 Gain across a channel write
 
 The gain is held per reference period, G = N g, so a hop from 2402 to 2480 MHz does not arrive
 with g 3.2% off. At channel_load the core computes g_new = (g_old x ch_old + ch_new/2) / ch_new
 with a restoring divider, one quotient bit a cycle over 48 cycles. The gain loop is stopped
 meanwhile (lms_running is low), and the result is clipped to the register's range.
 
-### 3.7 Status
+### 6.7 Status
 
 gain_limit, bow_limit and trim_limit are set while the register sits at an end of its range.
 one_sided is set after 4096 equal signs in a row in LOCKED and clears at the next change of the
 sign. A dead sampling flop, or an offset beyond the trim, gives such a run, which the 1 ns
 window flop cannot see.
 
-## 4. Timing
+## 7. Timing
 
 The pipeline is shown below for rising edge k, where acc(k) is the accumulator after edge k.
 
@@ -161,9 +301,9 @@ a full-period path between rising edges. Only plain register copies cross to the
 so the half-period paths carry no logic. The sign is launched by the sampling flop about 1 ns
 after reference edge j and is captured at rising edge j + 1.
 
-## 5. Co-simulation in ngspice
+## 8. Co-simulation in ngspice
 
-### 5.1 Wrapper
+### 8.1 Wrapper
 
 natiq_cosim has exactly one input vector and one output vector, because vlnggen reorders ports
 and d_cosim maps bits in vector order. The bits are listed below, MSB first, in the order of
@@ -184,7 +324,7 @@ module, so the .vvp must be compiled with -s natiq_cosim. ivlng advances Icarus 
 time unit, so the wrapper uses `timescale 1ps/1ps` to avoid quantising output edges. Port values
 cross in 32-bit words, so no vector may be wider than 32 bits.
 
-### 5.2 Run-time settings
+### 8.2 Run-time settings
 
 ivlng passes the model's sim_args to vvp as its argument list, so the settings reach the
 wrapper as plusargs, read in an initial block. No generated include file is needed. The plusargs
@@ -208,14 +348,14 @@ A model line is written as follows.
     .model loop_logic d_cosim simulation="ivlng"
     + sim_args=["/work/main/build/rtl/natiq_cosim.vvp" "+channel=2402" "+gain=99.91796875" "+trim=32"]
 
-### 5.3 Build
+### 8.3 Build
 
 `python3 -m natiq.rtl` compiles every top into build/rtl/, and `python3 -m natiq.rtl natiq_cosim`
 compiles only the wrapper. Each build runs `iverilog -g2012 -Wall -s <top>` over the sources of
 section 1 and fails on any warning. A target is rebuilt only when a source is newer, so a make
 rule can call the command with the .sv files as prerequisites.
 
-### 5.4 Demonstration deck
+### 8.4 Demonstration deck
 
 natiq/benches/cosim_demo.py runs the wrapper in ngspice for 300 reference cycles after four
 cycles of reset, with the offset loop alone for the first 100. The 96 MHz clock is a pulse
@@ -236,16 +376,23 @@ the model header that the bench runner always loads.
 | ss | 300 | 0 | 1.4 |
 | ff | 300 | 0 | 1.2 |
 
-## 6. Verification
+## 9. Verification
+
+### 9.1 Unit tests
 
 tests/test_logic.py compiles natiq_loop_tb with Icarus and runs it in two modes. In vector
 mode a stimulus from the golden model drives the testbench, which compares every ratio, code,
 gain, trim and bow word on every cycle. In loop mode the testbench closes the loop itself around
 a linear DTC with an ideal divider, a slow phase loop (gain 1/64 a cycle) and a static offset at
 the sampling flop that the trim takes up at 1 ps a step, and the test replays the recorded signs
-through the golden model. The testbench also counts any unknown output after reset.
+through the golden model. tests/test_logic_top.py runs the golden model of the whole logic
+around a simple stand-in for the loop (bands 22 MHz apart at 80 MHz/V, a preset that settles in
+120 cycles and a linear DTC once the loop is closed), and compares the RTL with it on every
+cycle through natiq_logic_tb: a cold start, a hop with register writes and reads, the overrides
+with a FINE word, and a dead flop through FAIL, OFF and a new start. Its model tests check the
+pump codes, the table checks, the span, a refused channel and a search past the top band.
 
-The cases are listed below.
+The core's cases are listed below.
 
 | Case | Pass rule |
 |---|---|
