@@ -412,6 +412,62 @@ to 250 cycles), the closed gate under a one-sided sign, the wait of 1024 cycles,
 under the LMS loops, the trim's limits, the rescale and the centred regressors, which add to
 zero over the channel's residues.
 
+### 9.2 Logic bench
+
+`make logic` (python3 -m natiq.benches.logic, the command bench logic of signoff/natiq.toml)
+runs the cocotb cases in tests/logic/logic_cases.py on Icarus with natiq_logic as the top. Each
+rising edge's outputs set one cycle of the cycle-stepped plant (natiq.edge_model.Plant), which
+steps the reference path, DTC, divider, detector, pump, filter and VCO with one corner's block
+figures (tests/cases/blocks_{tt,ss,ff}.json, from the block benches' schematic runs), and its
+sampling flop and window flop feed the next rising edge. The divider restarts on the reference
+edge that ends the restart pulse. Registers are written and read through the APB-style port
+only. The clock of the RTL runs at 10.416 ns, and the plant keeps the exact 96 MHz period.
+
+The cases and their pass rules are listed below. T/LSB is taken over the chord of the DTC curve
+from code 0 to the codes that the channel uses.
+
+| Case | Pass rule |
+|---|---|
+| cold start at 2402, 2441 and 2480 MHz at tt, ss and ff | LOCKED through CAL, SEARCH, CLOSE and ACQUIRE, held for 2000 cycles; band within 5 MHz of the nearest mid-rail band; band 0 counted within 2 counts of the plant's beat at both presets; Kvco x Icp within 15% of 80 MHz/V x 200 uA for every band |
+| hop 2402 to 2480 MHz and back at tt, after 9000 cycles of lock | LOCKED again; gain error against T/LSB of the new channel under 1% right after each hop (printed) |
+| gain loop from 10% high and 10% low at tt, linear DTC, 2441 MHz | after 9000 cycles at mu = 2^-6 and 4000 at 2^-9: gain within 1% of T/LSB and the time error within 2 LSB peak to peak over 1000 cycles |
+| constant 20 ps at the flop, linear DTC, gain 5% high | the trim moves within 3 steps of 20 ps over the 1024 cycles of the offset loop alone, then the gain within 1% |
+| channels 2389 and 2496 written in LOCKED, then the flop stuck high | pslverr, STATUS.refused, CHANNEL unchanged, the loop undisturbed for 1000 cycles; then STATUS.one_sided and trim_limit |
+| the oscillator 80 MHz higher in LOCKED | SEARCH, STATUS.lost, and LOCKED again in a lower band |
+| a flop stuck high, and bands 8 to 15 80 MHz higher | FAIL with cause entry and hole, never LOCKED |
+
+The results of the run that closed this landing are shown below. Every figure comes from the
+RTL in Icarus around the model plant (schematic block figures).
+
+| Case | Result | Figures |
+|---|---|---|
+| cold start tt 2402, 2441, 2480 | pass | bands 7, 9, 10; LOCKED after 802 us; band 0 counted 165, 201 against 165.5, 200.4; Kvco x Icp 1.03 to 1.12; time error 5.7 to 5.9 ps |
+| cold start ss 2402, 2441, 2480 | pass | bands 10, 11, 12; band 0 counted 77, 105 against 76.8, 105.5; Kvco x Icp 0.99 to 1.08; time error 11.0 to 11.2 ps |
+| cold start ff 2402, 2441, 2480 | pass | bands 4, 6, 7; time error 4.0 to 4.8 ps |
+| hop | pass | gain error -0.36% before, -0.39% right after the hop to 2480 MHz, -0.67% right after the hop back; 16.1 and 16.4 us from the write to LOCKED |
+| gain from +10% and -10% | pass | +0.010% and +0.003%, time error 1.81 and 1.86 LSB peak to peak |
+| 20 ps at the flop | pass | trim moved 18 steps for 18.8; gain +0.09% |
+| refused channels, flop stuck in lock | pass | STATUS 0x3346 (LOCKED, refused, table, trim at its limit, one-sided) |
+| loss of lock | pass | left LOCKED after 21 cycles, LOCKED again 21.4 us later in band 6 instead of 9 |
+| dead flop, band table with a hole | pass | FAIL with cause entry after 7582 cycles, and with cause hole at band 8 |
+
+The whole bench took 4.0 CPU minutes, 235 s for the 17 cases (12 to 20 s a case, most of it
+the 75 000 cycles of CAL) and 5 s for the reset test. With the LMS sign inverted
+(tests/faults/lms_sign_inverted.patch) both gain cases fail, the gain ending 53% off, so the
+bench prints failures = 2 and the fault is caught without a crash.
+
+### 9.3 Reset test
+
+natiq_reset_tb brings the logic into each of the eight states around a behavioural beat source
+(FAIL with the flop stuck high), then asserts the reset with every input unknown. It counts the
+output bits that are x or z after the first whole clock and in the three cycles after it, and
+in 64 cycles after the release with the inputs known again. A power-up with every register
+unknown is run first. The bench prints the count as reset_unknown and fails if a state was not
+reached. The run of this landing gave 0 unknown bits from the power-up and every state, in
+3.4 s. With the reset of the band register removed, the same test counts 16.
+
+### 9.4 Core pipeline results
+
 The pipeline cases start with g 10% low and no offset, use mu = 2^-6 for 4000 cycles and then
 2^-9. Their results are shown below.
 
