@@ -13,7 +13,7 @@ from ..kit import ROOT
 
 CASES_FOLDER = ROOT / "tests" / "logic"
 CASES_MODULE = "logic_cases"
-EXPECTED_CASES = 17
+EXPECTED_CASES = 21
 RESET = re.compile(r"^RESULT reset_unknown (\d+) states_missed (\d+)$", re.M)
 
 

@@ -283,17 +283,17 @@ async def hop_and_back(dut):
 
 # ---------------------------------------------------------------- gain loop
 @cocotb.test()
-@cocotb.parametrize(start=[0.10, -0.10])
-async def gain_converges(dut, start):
+@cocotb.parametrize(channel=[2402, 2441, 2480], start=[0.10, -0.10])
+async def gain_converges(dut, channel, start):
     """From a preset 10% off to within 1% of T/LSB, with a linear DTC."""
-    checks = Checks(f"gain_{'high' if start > 0 else 'low'}_tt")
+    checks = Checks(f"gain_{'high' if start > 0 else 'low'}_tt_{channel}")
     blocks = corner_blocks("tt", linear=True)
-    bench = await cold_start(dut, blocks, 2441, gain_error=start)
+    bench = await cold_start(dut, blocks, channel, gain_error=start)
     checks.check(bench.state == model.LOCKED, "no lock")
     await bench.run(SETTLED_RUN)
     bench.write(model.STEPS, 9 | model.BOW_SHIFT << 5)
     await bench.run(FINE_RUN)
-    error = await bench.gain_error(2441)
+    error = await bench.gain_error(channel)
     residual = bench.residual_lsb(1000)
     checks.figure("gain_error_pct", round(100 * error, 3))
     checks.figure("residual_lsb", round(residual, 2))
