@@ -430,7 +430,7 @@ from code 0 to the codes that the channel uses.
 |---|---|
 | cold start at 2402, 2441 and 2480 MHz at tt, ss and ff | LOCKED through CAL, SEARCH, CLOSE and ACQUIRE, held for 2000 cycles; band within 5 MHz of the nearest mid-rail band; band 0 counted within 2 counts of the plant's beat at both presets; Kvco x Icp within 15% of 80 MHz/V x 200 uA for every band |
 | hop 2402 to 2480 MHz and back at tt, after 9000 cycles of lock | LOCKED again; gain error against T/LSB of the new channel under 1% right after each hop (printed) |
-| gain loop from 10% high and 10% low at tt, linear DTC, 2441 MHz | after 9000 cycles at mu = 2^-6 and 4000 at 2^-9: gain within 1% of T/LSB and the time error within 2 LSB peak to peak over 1000 cycles |
+| gain loop from 10% high and 10% low at tt, linear DTC, 2402, 2441 and 2480 MHz | after 9000 cycles at mu = 2^-6 and 4000 at 2^-9: gain within 1% of T/LSB and the time error within 2 LSB peak to peak over 1000 cycles |
 | constant 20 ps at the flop, linear DTC, gain 5% high | the trim moves within 3 steps of 20 ps over the 1024 cycles of the offset loop alone, then the gain within 1% |
 | channels 2389 and 2496 written in LOCKED, then the flop stuck high | pslverr, STATUS.refused, CHANNEL unchanged, the loop undisturbed for 1000 cycles; then STATUS.one_sided and trim_limit |
 | the oscillator 80 MHz higher in LOCKED | SEARCH, STATUS.lost, and LOCKED again in a lower band |
@@ -443,18 +443,20 @@ RTL in Icarus around the model plant (schematic block figures).
 |---|---|---|
 | cold start tt 2402, 2441, 2480 | pass | bands 7, 9, 10; LOCKED after 802 us; band 0 counted 165, 201 against 165.5, 200.4; Kvco x Icp 1.03 to 1.12; time error 5.7 to 5.9 ps |
 | cold start ss 2402, 2441, 2480 | pass | bands 10, 11, 12; band 0 counted 77, 105 against 76.8, 105.5; Kvco x Icp 0.99 to 1.08; time error 11.0 to 11.2 ps |
-| cold start ff 2402, 2441, 2480 | pass | bands 4, 6, 7; time error 4.0 to 4.8 ps |
+| cold start ff 2402, 2441, 2480 | pass | bands 4, 6, 7; band 0 counted 257, 296 against 257.0, 295.3; Kvco x Icp 0.94 to 1.02; time error 4.0 to 4.8 ps |
 | hop | pass | gain error -0.36% before, -0.39% right after the hop to 2480 MHz, -0.67% right after the hop back; 16.1 and 16.4 us from the write to LOCKED |
-| gain from +10% and -10% | pass | +0.010% and +0.003%, time error 1.81 and 1.86 LSB peak to peak |
+| gain from +10% and -10% at 2402 | pass | +0.013% and +0.027%, time error 1.81 and 1.84 LSB peak to peak |
+| gain from +10% and -10% at 2441 | pass | +0.010% and +0.003%, time error 1.81 and 1.86 LSB peak to peak |
+| gain from +10% and -10% at 2480 | pass | +0.199% and -0.466%, time error 1.85 LSB peak to peak (six residues leave a dead zone, doc/notes/logic-lms-quantization-bias.md) |
 | 20 ps at the flop | pass | trim moved 18 steps for 18.8; gain +0.09% |
 | refused channels, flop stuck in lock | pass | STATUS 0x3346 (LOCKED, refused, table, trim at its limit, one-sided) |
 | loss of lock | pass | left LOCKED after 21 cycles, LOCKED again 21.4 us later in band 6 instead of 9 |
 | dead flop, band table with a hole | pass | FAIL with cause entry after 7582 cycles, and with cause hole at band 8 |
 
-The whole bench took 4.0 CPU minutes, 235 s for the 17 cases (12 to 20 s a case, most of it
-the 75 000 cycles of CAL) and 5 s for the reset test. With the LMS sign inverted
-(tests/faults/lms_sign_inverted.patch) both gain cases fail, the gain ending 53% off, so the
-bench prints failures = 2 and the fault is caught without a crash.
+The whole bench took 5.0 CPU minutes, 296 s for the 21 cases (1 to 17 s a case, most of it the
+75 000 cycles of CAL) and 4 s for the reset test. With the LMS sign inverted
+(tests/faults/lms_sign_inverted.patch) the gain cases at 2441 MHz end 53% off and fail, so the
+bench counts failed cases and the fault is caught without a crash.
 
 ### 9.3 Reset test
 
