@@ -8,9 +8,7 @@
 * The mirror gates sit behind an RC so that tail ripple stays off ib. The resistor is
 * about 1.5 kOhm against the tails' 4 pF of gate, so that the charge pushed through their
 * overlap while the tanks start up is gone within about 10 ns.
-* The diode's flicker reaches every tail 18 times over, so it has the tails' W/L ratio at
-* 16 times their unit area (eight units of 8/2 um against two of 8/0.5).
-xmbias  ib     ib     vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 mult=8 m=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmbias  ib     ib     vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 mult=2 m=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xrbias  ib     nbias  vss sky130_fd_pr__res_high_po w=0.69 l=2
 xcbias  nbias  vss    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xmti    taili  nbias  vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 mult={mcore} m={mcore} ad=2.32 as=2.32 pd=16.6 ps=16.6

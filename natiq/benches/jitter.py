@@ -18,7 +18,7 @@ from natiq.benches import dtc
 REFERENCE = 96e6
 PERIOD = 1 / REFERENCE
 MID_CODE = 64
-TRIM = 8
+TRIM = 32
 EDGE_LOW = 10e3
 
 # ---------------------------------------------------------------- edge runs
@@ -110,13 +110,13 @@ def stage_circuit(index, stage, netlist, gate_voltage, supply):
 def _fixture(source):
     """Reference source, ref_buffer and DTC at mid code with the DTC bench's loads."""
     code = "\n".join(f"vcode{bit} code{bit} 0 {{vdd*{MID_CODE >> bit & 1}}}" for bit in range(7))
-    trim = "\n".join(f"vtrim{bit} trim{bit} 0 {{vdd*{TRIM >> bit & 1}}}" for bit in range(4))
+    trim = "\n".join(f"vtrim{bit} trim{bit} 0 {{vdd*{TRIM >> bit & 1}}}" for bit in range(6))
     return f"""
 vdd vdd 0 {{vdd}}
 {source}
 rref source rin {dtc.SOURCE_OHMS}
 xref vdd 0 rin din clk ref_buffer
-xdtc vdd 0 din code6 code5 code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 div out sign dtc
+xdtc vdd 0 din code6 code5 code4 code3 code2 code1 code0 trim5 trim4 trim3 trim2 trim1 trim0 div out sign dtc
 vdiv div 0 0
 {code}
 {trim}

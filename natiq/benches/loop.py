@@ -75,13 +75,6 @@ def static_lines(settings):
     return "\n".join(lines)
 
 
-def _release_line(release):
-    """The logic's reset, released at a fixed time (s) or at a time given as an expression."""
-    if isinstance(release, str):
-        return f"vrst_ground rst_ground 0 0\nbrst rst_source rst_ground v = {{vdd}}*0.5*(1 - tanh((time - ({release}))/25p))"
-    return f"vrst rst_source 0 pwl(0 {{vdd}} {release * 1e12:.1f}p {{vdd}} {release * 1e12 + 100:.1f}p 0)"
-
-
 def logic_lines(settings, folder, release):
     """The co-simulated loop logic; its DTC code, ratio bits and flop trim drive the blocks through 500 Ohm."""
     target = logic_model_file(folder)
@@ -93,7 +86,7 @@ def logic_lines(settings, folder, release):
 * ---------------------------------------------------------------- loop logic
 .model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
 ain [clk sign] [l_clk l_sign] to_logic
-{_release_line(release)}
+vrst rst_source 0 pwl(0 {{vdd}} {release * 1e12:.1f}p {{vdd}} {release * 1e12 + 100:.1f}p 0)
 ainr [rst_source] [l_rst] to_logic
 .model loop_logic d_cosim simulation="ivlng" sim_args=["{target}" {arguments}]
 alogic [l_clk l_rst l_sign] [{digital}] loop_logic
@@ -123,12 +116,12 @@ def preset(vctrl):
 EDGE_WINDOW = (-0.1e-9, 1.7e-9)
 
 
-def grid_lines(step):
+def grid_lines(step, window=EDGE_WINDOW):
     """A source whose corners put a time point every step (s) from just before each reference edge to
     past the detector's reset, where the buffer, DTC, detector and flop switch, and none between."""
     if not step:
         return ""
-    times = np.arange(EDGE_WINDOW[0], EDGE_WINDOW[1], step) % PERIOD
+    times = np.arange(window[0], window[1], step) % PERIOD
     times = np.unique(np.concatenate([[0.0], np.sort(times), [PERIOD]]))
     points = " ".join(f"{time * 1e12:.2f}p {index % 2}" for index, time in enumerate(times))
     start = REFERENCE_SHIFT * PERIOD
@@ -187,7 +180,7 @@ alatch0 l_d0 l_load null null m0 null ratio_high
 .model latch_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10p t_fall=10p
 alatched [m3 m2 m1 m0] [n3 n2 n1 n0] latch_out
 {logic_lines(plan['logic'], plan['folder'], (REFERENCE_SHIFT + 0.75) * PERIOD)}
-{grid_lines(plan.get("grid"))}
+{grid_lines(plan.get("grid"), plan.get("window", EDGE_WINDOW))}
 .ic v(theta)={plan['theta']:.6f} v(drift)=0 {preset(plan['vctrl'])}
 .tran 5p {stop * 1e12:.1f}p 0 {SETTLING_MAX_STEP * 1e12:.0f}p
 .control
@@ -243,54 +236,43 @@ def settling_run(folder, plan, name="settling"):
 # ---------------------------------------------------------------------------
 # whole transistor core, started in lock
 # ---------------------------------------------------------------------------
-# The oscillator's bias settles within about 40 ns of a start (vco bench drift_mhz), so the divider
-# leaves reset only then.
-WARM_UP = 40e-9
+# The whole core's oscillator is within about 0.5 MHz of its final frequency 30 ns after a start
+# from rest, so the divider leaves reset then.
+WARM_UP = 30e-9
+ALIGN_STOP = WARM_UP + 9e-9
 RESET_RELEASE = 0.75
 MIXER_LOAD = "w=10 l=10"
-CORE_COLUMNS = 10
 
 
-def reference_offset(plan):
-    """Time from the divider's first edge to the reference's first rising edge. The logic leaves reset
-    after that edge and holds the reset ratio for two more divider periods, so the third delayed edge,
-    the first that carries a cleared accumulator's code (about g), meets the divider's fourth edge."""
-    delay = float(np.interp(float(plan["logic"]["gain"]), np.arange(plan["delays"].size), plan["delays"]))
-    return 3 * RESET_RATIO / (plan["channel"] * 1e6) - delay - 2 * PERIOD
+def filter_hold(voltage, release):
+    """The filter's nodes held at the lock voltage until release (s), as the preset switch holds them at
+    its own fractions of vdd in CAL and SEARCH. The tanks' start-up pushes charge through the varactors
+    into vctrl, and without the hold that charge moved the oscillator by up to 1.4% over 40 ns."""
+    lines = []
+    for index, node in enumerate(("filterin", "vctrl", "xfilter.zero")):
+        lines.append(f"bhold{index} {node} 0 i = 0.1*(v({node}) - {voltage:.5f})*0.5*(1 - tanh((time - {release:.6e})/20p))")
+    return "\n".join(lines)
 
 
-def core_deck(plan, cycles, name):
-    """Every analog block on transistors. The divider leaves reset at WARM_UP, and the bench notes the
-    time of its first rising edge in tfirst (ns). The reference rests at its mean, which keeps the
-    AC-coupled buffer settled, starts rising reference_offset later, and is delayed by CORE_STEP from
-    cycle CORE_STEP_CYCLE on."""
+def core_deck(plan, shift, step_time, stop, name):
+    """Every analog block on transistors. The divider leaves reset at WARM_UP. The reference rests at its
+    mean, which keeps the AC-coupled buffer settled, starts rising at shift (s), and is delayed by
+    CORE_STEP from step_time on."""
     logic = plan["logic"]
-    offset = reference_offset(plan)
-    shift = f"(v(tfirst)*1e-9 + {offset:.6e})"
-    stop = WARM_UP + 3 * RESET_RATIO / (plan["channel"] * 1e6) + (cycles + 3.5) * PERIOD
     probes = " ".join(f"v(g_d{bit})" for bit in range(3, -1, -1))
     return f"""
 .include "{kit.CIRCUITS / 'oscillator.spice'}"
 .include "{kit.CIRCUITS / 'divider.spice'}"
-* KLU gives the same edges within 0.1 ps in 0.6 of the time on this deck
-.option method=trap klu
-.param fref={REFERENCE} step={CORE_STEP}
+* KLU gives the same edges within 0.1 ps in 0.6 of the time on this deck, and xmu below 0.5
+* keeps the varactor model's cosh in range at the divider's release
+.option method=trap klu xmu=0.49
+.param fref={REFERENCE} shift={shift} tstep={step_time} step={CORE_STEP}
 
 * ---------------------------------------------------------------- supply and reference
 vsupply vdd 0 {{vdd}}
 vpower en 0 {{vdd}}
-bref refstep 0 v = {{vdd/2}} + 0.4*sin(2*pi*fref*(time - {shift} - step*(time > {shift} + {(CORE_STEP_CYCLE + 0.5) * PERIOD:.6e})))*(time > {shift})
+bref refstep 0 v = {{vdd/2}} + 0.4*sin(2*pi*fref*(time - shift - step*(time > tstep)))*(time > shift)
 rref refstep refin 50
-
-* ---------------------------------------------------------------- reference timing
-* armed once the divider output is low after its reset, seen at its first rising edge, and tfirst
-* follows time (1 V a ns) until then
-carmed armed 0 1p
-barmed 0 armed i = 0.1*((v(div) < {{vdd/4}} && time > {WARM_UP:.6e}) || v(armed) > 0.5)*(1.1 - v(armed))
-cseen seen 0 1p
-bseen 0 seen i = 0.1*((v(div) > {{vdd/2}} && v(armed) > 0.5) || v(seen) > 0.5)*(1.1 - v(seen))
-ctfirst tfirst 0 1p
-btfirst 0 tfirst i = 1e-3*(v(seen) < 0.5)
 
 * ---------------------------------------------------------------- blocks
 xbias vdd 0 en ib_pump ib_cml1 ib_cml2 ib_vco bias
@@ -310,25 +292,23 @@ xmixqn lo_qn 0 sky130_fd_pr__cap_mim_m3_1 {MIXER_LOAD}
 * ---------------------------------------------------------------- sequencer steps played by the bench
 vdivreset divreset_source 0 pwl(0 {{vdd}} {WARM_UP * 1e12:.1f}p {{vdd}} {WARM_UP * 1e12 + 100:.1f}p 0)
 rdivreset divreset_source divreset 500
-{logic_lines(logic, plan['folder'], f"{shift} + {RESET_RELEASE * PERIOD:.6e}")}
+{logic_lines(logic, plan['folder'], shift + RESET_RELEASE * PERIOD)}
+{filter_hold(plan['vctrl'], shift)}
 
-.ic v(xosc.ip)=1.0 v(xosc.in)=0.9 v(armed)=0 v(seen)=0 v(tfirst)=0 {preset(plan['vctrl'])}
+.ic v(xosc.ip)=1.0 v(xosc.in)=0.9 {preset(plan['vctrl'])}
 .tran 4p {stop * 1e12:.1f}p 0 8p
 .control
 run
-wrdata {name}.txt v(refdel) v(div) v(tap_p) i(vfilter) i(vsupply) {probes} v(tfirst)
+wrdata {name}.txt v(refdel) v(div) v(tap_p) i(vfilter) i(vsupply) {probes}
 .endc
 """
 
 
-def core_run(folder, plan, cycles, name="core"):
-    ngspice.simulate(folder, name, core_deck(plan, cycles, name), ALL_CELLS, timeout=5400)
-    table = ngspice.read_table(folder / f"{name}.txt", CORE_COLUMNS)
+def core_run(folder, plan, shift, step_time, stop, name):
+    ngspice.simulate(folder, name, core_deck(plan, shift, step_time, stop, name), ALL_CELLS, timeout=5400)
+    table = ngspice.read_table(folder / f"{name}.txt", 9)
     supply = kit.vdd()
     time = table[:, 0]
-    first = float(table[-1, -1]) * 1e-9
-    if not WARM_UP < first < time[-1]:
-        raise measure.MeasureError("the divider gave no rising edge after its reset")
     return {
         "time": time,
         "reference": measure.crossings(time, table[:, 1], supply / 2),
@@ -336,9 +316,20 @@ def core_run(folder, plan, cycles, name="core"):
         "oscillator": measure.crossings(time, table[:, 3], supply / 2),
         "current": table[:, 4],
         "supply": table[:, 5],
-        "bits": table[:, 6:10],
-        "first": first,
+        "bits": table[:, 6:],
     }
+
+
+def first_edge(run):
+    """The divider's first rising edge after its reset, and the oscillator's frequency before it."""
+    divider = run["divider"][run["divider"] > WARM_UP]
+    if divider.size == 0:
+        raise measure.MeasureError("the divider gave no rising edge after its reset")
+    # the divider loads the taps, so the frequency is read once it runs
+    running = run["oscillator"][(run["oscillator"] > WARM_UP + 1e-9) & (run["oscillator"] < divider[0])]
+    if running.size < 3:
+        raise measure.MeasureError("no oscillation between the divider's release and its first edge")
+    return divider[0], (running.size - 1) / (running[-1] - running[0])
 
 
 def expected_ratios(run, supply):
@@ -347,20 +338,32 @@ def expected_ratios(run, supply):
 
 
 def core_figures(folder, plan, cycles):
-    """One run of the whole core from rest: the oscillator settles with the divider in reset, the
-    reference starts from the divider's first edge, and the run goes on for cycles reference cycles."""
+    """A short run without the reference gives the whole core's frequency and first divider edge. vctrl
+    is trimmed to the channel, and the first edge moved by the phase that the trim takes off. The core
+    run then starts the reference so that its third delayed edge, the first that follows the
+    accumulator, meets the third divider edge, and delays the reference by CORE_STEP from cycle
+    CORE_STEP_CYCLE on."""
     started = cpu_seconds()
     supply = kit.vdd()
-    run = core_run(folder, plan, cycles)
-    shift = run["first"] + reference_offset(plan)
-    step_time = shift + (CORE_STEP_CYCLE + 0.5) * PERIOD
+    target = plan["channel"] * 1e6
 
-    # the oscillator between the divider's release and the reference's start, against the channel
-    free = run["oscillator"][(run["oscillator"] > WARM_UP) & (run["oscillator"] < shift)]
-    if free.size < 3:
-        raise measure.MeasureError("no oscillation between the divider's release and the reference")
-    frequency = (free.size - 1) / (free[-1] - free[0])
-    figures = {"cpu": cpu_seconds() - started, "core_frequency": frequency, "vctrl": plan["vctrl"]}
+    edge, frequency = first_edge(core_run(folder, plan, 1.0, 1.0, ALIGN_STOP, "core_align"))
+    slope = float(plan["curve"].deriv()(plan["vctrl"]))
+    trimmed = dict(plan, vctrl=plan["vctrl"] + (target - frequency) / slope)
+    predicted = edge - (target - frequency) / frequency * edge
+
+    # Two periods at the reset ratio follow the first divider edge, and the third delayed edge then
+    # carries the code of a cleared accumulator, about g.
+    meeting = predicted + 2 * RESET_RATIO / target
+    delay = float(np.interp(float(plan["logic"]["gain"]), np.arange(plan["delays"].size), plan["delays"]))
+    shift = meeting - delay - 2 * PERIOD
+    step_time = shift + (CORE_STEP_CYCLE + 0.5) * PERIOD
+    stop = shift + (cycles + 2.5) * PERIOD
+
+    run = core_run(folder, trimmed, shift, step_time, stop, "core")
+    actual, _ = first_edge(run)
+    figures = {"cpu": cpu_seconds() - started, "core_frequency": frequency, "vctrl": trimmed["vctrl"],
+               "frequency_error_ppm": (frequency / target - 1) * 1e6, "edge_error_ps": (actual - predicted) * 1e12}
     meeting = shift
 
     # count over the periods after the first aligned edge
@@ -389,7 +392,6 @@ def core_figures(folder, plan, cycles):
     # errors from the first edge that follows the accumulator, the third after the reference starts
     divider, phase = lock_measure.phase_errors(run["divider"], run["reference"], PERIOD)
     figures["errors_ps"] = phase[divider > shift + 1.5 * PERIOD] * 1e12
-    figures["frequency_error_ppm"] = (frequency / (plan["channel"] * 1e6) - 1) * 1e6
     figures["run"] = run
     return figures
 
@@ -574,7 +576,8 @@ def main():
         ngspice.emit("step_charge_fc", core["step_charge_fc"], "fC a cycle")
         ngspice.emit("power_mw", core["power_mw"], "mW, whole transistor core, schematic")
         ngspice.emit("core_start_error_ps", core["errors_ps"][0], "ps")
-        ngspice.emit("core_frequency_error_ppm", core["frequency_error_ppm"], "ppm before the reference starts")
+        ngspice.emit("core_frequency_error_ppm", core["frequency_error_ppm"], "ppm at the curve's vctrl, before the trim")
+        ngspice.emit("core_edge_error_ps", core["edge_error_ps"], "ps, first divider edge against its prediction")
         ngspice.emit("core_cpu_s", core["cpu"], "s")
         if not arguments.whole:
             gap = model_gaps(folder, plan, settled, core)
