@@ -695,7 +695,8 @@ class Plant:
         reference = start + period / 2 + blocks.dtc_curve[code]
         if blocks.dtc_jitter:
             reference += blocks.dtc_jitter * float(self.random.standard_normal())
-        threshold = blocks.flop_offset + blocks.trim_step * (trim - TRIM_MID) + offset
+        # offset adds to the time error that the flop sees, as a skew of its inputs would
+        threshold = blocks.flop_offset + blocks.trim_step * (trim - TRIM_MID) - offset
         up_current = blocks.pump_up[icode]
         down_current = blocks.pump_down[icode]
         headroom = 0.15
@@ -857,6 +858,7 @@ class Trace:
     code: np.ndarray
     gain: np.ndarray
     trim: np.ndarray
+    bow: np.ndarray
     vctrl: np.ndarray
     deviation: np.ndarray     # output phase against the channel (cycles)
     cpu: float                # process time a cycle (s)
@@ -871,7 +873,7 @@ def close_loop(blocks, logic, channel, band, icode, cycles, vctrl, seed=1, offse
     plant = Plant(blocks, vctrl=vctrl, seed=seed, band=band)
     target = channel * 1e6
     columns = {name: np.zeros(cycles) for name in ("sign", "wide", "error", "ratio", "code", "gain", "trim",
-                                                   "vctrl", "deviation")}
+                                                   "bow", "vctrl", "deviation")}
     sign = 0
     began = time.process_time()
     for cycle in range(cycles):
@@ -882,7 +884,7 @@ def close_loop(blocks, logic, channel, band, icode, cycles, vctrl, seed=1, offse
         sign = result.sign
         for name, value in (("sign", sign), ("wide", result.wide), ("error", result.error),
                             ("ratio", logic.ratio), ("code", logic.code), ("gain", logic.gain),
-                            ("trim", step_trim), ("vctrl", result.vctrl),
+                            ("trim", step_trim), ("bow", getattr(logic, "bow", 0)), ("vctrl", result.vctrl),
                             ("deviation", result.phase - target * result.time)):
             columns[name][cycle] = value
         logic.fall()

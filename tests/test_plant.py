@@ -134,8 +134,8 @@ def test_ratio_sets_the_period_after_its_divider_edge():
 # Sampling flop and window flop
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("trim, offset, sign", [(32, 0.0, 1), (52, 0.0, 0), (32, 20e-12, 0), (12, 0.0, 1),
-                                                (45, -20e-12, 1), (43, 0.0, 1), (46, 0.0, 0)])
+@pytest.mark.parametrize("trim, offset, sign", [(32, 0.0, 1), (52, 0.0, 0), (32, -20e-12, 0), (12, 0.0, 1),
+                                                (45, 20e-12, 1), (43, 0.0, 1), (46, 0.0, 0)])
 def test_sign_follows_the_error_against_trim_and_offset(trim, offset, sign):
     # The loop sits at +12.5 ps, and each trim code adds 1 ps to the flop's threshold
     table = blocks(pump_down=[0.0] + [210e-6] * 31, pump_up=[0.0] + [200e-6] * 31, flop_offset=0.5e-12)

@@ -5,13 +5,14 @@ import argparse
 import json
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 from numpy.polynomial import Polynomial
 from scipy.optimize import least_squares
 
-from natiq import dtc_measure, edge_model, kit, loop, measure, ngspice
+from natiq import dtc_measure, edge_model, kit, logic_model, loop, measure, ngspice
 from natiq import pump_measure as pm
 
 BANDS = list(range(16))
@@ -234,6 +235,49 @@ xfilter vdd 0 in out p1 p0 loop_filter
     return levels, taps
 
 
+# ---------------------------------------------------------------- flop threshold with mismatch
+FLOP_SWEEP = np.round(np.arange(-24e-12, 24.5e-12, 2e-12), 15)
+
+
+def flop_threshold(folder):
+    """Flop threshold at the schematic's mid trim and code 0, from a short sweep of divider edges."""
+    from natiq.benches import dtc
+    middle = 2 ** (trim_bits() - 1)
+    fall_offset, guide = dtc.timing(folder)
+    first = np.polyval(guide, 0)
+    schedule = dtc.Schedule()
+    for _ in range(dtc.SETTLE):
+        schedule.add(0, middle)
+    for offset in FLOP_SWEEP:
+        schedule.add(0, middle, div_time=first + offset)
+    schedule.add(0, middle)
+    wave = dtc._simulate(folder, "flop_sweep", schedule, fall_offset)
+    return dtc.flop_threshold(wave, schedule, middle)
+
+
+def flop_mismatch(folder, seeds):
+    """Flop threshold without mismatch and with each seed, at the present corner. Each seed's run
+    takes its own header, with the kit's mismatch section and the seed."""
+    import os
+    if os.environ.get("SIGNOFF_HEADER"):
+        raise ngspice.SimulationError("the mismatch runs write their own headers; unset SIGNOFF_HEADER")
+    folder = Path(folder)
+    (folder / "nominal").mkdir(parents=True, exist_ok=True)
+    nominal = flop_threshold(folder / "nominal")
+    thresholds = []
+    try:
+        for seed in seeds:
+            run = folder / f"seed_{seed}"
+            run.mkdir(parents=True, exist_ok=True)
+            header = run / "seed_header.spice"
+            header.write_text(kit.header_text(kit.corner(), seed))
+            os.environ["SIGNOFF_HEADER"] = str(header)
+            thresholds.append(flop_threshold(run))
+    finally:
+        os.environ.pop("SIGNOFF_HEADER", None)
+    return nominal, thresholds
+
+
 # ---------------------------------------------------------------- every block at the corner
 def tuning_table(oscillator):
     """Each band's fitted curve as powers of (vctrl - TUNING_CENTRE), and the span of its fit."""
@@ -282,46 +326,211 @@ def write_blocks(path, blocks, command):
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
 
-# ---------------------------------------------------------------- model
+# ---------------------------------------------------------------- pump codes from CAL
+def cal_codes(blocks, bias=0, seed=1):
+    """The pump code of every band as CAL sets it from two counts at presets 1 and 3. bias 0 takes a
+    seeded random count phase, +1 and -1 the phases that read Kvco one beat high or low."""
+    random = np.random.default_rng(seed)
+    low, high = blocks.preset_levels[0], blocks.preset_levels[2]
+    codes, gains = [], []
+    for band in BANDS:
+        counts = []
+        for level, lean in ((low, -bias), (high, bias)):
+            beats = (blocks.frequency(band, level)[0] / loop.COUNT_RATIO - loop.F_REF) * loop.COUNT_TIME
+            if lean > 0:
+                phase = (1.0 - beats % 1.0) % 1.0
+            elif lean < 0:
+                phase = 0.0
+            else:
+                phase = float(random.uniform())
+            counts.append(loop.counted_frequency(loop.beat_count(blocks.frequency(band, level)[0], phase=phase)))
+        code, kvco = loop.cal_pump_code(*counts)
+        codes.append(code)
+        gains.append(kvco)
+    return codes, gains
+
+
+def bandwidth_cases(blocks, channels=range(2390, 2496)):
+    """Bandwidth and phase margin over the channels with CAL's codes at a random count phase and at
+    both worst phases, each also with every code one step high."""
+    current = (np.asarray(blocks.pump_up) + np.asarray(blocks.pump_down)) / 2
+    cases = {}
+    for bias, name in ((0, "random"), (-1, "kvco_low"), (1, "kvco_high")):
+        codes, _ = cal_codes(blocks, bias)
+        for step in (0, 1):
+            result = loop.sweep(lambda band, vctrl: blocks.frequency(band, vctrl)[0], blocks.kvco, blocks.filter,
+                                current, channels=channels, vdd=blocks.vdd, codes=codes, code_offset=step)
+            cases[name + ("_code_high" if step else "")] = result
+    return cases
+
+
+# ---------------------------------------------------------------- fractional spur
+SPUR_CHANNEL = 2402
+SPUR_PERIOD = 48
+SPUR_PERIODS = 64
+SPUR_SETTLE = 12000
+FULL_SCALES = [1000e-12, 1025e-12, 1050e-12, 1065e-12, 1072e-12, 1078e-12, 1085e-12, 1091e-12, 1100e-12,
+               540e-12, 545e-12, 550e-12, 555e-12, 560e-12]
+CASES = kit.ROOT / "tests" / "cases"
+
+
+def scaled_curve(curve, full_scale):
+    """The curve stretched about its first code to the given full scale, its shape kept."""
+    curve = np.asarray(curve, dtype=float)
+    return curve[0] + (curve - curve[0]) * full_scale / (curve[-1] - curve[0])
+
+
+def load_case(name):
+    path = CASES / name
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"cannot read the case {path}: {error}") from error
+    if not isinstance(data, dict):
+        raise measure.MeasureError(f"{path} does not hold a table")
+    return data
+
+
+def bowed_curve(curve, channel, peak):
+    """The curve plus a parabola of the given peak over the codes that one VCO period spans, zero
+    at both ends of that span and outside it."""
+    curve = np.asarray(curve, dtype=float)
+    codes = np.arange(curve.size)
+    span = (1 / (channel * 1e6)) / ((curve[-1] - curve[0]) / (curve.size - 1))
+    share = np.clip(codes / span, 0.0, 1.0)
+    return curve + 4 * peak * share * (1 - share)
+
+
+def worst_flop_offset(data):
+    """The seeds' largest departure of the flop threshold from its nominal, with its sign."""
+    try:
+        nominal = float(data["nominal"])
+        seeds = np.asarray(data["thresholds"], dtype=float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise measure.MeasureError(f"the flop mismatch case is garbled: {error}") from error
+    if seeds.ndim != 1 or seeds.size == 0 or not np.all(np.isfinite(seeds)) or not np.isfinite(nominal):
+        raise measure.MeasureError("the flop mismatch case holds no finite thresholds")
+    departures = seeds - nominal
+    return float(departures[np.argmax(np.abs(departures))])
+
+
+def spur_case(blocks, codes, channel=SPUR_CHANNEL, settle=SPUR_SETTLE, seed=1):
+    """Output spur (dBc) at the channel after the logic's loops have run for settle cycles, and the trace."""
+    band, vctrl = edge_model.lock_point(blocks, channel)
+    lsb = (blocks.dtc_curve[-1] - blocks.dtc_curve[0]) / (edge_model.DTC_CODES - 1)
+    settings = logic_model.Settings(channel=channel,
+                                    gain_preset=logic_model.gain_preset_word(1 / (channel * 1e6 * lsb)))
+    logic = logic_model.LoopLogic(settings)
+    cycles = settle + SPUR_PERIOD * SPUR_PERIODS + 1
+    trace = edge_model.close_loop(blocks, logic, channel, band, codes[band], cycles, vctrl, seed=seed)
+    return edge_model.spur_dbc(trace.deviation, SPUR_PERIOD, SPUR_PERIODS), trace
+
+
+def converged(trace, cycles=SPUR_PERIOD * SPUR_PERIODS):
+    """Gain (LSBs) and bow (LSBs) over the measured cycles, with their drift over them."""
+    gain = trace.gain[-cycles:] / (logic_model.MODULUS * 2**16)
+    bow = trace.bow[-cycles:] / 2**16
+    return {"gain": float(gain[-1]), "gain_drift": float(np.ptp(gain)), "bow": float(bow[-1]),
+            "bow_drift": float(np.ptp(bow)), "trim": int(trace.trim[-1]),
+            "sign": float(np.mean(trace.sign[-cycles:]))}
+
+
+def spur_cases(blocks, codes, offset):
+    """The corner's curve, the full-scale sweeps and the bow case, each with the worst flop offset."""
+    skewed = replace(blocks, flop_offset=blocks.flop_offset + offset)
+    bow = load_case("dtc_bow.json")
+    peak = float(bow["peak_ps"]) * 1e-12
+    cases = {"curve": skewed.dtc_curve,
+             "bow": bowed_curve(skewed.dtc_curve, SPUR_CHANNEL, peak)}
+    for full_scale in FULL_SCALES:
+        cases[f"fs{full_scale * 1e12:.0f}"] = scaled_curve(skewed.dtc_curve, full_scale)
+    results = {}
+    for name, curve in cases.items():
+        results[name] = spur_case(replace(skewed, dtc_curve=list(curve)), codes)
+    return results
+
+
+# ---------------------------------------------------------------- model bench
 def run(folder, channel, hop):
-    from natiq.benches import vco
-    supply = kit.vdd()
-    oscillator = vco.characterise(folder, BANDS, [0.35, supply / 2, 1.45], name="bands")
-    curves = {band: oscillator["results"][band]["curve"] for band in BANDS}
-    kvco = np.array([oscillator["kvco"][band] for band in BANDS])
+    failures = []
+    blocks, extra = corner_blocks(folder, jitter=False)
+    try:
+        blocks = replace(blocks, dtc_jitter=dtc_jitter(folder), source=f"schematic benches at {blocks.corner}")
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        failures.append(f"DTC edge jitter: {error}")
+    oscillator = extra["oscillator"]
+    ngspice.emit("resistor_factor", extra["resistor_factor"])
+    ngspice.emit("capacitor_factor", extra["capacitor_factor"])
+    ngspice.emit("varactor_pf", blocks.varactor * 1e12, "pF")
+    ngspice.emit("pump_ua_code16", (blocks.pump_up[16] + blocks.pump_down[16]) / 2 * 1e6, "uA")
+    ngspice.emit("pump_mismatch_code16_pct", 200 * (blocks.pump_up[16] - blocks.pump_down[16])
+                 / (blocks.pump_up[16] + blocks.pump_down[16]), "%, up over down, mid-rail")
+    ngspice.emit("reset_ps", blocks.reset * 1e12, "ps, detector and pump at code 16, schematic")
+    ngspice.emit("window_ns", min(blocks.window) * 1e9, "ns, lead that sets wide, schematic")
+    ngspice.emit("flop_offset_ps", blocks.flop_offset * 1e12, "ps, at mid trim, schematic")
+    ngspice.emit("dtc_jitter_fs", blocks.dtc_jitter * 1e15, "fs rms, model estimate from .noise")
 
-    frequency, response = filter_response(folder)
-    corner_filter, factors = fitted_filter(frequency, response)
-    corner_filter = corner_filter.loaded(oscillator["capacitance"])
-    nominal = FILTER_NOMINAL.loaded(oscillator["capacitance"])
-    currents, measured = pump_currents(folder)
+    # bandwidth and phase margin with CAL's codes
+    cases = bandwidth_cases(blocks)
+    for name, result in cases.items():
+        ngspice.emit(f"bandwidth_min_{name}_mhz", result.bandwidth_low / 1e6, "MHz, model")
+        ngspice.emit(f"bandwidth_max_{name}_mhz", result.bandwidth_high / 1e6, "MHz, model")
+        ngspice.emit(f"phase_margin_{name}_deg", result.phase_margin_min, "deg, model")
+    ngspice.emit("bandwidth_min_mhz", min(r.bandwidth_low for r in cases.values()) / 1e6,
+                 "MHz, model, CAL's codes at every count phase and one code high")
+    ngspice.emit("bandwidth_max_mhz", max(r.bandwidth_high for r in cases.values()) / 1e6,
+                 "MHz, model, CAL's codes at every count phase and one code high")
+    ngspice.emit("phase_margin_deg", min(r.phase_margin_min for r in cases.values()),
+                 "deg, model, CAL's codes at every count phase and one code high")
 
-    result = loop.sweep(lambda band, v: float(curves[band](v)), kvco, corner_filter, currents,
-                        vdd=supply, nominal_filter=nominal)
-    ngspice.emit("resistor_factor", factors[0])
-    ngspice.emit("capacitor_factor", factors[1])
-    ngspice.emit("varactor_pf", oscillator["capacitance"] * 1e12, "pF")
-    ngspice.emit("pump_ua_code16", measured[PUMP_CODES.index(16)] * 1e6, "uA")
-    ngspice.emit("bandwidth_min_mhz", result.bandwidth_low / 1e6, "MHz, model")
-    ngspice.emit("bandwidth_max_mhz", result.bandwidth_high / 1e6, "MHz, model")
-    ngspice.emit("phase_margin_deg", result.phase_margin_min, "deg, model")
+    # fractional spur at 2402 MHz
+    if not failures:
+        codes, _ = cal_codes(blocks)
+        offset = worst_flop_offset(load_case("flop_mismatch.json"))
+        ngspice.emit("flop_mismatch_offset_ps", offset * 1e12, "ps, worst seed against nominal, schematic")
+        results = spur_cases(blocks, codes, offset)
+        for name, (spur, trace) in results.items():
+            state = converged(trace)
+            ngspice.emit(f"frac_spur_{name}_dbc", spur, "dBc, model")
+            ngspice.emit(f"frac_gain_{name}_lsb", state["gain"], f"LSB, drift {state['gain_drift']:.4f} over the "
+                         f"measured cycles, bow {state['bow']:.3f} LSB, trim {state['trim']}, sign {state['sign']:.2f}")
+        ngspice.emit("frac_spur_dbc", max(spur for spur, _ in results.values()),
+                     "dBc, model, worst of the corner's curve, its full-scale sweeps and the 10 ps bow")
+        cpu = np.mean([trace.cpu for _, trace in results.values()])
+        ngspice.emit("model_cpu_us_per_cycle", cpu * 1e6, "us of CPU a reference cycle, logic and plant")
+    if failures:
+        raise ngspice.SimulationError("; ".join(failures))
 
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m natiq.benches.model",
                                      description="block figures of the present corner for the edge model")
-    parser.add_argument("--write-blocks", metavar="PATH", required=True, help="JSON file to write")
+    parser.add_argument("--write-blocks", metavar="PATH", help="JSON file of the Blocks table to write")
     parser.add_argument("--no-jitter", action="store_true", help="leave the DTC edge jitter at zero")
+    parser.add_argument("--write-flop-mismatch", metavar="PATH",
+                        help="JSON file of the flop threshold with each mismatch seed")
+    parser.add_argument("--seeds", type=int, default=10, help="mismatch seeds, 1 to N")
     arguments = parser.parse_args()
-    command = f"CORNER={kit.corner_name()} python3 -m natiq.benches.model --write-blocks {arguments.write_blocks}"
-    if arguments.no_jitter:
-        command += " --no-jitter"
-    folder = ngspice.run_folder("blocks")
+    if not (arguments.write_blocks or arguments.write_flop_mismatch):
+        parser.error("nothing to write")
+    corner = kit.corner_name()
     try:
-        blocks, _ = corner_blocks(folder, jitter=not arguments.no_jitter)
+        if arguments.write_blocks:
+            command = f"CORNER={corner} python3 -m natiq.benches.model --write-blocks {arguments.write_blocks}"
+            if arguments.no_jitter:
+                command += " --no-jitter"
+            blocks, _ = corner_blocks(ngspice.run_folder("blocks"), jitter=not arguments.no_jitter)
+            write_blocks(arguments.write_blocks, blocks, command)
+        if arguments.write_flop_mismatch:
+            seeds = list(range(1, arguments.seeds + 1))
+            nominal, thresholds = flop_mismatch(ngspice.run_folder("flop_mismatch"), seeds)
+            data = {"generator": f"CORNER={corner} python3 -m natiq.benches.model --write-flop-mismatch "
+                                 f"{arguments.write_flop_mismatch} --seeds {arguments.seeds} (DTC schematic, "
+                                 f"code 0, mid trim, the kit's mismatch section)",
+                    "corner": corner, "seeds": seeds, "nominal": nominal, "thresholds": thresholds}
+            Path(arguments.write_flop_mismatch).write_text(json.dumps(data, indent=1) + "\n")
     except (ngspice.SimulationError, measure.MeasureError, edge_model.ModelError) as error:
         sys.exit(f"model: {error}")
-    write_blocks(arguments.write_blocks, blocks, command)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,161 @@
+# ---------------------------------------------------------------------------
+# tests/test_spur.py  fractional spur measurement and its cases
+# ---------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+from scipy.special import jv
+
+from natiq import edge_model as em
+from natiq import logic_model, loop
+from natiq.benches import model
+from test_plant import LSB, blocks
+
+CHANNEL = 2402
+VCO_PERIOD = 1 / (CHANNEL * 1e6)
+
+
+def tone_phase(amplitude, harmonic=1, phase=0.0, periods=70):
+    """Output phase in cycles with a sinusoidal phase modulation of the given peak (rad)."""
+    n = np.arange(48 * periods)
+    return amplitude / (2 * np.pi) * np.cos(2 * np.pi * harmonic * n / 48 + phase)
+
+
+# ---------------------------------------------------------------------------
+# Tone and spur
+# ---------------------------------------------------------------------------
+
+def test_tone_amplitude_of_a_sawtooth():
+    # The fundamental of a sawtooth of peak-to-peak A is A / pi
+    saw = np.tile(np.arange(48) / 48, 10)
+    assert em.tone_amplitude(saw, 48, 10) == pytest.approx(1 / np.pi, rel=2e-3)
+    assert em.tone_amplitude(saw, 48, 10, harmonic=2) == pytest.approx(1 / (2 * np.pi), rel=5e-3)
+
+
+@pytest.mark.parametrize("amplitude", [0.01, 0.002])
+def test_spur_of_a_known_phase_modulation(amplitude):
+    ramp = 0.37 * np.arange(48 * 70)
+    assert em.spur_dbc(tone_phase(amplitude) + ramp, 48) == pytest.approx(20 * np.log10(amplitude / 2), abs=0.01)
+
+
+def test_spur_takes_the_largest_harmonic():
+    phase = tone_phase(0.001) + tone_phase(0.004, harmonic=3)
+    assert em.spur_dbc(phase, 48) == pytest.approx(20 * np.log10(0.002), abs=0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_spur_takes_the_larger_sideband(sign):
+    # Two tones in quadrature leave unequal sidebands. Negating the phase mirrors them.
+    a, b, shift = 0.3, 0.2, math.pi / 2
+    phase = sign * (tone_phase(a) + tone_phase(b, harmonic=2, phase=shift))
+
+    def sideband(k):
+        return abs(sum(1j ** (k - 2 * m) * jv(k - 2 * m, a) * 1j ** m * jv(m, b) * np.exp(1j * m * shift)
+                       for m in range(-8, 9)))
+
+    carrier = abs(sum(1j ** (-2 * m) * jv(-2 * m, a) * 1j ** m * jv(m, b) * np.exp(1j * m * shift)
+                      for m in range(-8, 9)))
+    larger = max(sideband(1), sideband(-1), sideband(2), sideband(-2))
+    assert sideband(1) != pytest.approx(sideband(-1), rel=0.05)
+    assert em.spur_dbc(phase, 48) == pytest.approx(20 * np.log10(larger / carrier), abs=0.02)
+
+
+def test_garbled_records_raise():
+    with pytest.raises(em.ModelError):
+        em.spur_dbc(tone_phase(0.01, periods=64), 48)
+    with pytest.raises(em.ModelError):
+        em.spur_dbc(np.append(tone_phase(0.01), np.nan), 48)
+    with pytest.raises(em.ModelError):
+        em.spur_dbc(tone_phase(0.01), 47.5)
+    with pytest.raises(em.ModelError):
+        em.tone_amplitude([], 48)
+
+
+# ---------------------------------------------------------------------------
+# Gain error and bow at 2402 MHz
+# ---------------------------------------------------------------------------
+
+def pfd_error(gain_error, bow=0.0):
+    """DTC delay minus the one each edge needs, with the logic's arithmetic and a linear DTC."""
+    gain = VCO_PERIOD / LSB
+    residue, _ = em.accumulator(128, 6144, 0, 48 * 64)
+    codes = em.dtc_codes(residue, 6144, gain * (1 + gain_error))
+    fraction = residue / 6144
+    return codes * LSB + 4 * bow * fraction * (1 - fraction) - VCO_PERIOD * (1 - fraction)
+
+
+@pytest.mark.parametrize("gain_error", [0.005, -0.005])
+def test_half_a_percent_of_gain_error_at_the_pfd(gain_error):
+    # 0.5% of a 416 ps sawtooth, over pi
+    assert em.tone_amplitude(pfd_error(gain_error), 48, 64) == pytest.approx(0.66e-12, abs=0.02e-12)
+
+
+def test_ten_ps_bow_at_the_pfd():
+    assert em.tone_amplitude(pfd_error(0.0, bow=10e-12), 48, 64) == pytest.approx(4.05e-12, abs=0.05e-12)
+
+
+def test_gain_error_reaches_the_output_through_the_loop():
+    table = blocks()
+    band, vctrl = em.lock_point(table, CHANNEL)
+    frequency, slope = table.frequency(band, vctrl)
+    assert frequency == pytest.approx(CHANNEL * 1e6)
+    closed = loop.Loop(table.filter, 200e-6, slope, CHANNEL / 96).closed_loop(2e6)
+    expected = 20 * np.log10(np.pi * CHANNEL * 1e6 * 0.6626e-12 * closed)
+    for gain_error, spur in ((0.005, expected), (0.0, -90)):
+        settings = logic_model.Settings(channel=CHANNEL, lms_enable=False, offset_enable=False,
+                                        gain_preset=logic_model.gain_preset_word(VCO_PERIOD / LSB * (1 + gain_error)))
+        trace = em.close_loop(table, logic_model.LoopLogic(settings), CHANNEL, band, 16, 4000, vctrl)
+        if gain_error:
+            assert em.spur_dbc(trace.deviation, 48) == pytest.approx(spur, abs=0.3)
+        else:
+            assert em.spur_dbc(trace.deviation, 48) < spur
+
+
+# ---------------------------------------------------------------------------
+# Bench cases
+# ---------------------------------------------------------------------------
+
+def test_scaled_curve_keeps_its_shape():
+    curve = 600e-12 + LSB * np.arange(128) + 2e-12 * np.sin(np.arange(128) / 9)
+    scaled = model.scaled_curve(curve, 1050e-12)
+    assert scaled[0] == curve[0]
+    assert scaled[-1] - scaled[0] == pytest.approx(1050e-12, abs=1e-18)
+    share = (scaled - scaled[0]) / (curve - curve[0] + 1e-30)
+    assert np.allclose(share[1:], 1050e-12 / (curve[-1] - curve[0]))
+
+
+def test_bowed_curve_peaks_over_one_period():
+    curve = 600e-12 + LSB * np.arange(128)
+    bowed = model.bowed_curve(curve, CHANNEL, 10e-12)
+    span = VCO_PERIOD / LSB
+    middle = int(round(span / 2))
+    assert (bowed - curve)[middle] == pytest.approx(10e-12, abs=0.01e-12)
+    assert (bowed - curve)[0] == 0 and np.all((bowed - curve)[int(span) + 1:] == 0)
+
+
+@pytest.mark.parametrize("thresholds, worst", [([1e-12, -3e-12, 2e-12], -4e-12), ([0.0, 5e-12, 2e-12], 4e-12)])
+def test_worst_flop_offset_in_either_direction(thresholds, worst):
+    data = {"nominal": 1e-12, "thresholds": thresholds}
+    assert model.worst_flop_offset(data) == pytest.approx(worst, abs=1e-18)
+    assert model.worst_flop_offset({"nominal": 1e-12, "thresholds": thresholds[::-1]}) == pytest.approx(worst, abs=1e-18)
+
+
+def test_garbled_flop_case_raises():
+    for data in ({"thresholds": [1e-12]}, {"nominal": 0.0, "thresholds": []},
+                 {"nominal": 0.0, "thresholds": [math.nan]}, {"nominal": "x", "thresholds": [1e-12]}):
+        with pytest.raises(model.measure.MeasureError):
+            model.worst_flop_offset(data)
+
+
+def test_cal_codes_from_counts():
+    # 80 MHz/V between presets 0.6 and 1.2 V is the design product at code 16
+    table = blocks()
+    codes, gains = model.cal_codes(table)
+    assert codes == [16] * 16
+    assert np.allclose(gains, 80e6, rtol=0.05)
+    low, _ = model.cal_codes(table, bias=-1)
+    high, _ = model.cal_codes(table, bias=1)
+    assert min(low) >= 16 >= max(high)
+    steep = blocks(tuning=[[2330e6 + 20e6 * band, 160e6] for band in range(16)])
+    assert model.cal_codes(steep)[0] == [8] * 16
