@@ -889,3 +889,72 @@ def close_loop(blocks, logic, channel, band, icode, cycles, vctrl, seed=1, offse
             columns[name][cycle] = value
         logic.fall()
     return Trace(cpu=(time.process_time() - began) / cycles, **columns)
+
+
+def settling_time(phase, period, target, start, window=1e-6, tolerance=1e3, hold=10e-6):
+    """Time from sample start until the mean frequency over every window ending later lies within
+    tolerance (Hz) of target, from the output phase (cycles) sampled every period (s). The record
+    must hold that state for hold seconds after it is reached."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or not np.all(np.isfinite(phase)):
+        raise ModelError("the phase record must be finite")
+    span = window / period
+    if abs(span - round(span)) > 1e-6 or span < 1:
+        raise ModelError(f"the window must be a whole number of samples, not {span:g}")
+    span = int(round(span))
+    if not 0 <= start < phase.size - span:
+        raise ModelError("the start leaves no whole window in the record")
+    means = (phase[start + span:] - phase[start:-span]) / window - target
+    outside = np.nonzero(np.abs(means) > tolerance)[0]
+    settled = 0 if outside.size == 0 else int(outside[-1]) + 1
+    ending = settled + span
+    if (phase.size - 1 - (start + ending)) * period < hold:
+        raise ModelError(f"the frequency has not stayed within {tolerance:g} Hz for {hold * 1e6:g} us "
+                         "by the end of the record")
+    return ending * period
+
+
+# ---------------------------------------------------------------------------
+# The whole logic around the plant
+# ---------------------------------------------------------------------------
+
+def write_bus(address, data):
+    """An APB-style write, as the register block sees it on one rising edge."""
+    return (1, 1, 1, address, data)
+
+
+class LogicRun:
+    """The whole logic's golden model around the plant, one reference cycle a step. Band, pump
+    code and preset follow the rising edge and are taken over the whole cycle."""
+
+    def __init__(self, blocks, logic, seed=1, vctrl=None):
+        self.logic = logic
+        self.plant = Plant(blocks, vctrl=vctrl, seed=seed, band=int(logic.band))
+        self.sign = self.wide = 0
+        self.cycle = 0
+        self.names = ("state", "phase", "time", "band", "icode", "preset", "sign", "wide", "error", "vctrl")
+        self.record = {name: [] for name in self.names}
+
+    def step(self, bus=None):
+        logic = self.logic
+        if bus:
+            logic.rise(self.sign, self.wide, bus)
+        else:
+            logic.rise(self.sign, self.wide)
+        result = self.plant.cycle(int(logic.band), int(logic.ratio), int(logic.code), int(logic.icode),
+                                  int(logic.preset), int(logic.trim), restart=bool(logic.divider_restart))
+        self.sign, self.wide = result.sign, result.wide
+        for name, value in zip(self.names, (logic.state, result.phase, result.time, logic.band, logic.icode,
+                                            logic.preset, result.sign, result.wide, result.error, result.vctrl)):
+            self.record[name].append(value)
+        logic.fall()
+        self.cycle += 1
+        return result
+
+    def run_until(self, done, limit):
+        """Steps until done(self) holds, at most limit cycles; False when the limit ran out."""
+        for _ in range(limit):
+            self.step()
+            if done(self):
+                return True
+        return False

@@ -148,14 +148,47 @@ def test_garbled_flop_case_raises():
             model.worst_flop_offset(data)
 
 
+def test_logic_pump_code_holds_the_design_product():
+    # 80 MHz/V over 0.6 V is 45.7 beats in 20 us against 21, and the design product at code 16
+    assert model.logic_pump_code(300, 346) == 16
+    assert model.logic_pump_code(300, 323) == 32 - 1
+    assert model.logic_pump_code(300, 392) == 8
+    assert model.logic_pump_code(300, 392) < model.logic_pump_code(300, 346) < model.logic_pump_code(300, 330)
+
+
 def test_cal_codes_from_counts():
-    # 80 MHz/V between presets 0.6 and 1.2 V is the design product at code 16
     table = blocks()
-    codes, gains = model.cal_codes(table)
-    assert codes == [16] * 16
-    assert np.allclose(gains, 80e6, rtol=0.05)
-    low, _ = model.cal_codes(table, bias=-1)
-    high, _ = model.cal_codes(table, bias=1)
+    assert model.cal_codes(table) == [16] * 16
+    low = model.cal_codes(table, bias=-1)
+    high = model.cal_codes(table, bias=1)
     assert min(low) >= 16 >= max(high)
+    assert low != high
     steep = blocks(tuning=[[2330e6 + 20e6 * band, 160e6] for band in range(16)])
-    assert model.cal_codes(steep)[0] == [8] * 16
+    assert model.cal_codes(steep) == [8] * 16
+
+
+# ---------------------------------------------------------------------------
+# Hop settling
+# ---------------------------------------------------------------------------
+
+def decaying(offset, tau=2e-6, before=300, length=6000):
+    """Phase in cycles of a frequency error offset e^(-t/tau) from sample before on, 2480 MHz."""
+    time = (np.arange(length) - before) / 96e6
+    error = offset * tau * (1 - np.exp(-np.maximum(time, 0) / tau))
+    return 2480e6 * time + error
+
+
+@pytest.mark.parametrize("offset", [1e6, -1e6])
+def test_settling_of_a_decaying_frequency_error(offset):
+    # The 1 us mean is 1 kHz when tau (e^(1/tau) - 1) e^(-t/tau) = 1e-3 us, at 14.34 us for tau = 2 us
+    assert em.settling_time(decaying(offset), 1 / 96e6, 2480e6, 300) == pytest.approx(14.34e-6, abs=0.02e-6)
+    assert em.settling_time(decaying(offset / 2), 1 / 96e6, 2480e6, 300) == pytest.approx(12.95e-6, abs=0.02e-6)
+
+
+def test_settling_refuses_a_short_or_garbled_record():
+    with pytest.raises(em.ModelError):
+        em.settling_time(decaying(1e6, length=2000), 1 / 96e6, 2480e6, 300)
+    with pytest.raises(em.ModelError):
+        em.settling_time(np.append(decaying(1e6), np.nan), 1 / 96e6, 2480e6, 300)
+    with pytest.raises(em.ModelError):
+        em.settling_time(decaying(1e6), 1 / 95.5e6, 2480e6, 300)

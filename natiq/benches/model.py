@@ -327,41 +327,101 @@ def write_blocks(path, blocks, command):
 
 
 # ---------------------------------------------------------------- pump codes from CAL
+def logic_pump_code(low, high):
+    """The pump code that the logic's calibration takes for two beat counts, stepped through the
+    golden model's code search."""
+    calibration = logic_model.Calibration()
+    slope = logic_model.wrap(high - low, 12)
+    first = logic_model.wrap(slope << 3, 17)
+    calibration.phase, calibration.band = calibration.CODE, 0
+    calibration.slope_held, calibration.trial, calibration.product, calibration.best = slope, 1, first, 1
+    calibration.best_error = abs(first - logic_model.PRODUCT)
+    for _ in range(30):
+        calibration.rise(False, False, 0)
+    return calibration.icode[0]
+
+
 def cal_codes(blocks, bias=0, seed=1):
-    """The pump code of every band as CAL sets it from two counts at presets 1 and 3. bias 0 takes a
+    """The pump code of every band from 20 us beat counts at presets 1 and 3. bias 0 takes a
     seeded random count phase, +1 and -1 the phases that read Kvco one beat high or low."""
     random = np.random.default_rng(seed)
     low, high = blocks.preset_levels[0], blocks.preset_levels[2]
-    codes, gains = [], []
+    codes = []
     for band in BANDS:
         counts = []
         for level, lean in ((low, -bias), (high, bias)):
-            beats = (blocks.frequency(band, level)[0] / loop.COUNT_RATIO - loop.F_REF) * loop.COUNT_TIME
+            frequency = blocks.frequency(band, level)[0]
+            beats = (frequency / loop.COUNT_RATIO - loop.F_REF) * loop.COUNT_TIME
             if lean > 0:
                 phase = (1.0 - beats % 1.0) % 1.0
             elif lean < 0:
                 phase = 0.0
             else:
                 phase = float(random.uniform())
-            counts.append(loop.counted_frequency(loop.beat_count(blocks.frequency(band, level)[0], phase=phase)))
-        code, kvco = loop.cal_pump_code(*counts)
-        codes.append(code)
-        gains.append(kvco)
-    return codes, gains
+            counts.append(loop.beat_count(frequency, phase=phase))
+        codes.append(logic_pump_code(*counts))
+    return codes
 
 
-def bandwidth_cases(blocks, channels=range(2390, 2496)):
-    """Bandwidth and phase margin over the channels with CAL's codes at a random count phase and at
-    both worst phases, each also with every code one step high."""
+def bandwidth_cases(blocks, table_codes=None, channels=range(2390, 2496)):
+    """Bandwidth and phase margin over the channels with CAL's codes, from the cold start's table
+    where given, and at both worst count phases, each also with every code one step high."""
     current = (np.asarray(blocks.pump_up) + np.asarray(blocks.pump_down)) / 2
+    tables = {"cal": table_codes if table_codes is not None else cal_codes(blocks),
+              "kvco_low": cal_codes(blocks, -1), "kvco_high": cal_codes(blocks, 1)}
     cases = {}
-    for bias, name in ((0, "random"), (-1, "kvco_low"), (1, "kvco_high")):
-        codes, _ = cal_codes(blocks, bias)
+    for name, codes in tables.items():
         for step in (0, 1):
             result = loop.sweep(lambda band, vctrl: blocks.frequency(band, vctrl)[0], blocks.kvco, blocks.filter,
                                 current, channels=channels, vdd=blocks.vdd, codes=codes, code_offset=step)
             cases[name + ("_code_high" if step else "")] = result
     return cases
+
+
+# ---------------------------------------------------------------- hop
+HOP_FROM = 2402
+HOP_TO = 2480
+START_LIMIT = 200000
+LOCKED_HOLD = 3000
+HOP_CYCLES = 96 * 60
+
+
+def cold_start(blocks, channel):
+    """The whole logic from reset around the plant: gain preset, channel and enable written, then
+    run to LOCKED and on for LOCKED_HOLD cycles."""
+    logic = logic_model.Logic()
+    run = edge_model.LogicRun(blocks, logic)
+    lsb = (blocks.dtc_curve[-1] - blocks.dtc_curve[0]) / (edge_model.DTC_CODES - 1)
+    run.step(edge_model.write_bus(logic_model.GAIN, logic_model.gain_preset_word(1 / (channel * 1e6 * lsb))))
+    run.step(edge_model.write_bus(logic_model.CHANNEL, channel))
+    run.step(edge_model.write_bus(logic_model.CTRL, 7))
+    if not run.run_until(lambda step: step.logic.state in (logic_model.LOCKED, logic_model.FAIL), START_LIMIT):
+        raise measure.MeasureError(f"no lock at {channel} MHz within {START_LIMIT} cycles")
+    if logic.state == logic_model.FAIL:
+        raise measure.MeasureError(f"the logic failed at {channel} MHz ({logic_model.CAUSES[logic.sequencer.cause]})")
+    locked_at = run.cycle
+    run.run_until(lambda step: False, LOCKED_HOLD)
+    return run, locked_at
+
+
+def hop(run, channel):
+    """Hop time (s) from the channel write until the 1 us mean frequency stays within 1 kHz."""
+    written = run.cycle
+    run.step(edge_model.write_bus(logic_model.CHANNEL, channel))
+    run.run_until(lambda step: False, HOP_CYCLES)
+    states = np.array(run.record["state"][written + 1:])
+    if states[-1] != logic_model.LOCKED or np.all(states == logic_model.LOCKED):
+        raise measure.MeasureError(f"the logic ends the hop in {logic_model.STATES[states[-1]]}")
+    left = int(np.argmax(states != logic_model.LOCKED))
+    locked = (left + int(np.argmax(states[left:] == logic_model.LOCKED)) + 1) / loop.F_REF
+    time = edge_model.settling_time(run.record["phase"], 1 / loop.F_REF, channel * 1e6, written, hold=20e-6)
+    return time, locked
+
+
+def frequency_floor(run, channel, cycles=96 * 20):
+    """Largest 1 us mean frequency error (Hz) over the last cycles."""
+    phase = np.asarray(run.record["phase"][-(cycles + 96):])
+    return float(np.max(np.abs((phase[96:] - phase[:-96]) * 1e6 - channel * 1e6)))
 
 
 # ---------------------------------------------------------------- fractional spur
@@ -451,14 +511,15 @@ def spur_cases(blocks, codes, offset):
 
 
 # ---------------------------------------------------------------- model bench
-def run(folder, channel, hop):
+def run(folder, channel, hop_channel):
+    import copy
     failures = []
     blocks, extra = corner_blocks(folder, jitter=False)
     try:
-        blocks = replace(blocks, dtc_jitter=dtc_jitter(folder), source=f"schematic benches at {blocks.corner}")
+        noisy = replace(blocks, dtc_jitter=dtc_jitter(folder), source=f"schematic benches at {blocks.corner}")
     except (ngspice.SimulationError, measure.MeasureError) as error:
         failures.append(f"DTC edge jitter: {error}")
-    oscillator = extra["oscillator"]
+        noisy = None
     ngspice.emit("resistor_factor", extra["resistor_factor"])
     ngspice.emit("capacitor_factor", extra["capacitor_factor"])
     ngspice.emit("varactor_pf", blocks.varactor * 1e12, "pF")
@@ -468,27 +529,47 @@ def run(folder, channel, hop):
     ngspice.emit("reset_ps", blocks.reset * 1e12, "ps, detector and pump at code 16, schematic")
     ngspice.emit("window_ns", min(blocks.window) * 1e9, "ns, lead that sets wide, schematic")
     ngspice.emit("flop_offset_ps", blocks.flop_offset * 1e12, "ps, at mid trim, schematic")
-    ngspice.emit("dtc_jitter_fs", blocks.dtc_jitter * 1e15, "fs rms, model estimate from .noise")
+    if noisy:
+        ngspice.emit("dtc_jitter_fs", noisy.dtc_jitter * 1e15, "fs rms, model estimate from .noise")
+
+    # cold start and hop, noiseless; the same hop again with the DTC's jitter
+    try:
+        started, locked_at = cold_start(blocks, HOP_FROM)
+        ngspice.emit("cold_start_us", locked_at / loop.F_REF * 1e6, f"us to LOCKED at {HOP_FROM} MHz, model")
+        table = list(started.logic.calibration.icode)
+        ngspice.emit("cal_codes", float("".join(f"{code:02d}" for code in table[::5])),
+                     "pump codes of bands 0, 5, 10 and 15 from CAL, model")
+        branch = copy.deepcopy(started)
+        hop_time, relocked = hop(started, hop_channel)
+        ngspice.emit("hop_locked_us", relocked * 1e6, f"us from the write of {hop_channel} MHz to LOCKED, model")
+        ngspice.emit("hop_us", hop_time * 1e6, "us to a 1 us mean within 1 kHz, model, noiseless")
+        if noisy:
+            branch.plant.blocks = noisy
+            branch.step(edge_model.write_bus(logic_model.CHANNEL, hop_channel))
+            branch.run_until(lambda step: False, HOP_CYCLES)
+            ngspice.emit("hop_noise_khz", frequency_floor(branch, hop_channel) / 1e3,
+                         "kHz, largest 1 us mean error over the last 20 us with the DTC jitter, model")
+    except (measure.MeasureError, edge_model.ModelError) as error:
+        failures.append(f"hop: {error}")
+        table = None
 
     # bandwidth and phase margin with CAL's codes
-    cases = bandwidth_cases(blocks)
+    cases = bandwidth_cases(blocks, table)
     for name, result in cases.items():
         ngspice.emit(f"bandwidth_min_{name}_mhz", result.bandwidth_low / 1e6, "MHz, model")
         ngspice.emit(f"bandwidth_max_{name}_mhz", result.bandwidth_high / 1e6, "MHz, model")
         ngspice.emit(f"phase_margin_{name}_deg", result.phase_margin_min, "deg, model")
-    ngspice.emit("bandwidth_min_mhz", min(r.bandwidth_low for r in cases.values()) / 1e6,
-                 "MHz, model, CAL's codes at every count phase and one code high")
-    ngspice.emit("bandwidth_max_mhz", max(r.bandwidth_high for r in cases.values()) / 1e6,
-                 "MHz, model, CAL's codes at every count phase and one code high")
-    ngspice.emit("phase_margin_deg", min(r.phase_margin_min for r in cases.values()),
-                 "deg, model, CAL's codes at every count phase and one code high")
+    about = "model, CAL's codes at the cold start and at both worst count phases, and one code high"
+    ngspice.emit("bandwidth_min_mhz", min(r.bandwidth_low for r in cases.values()) / 1e6, "MHz, " + about)
+    ngspice.emit("bandwidth_max_mhz", max(r.bandwidth_high for r in cases.values()) / 1e6, "MHz, " + about)
+    ngspice.emit("phase_margin_deg", min(r.phase_margin_min for r in cases.values()), "deg, " + about)
 
     # fractional spur at 2402 MHz
-    if not failures:
-        codes, _ = cal_codes(blocks)
+    if noisy:
+        codes = table if table is not None else cal_codes(blocks)
         offset = worst_flop_offset(load_case("flop_mismatch.json"))
         ngspice.emit("flop_mismatch_offset_ps", offset * 1e12, "ps, worst seed against nominal, schematic")
-        results = spur_cases(blocks, codes, offset)
+        results = spur_cases(noisy, codes, offset)
         for name, (spur, trace) in results.items():
             state = converged(trace)
             ngspice.emit(f"frac_spur_{name}_dbc", spur, "dBc, model")
@@ -497,7 +578,7 @@ def run(folder, channel, hop):
         ngspice.emit("frac_spur_dbc", max(spur for spur, _ in results.values()),
                      "dBc, model, worst of the corner's curve, its full-scale sweeps and the 10 ps bow")
         cpu = np.mean([trace.cpu for _, trace in results.values()])
-        ngspice.emit("model_cpu_us_per_cycle", cpu * 1e6, "us of CPU a reference cycle, logic and plant")
+        ngspice.emit("model_cpu_us_per_cycle", cpu * 1e6, "us of CPU a reference cycle, golden logic and plant")
     if failures:
         raise ngspice.SimulationError("; ".join(failures))
 
