@@ -239,3 +239,38 @@ def test_corner_tables_lock_a_fractional_channel(corner):
     assert np.ptp(tail) < 2.5 * lsb
     assert abs(np.mean(tail)) < 30e-12
     assert result.frequency == pytest.approx(channel * 1e6, rel=2e-6)
+
+
+# ---------------------------------------------------------------------------
+# Whole logic around the plant
+# ---------------------------------------------------------------------------
+
+def test_lock_point_finds_the_nearest_band():
+    table = blocks()
+    assert em.lock_point(table, 2402) == (4, pytest.approx(0.8))
+    assert em.lock_point(table, 2391) == (3, pytest.approx(0.9125))
+    with pytest.raises(em.ModelError):
+        em.lock_point(blocks(tuning=[[2330e6 + 20e6 * band, 2e6] for band in range(16)]), 2401)
+
+
+def test_cold_start_and_hop_with_the_whole_logic():
+    table = blocks()
+    logic = logic_model.Logic()
+    run = em.LogicRun(table, logic)
+    run.step(em.write_bus(logic_model.GAIN, logic_model.gain_preset_word(1 / (2402e6 * LSB))))
+    run.step(em.write_bus(logic_model.CHANNEL, 2402))
+    run.step(em.write_bus(logic_model.CTRL, 7))
+    assert run.run_until(lambda step: step.logic.state in (logic_model.LOCKED, logic_model.FAIL), 120000)
+    assert logic.state == logic_model.LOCKED
+    # 45.7 beats a preset step at 80 MHz/V is the design product at code 16
+    assert logic.calibration.icode == [16] * 16
+    assert logic.band == 4 and logic.icode == 16
+
+    run.run_until(lambda step: False, 2000)
+    written = run.cycle
+    run.step(em.write_bus(logic_model.CHANNEL, 2480))
+    run.run_until(lambda step: False, 96 * 50)
+    assert run.record["state"][-1] == logic_model.LOCKED
+    assert logic.band in (7, 8)
+    settled = em.settling_time(run.record["phase"], PERIOD, 2480e6, written, hold=10e-6)
+    assert 10e-6 < settled < 40e-6

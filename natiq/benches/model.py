@@ -5,7 +5,7 @@ import argparse
 import json
 import re
 import sys
-from dataclasses import replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -186,7 +186,8 @@ def dtc_jitter(folder):
         from natiq.benches.jitter import dtc_edge_jitter
     except ImportError as error:
         raise ngspice.SimulationError(f"no DTC edge noise estimate is available: {error}") from error
-    value = float(dtc_edge_jitter(folder / "jitter"))
+    (Path(folder) / "jitter").mkdir(parents=True, exist_ok=True)
+    value = float(dtc_edge_jitter(Path(folder) / "jitter"))
     if not np.isfinite(value) or value <= 0:
         raise measure.MeasureError(f"the DTC edge jitter estimate is {value!r}")
     return value
@@ -510,6 +511,67 @@ def spur_cases(blocks, codes, offset):
     return results
 
 
+# ---------------------------------------------------------------- crossings
+CROSSINGS = {
+    "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
+    "ff_hot": {"process": "ff", "vdd": 1.71, "temp": 85, "res": "low", "cap": "low"},
+}
+
+
+@dataclass
+class LoopBlocks:
+    """The blocks that set the loop's bandwidth: oscillator, filter, pump and presets."""
+    vdd: float
+    tuning: list
+    tuning_span: tuple
+    kvco: list
+    filter: loop.Filter
+    pump_up: list
+    pump_down: list
+    preset_levels: tuple
+
+    frequency = edge_model.Blocks.frequency
+
+
+def loop_blocks(folder):
+    from natiq.benches import vco
+    supply = kit.vdd()
+    oscillator = vco.characterise(folder, BANDS, [vco.WINDOW[0], supply / 2, vco.WINDOW[1]], name="bands")
+    tuning, span = tuning_table(oscillator)
+    frequency, response = filter_response(folder)
+    corner_filter, _ = fitted_filter(frequency, response)
+    up, down = pump_table(folder)
+    levels, _ = preset_figures(folder)
+    return LoopBlocks(vdd=supply, tuning=tuning, tuning_span=span, kvco=[oscillator["kvco"][band] for band in BANDS],
+                      filter=corner_filter.loaded(oscillator["capacitance"]), pump_up=up.tolist(),
+                      pump_down=down.tolist(), preset_levels=levels)
+
+
+def crossing(name):
+    """The bandwidth rows at a process-temperature crossing outside the specification's corners."""
+    import os
+    entry = CROSSINGS[name]
+    folder = kit.ROOT / "build" / "crossings" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "crossing_header.spice"
+    header.write_text(kit.header_text(entry))
+    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_VDD=str(entry["vdd"]), SIGNOFF_TEMP=str(entry["temp"]))
+    blocks = loop_blocks(folder)
+    ngspice.emit("pump_ua_code16", (blocks.pump_up[16] + blocks.pump_down[16]) / 2 * 1e6, f"uA, {name}, schematic")
+    ngspice.emit("pump_ua_code31", (blocks.pump_up[31] + blocks.pump_down[31]) / 2 * 1e6, f"uA, {name}, schematic")
+    codes = cal_codes(blocks)
+    for band in (0, 5, 10, 15):
+        ngspice.emit(f"cal_code_b{band:02d}", codes[band], "pump code from counts at a random phase, model")
+    cases = bandwidth_cases(blocks)
+    for case, result in cases.items():
+        ngspice.emit(f"bandwidth_min_{case}_mhz", result.bandwidth_low / 1e6, "MHz, model")
+        ngspice.emit(f"bandwidth_max_{case}_mhz", result.bandwidth_high / 1e6, "MHz, model")
+        ngspice.emit(f"phase_margin_{case}_deg", result.phase_margin_min, "deg, model")
+    ngspice.emit("bandwidth_min_mhz", min(r.bandwidth_low for r in cases.values()) / 1e6, f"MHz, {name}, model")
+    ngspice.emit("bandwidth_max_mhz", max(r.bandwidth_high for r in cases.values()) / 1e6, f"MHz, {name}, model")
+    ngspice.emit("phase_margin_deg", min(r.phase_margin_min for r in cases.values()), f"deg, {name}, model")
+
+
 # ---------------------------------------------------------------- model bench
 def run(folder, channel, hop_channel):
     import copy
@@ -537,8 +599,8 @@ def run(folder, channel, hop_channel):
         started, locked_at = cold_start(blocks, HOP_FROM)
         ngspice.emit("cold_start_us", locked_at / loop.F_REF * 1e6, f"us to LOCKED at {HOP_FROM} MHz, model")
         table = list(started.logic.calibration.icode)
-        ngspice.emit("cal_codes", float("".join(f"{code:02d}" for code in table[::5])),
-                     "pump codes of bands 0, 5, 10 and 15 from CAL, model")
+        for band in (0, 5, 10, 15):
+            ngspice.emit(f"cal_code_b{band:02d}", table[band], "pump code from CAL at the cold start, model")
         branch = copy.deepcopy(started)
         hop_time, relocked = hop(started, hop_channel)
         ngspice.emit("hop_locked_us", relocked * 1e6, f"us from the write of {hop_channel} MHz to LOCKED, model")
@@ -591,11 +653,15 @@ def main():
     parser.add_argument("--write-flop-mismatch", metavar="PATH",
                         help="JSON file of the flop threshold with each mismatch seed")
     parser.add_argument("--seeds", type=int, default=10, help="mismatch seeds, 1 to N")
+    parser.add_argument("--crossing", choices=sorted(CROSSINGS), help="bandwidth rows at a crossing, outside CI")
     arguments = parser.parse_args()
-    if not (arguments.write_blocks or arguments.write_flop_mismatch):
-        parser.error("nothing to write")
+    if not (arguments.write_blocks or arguments.write_flop_mismatch or arguments.crossing):
+        parser.error("nothing to do")
     corner = kit.corner_name()
     try:
+        if arguments.crossing:
+            crossing(arguments.crossing)
+            return
         if arguments.write_blocks:
             command = f"CORNER={corner} python3 -m natiq.benches.model --write-blocks {arguments.write_blocks}"
             if arguments.no_jitter:
@@ -610,7 +676,7 @@ def main():
                                  f"code 0, mid trim, the kit's mismatch section)",
                     "corner": corner, "seeds": seeds, "nominal": nominal, "thresholds": thresholds}
             Path(arguments.write_flop_mismatch).write_text(json.dumps(data, indent=1) + "\n")
-    except (ngspice.SimulationError, measure.MeasureError, edge_model.ModelError) as error:
+    except (ngspice.SimulationError, measure.MeasureError, edge_model.ModelError, loop.LoopError) as error:
         sys.exit(f"model: {error}")
 
 

@@ -1,0 +1,80 @@
+# natiq edge-by-edge loop model
+
+## 1. Design
+
+The model steps the synthesizer one reference cycle at a time, edge by edge. In each cycle the
+reference edge is delayed by the DTC's simulated curve at the logic's code, the divider edge
+comes when the VCO phase reaches the count that prog_latch loaded at the previous divider edge,
+the detector opens the pump from the first edge to the reset after the second, and the pump's
+up and down currents for the logic's code charge the filter. The filter (C1, R1 with C2, R2
+with C3 and the varactor load) is solved exactly between events in modal form, and the VCO
+phase is integrated through the band's tuning curve, linearised at the start of each cycle.
+The sampling flop takes the sign of the divider edge against the delayed reference edge, and
+the window flop is set at each reset when the first edge led by more than the lock window.
+
+`natiq.edge_model.Plant` holds that state. The logic's golden model (`natiq.logic_model`)
+drives it every cycle, either the loop core alone (`close_loop`) or the whole logic with its
+register block (`LogicRun`). The older `simulate` entry, which takes a linear oscillator and
+the accumulator arithmetic, is kept for the loop bench's comparison with the transistor runs.
+
+## 2. Cycle timing
+
+Cycle j spans the logic's falling edges around rising edge j, from (j - 1/2) T to (j + 1/2) T
+with T = 1/96 MHz. The logic's code and ratio bits are constant over it. The inputs and results
+of `Plant.cycle` are listed below.
+
+| Name | Direction | Meaning |
+|---|---|---|
+| band | in | VCO band 0 to 15, taken over the whole cycle |
+| ratio | in | d of N = 16 + d, loaded at this cycle's divider edge, sets the next divider period |
+| code | in | DTC code 0 to 127, delays this cycle's reference edge |
+| icode | in | pump code 0 to 31, 0 turns the pump off |
+| preset | in | filter preset, 0 off, 1, 2 and 3 for 1/3, 1/2 and 2/3 of vdd through the measured taps |
+| trim | in | flop trim 0 to 63, each code above 32 delays the flop's reference side by one trim step |
+| offset | in | time added to the error that the flop sees (s) |
+| restart | in | the divider starts afresh at this cycle's delayed reference edge (CLOSE) |
+| sign | out | 1 when the divider edge lagged the delayed reference edge beyond the flop's threshold |
+| wide | out | window flop after the last detector reset |
+| error | out | divider edge minus delayed reference edge of this cycle (s) |
+| vctrl, frequency, phase | out | control voltage, VCO frequency and VCO cycles at the end of the cycle |
+
+The flop output is the one at the end of the cycle. The logic reads it half a cycle later, so
+a divider edge that falls in that half cycle, which happens only out of lock, is read one
+cycle late. The pump gives no current in a direction whose output lies within 0.15 V of its
+rail, and an interval with the pump on is cut at 2 ns so that this is checked.
+
+## 3. Block figures
+
+`natiq.benches.model.corner_blocks` gathers the figures below from the block benches at the
+present corner, and `tests/cases/blocks_tt.json`, `blocks_ss.json` and `blocks_ff.json` keep
+them for the logic bench, which runs without a corner. Each file names its generator.
+
+| Figure | Bench run |
+|---|---|
+| tuning curve of each band (fifth order in vctrl), Kvco at mid-window, varactor load | vco bench ramp of all 16 bands |
+| R1, R2, C1, C2, C3 | AC run of the filter cell, fitted to the nominal form |
+| up and down current of codes 1 to 31 at mid-rail | DC runs of bias and pump |
+| reset pulse, charge at aligned edges beyond the current mismatch, lock window | transient of bias, detector, pump and filter at code 16 |
+| DTC delay by code, flop threshold at mid trim, trim step | DTC bench curve run |
+| preset levels and tap conductances at in and out | DC runs of the filter cell |
+| DTC edge jitter | .noise estimate of the jitter bench |
+
+The DTC schematic has a 4-bit trim today, against the 6-bit trim of the logic. The model takes
+the threshold at the schematic's middle code as that of code 32, and the measured step for
+every code.
+
+## 4. Runs of the model bench
+
+The model bench (`python3 -m natiq.benches.loop --model-only`) characterises the blocks and
+then makes the runs below, all in the model.
+
+| Run | Rows | Contents |
+|---|---|---|
+| cold start and hop | hop | whole logic from reset at 2402 MHz to LOCKED, then a write of 2480 MHz, timed until the 1 us mean frequency stays within 1 kHz for 20 us; noiseless, and again with the DTC jitter |
+| channel sweep | bandwidth_low, bandwidth_high, phase_margin | 2390 to 2495 MHz with CAL's pump table from the cold start, with the codes from both worst count phases, and each with every code one step high |
+| fractional spur | frac_spur | loop core around the plant at 2402 MHz, 12000 cycles of the offset, gain and bow loops, then the output phase over 64 periods of the 2 MHz tone |
+
+The spur run takes the worst flop offset of the mismatch seeds in `tests/cases/flop_mismatch.json`
+and the DTC jitter as seeded random delays. It is repeated with the DTC curve stretched to full
+scales of 1000 to 1100 ps and 540 to 560 ps, and with the 10 ps bow of `tests/cases/dtc_bow.json`
+over the codes of one VCO period. frac_spur_dbc is the worst of these cases.
