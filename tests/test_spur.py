@@ -192,3 +192,17 @@ def test_settling_refuses_a_short_or_garbled_record():
         em.settling_time(np.append(decaying(1e6), np.nan), 1 / 96e6, 2480e6, 300)
     with pytest.raises(em.ModelError):
         em.settling_time(decaying(1e6), 1 / 95.5e6, 2480e6, 300)
+
+
+def test_filter_fit_below_a_leak():
+    frequency = np.logspace(3, 9, 121)
+    s = 2j * np.pi * frequency
+    slow = model.FILTER_NOMINAL.scaled(1.17, 1.13)
+    response = slow.impedance(s) * slow.transfer(s)
+    _, factors = model.fitted_filter(frequency, response)
+    assert factors == pytest.approx([1.17, 1.13], rel=1e-3)
+    leaky = 1 / (1 / response + 1 / 8e6)
+    with pytest.raises(model.ngspice.SimulationError):
+        model.fitted_filter(frequency, leaky)
+    _, factors = model.fitted_filter(frequency, leaky, lowest=10e3)
+    assert factors == pytest.approx([1.17, 1.13], rel=0.02)

@@ -45,8 +45,11 @@ wrdata filter_ac.txt v(out)
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def fitted_filter(frequency, response):
-    """Nominal values scaled by one resistor and one capacitor factor, fitted to the cell's response."""
+def fitted_filter(frequency, response, lowest=0.0):
+    """Nominal values scaled by one resistor and one capacitor factor, fitted to the cell's response
+    from lowest (Hz) up."""
+    keep = np.asarray(frequency) >= lowest
+    frequency, response = np.asarray(frequency)[keep], np.asarray(response)[keep]
     s = 2j * np.pi * frequency
 
     def error(factors):
@@ -385,6 +388,8 @@ HOP_TO = 2480
 START_LIMIT = 200000
 LOCKED_HOLD = 3000
 HOP_CYCLES = 96 * 60
+HOP_HOLD = 20e-6
+HOP_LIMIT = 200e-6
 
 
 def cold_start(blocks, channel):
@@ -406,16 +411,29 @@ def cold_start(blocks, channel):
 
 
 def hop(run, channel):
-    """Hop time (s) from the channel write until the 1 us mean frequency stays within 1 kHz."""
+    """Hop time (s) from the channel write until the 1 us mean frequency stays within 1 kHz for
+    HOP_HOLD, and the time to LOCKED. The run goes on in steps of 10 us up to HOP_LIMIT while
+    the frequency has not held."""
     written = run.cycle
     run.step(edge_model.write_bus(logic_model.CHANNEL, channel))
     run.run_until(lambda step: False, HOP_CYCLES)
+    while True:
+        try:
+            time = edge_model.settling_time(run.record["phase"], 1 / loop.F_REF, channel * 1e6, written,
+                                            hold=HOP_HOLD)
+            break
+        except edge_model.ModelError:
+            if run.cycle - written >= HOP_LIMIT * loop.F_REF:
+                raise measure.MeasureError(
+                    f"the 1 us mean frequency does not stay within 1 kHz of {channel} MHz for "
+                    f"{HOP_HOLD * 1e6:g} us within {HOP_LIMIT * 1e6:g} us; it reaches "
+                    f"{frequency_floor(run, channel) / 1e3:.2f} kHz over the last 20 us") from None
+            run.run_until(lambda step: False, 960)
     states = np.array(run.record["state"][written + 1:])
     if states[-1] != logic_model.LOCKED or np.all(states == logic_model.LOCKED):
         raise measure.MeasureError(f"the logic ends the hop in {logic_model.STATES[states[-1]]}")
     left = int(np.argmax(states != logic_model.LOCKED))
     locked = (left + int(np.argmax(states[left:] == logic_model.LOCKED)) + 1) / loop.F_REF
-    time = edge_model.settling_time(run.record["phase"], 1 / loop.F_REF, channel * 1e6, written, hold=20e-6)
     return time, locked
 
 
@@ -512,6 +530,7 @@ def spur_cases(blocks, codes, offset):
 
 
 # ---------------------------------------------------------------- crossings
+LEAK_BAND = 10e3
 CROSSINGS = {
     "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
     "ff_hot": {"process": "ff", "vdd": 1.71, "temp": 85, "res": "low", "cap": "low"},
@@ -538,8 +557,10 @@ def loop_blocks(folder):
     supply = kit.vdd()
     oscillator = vco.characterise(folder, BANDS, [vco.WINDOW[0], supply / 2, vco.WINDOW[1]], name="bands")
     tuning, span = tuning_table(oscillator)
+    # At ff and 85 C the filter cell leaks about 8 MOhm at its input, which bends the response
+    # below 10 kHz, far under the crossover.
     frequency, response = filter_response(folder)
-    corner_filter, _ = fitted_filter(frequency, response)
+    corner_filter, _ = fitted_filter(frequency, response, lowest=LEAK_BAND)
     up, down = pump_table(folder)
     levels, _ = preset_figures(folder)
     return LoopBlocks(vdd=supply, tuning=tuning, tuning_span=span, kvco=[oscillator["kvco"][band] for band in BANDS],
@@ -602,7 +623,11 @@ def run(folder, channel, hop_channel):
         for band in (0, 5, 10, 15):
             ngspice.emit(f"cal_code_b{band:02d}", table[band], "pump code from CAL at the cold start, model")
         branch = copy.deepcopy(started)
-        hop_time, relocked = hop(started, hop_channel)
+        try:
+            hop_time, relocked = hop(started, hop_channel)
+        finally:
+            ngspice.emit("hop_floor_khz", frequency_floor(started, hop_channel) / 1e3,
+                         "kHz, largest 1 us mean error over the last 20 us of the hop run, model, noiseless")
         ngspice.emit("hop_locked_us", relocked * 1e6, f"us from the write of {hop_channel} MHz to LOCKED, model")
         ngspice.emit("hop_us", hop_time * 1e6, "us to a 1 us mean within 1 kHz, model, noiseless")
         if noisy:

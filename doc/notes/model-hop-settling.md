@@ -1,0 +1,27 @@
+# Hop settling in the model
+
+## What failed
+
+In the model bench at ss, the hop from 2402 to 2480 MHz reached LOCKED 16.1 us after the
+channel write, and the 1 us mean frequency error fell under 1 kHz by about 22 us. It then rose
+again to between 1.0 and 1.45 kHz once the gain and bow loops started, 1024 cycles into
+LOCKED, and never stayed within 1 kHz for 20 us in the 200 us after the write. The run was
+noiseless (no DTC jitter). At tt the same run peaked at 0.68 kHz and settled in 19.5 us, and at
+ff it settled in 18.0 us.
+
+## Cause
+
+The gain loop's step of 2^-6 dithers the gain register by about 0.2 LSB peak to peak in lock
+(the frac_gain figures of the spur runs show the same drift). Each step moves the delays of
+all residues by a fraction of an LSB, and the loop follows that as a phase step of a few
+tenths of a ps. Over 1 us, 0.4 ps of phase is 1 kHz at 2480 MHz. With the gain and bow loops
+off (CTRL = 5) the 1 us mean stays within 0.15 kHz at tt. With the gain step at 2^-9 (STEPS
+written after the cold start) the ss hop settles in 22.2 us, and a bow step of 2^-18 alone
+changes nothing.
+
+## Fix
+
+None in the model, which runs the logic's golden model with its reset steps. A smaller gain
+step once the loop has converged would let the hop row hold at ss. The bench prints
+hop_floor_khz, the largest 1 us mean error over the last 20 us of the noiseless run, beside
+hop_us, and hop_noise_khz for the same hop with the DTC's jitter.
