@@ -2,6 +2,7 @@
 # natiq/benches/model.py  block characterisation and the loop model
 # ---------------------------------------------------------------------------
 import argparse
+import copy
 import json
 import re
 import sys
@@ -595,7 +596,8 @@ def crossing(name):
 
 # ---------------------------------------------------------------- model bench
 def run(folder, channel, hop_channel):
-    import copy
+    """Block characterisation and the model's rows. The rows fix the spur at 2402 MHz and the hop's
+    start there, so channel, the loop bench's own channel, is not used."""
     failures = []
     blocks, extra = corner_blocks(folder, jitter=False)
     try:
