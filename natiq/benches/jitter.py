@@ -1019,17 +1019,23 @@ def main(argv=None):
     report_edges(result["stages"])
     if arguments.plot:
         plot(result, arguments.plot)
-    for name in SOURCES:
-        ngspice.emit(f"jitter_{name}_ps", result["figures"][f"jitter_{name}_ps"], "ps rms, " + CAVEAT)
-    ngspice.emit("jitter_ps", result["figures"]["jitter_ps"], "ps rms, 10 kHz to 10 MHz, " + CAVEAT)
+    for name, value, unit in figure_lines(result):
+        ngspice.emit(name, value, unit)
+    return 0
+
+
+def figure_lines(result):
+    """The estimate's figures as (name, value, unit) for the bench's printout."""
+    lines = [(f"jitter_{name}_ps", result["figures"][f"jitter_{name}_ps"], "ps rms, " + CAVEAT) for name in SOURCES]
+    lines.append(("jitter_ps", result["figures"]["jitter_ps"], "ps rms, 10 kHz to 10 MHz, " + CAVEAT))
     stages = result["stages"]
     for cell, name in (("dtc", "dtc_edge_jitter_fs"), ("ref_buffer", "ref_edge_jitter_fs")):
         rms = jitter.edge_rms(OFFSETS, path_spectrum(stages, cell), EDGE_LOW, REFERENCE / 2)
-        ngspice.emit(name, rms * 1e15, "fs rms per edge, 10 kHz to 48 MHz, model estimate")
+        lines.append((name, rms * 1e15, "fs rms per edge, 10 kHz to 48 MHz, model estimate"))
     vco_1mhz = float(np.interp(1e6, result["offsets"], result["free_running"]))
-    ngspice.emit("vco_noise_1mhz_dbc", float(jitter.dbc(vco_1mhz)), "dBc/Hz free running, model estimate")
-    ngspice.emit("jitter_cpu_s", sum(result["cpu"].values()), "s")
-    return 0
+    lines.append(("vco_noise_1mhz_dbc", float(jitter.dbc(vco_1mhz)), "dBc/Hz free running, model estimate"))
+    lines.append(("jitter_cpu_s", sum(result["cpu"].values()), "s"))
+    return lines
 
 
 if __name__ == "__main__":

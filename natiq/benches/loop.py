@@ -75,6 +75,13 @@ def static_lines(settings):
     return "\n".join(lines)
 
 
+def _release_line(release):
+    """The logic's reset, released at a fixed time (s) or at a time given as an expression."""
+    if isinstance(release, str):
+        return f"vrst_ground rst_ground 0 0\nbrst rst_source rst_ground v = {{vdd}}*0.5*(1 - tanh((time - ({release}))/25p))"
+    return f"vrst rst_source 0 pwl(0 {{vdd}} {release * 1e12:.1f}p {{vdd}} {release * 1e12 + 100:.1f}p 0)"
+
+
 def logic_lines(settings, folder, release):
     """The co-simulated loop logic; its DTC code, ratio bits and flop trim drive the blocks through 500 Ohm."""
     target = logic_model_file(folder)
@@ -86,7 +93,7 @@ def logic_lines(settings, folder, release):
 * ---------------------------------------------------------------- loop logic
 .model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
 ain [clk sign] [l_clk l_sign] to_logic
-vrst rst_source 0 pwl(0 {{vdd}} {release * 1e12:.1f}p {{vdd}} {release * 1e12 + 100:.1f}p 0)
+{_release_line(release)}
 ainr [rst_source] [l_rst] to_logic
 .model loop_logic d_cosim simulation="ivlng" sim_args=["{target}" {arguments}]
 alogic [l_clk l_rst l_sign] [{digital}] loop_logic
@@ -245,20 +252,33 @@ MIXER_LOAD = "w=10 l=10"
 
 
 def filter_hold(voltage, release):
-    """The filter's nodes held at the lock voltage until release (s), as the preset switch holds them at
-    its own fractions of vdd in CAL and SEARCH. The tanks' start-up pushes charge through the varactors
-    into vctrl, and without the hold that charge moved the oscillator by up to 1.4% over 40 ns."""
+    """The filter's nodes held at the lock voltage until release, as the preset switch holds them at its
+    own fractions of vdd in CAL and SEARCH. The tanks' start-up pushes charge through the varactors into
+    vctrl, and without the hold that charge moved the oscillator by up to 1.4% over 40 ns."""
     lines = []
     for index, node in enumerate(("filterin", "vctrl", "xfilter.zero")):
-        lines.append(f"bhold{index} {node} 0 i = 0.1*(v({node}) - {voltage:.5f})*0.5*(1 - tanh((time - {release:.6e})/20p))")
+        lines.append(f"bhold{index} {node} 0 i = 0.1*(v({node}) - {voltage:.5f})*0.5*(1 - tanh((time - {release})/20p))")
     return "\n".join(lines)
 
 
-def core_deck(plan, shift, step_time, stop, name):
-    """Every analog block on transistors. The divider leaves reset at WARM_UP. The reference rests at its
-    mean, which keeps the AC-coupled buffer settled, starts rising at shift (s), and is delayed by
-    CORE_STEP from step_time on."""
+def reference_offset(plan):
+    """Time from the divider's first edge to the reference's first rising edge. The logic leaves reset
+    after that edge and holds the reset ratio for two more divider periods, so the third delayed edge,
+    the first that carries a cleared accumulator's code (about g), meets the divider's fourth edge."""
+    delay = float(np.interp(float(plan["logic"]["gain"]), np.arange(plan["delays"].size), plan["delays"]))
+    return 3 * RESET_RATIO / (plan["channel"] * 1e6) - delay - 2 * PERIOD
+
+
+def core_deck(plan, cycles, name, reference=True):
+    """Every analog block on transistors. The divider leaves reset at WARM_UP, and the bench notes the
+    time of its first rising edge in tfirst (ns). The reference rests at its mean, which keeps the
+    AC-coupled buffer settled, starts rising reference_offset later, and is delayed by CORE_STEP from
+    cycle CORE_STEP_CYCLE on. The filter is held at the lock voltage until the reference starts, and a
+    run without the reference holds it throughout."""
     logic = plan["logic"]
+    offset = reference_offset(plan)
+    shift = f"(v(tfirst)*1e-9 + {offset:.6e})" if reference else "1"
+    stop = WARM_UP + 3 * RESET_RATIO / (plan["channel"] * 1e6) + (cycles + 3.5) * PERIOD if reference else ALIGN_STOP
     probes = " ".join(f"v(g_d{bit})" for bit in range(3, -1, -1))
     return f"""
 .include "{kit.CIRCUITS / 'oscillator.spice'}"
@@ -266,13 +286,23 @@ def core_deck(plan, shift, step_time, stop, name):
 * KLU gives the same edges within 0.1 ps in 0.6 of the time on this deck, and xmu below 0.5
 * keeps the varactor model's cosh in range at the divider's release
 .option method=trap klu xmu=0.49
-.param fref={REFERENCE} shift={shift} tstep={step_time} step={CORE_STEP}
+.param fref={REFERENCE} step={CORE_STEP}
 
 * ---------------------------------------------------------------- supply and reference
 vsupply vdd 0 {{vdd}}
 vpower en 0 {{vdd}}
-bref refstep 0 v = {{vdd/2}} + 0.4*sin(2*pi*fref*(time - shift - step*(time > tstep)))*(time > shift)
+bref refstep 0 v = {{vdd/2}} + 0.4*sin(2*pi*fref*(time - {shift} - step*(time > {shift} + {(CORE_STEP_CYCLE + 0.5) * PERIOD:.6e})))*(time > {shift})
 rref refstep refin 50
+
+* ---------------------------------------------------------------- reference timing
+* armed once the divider output is low after its reset, seen at its first rising edge, and tfirst
+* follows time (1 V a ns) until then
+carmed armed 0 1p
+barmed 0 armed i = 0.1*((v(div) < {{vdd/4}} && time > {WARM_UP:.6e}) || v(armed) > 0.5)*(1.1 - v(armed))
+cseen seen 0 1p
+bseen 0 seen i = 0.1*((v(div) > {{vdd/2}} && v(armed) > 0.5) || v(seen) > 0.5)*(1.1 - v(seen))
+ctfirst tfirst 0 1p
+btfirst 0 tfirst i = 1e-3*(v(seen) < 0.5)
 
 * ---------------------------------------------------------------- blocks
 xbias vdd 0 en ib_pump ib_cml1 ib_cml2 ib_vco bias
@@ -292,23 +322,26 @@ xmixqn lo_qn 0 sky130_fd_pr__cap_mim_m3_1 {MIXER_LOAD}
 * ---------------------------------------------------------------- sequencer steps played by the bench
 vdivreset divreset_source 0 pwl(0 {{vdd}} {WARM_UP * 1e12:.1f}p {{vdd}} {WARM_UP * 1e12 + 100:.1f}p 0)
 rdivreset divreset_source divreset 500
-{logic_lines(logic, plan['folder'], shift + RESET_RELEASE * PERIOD)}
+{logic_lines(logic, plan['folder'], f"{shift} + {RESET_RELEASE * PERIOD:.6e}")}
 {filter_hold(plan['vctrl'], shift)}
 
-.ic v(xosc.ip)=1.0 v(xosc.in)=0.9 {preset(plan['vctrl'])}
+.ic v(xosc.ip)=1.0 v(xosc.in)=0.9 v(armed)=0 v(seen)=0 v(tfirst)=0 {preset(plan['vctrl'])}
 .tran 4p {stop * 1e12:.1f}p 0 8p
 .control
 run
-wrdata {name}.txt v(refdel) v(div) v(tap_p) i(vfilter) i(vsupply) {probes}
+wrdata {name}.txt v(refdel) v(div) v(tap_p) i(vfilter) i(vsupply) {probes} v(tfirst)
 .endc
 """
 
 
-def core_run(folder, plan, shift, step_time, stop, name):
-    ngspice.simulate(folder, name, core_deck(plan, shift, step_time, stop, name), ALL_CELLS, timeout=5400)
-    table = ngspice.read_table(folder / f"{name}.txt", 9)
+def core_run(folder, plan, cycles, name, reference=True):
+    ngspice.simulate(folder, name, core_deck(plan, cycles, name, reference), ALL_CELLS, timeout=5400)
+    table = ngspice.read_table(folder / f"{name}.txt", 10)
     supply = kit.vdd()
     time = table[:, 0]
+    first = float(table[-1, -1]) * 1e-9
+    if not WARM_UP < first < time[-1]:
+        raise measure.MeasureError(f"{name}: the divider gave no rising edge after its reset")
     return {
         "time": time,
         "reference": measure.crossings(time, table[:, 1], supply / 2),
@@ -316,20 +349,18 @@ def core_run(folder, plan, shift, step_time, stop, name):
         "oscillator": measure.crossings(time, table[:, 3], supply / 2),
         "current": table[:, 4],
         "supply": table[:, 5],
-        "bits": table[:, 6:],
+        "bits": table[:, 6:10],
+        "first": first,
     }
 
 
-def first_edge(run):
-    """The divider's first rising edge after its reset, and the oscillator's frequency before it."""
-    divider = run["divider"][run["divider"] > WARM_UP]
-    if divider.size == 0:
-        raise measure.MeasureError("the divider gave no rising edge after its reset")
-    # the divider loads the taps, so the frequency is read once it runs
-    running = run["oscillator"][(run["oscillator"] > WARM_UP + 1e-9) & (run["oscillator"] < divider[0])]
+def running_frequency(run, stop):
+    """The oscillator's mean frequency from 1 ns after the divider's release to stop; the divider loads
+    the taps, so it is read once the divider runs."""
+    running = run["oscillator"][(run["oscillator"] > WARM_UP + 1e-9) & (run["oscillator"] < stop)]
     if running.size < 3:
-        raise measure.MeasureError("no oscillation between the divider's release and its first edge")
-    return divider[0], (running.size - 1) / (running[-1] - running[0])
+        raise measure.MeasureError("no oscillation after the divider's release")
+    return (running.size - 1) / (running[-1] - running[0])
 
 
 def expected_ratios(run, supply):
@@ -338,32 +369,25 @@ def expected_ratios(run, supply):
 
 
 def core_figures(folder, plan, cycles):
-    """A short run without the reference gives the whole core's frequency and first divider edge. vctrl
-    is trimmed to the channel, and the first edge moved by the phase that the trim takes off. The core
-    run then starts the reference so that its third delayed edge, the first that follows the
-    accumulator, meets the third divider edge, and delays the reference by CORE_STEP from cycle
+    """A short run without the reference, with the filter held, gives the whole core's frequency at the
+    curve's lock voltage, and vctrl is trimmed to the channel from it. The core run then times the
+    reference from its own first divider edge (reference_offset) and delays it by CORE_STEP from cycle
     CORE_STEP_CYCLE on."""
     started = cpu_seconds()
     supply = kit.vdd()
     target = plan["channel"] * 1e6
 
-    edge, frequency = first_edge(core_run(folder, plan, 1.0, 1.0, ALIGN_STOP, "core_align"))
+    align = core_run(folder, plan, cycles, "core_align", reference=False)
+    frequency = running_frequency(align, ALIGN_STOP)
     slope = float(plan["curve"].deriv()(plan["vctrl"]))
     trimmed = dict(plan, vctrl=plan["vctrl"] + (target - frequency) / slope)
-    predicted = edge - (target - frequency) / frequency * edge
 
-    # Two periods at the reset ratio follow the first divider edge, and the third delayed edge then
-    # carries the code of a cleared accumulator, about g.
-    meeting = predicted + 2 * RESET_RATIO / target
-    delay = float(np.interp(float(plan["logic"]["gain"]), np.arange(plan["delays"].size), plan["delays"]))
-    shift = meeting - delay - 2 * PERIOD
+    run = core_run(folder, trimmed, cycles, "core")
+    shift = run["first"] + reference_offset(plan)
     step_time = shift + (CORE_STEP_CYCLE + 0.5) * PERIOD
-    stop = shift + (cycles + 2.5) * PERIOD
-
-    run = core_run(folder, trimmed, shift, step_time, stop, "core")
-    actual, _ = first_edge(run)
     figures = {"cpu": cpu_seconds() - started, "core_frequency": frequency, "vctrl": trimmed["vctrl"],
-               "frequency_error_ppm": (frequency / target - 1) * 1e6, "edge_error_ps": (actual - predicted) * 1e12}
+               "frequency_error_ppm": (frequency / target - 1) * 1e6,
+               "trimmed_error_ppm": (running_frequency(run, shift) / target - 1) * 1e6}
     meeting = shift
 
     # count over the periods after the first aligned edge
@@ -577,7 +601,7 @@ def main():
         ngspice.emit("power_mw", core["power_mw"], "mW, whole transistor core, schematic")
         ngspice.emit("core_start_error_ps", core["errors_ps"][0], "ps")
         ngspice.emit("core_frequency_error_ppm", core["frequency_error_ppm"], "ppm at the curve's vctrl, before the trim")
-        ngspice.emit("core_edge_error_ps", core["edge_error_ps"], "ps, first divider edge against its prediction")
+        ngspice.emit("core_trimmed_error_ppm", core["trimmed_error_ppm"], "ppm after the trim, before the reference starts")
         ngspice.emit("core_cpu_s", core["cpu"], "s")
         if not arguments.whole:
             gap = model_gaps(folder, plan, settled, core)

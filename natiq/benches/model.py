@@ -425,10 +425,13 @@ def hop(run, channel):
             break
         except edge_model.ModelError:
             if run.cycle - written >= HOP_LIMIT * loop.F_REF:
-                raise measure.MeasureError(
-                    f"the 1 us mean frequency does not stay within 1 kHz of {channel} MHz for "
-                    f"{HOP_HOLD * 1e6:g} us within {HOP_LIMIT * 1e6:g} us; it reaches "
-                    f"{frequency_floor(run, channel) / 1e3:.2f} kHz over the last 20 us") from None
+                # A hop that never settles is printed as the run's length, a lower bound that fails
+                # the row, rather than stopping the bench.
+                print(f"model: the 1 us mean frequency does not stay within 1 kHz of {channel} MHz for "
+                      f"{HOP_HOLD * 1e6:g} us within {HOP_LIMIT * 1e6:g} us; it reaches "
+                      f"{frequency_floor(run, channel) / 1e3:.2f} kHz over the last 20 us", file=sys.stderr)
+                time = HOP_LIMIT
+                break
             run.run_until(lambda step: False, 960)
     states = np.array(run.record["state"][written + 1:])
     if states[-1] != logic_model.LOCKED or np.all(states == logic_model.LOCKED):
@@ -595,6 +598,9 @@ def crossing(name):
 
 
 # ---------------------------------------------------------------- model bench
+JITTER_CHANNEL = 2441
+
+
 def run(folder, channel, hop_channel):
     """Block characterisation and the model's rows. The rows fix the spur at 2402 MHz and the hop's
     start there, so channel, the loop bench's own channel, is not used."""
@@ -631,7 +637,8 @@ def run(folder, channel, hop_channel):
             ngspice.emit("hop_floor_khz", frequency_floor(started, hop_channel) / 1e3,
                          "kHz, largest 1 us mean error over the last 20 us of the hop run, model, noiseless")
         ngspice.emit("hop_locked_us", relocked * 1e6, f"us from the write of {hop_channel} MHz to LOCKED, model")
-        ngspice.emit("hop_us", hop_time * 1e6, "us to a 1 us mean within 1 kHz, model, noiseless")
+        ngspice.emit("hop_us", hop_time * 1e6, "us to a 1 us mean within 1 kHz, model, noiseless"
+                     + (", not settled within the run (lower bound)" if hop_time >= HOP_LIMIT else ""))
         if noisy:
             branch.plant.blocks = noisy
             branch.step(edge_model.write_bus(logic_model.CHANNEL, hop_channel))
@@ -668,6 +675,18 @@ def run(folder, channel, hop_channel):
                      "dBc, model, worst of the corner's curve, its full-scale sweeps and the 10 ps bow")
         cpu = np.mean([trace.cpu for _, trace in results.values()])
         ngspice.emit("model_cpu_us_per_cycle", cpu * 1e6, "us of CPU a reference cycle, golden logic and plant")
+    # integrated jitter at 2441 MHz by source, from this corner's oscillator, filter and pump
+    try:
+        from natiq.benches import jitter as jitter_bench
+        frequency, response = filter_response(folder)
+        fitted, _ = fitted_filter(frequency, response, lowest=LEAK_BAND)
+        current = (np.asarray(blocks.pump_up) + np.asarray(blocks.pump_down)) / 2
+        estimate = jitter_bench.estimate(folder / "jitter", JITTER_CHANNEL, oscillator=extra["oscillator"],
+                                         filter_values=fitted, pump_current=current)
+        for name, value, unit in jitter_bench.figure_lines(estimate):
+            ngspice.emit(name, value, unit)
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        failures.append(f"jitter: {error}")
     if failures:
         raise ngspice.SimulationError("; ".join(failures))
 
