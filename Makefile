@@ -9,7 +9,7 @@ STAMP   := build/.setup
 
 export CORNER
 
-.PHONY: all setup rtl blocks vco dtc-bench pump divider loop model logic dtc datasheet test check signoff clean
+.PHONY: all setup rtl blocks vco dtc-bench pump divider loop loop-tolerance model logic dtc datasheet test check signoff clean
 
 all: rtl
 
@@ -32,6 +32,9 @@ blocks: $(STAMP)
 
 loop: rtl
 	$(PYTHON) -m natiq.benches.loop --whole --channel $(CH)
+
+loop-tolerance: rtl
+	$(PYTHON) -m natiq.benches.loop --tolerance --channel $(CH)
 
 model: $(STAMP)
 	$(PYTHON) -m natiq.benches.loop --model-only --channel $(CH) --hop $(HOP)

@@ -118,3 +118,121 @@ stands in ``signoff/pending`` as well.
        frac_spur with the mismatch seeds.
      - still open (listed in ``signoff/pending``): the pump's static offset is now 0.3 to 3 ps at
        code 16, but the trim still reaches only about -9.6 to +2.5 ps at ff
+
+2. Review of the first loop
+===========================
+
+The first landing was reviewed from its schematics, benches and a clean-clone CI run at tt, ss
+and ff. The table below holds each case with its fix and the test or run that now covers it,
+followed by the four findings of the second reading of the plan (13 to 16). The figures in the
+Status column come from the runs that it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 24 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - The sampling flop gave one sign in lock (high in every cycle from 40 to 400 at tt), so the
+       gain loop was blind.
+     - serious
+     - A 6-bit flop trim of about 0.8 ps steps (-21.9 to +26.1 ps from the middle at tt) and an
+       offset loop in the logic that balances the sign before the gain and bow loops run.
+     - Loop bench ``sign_high_share`` over the last 64 cycles of the settling run (project row
+       sign_balance), DTC bench ``trim_low_ps`` and ``trim_high_ps``, logic bench case with a
+       constant 20 ps at the flop.
+     - SIGN_STATUS
+   * - R2
+     - The oscillator drifted for over 200 ns after a start (2443 to 2455 MHz at tt), and the
+       tuning curves, the fitted oscillator and the core run's trim all came from it.
+     - serious
+     - The varactor bias ladder cut from 110 to 4 kOhm and the tail mirror's gate resistor from
+       9.5 to 1.5 kOhm. The vco bench sweeps from 50 ns, and the core run holds the filter at the
+       lock voltage until the reference starts, because the tanks' start-up charge through the
+       varactors moved vctrl by up to 1.4% within 40 ns.
+     - VCO bench ``drift_mhz`` (project row vco_settling), loop bench ``core_trimmed_error_ppm``.
+     - DRIFT_STATUS
+   * - R3
+     - The model was compared with the settling run's start-up, not with its step.
+     - serious
+     - The 100 ps step comes at cycle STEP_CYCLE_VALUE, after the start has settled, and the model starts in
+       lock from the run's own control voltage at the step; both responses are taken against their
+       own mean over the eight cycles before it.
+     - Loop bench ``settling_model_error_pct`` (row model_agreement).
+     - AGREE_STATUS
+   * - R4
+     - The settling run's numerical error (about 10 ps from edge to edge) was larger than what it
+       measured.
+     - serious
+     - A time point every 5 ps in the 1.8 ns around each reference edge, where the buffer, DTC,
+       detector and flop switch. doc/notes/loop-settling-tolerance.md records the comparison.
+     - The run at a four times tighter tolerance, outside CI.
+     - TOL_STATUS
+   * - R5
+     - CI took 314 CPU minutes on 8 cores, most of it in the loop bench.
+     - serious
+     - One short core run without the reference and one core run that times the reference from
+       its own first divider edge (in place of three), KLU for the core deck, a settling run of
+       SETTLE_CYCLES_VALUE cycles.
+     - ``times`` at the end of ``.ci/run``; README records each bench.
+     - CPU_STATUS
+   * - R6
+     - The pump's up and down currents differ by 6.8 to 9.4% at the window ends, a static offset of
+       18 to 33 ps with the reset pulse.
+     - serious
+     - SEARCH keeps the lock voltage within about 0.15 V of mid-rail, and the pump bench prints the
+       offset there (``lock_offset_ps``) beside the window's worst (``window_offset_ps``). Both fit
+       the trim.
+     - Pump bench ``window_offset_ps`` and ``lock_offset_ps``.
+     - PUMP_STATUS
+   * - R7
+     - The gain loop's listed misses (0.5% low at 2402 MHz, a dead zone 1.52% low at 2480 MHz).
+     - minor
+     - Kept listed until the frac_spur run shows the loop with the DTC's simulated jitter.
+     - Model frac_spur with the DTC jitter.
+     - GAIN_STATUS
+   * - R8
+     - The planted PFD reset fault crashed the pump bench at ss and ff.
+     - serious
+     - The bench prints ``small_gain_ratio`` before it checks the transfer; a transfer that does not
+       rise with the error gets a negative ratio, which fails.
+     - [[fault]] tests/faults/pfd_reset_shorted.patch against pump_dead_zone.
+     - entered
+   * - R9
+     - The bias current moves by -31% and +42% at the process-temperature crossings.
+     - serious
+     - CAL's pump code holds the loop. The model at ss -40 C gives 0.628 to 0.891 MHz and
+       57.8 degrees, at ff 85 C 1.71 V 1.134 to 1.478 MHz and 53.5 degrees.
+     - ``python3 -m natiq.benches.model --crossing ss_cold|ff_hot``, doc/notes/model-bias-crossings.md.
+     - run outside CI (model)
+   * - 13
+     - The beat count folds below 2208 MHz with the divider at 23.
+     - serious
+     - Counts against 21, and clamped pump-code arithmetic.
+     - Logic bench cold starts at each corner's band table, band 0 checked.
+     - run (logic bench)
+   * - 14
+     - A one-sided sign drives the gain loop.
+     - serious
+     - Regressors centred on the channel's mean, the offset loop alone for 1024 cycles, the gain and
+       bow loops gated while the sign is unbalanced.
+     - Logic bench case with a constant 20 ps at the flop, model tests of the gate.
+     - run (logic bench)
+   * - 15
+     - The gain is carried across a hop in the wrong unit.
+     - serious
+     - G = N g held per reference period, g recomputed at each channel write.
+     - Logic bench hop 2402 to 2480 MHz and back, model hop.
+     - run (logic bench)
+   * - 16
+     - SEARCH cannot fail, and an LMS failure never shows.
+     - serious
+     - SEARCH fails at a band limit or after four counts, CHANNEL is checked when written, STATUS
+       flags a loop at a limit and a sign one-sided for 4096 cycles.
+     - Logic bench cases where calibration cannot succeed, [[fault]] of the inverted LMS sign.
+     - run (logic bench), fault entered

@@ -15,11 +15,14 @@ PERIOD            = 1 / REFERENCE
 CONTROL_WINDOW    = (0.35, 1.45)
 PUMP_CODE         = 16
 PUMP_STEP         = 12.5e-6
-SETTLING_CYCLES   = 300
+SETTLING_CYCLES   = 170
 SETTLING_STEP     = 100e-12
-STEP_CYCLE        = 60
-SETTLING_MAX_STEP = 100e-12
-SETTLING_RELTOL   = 1e-3
+STEP_CYCLE        = 40
+# Against a run with a time point every 5 ps around each edge, these leave 0.5 ps rms and 1.4 ps at
+# most of edge-to-edge error (doc/notes/loop-settling-tolerance.md); reltol 1e-3 with 100 ps steps
+# left 8 ps rms.
+SETTLING_MAX_STEP = 20e-12
+SETTLING_RELTOL   = 2.5e-4
 SIGN_CYCLES       = 64
 LATCH_START       = 1.1
 REFERENCE_SHIFT   = 0.5
@@ -120,21 +123,6 @@ def preset(vctrl):
     return " ".join(f"v({node})={vctrl:.4f}" for node in ("filterin", "vctrl", "xfilter.zero"))
 
 
-EDGE_WINDOW = (-0.1e-9, 1.7e-9)
-
-
-def grid_lines(step, window=EDGE_WINDOW):
-    """A source whose corners put a time point every step (s) from just before each reference edge to
-    past the detector's reset, where the buffer, DTC, detector and flop switch, and none between."""
-    if not step:
-        return ""
-    times = np.arange(window[0], window[1], step) % PERIOD
-    times = np.unique(np.concatenate([[0.0], np.sort(times), [PERIOD]]))
-    points = " ".join(f"{time * 1e12:.2f}p {index % 2}" for index, time in enumerate(times))
-    start = REFERENCE_SHIFT * PERIOD
-    return f"* time points at the edges\nvgrid grid 0 pwl({points}) r=0 td={start * 1e12:.1f}p\nrgrid grid 0 1meg"
-
-
 def settling_deck(plan):
     stop = (SETTLING_CYCLES + 0.5) * PERIOD
     ratio = "(16 + 8*v(n3)/{vdd} + 4*v(n2)/{vdd} + 2*v(n1)/{vdd} + v(n0)/{vdd})"
@@ -187,7 +175,7 @@ alatch0 l_d0 l_load null null m0 null ratio_high
 .model latch_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10p t_fall=10p
 alatched [m3 m2 m1 m0] [n3 n2 n1 n0] latch_out
 {logic_lines(plan['logic'], plan['folder'], (REFERENCE_SHIFT + 0.75) * PERIOD)}
-{grid_lines(plan.get("grid"), plan.get("window", EDGE_WINDOW))}
+{filter_hold(plan['vctrl'], f"{(REFERENCE_SHIFT + HOLD_RELEASE) * PERIOD:.6e}")}
 .ic v(theta)={plan['theta']:.6f} v(drift)=0 {preset(plan['vctrl'])}
 .tran 5p {stop * 1e12:.1f}p 0 {SETTLING_MAX_STEP * 1e12:.0f}p
 .control
@@ -240,6 +228,19 @@ def settling_run(folder, plan, name="settling"):
     }
 
 
+def tolerance_check(folder, plan):
+    """The settling run at its own tolerance and at a four times tighter one, and the difference of
+    their divider-to-reference errors cycle by cycle."""
+    runs = [settling_run(folder, plan), settling_run(folder, dict(plan, reltol=SETTLING_RELTOL / 4), "settling_tight")]
+    errors = [lock_measure.phase_errors(run["divider"], run["reference"], PERIOD)[1] for run in runs]
+    count = min(error.size for error in errors)
+    difference = (errors[0][:count] - errors[1][:count]) * 1e12
+    ngspice.emit("tolerance_rms_ps", float(np.sqrt(np.mean(difference ** 2))), "ps, settling run against reltol/4")
+    ngspice.emit("tolerance_max_ps", float(np.max(np.abs(difference))), "ps, settling run against reltol/4")
+    for run, name in zip(runs, ("settling", "settling_tight")):
+        ngspice.emit(f"{name}_cpu_s", run["cpu"], "s")
+
+
 # ---------------------------------------------------------------------------
 # whole transistor core, started in lock
 # ---------------------------------------------------------------------------
@@ -248,13 +249,20 @@ def settling_run(folder, plan, name="settling"):
 WARM_UP = 30e-9
 ALIGN_STOP = WARM_UP + 9e-9
 RESET_RELEASE = 0.75
+# The squarer, biased at its trip point, rests at mid-level while the reference rests at its mean
+# and loses the first edge, and its input bias takes about six edges to settle. The reference
+# therefore starts LEAD_CYCLES early, with the logic in reset, and the filter is held until just
+# before the meeting edge, so that the two cycles at the reset ratio do not kick it.
+LEAD_CYCLES = 4
+HOLD_RELEASE = 1.5
 MIXER_LOAD = "w=10 l=10"
 
 
 def filter_hold(voltage, release):
-    """The filter's nodes held at the lock voltage until release, as the preset switch holds them at its
-    own fractions of vdd in CAL and SEARCH. The tanks' start-up pushes charge through the varactors into
-    vctrl, and without the hold that charge moved the oscillator by up to 1.4% over 40 ns."""
+    """The filter's nodes held at the lock voltage until release (an expression in time), as the preset
+    switch holds them at its own fractions of vdd in CAL and SEARCH. The tanks' start-up pushes charge
+    through the varactors into vctrl, and without the hold that charge moved the oscillator by up to
+    1.4% over 40 ns."""
     lines = []
     for index, node in enumerate(("filterin", "vctrl", "xfilter.zero")):
         lines.append(f"bhold{index} {node} 0 i = 0.1*(v({node}) - {voltage:.5f})*0.5*(1 - tanh((time - {release})/20p))")
@@ -272,9 +280,10 @@ def reference_offset(plan):
 def core_deck(plan, cycles, name, reference=True):
     """Every analog block on transistors. The divider leaves reset at WARM_UP, and the bench notes the
     time of its first rising edge in tfirst (ns). The reference rests at its mean, which keeps the
-    AC-coupled buffer settled, starts rising reference_offset later, and is delayed by CORE_STEP from
-    cycle CORE_STEP_CYCLE on. The filter is held at the lock voltage until the reference starts, and a
-    run without the reference holds it throughout."""
+    AC-coupled buffer settled, and runs from LEAD_CYCLES before its edge 0, reference_offset after the
+    first divider edge. It is delayed by CORE_STEP from cycle CORE_STEP_CYCLE on. The filter is held at
+    the lock voltage until just before the meeting edge, and a run without the reference holds it
+    throughout."""
     logic = plan["logic"]
     offset = reference_offset(plan)
     shift = f"(v(tfirst)*1e-9 + {offset:.6e})" if reference else "1"
@@ -291,7 +300,7 @@ def core_deck(plan, cycles, name, reference=True):
 * ---------------------------------------------------------------- supply and reference
 vsupply vdd 0 {{vdd}}
 vpower en 0 {{vdd}}
-bref refstep 0 v = {{vdd/2}} + 0.4*sin(2*pi*fref*(time - {shift} - step*(time > {shift} + {(CORE_STEP_CYCLE + 0.5) * PERIOD:.6e})))*(time > {shift})
+bref refstep 0 v = {{vdd/2}} + 0.4*sin(2*pi*fref*(time - {shift} - step*(time > {shift} + {(CORE_STEP_CYCLE + 0.5) * PERIOD:.6e})))*(time > {shift} - {LEAD_CYCLES * PERIOD:.6e})
 rref refstep refin 50
 
 * ---------------------------------------------------------------- reference timing
@@ -323,7 +332,7 @@ xmixqn lo_qn 0 sky130_fd_pr__cap_mim_m3_1 {MIXER_LOAD}
 vdivreset divreset_source 0 pwl(0 {{vdd}} {WARM_UP * 1e12:.1f}p {{vdd}} {WARM_UP * 1e12 + 100:.1f}p 0)
 rdivreset divreset_source divreset 500
 {logic_lines(logic, plan['folder'], f"{shift} + {RESET_RELEASE * PERIOD:.6e}")}
-{filter_hold(plan['vctrl'], shift)}
+{filter_hold(plan['vctrl'], f"{shift} + {HOLD_RELEASE * PERIOD:.6e}")}
 
 .ic v(xosc.ip)=1.0 v(xosc.in)=0.9 v(armed)=0 v(seen)=0 v(tfirst)=0 {preset(plan['vctrl'])}
 .tran 4p {stop * 1e12:.1f}p 0 8p
@@ -574,6 +583,8 @@ def main():
     parser.add_argument("--hop", type=int, default=2480)
     parser.add_argument("--model-only", action="store_true", help="characterise the blocks and run the loop model")
     parser.add_argument("--whole", action="store_true", help="only the whole transistor core, 40 reference cycles")
+    parser.add_argument("--tolerance", action="store_true",
+                        help="the settling run again at a four times tighter tolerance, and the difference")
     arguments = parser.parse_args()
     folder = ngspice.run_folder("model" if arguments.model_only else "loop")
 
@@ -586,6 +597,9 @@ def main():
         ngspice.emit("band", plan["band"])
         ngspice.emit("lock_vctrl_v", plan["vctrl"], "V")
         ngspice.emit("plan_cpu_s", cpu_seconds(), "s")
+        if arguments.tolerance:
+            tolerance_check(folder, plan)
+            return
         if not arguments.whole:
             settled = settling_run(folder, plan)
             ngspice.emit("lock_ppm", settled["lock_ppm"], "ppm, settling run, schematic")
@@ -593,6 +607,8 @@ def main():
             ngspice.emit("sign_high_share", settled["sign_high"], f"of the last {SIGN_CYCLES} cycles, settling run, schematic")
             ngspice.emit("final_trim", settled["trim"])
             ngspice.emit("settling_cpu_s", settled["cpu"], "s")
+            ngspice.emit("settling_cpu_ms_per_cycle", settled["cpu"] / SETTLING_CYCLES * 1e3,
+                         "ms of CPU a reference cycle, settling run (the model's is model_cpu_us_per_cycle)")
         core = core_figures(folder, plan, 40 if arguments.whole else CORE_CYCLES)
         ngspice.emit("count_errors", core["count_errors"], "whole transistor core, schematic")
         ngspice.emit("counted_periods", core["periods"])

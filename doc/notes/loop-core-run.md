@@ -23,11 +23,9 @@ charge a cycle grew to -500 fC after the pump was switched on by its code.
 - The correction is taken against the straight-line trend of the charge before the 20 ps step,
   leaving out the first cycle, which carries the reset kick.
 
-## 4. Still open
+## 4. Found later
 
-With the alignment runs in place, the first divider edges meet the delayed reference edges within
-15 ps. After the reference starts, the phase error then falls by about 20 ps a cycle, with the pump
-driving charge out of the filter, so the oscillator runs about 0.2% fast although vctrl was trimmed
-to the channel in a run of the same core without the reference. The count and the sign of the
-correction are not affected. The cause (coupling of the reference path into the oscillator's bias
-or control, or the varactors' charge when the tank swings) has not been found yet.
+The core's output ran about 0.2% fast because the oscillator had not settled (its bias took over
+200 ns, doc/notes/vco-bias-settling.md) and because the tanks' start-up charge moved vctrl on the
+filter (doc/notes/loop-core-start.md). The core run now holds the filter until the loop starts and
+times the reference from its own first divider edge.
