@@ -30,6 +30,10 @@ STUCK_LIMIT = 4096
 SETTLE_CYCLES = 1024
 GAIN_SHIFT = 6
 BOW_SHIFT = 15
+GAIN_FINE_SHIFT = 9
+BOW_FINE_SHIFT = 15
+COARSE_UNITS = 8
+COARSE_UNIT = 64
 RESCALE_BITS = 48
 
 
@@ -96,6 +100,9 @@ class Settings:
     settle_cycles: int = SETTLE_CYCLES
     trim_preset: int = TRIM_MIDDLE
     fine: int = 0
+    gain_fine_shift: int = GAIN_FINE_SHIFT
+    bow_fine_shift: int = BOW_FINE_SHIFT
+    coarse_cycles: int = COARSE_UNITS * COARSE_UNIT
 
 
 class LoopLogic:
@@ -141,6 +148,9 @@ class LoopLogic:
         self.divisor = 0
         self.steps = 0
         self.bow = settings.bow
+        self.updates = 0
+        self.tally = 0
+        self.geared = False
 
     # ---------------------------------------------------------------- combinational
     @property
@@ -184,6 +194,9 @@ class LoopLogic:
         gain, bow = self.gain, self.bow
         running = self.lms_running(locked)
         settle_done = self.settle_done
+        geared = self.geared
+        gain_shift = settings.gain_fine_shift if geared else settings.step_shift
+        bow_shift = settings.bow_fine_shift if geared else settings.bow_shift
 
         # code sum from acc(k-1), the code of the next reference edge
         if count_mode:
@@ -259,7 +272,7 @@ class LoopLogic:
                 self.gain = min(self.dividend, GAIN_LIMIT)
         elif running:
             offset = (twice_mean - 2 * edge_residue) << 15
-            delta = offset >> settings.step_shift
+            delta = offset >> gain_shift
             self.gain = clamp(gain + delta if sign else gain - delta, 0, GAIN_LIMIT)
 
         # bow loop
@@ -267,8 +280,20 @@ class LoopLogic:
             self.bow = settings.bow
         elif running:
             centred = edge_residue - HALF_MODULUS
-            delta = (centred * centred - bow_mean) >> settings.bow_shift
+            delta = (centred * centred - bow_mean) >> bow_shift
             self.bow = clamp(bow + delta if sign else bow - delta, -BOW_LIMIT, BOW_LIMIT)
+
+        # gear: the fine steps once a window of coarse updates moves the gain both ways
+        if not locked or channel_load or gain_load:
+            self.updates, self.tally, self.geared = 0, 0, False
+        elif running and not geared:
+            offset = twice_mean - 2 * edge_residue
+            tally = self.tally + ((1 if sign == (offset > 0) else -1) if offset else 0)
+            if self.updates == (settings.coarse_cycles - 1) & 0xFFF:
+                self.updates, self.tally = 0, 0
+                self.geared = abs(tally) < settings.coarse_cycles >> 2
+            else:
+                self.updates, self.tally = self.updates + 1, tally
 
         if channel_load:
             self.learnt_channel = channel
@@ -342,7 +367,7 @@ def run_closed_loop(settings, dtc, cycles, gear=None, hop=None):
     sign = 0
     for cycle in range(cycles):
         if gear and cycle == gear[0]:
-            settings.step_shift = gear[1]
+            settings.step_shift = settings.gain_fine_shift = gear[1]
         written = bool(hop) and cycle == hop[0]
         if written:
             settings.channel = hop[1]
@@ -368,7 +393,7 @@ def replay_all(settings, signs, gear=None):
     seen = []
     for cycle, next_sign in enumerate(signs):
         if gear and cycle == gear[0]:
-            settings.step_shift = gear[1]
+            settings.step_shift = settings.gain_fine_shift = gear[1]
         logic.rise(sign)
         seen.append((logic.ratio, logic.code, logic.gain, logic.trim, logic.bow))
         logic.fall()
@@ -404,7 +429,7 @@ CHANNEL_LOW = 2390
 CHANNEL_HIGH = 2495
 
 # register map
-CTRL, CHANNEL, FINE, STATUS, BAND, ICODE, GAIN, GAIN_NOW, STEPS, BOW_NOW, TRIM, TABLE_SELECT, TABLE_DATA = range(13)
+CTRL, CHANNEL, FINE, STATUS, BAND, ICODE, GAIN, GAIN_NOW, STEPS, BOW_NOW, TRIM, TABLE_SELECT, TABLE_DATA, GEAR = range(14)
 
 
 def wrap(value, bits, signed=False):
@@ -687,6 +712,9 @@ class Registers:
         self.gain_preset = 0x6C00
         self.gain_shift = GAIN_SHIFT
         self.bow_shift = BOW_SHIFT
+        self.gain_fine_shift = GAIN_FINE_SHIFT
+        self.bow_fine_shift = BOW_FINE_SHIFT
+        self.coarse_units = COARSE_UNITS
         self.trim_preset = TRIM_MIDDLE
         self.table_band = 0
         self.table_field = 0
@@ -701,7 +729,7 @@ class Registers:
     @staticmethod
     def error(bus):
         psel, penable, pwrite, address, data = bus
-        writable = address <= TABLE_SELECT and address not in (GAIN_NOW, BOW_NOW)
+        writable = address <= GEAR and address not in (GAIN_NOW, BOW_NOW, TABLE_DATA)
         return bool(psel and penable and pwrite and (not writable or (address == CHANNEL and not Registers.in_range(data))))
 
     def rise(self, bus, lost_event):
@@ -738,6 +766,8 @@ class Registers:
             self.trim_preset, self.trim_load = data & 0x3F, True
         elif address == TABLE_SELECT:
             self.table_band, self.table_field = data & 0xF, data >> 4 & 3
+        elif address == GEAR:
+            self.gain_fine_shift, self.bow_fine_shift, self.coarse_units = data & 0x1F, data >> 5 & 0x1F, data >> 10
 
 
 IDLE_BUS = (0, 0, 0, 0, 0)
@@ -768,7 +798,9 @@ class Logic:
         return Settings(channel=registers.channel, gain_preset=registers.gain_preset, bow=0,
                         step_shift=registers.gain_shift, lms_enable=registers.lms_enable,
                         bow_shift=registers.bow_shift, offset_enable=registers.offset_enable,
-                        settle_cycles=SETTLE_CYCLES, trim_preset=registers.trim_preset, fine=registers.fine)
+                        settle_cycles=SETTLE_CYCLES, trim_preset=registers.trim_preset, fine=registers.fine,
+                        gain_fine_shift=registers.gain_fine_shift, bow_fine_shift=registers.bow_fine_shift,
+                        coarse_cycles=registers.coarse_units * COARSE_UNIT)
 
     # ---------------------------------------------------------------- outputs
     @property
@@ -836,6 +868,8 @@ class Logic:
             return registers.table_band | registers.table_field << 4
         if address == TABLE_DATA:
             return self.table_data()
+        if address == GEAR:
+            return registers.gain_fine_shift | registers.bow_fine_shift << 5 | registers.coarse_units << 10
         return 0
 
     # ---------------------------------------------------------------- rising edge

@@ -23,6 +23,9 @@ module natiq_cosim
   int  bow_value     = 0;
   int  mu            = GAIN_SHIFT;
   int  bow_mu        = BOW_SHIFT;
+  int  fine_mu       = GAIN_FINE_SHIFT;
+  int  bow_fine_mu   = BOW_FINE_SHIFT;
+  int  coarse        = COARSE_UNITS * COARSE_UNIT;
   int  lms           = 1;
   int  offset        = 1;
   int  settle        = SETTLE_CYCLES;
@@ -39,6 +42,9 @@ module natiq_cosim
     void'($value$plusargs("bow=%d", bow_value));
     void'($value$plusargs("mu=%d", mu));
     void'($value$plusargs("bow_mu=%d", bow_mu));
+    void'($value$plusargs("fine_mu=%d", fine_mu));
+    void'($value$plusargs("bow_fine_mu=%d", bow_fine_mu));
+    void'($value$plusargs("coarse=%d", coarse));
     void'($value$plusargs("lms=%d", lms));
     void'($value$plusargs("offset=%d", offset));
     void'($value$plusargs("wait=%d", settle));
@@ -47,8 +53,8 @@ module natiq_cosim
     void'($value$plusargs("preset=%d", preset_value));
     void'($value$plusargs("trim=%d", trim_value));
     gain_preset = 16'($rtoi(gain_value * 256.0 + 0.5));
-    $display("natiq_cosim channel %0d gain %0.4f bow %0d mu %0d bow_mu %0d lms %0d offset %0d wait %0d band %0d icode %0d preset %0d trim %0d",
-             channel, gain_value, bow_value, mu, bow_mu, lms, offset, settle, band_value, icode_value,
+    $display("natiq_cosim channel %0d gain %0.4f bow %0d mu %0d bow_mu %0d fine_mu %0d bow_fine_mu %0d coarse %0d lms %0d offset %0d wait %0d band %0d icode %0d preset %0d trim %0d",
+             channel, gain_value, bow_value, mu, bow_mu, fine_mu, bow_fine_mu, coarse, lms, offset, settle, band_value, icode_value,
              preset_value, trim_value);
   end
 
@@ -63,36 +69,39 @@ module natiq_cosim
   assign rst = control[1];
 
   natiq_loop_logic loop_core (
-    .clk           (clk),
-    .rst           (rst),
-    .channel       (12'(channel)),
-    .fine          (6'd0),
-    .channel_load  (1'b0),
-    .gain_preset   (gain_preset),
-    .gain_load     (1'b0),
-    .bow_preset    (BOW_WIDTH'(bow_value)),
-    .bow_load      (1'b0),
-    .trim_preset   (6'(trim_value)),
-    .trim_load     (1'b0),
-    .gain_shift    (5'(mu)),
-    .bow_shift     (5'(bow_mu)),
-    .lms_enable    (lms != 0),
-    .offset_enable (offset != 0),
-    .settle_cycles (16'(settle)),
-    .locked        (1'b1),
-    .count_mode    (1'b0),
-    .sign          (control[0]),
-    .code          (code),
-    .ratio         (ratio),
-    .trim          (trim),
-    .gain          (),
-    .bow           (),
-    .lms_running   (),
-    .gain_limit    (),
-    .bow_limit     (),
-    .trim_limit    (),
-    .sign_balanced (),
-    .one_sided     ()
+    .clk             (clk),
+    .rst             (rst),
+    .channel         (12'(channel)),
+    .fine            (6'd0),
+    .channel_load    (1'b0),
+    .gain_preset     (gain_preset),
+    .gain_load       (1'b0),
+    .bow_preset      (BOW_WIDTH'(bow_value)),
+    .bow_load        (1'b0),
+    .trim_preset     (6'(trim_value)),
+    .trim_load       (1'b0),
+    .gain_shift      (5'(mu)),
+    .bow_shift       (5'(bow_mu)),
+    .gain_fine_shift (5'(fine_mu)),
+    .bow_fine_shift  (5'(bow_fine_mu)),
+    .coarse_cycles   (12'(coarse)),
+    .lms_enable      (lms != 0),
+    .offset_enable   (offset != 0),
+    .settle_cycles   (16'(settle)),
+    .locked          (1'b1),
+    .count_mode      (1'b0),
+    .sign            (control[0]),
+    .code            (code),
+    .ratio           (ratio),
+    .trim            (trim),
+    .gain            (),
+    .bow             (),
+    .lms_running     (),
+    .gain_limit      (),
+    .bow_limit       (),
+    .trim_limit      (),
+    .sign_balanced   (),
+    .one_sided       ()
   );
 
   // ---------------------------------------------------------------- static outputs

@@ -50,6 +50,9 @@ module natiq_logic
   logic                        gain_load;
   logic [4:0]                  gain_shift;
   logic [4:0]                  bow_shift;
+  logic [4:0]                  gain_fine_shift;
+  logic [4:0]                  bow_fine_shift;
+  logic [5:0]                  coarse_units;
   logic [TRIM_WIDTH-1:0]       trim_preset;
   logic                        trim_load;
   logic [3:0]                  table_band;
@@ -107,6 +110,9 @@ module natiq_logic
     .gain_load       (gain_load),
     .gain_shift      (gain_shift),
     .bow_shift       (bow_shift),
+    .gain_fine_shift (gain_fine_shift),
+    .bow_fine_shift  (bow_fine_shift),
+    .coarse_units    (coarse_units),
     .trim_preset     (trim_preset),
     .trim_load       (trim_load),
     .table_band      (table_band),
@@ -238,36 +244,39 @@ module natiq_logic
 
   // ---------------------------------------------------------------- loop core
   natiq_loop_logic loop_core (
-    .clk           (clk),
-    .rst           (rst),
-    .channel       (channel),
-    .fine          (fine),
-    .channel_load  (channel_written),
-    .gain_preset   (gain_preset),
-    .gain_load     (gain_load),
-    .bow_preset    ('0),
-    .bow_load      (1'b0),
-    .trim_preset   (trim_preset),
-    .trim_load     (trim_load),
-    .gain_shift    (gain_shift),
-    .bow_shift     (bow_shift),
-    .lms_enable    (lms_enable),
-    .offset_enable (offset_enable),
-    .settle_cycles (16'(SETTLE_CYCLES)),
-    .locked        (in_locked),
-    .count_mode    (!closed),
-    .sign          (sign),
-    .code          (code),
-    .ratio         (ratio),
-    .trim          (trim),
-    .gain          (gain),
-    .bow           (bow),
-    .lms_running   (),
-    .gain_limit    (gain_limit),
-    .bow_limit     (bow_limit),
-    .trim_limit    (trim_limit),
-    .sign_balanced (sign_balanced),
-    .one_sided     (one_sided)
+    .clk             (clk),
+    .rst             (rst),
+    .channel         (channel),
+    .fine            (fine),
+    .channel_load    (channel_written),
+    .gain_preset     (gain_preset),
+    .gain_load       (gain_load),
+    .bow_preset      ('0),
+    .bow_load        (1'b0),
+    .trim_preset     (trim_preset),
+    .trim_load       (trim_load),
+    .gain_shift      (gain_shift),
+    .bow_shift       (bow_shift),
+    .gain_fine_shift (gain_fine_shift),
+    .bow_fine_shift  (bow_fine_shift),
+    .coarse_cycles   (12'(coarse_units) * 12'(COARSE_UNIT)),
+    .lms_enable      (lms_enable),
+    .offset_enable   (offset_enable),
+    .settle_cycles   (16'(SETTLE_CYCLES)),
+    .locked          (in_locked),
+    .count_mode      (!closed),
+    .sign            (sign),
+    .code            (code),
+    .ratio           (ratio),
+    .trim            (trim),
+    .gain            (gain),
+    .bow             (bow),
+    .lms_running     (),
+    .gain_limit      (gain_limit),
+    .bow_limit       (bow_limit),
+    .trim_limit      (trim_limit),
+    .sign_balanced   (sign_balanced),
+    .one_sided       (one_sided)
   );
 
   // ---------------------------------------------------------------- analog controls

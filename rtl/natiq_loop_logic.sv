@@ -21,6 +21,9 @@ module natiq_loop_logic
   input  logic                        trim_load,
   input  logic [4:0]                  gain_shift,
   input  logic [4:0]                  bow_shift,
+  input  logic [4:0]                  gain_fine_shift,
+  input  logic [4:0]                  bow_fine_shift,
+  input  logic [11:0]                 coarse_cycles,
   input  logic                        lms_enable,
   input  logic                        offset_enable,
   input  logic [15:0]                 settle_cycles,
@@ -116,6 +119,44 @@ module natiq_loop_logic
   assign settle_done = (settled >= settle_cycles);
   assign lms_running = locked && lms_enable && settle_done && sign_balanced && !integer_channel && !gain_busy;
 
+  // ---------------------------------------------------------------- gear
+  // After the lone phase, a channel write or a gain load the loops take their acquisition
+  // steps in windows of coarse_cycles updates. A window whose gain updates went up and
+  // down about equally (net under a quarter of the window) shifts both loops to their
+  // fine steps, which keep the gain's dither well under the hop's 1 kHz.
+  logic [11:0]        updates;
+  logic signed [12:0] tally;
+  logic signed [12:0] tally_next;
+  logic [12:0]        tally_size;
+  logic signed [14:0] toward;
+  logic               geared;
+  logic [4:0]         gain_step;
+  logic [4:0]         bow_step;
+
+  assign toward     = 15'(twice_mean) - (15'(edge_residue) << 1);
+  assign tally_next = toward == '0 ? tally : (sign == (toward > 0)) ? tally + 13'sd1 : tally - 13'sd1;
+  assign tally_size = tally_next < 0 ? 13'(-tally_next) : 13'(tally_next);
+
+  always_ff @(posedge clk) begin
+    if (rst || !locked || channel_load || gain_load) begin
+      updates <= '0;
+      tally   <= '0;
+      geared  <= 1'b0;
+    end else if (lms_running && !geared) begin
+      if (updates == coarse_cycles - 12'd1) begin
+        updates <= '0;
+        tally   <= '0;
+        geared  <= tally_size < 13'(coarse_cycles >> 2);
+      end else begin
+        updates <= updates + 12'd1;
+        tally   <= tally_next;
+      end
+    end
+  end
+
+  assign gain_step = geared ? gain_fine_shift : gain_shift;
+  assign bow_step  = geared ? bow_fine_shift : bow_shift;
+
   natiq_sign_monitor sign_monitor (
     .clk       (clk),
     .rst       (rst),
@@ -144,7 +185,7 @@ module natiq_loop_logic
     .sign         (sign),
     .edge_residue (edge_residue),
     .twice_mean   (twice_mean),
-    .step_shift   (gain_shift),
+    .step_shift   (gain_step),
     .preset       (gain_preset),
     .load         (gain_load),
     .rescale      (channel_load && channel != learnt_channel),
@@ -162,7 +203,7 @@ module natiq_loop_logic
     .sign         (sign),
     .edge_residue (edge_residue),
     .bow_mean     (bow_mean),
-    .step_shift   (bow_shift),
+    .step_shift   (bow_step),
     .preset       (bow_preset),
     .load         (bow_load),
     .bow          (bow),

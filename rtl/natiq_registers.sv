@@ -51,6 +51,9 @@ module natiq_registers
   output logic                        gain_load,
   output logic [4:0]                  gain_shift,
   output logic [4:0]                  bow_shift,
+  output logic [4:0]                  gain_fine_shift,
+  output logic [4:0]                  bow_fine_shift,
+  output logic [5:0]                  coarse_units,
   output logic [TRIM_WIDTH-1:0]       trim_preset,
   output logic                        trim_load,
   output logic [3:0]                  table_band,
@@ -71,6 +74,7 @@ module natiq_registers
   localparam logic [7:0] TRIM_ADDRESS    = 8'h0A;
   localparam logic [7:0] TABLE_SELECT    = 8'h0B;
   localparam logic [7:0] TABLE_DATA      = 8'h0C;
+  localparam logic [7:0] GEAR_ADDRESS    = 8'h0D;
 
   logic write;
   logic in_range;
@@ -78,7 +82,7 @@ module natiq_registers
 
   assign write    = psel && penable && pwrite;
   assign in_range = pwdata[11:0] >= 12'(CHANNEL_LOW) && pwdata[11:0] <= 12'(CHANNEL_HIGH) && pwdata[15:12] == 4'd0;
-  assign writable = paddr <= TABLE_SELECT && paddr != GAIN_NOW && paddr != BOW_NOW;
+  assign writable = paddr <= GEAR_ADDRESS && paddr != GAIN_NOW && paddr != BOW_NOW && paddr != TABLE_DATA;
   assign pready   = 1'b1;
   assign pslverr  = !rst && psel && penable && pwrite && (!writable || (paddr == CHANNEL_ADDRESS && !in_range));
 
@@ -93,23 +97,26 @@ module natiq_registers
     gain_load       <= 1'b0;
     trim_load       <= 1'b0;
     if (rst) begin
-      enable         <= 1'b0;
-      lms_enable     <= 1'b1;
-      offset_enable  <= 1'b1;
-      band_override  <= 1'b0;
-      icode_override <= 1'b0;
-      channel        <= 12'd2441;
-      fine           <= '0;
-      band_value     <= 4'd8;
-      icode_value    <= 5'd16;
-      gain_preset    <= 16'h6C00;
-      gain_shift     <= 5'(GAIN_SHIFT);
-      bow_shift      <= 5'(BOW_SHIFT);
-      trim_preset    <= 6'(TRIM_MIDDLE);
-      table_band     <= '0;
-      table_field    <= '0;
-      refused        <= 1'b0;
-      lost_flag      <= 1'b0;
+      enable          <= 1'b0;
+      lms_enable      <= 1'b1;
+      offset_enable   <= 1'b1;
+      band_override   <= 1'b0;
+      icode_override  <= 1'b0;
+      channel         <= 12'd2441;
+      fine            <= '0;
+      band_value      <= 4'd8;
+      icode_value     <= 5'd16;
+      gain_preset     <= 16'h6C00;
+      gain_shift      <= 5'(GAIN_SHIFT);
+      bow_shift       <= 5'(BOW_SHIFT);
+      gain_fine_shift <= 5'(GAIN_FINE_SHIFT);
+      bow_fine_shift  <= 5'(BOW_FINE_SHIFT);
+      coarse_units    <= 6'(COARSE_UNITS);
+      trim_preset     <= 6'(TRIM_MIDDLE);
+      table_band      <= '0;
+      table_field     <= '0;
+      refused         <= 1'b0;
+      lost_flag       <= 1'b0;
     end else begin
       if (lost_event)
         lost_flag <= 1'b1;
@@ -154,6 +161,11 @@ module natiq_registers
             table_band  <= pwdata[3:0];
             table_field <= pwdata[5:4];
           end
+          GEAR_ADDRESS: begin
+            gain_fine_shift <= pwdata[4:0];
+            bow_fine_shift  <= pwdata[9:5];
+            coarse_units    <= pwdata[15:10];
+          end
           default: ;
         endcase
     end
@@ -187,6 +199,7 @@ module natiq_registers
       TRIM_ADDRESS:    prdata = {2'd0, trim_now, 2'd0, trim_preset};
       TABLE_SELECT:    prdata = {10'd0, table_field, table_band};
       TABLE_DATA:      prdata = {5'd0, table_data};
+      GEAR_ADDRESS:    prdata = {coarse_units, bow_fine_shift, gain_fine_shift};
       default:         prdata = '0;
     endcase
   end

@@ -285,7 +285,8 @@ def run_vectors(bench, tmp_path, records, settings, extra=()):
     text = rtl.run(bench, ["mode=vectors", f"vectors={vectors}", f"channel={settings.channel}",
                            f"gain={settings.gain_preset}", f"bow={settings.bow}", f"mu={settings.step_shift}",
                            f"wait={settings.settle_cycles}", f"trim={settings.trim_preset}",
-                           f"offset={int(settings.offset_enable)}", f"cycles={len(records)}", *extra])
+                           f"offset={int(settings.offset_enable)}", f"fine_mu={settings.gain_fine_shift}",
+                           f"coarse={settings.coarse_cycles}", f"cycles={len(records)}", *extra])
     return result(text), text
 
 
@@ -374,7 +375,7 @@ PIPELINE_CASES = [(channel, lsb_ps, jitter_ps) for channel in FRACTIONAL
 def run_pipeline(bench, tmp_path, channel, lsb_ps, jitter_ps, offset_ps=0.0):
     preset = preset_for(channel, lsb_ps)
     trace = tmp_path / "trace.txt"
-    text = rtl.run(bench, ["mode=loop", f"channel={channel}", f"gain={preset}", "mu=6",
+    text = rtl.run(bench, ["mode=loop", f"channel={channel}", f"gain={preset}", "mu=6", "fine_mu=6",
                            f"mu_final={GEAR[1]}", f"gear={GEAR[0]}", f"lsb_ps={lsb_ps}",
                            f"jitter_ps={jitter_ps}", f"offset_ps={offset_ps}", f"cycles={CYCLES}",
                            f"window={WINDOW}", f"trace={trace}"])
@@ -385,7 +386,7 @@ def run_pipeline(bench, tmp_path, channel, lsb_ps, jitter_ps, offset_ps=0.0):
     # the same signs through the golden model give every ratio, code, gain, trim and bow
     rows = [line.split() for line in trace.read_text().splitlines()]
     signs = [int(row[0]) for row in rows]
-    seen = model.replay_all(model.Settings(channel, preset), signs, gear=GEAR)
+    seen = model.replay_all(model.Settings(channel, preset, gain_fine_shift=6), signs, gear=GEAR)
     assert [(int(row[1]), int(row[2]), int(row[3], 16), int(row[4]), int(row[5])) for row in rows] == seen
     return found, rows
 
@@ -442,3 +443,49 @@ def test_stuck_sign_is_reported_as_a_calibration_failure(bench):
     assert found["trim"] == str(model.TRIM_TOP)
     assert "CALFAIL channel 2441: sign stuck" in text
     assert abs(float(found["error_percent"])) > 1.0 or float(found["residual_pp_lsb"]) > 2.0
+
+
+# ---------------------------------------------------------------- gear
+def test_gear_waits_for_a_balanced_window():
+    channel = 2441
+    settings = model.Settings(channel, preset_for(channel, LSB_FAST), settle_cycles=0)
+    logic = model.LoopLogic(settings)
+    dtc = model.LinearDtc(channel, LSB_FAST)
+    sign, shifted = 0, None
+    for cycle in range(8000):
+        logic.rise(sign)
+        if logic.geared and shifted is None:
+            shifted = cycle
+        _, sign = dtc.edge(logic.code, logic.ratio, logic.trim)
+        logic.fall()
+
+    # 10% low moves the gain one way for more than one window
+    assert shifted is not None and shifted >= 2 * settings.coarse_cycles
+    target = 1e6 / channel / LSB_FAST
+    assert abs(model.gain_lsb(logic.gain) / target - 1) < 0.01
+
+    logic.rise(sign, channel_load=True)
+    assert not logic.geared
+
+
+def test_gear_shifts_on_a_balanced_tally_only():
+    settings = model.Settings(2441, 0x6F00, settle_cycles=0, offset_enable=False)
+    logic = model.LoopLogic(settings)
+    for cycle in range(4000):
+        logic.rise(cycle % 2)
+        logic.fall()
+    assert logic.geared
+
+    logic = model.LoopLogic(settings)
+    for cycle in range(4000):
+        logic.rise(int(logic.edge_residue < model.HALF_MODULUS))
+        logic.fall()
+    assert not logic.geared
+
+
+def test_rtl_follows_the_gear(bench, tmp_path):
+    settings = model.Settings(2402, preset_for(2402, LSB_FAST), settle_cycles=200)
+    records, logic = model.run_closed_loop(settings, model.LinearDtc(2402, LSB_FAST, jitter_ps=JITTER_PS), 5000)
+    assert logic.geared
+    found, text = run_vectors(bench, tmp_path, records, settings)
+    assert found["failures"] == "0", text

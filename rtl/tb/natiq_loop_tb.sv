@@ -19,6 +19,8 @@ module natiq_loop_tb;
   int    bow_value   = 0;                    // h * 2^16
   int    mu          = 6;
   int    mu_final    = -1;                   // smaller step from cycle gear on
+  int    fine_mu     = GAIN_FINE_SHIFT;
+  int    coarse      = COARSE_UNITS * COARSE_UNIT;
   int    gear        = 0;
   int    hop_channel = 0;                    // channel written at cycle hop_cycle
   int    hop_cycle   = -1;
@@ -54,36 +56,39 @@ module natiq_loop_tb;
   logic                        gain_stuck;
 
   natiq_loop_logic dut (
-    .clk           (clk),
-    .rst           (rst),
-    .channel       (12'(channel)),
-    .fine          (6'd0),
-    .channel_load  (channel_load),
-    .gain_preset   (16'(gain_word)),
-    .gain_load     (1'b0),
-    .bow_preset    (BOW_WIDTH'(bow_value)),
-    .bow_load      (1'b0),
-    .trim_preset   (TRIM_WIDTH'(trim_start)),
-    .trim_load     (1'b0),
-    .gain_shift    (5'(mu)),
-    .bow_shift     (5'(BOW_SHIFT)),
-    .lms_enable    (1'b1),
-    .offset_enable (offset_on != 0),
-    .settle_cycles (16'(settle)),
-    .locked        (1'b1),
-    .count_mode    (1'b0),
-    .sign          (sign),
-    .code          (code),
-    .ratio         (ratio),
-    .trim          (trim),
-    .gain          (gain),
-    .bow           (bow),
-    .lms_running   (lms_running),
-    .gain_limit    (gain_limit),
-    .bow_limit     (bow_limit),
-    .trim_limit    (trim_limit),
-    .sign_balanced (sign_balanced),
-    .one_sided     (gain_stuck)
+    .clk             (clk),
+    .rst             (rst),
+    .channel         (12'(channel)),
+    .fine            (6'd0),
+    .channel_load    (channel_load),
+    .gain_preset     (16'(gain_word)),
+    .gain_load       (1'b0),
+    .bow_preset      (BOW_WIDTH'(bow_value)),
+    .bow_load        (1'b0),
+    .trim_preset     (TRIM_WIDTH'(trim_start)),
+    .trim_load       (1'b0),
+    .gain_shift      (5'(mu)),
+    .bow_shift       (5'(BOW_SHIFT)),
+    .gain_fine_shift (5'(fine_mu)),
+    .bow_fine_shift  (5'(BOW_FINE_SHIFT)),
+    .coarse_cycles   (12'(coarse)),
+    .lms_enable      (1'b1),
+    .offset_enable   (offset_on != 0),
+    .settle_cycles   (16'(settle)),
+    .locked          (1'b1),
+    .count_mode      (1'b0),
+    .sign            (sign),
+    .code            (code),
+    .ratio           (ratio),
+    .trim            (trim),
+    .gain            (gain),
+    .bow             (bow),
+    .lms_running     (lms_running),
+    .gain_limit      (gain_limit),
+    .bow_limit       (bow_limit),
+    .trim_limit      (trim_limit),
+    .sign_balanced   (sign_balanced),
+    .one_sided       (gain_stuck)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -117,8 +122,10 @@ module natiq_loop_tb;
     real  noisy;
 
     // the smaller step takes over at the rising edge of cycle gear
-    if (mu_final >= 0 && index == gear - 1)
-      mu = mu_final;
+    if (mu_final >= 0 && index == gear - 1) begin
+      mu      = mu_final;
+      fine_mu = mu_final;
+    end
 
     // so does a channel write at cycle hop_cycle
     channel_load = (index == hop_cycle - 1);
@@ -182,6 +189,8 @@ module natiq_loop_tb;
     void'($value$plusargs("mu=%d", mu));
     void'($value$plusargs("mu_final=%d", mu_final));
     void'($value$plusargs("gear=%d", gear));
+    void'($value$plusargs("fine_mu=%d", fine_mu));
+    void'($value$plusargs("coarse=%d", coarse));
     void'($value$plusargs("hop=%d", hop_channel));
     void'($value$plusargs("hop_cycle=%d", hop_cycle));
     void'($value$plusargs("jitter_ps=%f", jitter_ps));
