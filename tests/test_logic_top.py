@@ -105,9 +105,10 @@ def test_cold_start_reaches_locked_with_a_plausible_table():
     assert calibration.valid
     slopes = np.array(calibration.high) - np.array(calibration.low)
     assert np.all(np.abs(slopes - 20 * 48 / 21) <= 2)
-    assert all(code == 16 for code in calibration.icode)
+    # 80 MHz/V over presets 0.6 V apart reads 6% above the product taken at 1.71 V
+    assert all(code == 15 for code in calibration.icode)
     assert logic.band == logic.search.band == round((2441 - 2200) / 22)
-    assert logic.icode == 16 and logic.preset == model.PRESET_OFF
+    assert logic.icode == 15 and logic.preset == model.PRESET_OFF
 
 
 def test_pump_code_is_the_nearest_product():
