@@ -84,6 +84,7 @@ changes nothing.
 | 0x0A | TRIM | RW | 32 | [5:0] trim preset, a write loads the trim; reads [13:8] as the trim in use |
 | 0x0B | TABLE_SELECT | RW | 0 | [3:0] band, [5:4] field: 0 count at 1/3, 1 count at 2/3, 2 pump code |
 | 0x0C | TABLE_DATA | R | | the selected field of the band table |
+| 0x0D | GEAR | RW | 0x21E9 | [4:0] fine gain step shift (9), [9:5] fine bow step shift (15), [15:10] coarse window in units of 64 updates (8) |
 
 The STATUS bits are listed below. The refused and lost bits hold until a 1 is written to them.
 
@@ -156,9 +157,10 @@ CAL counts every band for 20 us (1920 cycles) with the filter preset at 1/3 and 
 Even bands are counted at 1/3 first and odd bands at 2/3 first, so the preset changes only once
 a band, and each preset change is followed by 768 cycles (8 us) for the filter to settle, a band
 change alone by 16. The slope s = c(2/3) - c(1/3) stands for Kvco = 1.75 s MHz/V with vdd taken
-as 1.8 V. The pump code is the k from 1 to 31 whose product with the slope lies nearest 731.4,
-the count of the design product of 80 MHz/V and 200 uA (k s x 21.875 MHz uA/V), found by
-stepping k once a cycle. The table takes about 75 000 cycles (0.8 ms).
+as 1.8 V. The pump code is the k from 1 to 31 whose product with the slope lies nearest 687.9,
+the count of the design product of 80 MHz/V and 200 uA with the presets 0.564 V apart as at
+1.71 V (PRODUCT 5503 is 8 times that count), found by stepping k once a cycle. Because the presets
+follow the supply, the loop gain is nominal at 1.71 V and about 10% low at 1.89 V. The table takes about 75 000 cycles (0.8 ms).
 
 Each band is checked as it is entered, and the first bad entry sends the sequencer to FAIL.
 A band reaches 3/8 of its slope beyond each count point, which is about the 0.35 to 1.45 V
@@ -189,14 +191,16 @@ below. A load input copies its preset into the register on the next rising edge.
 | gain_preset, gain_load | in | 16, 1 | DTC gain g in code LSBs per VCO period, 8 fraction bits |
 | bow_preset, bow_load | in | 24, 1 | bow weight h in code LSBs, signed, 16 fraction bits |
 | trim_preset, trim_load | in | 6, 1 | flop trim, 32 in the middle |
-| gain_shift, bow_shift | in | 5 each | loop steps, mu = 2^-gain_shift and mu_h = 576 x 2^-bow_shift |
+| gain_shift, bow_shift | in | 5 each | coarse loop steps, mu = 2^-gain_shift and mu_h = 576 x 2^-bow_shift |
+| gain_fine_shift, bow_fine_shift | in | 5 each | fine loop steps after the gear shift |
+| coarse_cycles | in | 12 | updates in a coarse window, 512 in natiq_logic |
 | lms_enable, offset_enable | in | 1 each | the LMS loops and the offset loop may run |
 | settle_cycles | in | 16 | cycles of the offset loop alone, 1024 in natiq_logic |
 | locked | in | 1 | LOCKED state |
 | count_mode | in | 1 | ratio 21, accumulator and code pipeline held as after reset |
 | gain, bow | out | 36, 24 | the registers, g x 6144 x 2^16 and h x 2^16 |
 | lms_running | out | 1 | the gain and bow loops update in this cycle |
-| gain_limit, bow_limit, trim_limit, sign_balanced, one_sided | out | 1 each | status (section 6.7) |
+| gain_limit, bow_limit, trim_limit, sign_balanced, one_sided | out | 1 each | status (section 6.8) |
 
 ### 6.1 Accumulator and ratio
 
@@ -264,14 +268,23 @@ The preset is loaded on reset as G = preset x 3 << 19, and G is clipped to 0 and
 - 1. H is clipped to +-(2^23 - 1). Both loops hold their state at integer channels, because the
 residue carries no information there.
 
-### 6.6 Gain across a channel write
+### 6.6 Gear
+
+After the lone phase of the offset loop, a channel write or a gain load, the gain and bow loops
+use the STEPS shifts in windows of coarse_cycles updates. Each gain update is tallied +1 when
+it raises g and -1 when it lowers it. A window whose net tally is under a quarter of its length
+moves both loops to the GEAR shifts, which hold until the next restart. The fine gain step of
+2^-9 keeps the gain's dither near 0.03 LSB, so the hop's 1 us mean frequency holds within 1 kHz
+in the noiseless model. A gain far off its target keeps one direction and the coarse step.
+
+### 6.7 Gain across a channel write
 
 The gain is held per reference period, G = N g, so a hop from 2402 to 2480 MHz does not arrive
 with g 3.2% off. At channel_load the core computes g_new = (g_old x ch_old + ch_new/2) / ch_new
 with a restoring divider, one quotient bit a cycle over 48 cycles. The gain loop is stopped
 meanwhile (lms_running is low), and the result is clipped to the register's range.
 
-### 6.7 Status
+### 6.8 Status
 
 gain_limit, bow_limit and trim_limit are set while the register sits at an end of its range.
 one_sided is set after 4096 equal signs in a row in LOCKED and clears at the next change of the
