@@ -15,7 +15,7 @@ PERIOD            = 1 / REFERENCE
 CONTROL_WINDOW    = (0.35, 1.45)
 PUMP_CODE         = 16
 PUMP_STEP         = 12.5e-6
-SETTLING_CYCLES   = 170
+SETTLING_CYCLES   = 240
 SETTLING_STEP     = 100e-12
 STEP_CYCLE        = 40
 # Against a run with a time point every 5 ps around each edge, these leave 0.5 ps rms and 1.4 ps at
@@ -265,7 +265,7 @@ def filter_hold(voltage, release):
     1.4% over 40 ns."""
     lines = []
     for index, node in enumerate(("filterin", "vctrl", "xfilter.zero")):
-        lines.append(f"bhold{index} {node} 0 i = 0.1*(v({node}) - {voltage:.5f})*0.5*(1 - tanh((time - {release})/20p))")
+        lines.append(f"bhold{index} {node} 0 i = 0.1*(v({node}) - {voltage:.5f})*0.5*(1 - tanh((time - ({release}))/20p))")
     return "\n".join(lines)
 
 

@@ -61,9 +61,11 @@ class Checks:
 def corner_blocks(corner, linear=False):
     blocks = edge_model.Blocks.load(CASES / f"blocks_{corner}.json")
     if linear:
+        # The residual rule of the gain cases is that of a linear, noiseless DTC. The corner's edge
+        # jitter (0.48 ps rms at tt) alone adds about 0.3 LSB peak to peak over 1000 cycles.
         codes = np.arange(len(blocks.dtc_curve))
         slope, start = np.polyfit(codes, blocks.dtc_curve, 1)
-        blocks = replace(blocks, dtc_curve=(start + slope * codes).tolist())
+        blocks = replace(blocks, dtc_curve=(start + slope * codes).tolist(), dtc_jitter=0.0)
     return blocks
 
 
@@ -312,7 +314,9 @@ async def offset_removed(dut):
     start_trim = bench.outputs["trim"]
     await bench.run(model.SETTLE_CYCLES)
     moved = bench.outputs["trim"] - start_trim
-    expected = -20e-12 / blocks.trim_step
+    # The plant adds the offset to the time error that the flop sees, so the trim must raise the
+    # flop's threshold by as much.
+    expected = 20e-12 / blocks.trim_step
     checks.figure("trim_steps", moved)
     checks.figure("expected_steps", round(expected, 1))
     checks.check(abs(moved - expected) <= 3, f"trim moved {moved} steps for {expected:.1f}")
