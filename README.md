@@ -65,7 +65,7 @@ Two commands do all the set-up on a fresh machine with the tools of the design e
 (ngspice 45 with XSPICE and ivlng, Icarus Verilog, Python 3.11 and the kit under `$PDK_ROOT`).
 
 ```
-make loop            # the whole transistor core at CH=2441 for 40 reference cycles, started near lock
+make loop            # the whole transistor core at CH=2441 for 40 reference cycles, started in lock
 make check           # RTL build, unit tests and the whole sign-off run (the test command of CI)
 ```
 
@@ -74,12 +74,14 @@ The make targets are listed below.
 | Target | Action |
 |---|---|
 | `make blocks CORNER=ss` | VCO, DTC, detector-pump and divider benches at one corner (tt, ss, ff) |
-| `make loop CH=2441` | the whole transistor core in ngspice for 40 reference cycles, started near lock |
-| `make model CH=2402 HOP=2480` | block characterisation at the corner and the loop model |
+| `make loop CH=2441` | the whole transistor core in ngspice for 40 reference cycles, started in lock |
+| `make loop-tolerance` | the settling run again at a four times tighter tolerance, and the difference |
+| `make model CH=2402 HOP=2480` | block characterisation at the corner, the edge model's rows (hop, spur, bandwidth) and the jitter estimate |
+| `make logic` | the cocotb bench of the whole logic around the edge model, and the Icarus reset test |
 | `make rtl` | compiles the loop logic and its co-simulation wrapper with Icarus |
 | `make test` | unit tests of the measurements, the model and the logic |
 | `make check` | RTL, unit tests and `signoff run signoff/natiq.toml` |
-| `make logic`, `make dtc`, `make datasheet` | not built yet, and fail with a message |
+| `make dtc`, `make datasheet` | not built yet, and fail with a message |
 
 ## 4. Files
 
@@ -88,9 +90,9 @@ The repository is laid out as shown below.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a cell, plus `oscillator.spice` and `divider.spice` above them |
-| `natiq/benches/` | the command benches (`vco`, `dtc`, `pump`, `divider`, `loop` and its `model` part) |
-| `natiq/` | measurements, the kit header, the linear loop model and the edge-by-edge model |
-| `rtl/` | the loop logic in SystemVerilog, its d_cosim wrapper and testbench |
+| `natiq/benches/` | the command benches (`vco`, `dtc`, `pump`, `divider`, `loop` and its `model` part, `jitter`, `logic`) |
+| `natiq/` | measurements, the kit header, the linear loop model, the edge-by-edge model and the logic's golden model |
+| `rtl/` | the logic in SystemVerilog (sequencer, calibration, search, LMS loops, registers), its d_cosim wrapper and testbenches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review table, the logic datasheet and design notes |
 | `tests/` | unit tests, with project-written inputs in `tests/cases/` |
