@@ -40,7 +40,7 @@ stands in ``signoff/pending`` as well.
      - A bow loop on ((r - 1/2)^2 - 1/12) and a 1.5 ps spur budget at the PFD.
      - Model frac_spur with the DTC curve plus a 10 ps parabola, and a unit test of 0.5% gain
        error giving 0.66 ps at 2 MHz.
-     - not built (bow loop and frac_spur come with the edge model's spur run)
+     - run: model frac_spur with the bow loop at tt, ss and ff, 10 ps bow printed beside it
    * - 3
      - At ss and 2402 MHz a DTC full scale of 1065 to 1091 ps makes the LSB nearly equal the
        8.67 ps residue step, and plain rounding leaves a 1-LSB sawtooth (-36 to -38 dBc).
@@ -48,7 +48,7 @@ stands in ``signoff/pending`` as well.
      - First-order error feedback in the code's rounding.
      - ``tests/test_logic.py`` checks the error feedback against the golden model; model
        frac_spur with the DTC curve scaled over 1000 to 1100 ps and 540 to 560 ps.
-     - rounding built and tested; frac_spur sweep not built
+     - run: model frac_spur over 1000 to 1100 ps and 540 to 560 ps full scale at every corner
    * - 4
      - At ss and 2390 MHz the filter's time constants grow by 1.3 while the pump current is never
        measured, and b = 22, p3 = 45 fall to 48 to 50 degrees.
@@ -56,7 +56,8 @@ stands in ``signoff/pending`` as well.
      - b = 30 and p3 = 60, 20 us counts in CAL and 12.5 uA pump steps.
      - Model rows phase_margin and bandwidth at every corner over 2390 to 2495 MHz, with the
        filter's R and C fitted to the cell at the corner and the pump measured by code.
-     - model rows run at tt, ss and ff; the pump-one-code-high and worst-count cases are not built
+     - run: model rows with CAL's codes at both worst count phases and one code high; CAL's design
+       product taken at the low supply (doc/notes/logic-cal-supply.md)
    * - 5
      - C3 planned at 0.5 pF "including the varactors" leaves 42 to 50 degrees once 1 to 3 pF of
        varactor load sits on vctrl.
@@ -91,7 +92,8 @@ stands in ``signoff/pending`` as well.
      - minor
      - 20 us counts in CAL only.
      - CAL in the model with a random count phase at ss and ff.
-     - not built (calibration logic)
+     - CAL built; the model counts start at a fixed phase and the worst phase is taken by
+       reading one beat low, not by a random phase
    * - 10
      - Swapping DTC bits 0 and 1 or 3 and 4 leaves the spur at -58 to -72 dBc, so such a planted
        fault proves nothing.
@@ -116,8 +118,9 @@ stands in ``signoff/pending`` as well.
      - A wider trim at the same step, and the worst mismatch offset in the frac_spur model.
      - DTC bench ``flop_offset_ps`` and ``trim_step_ps``, pump bench ``static_offset_ps``;
        frac_spur with the mismatch seeds.
-     - still open (listed in ``signoff/pending``): the pump's static offset is now 0.3 to 3 ps at
-       code 16, but the trim still reaches only about -9.6 to +2.5 ps at ff
+     - fixed: the 6-bit trim spans -21.9 to +26.1 ps at tt, -27.3 to +32.4 ps at ss and -18.4 to
+       +21.6 ps at ff (dtc bench, schematic), against a worst mismatch seed of -8.2 ps at tt and a
+       loop offset of 8 to 10 ps
 
 2. Review of the first loop
 ===========================
@@ -160,7 +163,7 @@ Status column come from the runs that it names.
    * - R3
      - The model was compared with the settling run's start-up, not with its step.
      - serious
-     - The 100 ps step comes at cycle STEP_CYCLE_VALUE, after the start has settled, and the model starts in
+     - The 100 ps step comes at cycle 40, after the start has settled, and the model starts in
        lock from the run's own control voltage at the step; both responses are taken against their
        own mean over the eight cycles before it.
      - Loop bench ``settling_model_error_pct`` (row model_agreement).
@@ -172,13 +175,13 @@ Status column come from the runs that it names.
      - A time point every 5 ps in the 1.8 ns around each reference edge, where the buffer, DTC,
        detector and flop switch. doc/notes/loop-settling-tolerance.md records the comparison.
      - The run at a four times tighter tolerance, outside CI.
-     - TOL_STATUS
+     - 0.62 ps rms, 1.40 ps at most against reltol/4 at tt (make loop-tolerance), over the 1 ps aim (listed)
    * - R5
      - CI took 314 CPU minutes on 8 cores, most of it in the loop bench.
      - serious
      - One short core run without the reference and one core run that times the reference from
        its own first divider edge (in place of three), KLU for the core deck, a settling run of
-       SETTLE_CYCLES_VALUE cycles.
+       240 cycles.
      - ``times`` at the end of ``.ci/run``; README records each bench.
      - CPU_STATUS
    * - R6
@@ -195,7 +198,7 @@ Status column come from the runs that it names.
      - minor
      - Kept listed until the frac_spur run shows the loop with the DTC's simulated jitter.
      - Model frac_spur with the DTC jitter.
-     - GAIN_STATUS
+     - frac_spur met with the DTC's jitter in the model; the two unit-test misses stay listed
    * - R8
      - The planted PFD reset fault crashed the pump bench at ss and ff.
      - serious

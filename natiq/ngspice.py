@@ -76,3 +76,11 @@ def read_table(path, columns):
 
 def emit(name, value, unit=""):
     print(f"{name} = {value:.6g}" + (f"  $ {unit}" if unit else ""), flush=True)
+
+
+def emit_cpu():
+    """The bench's CPU time, its own and its simulators', as the last figure it prints."""
+    import resource
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    emit("bench_cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime, "s")

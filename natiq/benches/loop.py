@@ -15,7 +15,7 @@ PERIOD            = 1 / REFERENCE
 CONTROL_WINDOW    = (0.35, 1.45)
 PUMP_CODE         = 16
 PUMP_STEP         = 12.5e-6
-SETTLING_CYCLES   = 240
+SETTLING_CYCLES   = 220
 SETTLING_STEP     = 100e-12
 STEP_CYCLE        = 40
 # Against a run with a time point every 5 ps around each edge, these leave 0.5 ps rms and 1.4 ps at
@@ -244,10 +244,12 @@ def tolerance_check(folder, plan):
 # ---------------------------------------------------------------------------
 # whole transistor core, started in lock
 # ---------------------------------------------------------------------------
-# The whole core's oscillator is within about 0.5 MHz of its final frequency 30 ns after a start
+# The whole core's oscillator is within about 1 MHz of its final frequency 25 ns after a start
 # from rest, so the divider leaves reset then.
-WARM_UP = 30e-9
-ALIGN_STOP = WARM_UP + 9e-9
+WARM_UP = 25e-9
+# the divider's first edge comes 7 to 12 ns after its release
+FIRST_EDGE = 16e-9
+ALIGN_STOP = WARM_UP + FIRST_EDGE
 RESET_RELEASE = 0.75
 # The squarer, biased at its trip point, rests at mid-level while the reference rests at its mean
 # and loses the first edge, and its input bias takes about six edges to settle. The reference
@@ -287,14 +289,13 @@ def core_deck(plan, cycles, name, reference=True):
     logic = plan["logic"]
     offset = reference_offset(plan)
     shift = f"(v(tfirst)*1e-9 + {offset:.6e})" if reference else "1"
-    stop = WARM_UP + 3 * RESET_RATIO / (plan["channel"] * 1e6) + (cycles + 3.5) * PERIOD if reference else ALIGN_STOP
+    stop = WARM_UP + FIRST_EDGE + offset + (cycles + 1.5) * PERIOD if reference else ALIGN_STOP
     probes = " ".join(f"v(g_d{bit})" for bit in range(3, -1, -1))
     return f"""
 .include "{kit.CIRCUITS / 'oscillator.spice'}"
 .include "{kit.CIRCUITS / 'divider.spice'}"
-* KLU gives the same edges within 0.1 ps in 0.6 of the time on this deck, and xmu below 0.5
-* keeps the varactor model's cosh in range at the divider's release
-.option method=trap klu xmu=0.49
+* KLU gives the same edges within 0.1 ps in 0.6 of the time on this deck
+.option {plan.get("method", CORE_METHODS[0])}
 .param fref={REFERENCE} step={CORE_STEP}
 
 * ---------------------------------------------------------------- supply and reference
@@ -329,7 +330,10 @@ xmixqp lo_qp 0 sky130_fd_pr__cap_mim_m3_1 {MIXER_LOAD}
 xmixqn lo_qn 0 sky130_fd_pr__cap_mim_m3_1 {MIXER_LOAD}
 
 * ---------------------------------------------------------------- sequencer steps played by the bench
-vdivreset divreset_source 0 pwl(0 {{vdd}} {WARM_UP * 1e12:.1f}p {{vdd}} {WARM_UP * 1e12 + 100:.1f}p 0)
+* a smooth release, because the varactor model's cosh overflowed in the short steps that a
+* source's corner forces there (ss, 30 ns)
+vdivreset_ground divreset_ground 0 0
+bdivreset divreset_source divreset_ground v = {{vdd}}*0.5*(1 - tanh((time - {WARM_UP + 50e-12:.6e})/25p))
 rdivreset divreset_source divreset 500
 {logic_lines(logic, plan['folder'], f"{shift} + {RESET_RELEASE * PERIOD:.6e}")}
 {filter_hold(plan['vctrl'], f"{shift} + {HOLD_RELEASE * PERIOD:.6e}")}
@@ -343,8 +347,21 @@ wrdata {name}.txt v(refdel) v(div) v(tap_p) i(vfilter) i(vsupply) {probes} v(tfi
 """
 
 
+# The varactor model's cosh can overflow in a trap step and stop the run (seen at ss), so a run
+# that stops so is made again under gear, which runs the oscillator about 0.4% slow at 50 steps a
+# cycle. The align run and the core run then both take gear, so the trim holds.
+CORE_METHODS = ("method=trap klu xmu=0.49", "method=gear maxord=2 klu")
+
+
 def core_run(folder, plan, cycles, name, reference=True):
-    ngspice.simulate(folder, name, core_deck(plan, cycles, name, reference), ALL_CELLS, timeout=5400)
+    try:
+        ngspice.simulate(folder, name, core_deck(plan, cycles, name, reference), ALL_CELLS, timeout=5400)
+    except ngspice.SimulationError:
+        log = (Path(folder) / f"{name}.log").read_text()
+        if plan.get("method") or ("Timestep too small" not in log and "out of range for cosh" not in log):
+            raise
+        print(f"note: {name} stalled under trap and was run again under gear", file=sys.stderr)
+        raise CoreMethodError(name) from None
     table = ngspice.read_table(folder / f"{name}.txt", 10)
     supply = kit.vdd()
     time = table[:, 0]
@@ -377,7 +394,18 @@ def expected_ratios(run, supply):
     return lock_measure.ratios_at(run["time"], run["bits"], run["divider"][:-1], supply)
 
 
+class CoreMethodError(RuntimeError):
+    pass
+
+
 def core_figures(folder, plan, cycles):
+    try:
+        return _core_figures(folder, plan, cycles)
+    except CoreMethodError:
+        return _core_figures(folder, dict(plan, method=CORE_METHODS[1]), cycles)
+
+
+def _core_figures(folder, plan, cycles):
     """A short run without the reference, with the filter held, gives the whole core's frequency at the
     curve's lock voltage, and vctrl is trimmed to the channel from it. The core run then times the
     reference from its own first divider edge (reference_offset) and delays it by CORE_STEP from cycle
@@ -395,6 +423,7 @@ def core_figures(folder, plan, cycles):
     shift = run["first"] + reference_offset(plan)
     step_time = shift + (CORE_STEP_CYCLE + 0.5) * PERIOD
     figures = {"cpu": cpu_seconds() - started, "core_frequency": frequency, "vctrl": trimmed["vctrl"],
+               "method": plan.get("method", CORE_METHODS[0]),
                "frequency_error_ppm": (frequency / target - 1) * 1e6,
                "trimmed_error_ppm": (running_frequency(run, shift) / target - 1) * 1e6}
     meeting = shift
@@ -456,11 +485,16 @@ def choose_band(folder, channel, supply):
                 seen[band] = result["results"][band]
                 seen[band]["varactor"] = result["capacitance"]
 
+    # two bands give the step per band, the guess is run, and a neighbour only where the guess
+    # lies more than half a step from the channel
     look([7, 8])
     middle = {band: float(seen[band]["curve"](supply / 2)) for band in seen}
     per_band = middle[8] - middle[7]
     guess = int(np.clip(round(8 + (channel * 1e6 - middle[8]) / per_band), 0, 15))
-    look([guess - 1, guess, guess + 1])
+    look([guess])
+    away = channel * 1e6 - float(seen[guess]["curve"](supply / 2))
+    if abs(away) > per_band / 2:
+        look([guess + int(np.sign(away))])
     middle = {band: float(seen[band]["curve"](supply / 2)) for band in seen}
     band = min(middle, key=lambda key: abs(middle[key] - channel * 1e6))
     return band, seen[band]
@@ -618,7 +652,7 @@ def main():
         ngspice.emit("core_start_error_ps", core["errors_ps"][0], "ps")
         ngspice.emit("core_frequency_error_ppm", core["frequency_error_ppm"], "ppm at the curve's vctrl, before the trim")
         ngspice.emit("core_trimmed_error_ppm", core["trimmed_error_ppm"], "ppm after the trim, before the reference starts")
-        ngspice.emit("core_cpu_s", core["cpu"], "s")
+        ngspice.emit("core_cpu_s", core["cpu"], f"s, {core['method']}")
         if not arguments.whole:
             gap = model_gaps(folder, plan, settled, core)
             ngspice.emit("settling_model_error_pct", gap["settling"] * 100, "%")
@@ -629,4 +663,6 @@ def main():
 
 
 if __name__ == "__main__":
+    import atexit
+    atexit.register(ngspice.emit_cpu)
     main()

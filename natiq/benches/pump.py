@@ -297,6 +297,8 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    import atexit
+    atexit.register(ngspice.emit_cpu)
     try:
         sys.exit(main())
     except (ngspice.SimulationError, measure.MeasureError) as error:

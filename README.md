@@ -18,39 +18,44 @@ bias: pump, CML and VCO tail references
 
 The figures below are the worst over the corners tt (1.8 V, 27 C), ss (1.71 V, 85 C, passives high)
 and ff (1.89 V, -40 C, passives low). Every block figure comes from the schematic with junction areas,
-and with wire loads estimated in the benches where a net is long, through the command benches in `natiq/benches/`, run by
-`signoff run signoff/natiq.toml` on 2026-12-20. The model figures come from the linear loop model fed
-with the same runs' block characterisation. No layout is drawn yet, so no figure is extracted.
+and with wire loads estimated in the benches where a net is long, through the command benches in
+`natiq/benches/`, run by `signoff run signoff/natiq.toml` in a clean-clone CI run on 2026-12-20. The
+model figures come from the edge model and the linear loop model fed with the same runs' block
+characterisation, and the jitter is an estimate from .noise and simulated sensitivities, because
+ngspice has no periodic noise analysis. No layout is drawn yet, so no figure is extracted.
 
 | Row | Limit | Figure | Corner | Run | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, lowest band | at most 2390 MHz | 2275.6 MHz | ff | vco bench | schematic |
-| Highest frequency, highest band | at least 2495 MHz | 2613.2 MHz | ss | vco bench | schematic |
-| Band overlap | at least 15 MHz | 28.7 MHz | ss | vco bench | schematic |
-| Quadrature error | at most 5 deg | 0.24 deg | ff | vco bench | schematic |
-| Quadrature error, five mismatch seeds (stretch) | at most 2 deg | 2.14 deg, missed | tt | vco bench | schematic |
-| DTC full scale | at least 418 ps | 479.9 ps | ff | dtc bench | schematic (the row asks for extracted) |
-| Reference spur | at most -40 dBc | -92.0 dBc | ff | pump bench | schematic |
-| Reference spur, ten mismatch seeds | at most -40 dBc | -91.0 dBc | tt | pump bench | schematic |
+| Lowest frequency, lowest band | at most 2390 MHz | 2289.1 MHz | ff | vco bench | schematic |
+| Highest frequency, highest band | at least 2495 MHz | 2619.0 MHz | ss | vco bench | schematic |
+| Band overlap | at least 15 MHz | 29.9 MHz | ss | vco bench | schematic |
+| Quadrature error | at most 5 deg | 0.23 deg | ff | vco bench | schematic |
+| Quadrature error, five mismatch seeds (stretch) | at most 2 deg | 2.21 deg, missed | tt | vco bench | schematic |
+| Oscillator drift, 50 to 250 ns from rest (project row) | within 0.5 MHz | 0.28 MHz | tt, ff | vco bench | schematic |
+| DTC full scale | at least 418 ps | 479.7 ps | ff | dtc bench | schematic (the row asks for extracted) |
+| Reference spur | at most -40 dBc | -90.9 dBc | ff | pump bench | schematic |
+| Reference spur, ten mismatch seeds | at most -40 dBc | -90.7 dBc | tt | pump bench | schematic |
 | Pump gain at 5 ps over 100 ps | at least 0.8 | 1.12 | ss | pump bench | schematic |
 | Divider count errors, 24 to 26 at 2.75 GHz | 0 | 0 | all | divider bench | schematic |
 | Divider latency, d to new period | 2 edges | 2 edges | all | divider bench | schematic |
-| Bandwidth, lowest | at least 0.6 MHz | 0.82 MHz | ff | model bench | model |
-| Bandwidth, highest | at most 1.5 MHz | 1.20 MHz | ss | model bench | model |
-| Phase margin | at least 50 deg | 51.6 deg | ss | model bench | model |
-| Lock, mean frequency error, last 20 cycles | at most 10 ppm | 1.7 at tt, 51.6 at ss (missed), 1.8 at ff | all | loop bench, settling run of 400 cycles | schematic, fitted oscillator and divider |
-| Lock, largest divider-to-reference error | at most 25 ps | 23.6 at tt, 14.9 at ss, 33.6 at ff (missed) | all | loop bench, settling run | schematic, fitted oscillator and divider |
-| Wrong divider periods, whole core | 0 | 0 | all | loop bench, ten-cycle core run | schematic |
-| Correction after a 20 ps step, whole core | +1 | +1 (-12.8 fC a cycle) | all | loop bench, ten-cycle core run | schematic |
-| Power, buffers and loads included | at most 60 mW | 29.4 mW | tt | loop bench, ten-cycle core run | schematic |
-| Model against the loop runs | at most 20% | 369%, missed | ss | loop bench | model against schematic |
-| Hop, fractional spur, jitter | 40 us, -40 dBc, 2.0 ps | not built | | | |
-| Logic bench, reset test, flow | 0, 0, no negative slack | not built | | | |
+| Bandwidth, lowest, with CAL's codes | at least 0.6 MHz | 0.72 MHz | ss | model bench | model |
+| Bandwidth, highest, with CAL's codes | at most 1.5 MHz | 1.26 MHz | ss | model bench | model |
+| Phase margin, with CAL's codes, worst count and one code high | at least 50 deg | 50.4 deg | ss | model bench | model |
+| Hop 2402 to 2480 MHz, within 1 kHz | at most 40 us | 30.8 us | ss | model bench | model, noiseless |
+| Fractional spur at 2402 MHz | at most -40 dBc | -43.3 dBc | ss | model bench | model, schematic DTC curve |
+| Fractional spur (stretch) | at most -45 dBc | -43.3 dBc, missed | ss | model bench | model |
+| Jitter, 10 kHz to 10 MHz at 2441 MHz | at most 2.0 ps | 2.40 at tt, 1.84 at ss, 3.16 at ff (missed) | ff | model bench | model estimate |
+| Lock, mean frequency error, last 20 cycles | at most 10 ppm | 1.75 at tt, 1.96 at ss, 2.73 at ff | all | loop bench, settling run | schematic, fitted oscillator and divider |
+| Lock, largest divider-to-reference error | at most 25 ps | 11.0 at tt, 11.8 at ss, 8.1 at ff | all | loop bench, settling run | schematic, fitted oscillator and divider |
+| Share of high flop signs, last 64 cycles (project row) | 0.3 to 0.7 | 0.34 at tt, 0.64 at ss, 1.0 at ff (missed) | all | loop bench, settling run | schematic |
+| Wrong divider periods, whole core | 0 | 0 | tt | loop bench, core run | schematic |
+| Correction after a 20 ps step, whole core | +1 | +1 (-32.8 fC a cycle) | tt | loop bench, core run | schematic |
+| Power, buffers and loads included | at most 60 mW | 29.8 mW | tt | loop bench, core run | schematic |
+| Model against the loop runs | at most 20% | 1060% (core run), 29.7% (settling run), missed | tt | loop bench | model against schematic |
+| Logic bench, reset test | 0, 0 | 1 failed case of 21 (missed), 0 | | logic bench | RTL around the model |
+| Flow | no violation, no negative slack | not built | | | |
 
-Rows that are not built or not met stand in `signoff/pending` with their figure or reason. The whole
-CI run of this landing (`bash .ci/run` on a clean clone) took 42 minutes of wall time on 8 cores and
-137 CPU minutes, most of it in the loop bench (about 12 CPU minutes a corner for the settling run of
-400 cycles and 13 for the three whole-core runs).
+Rows that are not built or not met stand in `signoff/pending` with their figure or reason.
 
 ## 2. Sign-off
 

@@ -29,4 +29,7 @@ run with a time step too small, so the forced points were not kept.
 The settling run uses reltol 2.5e-4 and steps of up to 20 ps, which leaves 0.5 ps rms and 1.4 ps at
 most, slightly over the 1 ps aim, at about 3.4 s of CPU a cycle on a loaded machine. The check is
 `make loop-tolerance` (`python3 -m natiq.benches.loop --tolerance`), which runs the settling run
-again at reltol/4 and prints the difference.
+again at reltol/4 and prints the difference. Its run at tt on the 170-cycle settling run gave
+0.62 ps rms and 1.40 ps at most (540 s of CPU for the run, 624 s at reltol/4). The step limit
+binds, so a tighter reltol costs little and changes little, while 10 ps steps would double the
+run's CPU time.
