@@ -149,7 +149,8 @@ Status column come from the runs that it names.
      - Loop bench ``sign_high_share`` over the last 64 cycles of the settling run (project row
        sign_balance), DTC bench ``trim_low_ps`` and ``trim_high_ps``, logic bench case with a
        constant 20 ps at the flop.
-     - SIGN_STATUS
+     - 0.34 at tt; 0.81 at ss and 1.0 at ff, where the trim was still climbing at the end of the
+       run (listed)
    * - R2
      - The oscillator drifted for over 200 ns after a start (2443 to 2455 MHz at tt), and the
        tuning curves, the fitted oscillator and the core run's trim all came from it.
@@ -159,7 +160,8 @@ Status column come from the runs that it names.
        lock voltage until the reference starts, because the tanks' start-up charge through the
        varactors moved vctrl by up to 1.4% within 40 ns.
      - VCO bench ``drift_mhz`` (project row vco_settling), loop bench ``core_trimmed_error_ppm``.
-     - DRIFT_STATUS
+     - drift 0.28 MHz at tt and ff, 0.21 MHz at ss; the core run's trimmed frequency within
+       25 ppm at tt
    * - R3
      - The model was compared with the settling run's start-up, not with its step.
      - serious
@@ -167,13 +169,13 @@ Status column come from the runs that it names.
        lock from the run's own control voltage at the step; both responses are taken against their
        own mean over the eight cycles before it.
      - Loop bench ``settling_model_error_pct`` (row model_agreement).
-     - AGREE_STATUS
+     - 28.3 to 33.8% in the settling run; the core run's start is 51 to 227 ps off (listed)
    * - R4
      - The settling run's numerical error (about 10 ps from edge to edge) was larger than what it
        measured.
      - serious
-     - A time point every 5 ps in the 1.8 ns around each reference edge, where the buffer, DTC,
-       detector and flop switch. doc/notes/loop-settling-tolerance.md records the comparison.
+     - reltol 2.5e-4 and steps of up to 20 ps, chosen against a run with a time point every 5 ps
+       around each reference edge. doc/notes/loop-settling-tolerance.md records the comparison.
      - The run at a four times tighter tolerance, outside CI.
      - 0.62 ps rms, 1.40 ps at most against reltol/4 at tt (make loop-tolerance), over the 1 ps aim (listed)
    * - R5
@@ -181,18 +183,20 @@ Status column come from the runs that it names.
      - serious
      - One short core run without the reference and one core run that times the reference from
        its own first divider edge (in place of three), KLU for the core deck, a settling run of
-       240 cycles.
+       220 cycles.
      - ``times`` at the end of ``.ci/run``; README records each bench.
-     - CPU_STATUS
+     - 177 CPU minutes and 46 minutes of wall time on 8 cores, over the 150-minute aim (listed);
+       README records each bench
    * - R6
      - The pump's up and down currents differ by 6.8 to 9.4% at the window ends, a static offset of
        18 to 33 ps with the reset pulse.
      - serious
      - SEARCH keeps the lock voltage within about 0.15 V of mid-rail, and the pump bench prints the
-       offset there (``lock_offset_ps``) beside the window's worst (``window_offset_ps``). Both fit
-       the trim.
+       offset there (``lock_offset_ps``) beside the window's worst (``window_offset_ps``). The
+       offset near mid-rail fits the trim. At the window's ends it does not at ss (-33.4 ps against
+       -27.3 ps), and the mismatch itself is not cut yet.
      - Pump bench ``window_offset_ps`` and ``lock_offset_ps``.
-     - PUMP_STATUS
+     - window 18 to 33 ps, within 0.15 V of mid-rail -6.4 ps at tt, -11.9 ps at ss and +6.9 ps at ff
    * - R7
      - The gain loop's listed misses (0.5% low at 2402 MHz, a dead zone 1.52% low at 2480 MHz).
      - minor

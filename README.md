@@ -45,17 +45,32 @@ ngspice has no periodic noise analysis. No layout is drawn yet, so no figure is 
 | Fractional spur at 2402 MHz | at most -40 dBc | -43.3 dBc | ss | model bench | model, schematic DTC curve |
 | Fractional spur (stretch) | at most -45 dBc | -43.3 dBc, missed | ss | model bench | model |
 | Jitter, 10 kHz to 10 MHz at 2441 MHz | at most 2.0 ps | 2.40 at tt, 1.84 at ss, 3.16 at ff (missed) | ff | model bench | model estimate |
-| Lock, mean frequency error, last 20 cycles | at most 10 ppm | 1.75 at tt, 1.96 at ss, 2.73 at ff | all | loop bench, settling run | schematic, fitted oscillator and divider |
-| Lock, largest divider-to-reference error | at most 25 ps | 11.0 at tt, 11.8 at ss, 8.1 at ff | all | loop bench, settling run | schematic, fitted oscillator and divider |
-| Share of high flop signs, last 64 cycles (project row) | 0.3 to 0.7 | 0.34 at tt, 0.64 at ss, 1.0 at ff (missed) | all | loop bench, settling run | schematic |
-| Wrong divider periods, whole core | 0 | 0 | tt | loop bench, core run | schematic |
-| Correction after a 20 ps step, whole core | +1 | +1 (-32.8 fC a cycle) | tt | loop bench, core run | schematic |
+| Lock, mean frequency error, last 20 cycles | at most 10 ppm | 0.20 at tt, 0.36 at ss, 1.90 at ff | all | loop bench, settling run | schematic, fitted oscillator and divider |
+| Lock, largest divider-to-reference error | at most 25 ps | 7.9 at tt, 13.9 at ss, 9.7 at ff | all | loop bench, settling run | schematic, fitted oscillator and divider |
+| Share of high flop signs, last 64 cycles (project row) | 0.3 to 0.7 | 0.34 at tt, 0.81 at ss and 1.0 at ff (missed) | all | loop bench, settling run | schematic |
+| Wrong divider periods, whole core | 0 | 0 | all | loop bench, core run | schematic |
+| Correction after a 20 ps step, whole core | +1 | +1 (-17.5 to -41.6 fC a cycle) | all | loop bench, core run | schematic |
 | Power, buffers and loads included | at most 60 mW | 29.8 mW | tt | loop bench, core run | schematic |
-| Model against the loop runs | at most 20% | 1060% (core run), 29.7% (settling run), missed | tt | loop bench | model against schematic |
+| Model against the loop runs | at most 20% | 1470% (core run), 33.8% (settling run), missed | ss | loop bench | model against schematic |
 | Logic bench, reset test | 0, 0 | 1 failed case of 21 (missed), 0 | | logic bench | RTL around the model |
 | Flow | no violation, no negative slack | not built | | | |
 
 Rows that are not built or not met stand in `signoff/pending` with their figure or reason.
+
+The whole CI run of this landing (`bash .ci/run` on a clean clone, 8 cores) took 46 minutes of wall
+time and 177 CPU minutes, over the 150-minute aim. Each bench prints its own CPU time
+(`bench_cpu_s`), and the table below adds them up over the corners and mismatch samples of that run.
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| vco | 3 corners, 5 mismatch samples | 20.3 |
+| dtc | 3 corners | 5.6 |
+| pump | 3 corners, 10 mismatch samples | 14.0 |
+| divider | 3 corners | 5.6 |
+| model (with the jitter estimate) | 3 corners | 26.1 |
+| loop (band choice, settling run, two core runs) | 3 corners | 93.0 |
+| logic | once | 4.6 |
+| faults (pump bench three times, logic bench once), unit tests, RTL | | about 9 |
 
 ## 2. Sign-off
 

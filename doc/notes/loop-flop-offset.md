@@ -24,5 +24,8 @@ In the first landing's settling run at tt the flop's sign was high in every cycl
 
 The 6-bit trim spans -18 to +22 ps at ff and more at tt and ss, and the offset loop climbs to
 balance at one step in eight one-sided cycles. In the 170-cycle settling run at tt it had reached
-trim 42 with the sign still high in 90% of the last 64 cycles, so the run is now 240 cycles long
-with the step at cycle 40.
+trim 42 with the sign still high in 90% of the last 64 cycles, so the run was made 240 cycles long
+with the step at cycle 40. In the clean-clone CI run that gave 0.34 at tt and 0.64 at ss, and
+1.0 at ff, where the trim had reached 54 of 63 and was still climbing. The run is now 220
+cycles long to fit the CI's CPU budget, and the next clean-clone run gave 0.34 at tt, 0.81 at ss
+(trim 47) and 1.0 at ff (trim 51).
