@@ -4,7 +4,10 @@ natiq is a 2.4 GHz quadrature LO synthesizer IP for a Bluetooth transceiver in S
 It is a fractional-N charge-pump PLL with a complementary quadrature LC VCO, a chain of four 2/3
 cells dividing by 24 to 26, a 96 MHz reference and a 7-bit digital-to-time converter (DTC) that
 delays each reference edge by the complement of the accumulator residue. A sampling flop beside
-the phase detector gives the sign of what is left, and an LMS loop in the logic trims the DTC gain.
+the phase detector gives the sign of what is left, from which LMS loops in the logic trim the DTC's
+gain and bow and an offset loop balances the flop's own trim. A sequencer in the same logic
+calibrates Kvco and the pump code of every band at start-up, and searches the band at each
+channel write.
 
 ```
 ref_in ─ ref_buffer ─┬─ dtc ─ ref_del ─┬─ pfd ─ pump ─ loop_filter ─ vctrl ─ qvco ─ lo_buffer x4 ─ I+ I- Q+ Q-
