@@ -18,7 +18,8 @@ The design product is taken with the presets 0.564 V apart, as at 1.71 V (PRODUC
 place of 5851). The loop gain is then nominal at the low end of the supply, where the phase
 margin is smallest, and about 10% low at 1.89 V, where the bandwidth has room. The figures
 below are the model's over 2390 to 2495 MHz with CAL's codes from the cold start, both worst
-count phases and each code one step high (build/try runs with the regenerated block figures).
+count phases and each code one step high (the model bench's bandwidth cases run on their own with
+the regenerated block figures; the clean-clone CI run's model bench gives the same after figures).
 
 | Corner | Margin before | Margin after | Bandwidth before (MHz) | Bandwidth after (MHz) |
 |---|---|---|---|---|

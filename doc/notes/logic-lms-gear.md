@@ -22,7 +22,8 @@ gain that is still far off moves one way and keeps the coarse step, so a preset 
 converges within 1% in 8000 cycles at 2441 MHz.
 
 The results of the golden model around the plant with the regenerated block figures are shown
-below (build/try runs of natiq.benches.model's cold start and hop, model).
+below (the model bench's cold start and hop run on their own, model). The clean-clone CI run's
+model bench gave 19.9, 30.8 and 18.2 us noiseless at tt, ss and ff.
 
 | Corner | Noiseless hop | Noiseless floor | Hop with DTC jitter | Floor with DTC jitter |
 |---|---|---|---|---|
