@@ -157,8 +157,8 @@ Status column come from the runs that it names.
      - serious
      - The varactor bias ladder cut from 110 to 4 kOhm and the tail mirror's gate resistor from
        9.5 to 1.5 kOhm. The vco bench sweeps from 50 ns, and the core run holds the filter at the
-       lock voltage until the reference starts, because the tanks' start-up charge through the
-       varactors moved vctrl by up to 1.4% within 40 ns.
+       lock voltage until just before its meeting edge, because the tanks' start-up charge through
+       the varactors moved the oscillator by up to 1.4% within 40 ns.
      - VCO bench ``drift_mhz`` (project row vco_settling), loop bench ``core_trimmed_error_ppm``.
      - drift 0.28 MHz at tt and ff, 0.21 MHz at ss; the core run's trimmed frequency within
        25 ppm at tt
