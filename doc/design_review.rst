@@ -185,8 +185,8 @@ Status column come from the runs that it names.
        its own first divider edge (in place of three), KLU for the core deck, a settling run of
        220 cycles.
      - ``times`` at the end of ``.ci/run``; README records each bench.
-     - 177 CPU minutes and 46 minutes of wall time on 8 cores, over the 150-minute aim (listed);
-       README records each bench
+     - 177 to 189 CPU minutes and 46 to 49 minutes of wall time on 8 cores, over the 150-minute aim
+       (listed); README records each bench
    * - R6
      - The pump's up and down currents differ by 6.8 to 9.4% at the window ends, a static offset of
        18 to 33 ps with the reset pulse.

@@ -60,20 +60,21 @@ ngspice has no periodic noise analysis. No layout is drawn yet, so no figure is 
 
 Rows that are not built or not met stand in `signoff/pending` with their figure or reason.
 
-The whole CI run of this landing (`bash .ci/run` on a clean clone, 8 cores) took 46 minutes of wall
-time and 177 CPU minutes, over the 150-minute aim. Each bench prints its own CPU time
-(`bench_cpu_s`), and the table below adds them up over the corners and mismatch samples of that run.
+The whole CI run of this landing (`bash .ci/run` on a clean clone, 8 cores) took 49 minutes of wall
+time and 189 CPU minutes, over the 150-minute aim (an earlier clean-clone run of the same code took
+46 and 177). Each bench prints its own CPU time (`bench_cpu_s`), and the table below adds them up
+over the corners and mismatch samples of the last run.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| vco | 3 corners, 5 mismatch samples | 20.3 |
-| dtc | 3 corners | 5.6 |
-| pump | 3 corners, 10 mismatch samples | 14.0 |
-| divider | 3 corners | 5.6 |
-| model (with the jitter estimate) | 3 corners | 26.1 |
-| loop (band choice, settling run, two core runs) | 3 corners | 93.0 |
-| logic | once | 4.6 |
-| faults (pump bench three times, logic bench once), unit tests, RTL | | about 9 |
+| vco | 3 corners, 5 mismatch samples | 16.8 |
+| dtc | 3 corners | 6.2 |
+| pump | 3 corners, 10 mismatch samples | 15.3 |
+| divider | 3 corners | 5.8 |
+| model (with the jitter estimate) | 3 corners | 28.7 |
+| loop (band choice, settling run, two core runs) | 3 corners | 102.6 |
+| logic | once | 5.7 |
+| faults (pump bench three times, logic bench once), unit tests, RTL | | about 8 |
 
 ## 2. Sign-off
 
