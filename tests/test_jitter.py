@@ -243,11 +243,41 @@ def test_known_phase_noise_integrates_to_known_jitter():
 
 
 # ---------------------------------------------------------------- ngspice files
-CASES = __import__("pathlib").Path(__file__).parent / "cases"
+# an ASCII .noise file of two points in ngspice's own layout
+NOISE_TWO_DEVICES = """\
+Title: * two-device noise case for the raw reader
+Date: none
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise.m.xa.msky130_fd_pr__nfet_01v8\tvoltage-density
+\t2\tonoise.m.xa.msky130_fd_pr__nfet_01v8.1overf\tvoltage-density
+\t3\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.000000000000000e+03
+\t3.0e-09
+\t2.0e-09
+\t4.0e-09
+
+ 1\t1.000000000000000e+06
+\t1.0e-10
+\t5.0e-11
+\t2.0e-10
+
+"""
 
 
-def test_raw_reader_keeps_names_and_points():
-    raw = bench.read_raw(CASES / "noise_two_devices.raw")
+def noise_file(folder, text=NOISE_TWO_DEVICES):
+    path = folder / "noise_two_devices.raw"
+    path.write_text(text)
+    return path
+
+
+def test_raw_reader_keeps_names_and_points(tmp_path):
+    raw = bench.read_raw(noise_file(tmp_path))
     assert list(raw) == ["frequency", "onoise.m.xa.msky130_fd_pr__nfet_01v8",
                          "onoise.m.xa.msky130_fd_pr__nfet_01v8.1overf", "onoise_spectrum"]
     assert raw["frequency"].tolist() == [1e3, 1e6]
@@ -255,9 +285,8 @@ def test_raw_reader_keeps_names_and_points():
 
 
 def test_raw_reader_refuses_a_short_or_missing_file(tmp_path):
-    text = (CASES / "noise_two_devices.raw").read_text().splitlines()
-    short = tmp_path / "short.raw"
-    short.write_text("\n".join(text[:-3]) + "\n")
+    text = NOISE_TWO_DEVICES.splitlines()
+    short = noise_file(tmp_path, "\n".join(text[:-3]) + "\n")
     with pytest.raises(bench.ngspice.SimulationError):
         bench.read_raw(short)
     with pytest.raises(bench.ngspice.SimulationError):

@@ -522,7 +522,7 @@ def step_response(settled):
     divider, measured = lock_measure.phase_errors(settled["divider"], settled["reference"], PERIOD)
     first = int(np.searchsorted(divider, settled["step_time"]))
     if first < STEP_LEAD or first >= measured.size - 20:
-        raise measure.MeasureError("the step must fall after the lead cycles and 20 cycles before the end")
+        raise measure.MeasureError("the step must fall after the cycles that set its baseline and 20 cycles before the end")
     response = measured[first - STEP_LEAD:]
     return response - np.mean(response[:STEP_LEAD]), STEP_LEAD
 

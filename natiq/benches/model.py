@@ -129,8 +129,8 @@ def _pump_steps(codes):
 
 # ---------------------------------------------------------------- detector at the corner
 def detector_figures(folder, up, down):
-    """Reset pulse, net charge at aligned edges beyond the current mismatch, and the lead that sets
-    the window flop on either side, from one run of bias, detector, pump and filter at code 16."""
+    """Reset pulse, net charge at aligned edges beyond the current mismatch, and the phase lead that
+    sets the window flop on either side, from one run of bias, detector, pump and filter at code 16."""
     from natiq.benches import pump
     supply = kit.vdd()
     leads = list(WINDOW_LEADS) + [-lead for lead in WINDOW_LEADS]
