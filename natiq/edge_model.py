@@ -73,6 +73,32 @@ def golden_logic(params, start, cycles):
 
 
 # ---------------------------------------------------------------------------
+# Pump transfer
+# ---------------------------------------------------------------------------
+
+def excess_charge(table, lead, current):
+    """Charge beyond the pump's straight-line transfer for a pulse of lead seconds (reference first
+    when positive), at a mean current. The table holds leads and the excess as a time at unit current
+    (natiq.pump_measure.excess_times); beyond its ends the excess is held."""
+    if not table:
+        return 0.0
+    leads, excess = table
+    return current * float(np.interp(lead, leads, excess))
+
+
+def _excess_table(value):
+    if value is None or len(value) == 0:
+        return None
+    if len(value) != 2:
+        raise ModelError("the pump's excess transfer needs a list of leads and a list of excess times")
+    leads = _finite_list("excess leads", value[0])
+    excess = _finite_list("excess times", value[1], leads.size)
+    if leads.size < 2 or np.any(np.diff(leads) <= 0):
+        raise ModelError("the excess transfer's leads must rise, two or more")
+    return (leads.tolist(), excess.tolist())
+
+
+# ---------------------------------------------------------------------------
 # Parameters
 # ---------------------------------------------------------------------------
 
@@ -95,6 +121,8 @@ class Params:
     dtc_gain: float | None = None
     dtc_bow: float = 0.0
     logic: Callable = plain_logic
+    # the pump's charge beyond its straight-line transfer, as excess_charge reads it
+    pump_excess: tuple | None = None
 
     def __post_init__(self):
         if not isinstance(self.filter, Filter):
@@ -113,6 +141,7 @@ class Params:
                 raise ModelError(f"{name} must be zero or positive, not {value!r}")
         if self.dtc_gain is not None and not (math.isfinite(self.dtc_gain) and self.dtc_gain > 0):
             raise ModelError(f"dtc_gain must be positive, not {self.dtc_gain!r}")
+        self.pump_excess = _excess_table(self.pump_excess)
         if self.f0 is not None and not (math.isfinite(self.f0) and self.f0 > 0):
             raise ModelError(f"f0 must be positive, not {self.f0!r}")
         scaled = int(self.channel) * 1_000_000 * self.modulus
@@ -153,6 +182,8 @@ class Start:
     accumulator: int = 0
     step: float = 0.0
     step_cycle: int = 0
+    # the first divider edge's lag behind its reference edge (s)
+    lag: float = 0.0
 
 
 @dataclass
@@ -314,7 +345,7 @@ def simulate(params, cycles, start=None):
 
     plant = _Plant(params, vstart)
     nominal = undelayed[0] + delay[0]
-    plant.phase = targets[0] - plant.frequency() * nominal
+    plant.phase = targets[0] - plant.frequency() * (nominal + start.lag)
 
     divider = np.full(cycles, np.nan)
     charge = np.zeros(cycles)
@@ -322,7 +353,9 @@ def simulate(params, cycles, start=None):
     phase_at = np.zeros(cycles + 1)
     phase_at[0] = plant.phase
     up = down = False
+    up_since = down_since = 0.0
     reset_at = math.inf
+    mean_current = 0.5 * (params.icp_up + params.icp_down)
     next_ref = next_div = next_sample = 0
     ending = cycles * period + 2 * period
 
@@ -343,6 +376,7 @@ def simulate(params, cycles, start=None):
                 divider[next_div] = plant.time
                 next_div += 1
                 down = True
+                down_since = plant.time
                 if up and reset_at == math.inf:
                     reset_at = plant.time + params.t_reset
                 continue
@@ -355,9 +389,15 @@ def simulate(params, cycles, start=None):
         if event_time == reset_at:
             up = down = False
             reset_at = math.inf
+            extra = excess_charge(params.pump_excess, down_since - up_since, mean_current)
+            if extra:
+                plant.modes = [z + beta * extra for z, beta in zip(plant.modes, plant.inject)]
+                if window is not None:
+                    charge[window] += extra
         elif event_time == ref_time:
             next_ref += 1
             up = True
+            up_since = plant.time
             if down and reset_at == math.inf:
                 reset_at = plant.time + params.t_reset
         elif next_sample < cycles:
@@ -423,6 +463,7 @@ class Blocks:
     preset_levels: tuple         # vctrl held by presets 1, 2 and 3 (V)
     preset_conductance: tuple    # tap switches at in and out (S)
     dtc_jitter: float = 0.0      # rms of each DTC output edge (s)
+    pump_excess: tuple | None = None  # leads and excess times (excess_charge)
     seed: int = 1
     source: str = ""
 
@@ -441,6 +482,7 @@ class Blocks:
             setattr(self, name, value)
         if self.dtc_jitter < 0:
             raise ModelError("dtc_jitter must be zero or positive")
+        self.pump_excess = _excess_table(self.pump_excess)
 
         if len(self.tuning) != BANDS:
             raise ModelError(f"the tuning table needs {BANDS} bands, not {len(self.tuning)}")
@@ -783,8 +825,9 @@ class Plant:
         self.up = self.down = False
         self.reset_at = math.inf
         if icode:
-            self.state = [z + beta * self.blocks.aligned_charge
-                          for z, beta in zip(self.state, self.network.inject)]
+            current = 0.5 * (self.blocks.pump_up[icode] + self.blocks.pump_down[icode])
+            extra = self.blocks.aligned_charge + excess_charge(self.blocks.pump_excess, lead, current)
+            self.state = [z + beta * extra for z, beta in zip(self.state, self.network.inject)]
 
 
 # ---------------------------------------------------------------------------

@@ -132,3 +132,19 @@ def correction_sign(charges, step_cycle, step, current):
     if abs(change) < 0.25 * abs(expected):
         return 0
     return 1 if np.sign(change) == np.sign(expected) else -1
+
+
+def gap_after_step(measured, modelled, step_index, baseline, scale):
+    """Largest gap between two records from step_index on, less their mean gap over the baseline
+    cycles before it, as a share of scale."""
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if measured.ndim != 1 or measured.shape != modelled.shape:
+        raise MeasureError("the two records must be equal in length")
+    if not 1 <= baseline <= step_index < measured.size:
+        raise MeasureError("the step must fall inside the records, after its baseline cycles")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled)) and np.isfinite(scale) and scale > 0):
+        raise MeasureError("the records and the scale must be finite, and the scale positive")
+    gap = measured - modelled
+    gap = gap - np.mean(gap[step_index - baseline:step_index])
+    return float(np.max(np.abs(gap[step_index:])) / scale)

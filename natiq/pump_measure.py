@@ -126,6 +126,33 @@ def check_transfer(points):
         raise MeasureError("the pump's charge does not rise with the phase error")
 
 
+def excess_times(offsets, charges, up_current, down_current):
+    """The pump's charge beyond a straight-line transfer through its aligned point, by phase error
+    (divider minus reference), as a time at the mean of the two currents. The straight line rises
+    at the up current for a late divider and at the down current for an early one."""
+    offsets, charges = _series(offsets, charges, size=3)
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("two points share a phase error")
+    if not offsets[0] < 0 < offsets[-1]:
+        raise MeasureError("the transfer must span both signs of the phase error")
+    if not (np.isfinite(up_current) and np.isfinite(down_current) and up_current > 0 and down_current > 0):
+        raise MeasureError("both currents must be positive")
+    aligned = float(np.interp(0.0, offsets, charges))
+    line = offsets * np.where(offsets > 0, up_current, down_current)
+    mean = 0.5 * (up_current + down_current)
+    return offsets, (charges - aligned - line) / mean
+
+
+def small_signal_factor(leads, excess, span=10e-12):
+    """The pump's charge gain within +-span of aligned edges over its straight line (excess_times)."""
+    leads, excess = _series(leads, excess)
+    if np.any(np.diff(leads) <= 0) or not leads[0] <= -span < span <= leads[-1]:
+        raise MeasureError("the excess table must rise in phase error and span +-span")
+    return float(1 + (np.interp(span, leads, excess) - np.interp(-span, leads, excess)) / (2 * span))
+
+
 def zero_crossing(points):
     """Phase error at which the charge a cycle is zero, interpolated between the two
     neighbouring (phase, charge) points that bracket it."""

@@ -208,3 +208,29 @@ def test_garbled_inputs_raise():
         em.simulate(params(), 0)
     with pytest.raises(em.ModelError):
         em.simulate(params(f0=2.4e9, kvco=4e9, v0=0.9), 50, em.Start(vctrl=0.1))
+
+
+# ---------------------------------------------------------------- pump excess transfer
+def test_excess_within_a_band_acts_as_a_larger_current():
+    # an excess of half the lead within +-50 ps is a pump 1.5 times stronger for small errors
+    leads = [-50e-12, 50e-12]
+    excess = [-25e-12, 25e-12]
+    stronger = em.simulate(params(icp_up=300e-6, icp_down=300e-6), 120, em.Start(step=10e-12, step_cycle=10))
+    shaped = em.simulate(params(pump_excess=(leads, excess)), 120, em.Start(step=10e-12, step_cycle=10))
+    plain = em.simulate(params(), 120, em.Start(step=10e-12, step_cycle=10))
+    assert np.max(np.abs(shaped.phase_error - stronger.phase_error)) < 0.1 * 10e-12
+    assert np.max(np.abs(plain.phase_error - stronger.phase_error)) > 0.15 * 10e-12
+
+
+def test_excess_charge_reads_its_table_and_holds_its_ends():
+    table = ([-10e-12, 0.0, 10e-12], [-2e-12, 0.0, 4e-12])
+    assert em.excess_charge(table, 5e-12, 100e-6) == pytest.approx(2e-16)
+    assert em.excess_charge(table, -40e-12, 100e-6) == pytest.approx(-2e-16)
+    assert em.excess_charge(None, 5e-12, 100e-6) == 0.0
+
+
+@pytest.mark.parametrize("table", [([0.0], [0.0]), ([1e-12, 0.0], [0.0, 0.0]), ([0.0, 1e-12], [0.0]),
+                                   ([0.0, 1e-12], [0.0, float("nan")]), ([0.0, 1e-12, 2e-12],)])
+def test_excess_table_refuses_garbled_input(table):
+    with pytest.raises(em.ModelError):
+        params(pump_excess=table)

@@ -116,3 +116,33 @@ def test_high_share_refuses_samples_outside_or_garbled_levels():
     level[3] = np.nan
     with pytest.raises(MeasureError):
         lock.high_share(time, level, [50e-9], 1.8)
+
+
+# ---------------------------------------------------------------- gap after a step
+def test_gap_after_step_of_a_known_difference():
+    modelled = np.zeros(30)
+    measured = np.full(30, 2e-12)          # a constant offset is taken out by the baseline
+    measured[12] += 10e-12
+    assert lock.gap_after_step(measured, modelled, 10, 8, 100e-12) == pytest.approx(0.10)
+
+
+def test_gap_after_step_sees_both_signs_and_ignores_the_baseline_cycles():
+    modelled = np.zeros(30)
+    measured = np.zeros(30)
+    measured[3] = 50e-12                   # before the baseline window
+    measured[15] = -6e-12
+    measured[20] = 4e-12
+    assert lock.gap_after_step(measured, modelled, 10, 5, 20e-12) == pytest.approx(0.30)
+    assert lock.gap_after_step(modelled, measured, 10, 5, 20e-12) == pytest.approx(0.30)
+
+
+@pytest.mark.parametrize("measured, modelled, index, baseline, scale", [
+    (np.zeros(10), np.zeros(9), 5, 2, 1.0),
+    (np.zeros(10), np.zeros(10), 1, 2, 1.0),
+    (np.zeros(10), np.zeros(10), 10, 2, 1.0),
+    (np.array([0.0] * 9 + [np.nan]), np.zeros(10), 5, 2, 1.0),
+    (np.zeros(10), np.zeros(10), 5, 2, 0.0),
+])
+def test_gap_after_step_refuses_garbled_input(measured, modelled, index, baseline, scale):
+    with pytest.raises(MeasureError):
+        lock.gap_after_step(measured, modelled, index, baseline, scale)

@@ -299,3 +299,55 @@ def test_transfer_rises_refuses_a_garbled_transfer():
         pm.transfer_rises([(0.0, 1e-15)])
     with pytest.raises(MeasureError):
         pm.transfer_rises([(0.0, 1e-15), (0.0, 2e-15)])
+
+
+# ---------------------------------------------------------------- excess transfer
+def test_excess_of_a_straight_transfer_is_zero():
+    offsets = np.array([-100e-12, -5e-12, 0.0, 5e-12, 100e-12])
+    charges = -0.2e-15 + offsets * np.where(offsets > 0, 200e-6, 220e-6)
+    _, excess = pm.excess_times(offsets, charges, 200e-6, 220e-6)
+    assert np.allclose(excess, 0.0, atol=1e-18)
+
+
+def test_excess_of_a_steeper_small_signal_transfer():
+    # 1.5 times the current within 10 ps, then the straight slope
+    offsets = np.array([-100e-12, -10e-12, 0.0, 10e-12, 100e-12])
+    charges = 200e-6 * (offsets + 0.5 * np.clip(offsets, -10e-12, 10e-12))
+    leads, excess = pm.excess_times(offsets[::-1], charges[::-1], 200e-6, 200e-6)
+    assert np.allclose(leads, offsets)
+    assert np.allclose(excess, [-5e-12, -5e-12, 0.0, 5e-12, 5e-12], atol=1e-18)
+
+
+def test_excess_follows_the_sign_of_each_side():
+    # a down side that gives 20% more than its current: early dividers carry negative excess
+    offsets = np.array([-100e-12, 0.0, 100e-12])
+    charges = np.array([-1.2 * 200e-6 * 100e-12, 0.0, 200e-6 * 100e-12])
+    _, excess = pm.excess_times(offsets, charges, 200e-6, 200e-6)
+    assert excess[0] == pytest.approx(-20e-12) and excess[2] == pytest.approx(0.0, abs=1e-18)
+
+
+@pytest.mark.parametrize("offsets, charges, up, down", [
+    ([-1e-12, 1e-12], [0.0, 1.0], 1.0, 1.0),
+    ([1e-12, 2e-12, 3e-12], [0.0, 1.0, 2.0], 1.0, 1.0),
+    ([-1e-12, 0.0, 0.0], [0.0, 1.0, 2.0], 1.0, 1.0),
+    ([-1e-12, 0.0, 1e-12], [0.0, np.nan, 2.0], 1.0, 1.0),
+    ([-1e-12, 0.0, 1e-12], [0.0, 1.0, 2.0], 0.0, 1.0),
+])
+def test_excess_refuses_garbled_input(offsets, charges, up, down):
+    with pytest.raises(MeasureError):
+        pm.excess_times(offsets, charges, up, down)
+
+
+def test_small_signal_factor_of_a_known_table():
+    leads = np.array([-100e-12, -10e-12, 0.0, 10e-12, 100e-12])
+    assert pm.small_signal_factor(leads, 0.5 * np.clip(leads, -10e-12, 10e-12)) == pytest.approx(1.5)
+    assert pm.small_signal_factor(leads, np.zeros(5)) == pytest.approx(1.0)
+    # a table steeper on one side only counts half of it
+    assert pm.small_signal_factor(leads, np.where(leads > 0, 0.4 * np.minimum(leads, 10e-12), 0.0)) == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("leads, excess", [([-5e-12, 5e-12], [0.0, 0.0]), ([10e-12, -10e-12], [0.0, 0.0]),
+                                           ([-10e-12, 10e-12], [0.0, np.nan]), ([-10e-12], [0.0])])
+def test_small_signal_factor_refuses_garbled_input(leads, excess):
+    with pytest.raises(MeasureError):
+        pm.small_signal_factor(leads, excess)

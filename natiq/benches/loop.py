@@ -18,14 +18,15 @@ PUMP_STEP         = 12.5e-6
 SETTLING_CYCLES   = 220
 SETTLING_STEP     = 100e-12
 STEP_CYCLE        = 40
-# Against a run with a time point every 5 ps around each edge, these leave 0.5 ps rms and 1.4 ps at
-# most of edge-to-edge error (doc/notes/loop-settling-tolerance.md); reltol 1e-3 with 100 ps steps
-# left 8 ps rms.
-SETTLING_MAX_STEP = 20e-12
+# A 40 ps step limit gives the edges of a 20 ps one within 0.64 ps rms and 1.4 ps at most over 60
+# cycles at tt, in 0.72 of the time (doc/notes/loop-settling-tolerance.md); reltol 1e-3 with 100 ps
+# steps left 8 ps rms.
+SETTLING_MAX_STEP = 40e-12
 SETTLING_RELTOL   = 2.5e-4
 SIGN_CYCLES       = 64
 LATCH_START       = 1.1
-REFERENCE_SHIFT   = 0.5
+REFERENCE_SHIFT   = 2.5
+SETTLING_LEAD     = 2
 RESET_RATIO       = 25
 XSPICE_TRTOL      = 3
 CORE_CYCLES       = 10
@@ -123,19 +124,29 @@ def preset(vctrl):
     return " ".join(f"v({node})={vctrl:.4f}" for node in ("filterin", "vctrl", "xfilter.zero"))
 
 
+def reference_gate(start):
+    """Zero until start (an expression in time), then one. The reference rests at its mean and starts
+    at a trough, where its AC-coupled squarer takes no bias step. Started at a zero crossing, the
+    squarer's input bias settled over six edges and moved the delayed edges by 190, 76, 31 and 13 ps
+    at tt, which read as a start error of 75 to 120 ps at the loop's meeting edge."""
+    return f"0.5*(1 + tanh((time - ({start}))/20p))"
+
+
 def settling_deck(plan):
-    stop = (SETTLING_CYCLES + 0.5) * PERIOD
+    stop = (SETTLING_CYCLES + REFERENCE_SHIFT) * PERIOD
     ratio = "(16 + 8*v(n3)/{vdd} + 4*v(n2)/{vdd} + 2*v(n1)/{vdd} + v(n0)/{vdd})"
     frequency = oscillator_expression(plan["curve"])
     return f"""
-.option method=trap
+* KLU gives the same edges within 0.7 ps rms in 0.85 of the time
+.option method=trap klu
 .option reltol={plan.get("reltol", SETTLING_RELTOL)}
 .param fref={REFERENCE} shift={REFERENCE_SHIFT * PERIOD} tstep={(STEP_CYCLE + REFERENCE_SHIFT + 0.25) * PERIOD} step={SETTLING_STEP}
 
 * ---------------------------------------------------------------- supply and reference
 vsupply vdd 0 {{vdd}}
 vpower en 0 {{vdd}}
-bstep refstep 0 v = {{vdd/2}} + 0.4*sin(2*pi*fref*(time - shift - step*(time > tstep)))
+* rests at its mean and starts at a trough, SETTLING_LEAD edges ahead of edge 0
+bstep refstep 0 v = {{vdd/2}} + 0.4*sin(2*pi*fref*(time - shift - step*(time > tstep)))*{reference_gate(f'{(REFERENCE_SHIFT - SETTLING_LEAD - 0.25) * PERIOD:.6e}')}
 rref refstep refin 50
 
 * ---------------------------------------------------------------- transistor blocks
@@ -244,18 +255,18 @@ def tolerance_check(folder, plan):
 # ---------------------------------------------------------------------------
 # whole transistor core, started in lock
 # ---------------------------------------------------------------------------
-# The whole core's oscillator is within about 1 MHz of its final frequency 25 ns after a start
-# from rest, so the divider leaves reset then.
-WARM_UP = 25e-9
+# The whole core's oscillator still rises by 1 to 2 MHz from 25 to 45 ns after a start from rest
+# (tt and ff) and moves by under 0.3 MHz after that, so the divider leaves reset at 45 ns.
+WARM_UP = 45e-9
 # the divider's first edge comes 7 to 12 ns after its release
 FIRST_EDGE = 16e-9
 ALIGN_STOP = WARM_UP + FIRST_EDGE
 RESET_RELEASE = 0.75
-# The squarer, biased at its trip point, rests at mid-level while the reference rests at its mean
-# and loses the first edge, and its input bias takes about six edges to settle. The reference
-# therefore starts LEAD_CYCLES early, with the logic in reset, and the filter is held until just
-# before the meeting edge, so that the two cycles at the reset ratio do not kick it.
-LEAD_CYCLES = 4
+# The reference starts at a trough (reference_gate) CORE_LEAD edges ahead of its edge 0, with the
+# logic in reset, and the filter is held until just before the meeting edge, so that the two cycles
+# at the reset ratio do not kick it. It cannot start before the divider's first edge, which sets its
+# timing, so CORE_LEAD edges must fit into reference_offset.
+CORE_LEAD = 0
 HOLD_RELEASE = 1.5
 MIXER_LOAD = "w=10 l=10"
 
@@ -282,12 +293,14 @@ def reference_offset(plan):
 def core_deck(plan, cycles, name, reference=True):
     """Every analog block on transistors. The divider leaves reset at WARM_UP, and the bench notes the
     time of its first rising edge in tfirst (ns). The reference rests at its mean, which keeps the
-    AC-coupled buffer settled, and runs from LEAD_CYCLES before its edge 0, reference_offset after the
-    first divider edge. It is delayed by CORE_STEP from cycle CORE_STEP_CYCLE on. The filter is held at
+    AC-coupled buffer settled, and starts CORE_LEAD edges before its edge 0, which comes reference_offset
+    after the first divider edge. It is delayed by CORE_STEP from cycle CORE_STEP_CYCLE on. The filter is held at
     the lock voltage until just before the meeting edge, and a run without the reference holds it
     throughout."""
     logic = plan["logic"]
     offset = reference_offset(plan)
+    if offset < (CORE_LEAD + 0.5) * PERIOD:
+        raise ngspice.SimulationError(f"the reference would start before the divider's first edge ({offset * 1e9:.2f} ns)")
     shift = f"(v(tfirst)*1e-9 + {offset:.6e})" if reference else "1"
     stop = WARM_UP + FIRST_EDGE + offset + (cycles + 1.5) * PERIOD if reference else ALIGN_STOP
     probes = " ".join(f"v(g_d{bit})" for bit in range(3, -1, -1))
@@ -301,7 +314,7 @@ def core_deck(plan, cycles, name, reference=True):
 * ---------------------------------------------------------------- supply and reference
 vsupply vdd 0 {{vdd}}
 vpower en 0 {{vdd}}
-bref refstep 0 v = {{vdd/2}} + 0.4*sin(2*pi*fref*(time - {shift} - step*(time > {shift} + {(CORE_STEP_CYCLE + 0.5) * PERIOD:.6e})))*(time > {shift} - {LEAD_CYCLES * PERIOD:.6e})
+bref refstep 0 v = {{vdd/2}} + 0.4*sin(2*pi*fref*(time - {shift} - step*(time > {shift} + {(CORE_STEP_CYCLE + 0.5) * PERIOD:.6e})))*{reference_gate(f'{shift} - {(CORE_LEAD + 0.25) * PERIOD:.6e}')}
 rref refstep refin 50
 
 * ---------------------------------------------------------------- reference timing
@@ -339,7 +352,7 @@ rdivreset divreset_source divreset 500
 {filter_hold(plan['vctrl'], f"{shift} + {HOLD_RELEASE * PERIOD:.6e}")}
 
 .ic v(xosc.ip)=1.0 v(xosc.in)=0.9 v(armed)=0 v(seen)=0 v(tfirst)=0 {preset(plan['vctrl'])}
-.tran 4p {stop * 1e12:.1f}p 0 8p
+.tran 4p {stop * 1e12:.1f}p 0 {plan.get('max_step', CORE_MAX_STEPS[0]) * 1e12:.0f}p
 .control
 run
 wrdata {name}.txt v(refdel) v(div) v(tap_p) i(vfilter) i(vsupply) {probes} v(tfirst)
@@ -347,21 +360,30 @@ wrdata {name}.txt v(refdel) v(div) v(tap_p) i(vfilter) i(vsupply) {probes} v(tfi
 """
 
 
-# The varactor model's cosh can overflow in a trap step and stop the run (seen at ss), so a run
-# that stops so is made again under gear, which runs the oscillator about 0.4% slow at 50 steps a
-# cycle. The align run and the core run then both take gear, so the trim holds.
+# The kit varactor's log(cosh()) can overflow in a step and stop the run, at a point that moves with
+# the time steps (seen under trap at ss and, with the reference started at a trough, at tt, and under
+# gear in the align run at tt). A run that stops so is made again with a shorter step limit, and only
+# then under gear, which runs the oscillator about 0.4% slow at 50 steps a cycle, so that the align
+# run and the core run then both take gear and the trim holds.
 CORE_METHODS = ("method=trap klu xmu=0.49", "method=gear maxord=2 klu")
+CORE_MAX_STEPS = (8e-12, 7e-12, 6e-12)
 
 
 def core_run(folder, plan, cycles, name, reference=True):
-    try:
-        ngspice.simulate(folder, name, core_deck(plan, cycles, name, reference), ALL_CELLS, timeout=5400)
-    except ngspice.SimulationError:
-        log = (Path(folder) / f"{name}.log").read_text()
-        if plan.get("method") or ("Timestep too small" not in log and "out of range for cosh" not in log):
-            raise
-        print(f"note: {name} stalled under trap and was run again under gear", file=sys.stderr)
-        raise CoreMethodError(name) from None
+    """One run of the core deck, made again with shorter step limits if it stalls."""
+    for max_step in CORE_MAX_STEPS:
+        try:
+            ngspice.simulate(folder, name, core_deck(dict(plan, max_step=max_step), cycles, name, reference),
+                             ALL_CELLS, timeout=5400)
+            break
+        except ngspice.SimulationError:
+            log = (Path(folder) / f"{name}.log").read_text()
+            if "Timestep too small" not in log and "out of range for cosh" not in log:
+                raise
+            print(f"note: {name} stalled under {plan.get('method', CORE_METHODS[0])} at a "
+                  f"{max_step * 1e12:.0f} ps step limit", file=sys.stderr)
+    else:
+        raise CoreMethodError(name)
     table = ngspice.read_table(folder / f"{name}.txt", 10)
     supply = kit.vdd()
     time = table[:, 0]
@@ -402,6 +424,7 @@ def core_figures(folder, plan, cycles):
     try:
         return _core_figures(folder, plan, cycles)
     except CoreMethodError:
+        print("note: the core runs are made again under gear", file=sys.stderr)
         return _core_figures(folder, dict(plan, method=CORE_METHODS[1]), cycles)
 
 
@@ -425,7 +448,8 @@ def _core_figures(folder, plan, cycles):
     figures = {"cpu": cpu_seconds() - started, "core_frequency": frequency, "vctrl": trimmed["vctrl"],
                "method": plan.get("method", CORE_METHODS[0]),
                "frequency_error_ppm": (frequency / target - 1) * 1e6,
-               "trimmed_error_ppm": (running_frequency(run, shift) / target - 1) * 1e6}
+               "trimmed_error_ppm": (running_frequency(run, shift) / target - 1) * 1e6,
+               "core_frequency_trimmed": running_frequency(run, shift)}
     meeting = shift
 
     # count over the periods after the first aligned edge
@@ -503,57 +527,52 @@ def choose_band(folder, channel, supply):
 # ---------------------------------------------------------------------------
 # the model on the same starts
 # ---------------------------------------------------------------------------
-def model_params(plan, filter_values, icp_up, icp_down):
+def model_params(plan, filter_values, icp_up, icp_down, frequency=None, excess=None):
     from natiq import edge_model
     curve = plan["curve"]
     vctrl = plan["vctrl"]
     kvco = float(curve.deriv()(vctrl))
     return edge_model.Params(filter=filter_values, dtc_curve=plan["delays"] - plan["delays"][0],
                              channel=plan["channel"], icp_up=icp_up, icp_down=icp_down, kvco=kvco,
-                             v0=vctrl, f0=plan["channel"] * 1e6, dtc_gain=float(plan["logic"]["gain"]))
+                             v0=vctrl, f0=frequency or plan["channel"] * 1e6, dtc_gain=float(plan["logic"]["gain"]), pump_excess=excess)
 
 
 STEP_LEAD = 8
 
 
-def step_response(settled):
-    """The settling run's error from STEP_LEAD cycles before the step on, less its mean over those
-    cycles, and the index of the first edge that the step delays."""
-    divider, measured = lock_measure.phase_errors(settled["divider"], settled["reference"], PERIOD)
-    first = int(np.searchsorted(divider, settled["step_time"]))
-    if first < STEP_LEAD or first >= measured.size - 20:
-        raise measure.MeasureError("the step must fall after the cycles that set its baseline and 20 cycles before the end")
-    response = measured[first - STEP_LEAD:]
-    return response - np.mean(response[:STEP_LEAD]), STEP_LEAD
+def meeting_index(divider, meeting_after):
+    """Index of the first divider edge after the filter's release, the edge where the loop starts."""
+    index = int(np.searchsorted(divider, meeting_after))
+    if index >= divider.size:
+        raise measure.MeasureError("no divider edge after the filter's release")
+    return index
 
 
 def settling_gap(settled, params):
     """Largest gap between the model's and the settling run's response to the reference step, as a
-    share of the step. The model starts in lock from the run's own control voltage at the step, and
-    both responses are taken against their own mean over the cycles before it."""
+    share of the step. The model starts at the run's meeting edge with the run's own lag there, so both
+    carry the same start, and the gap is taken against its mean over the STEP_LEAD cycles before the step."""
     from natiq import edge_model
-    measured, step_index = step_response(settled)
+    divider, errors = lock_measure.phase_errors(settled["divider"], settled["reference"], PERIOD)
+    first = meeting_index(divider, (REFERENCE_SHIFT + HOLD_RELEASE) * PERIOD)
+    measured = errors[first:]
+    step_index = int(np.searchsorted(divider, settled["step_time"])) - first
+    if step_index < STEP_LEAD or step_index >= measured.size - 20:
+        raise measure.MeasureError("the step must fall after the cycles that set its baseline and 20 cycles before the end")
     run = edge_model.simulate(params, measured.size, edge_model.Start(vctrl=params.v0, step=SETTLING_STEP,
-                                                                       step_cycle=step_index))
-    modelled = run.phase_error[:measured.size]
-    modelled = modelled - np.mean(modelled[:step_index])
-    return float(np.max(np.abs(measured[step_index:] - modelled[step_index:])) / SETTLING_STEP)
+                                                                       step_cycle=step_index, lag=float(measured[0])))
+    return lock_measure.gap_after_step(measured, run.phase_error[:measured.size], step_index, STEP_LEAD, SETTLING_STEP)
 
 
 def core_gap(core, params):
-    """Largest gap between the model's and the core run's extra charge a cycle after the reference step,
-    as a share of the pump current times the step."""
+    """Largest gap between the model's and the core run's charge a cycle after the reference step, as a
+    share of the pump current times the step. The model starts at the meeting edge with the run's lag there."""
     from natiq import edge_model
     charges = core["charges"]
     step_cycle = core["step_cycle"]
-    cycles = charges.size + 1
-    plain = edge_model.simulate(params, cycles + 1, edge_model.Start(vctrl=params.v0))
-    stepped = edge_model.simulate(params, cycles + 1, edge_model.Start(vctrl=params.v0, step=CORE_STEP,
-                                                                     step_cycle=step_cycle + 1))
-    modelled = (stepped.pump_charge - plain.pump_charge)[1:cycles]
-    measured = lock_measure.after_trend(charges, step_cycle)
-    scale = params.icp_up * CORE_STEP
-    return float(np.max(np.abs(measured - modelled[step_cycle:charges.size])) / scale)
+    run = edge_model.simulate(params, charges.size, edge_model.Start(vctrl=params.v0, step=CORE_STEP,
+                                                                     step_cycle=step_cycle, lag=core["errors_ps"][0] * 1e-12))
+    return lock_measure.gap_after_step(charges, run.pump_charge, step_cycle, step_cycle, params.icp_up * CORE_STEP)
 
 
 def model_gaps(folder, plan, settled, core):
@@ -563,20 +582,25 @@ def model_gaps(folder, plan, settled, core):
     filter_values = filter_values.loaded(plan["varactor"])
     currents, _ = model.pump_currents(folder)
     icp = float(currents[int(plan["logic"]["icode"])])
-    # the settling run is in lock at its own control voltage when the step comes
-    at_step = model_params(dict(plan, vctrl=settled["step_vctrl"]), filter_values, icp, icp)
-    params = model_params(plan, filter_values, icp, icp)
-    return {"settling": settling_gap(settled, at_step), "core": core_gap(core, params)}
+    # the pump's measured transfer, beyond its straight line, at the lock voltage
+    from natiq import pump_measure
+    from natiq.benches import pump
+    offsets, charges = pump.transfer(folder, plan["vctrl"])
+    excess = pump_measure.excess_times(offsets, charges, icp, icp)
+    # both runs start from the held lock voltage, and the core's oscillator runs at its own trimmed frequency
+    settling = model_params(plan, filter_values, icp, icp, excess=excess)
+    whole = model_params(dict(plan, vctrl=core["vctrl"]), filter_values, icp, icp, core["core_frequency_trimmed"], excess)
+    return {"settling": settling_gap(settled, settling), "core": core_gap(core, whole)}
 
 
 def start_phase(delays, gain, channel):
-    """The fitted divider's phase at the start. The logic leaves reset after the first reference edge, so
-    the two divider periods up to edge 2 run at the reset ratio of 25 while the DTC holds the reset code,
-    about g. Edge 2 then meets its delayed reference edge, and later edges follow the accumulator."""
-    vco_period = 1 / (channel * 1e6)
+    """The fitted divider's phase at the start, in reference cycles. The logic leaves reset after the
+    reference's edge 0 and the divider runs at the reset ratio of 25 until edge 2, which meets its
+    delayed reference edge (the DTC holds the reset code, about g); later edges follow the accumulator.
+    The phase runs at the divider's own rate from the start, so it is counted back from that meeting."""
     delay = float(np.interp(gain, np.arange(delays.size), delays))
-    first = (REFERENCE_SHIFT + 2) * PERIOD + delay - 2 * RESET_RATIO * vco_period
-    return -first / PERIOD
+    meeting = (REFERENCE_SHIFT + 2) * PERIOD + delay
+    return -((channel * 1e6 / RESET_RATIO * meeting) % 1.0)
 
 
 def plan_for(folder, channel):

@@ -134,8 +134,11 @@ def detector_figures(folder, up, down):
     from natiq.benches import pump
     supply = kit.vdd()
     leads = list(WINDOW_LEADS) + [-lead for lead in WINDOW_LEADS]
-    wave = pump._transient(folder, "detector", [0.0] * ALIGNED_CYCLES + leads)
+    transfer = list(np.repeat(pump.TRANSFER_OFFSETS, pump.TRANSFER_SEGMENT))
+    wave = pump._transient(folder, "detector", [0.0] * ALIGNED_CYCLES + leads + transfer)
     reference, divider = pump._edges(wave, supply)
+    offsets, transferred = pump.transfer_points(wave, supply, first=ALIGNED_CYCLES + len(leads))
+    reference, divider = reference[:ALIGNED_CYCLES + len(leads)], divider[:ALIGNED_CYCLES + len(leads)]
 
     reset = pump.reset_pulse(wave, reference, supply)
     charges = pm.cycle_charges(wave["time"], wave["current"], reference[:ALIGNED_CYCLES], pump.PERIOD)
@@ -151,7 +154,9 @@ def detector_figures(folder, up, down):
     for side in (reference_first, ~reference_first):
         middle, _ = dtc_measure.threshold(np.abs(lead[side]), wide[side])
         window.append(middle)
-    return {"reset": reset, "aligned_charge": extra, "window": tuple(window), "net_charge": aligned}
+    excess = pm.excess_times(offsets, transferred, up[code], down[code])
+    return {"reset": reset, "aligned_charge": extra, "window": tuple(window), "net_charge": aligned,
+            "excess": tuple(values.tolist() for values in excess)}
 
 
 # ---------------------------------------------------------------- DTC at the corner
@@ -318,7 +323,7 @@ def corner_blocks(folder, jitter=True):
         varactor=varactor, pump_up=up.tolist(), pump_down=down.tolist(),
         aligned_charge=detector["aligned_charge"], reset=detector["reset"], window=detector["window"],
         dtc_curve=delays.tolist(), flop_offset=flop_offset, trim_step=trim_step, preset_levels=levels,
-        preset_conductance=taps, dtc_jitter=edge_jitter,
+        preset_conductance=taps, dtc_jitter=edge_jitter, pump_excess=detector["excess"],
         source=f"schematic benches at {kit.corner_name()}" + ("" if jitter else ", without the DTC edge jitter"))
     extra = {"resistor_factor": factors[0], "capacitor_factor": factors[1], "net_charge": detector["net_charge"],
              "oscillator": oscillator}
@@ -368,10 +373,16 @@ def cal_codes(blocks, bias=0, seed=1):
     return codes
 
 
+def small_signal_factor(blocks):
+    """The pump's charge gain near aligned edges over its DC currents, one where not measured."""
+    return pm.small_signal_factor(*blocks.pump_excess) if blocks.pump_excess else 1.0
+
+
 def bandwidth_cases(blocks, table_codes=None, channels=range(2390, 2496)):
     """Bandwidth and phase margin over the channels with CAL's codes, from the cold start's table
     where given, and at both worst count phases, each also with every code one step high."""
-    current = (np.asarray(blocks.pump_up) + np.asarray(blocks.pump_down)) / 2
+    # in lock the pump works within a few ps of aligned edges, where its charge gain is its own
+    current = (np.asarray(blocks.pump_up) + np.asarray(blocks.pump_down)) / 2 * small_signal_factor(blocks)
     tables = {"cal": table_codes if table_codes is not None else cal_codes(blocks),
               "kvco_low": cal_codes(blocks, -1), "kvco_high": cal_codes(blocks, 1)}
     cases = {}
@@ -619,6 +630,8 @@ def run(folder, channel, hop_channel):
                  / (blocks.pump_up[16] + blocks.pump_down[16]), "%, up over down, mid-rail")
     ngspice.emit("reset_ps", blocks.reset * 1e12, "ps, detector and pump at code 16, schematic")
     ngspice.emit("window_ns", min(blocks.window) * 1e9, "ns, lead that sets wide, schematic")
+    ngspice.emit("pump_small_signal_factor", small_signal_factor(blocks),
+                 "charge gain within 10 ps of aligned edges over the DC current, code 16, schematic")
     ngspice.emit("flop_offset_ps", blocks.flop_offset * 1e12, "ps, at mid trim, schematic")
     if noisy:
         ngspice.emit("dtc_jitter_fs", noisy.dtc_jitter * 1e15, "fs rms, model estimate from .noise")

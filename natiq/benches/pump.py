@@ -133,7 +133,17 @@ cw{name} {name} 0 {WIRE_LOAD}
 """
 
 
-def _transient(folder, name, offsets, varactor=VARACTOR_LOAD):
+def _filter_start(hold):
+    """The filter preset by its own switch, or its nodes held at a given voltage until the clocks start."""
+    if hold is None:
+        return f"vpreset1 preset1 0 pwl(0 {{vdd}} {PRESET_END:.3e} {{vdd}} {PRESET_END + EDGE:.3e} 0)"
+    lines = ["vpreset1 preset1 0 0"]
+    for index, node in enumerate(("fin", "vctrl", "xfilter.zero")):
+        lines.append(f"bhold{index} {node} 0 i = 0.1*(v({node}) - {hold:.5f})*0.5*(1 - tanh((time - {PRESET_END:.3e})/20p))")
+    return "\n".join(lines)
+
+
+def _transient(folder, name, offsets, varactor=VARACTOR_LOAD, hold=None):
     """PFD, pump, filter and bias with the divider edge offset from the reference, one entry a cycle."""
     reference = START + PERIOD * np.arange(len(offsets))
     divider = reference + np.asarray(offsets)
@@ -155,7 +165,7 @@ vib ib ibp 0
 {_code_sources("", NOMINAL_CODE)}
 xpump vpump 0 ibp up upb dn dnb {_code_ports("")} cp pump
 vcp cp fin 0
-vpreset1 preset1 0 pwl(0 {{vdd}} {PRESET_END:.3e} {{vdd}} {PRESET_END + EDGE:.3e} 0)
+{_filter_start(hold)}
 xfilter vdd 0 fin vctrl preset1 0 loop_filter
 xvaractor vctrl 0 sky130_fd_pr__cap_mim_m3_1 {varactor}
 * a tight truncation tolerance holds the charges within 2% at this step
@@ -194,6 +204,31 @@ def phase_run(folder, supply):
         cycles = slice(index * SEGMENT + SKIP, (index + 1) * SEGMENT)
         result[offset] = (float(np.mean(divider[cycles] - reference[cycles])), float(np.mean(charges[cycles])))
     return result, wave, reference
+
+
+# Pairs of offsets alternate in sign so that the filter stays near its start, and the first two
+# cycles of each are left out.
+TRANSFER_OFFSETS = (0.0, 3e-12, -3e-12, 10e-12, -10e-12, 30e-12, -30e-12, 100e-12, -100e-12, 200e-12, -200e-12)
+TRANSFER_SEGMENT = 4
+
+
+def transfer_points(wave, supply, first=0, segment=TRANSFER_SEGMENT):
+    """Mean phase error (divider minus reference) and mean charge a cycle of each offset of
+    TRANSFER_OFFSETS, from cycle first of a run on."""
+    reference, divider = _edges(wave, supply)
+    charges = pm.cycle_charges(wave["time"], wave["current"], reference, PERIOD)
+    offsets, means = [], []
+    for index in range(len(TRANSFER_OFFSETS)):
+        cycles = slice(first + index * segment + SKIP, first + (index + 1) * segment)
+        offsets.append(float(np.mean(divider[cycles] - reference[cycles])))
+        means.append(float(np.mean(charges[cycles])))
+    return np.array(offsets), np.array(means)
+
+
+def transfer(folder, vctrl, name="transfer"):
+    """The pump's charge transfer with the filter started at vctrl (transfer_points)."""
+    wave = _transient(folder, name, np.repeat(TRANSFER_OFFSETS, TRANSFER_SEGMENT), hold=vctrl)
+    return transfer_points(wave, kit.vdd())
 
 
 def reset_pulse(wave, reference, supply):
