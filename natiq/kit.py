@@ -60,6 +60,35 @@ def header_text(entry, seed=None):
     return "\n".join(lines) + "\n"
 
 
+# ---------------------------------------------------------------- crossings
+# Process, temperature and passives beyond the specification's corners, run outside CI
+CROSSINGS = {
+    "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
+    "ff_hot":  {"process": "ff", "vdd": 1.71, "temp": 85,  "res": "low",  "cap": "low"},
+    "tt_high": {"process": "tt", "vdd": 1.8,  "temp": 27,  "res": "high", "cap": "high"},
+    "tt_low":  {"process": "tt", "vdd": 1.8,  "temp": 27,  "res": "low",  "cap": "low"},
+}
+
+
+def use_crossing(name):
+    """Points this process's header, supply, temperature and run folders at a crossing, and
+    returns the crossing's folder under build/crossings."""
+    if name not in CROSSINGS:
+        raise SystemExit(f"unknown crossing {name!r}; the crossings are {', '.join(CROSSINGS)}")
+    entry = CROSSINGS[name]
+    folder = ROOT / "build" / "crossings" / name
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Benches of one crossing may run side by side, so the header is replaced whole.
+    header = folder / "header.spice"
+    partial = folder / f".header.{os.getpid()}"
+    partial.write_text(header_text(entry))
+    os.replace(partial, header)
+    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_VDD=str(entry["vdd"]),
+                      SIGNOFF_TEMP=str(entry["temp"]), SIGNOFF_DIR=str(folder))
+    return folder
+
+
 def header_path(folder):
     """The run's model header: signoff's where it gives one, else one written for the corner."""
     given = os.environ.get("SIGNOFF_HEADER")

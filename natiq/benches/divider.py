@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # natiq/benches/divider.py  divider chain under a stepping ratio
 # ---------------------------------------------------------------------------
+import argparse
 import sys
 
 import numpy as np
@@ -90,7 +91,13 @@ def simulate(folder, name, stop, changes):
     return data[:, 0], data[:, 1] - data[:, 2], data[:, 3], -data[:, 4]
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m natiq.benches.divider")
+    parser.add_argument("--crossing", choices=sorted(kit.CROSSINGS), help="a crossing beyond the specification's corners, run outside CI")
+    arguments = parser.parse_args(argv)
+    if arguments.crossing:
+        kit.use_crossing(arguments.crossing)
+
     folder = ngspice.run_folder("divider")
     vdd = kit.vdd()
 

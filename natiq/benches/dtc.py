@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # natiq/benches/dtc.py  DTC transfer curve, sampling flop and glitches
 # ---------------------------------------------------------------------------
+import argparse
 import sys
 from pathlib import Path
 
@@ -242,7 +243,13 @@ def curve(folder):
     return delays
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m natiq.benches.dtc")
+    parser.add_argument("--crossing", choices=sorted(kit.CROSSINGS), help="a crossing beyond the specification's corners, run outside CI")
+    arguments = parser.parse_args(argv)
+    if arguments.crossing:
+        kit.use_crossing(arguments.crossing)
+
     folder = ngspice.run_folder("dtc")
     try:
         wave, schedule = main_run(folder)

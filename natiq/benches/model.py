@@ -535,10 +535,6 @@ def spur_cases(blocks, codes, offset):
 
 # ---------------------------------------------------------------- crossings
 LEAK_BAND = 10e3
-CROSSINGS = {
-    "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
-    "ff_hot": {"process": "ff", "vdd": 1.71, "temp": 85, "res": "low", "cap": "low"},
-}
 
 
 @dataclass
@@ -564,24 +560,23 @@ def loop_blocks(folder):
     # At ff and 85 C the filter cell leaks about 8 MOhm at its input, which bends the response
     # below 10 kHz, far under the crossover.
     frequency, response = filter_response(folder)
-    corner_filter, _ = fitted_filter(frequency, response, lowest=LEAK_BAND)
+    corner_filter, factors = fitted_filter(frequency, response, lowest=LEAK_BAND)
     up, down = pump_table(folder)
     levels, _ = preset_figures(folder)
-    return LoopBlocks(vdd=supply, tuning=tuning, tuning_span=span, kvco=[oscillator["kvco"][band] for band in BANDS],
-                      filter=corner_filter.loaded(oscillator["capacitance"]), pump_up=up.tolist(),
-                      pump_down=down.tolist(), preset_levels=levels)
+    blocks = LoopBlocks(vdd=supply, tuning=tuning, tuning_span=span, kvco=[oscillator["kvco"][band] for band in BANDS],
+                        filter=corner_filter.loaded(oscillator["capacitance"]), pump_up=up.tolist(),
+                        pump_down=down.tolist(), preset_levels=levels)
+    return blocks, factors
 
 
 def crossing(name):
-    """The bandwidth rows at a process-temperature crossing outside the specification's corners."""
-    import os
-    entry = CROSSINGS[name]
-    folder = kit.ROOT / "build" / "crossings" / name
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "crossing_header.spice"
-    header.write_text(kit.header_text(entry))
-    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_VDD=str(entry["vdd"]), SIGNOFF_TEMP=str(entry["temp"]))
-    blocks = loop_blocks(folder)
+    """The bandwidth rows at a crossing of process, temperature and passives outside the
+    specification's corners."""
+    kit.use_crossing(name)
+    folder = ngspice.run_folder("model")
+    blocks, factors = loop_blocks(folder)
+    ngspice.emit("resistor_factor", factors[0], f"filter cell fitted from {LEAK_BAND / 1e3:.0f} kHz, {name}, schematic")
+    ngspice.emit("capacitor_factor", factors[1], f"filter cell fitted from {LEAK_BAND / 1e3:.0f} kHz, {name}, schematic")
     ngspice.emit("pump_ua_code16", (blocks.pump_up[16] + blocks.pump_down[16]) / 2 * 1e6, f"uA, {name}, schematic")
     ngspice.emit("pump_ua_code31", (blocks.pump_up[31] + blocks.pump_down[31]) / 2 * 1e6, f"uA, {name}, schematic")
     codes = cal_codes(blocks)
@@ -699,14 +694,17 @@ def main():
     parser.add_argument("--write-flop-mismatch", metavar="PATH",
                         help="JSON file of the flop threshold with each mismatch seed")
     parser.add_argument("--seeds", type=int, default=10, help="mismatch seeds, 1 to N")
-    parser.add_argument("--crossing", choices=sorted(CROSSINGS), help="bandwidth rows at a crossing, outside CI")
+    parser.add_argument("--crossing", choices=sorted(kit.CROSSINGS), help="bandwidth rows at a crossing, outside CI")
     arguments = parser.parse_args()
     if not (arguments.write_blocks or arguments.write_flop_mismatch or arguments.crossing):
         parser.error("nothing to do")
     corner = kit.corner_name()
     try:
         if arguments.crossing:
-            crossing(arguments.crossing)
+            try:
+                crossing(arguments.crossing)
+            finally:
+                ngspice.emit_cpu()
             return
         if arguments.write_blocks:
             command = f"CORNER={corner} python3 -m natiq.benches.model --write-blocks {arguments.write_blocks}"

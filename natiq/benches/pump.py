@@ -246,7 +246,10 @@ def largest_kvco(folder, kvco=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m natiq.benches.pump")
     parser.add_argument("--kvco", type=float, help="Kvco in MHz/V instead of the VCO bench's largest")
+    parser.add_argument("--crossing", choices=sorted(kit.CROSSINGS), help="a crossing beyond the specification's corners, run outside CI")
     arguments = parser.parse_args(argv)
+    if arguments.crossing:
+        kit.use_crossing(arguments.crossing)
 
     folder = ngspice.run_folder("pump")
     supply = kit.vdd()

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # natiq/benches/vco.py  QVCO band, gain and quadrature bench
 # ---------------------------------------------------------------------------
+import argparse
 import csv
 import os
 import sys
@@ -352,7 +353,13 @@ def _write_table(path, results):
                                  f"{result['kvco'] / 1e6:.2f}"])
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m natiq.benches.vco")
+    parser.add_argument("--crossing", choices=sorted(kit.CROSSINGS), help="a crossing beyond the specification's corners, run outside CI")
+    arguments = parser.parse_args(argv)
+    if arguments.crossing:
+        kit.use_crossing(arguments.crossing)
+
     folder = ngspice.run_folder("vco")
     supply = kit.vdd()
 

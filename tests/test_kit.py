@@ -1,0 +1,58 @@
+# ---------------------------------------------------------------------------
+# tests/test_kit.py  crossing headers against the kit's own sections
+# ---------------------------------------------------------------------------
+import os
+from pathlib import Path
+
+import pytest
+
+from natiq import kit
+
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def _model_lines(text):
+    return [line for line in text.split("\n") if line.startswith((".include", ".param MC", ".param corner"))]
+
+
+# ---------------------------------------------------------------- passive corners
+@pytest.mark.parametrize("crossing, section", [("tt_high", "hh"), ("tt_low", "ll")])
+def test_passive_crossing_matches_kit_section(crossing, section):
+    header = kit.header_text(kit.CROSSINGS[crossing])
+    assert _model_lines(header) == _model_lines("\n".join(kit._library_section(LIBRARY, section)))
+
+
+def test_high_and_low_are_not_swapped():
+    high = kit.header_text(kit.CROSSINGS["tt_high"])
+    low = kit.header_text(kit.CROSSINGS["tt_low"])
+    assert "parameters_res_high.spice" in high and "parameters_cap_high.spice" in high
+    assert "parameters_res_low.spice" in low and "parameters_cap_low.spice" in low
+    assert "res_nom" not in high + low and "cap_nom" not in high + low
+
+
+# ---------------------------------------------------------------- process crossings
+def test_cold_and_hot_crossings():
+    cold = kit.header_text(kit.CROSSINGS["ss_cold"])
+    hot = kit.header_text(kit.CROSSINGS["ff_hot"])
+    assert "parameters_fet_ss.spice" in cold and "res_high__cap_high.spice" in cold
+    assert ".temp -40" in cold and ".param vdd=1.71" in cold
+    assert "parameters_fet_ff.spice" in hot and "res_low__cap_low.spice" in hot
+    assert ".temp 85" in hot and ".param vdd=1.71" in hot
+
+
+def test_use_crossing_points_the_run_at_it(tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "ROOT", tmp_path)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, "")
+    folder = kit.use_crossing("ss_cold")
+    assert folder == tmp_path / "build" / "crossings" / "ss_cold"
+    assert kit.vdd() == 1.71 and kit.temperature() == -40
+    assert kit.header_path(tmp_path) == folder / "header.spice"
+    assert ".temp -40" in (folder / "header.spice").read_text()
+    assert not list(folder.glob(".header.*"))
+
+
+def test_unknown_crossing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "ROOT", tmp_path)
+    with pytest.raises(SystemExit):
+        kit.use_crossing("ss_hot")
