@@ -146,6 +146,32 @@ def zero_crossing(points):
     return float(phases[left] - charges[left] * (phases[left + 1] - phases[left]) / span)
 
 
+def brackets_zero(points):
+    """True when the charge changes sign, or is zero, somewhere among the (phase, charge) points."""
+    if len(points) < 2:
+        raise MeasureError("a zero bracket needs two points or more")
+    _, charges = _series(*zip(*sorted(points)))
+    return bool(np.any(charges == 0) or np.any(np.sign(charges[:-1]) * np.sign(charges[1:]) < 0))
+
+
+def secant_zero(points):
+    """Phase error at which the line through the two points of least charge reaches zero, for
+    a zero that lies beyond every point."""
+    if len(points) < 2:
+        raise MeasureError("a secant needs two points or more")
+    phases, charges = _series(*zip(*points))
+    if brackets_zero(points):
+        raise MeasureError("the points already bracket the zero")
+    nearest = np.argsort(np.abs(charges))[:2]
+    (first, second), (charge_first, charge_second) = phases[nearest], charges[nearest]
+    if first == second or charge_first == charge_second:
+        raise MeasureError("the two points nearest zero give no slope")
+    slope = (charge_second - charge_first) / (second - first)
+    if slope <= 0:
+        raise MeasureError("the charge does not rise with the phase error near zero")
+    return float(first - charge_first / slope)
+
+
 # ---------------------------------------------------------------- ripple and spur
 
 def tone_amplitude(time, value, frequency, cycles, points=256):

@@ -185,6 +185,43 @@ def test_zero_crossing_refuses_no_or_several_crossings():
         pm.zero_crossing([(0.0, 1e-15)])
 
 
+def test_brackets_zero():
+    assert pm.brackets_zero([(0.0, -1e-15), (5e-12, 1e-15)])
+    assert pm.brackets_zero([(0.0, 0.0), (5e-12, 1e-15)])
+    assert not pm.brackets_zero([(0.0, -3e-15), (5e-12, -1e-15)])
+    with pytest.raises(MeasureError):
+        pm.brackets_zero([(0.0, 1e-15)])
+    with pytest.raises(MeasureError):
+        pm.brackets_zero([(0.0, float("nan")), (5e-12, 1e-15)])
+
+
+def test_secant_reaches_a_zero_beyond_every_point():
+    # 130 uA per ps of error, zero at +110 ps, every point below it
+    points = [(phase, 130e-6 * (phase - 110e-12)) for phase in (0.0, 5e-12, -5e-12, 100e-12, -100e-12, 76e-12)]
+    assert pm.secant_zero(points) == pytest.approx(110e-12, rel=1e-6)
+    assert pm.secant_zero(points[::-1]) == pytest.approx(110e-12, rel=1e-6)
+
+
+def test_secant_takes_the_two_points_nearest_zero():
+    # zero below every point, steeper far away, so the outer points would land elsewhere
+    points = [(-5e-12, 1e-15), (0.0, 2e-15), (100e-12, 30e-15)]
+    assert pm.secant_zero(points) == pytest.approx(-10e-12, rel=1e-6)
+    assert pm.secant_zero(points[::-1]) == pytest.approx(-10e-12, rel=1e-6)
+
+
+def test_secant_refuses_a_bracket_a_flat_or_a_falling_pair():
+    with pytest.raises(MeasureError):
+        pm.secant_zero([(0.0, -1e-15), (5e-12, 1e-15)])
+    with pytest.raises(MeasureError):
+        pm.secant_zero([(0.0, -1e-15), (5e-12, -1e-15)])
+    with pytest.raises(MeasureError):
+        pm.secant_zero([(0.0, -1e-15), (5e-12, -2e-15)])
+    with pytest.raises(MeasureError):
+        pm.secant_zero([(0.0, -1e-15)])
+    with pytest.raises(MeasureError):
+        pm.secant_zero([(0.0, float("nan")), (5e-12, -1e-15)])
+
+
 # ---------------------------------------------------------------- ripple and spur
 
 def test_tone_amplitude_of_a_known_ripple():

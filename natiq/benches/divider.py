@@ -8,6 +8,7 @@ import numpy as np
 
 from .. import divider_measure, kit, ngspice
 from ..measure import MeasureError
+from .bias import DIODES
 
 CELLS   = ["cml_div23", "cml_to_cmos", "cmos_div23", "prog_latch", "div_tap"]
 DIVIDER = kit.CIRCUITS / "divider.spice"
@@ -25,6 +26,16 @@ RESET_END = 2e-9
 EDGE      = 100e-12
 GUARD     = 2e-9
 
+# ---------------------------------------------------------------- CML references
+# CI's netlist holds the divider's cells alone, so each CML cell gets 100 uA there. At a
+# crossing the constant-gm bias moves by -31% to +42%, so the bias cell itself feeds them,
+# with its pump and VCO outputs into copies of their diodes.
+IDEAL_REFERENCES = """iib1 vdd ib1 100u
+iib2 vdd ib2 100u"""
+BIAS_REFERENCES = f"""xbias vdd 0 vdd ibpump ib1 ib2 ibvco bias
+xdpump ibpump ibpump 0 0 {DIODES["ib_pump"]}
+xdvco ibvco ibvco 0 0 {DIODES["ib_vco"]}"""
+
 # ---------------------------------------------------------------- deck
 
 
@@ -35,7 +46,7 @@ def _pwl(level, changes):
     return " ".join(f"{moment:.6e} {value}" for moment, value in points)
 
 
-def deck(stop, changes, table):
+def deck(stop, changes, table, references=IDEAL_REFERENCES):
     vdd = kit.vdd()
     bit_sources = []
     for index, name in enumerate(("d3", "d2", "d1", "d0")):
@@ -48,8 +59,7 @@ def deck(stop, changes, table):
 * supplies, taps apart from the divider
 vdd vdd 0 {{vdd}}
 vtap vddtap 0 {{vdd}}
-iib1 vdd ib1 100u
-iib2 vdd ib2 100u
+{references}
 
 * tank stand-in through its source impedance
 vsourcep sourcep 0 sin(0.9 0.6 {FREQUENCY} 0 0 0)
@@ -84,32 +94,39 @@ wrdata {table} v(inp) v(inn) v(div) i(vdd)
 # ---------------------------------------------------------------- runs
 
 
-def simulate(folder, name, stop, changes):
+def simulate(folder, name, stop, changes, bias_cell=False):
     table = folder / f"{name}.txt"
-    ngspice.simulate(folder, name, deck(stop, changes, table), CELLS)
+    if bias_cell:
+        ngspice.simulate(folder, name, deck(stop, changes, table, BIAS_REFERENCES), CELLS + ["bias"])
+    else:
+        ngspice.simulate(folder, name, deck(stop, changes, table), CELLS)
     data = ngspice.read_table(table, 4)
     return data[:, 0], data[:, 1] - data[:, 2], data[:, 3], -data[:, 4]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m natiq.benches.divider")
-    parser.add_argument("--crossing", choices=sorted(kit.CROSSINGS), help="a crossing beyond the specification's corners, run outside CI")
+    parser.add_argument("--crossing", choices=sorted(kit.CROSSINGS),
+                        help="a crossing beyond the specification's corners, run outside CI")
+    parser.add_argument("--ideal-references", action="store_true",
+                        help="at a crossing, 100 uA for each CML cell as in CI instead of the bias cell")
     arguments = parser.parse_args(argv)
+    bias_cell = bool(arguments.crossing) and not arguments.ideal_references
     if arguments.crossing:
         kit.use_crossing(arguments.crossing)
 
-    folder = ngspice.run_folder("divider")
+    folder = ngspice.run_folder("divider" if not arguments.ideal_references else "divider_ideal_references")
     vdd = kit.vdd()
 
     # start-up run, to place the reference on the div edges
-    time, clock, div, _ = simulate(folder, "divider_start", 30e-9, [])
+    time, clock, div, _ = simulate(folder, "divider_start", 30e-9, [], bias_cell)
     edges, _ = divider_measure.period_counts(time, clock, 0.0, div, vdd / 2)
     start = edges[1]
 
     # ratio changes on the falling edges of the reference
     changes = [(start + (number + 0.5) * REFERENCE, value) for number, value in enumerate(SEQUENCE)]
     stop = start + (len(SEQUENCE) + 1.5) * REFERENCE
-    time, clock, div, current = simulate(folder, "divider", stop, changes)
+    time, clock, div, current = simulate(folder, "divider", stop, changes, bias_cell)
 
     edges, counts = divider_measure.period_counts(time, clock, 0.0, div, vdd / 2)
     first = int(np.searchsorted(edges, start - PERIOD))
@@ -130,7 +147,8 @@ def main(argv=None):
 
     window = (time >= edges[0]) & (time <= edges[-1])
     energy = np.trapezoid(current[window], time[window]) * vdd
-    ngspice.emit("power_mw", energy / (time[window][-1] - time[window][0]) * 1e3, "mW")
+    ngspice.emit("power_mw", energy / (time[window][-1] - time[window][0]) * 1e3,
+                 "mW" + (", the bias cell included" if bias_cell else ""))
 
 
 if __name__ == "__main__":

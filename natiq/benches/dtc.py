@@ -151,8 +151,9 @@ def _reference_rises(wave, periods, vdd):
 def _edges_after(starts, edges):
     """Time from each source edge to the next given edge. The buffer's coupled input leads the
     source, so the search opens a quarter period early and an edge ahead of the source comes out
-    negative."""
-    return dtc_measure.edge_delays(starts - PERIOD / 4, edges, PERIOD / 2) - PERIOD / 4
+    negative. It closes half a period late, because at ss and -40 C the output at code 127 comes
+    2.9 ns after the source."""
+    return dtc_measure.edge_delays(starts - PERIOD / 4, edges, 3 * PERIOD / 4) - PERIOD / 4
 
 
 # ---------------------------------------------------------------- runs
@@ -245,7 +246,8 @@ def curve(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m natiq.benches.dtc")
-    parser.add_argument("--crossing", choices=sorted(kit.CROSSINGS), help="a crossing beyond the specification's corners, run outside CI")
+    parser.add_argument("--crossing", choices=sorted(kit.CROSSINGS),
+                        help="a crossing beyond the specification's corners, run outside CI")
     arguments = parser.parse_args(argv)
     if arguments.crossing:
         kit.use_crossing(arguments.crossing)

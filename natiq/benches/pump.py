@@ -246,7 +246,8 @@ def largest_kvco(folder, kvco=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m natiq.benches.pump")
     parser.add_argument("--kvco", type=float, help="Kvco in MHz/V instead of the VCO bench's largest")
-    parser.add_argument("--crossing", choices=sorted(kit.CROSSINGS), help="a crossing beyond the specification's corners, run outside CI")
+    parser.add_argument("--crossing", choices=sorted(kit.CROSSINGS),
+                        help="a crossing beyond the specification's corners, run outside CI")
     arguments = parser.parse_args(argv)
     if arguments.crossing:
         kit.use_crossing(arguments.crossing)
@@ -283,6 +284,12 @@ def main(argv=None):
     offset = charges[0.0][0] - charges[0.0][1] / small
     amplitude, lock = lock_run(folder, offset)
     transfer = list(charges.values()) + [lock_point(lock, supply)]
+
+    # An offset beyond the small-signal range leaves the first lock run short of the zero (seen
+    # at ss and -40 C), so a second run goes to the secant of the two points nearest it.
+    if not pm.brackets_zero(transfer):
+        amplitude, lock = lock_run(folder, pm.secant_zero(transfer))
+        transfer.append(lock_point(lock, supply))
     ngspice.emit("net_charge_fc", charges[0.0][1] * 1e15, "fC")
     ngspice.emit("static_offset_ps", pm.zero_crossing(transfer) * 1e12, "ps")
 

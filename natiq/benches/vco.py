@@ -355,7 +355,8 @@ def _write_table(path, results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m natiq.benches.vco")
-    parser.add_argument("--crossing", choices=sorted(kit.CROSSINGS), help="a crossing beyond the specification's corners, run outside CI")
+    parser.add_argument("--crossing", choices=sorted(kit.CROSSINGS),
+                        help="a crossing beyond the specification's corners, run outside CI")
     arguments = parser.parse_args(argv)
     if arguments.crossing:
         kit.use_crossing(arguments.crossing)
