@@ -70,9 +70,21 @@ CROSSINGS = {
 }
 
 
-def use_crossing(name):
+# At a crossing the constant-gm bias moves by -31% to +42%, so the benches take their reference
+# currents from the bias cell there. CI's netlists hold each bench's own cells alone, so the
+# benches take 100 uA references at the specification's corners.
+_bias_cell = False
+
+
+def bias_cell():
+    """True when the benches take their reference currents from the bias cell."""
+    return _bias_cell
+
+
+def use_crossing(name, bias_references=True):
     """Points this process's header, supply, temperature and run folders at a crossing, and
     returns the crossing's folder under build/crossings."""
+    global _bias_cell
     if name not in CROSSINGS:
         raise SystemExit(f"unknown crossing {name!r}; the crossings are {', '.join(CROSSINGS)}")
     entry = CROSSINGS[name]
@@ -86,6 +98,7 @@ def use_crossing(name):
     os.replace(partial, header)
     os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_VDD=str(entry["vdd"]),
                       SIGNOFF_TEMP=str(entry["temp"]), SIGNOFF_DIR=str(folder))
+    _bias_cell = bias_references
     return folder
 
 

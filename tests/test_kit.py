@@ -42,6 +42,7 @@ def test_cold_and_hot_crossings():
 
 def test_use_crossing_points_the_run_at_it(tmp_path, monkeypatch):
     monkeypatch.setattr(kit, "ROOT", tmp_path)
+    monkeypatch.setattr(kit, "_bias_cell", False)
     for name in ("SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR"):
         monkeypatch.setenv(name, "")
     folder = kit.use_crossing("ss_cold")
@@ -50,6 +51,17 @@ def test_use_crossing_points_the_run_at_it(tmp_path, monkeypatch):
     assert kit.header_path(tmp_path) == folder / "header.spice"
     assert ".temp -40" in (folder / "header.spice").read_text()
     assert not list(folder.glob(".header.*"))
+    assert kit.bias_cell()
+
+
+def test_ideal_references_at_a_crossing(tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "ROOT", tmp_path)
+    monkeypatch.setattr(kit, "_bias_cell", False)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, "")
+    kit.use_crossing("ff_hot", bias_references=False)
+    assert not kit.bias_cell()
+    assert kit.vdd() == 1.71 and kit.temperature() == 85
 
 
 def test_unknown_crossing_fails(tmp_path, monkeypatch):

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # natiq/benches/bias.py  bias reference currents and start-up bench
 # ---------------------------------------------------------------------------
+import argparse
 import sys
 
 import numpy as np
@@ -65,7 +66,14 @@ def run_start(folder, tag, start):
     return table[:, 0], {name: table[:, index + 1] for index, name in enumerate(OUTPUTS)}, -table[:, -1]
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m natiq.benches.bias")
+    parser.add_argument("--crossing", choices=sorted(kit.CROSSINGS),
+                        help="a crossing beyond the specification's corners, run outside CI")
+    arguments = parser.parse_args(argv)
+    if arguments.crossing:
+        kit.use_crossing(arguments.crossing)
+
     folder = ngspice.run_folder("bias")
     supply = kit.vdd()
 
@@ -77,9 +85,6 @@ def main():
         if final is None:
             final = {name: current[-1] for name, current in currents.items()}
             power = supply * supply_current[-1]
-            for name, current in final.items():
-                if abs(current / OUTPUTS[name] - 1) > 0.3:
-                    raise measure.MeasureError(f"{name} settles at {current * 1e6:.1f} uA")
         begin = ENABLE_AT if start is None else 0.0
         times = [pm.settling_time(time, currents[name], TOLERANCE, final[name]) for name in OUTPUTS]
         settle[tag] = max(times) - begin
@@ -89,10 +94,17 @@ def main():
     ngspice.emit("power_mw", power * 1e3, "mW")
     ngspice.emit("startup_us", settle["enable"] * 1e6, "us")
     ngspice.emit("recovery_us", max(settle.values()) * 1e6, "us")
+
+    # The currents are printed first, so that a run at a crossing shows how far they moved.
+    for name, current in final.items():
+        if abs(current / OUTPUTS[name] - 1) > 0.3:
+            raise measure.MeasureError(f"{name} settles at {current * 1e6:.1f} uA, over 30% from nominal")
     return 0
 
 
 if __name__ == "__main__":
+    import atexit
+    atexit.register(ngspice.emit_cpu)
     try:
         sys.exit(main())
     except (ngspice.SimulationError, measure.MeasureError) as error:

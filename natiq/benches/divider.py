@@ -27,9 +27,7 @@ EDGE      = 100e-12
 GUARD     = 2e-9
 
 # ---------------------------------------------------------------- CML references
-# CI's netlist holds the divider's cells alone, so each CML cell gets 100 uA there. At a
-# crossing the constant-gm bias moves by -31% to +42%, so the bias cell itself feeds them,
-# with its pump and VCO outputs into copies of their diodes.
+# 100 uA each, or at a crossing the bias cell with its other outputs into copies of their diodes
 IDEAL_REFERENCES = """iib1 vdd ib1 100u
 iib2 vdd ib2 100u"""
 BIAS_REFERENCES = f"""xbias vdd 0 vdd ibpump ib1 ib2 ibvco bias
@@ -94,9 +92,9 @@ wrdata {table} v(inp) v(inn) v(div) i(vdd)
 # ---------------------------------------------------------------- runs
 
 
-def simulate(folder, name, stop, changes, bias_cell=False):
+def simulate(folder, name, stop, changes):
     table = folder / f"{name}.txt"
-    if bias_cell:
+    if kit.bias_cell():
         ngspice.simulate(folder, name, deck(stop, changes, table, BIAS_REFERENCES), CELLS + ["bias"])
     else:
         ngspice.simulate(folder, name, deck(stop, changes, table), CELLS)
@@ -111,22 +109,21 @@ def main(argv=None):
     parser.add_argument("--ideal-references", action="store_true",
                         help="at a crossing, 100 uA for each CML cell as in CI instead of the bias cell")
     arguments = parser.parse_args(argv)
-    bias_cell = bool(arguments.crossing) and not arguments.ideal_references
     if arguments.crossing:
-        kit.use_crossing(arguments.crossing)
+        kit.use_crossing(arguments.crossing, bias_references=not arguments.ideal_references)
 
     folder = ngspice.run_folder("divider" if not arguments.ideal_references else "divider_ideal_references")
     vdd = kit.vdd()
 
     # start-up run, to place the reference on the div edges
-    time, clock, div, _ = simulate(folder, "divider_start", 30e-9, [], bias_cell)
+    time, clock, div, _ = simulate(folder, "divider_start", 30e-9, [])
     edges, _ = divider_measure.period_counts(time, clock, 0.0, div, vdd / 2)
     start = edges[1]
 
     # ratio changes on the falling edges of the reference
     changes = [(start + (number + 0.5) * REFERENCE, value) for number, value in enumerate(SEQUENCE)]
     stop = start + (len(SEQUENCE) + 1.5) * REFERENCE
-    time, clock, div, current = simulate(folder, "divider", stop, changes, bias_cell)
+    time, clock, div, current = simulate(folder, "divider", stop, changes)
 
     edges, counts = divider_measure.period_counts(time, clock, 0.0, div, vdd / 2)
     first = int(np.searchsorted(edges, start - PERIOD))
@@ -148,7 +145,7 @@ def main(argv=None):
     window = (time >= edges[0]) & (time <= edges[-1])
     energy = np.trapezoid(current[window], time[window]) * vdd
     ngspice.emit("power_mw", energy / (time[window][-1] - time[window][0]) * 1e3,
-                 "mW" + (", the bias cell included" if bias_cell else ""))
+                 "mW" + (", the bias cell included" if kit.bias_cell() else ""))
 
 
 if __name__ == "__main__":

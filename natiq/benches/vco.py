@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from natiq import kit, measure, ngspice
+from natiq.benches.bias import DIODES
 
 CELLS = ["coil", "qvco", "lo_buffer", "div_tap"]
 BANDS = list(range(16))
@@ -47,6 +48,13 @@ SIGNALS = ["v(xosc.ip)", "v(xosc.in)", "v(xosc.qp)", "v(xosc.qn)", "v(lo_ip)", "
            "i(vsense)", "i(vsupply)"]
 NAMES = ["time", "ip", "in", "qp", "qn", "lo_ip", "lo_qp", "vctrl", "isense", "isupply"]
 
+# tail reference, 100 uA or at a crossing the bias cell with its other outputs into diodes
+IDEAL_REFERENCE = "ibias    vdd ib 100u"
+BIAS_REFERENCE = f"""xbias    vdd 0 vdd ibpump ibcml1 ibcml2 ib bias
+xdpump   ibpump ibpump 0 0 {DIODES["ib_pump"]}
+xdcml1   ibcml1 ibcml1 0 0 {DIODES["ib_cml1"]}
+xdcml2   ibcml2 ibcml2 0 0 {DIODES["ib_cml2"]}"""
+
 TRAP = "method=trap xmu=0.49 reltol=2e-3"
 GEAR = "method=gear maxord=2 reltol=2e-3"
 
@@ -60,7 +68,7 @@ def _fixture(supply, method=TRAP):
 
 * ---------------------------------------------------------------- supply and drives
 vsupply  vdd 0 {supply}
-ibias    vdd ib 100u
+{BIAS_REFERENCE if kit.bias_cell() else IDEAL_REFERENCE}
 vcontrol vsource 0 pwl(0 {MIDDLE} 1 {MIDDLE})
 xrsource vsource vsense 0 sky130_fd_pr__res_high_po {SOURCE_RESISTOR}
 vsense   vsense vctrl 0
@@ -85,6 +93,10 @@ bkickq xosc.qn xosc.qp i = v(kick)*3m*sin(6.2832e9*v(kickf)*time)*(time<{KICK_EN
 .ic v(xosc.ip)=1.0 v(xosc.in)=0.9
 .option {method}
 """
+
+
+def _cells():
+    return CELLS + ["bias"] if kit.bias_cell() else CELLS
 
 
 def _pwl(points):
@@ -115,13 +127,13 @@ def _run(folder, name, runs, supply):
     # The varactor model's cosh can overflow in a trap step and stall the run. Gear runs about 0.4%
     # slow at 50 steps a cycle, so it serves only as a fallback, and stderr says so.
     try:
-        ngspice.simulate(folder, name, _fixture(supply) + "\n".join(lines), CELLS)
+        ngspice.simulate(folder, name, _fixture(supply) + "\n".join(lines), _cells())
     except ngspice.SimulationError:
         log = (folder / f"{name}.log").read_text()
         if "Timestep too small" not in log and "out of range for cosh" not in log:
             raise
         print(f"note: {name} stalled under trap and was run again under gear", file=sys.stderr)
-        ngspice.simulate(folder, name, _fixture(supply, GEAR) + "\n".join(lines), CELLS)
+        ngspice.simulate(folder, name, _fixture(supply, GEAR) + "\n".join(lines), _cells())
     return {tag: _load(folder / f"{tag}.txt") for tag, *_ in runs}
 
 
@@ -357,11 +369,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m natiq.benches.vco")
     parser.add_argument("--crossing", choices=sorted(kit.CROSSINGS),
                         help="a crossing beyond the specification's corners, run outside CI")
+    parser.add_argument("--ideal-references", action="store_true",
+                        help="at a crossing, 100 uA for the tail reference as in CI instead of the bias cell")
     arguments = parser.parse_args(argv)
     if arguments.crossing:
-        kit.use_crossing(arguments.crossing)
+        kit.use_crossing(arguments.crossing, bias_references=not arguments.ideal_references)
 
-    folder = ngspice.run_folder("vco")
+    folder = ngspice.run_folder("vco" if not arguments.ideal_references else "vco_ideal_references")
     supply = kit.vdd()
 
     # A mismatch sample is judged on quadrature alone, so it runs the end bands and their start-ups.
