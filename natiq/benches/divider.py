@@ -14,17 +14,14 @@ CELLS   = ["cml_div23", "cml_to_cmos", "cmos_div23", "prog_latch", "div_tap"]
 DIVIDER = kit.CIRCUITS / "divider.spice"
 
 FREQUENCY = 2.75e9
-PERIOD    = 1 / FREQUENCY
 FIRST     = 25
 SEQUENCE  = (25, 26, 24, 25, 26, 26, 24, 24, 25, 24, 26, 25)
-
-# The reference runs at the mean ratio, so the div edges stay within two
-# input cycles of its rising edges and the bits change near mid-period.
-REFERENCE = 25 * PERIOD
 
 RESET_END = 2e-9
 EDGE      = 100e-12
 GUARD     = 2e-9
+# start-up run at 2.75 GHz, longer in proportion at a lower input frequency
+START_RUN = 30e-9
 
 # ---------------------------------------------------------------- CML references
 # 100 uA each, or at a crossing the bias cell with its other outputs into copies of their diodes
@@ -44,8 +41,9 @@ def _pwl(level, changes):
     return " ".join(f"{moment:.6e} {value}" for moment, value in points)
 
 
-def deck(stop, changes, table, references=IDEAL_REFERENCES):
+def deck(stop, changes, table, references=IDEAL_REFERENCES, frequency=FREQUENCY):
     vdd = kit.vdd()
+    period = 1 / frequency
     bit_sources = []
     for index, name in enumerate(("d3", "d2", "d1", "d0")):
         wave = _pwl(lambda value, index=index: vdd * divider_measure.bits(value)[index], changes)
@@ -60,8 +58,8 @@ vtap vddtap 0 {{vdd}}
 {references}
 
 * tank stand-in through its source impedance
-vsourcep sourcep 0 sin(0.9 0.6 {FREQUENCY} 0 0 0)
-vsourcen sourcen 0 sin(0.9 0.6 {FREQUENCY} 0 0 180)
+vsourcep sourcep 0 sin(0.9 0.6 {frequency} 0 0 0)
+vsourcen sourcen 0 sin(0.9 0.6 {frequency} 0 0 180)
 rsourcep sourcep inp 200
 rsourcen sourcen inn 200
 xtapp vddtap 0 inp clkp div_tap
@@ -81,7 +79,7 @@ xdivider vdd 0 ib1 ib2 rst clkp clkn d3 d2 d1 d0 div divider
 cwdiv div 0 20f
 
 .option method=trap
-.tran {PERIOD / 50:.4e} {stop:.6e} 0 {PERIOD / 50:.4e}
+.tran {period / 50:.4e} {stop:.6e} 0 {period / 50:.4e}
 .control
 run
 wrdata {table} v(inp) v(inn) v(div) i(vdd)
@@ -92,12 +90,12 @@ wrdata {table} v(inp) v(inn) v(div) i(vdd)
 # ---------------------------------------------------------------- runs
 
 
-def simulate(folder, name, stop, changes):
+def simulate(folder, name, stop, changes, frequency=FREQUENCY):
     table = folder / f"{name}.txt"
     if kit.bias_cell():
-        ngspice.simulate(folder, name, deck(stop, changes, table, BIAS_REFERENCES), CELLS + ["bias"])
+        ngspice.simulate(folder, name, deck(stop, changes, table, BIAS_REFERENCES, frequency), CELLS + ["bias"])
     else:
-        ngspice.simulate(folder, name, deck(stop, changes, table), CELLS)
+        ngspice.simulate(folder, name, deck(stop, changes, table, IDEAL_REFERENCES, frequency), CELLS)
     data = ngspice.read_table(table, 4)
     return data[:, 0], data[:, 1] - data[:, 2], data[:, 3], -data[:, 4]
 
@@ -108,25 +106,33 @@ def main(argv=None):
                         help="a crossing beyond the specification's corners, run outside CI")
     parser.add_argument("--ideal-references", action="store_true",
                         help="at a crossing, 100 uA for each CML cell as in CI instead of the bias cell")
+    parser.add_argument("--frequency", type=float, metavar="MHZ",
+                        help=f"input frequency in MHz instead of {FREQUENCY / 1e6:.0f}, outside CI")
     arguments = parser.parse_args(argv)
     if arguments.crossing:
         kit.use_crossing(arguments.crossing, bias_references=not arguments.ideal_references)
+    frequency = arguments.frequency * 1e6 if arguments.frequency else FREQUENCY
+    # The reference runs at the mean ratio, so the div edges stay within two
+    # input cycles of its rising edges and the bits change near mid-period.
+    period = 1 / frequency
+    reference = 25 * period
 
-    folder = ngspice.run_folder("divider" if not arguments.ideal_references else "divider_ideal_references")
+    name = "divider" + (f"_{arguments.frequency:.0f}mhz" if arguments.frequency else "")
+    folder = ngspice.run_folder(name + ("_ideal_references" if arguments.ideal_references else ""))
     vdd = kit.vdd()
 
     # start-up run, to place the reference on the div edges
-    time, clock, div, _ = simulate(folder, "divider_start", 30e-9, [])
+    time, clock, div, _ = simulate(folder, "divider_start", START_RUN * FREQUENCY / frequency, [], frequency)
     edges, _ = divider_measure.period_counts(time, clock, 0.0, div, vdd / 2)
     start = edges[1]
 
     # ratio changes on the falling edges of the reference
-    changes = [(start + (number + 0.5) * REFERENCE, value) for number, value in enumerate(SEQUENCE)]
-    stop = start + (len(SEQUENCE) + 1.5) * REFERENCE
-    time, clock, div, current = simulate(folder, "divider", stop, changes)
+    changes = [(start + (number + 0.5) * reference, value) for number, value in enumerate(SEQUENCE)]
+    stop = start + (len(SEQUENCE) + 1.5) * reference
+    time, clock, div, current = simulate(folder, "divider", stop, changes, frequency)
 
     edges, counts = divider_measure.period_counts(time, clock, 0.0, div, vdd / 2)
-    first = int(np.searchsorted(edges, start - PERIOD))
+    first = int(np.searchsorted(edges, start - period))
     edges, counts = edges[first:], counts[first:]
     if edges.size < len(SEQUENCE) + 2:
         raise MeasureError(f"{edges.size} div edges after the start, {len(SEQUENCE) + 2} needed")
