@@ -388,11 +388,21 @@ def main(argv=None):
         return
 
     results = _characterise(folder, BANDS, WINDOW, "bands", processes=4)
-    startups = _startups(folder, results, supply)
-    settling = _drift_run(folder, supply)
     _write_table(folder / "vco_table.csv", results)
-
     ranges = [results[band]["range"] for band in BANDS]
+    ngspice.emit("fmin_mhz", min(low for low, _ in ranges) / 1e6, "MHz")
+    ngspice.emit("fmax_mhz", max(high for _, high in ranges) / 1e6, "MHz")
+    ngspice.emit("overlap_mhz", band_overlap(ranges) / 1e6, "MHz")
+    for band in BANDS:
+        ngspice.emit(f"kvco_b{band:02d}_mhz_per_v", results[band]["kvco"] / 1e6, "MHz/V")
+    ngspice.emit("cvctrl_pf", max(result["capacitance"] for result in results.values()) * 1e12, "pF")
+    ngspice.emit("power_mw", results[BANDS[len(BANDS) // 2]]["power"] * 1e3, "mW")
+
+    settling = _drift_run(folder, supply)
+    ngspice.emit("drift_mhz", settling / 1e6, f"MHz, band {DRIFT_BAND} at {MIDDLE} V, 250 ns against 50 ns")
+
+    # The start-ups run last, so that a start that fails at a crossing leaves the figures above.
+    startups = _startups(folder, results, supply)
     leads = [lead for result in results.values() for lead in result["quadrature"]]
     leads += [lead for pair in startups.values() for lead in pair]
     with open(folder / "vco_startups.csv", "w", newline="") as handle:
@@ -402,16 +412,7 @@ def main(argv=None):
             writer.writerow([f"ramp_{band:02d}", *(f"{lead:.3f}" for lead in result["quadrature"])])
         for tag, pair in startups.items():
             writer.writerow([tag, *(f"{lead:.3f}" for lead in pair)])
-
-    ngspice.emit("fmin_mhz", min(low for low, _ in ranges) / 1e6, "MHz")
-    ngspice.emit("fmax_mhz", max(high for _, high in ranges) / 1e6, "MHz")
-    ngspice.emit("overlap_mhz", band_overlap(ranges) / 1e6, "MHz")
     ngspice.emit("iq_error_deg", quadrature_error_deg(leads), "deg")
-    for band in BANDS:
-        ngspice.emit(f"kvco_b{band:02d}_mhz_per_v", results[band]["kvco"] / 1e6, "MHz/V")
-    ngspice.emit("cvctrl_pf", max(result["capacitance"] for result in results.values()) * 1e12, "pF")
-    ngspice.emit("power_mw", results[BANDS[len(BANDS) // 2]]["power"] * 1e3, "mW")
-    ngspice.emit("drift_mhz", settling / 1e6, f"MHz, band {DRIFT_BAND} at {MIDDLE} V, 250 ns against 50 ns")
 
 
 if __name__ == "__main__":
