@@ -20,7 +20,6 @@ SEQUENCE  = (25, 26, 24, 25, 26, 26, 24, 24, 25, 24, 26, 25)
 RESET_END = 2e-9
 EDGE      = 100e-12
 GUARD     = 2e-9
-# start-up run at 2.75 GHz, longer in proportion at a lower input frequency
 START_RUN = 30e-9
 
 # ---------------------------------------------------------------- CML references
@@ -121,8 +120,10 @@ def main(argv=None):
     folder = ngspice.run_folder(name + ("_ideal_references" if arguments.ideal_references else ""))
     vdd = kit.vdd()
 
-    # start-up run, to place the reference on the div edges
-    time, clock, div, _ = simulate(folder, "divider_start", START_RUN * FREQUENCY / frequency, [], frequency)
+    # Start-up run, to place the reference on the div edges. Away from 2.75 GHz it holds four and
+    # a half periods of 25, because at ss and -40 C the first div edge comes 12 ns after reset.
+    start_run = START_RUN if frequency == FREQUENCY else RESET_END + 4.5 * 25 / frequency
+    time, clock, div, _ = simulate(folder, "divider_start", start_run, [], frequency)
     edges, _ = divider_measure.period_counts(time, clock, 0.0, div, vdd / 2)
     start = edges[1]
 
