@@ -74,6 +74,19 @@ def read_table(path, columns):
     return np.column_stack([data[:, 0]] + [data[:, 2 * index + 1] for index in range(columns)])
 
 
+def distinct_times(table):
+    """The rows of a (time, value, ...) table whose time rises. ngspice can step by under 1e-17 s
+    at a source's breakpoint, which wrdata prints as the same time, so a repeated time is dropped;
+    a time that falls raises."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[0] < 2 or not np.all(np.isfinite(table[:, 0])):
+        raise SimulationError("a table needs two rows or more with a finite time in the first column")
+    steps = np.diff(table[:, 0])
+    if np.any(steps < 0):
+        raise SimulationError(f"the time falls at {table[1:, 0][steps < 0][0]:.6e} s")
+    return table[np.concatenate([[True], steps > 0])]
+
+
 def emit(name, value, unit=""):
     print(f"{name} = {value:.6g}" + (f"  $ {unit}" if unit else ""), flush=True)
 

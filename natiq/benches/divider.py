@@ -95,7 +95,7 @@ def simulate(folder, name, stop, changes, frequency=FREQUENCY):
         ngspice.simulate(folder, name, deck(stop, changes, table, BIAS_REFERENCES, frequency), CELLS + ["bias"])
     else:
         ngspice.simulate(folder, name, deck(stop, changes, table, IDEAL_REFERENCES, frequency), CELLS)
-    data = ngspice.read_table(table, 4)
+    data = ngspice.distinct_times(ngspice.read_table(table, 4))
     return data[:, 0], data[:, 1] - data[:, 2], data[:, 3], -data[:, 4]
 
 
