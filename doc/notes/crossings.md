@@ -61,7 +61,7 @@ The figures of the VCO bench are shown below, with the bias cell feeding the tai
 | drift_mhz | within 0.5 | 0.407 | 0.098 | 0.171 | 0.027 |
 | Kvco, band 0 to band 15 (MHz/V) | | 63.8 to 99.6 | 80.9 to 117.4 | 70.9 to 95.7 | 83.3 to 122.8 |
 | cvctrl_pf | | 1.774 | 1.618 | 1.514 | 1.783 |
-| power_mw | | 20.4 | 24.8 | 15.7 | 24.4 |
+| power_mw, bias cell included | | 20.4 | 24.8 | 15.7 | 24.4 |
 
 With the 100 uA of CI (`--ideal-references`) every row held at every crossing. At ss_cold
 those runs gave fmin 2109.8, fmax 2658.0 and overlap 31.7 MHz, a quadrature error of 0.52
