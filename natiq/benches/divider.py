@@ -1,28 +1,34 @@
 # ---------------------------------------------------------------------------
 # natiq/benches/divider.py  divider chain under a stepping ratio
 # ---------------------------------------------------------------------------
+import argparse
 import sys
 
 import numpy as np
 
 from .. import divider_measure, kit, ngspice
 from ..measure import MeasureError
+from .bias import DIODES
 
 CELLS   = ["cml_div23", "cml_to_cmos", "cmos_div23", "prog_latch", "div_tap"]
 DIVIDER = kit.CIRCUITS / "divider.spice"
 
 FREQUENCY = 2.75e9
-PERIOD    = 1 / FREQUENCY
 FIRST     = 25
 SEQUENCE  = (25, 26, 24, 25, 26, 26, 24, 24, 25, 24, 26, 25)
-
-# The reference runs at the mean ratio, so the div edges stay within two
-# input cycles of its rising edges and the bits change near mid-period.
-REFERENCE = 25 * PERIOD
 
 RESET_END = 2e-9
 EDGE      = 100e-12
 GUARD     = 2e-9
+START_RUN = 30e-9
+
+# ---------------------------------------------------------------- CML references
+# 100 uA each, or at a crossing the bias cell with its other outputs into copies of their diodes
+IDEAL_REFERENCES = """iib1 vdd ib1 100u
+iib2 vdd ib2 100u"""
+BIAS_REFERENCES = f"""xbias vdd 0 vdd ibpump ib1 ib2 ibvco bias
+xdpump ibpump ibpump 0 0 {DIODES["ib_pump"]}
+xdvco ibvco ibvco 0 0 {DIODES["ib_vco"]}"""
 
 # ---------------------------------------------------------------- deck
 
@@ -34,8 +40,9 @@ def _pwl(level, changes):
     return " ".join(f"{moment:.6e} {value}" for moment, value in points)
 
 
-def deck(stop, changes, table):
+def deck(stop, changes, table, references=IDEAL_REFERENCES, frequency=FREQUENCY):
     vdd = kit.vdd()
+    period = 1 / frequency
     bit_sources = []
     for index, name in enumerate(("d3", "d2", "d1", "d0")):
         wave = _pwl(lambda value, index=index: vdd * divider_measure.bits(value)[index], changes)
@@ -47,12 +54,11 @@ def deck(stop, changes, table):
 * supplies, taps apart from the divider
 vdd vdd 0 {{vdd}}
 vtap vddtap 0 {{vdd}}
-iib1 vdd ib1 100u
-iib2 vdd ib2 100u
+{references}
 
 * tank stand-in through its source impedance
-vsourcep sourcep 0 sin(0.9 0.6 {FREQUENCY} 0 0 0)
-vsourcen sourcen 0 sin(0.9 0.6 {FREQUENCY} 0 0 180)
+vsourcep sourcep 0 sin(0.9 0.6 {frequency} 0 0 0)
+vsourcen sourcen 0 sin(0.9 0.6 {frequency} 0 0 180)
 rsourcep sourcep inp 200
 rsourcen sourcen inn 200
 xtapp vddtap 0 inp clkp div_tap
@@ -72,7 +78,7 @@ xdivider vdd 0 ib1 ib2 rst clkp clkn d3 d2 d1 d0 div divider
 cwdiv div 0 20f
 
 .option method=trap
-.tran {PERIOD / 50:.4e} {stop:.6e} 0 {PERIOD / 50:.4e}
+.tran {period / 50:.4e} {stop:.6e} 0 {period / 50:.4e}
 .control
 run
 wrdata {table} v(inp) v(inn) v(div) i(vdd)
@@ -83,29 +89,51 @@ wrdata {table} v(inp) v(inn) v(div) i(vdd)
 # ---------------------------------------------------------------- runs
 
 
-def simulate(folder, name, stop, changes):
+def simulate(folder, name, stop, changes, frequency=FREQUENCY):
     table = folder / f"{name}.txt"
-    ngspice.simulate(folder, name, deck(stop, changes, table), CELLS)
-    data = ngspice.read_table(table, 4)
+    if kit.bias_cell():
+        ngspice.simulate(folder, name, deck(stop, changes, table, BIAS_REFERENCES, frequency), CELLS + ["bias"])
+    else:
+        ngspice.simulate(folder, name, deck(stop, changes, table, IDEAL_REFERENCES, frequency), CELLS)
+    data = ngspice.distinct_times(ngspice.read_table(table, 4))
     return data[:, 0], data[:, 1] - data[:, 2], data[:, 3], -data[:, 4]
 
 
-def main():
-    folder = ngspice.run_folder("divider")
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m natiq.benches.divider")
+    parser.add_argument("--crossing", choices=sorted(kit.CROSSINGS),
+                        help="a crossing beyond the specification's corners, run outside CI")
+    parser.add_argument("--ideal-references", action="store_true",
+                        help="at a crossing, 100 uA for each CML cell as in CI instead of the bias cell")
+    parser.add_argument("--frequency", type=float, metavar="MHZ",
+                        help=f"input frequency in MHz instead of {FREQUENCY / 1e6:.0f}, outside CI")
+    arguments = parser.parse_args(argv)
+    if arguments.crossing:
+        kit.use_crossing(arguments.crossing, bias_references=not arguments.ideal_references)
+    frequency = arguments.frequency * 1e6 if arguments.frequency else FREQUENCY
+    # The reference runs at the mean ratio, so the div edges stay within two
+    # input cycles of its rising edges and the bits change near mid-period.
+    period = 1 / frequency
+    reference = 25 * period
+
+    name = "divider" + (f"_{arguments.frequency:.0f}mhz" if arguments.frequency else "")
+    folder = ngspice.run_folder(name + ("_ideal_references" if arguments.ideal_references else ""))
     vdd = kit.vdd()
 
-    # start-up run, to place the reference on the div edges
-    time, clock, div, _ = simulate(folder, "divider_start", 30e-9, [])
+    # Start-up run, to place the reference on the div edges. Away from 2.75 GHz it holds four and
+    # a half periods of 25, because at ss and -40 C the first div edge comes 12 ns after reset.
+    start_run = START_RUN if frequency == FREQUENCY else RESET_END + 4.5 * 25 / frequency
+    time, clock, div, _ = simulate(folder, "divider_start", start_run, [], frequency)
     edges, _ = divider_measure.period_counts(time, clock, 0.0, div, vdd / 2)
     start = edges[1]
 
     # ratio changes on the falling edges of the reference
-    changes = [(start + (number + 0.5) * REFERENCE, value) for number, value in enumerate(SEQUENCE)]
-    stop = start + (len(SEQUENCE) + 1.5) * REFERENCE
-    time, clock, div, current = simulate(folder, "divider", stop, changes)
+    changes = [(start + (number + 0.5) * reference, value) for number, value in enumerate(SEQUENCE)]
+    stop = start + (len(SEQUENCE) + 1.5) * reference
+    time, clock, div, current = simulate(folder, "divider", stop, changes, frequency)
 
     edges, counts = divider_measure.period_counts(time, clock, 0.0, div, vdd / 2)
-    first = int(np.searchsorted(edges, start - PERIOD))
+    first = int(np.searchsorted(edges, start - period))
     edges, counts = edges[first:], counts[first:]
     if edges.size < len(SEQUENCE) + 2:
         raise MeasureError(f"{edges.size} div edges after the start, {len(SEQUENCE) + 2} needed")
@@ -123,7 +151,8 @@ def main():
 
     window = (time >= edges[0]) & (time <= edges[-1])
     energy = np.trapezoid(current[window], time[window]) * vdd
-    ngspice.emit("power_mw", energy / (time[window][-1] - time[window][0]) * 1e3, "mW")
+    ngspice.emit("power_mw", energy / (time[window][-1] - time[window][0]) * 1e3,
+                 "mW" + (", the bias cell included" if kit.bias_cell() else ""))
 
 
 if __name__ == "__main__":
