@@ -213,10 +213,13 @@ Status column come from the runs that it names.
    * - R9
      - The bias current moves by -31% and +42% at the process-temperature crossings.
      - serious
-     - CAL's pump code holds the loop. The model at ss -40 C gives 0.628 to 0.891 MHz and
-       57.8 degrees, at ff 85 C 1.71 V 1.134 to 1.478 MHz and 53.5 degrees.
-     - ``python3 -m natiq.benches.model --crossing ss_cold|ff_hot``, doc/notes/model-bias-crossings.md.
-     - run outside CI (model)
+     - CAL's pump code holds the loop. Every cell's shortest bench was run at ss -40 C, ff 85 C
+       (both 1.71 V) and tt with high and low passives. The model at ss -40 C gives 0.588 to
+       0.873 MHz and 58.0 degrees, at ff 85 C 1.105 to 1.435 MHz and 53.6 degrees.
+     - ``--crossing`` on the vco, divider, dtc, pump, bias and model benches,
+       doc/notes/crossings.md.
+     - run outside CI; at ss -40 C the lowest bandwidth (0.588 MHz), band 0's start-up, the divider
+       near 2.7 GHz and the pump's offset miss, and at ff 85 C the offset (listed)
    * - 13
      - The beat count folds below 2208 MHz with the divider at 23.
      - serious

@@ -424,7 +424,7 @@ COUNT_LOW = 8
 COUNT_HIGH = 900
 SLOPE_LOW = 16
 SLOPE_HIGH = 128
-PRODUCT = 5503
+PRODUCT = 3733                   # 5503 over the pump's charge gain near lock at tt (rtl/natiq_pkg.sv)
 CHANNEL_LOW = 2390
 CHANNEL_HIGH = 2495
 

@@ -92,10 +92,11 @@ package natiq_pkg;
   localparam int     COUNT_HIGH     = 900;            // 2961 MHz
   localparam int     SLOPE_LOW      = 16;             // 28 MHz/V over vdd / 3
   localparam int     SLOPE_HIGH     = 128;            // 224 MHz/V
-  // 8 x 80 MHz/V x 200 uA in count x code units, with the presets 0.564 V apart as at 1.71 V.
-  // The slope reads Kvco in proportion to the supply, so the loop gain is nominal at the
-  // low end, where the slow corner's phase margin is smallest, and 10% low at 1.89 V.
-  localparam int     PRODUCT        = 5503;
+  // 8 x 80 MHz/V x 200 uA in count x code units, with the presets 0.564 V apart as at 1.71 V
+  // (5503), over the pump's charge gain within 10 ps of aligned edges (1.474 at tt), because
+  // the loop works there in lock. The slope reads Kvco in proportion to the supply, so the loop
+  // gain is nominal at the low end, where the slow corner's phase margin is smallest.
+  localparam int     PRODUCT        = 3733;
   localparam int     CHANNEL_LOW    = 2390;
   localparam int     CHANNEL_HIGH   = 2495;
 

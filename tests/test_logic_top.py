@@ -105,10 +105,11 @@ def test_cold_start_reaches_locked_with_a_plausible_table():
     assert calibration.valid
     slopes = np.array(calibration.high) - np.array(calibration.low)
     assert np.all(np.abs(slopes - 20 * 48 / 21) <= 2)
-    # 80 MHz/V over presets 0.6 V apart reads 6% above the product taken at 1.71 V
-    assert all(code == 15 for code in calibration.icode)
+    # 80 MHz/V over presets 0.6 V apart reads 6% above the product taken at 1.71 V, which is
+    # divided by the pump's charge gain near lock, 1.474: 16 / 1.06 / 1.474 is 10.2
+    assert all(code == 10 for code in calibration.icode)
     assert logic.band == logic.search.band == round((2441 - 2200) / 22)
-    assert logic.icode == 15 and logic.preset == model.PRESET_OFF
+    assert logic.icode == 10 and logic.preset == model.PRESET_OFF
 
 
 def test_pump_code_is_the_nearest_product():

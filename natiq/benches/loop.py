@@ -314,7 +314,7 @@ def core_deck(plan, cycles, name, reference=True):
 * ---------------------------------------------------------------- supply and reference
 vsupply vdd 0 {{vdd}}
 vpower en 0 {{vdd}}
-bref refstep 0 v = {{vdd/2}} + 0.4*sin(2*pi*fref*(time - {shift} - step*(time > {shift} + {(CORE_STEP_CYCLE + 0.5) * PERIOD:.6e})))*{reference_gate(f'{shift} - {(CORE_LEAD + 0.25) * PERIOD:.6e}')}
+bref refstep 0 v = {{vdd/2}} + 0.4*sin(2*pi*fref*(time - {shift} - step*(time > {shift} + {(CORE_STEP_CYCLE + 0.25) * PERIOD:.6e})))*{reference_gate(f'{shift} - {(CORE_LEAD + 0.25) * PERIOD:.6e}')}
 rref refstep refin 50
 
 * ---------------------------------------------------------------- reference timing
@@ -370,8 +370,10 @@ CORE_MAX_STEPS = (8e-12, 7e-12, 6e-12)
 
 
 def core_run(folder, plan, cycles, name, reference=True):
-    """One run of the core deck, made again with shorter step limits if it stalls."""
-    for max_step in CORE_MAX_STEPS:
+    """One run of the core deck from the plan's step limit on, made again with shorter step limits if
+    it stalls."""
+    steps = CORE_MAX_STEPS[CORE_MAX_STEPS.index(plan.get("max_step", CORE_MAX_STEPS[0])):]
+    for max_step in steps:
         try:
             ngspice.simulate(folder, name, core_deck(dict(plan, max_step=max_step), cycles, name, reference),
                              ALL_CELLS, timeout=5400)
@@ -399,6 +401,7 @@ def core_run(folder, plan, cycles, name, reference=True):
         "supply": table[:, 5],
         "bits": table[:, 6:10],
         "first": first,
+        "max_step": max_step,
     }
 
 
@@ -437,14 +440,24 @@ def _core_figures(folder, plan, cycles):
     supply = kit.vdd()
     target = plan["channel"] * 1e6
 
-    align = core_run(folder, plan, cycles, "core_align", reference=False)
-    frequency = running_frequency(align, ALIGN_STOP)
+    # Trap's own phase error at a step limit h is about (2 pi f h)^2 / 12, 1260 ppm at 8 ps and 965 ppm
+    # at 7 ps, so both runs take the same limit, or the trim misses by some 300 ppm.
     slope = float(plan["curve"].deriv()(plan["vctrl"]))
-    trimmed = dict(plan, vctrl=plan["vctrl"] + (target - frequency) / slope)
-
-    run = core_run(folder, trimmed, cycles, "core")
+    step_limit = plan.get("max_step", CORE_MAX_STEPS[0])
+    for _ in range(2):
+        align = core_run(folder, dict(plan, max_step=step_limit), cycles, "core_align", reference=False)
+        frequency = running_frequency(align, ALIGN_STOP)
+        trimmed = dict(plan, vctrl=plan["vctrl"] + (target - frequency) / slope, max_step=align["max_step"])
+        run = core_run(folder, trimmed, cycles, "core")
+        if run["max_step"] == align["max_step"]:
+            break
+        step_limit = run["max_step"]
+    else:
+        raise CoreMethodError("core")
     shift = run["first"] + reference_offset(plan)
-    step_time = shift + (CORE_STEP_CYCLE + 0.5) * PERIOD
+    # the step comes at a crest of the source, where the AC-coupled squarer sees no jump; at a zero
+    # crossing a 20 ps step jumps the source by 4.8 mV, and the squarer's bias takes up part of it
+    step_time = shift + (CORE_STEP_CYCLE + 0.75) * PERIOD
     figures = {"cpu": cpu_seconds() - started, "core_frequency": frequency, "vctrl": trimmed["vctrl"],
                "method": plan.get("method", CORE_METHODS[0]),
                "frequency_error_ppm": (frequency / target - 1) * 1e6,

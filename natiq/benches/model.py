@@ -134,11 +134,14 @@ def detector_figures(folder, up, down):
     from natiq.benches import pump
     supply = kit.vdd()
     leads = list(WINDOW_LEADS) + [-lead for lead in WINDOW_LEADS]
+    # the transfer's small offsets come straight after the aligned cycles, before the window's
+    # leads of up to 2 ns move the filter
     transfer = list(np.repeat(pump.TRANSFER_OFFSETS, pump.TRANSFER_SEGMENT))
-    wave = pump._transient(folder, "detector", [0.0] * ALIGNED_CYCLES + leads + transfer)
+    wave = pump._transient(folder, "detector", [0.0] * ALIGNED_CYCLES + transfer + leads)
     reference, divider = pump._edges(wave, supply)
-    offsets, transferred = pump.transfer_points(wave, supply, first=ALIGNED_CYCLES + len(leads))
-    reference, divider = reference[:ALIGNED_CYCLES + len(leads)], divider[:ALIGNED_CYCLES + len(leads)]
+    offsets, transferred = pump.transfer_points(wave, supply, first=ALIGNED_CYCLES)
+    keep = np.r_[0:ALIGNED_CYCLES, ALIGNED_CYCLES + len(transfer):reference.size]
+    reference, divider = reference[keep], divider[keep]
 
     reset = pump.reset_pulse(wave, reference, supply)
     charges = pm.cycle_charges(wave["time"], wave["current"], reference[:ALIGNED_CYCLES], pump.PERIOD)

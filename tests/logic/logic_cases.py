@@ -13,7 +13,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge, Timer
 
-from natiq import edge_model
+from natiq import edge_model, pump_measure
 from natiq import logic_model as model
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -245,7 +245,8 @@ async def cold_start_locks(dut, corner, channel):
     products = []
     for table_band in range(16):
         _, _, icode = await bench.table(table_band)
-        current = (blocks.pump_up[icode] + blocks.pump_down[icode]) / 2
+        # the loop sees the pump's charge gain near aligned edges, not its DC current
+        current = (blocks.pump_up[icode] + blocks.pump_down[icode]) / 2 * pump_measure.small_signal_factor(*blocks.pump_excess)
         products.append(blocks.kvco[table_band] * current / NOMINAL_PRODUCT)
     checks.figure("product_low", round(min(products), 3))
     checks.figure("product_high", round(max(products), 3))

@@ -159,7 +159,11 @@ a band, and each preset change is followed by 768 cycles (8 us) for the filter t
 change alone by 16. The slope s = c(2/3) - c(1/3) stands for Kvco = 1.75 s MHz/V with vdd taken
 as 1.8 V. The pump code is the k from 1 to 31 whose product with the slope lies nearest 687.9,
 the count of the design product of 80 MHz/V and 200 uA with the presets 0.564 V apart as at
-1.71 V (PRODUCT 5503 is 8 times that count), found by stepping k once a cycle. Because the presets
+1.71 V (5503 is 8 times that count), divided by the pump's charge gain within 10 ps of aligned
+edges, 1.474 at tt (PRODUCT 3733), found by stepping k once a cycle. The pump's DC current sets
+the code's step, but in lock the loop sees its charge gain near aligned edges, which the model
+bench measures at 1.36 to 1.59 times the DC current over the three corners
+(doc/notes/model-pump-transfer.md). Because the presets
 follow the supply, the loop gain is nominal at 1.71 V and about 10% low at 1.89 V. The table takes about 75 000 cycles (0.8 ms).
 
 Each band is checked as it is entered, and the first bad entry sends the sequencer to FAIL.

@@ -28,3 +28,6 @@ the regenerated block figures; the clean-clone CI run's model bench gives the sa
 | ff | 57.38 deg | 57.66 deg | 0.787 to 1.013 | 0.734 to 0.957 |
 
 The margin at ss is met by 0.37 degrees only.
+
+The design product was later divided by the pump's charge gain near aligned edges, 1.474 at tt
+(PRODUCT 3733, doc/notes/model-pump-transfer.md).

@@ -33,3 +33,23 @@ again at reltol/4 and prints the difference. Its run at tt on the 170-cycle sett
 0.62 ps rms and 1.40 ps at most (540 s of CPU for the run, 624 s at reltol/4). The step limit
 binds, so a tighter reltol costs little and changes little, while 10 ps steps would double the
 run's CPU time.
+
+## 4. Step limit and solver for CPU time
+
+The settling runs took 93 to 103 of the clean-clone run's CPU minutes. A 14-cycle run at tt with
+`rusage` spent two thirds of its time loading the devices, with 630 accepted points a cycle, so
+the 20 ps step limit set the point count. The same 60-cycle deck was run with KLU and with 40 and
+80 ps step limits, and compared edge by edge with the 20 ps run under the default solver.
+
+| Run | CPU, 14 cycles | Against the 20 ps run, rms | largest |
+|---|---|---|---|
+| 20 ps, default solver | | reference | |
+| 20 ps, KLU | 52 s | 0.69 ps | 1.48 ps |
+| 40 ps, KLU | 37 s | 0.64 ps | 1.38 ps |
+| 80 ps, KLU | | 1.24 ps | 3.29 ps |
+| 100 ps, KLU | 31 s | | |
+
+The differences at 20 and 40 ps lie at the level of the tolerance check itself, so the settling
+run now takes KLU and a 40 ps step limit. `make loop-tolerance` on the 220-cycle run at tt then
+gave 0.49 ps rms and 1.54 ps at most against reltol/4 (553 s of CPU for the run, 629 s at reltol/4),
+and the three corners' settling runs took 533 to 586 s of CPU against 856 to 922 s before.
