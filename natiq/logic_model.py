@@ -15,6 +15,8 @@ BOW_LIMIT = 2**23 - 1
 UNIT_SHIFT = 38
 UNIT = MODULUS**2 * 2**16          # one code LSB in sum units, 9 << 38
 BOW_OFFSET = MODULUS**2 // 12
+STEP_LIMIT = UNIT * 15 // 16      # largest step of the shaped error, 15/16 LSB
+ERROR_BOUND = UNIT * 5 // 8       # running error, 5/8 LSB
 REFERENCE_MHZ = 96.0
 
 TRIM_MIDDLE = 32
@@ -151,6 +153,7 @@ class LoopLogic:
         self.updates = 0
         self.tally = 0
         self.geared = False
+        self.bow_geared = False
 
     # ---------------------------------------------------------------- combinational
     @property
@@ -194,9 +197,9 @@ class LoopLogic:
         gain, bow = self.gain, self.bow
         running = self.lms_running(locked)
         settle_done = self.settle_done
-        geared = self.geared
+        geared, bow_geared = self.geared, self.bow_geared
         gain_shift = settings.gain_fine_shift if geared else settings.step_shift
-        bow_shift = settings.bow_fine_shift if geared else settings.bow_shift
+        bow_shift = settings.bow_fine_shift if bow_geared else settings.bow_shift
 
         # code sum from acc(k-1), the code of the next reference edge
         if count_mode:
@@ -207,12 +210,21 @@ class LoopLogic:
             total = gain * (MODULUS - residue) + bow * (centred * centred - BOW_OFFSET) + self.error
             whole = (total + UNIT // 2) >> UNIT_SHIFT
             nearest = ((whole & 0x3FFF) * 7282) >> 16
+            rest = total - nearest * UNIT
+
+            # A step of the shaped error beyond STEP_LIMIT is taken one code the other way while
+            # the running error stays within ERROR_BOUND, so the residual keeps clear of 2 LSB.
+            jump = self.error - rest
             if whole < 0:
                 self.code_next, self.error = 0, 0
             elif nearest > 127:
                 self.code_next, self.error = 127, 0
+            elif jump > STEP_LIMIT and nearest > 0 and rest + UNIT <= ERROR_BOUND:
+                self.code_next, self.error = nearest - 1, rest + UNIT
+            elif jump < -STEP_LIMIT and nearest < 127 and rest - UNIT >= -ERROR_BOUND:
+                self.code_next, self.error = nearest + 1, rest - UNIT
             else:
-                self.code_next, self.error = nearest, total - nearest * UNIT
+                self.code_next, self.error = nearest, rest
             self.edge_residue = self.code_residue
             self.code_residue = residue
 
@@ -275,25 +287,30 @@ class LoopLogic:
             delta = offset >> gain_shift
             self.gain = clamp(gain + delta if sign else gain - delta, 0, GAIN_LIMIT)
 
-        # bow loop
+        # bow loop, from the gain's gear on
         if bow_load:
             self.bow = settings.bow
-        elif running:
+        elif running and geared:
             centred = edge_residue - HALF_MODULUS
             delta = (centred * centred - bow_mean) >> bow_shift
             self.bow = clamp(bow + delta if sign else bow - delta, -BOW_LIMIT, BOW_LIMIT)
 
-        # gear: the fine steps once a window of coarse updates moves the gain both ways
+        # gear: the gain's fine step once a window of coarse updates moves it both ways, then
+        # one window of the bow at its coarse step
+        last = self.updates == (settings.coarse_cycles - 1) & 0xFFF
         if not locked or channel_load or gain_load:
-            self.updates, self.tally, self.geared = 0, 0, False
+            self.updates, self.tally, self.geared, self.bow_geared = 0, 0, False, False
         elif running and not geared:
             offset = twice_mean - 2 * edge_residue
             tally = self.tally + ((1 if sign == (offset > 0) else -1) if offset else 0)
-            if self.updates == (settings.coarse_cycles - 1) & 0xFFF:
+            if last:
                 self.updates, self.tally = 0, 0
                 self.geared = abs(tally) < settings.coarse_cycles >> 2
             else:
                 self.updates, self.tally = self.updates + 1, tally
+        elif running and not bow_geared:
+            self.updates = 0 if last else self.updates + 1
+            self.bow_geared = last
 
         if channel_load:
             self.learnt_channel = channel

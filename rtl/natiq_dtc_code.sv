@@ -52,6 +52,22 @@ module natiq_dtc_code
   assign high    = !low && nearest > 32'd127;
   assign rest    = sum - (SUM_WIDTH'(signed'(nearest)) * SUM_WIDTH'(9) <<< UNIT_SHIFT);
 
+  // ---------------------------------------------------------------- limited step
+  // The step of the shaped error is error - rest. One beyond STEP_LIMIT is taken one code
+  // the other way while the running error stays within ERROR_BOUND, so the detector's
+  // residual keeps clear of 2 LSB peak to peak where plain feedback would reach it.
+  logic signed [SUM_WIDTH-1:0] unit;
+  logic signed [SUM_WIDTH-1:0] jump;
+  logic                        lower;
+  logic                        raise;
+
+  assign unit  = SUM_WIDTH'(9) <<< UNIT_SHIFT;
+  assign jump  = error - rest;
+  assign lower = jump > SUM_WIDTH'(STEP_LIMIT) && nearest != 32'd0
+                 && rest + unit <= SUM_WIDTH'(ERROR_BOUND);
+  assign raise = jump < -SUM_WIDTH'(STEP_LIMIT) && nearest < 32'd127
+                 && rest - unit >= -SUM_WIDTH'(ERROR_BOUND);
+
   // ---------------------------------------------------------------- rising edge
   // A saturated code drops its error, so the feedback cannot wind up at the range ends.
   logic [6:0]  code_next;
@@ -70,6 +86,12 @@ module natiq_dtc_code
       end else if (high) begin
         code_next <= 7'd127;
         error     <= '0;
+      end else if (lower) begin
+        code_next <= nearest[6:0] - 7'd1;
+        error     <= rest + unit;
+      end else if (raise) begin
+        code_next <= nearest[6:0] + 7'd1;
+        error     <= rest - unit;
       end else begin
         code_next <= nearest[6:0];
         error     <= rest;

@@ -120,30 +120,36 @@ module natiq_loop_logic
   assign lms_running = locked && lms_enable && settle_done && sign_balanced && !integer_channel && !gain_busy;
 
   // ---------------------------------------------------------------- gear
-  // After the lone phase, a channel write or a gain load the loops take their acquisition
-  // steps in windows of coarse_cycles updates. A window whose gain updates went up and
-  // down about equally (net under a quarter of the window) shifts both loops to their
-  // fine steps, which keep the gain's dither well under the hop's 1 kHz.
+  // After the lone phase, a channel write or a gain load the gain loop takes its acquisition
+  // step in windows of coarse_cycles updates. A window whose gain updates went up and
+  // down about equally (net under a quarter of the window) shifts it to its fine step,
+  // which keeps the gain's dither well under the hop's 1 kHz. The bow loop holds until
+  // then, because a gain still far off reads as a bow that takes thousands of cycles to
+  // shed. It then runs one window at its acquisition step and goes on at its fine step.
   logic [11:0]        updates;
+  logic               window_done;
   logic signed [12:0] tally;
   logic signed [12:0] tally_next;
   logic [12:0]        tally_size;
   logic signed [14:0] toward;
   logic               geared;
+  logic               bow_geared;
   logic [4:0]         gain_step;
   logic [4:0]         bow_step;
 
   assign toward     = 15'(twice_mean) - (15'(edge_residue) << 1);
   assign tally_next = toward == '0 ? tally : (sign == (toward > 0)) ? tally + 13'sd1 : tally - 13'sd1;
   assign tally_size = tally_next < 0 ? 13'(-tally_next) : 13'(tally_next);
+  assign window_done = (updates == coarse_cycles - 12'd1);
 
   always_ff @(posedge clk) begin
     if (rst || !locked || channel_load || gain_load) begin
-      updates <= '0;
-      tally   <= '0;
-      geared  <= 1'b0;
+      updates    <= '0;
+      tally      <= '0;
+      geared     <= 1'b0;
+      bow_geared <= 1'b0;
     end else if (lms_running && !geared) begin
-      if (updates == coarse_cycles - 12'd1) begin
+      if (window_done) begin
         updates <= '0;
         tally   <= '0;
         geared  <= tally_size < 13'(coarse_cycles >> 2);
@@ -151,11 +157,14 @@ module natiq_loop_logic
         updates <= updates + 12'd1;
         tally   <= tally_next;
       end
+    end else if (lms_running && !bow_geared) begin
+      updates    <= window_done ? 12'd0 : updates + 12'd1;
+      bow_geared <= window_done;
     end
   end
 
   assign gain_step = geared ? gain_fine_shift : gain_shift;
-  assign bow_step  = geared ? bow_fine_shift : bow_shift;
+  assign bow_step  = bow_geared ? bow_fine_shift : bow_shift;
 
   natiq_sign_monitor sign_monitor (
     .clk       (clk),
@@ -199,7 +208,7 @@ module natiq_loop_logic
   natiq_bow_lms bow_lms (
     .clk          (clk),
     .rst          (rst),
-    .enable       (lms_running),
+    .enable       (lms_running && geared),
     .sign         (sign),
     .edge_residue (edge_residue),
     .bow_mean     (bow_mean),

@@ -21,6 +21,8 @@ package natiq_pkg;
   localparam int     SUM_WIDTH    = 52;
   localparam int     UNIT_SHIFT   = 38;               // MODULUS^2 * 2^16 = 9 * 2^38
   localparam longint BOW_OFFSET   = 64'd3145728;      // MODULUS^2 / 12
+  localparam longint STEP_LIMIT   = 64'd135 << 34;    // 15/16 LSB, largest step of the shaped error
+  localparam longint ERROR_BOUND  = 64'd45 << 35;     // 5/8 LSB, running error
 
   // ---------------------------------------------------------------- offset loop
   localparam int     TRIM_WIDTH   = 6;

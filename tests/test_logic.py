@@ -19,12 +19,8 @@ GEAR = (4000, 9)                     # LMS step 2^-6 until this cycle, then 2^-9
 CYCLES = 14000
 WINDOW = 2000
 
-# Listed misses of the noiseless and jittered loops, kept as cases.
-MISSES = {
-    (2402, LSB_SLOW, 0.0, 0.0): "residual 2.07 LSB peak to peak, gain 0.5% low (sign-LMS bias from the quantization pattern)",
-    (2402, LSB_FAST, JITTER_PS, 20.0): "residual 2.04 LSB peak to peak: error feedback alone leaves 1.95 to 1.98, "
-                                       "and the bow loop's wander of 0.1 LSB takes the rest of the margin",
-}
+# Listed misses of the noiseless and jittered loops, kept as cases; none at present.
+MISSES = {}
 
 
 @pytest.fixture(scope="module")
@@ -117,6 +113,37 @@ def test_error_feedback_keeps_the_running_sum():
     assert logic.error != 0
 
 
+def test_error_feedback_step_is_limited():
+    # With the gain fixed, the shaped error steps by at most 15/16 LSB and runs within 5/8 LSB,
+    # where plain feedback would step by up to 0.95 LSB here.
+    for gain in (107.3, 75.8):
+        logic = model.LoopLogic(model.Settings(2402, model.gain_preset_word(gain), lms_enable=False))
+        steps, errors = [], []
+        for _ in range(2000):
+            previous = logic.error
+            logic.rise(0)
+            logic.fall()
+            steps.append(abs(previous - logic.error))
+            errors.append(abs(logic.error))
+        assert max(steps) <= model.STEP_LIMIT
+        assert model.UNIT // 2 < max(errors) <= model.ERROR_BOUND
+
+
+@pytest.mark.parametrize("fraction, error, code, left", [
+    (16, 0, 41, -16),                   # a plain step of 1/2
+    (1, 15, 40, 16),                    # 31/32 up is taken as 1/32 down
+    (31, -16, 41, -17),                 # 31/32 down is taken as 1/32 up
+    (1, 20, 41, -11),                   # the running error would leave 5/8, so the step stays
+])
+def test_a_step_beyond_the_limit_goes_the_other_way(fraction, error, code, left):
+    # x = 40 + fraction/32 LSB at residue 0, and a running error of error/32 LSB before the edge
+    logic = model.LoopLogic(model.Settings(2402, 0x2800, lms_enable=False))
+    logic.gain = (40 * 32 + fraction) * model.MODULUS * 2**16 // 32
+    logic.residue, logic.error = 0, error * model.UNIT // 32
+    logic.rise(0)
+    assert (logic.code_next, logic.error) == (code, left * model.UNIT // 32)
+
+
 def test_gain_step_has_the_sign_of_the_centred_residue():
     settings = model.Settings(2402, 0x6F00, step_shift=6, settle_cycles=0)
     logic = model.LoopLogic(settings)
@@ -134,6 +161,7 @@ def test_gain_step_has_the_sign_of_the_centred_residue():
 def test_bow_step_has_the_sign_of_the_parabola():
     settings = model.Settings(2441, 0x6F00, settle_cycles=0)
     logic = model.LoopLogic(settings)
+    logic.geared = True
     _, bow_mean = model.visited(2441)
     logic.edge_residue = 0                  # an end of the range, parabola above its mean
     logic.rise(1)
@@ -286,16 +314,18 @@ def run_vectors(bench, tmp_path, records, settings, extra=()):
                            f"gain={settings.gain_preset}", f"bow={settings.bow}", f"mu={settings.step_shift}",
                            f"wait={settings.settle_cycles}", f"trim={settings.trim_preset}",
                            f"offset={int(settings.offset_enable)}", f"fine_mu={settings.gain_fine_shift}",
+                           f"bow_mu={settings.bow_shift}", f"bow_fine_mu={settings.bow_fine_shift}",
                            f"coarse={settings.coarse_cycles}", f"cycles={len(records)}", *extra])
     return result(text), text
 
 
 @pytest.mark.parametrize("channel", CHANNELS)
 def test_every_register_matches_with_an_offset(bench, tmp_path, channel):
+    # long enough for the gain to gear and the bow loop to start
     settings = model.Settings(channel, preset_for(channel, LSB_FAST), settle_cycles=1024)
     dtc = model.LinearDtc(channel, LSB_FAST, jitter_ps=JITTER_PS, offset_ps=20.0)
-    records, _ = model.run_closed_loop(settings, dtc, 3000, gear=(2000, 9))
-    found, text = run_vectors(bench, tmp_path, records, settings, ["mu_final=9", "gear=2000"])
+    records, _ = model.run_closed_loop(settings, dtc, 5000)
+    found, text = run_vectors(bench, tmp_path, records, settings)
     assert found["failures"] == "0", text
     assert found["unknowns"] == "0"
     assert {trim for *_, trim, _ in records} >= {model.TRIM_MIDDLE, model.TRIM_MIDDLE + 15}
@@ -483,9 +513,42 @@ def test_gear_shifts_on_a_balanced_tally_only():
     assert not logic.geared
 
 
+def test_bow_waits_for_the_gain_gear():
+    settings = model.Settings(2441, 0x6F00, settle_cycles=0, offset_enable=False, bow_shift=13, bow_fine_shift=16)
+    logic = model.LoopLogic(settings)
+    _, bow_mean = model.visited(2441)
+    window = settings.coarse_cycles
+
+    def step(sign):
+        centred = logic.edge_residue - model.HALF_MODULUS
+        before = logic.bow
+        logic.rise(sign)
+        logic.fall()
+        return logic.bow - before, centred * centred - bow_mean
+
+    # a balanced window gears the gain, with the bow held throughout
+    for cycle in range(window):
+        assert step(cycle % 2)[0] == 0
+    assert logic.geared and not logic.bow_geared
+
+    # one window at the bow's acquisition step, then its fine step
+    moved, regressor = step(1)
+    assert moved == regressor >> 13 and moved != 0
+    moved, regressor = step(0)
+    assert moved == -(regressor >> 13)
+    for cycle in range(window - 2):
+        step(cycle % 2)
+    assert logic.bow_geared
+    moved, regressor = step(1)
+    assert moved == regressor >> 16 and moved != 0
+
+    logic.rise(0, channel_load=True)
+    assert not logic.geared and not logic.bow_geared
+
+
 def test_rtl_follows_the_gear(bench, tmp_path):
-    settings = model.Settings(2402, preset_for(2402, LSB_FAST), settle_cycles=200)
+    settings = model.Settings(2402, preset_for(2402, LSB_FAST), settle_cycles=200, bow_shift=14, bow_fine_shift=16)
     records, logic = model.run_closed_loop(settings, model.LinearDtc(2402, LSB_FAST, jitter_ps=JITTER_PS), 5000)
-    assert logic.geared
+    assert logic.geared and logic.bow_geared
     found, text = run_vectors(bench, tmp_path, records, settings)
     assert found["failures"] == "0", text

@@ -20,6 +20,8 @@ module natiq_loop_tb;
   int    mu          = 6;
   int    mu_final    = -1;                   // smaller step from cycle gear on
   int    fine_mu     = GAIN_FINE_SHIFT;
+  int    bow_mu      = BOW_SHIFT;
+  int    bow_fine_mu = BOW_FINE_SHIFT;
   int    coarse      = COARSE_UNITS * COARSE_UNIT;
   int    gear        = 0;
   int    hop_channel = 0;                    // channel written at cycle hop_cycle
@@ -68,9 +70,9 @@ module natiq_loop_tb;
     .trim_preset     (TRIM_WIDTH'(trim_start)),
     .trim_load       (1'b0),
     .gain_shift      (5'(mu)),
-    .bow_shift       (5'(BOW_SHIFT)),
+    .bow_shift       (5'(bow_mu)),
     .gain_fine_shift (5'(fine_mu)),
-    .bow_fine_shift  (5'(BOW_FINE_SHIFT)),
+    .bow_fine_shift  (5'(bow_fine_mu)),
     .coarse_cycles   (12'(coarse)),
     .lms_enable      (1'b1),
     .offset_enable   (offset_on != 0),
@@ -190,6 +192,8 @@ module natiq_loop_tb;
     void'($value$plusargs("mu_final=%d", mu_final));
     void'($value$plusargs("gear=%d", gear));
     void'($value$plusargs("fine_mu=%d", fine_mu));
+    void'($value$plusargs("bow_mu=%d", bow_mu));
+    void'($value$plusargs("bow_fine_mu=%d", bow_fine_mu));
     void'($value$plusargs("coarse=%d", coarse));
     void'($value$plusargs("hop=%d", hop_channel));
     void'($value$plusargs("hop_cycle=%d", hop_cycle));
