@@ -6,7 +6,7 @@ The loop logic is synthesisable SystemVerilog clocked by the 96 MHz reference (c
 ref_buffer). Its top, natiq_logic, holds the register block, the sequencer from OFF to LOCKED,
 the band calibration and band search by beat counts against ratio 21, lock and loss-of-lock
 detection from the detector's window flop, and the loop core. The loop core holds the channel
-accumulator, the DTC code pipeline with first-order error feedback and the three loops of the
+accumulator, the DTC code pipeline with error feedback of limited step and the three loops of the
 LOCKED state: the offset loop on the sampling flop's trim, and the sign-LMS loops on the DTC
 gain and bow.
 
@@ -199,7 +199,7 @@ below. A load input copies its preset into the register on the next rising edge.
 | locked | in | 1 | LOCKED state |
 | count_mode | in | 1 | ratio 21, accumulator and code pipeline held as after reset |
 | gain, bow | out | 36, 24 | the registers, g x 6144 x 2^16 and h x 2^16 |
-| lms_running | out | 1 | the gain and bow loops update in this cycle |
+| lms_running | out | 1 | the gain loop updates in this cycle, and the bow loop too once the gain has geared |
 | gain_limit, bow_limit, trim_limit, sign_balanced, one_sided | out | 1 each | status (section 6.8) |
 
 ### 6.1 Accumulator and ratio
@@ -224,6 +224,14 @@ h 2^16 ((a - M/2)^2 - M^2/12). The previous rounding error is added, the sum is 
 up to whole LSBs (a division by 9 x 2^38, done as a shift and w x 7282 >> 16), and the new error
 is kept for the next code. A code outside 0 to 127 is clipped and its error is dropped, so the
 feedback cannot wind up at the ends of the range.
+
+The step of the shaped error at an edge, code minus the exact delay, is the old error less the
+new one. With plain first-order feedback it is f or f - 1 LSB for an exact delay with the fraction
+f, so it spans up to 2 LSB wherever exact delays come near whole codes, and the detector's residual
+then reaches 2 LSB peak to peak. A step beyond 15/16 LSB is therefore taken one code the other way
+whenever the new error stays within 5/8 LSB. The error may then reach 5/8 instead of 1/2 LSB, the
+next step goes the other way, and no step exceeds 1 LSB. The constants are STEP_LIMIT and
+ERROR_BOUND in natiq_pkg.
 
 ### 6.3 LOCKED order
 
@@ -251,8 +259,9 @@ because the trim stage carries the reference edge just after the rising edge.
 
 ### 6.5 Gain and bow loops
 
-On each rising edge with lms_running asserted, the gain and bow registers are updated with the
-sign of reference edge j and the residue a = acc(j-2) that set its delay. Both regressors are
+On each rising edge with lms_running asserted, the gain register is updated with the sign of
+reference edge j and the residue a = acc(j-2) that set its delay, and so is the bow register once
+the gain has geared (section 6.6). Both regressors are
 centred on their mean over the residues that the channel visits, so a one-sided sign moves
 neither loop. A channel with an accumulator step s visits the M/d residues spaced by d =
 gcd(s, M), whose mean is (M - d)/2 (47/96 of M at 2402 MHz) and whose mean of (a - M/2)^2 is
@@ -270,12 +279,18 @@ residue carries no information there.
 
 ### 6.6 Gear
 
-After the lone phase of the offset loop, a channel write or a gain load, the gain and bow loops
-use the STEPS shifts in windows of coarse_cycles updates. Each gain update is tallied +1 when
-it raises g and -1 when it lowers it. A window whose net tally is under a quarter of its length
-moves both loops to the GEAR shifts, which hold until the next restart. The fine gain step of
-2^-9 keeps the gain's dither near 0.03 LSB, so the hop's 1 us mean frequency holds within 1 kHz
-in the noiseless model. A gain far off its target keeps one direction and the coarse step.
+After the lone phase of the offset loop, a channel write or a gain load, the gain loop uses the
+STEPS shift in windows of coarse_cycles updates. Each gain update is tallied +1 when it raises g
+and -1 when it lowers it. A window whose net tally is under a quarter of its length moves the
+gain loop to the GEAR shift, which holds until the next restart. The fine gain step of 2^-9 keeps
+the gain's dither near 0.03 LSB, so the hop's 1 us mean frequency holds within 1 kHz in the
+noiseless model. A gain far off its target keeps one direction and the coarse step.
+
+The bow loop holds its register until the gain has geared. A gain still several percent off
+reads as a bow through the loop's lag on the residue sawtooth (0.16 to 1.5 LSB in the logic
+bench's gain cases and the core pipeline cases), which the bow would shed only over thousands of
+cycles. It then runs one window of coarse_cycles updates at the STEPS shift and goes on at the
+GEAR shift, both 15 by default.
 
 ### 6.7 Gain across a channel write
 
@@ -376,7 +391,8 @@ source with 100 ps edges behind 50 Ohm and 20 fF. Reset and sign are PWL sources
 All three enter through adc_bridge with the threshold at vdd/2 and 1 ps delays, and the 28
 outputs leave through dac_bridge with 100 ps edges. The sign sequence comes from the golden
 model closed around a linear DTC (3.75 ps LSB, gain preset 10% low, 6 ps of offset at the flop)
-at 2402 MHz, so the trim, gain and bow all move. Each output word is sampled a quarter period
+at 2402 MHz, so the trim and the gain move. The bow holds, because the gain's first window of
+512 updates ends after the run. Each output word is sampled a quarter period
 after each rising edge and compared with the model. The bench exits non-zero on any mismatch or on an
 output between levels.
 
@@ -409,7 +425,8 @@ The core's cases are listed below.
 
 | Case | Pass rule |
 |---|---|
-| channels 2402, 2441, 2480, 2400 with 20 ps of offset and 0.3 ps rms jitter, 3000 cycles, vector mode | no mismatch |
+| channels 2402, 2441, 2480, 2400 with 20 ps of offset and 0.3 ps rms jitter, 5000 cycles through the gear, vector mode | no mismatch |
+| 2402 MHz with bow shifts of 14 and 16 through the gear, 5000 cycles, vector mode | no mismatch |
 | random sign stream, 90% high, then 10%, then balanced, vector mode | no mismatch |
 | hop from 2402 to 2480 MHz at cycle 1000, vector mode | no mismatch, gain rescaled 48 cycles after the write |
 | bow of +20 and -20 LSB with the code clipped at 127 and 0 | no mismatch |
@@ -423,7 +440,12 @@ The golden model's own tests add a one-sided sign at +-25 ps of offset, for whic
 lie within 3 steps of the offset 250 cycles after the offset loop starts (it gets there in 160
 to 250 cycles), the closed gate under a one-sided sign, the wait of 1024 cycles, the slow count
 under the LMS loops, the trim's limits, the rescale and the centred regressors, which add to
-zero over the channel's residues.
+zero over the channel's residues. Four single edges check the limited step (section 6.2): a
+plain step of 1/2 LSB, 31/32 LSB up and down taken the other way, and a step kept because the
+error would leave 5/8 LSB. Over 2000 cycles at a fixed gain of 107.3 and 75.8 LSB at 2402 MHz,
+no step may exceed 15/16 LSB and the error must stay within 5/8 LSB and go beyond 1/2 LSB. The
+bow must hold through a balanced window of the gain, then step by its STEPS shift for one window
+and by its GEAR shift after it.
 
 ### 9.2 Logic bench
 
@@ -449,27 +471,35 @@ from code 0 to the codes that the channel uses.
 | the oscillator 80 MHz higher in LOCKED | SEARCH, STATUS.lost, and LOCKED again in a lower band |
 | a flop stuck high, and bands 8 to 15 80 MHz higher | FAIL with cause entry and hole, never LOCKED |
 
-The results of the run that closed this landing are shown below. Every figure comes from the
-RTL in Icarus around the model plant (schematic block figures).
+The results of `make logic` on the revision with the limited step and the bow's wait are shown
+below. Every figure comes from the RTL in Icarus around the model plant (schematic block figures).
 
 | Case | Result | Figures |
 |---|---|---|
-| cold start tt 2402, 2441, 2480 | pass | bands 7, 9, 10; LOCKED after 802 us; band 0 counted 165, 201 against 165.5, 200.4; Kvco x Icp 1.03 to 1.12; time error 5.7 to 5.9 ps |
-| cold start ss 2402, 2441, 2480 | pass | bands 10, 11, 12; band 0 counted 77, 105 against 76.8, 105.5; Kvco x Icp 0.99 to 1.08; time error 11.0 to 11.2 ps |
-| cold start ff 2402, 2441, 2480 | pass | bands 4, 6, 7; band 0 counted 257, 296 against 257.0, 295.3; Kvco x Icp 0.94 to 1.02; time error 4.0 to 4.8 ps |
-| hop | pass | gain error -0.36% before, -0.39% right after the hop to 2480 MHz, -0.67% right after the hop back; 16.1 and 16.4 us from the write to LOCKED |
-| gain from +10% and -10% at 2402 | pass | +0.013% and +0.027%, time error 1.81 and 1.84 LSB peak to peak |
-| gain from +10% and -10% at 2441 | pass | +0.010% and +0.003%, time error 1.81 and 1.86 LSB peak to peak |
-| gain from +10% and -10% at 2480 | pass | +0.199% and -0.466%, time error 1.85 LSB peak to peak (six residues leave a dead zone, doc/notes/logic-lms-quantization-bias.md) |
-| 20 ps at the flop | pass | trim moved 18 steps for 18.8; gain +0.09% |
+| cold start tt 2402, 2441, 2480 | pass | bands 7, 8, 9; LOCKED after 802 to 808 us; band 0 counted 173, 213 against 173.2, 212.3; Kvco x Icp 1.00 to 1.10; time error 5.5 to 6.5 ps |
+| cold start ss 2402, 2441, 2480 | pass | bands 10, 11, 12; band 0 counted 79, 110 against 78.5, 110.2; Kvco x Icp 0.93 to 1.02; time error 10.7 to 11.9 ps |
+| cold start ff 2402, 2441, 2480 | pass | bands 3, 5, 6; band 0 counted 271, 318 against 271.1, 317.8; Kvco x Icp 0.96 to 1.03; time error 4.3 to 6.3 ps |
+| hop | pass | gain error -0.34% before, -0.34% right after the hop to 2480 MHz, -0.53% right after the hop back; 16.1 us from each write to LOCKED |
+| gain from +10% and -10% at 2402 | pass | +0.016% and -0.008%, time error 1.64 and 1.63 LSB peak to peak |
+| gain from +10% and -10% at 2441 | pass | -0.022% and -0.042%, time error 1.85 and 1.81 LSB peak to peak |
+| gain from +10% and -10% at 2480 | pass | +0.364% and -0.319%, time error 1.85 and 1.62 LSB peak to peak (six residues leave a dead zone, see Gain loop bias at a coarse DTC LSB, section 2) |
+| 20 ps at the flop | pass | trim moved 24 steps for 25.3; gain +0.02% |
 | refused channels, flop stuck in lock | pass | STATUS 0x3346 (LOCKED, refused, table, trim at its limit, one-sided) |
-| loss of lock | pass | left LOCKED after 21 cycles, LOCKED again 21.4 us later in band 6 instead of 9 |
+| loss of lock | pass | left LOCKED after 21 cycles, LOCKED again 27.2 us later in band 5 instead of 8 |
 | dead flop, band table with a hole | pass | FAIL with cause entry after 7582 cycles, and with cause hole at band 8 |
 
-The whole bench took 5.0 CPU minutes, 296 s for the 21 cases (1 to 17 s a case, most of it the
-75 000 cycles of CAL) and 4 s for the reset test. With the LMS sign inverted
-(tests/faults/lms_sign_inverted.patch) the gain cases at 2441 MHz end 53% off and fail, so the
-bench counts failed cases and the fault is caught without a crash.
+Before the limited step, gain_high_tt_2402 left 2.01 LSB, because a near-whole code crossed a
+whole value and first-order feedback took both of its extreme steps (Residual of the gain case at
+2402 MHz, section 2). The time error of the cold starts, taken over the last 200 of 2000 cycles in
+LOCKED with each corner's DTC curve and jitter, went from 6.0 to 8.0 ps to 5.5 to 6.5 ps at tt,
+from 11.9 to 14.1 ps to 10.7 to 11.9 ps at ss, and from 5.2 to 6.2 ps to 4.3 to 6.3 ps at ff.
+
+The whole bench took 4.6 CPU minutes, 269 s for the 21 cases (1 to 18 s a case, most of it the
+75 000 cycles of CAL) and 4 s for the reset test, the same as before the change when both ran
+side by side. With the LMS sign inverted (tests/faults/lms_sign_inverted.patch) 8 of the 21 cases
+fail: the six gain cases end 50 to 56% off with 34 to 44 LSB of residual, the offset case ends 51%
+off, and the hop case ends 41% and 66% off right after its two hops. The bench counts them
+without a crash.
 
 ### 9.3 Reset test
 
@@ -484,31 +514,31 @@ reached. The run of this landing gave 0 unknown bits from the power-up and every
 ### 9.4 Core pipeline results
 
 The pipeline cases start with g 10% low and no offset, use mu = 2^-6 for 4000 cycles and then
-2^-9. Their results are shown below.
+2^-9. Their results with the limited step and the bow's wait are shown below, from the RTL in loop
+mode, with the results before them.
 
-| LSB (ps) | Channel | Jitter (ps rms) | Offset (ps) | g error (%) | Residual (LSB p-p) | Verdict |
-|---|---|---|---|---|---|---|
-| 3.75 | 2402 | 0 | 0 | -0.066 | 1.981 | pass |
-| 3.75 | 2402 | 0.3 | 0 | -0.056 | 1.978 | pass |
-| 3.75 | 2402 | 0.3 | 20 | -0.072 | 2.037 | listed miss |
-| 3.75 | 2441 | 0 | 0 | -0.056 | 1.977 | pass |
-| 3.75 | 2441 | 0.3 | 0 | -0.054 | 1.992 | pass |
-| 3.75 | 2441 | 0.3 | 20 | -0.054 | 1.992 | pass |
-| 3.75 | 2480 | 0 | 0 | -0.872 | 1.973 | pass |
-| 3.75 | 2480 | 0.3 | 0 | -0.170 | 1.563 | pass |
-| 3.75 | 2480 | 0.3 | 20 | -0.170 | 1.563 | pass |
-| 8.33 | 2402 | 0 | 0 | -0.499 | 2.068 | listed miss |
-| 8.33 | 2402 | 0.3 | 0 | -0.472 | 1.984 | pass |
-| 8.33 | 2441 | 0 | 0 | -0.177 | 1.975 | pass |
-| 8.33 | 2441 | 0.3 | 0 | -0.013 | 1.974 | pass |
-| 8.33 | 2480 | 0 | 0 | +0.626 | 1.365 | pass |
-| 8.33 | 2480 | 0.3 | 0 | +0.603 | 1.363 | pass |
+| LSB (ps) | Channel | Jitter (ps rms) | Offset (ps) | g error (%) | Residual (LSB p-p) | Before (LSB p-p) | Verdict |
+|---|---|---|---|---|---|---|---|
+| 3.75 | 2402 | 0 | 0 | -0.070 | 1.920 | 1.981 | pass |
+| 3.75 | 2402 | 0.3 | 0 | -0.061 | 1.922 | 1.978 | pass |
+| 3.75 | 2402 | 0.3 | 20 | -0.062 | 1.918 | 2.037 | pass |
+| 3.75 | 2441 | 0 | 0 | -0.067 | 1.938 | 1.977 | pass |
+| 3.75 | 2441 | 0.3 | 0 | -0.045 | 1.892 | 1.992 | pass |
+| 3.75 | 2441 | 0.3 | 20 | -0.045 | 1.892 | 1.992 | pass |
+| 3.75 | 2480 | 0 | 0 | -0.190 | 1.430 | 1.973 | pass |
+| 3.75 | 2480 | 0.3 | 0 | -0.162 | 1.428 | 1.563 | pass |
+| 3.75 | 2480 | 0.3 | 20 | -0.162 | 1.428 | 1.563 | pass |
+| 8.33 | 2402 | 0 | 0 | -0.510 | 1.865 | 2.068 | pass |
+| 8.33 | 2402 | 0.3 | 0 | -0.438 | 1.902 | 1.984 | pass |
+| 8.33 | 2441 | 0 | 0 | -0.122 | 1.971 | 1.975 | pass |
+| 8.33 | 2441 | 0.3 | 0 | -0.008 | 1.961 | 1.974 | pass |
+| 8.33 | 2480 | 0 | 0 | +0.630 | 1.357 | 1.365 | pass |
+| 8.33 | 2480 | 0.3 | 0 | +0.618 | 1.364 | 1.363 | pass |
 
-The listed misses are kept as expected failures. Note that first-order error feedback alone
-leaves 1.95 to 1.98 LSB peak to peak with g exact, so the 2 LSB rule has almost no margin. The
-case at 8.33 ps and 2402 MHz is explained in doc/notes/logic-lms-quantization-bias.md. With 20 ps
-of offset at 2402 MHz the trim settles at 52 and stays there, and the bow register wanders by
-about 0.1 LSB in the sign-LMS dead zone, which takes the residual 0.04 LSB over the rule.
+The two cases that were listed misses before (2.037 and 2.068 LSB) now pass, and no case is
+listed. The gain at 8.33 ps and 2402 MHz still ends 0.5% low (Gain loop bias at a coarse DTC LSB,
+section 2), and at 8.33 ps and 2441 MHz the residual keeps only 0.03 LSB of margin, because the
+bow ends 0.47 LSB off in the noiseless sign-LMS's dead zone.
 With the code one reference cycle late, every pipeline case fails by more than 100 LSB. With the
 LMS paired with the residue of the edge before or after, 2441 and 2480 MHz fail with g 4 to 23%
 off, while 2402 MHz passes because its residue moves by only 1/48 a cycle.

@@ -35,3 +35,11 @@ At ss the floor with the DTC's jitter (0.75 ps rms an edge) stays at 1.56 kHz wi
 bow loops off and the offset loop off (CTRL = 1), so it is set by the DTC's edge noise through
 the loop and not by the logic. The row stays missed at ss with jitter, and at ff the noisy hop
 takes 44.2 us.
+
+## Later change
+
+The bow loop no longer shifts with the gain. It holds until the gain has geared, then runs one
+window at its STEPS shift and goes on at its GEAR shift (Residual of the gain case at 2402 MHz,
+section 4). With this and the limited step of the DTC code, the model bench at tt gave a noiseless
+hop of 19.7 us (19.9 us before) with a floor of 0.33 kHz (0.30 kHz), and 1.00 kHz with the DTC's
+jitter (1.02 kHz).

@@ -43,3 +43,11 @@ With the regressors centred on the channel's mean residue, the wait of 1024 cycl
 loop, the case at 2402 MHz without jitter stays a miss (g 0.50% low, residual 2.07 LSB), and
 with 0.3 ps of jitter it now passes (1.98 LSB). The dead zone at 2480 MHz no longer stops the
 gain 1.5% low (+0.63% noiseless), because the bow loop moves the sign pattern with it.
+
+## 5. After the limited step
+
+With the step of the shaped error limited to 15/16 LSB and the bow loop waiting for the gain's
+gear (Residual of the gain case at 2402 MHz, section 4), the case at 8.33 ps and 2402 MHz without
+jitter passes with 1.865 LSB, and the case at 3.75 ps with 20 ps of offset with 1.918 LSB. The
+gain at 8.33 ps and 2402 MHz still ends 0.51% low, because the rounding error stays correlated
+with the residue.
