@@ -225,10 +225,10 @@ up to whole LSBs (a division by 9 x 2^38, done as a shift and w x 7282 >> 16), a
 is kept for the next code. A code outside 0 to 127 is clipped and its error is dropped, so the
 feedback cannot wind up at the ends of the range.
 
-The step of the shaped error at an edge, code minus the exact delay, is the old error less the
-new one. With plain first-order feedback it is f or f - 1 LSB for an exact delay with the fraction
-f, so it spans up to 2 LSB wherever exact delays come near whole codes, and the detector's residual
-then reaches 2 LSB peak to peak. A step beyond 15/16 LSB is therefore taken one code the other way
+The step of the shaped error at an edge, the code less the exact delay, is the old error less the
+new one. With plain first-order feedback it is -f or 1 - f LSB for an exact delay with the
+fraction f, so it spans up to 2 LSB wherever exact delays come near whole codes, and the
+detector's residual then reaches 2 LSB peak to peak. A step beyond 15/16 LSB is therefore taken one code the other way
 whenever the new error stays within 5/8 LSB. The error may then reach 5/8 instead of 1/2 LSB, the
 next step goes the other way, and no step exceeds 1 LSB. The constants are STEP_LIMIT and
 ERROR_BOUND in natiq_pkg.

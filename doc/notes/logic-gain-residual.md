@@ -8,11 +8,12 @@ of 2 LSB. The same case started 10% low left 1.82 LSB. Both gains ended within 0
 
 ## 2. Cause
 
-The residual is the step of the shaped rounding error plus 0.05 LSB of loop phase. With first-order
-error feedback the step at an edge whose ideal code x has the fraction f is either f or f - 1 LSB,
-chosen by the running error, so it spans up to 2 LSB. At 2402 MHz the residue takes 48 values and
-g/48 is close to 8/5 at this LSB, so every fifth code lies 0.002 to 0.014 LSB below a whole code.
-While all of them stay below, the steps span f(min) to the largest f, 1.81 LSB. One of them pushed
+The residual is the step of the shaped rounding error, the ideal code x less the code sent, plus
+0.05 LSB of loop phase. With first-order error feedback the step at an edge whose x has the
+fraction f is either f or f - 1 LSB, chosen by the running error, so it spans up to 2 LSB. At 2402
+MHz the residue takes 48 values and g/48 is close to 8/5 at this LSB, so every fifth code lies
+0.002 to 0.014 LSB below a whole code. While all of them stay below, the steps run from -0.815 LSB
+(f - 1 at the smallest other fraction, 0.185) to +0.998 LSB, 1.81 LSB in all. One of them pushed
 above a whole code adds a step of nearly -1 LSB next to the +0.99 LSB of the others, and the span
 becomes 1.99 LSB before the loop phase is added.
 
@@ -21,10 +22,10 @@ residue 3584 should be 31.994 LSB, and the logic asked for 32.004, so at cycle 8
 to 33 (a step of -0.996 LSB) while residue 1024 gave +0.987 LSB at cycle 89305. Of the 0.010 LSB,
 0.008 came from the bow register at -0.10 LSB and 0.002 from the gain at +0.008%. The bow had taken
 up -0.16 LSB during the coarse gain steps, when a gain 10% off reads as a bow through the loop's
-lag on the residue sawtooth, and it was still shedding that at about 0.007 LSB per 1000 cycles. The low case took up +0.38
-LSB on the way and had come back to -0.04 LSB, where every near-whole code stays below. The gain
-register was already in its fine gear in both cases (from 4610 and 3584 cycles after LOCKED) and
-dithered by 0.01 LSB, and the trim sat at 31 to 32 in both.
+lag on the residue sawtooth, and it was still shedding that at about 0.007 LSB per 1000 cycles.
+The low case took up +0.38 LSB on the way and had come back to -0.04 LSB, where every near-whole
+code stays below. The gain register was already in its fine gear in both cases (from 4610 and 3584
+cycles after LOCKED) and dithered by 0.01 LSB, and the trim sat at 31 to 32 in both.
 
 The figure is therefore set by two things in the logic: the first-order feedback, which leaves
 almost no margin under 2 LSB at any channel whose codes come near whole values, and a bow that
