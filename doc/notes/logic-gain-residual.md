@@ -76,6 +76,20 @@ The model bench at tt (python3 -m natiq.benches.loop --model-only) gave a noisel
 dBc (-44.26 dBc before). The same spur cases on the stored block figures give -43.36 dBc at ss and
 -45.53 dBc at ff (-43.25 and -45.46 dBc before), model.
 
-The limited step changes the codes of the loop bench's settling runs, which start from reset with
-the LMS loops idle, from about cycle 218 of 220 at ss and cycle 203 at ff at 2441 MHz. At tt the
-first change comes at cycle 403, after the run.
+The loop bench's settling runs start from reset with the LMS loops idle, so only the limited step
+reaches them. With the gain presets of their plans at 2441 MHz it changes two codes at cycles 40
+and 41 (the reference step) and two at 51 and 52 at tt, two at 154 and 155 at ss, and none within
+the 220 cycles at ff. The plan and settling run of the loop bench were run again at each corner
+with the logic before and after the change (schematic, settling run). Their figures are listed
+below.
+
+| Corner | Lock (ppm) | Largest error (ps) | High signs | Trim | Settling gap |
+|---|---|---|---|---|---|
+| tt | 0.20 to 2.13 | 7.89 to 8.31 | 0.344 to 0.438 | 40 to 41 | 29.7% to 29.5% |
+| ss | 0.36 to 4.17 | 13.86 to 14.36 | 0.812 to 0.781 | 47 to 47 | 33.8% to 33.9% |
+| ff | 1.90 to 1.90 | 9.74 to 9.74 | 1.000 to 1.000 | 51 to 51 | not run |
+
+The mean frequency over the last 20 cycles resolves 4.8 ppm for each ps of drift of the edge error
+across them, and the pattern of the shaped error sets the last tenths of a ps of that drift, so
+the lock figure moves at this level with the codes and stays within its 10 ppm. The core run's 10
+cycles see the same codes as before at every corner.
