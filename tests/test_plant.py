@@ -262,9 +262,10 @@ def test_cold_start_and_hop_with_the_whole_logic():
     run.step(em.write_bus(logic_model.CTRL, 7))
     assert run.run_until(lambda step: step.logic.state in (logic_model.LOCKED, logic_model.FAIL), 120000)
     assert logic.state == logic_model.LOCKED
-    # 45.7 beats a preset step at 80 MHz/V and 1.8 V is the design product at code 15
-    assert logic.calibration.icode == [15] * 16
-    assert logic.band == 4 and logic.icode == 15
+    # 45.7 beats a preset step at 80 MHz/V and 1.8 V is the design product at code 15 of DC
+    # current, and at code 10 of the pump's charge gain near lock
+    assert logic.calibration.icode == [10] * 16
+    assert logic.band == 4 and logic.icode == 10
 
     run.run_until(lambda step: False, 2000)
     written = run.cycle

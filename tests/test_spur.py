@@ -149,23 +149,23 @@ def test_garbled_flop_case_raises():
 
 
 def test_logic_pump_code_holds_the_design_product():
-    # 80 MHz/V over the presets' 0.564 V at 1.71 V is 43 beats in 20 us against 21, and the
-    # design product at code 16
-    assert model.logic_pump_code(300, 343) == 16
-    assert model.logic_pump_code(300, 322) == 31
-    assert model.logic_pump_code(300, 386) == 8
+    # 80 MHz/V over the presets' 0.564 V at 1.71 V is 43 beats in 20 us against 21, the design
+    # product at code 16 of DC current, and at code 11 of the pump's charge gain near lock (1.474)
+    assert model.logic_pump_code(300, 343) == 11
+    assert model.logic_pump_code(300, 322) == 21
+    assert model.logic_pump_code(300, 386) == 5
     assert model.logic_pump_code(300, 386) < model.logic_pump_code(300, 343) < model.logic_pump_code(300, 330)
 
 
 def test_cal_codes_from_counts():
     table = blocks()
-    assert model.cal_codes(table) == [15] * 16
+    assert model.cal_codes(table) == [10] * 16
     low = model.cal_codes(table, bias=-1)
     high = model.cal_codes(table, bias=1)
-    assert min(low) >= 15 >= max(high)
+    assert min(low) >= 10 >= max(high)
     assert low != high
     steep = blocks(tuning=[[2330e6 + 20e6 * band, 160e6] for band in range(16)])
-    assert set(model.cal_codes(steep)) <= {7, 8}
+    assert set(model.cal_codes(steep)) <= {5}
 
 
 # ---------------------------------------------------------------------------
