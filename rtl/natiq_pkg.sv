@@ -28,7 +28,7 @@ package natiq_pkg;
   localparam int     TRIM_WIDTH   = 6;
   localparam int     TRIM_MIDDLE  = 32;
   localparam int     TRIM_TOP     = 63;
-  localparam int     OFFSET_FAST  = 8;                // signs a trim step, offset loop alone
+  localparam int     OFFSET_FAST  = 4;                // signs a trim step, offset loop alone
   localparam int     OFFSET_SLOW  = 64;               // signs a trim step, under the LMS loops
 
   // ---------------------------------------------------------------- sign monitor

@@ -226,15 +226,16 @@ def test_offset_loop_balances_a_one_sided_sign(channel, offset_ps, lsb_ps):
 
 
 def test_offset_loop_slows_under_the_lms_loops():
-    settings = model.Settings(2441, 0x6F00, settle_cycles=100, lms_enable=False)
+    settle = 60
+    settings = model.Settings(2441, 0x6F00, settle_cycles=settle, lms_enable=False)
     logic = model.LoopLogic(settings)
     trims = []
-    for _ in range(100 + 8 * model.OFFSET_SLOW):
+    for _ in range(settle + 8 * model.OFFSET_SLOW):
         logic.rise(1)
         logic.fall()
         trims.append(logic.trim)
-    assert trims[99] - model.TRIM_MIDDLE == 100 // model.OFFSET_FAST
-    assert trims[-1] - trims[99] in (7, 8)
+    assert trims[settle - 1] - model.TRIM_MIDDLE == settle // model.OFFSET_FAST
+    assert trims[-1] - trims[settle - 1] in (7, 8)
 
 
 def test_trim_stops_at_its_limits_and_flags_them():

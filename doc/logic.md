@@ -256,9 +256,11 @@ The loop's static offset (pump mismatch times the reset pulse, the detector's in
 the balance point of the sampling flop by up to about 25 ps, so the flop gives one sign until
 its trim takes the offset up. A higher trim delays the flop's reference side by about 1 ps a
 step. The offset loop keeps an up/down count of the sign and moves the trim one step up at +K
-and one step down at -K, restarting the count after each step. K is 8 while the loop runs alone,
-so a one-sided sign moves the trim by 1 ps every 8 cycles, 25 ps in 200 cycles, and K is 64
-under the LMS loops. The trim stops at 0 and 63. It changes on the falling edge, like the code,
+and one step down at -K, restarting the count after each step. K is 4 while the loop runs alone,
+so a one-sided sign moves the trim by 1 ps every 4 cycles, and K is 64 under the LMS loops. Near
+balance the loop's own phase dither spans the flop's threshold and the sign is only partly
+one-sided: with the pump's charge gain in the plant, a constant 20 ps at the flop took 1024
+cycles to take up at K = 8 only as far as 18 of its 25 steps, and 24 to 26 steps at K = 4. The trim stops at 0 and 63. It changes on the falling edge, like the code,
 because the trim stage carries the reference edge just after the rising edge.
 
 ### 6.5 Gain and bow loops
