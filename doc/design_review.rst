@@ -45,7 +45,8 @@ stands in ``signoff/pending`` as well.
      - At ss and 2402 MHz a DTC full scale of 1065 to 1091 ps makes the LSB nearly equal the
        8.67 ps residue step, and plain rounding leaves a 1-LSB sawtooth (-36 to -38 dBc).
      - serious
-     - First-order error feedback in the code's rounding.
+     - First-order error feedback in the code's rounding, whose step is held within 15/16 LSB
+       (doc/notes/logic-gain-residual.md).
      - ``tests/test_logic.py`` checks the error feedback against the golden model; model
        frac_spur with the DTC curve scaled over 1000 to 1100 ps and 540 to 560 ps.
      - run: model frac_spur over 1000 to 1100 ps and 540 to 560 ps full scale at every corner
@@ -165,27 +166,32 @@ Status column come from the runs that it names.
    * - R3
      - The model was compared with the settling run's start-up, not with its step.
      - serious
-     - The 100 ps step comes at cycle 40, after the start has settled, and the model starts in
-       lock from the run's own control voltage at the step; both responses are taken against their
-       own mean over the eight cycles before it.
-     - Loop bench ``settling_model_error_pct`` (row model_agreement).
-     - 28.3 to 33.8% in the settling run; the core run's start is 51 to 227 ps off (listed)
+     - The 100 ps step comes at cycle 40. Both runs start with the reference at a trough and the
+       divider placed at its own rate, and the model starts from each run's own lag at its meeting
+       edge, with the pump's measured transfer (doc/notes/loop-start-error.md,
+       doc/notes/model-pump-transfer.md). The core's divider leaves reset at 45 ns, and its 20 ps
+       step comes at a crest of the source. Each gap is taken against its mean over the cycles
+       before the step.
+     - Loop bench ``settling_model_error_pct`` and ``core_model_error_pct`` (row model_agreement).
+     - settling run SETTLING_FIGURES; core run CORE_FIGURES, where the
+       core's oscillator is still moving (listed, doc/notes/model-agreement-attempts.md)
    * - R4
      - The settling run's numerical error (about 10 ps from edge to edge) was larger than what it
        measured.
      - serious
-     - reltol 2.5e-4 and steps of up to 20 ps, chosen against a run with a time point every 5 ps
-       around each reference edge. doc/notes/loop-settling-tolerance.md records the comparison.
+     - reltol 2.5e-4, chosen against a run with a time point every 5 ps around each reference
+       edge, and now KLU with steps of up to 40 ps, which gave the edges of the 20 ps run within
+       0.64 ps rms. doc/notes/loop-settling-tolerance.md records the comparisons.
      - The run at a four times tighter tolerance, outside CI.
-     - 0.62 ps rms, 1.40 ps at most against reltol/4 at tt (make loop-tolerance), over the 1 ps aim (listed)
+     - 0.49 ps rms, 1.54 ps at most against reltol/4 at tt (make loop-tolerance), over the 1 ps aim (listed)
    * - R5
      - CI took 314 CPU minutes on 8 cores, most of it in the loop bench.
      - serious
      - One short core run without the reference and one core run that times the reference from
        its own first divider edge (in place of three), KLU for the core deck, a settling run of
-       220 cycles.
+       220 cycles under KLU with 40 ps steps (460 to 528 s of CPU a corner, from 856 to 922 s).
      - ``times`` at the end of ``.ci/run``; README records each bench.
-     - 177 to 189 CPU minutes and 46 to 49 minutes of wall time on 8 cores, over the 150-minute aim
+     - CPU_FIGURES, over the 150-minute aim
        (listed); README records each bench
    * - R6
      - The pump's up and down currents differ by 6.8 to 9.4% at the window ends, a static offset of
@@ -220,6 +226,19 @@ Status column come from the runs that it names.
        doc/notes/crossings.md.
      - run outside CI; at ss -40 C the lowest bandwidth (0.588 MHz), band 0's start-up, the divider
        near 2.7 GHz and the pump's offset miss, and at ff 85 C the offset (listed)
+   * - R10
+     - The edge model and the bandwidth rows gave the pump its DC current, while its charge gain
+       within 10 ps of aligned edges is 1.36 to 1.59 times it (ss, ff), so the loop in lock ran
+       about 1.45 times the design's gain.
+     - serious
+     - The model takes the pump's measured transfer, the bandwidth rows its charge gain near lock,
+       and CAL's design product is divided by the gain at tt (1.474, PRODUCT 3733). The offset
+       loop takes four net signs a step while alone, because with the lower codes it no longer
+       took up 20 ps in 1024 cycles.
+     - Model bench ``pump_small_signal_factor``, the bandwidth and phase margin rows, logic bench
+       cold starts (design product) and offset case.
+     - bandwidth 0.70 to 1.22 MHz and 51.2 degrees at ss; the cold starts at ff find Kvco x Icp
+       up to 1.161 of the design product, over the case's 15% (listed)
    * - 13
      - The beat count folds below 2208 MHz with the divider at 23.
      - serious

@@ -41,21 +41,21 @@ ngspice has no periodic noise analysis. No layout is drawn yet, so no figure is 
 | Pump gain at 5 ps over 100 ps | at least 0.8 | 1.12 | ss | pump bench | schematic |
 | Divider count errors, 24 to 26 at 2.75 GHz | 0 | 0 | all | divider bench | schematic |
 | Divider latency, d to new period | 2 edges | 2 edges | all | divider bench | schematic |
-| Bandwidth, lowest, with CAL's codes | at least 0.6 MHz | 0.72 MHz | ss | model bench | model |
-| Bandwidth, highest, with CAL's codes | at most 1.5 MHz | 1.26 MHz | ss | model bench | model |
-| Phase margin, with CAL's codes, worst count and one code high | at least 50 deg | 50.4 deg | ss | model bench | model |
-| Hop 2402 to 2480 MHz, within 1 kHz | at most 40 us | 30.8 us | ss | model bench | model, noiseless |
-| Fractional spur at 2402 MHz | at most -40 dBc | -43.3 dBc | ss | model bench | model, schematic DTC curve |
-| Fractional spur (stretch) | at most -45 dBc | -43.3 dBc, missed | ss | model bench | model |
+| Bandwidth, lowest, with CAL's codes | at least 0.6 MHz | 0.70 MHz | ss | model bench | model |
+| Bandwidth, highest, with CAL's codes | at most 1.5 MHz | 1.22 MHz | ss | model bench | model |
+| Phase margin, with CAL's codes, worst count and one code high | at least 50 deg | 51.2 deg | ss | model bench | model |
+| Hop 2402 to 2480 MHz, within 1 kHz | at most 40 us | 29.6 us | ss | model bench | model, noiseless |
+| Fractional spur at 2402 MHz | at most -40 dBc | -44.5 dBc | tt | model bench | model, schematic DTC curve |
+| Fractional spur (stretch) | at most -45 dBc | -44.5 dBc at tt, -44.6 at ss, missed (-46.1 at ff) | tt | model bench | model |
 | Jitter, 10 kHz to 10 MHz at 2441 MHz | at most 2.0 ps | 2.40 at tt, 1.84 at ss, 3.16 at ff (missed) | ff | model bench | model estimate |
-| Lock, mean frequency error, last 20 cycles | at most 10 ppm | 0.20 at tt, 0.36 at ss, 1.90 at ff | all | loop bench, settling run | schematic, fitted oscillator and divider |
-| Lock, largest divider-to-reference error | at most 25 ps | 7.9 at tt, 13.9 at ss, 9.7 at ff | all | loop bench, settling run | schematic, fitted oscillator and divider |
-| Share of high flop signs, last 64 cycles (project row) | 0.3 to 0.7 | 0.34 at tt, 0.81 at ss and 1.0 at ff (missed) | all | loop bench, settling run | schematic |
+| Lock, mean frequency error, last 20 cycles | at most 10 ppm | 2.06 at tt, 1.06 at ss, 3.28 at ff | all | loop bench, settling run | schematic, fitted oscillator and divider |
+| Lock, largest divider-to-reference error | at most 25 ps | 9.1 at tt, 12.6 at ss, 8.6 at ff | all | loop bench, settling run | schematic, fitted oscillator and divider |
+| Share of high flop signs, last 64 cycles (project row) | 0.3 to 0.7 | 0.42 at tt, 0.36 at ss, 0.41 at ff | all | loop bench, settling run | schematic |
 | Wrong divider periods, whole core | 0 | 0 | all | loop bench, core run | schematic |
-| Correction after a 20 ps step, whole core | +1 | +1 (-17.5 to -41.6 fC a cycle) | all | loop bench, core run | schematic |
+| Correction after a 20 ps step, whole core | +1 | +1 (-5.98 to -8.40 fC a cycle) | all | loop bench, core run | schematic |
 | Power, buffers and loads included | at most 60 mW | 29.8 mW | tt | loop bench, core run | schematic |
-| Model against the loop runs | at most 20% | 1470% (core run), 33.8% (settling run), missed | ss | loop bench | model against schematic |
-| Logic bench, reset test | 0, 0 | 1 failed case of 21 (missed), 0 | | logic bench | RTL around the model |
+| Model against the loop runs | at most 20% | settling run 10.2% at tt, 10.7% at ss, 6.9% at ff; core run 26.6% at tt, 108.6% at ss (missed), 14.9% at ff | ss | loop bench | model against schematic |
+| Logic bench, reset test | 0, 0 | 3 failed cases of 21 (missed, Kvco x Icp at ff), 0 | | logic bench | RTL around the model |
 | Flow | no violation, no negative slack | not built | | | |
 
 Rows that are not built or not met stand in `signoff/pending` with their figure or reason.
