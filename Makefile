@@ -42,7 +42,16 @@ model: $(STAMP)
 logic: $(STAMP)
 	$(PYTHON) -m natiq.benches.logic
 
-dtc datasheet:
+# ---------------------------------------------------------------- layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+dtc:
+	rm -rf build/dtc && mkdir -p build/dtc
+	cd build/dtc && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/dtc.tcl > magic.log 2>&1 < /dev/null
+	@if grep -q "^Error" build/dtc/magic.log || [ ! -s build/dtc/dtc.gds ]; then \
+		grep "^Error" build/dtc/magic.log >&2; echo "make dtc: the layout script failed; see build/dtc/magic.log" >&2; exit 1; fi
+
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 # ---------------------------------------------------------------- checks

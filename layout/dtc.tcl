@@ -80,6 +80,16 @@ foreach nf {1 2 4 8} {
     kitmos n 0.42 0.15 $nf
     kitmos p 0.84 0.15 $nf
 }
+foreach nf {16 32} { kitmos n 0.42 0.15 $nf }
+kitmos n 0.84 0.15 1
+kitmos p 1.68 0.15 1
+kitmos p 0.42 0.15 1
+kitmos n 0.42 0.5 1
+kitmos p 0.42 0.5 1
+kitmos n 2 0.15 1
+kitmos p 4 0.15 1
+kitmos n 2.25 0.15 1
+kitmos p 10 0.15 1
 
 load dtc
 snap internal
@@ -461,6 +471,7 @@ proc draw_drivers {} {
         # code pin above the row
         via1 $gx1 $gy1
         vwire m2 $gx1 $gy1 $drv_pins 0.3
+        dict set ::pins code$bit [list $gx1 $drv_pins]
         # off: to the on inverter's gate and down to its track
         set xoff [lindex $d1 end]
         via1 $xoff $gy1
@@ -500,3 +511,537 @@ proc draw_drivers {} {
         hwire m2 [expr {$left}] [colx -1] [expr {$y_ctrl + $k * $ctrl_pitch}] 0.14
     }
 }
+
+# ---------------------------------------------------------------- flop rows
+# A row has the vss rail at the bottom, n diffusions starting at row(nb), a gap of six
+# m2 tracks (T0 to T5), p diffusions ending at row(pt) and the vdd rail on top.
+# Columns are single-finger devices; their strips are joined by bars through the gap
+# or run to the rails, and gates leave through poly stubs to contacts at a track.
+proc row_setup {base} {
+    global row
+    set row(base)  $base
+    set row(vss)   [list $base [expr {$base + 0.4}]]
+    set row(nb)    [expr {$base + 1.0}]
+    set row(band)  [expr {$base + 1.21}]
+    for {set k 0} {$k < 6} {incr k} { set row(T$k) [expr {$base + 2.3 + 0.4 * $k}] }
+    set row(pt)    [expr {$base + 6.5}]
+    set row(vdd)   [list [expr {$base + 7.05}] [expr {$base + 7.45}]]
+}
+proc strip {x l side} { expr {$side eq "l" ? $x - $l / 2.0 - 0.145 : $x + $l / 2.0 + 0.145} }
+
+# single nfet and pfet in one column; returns nothing, strips follow from x and l
+proc mos_pair {x wn wp {ln 0.15} {lp 0.15}} {
+    global row
+    if {$wn > 0} { place [devname n $wn $ln 1] $x [expr {$row(nb) + $wn / 2.0}] }
+    if {$wp > 0} { place [devname p $wp $lp 1] $x [expr {$row(pt) - $wp / 2.0}] }
+}
+proc n_rail {xs wn} { global row ; vwire m1 $xs [lindex $row(vss) 1] [expr {$row(nb) + $wn}] 0.23 }
+proc p_rail {xs wp} { global row ; vwire m1 $xs [expr {$row(pt) - $wp}] [lindex $row(vdd) 0] 0.23 }
+proc bar {xs} { global row ; vwire m1 $xs $row(nb) $row(pt) 0.23 }
+proc n_ext {xs y} { global row ; vwire m1 $xs $row(nb) [expr {$y + 0.18}] 0.23 }
+proc p_ext {xs wp y} { global row ; vwire m1 $xs [expr {$y - 0.18}] $row(pt) 0.23 }
+
+# common gate: one poly line from n to p with a stub to the contact at (px, y)
+proc gate {x wn wp l px y} {
+    global row
+    rect poly [expr {$x - $l / 2.0}] [expr {$row(nb) + $wn}] [expr {$x + $l / 2.0}] [expr {$row(pt) - $wp}]
+    hwire poly $px $x $y 0.15
+    polycontact $px $y
+}
+# split gate of a transmission gate: n contact at the left at yn, p contact at the right at yp
+proc tgate {x w yn yp} {
+    global row
+    set xl [expr {[strip $x 0.15 l] - 0.45}]
+    set xr [expr {[strip $x 0.15 r] + 0.45}]
+    rect poly [expr {$x - 0.075}] [expr {$row(nb) + $w}] [expr {$x + 0.075}] [expr {$yn + 0.075}]
+    hwire poly $xl $x $yn 0.15
+    polycontact $xl $yn
+    rect poly [expr {$x - 0.075}] [expr {$yp - 0.075}] [expr {$x + 0.075}] [expr {$row(pt) - $w}]
+    hwire poly $x $xr $yp 0.15
+    polycontact $xr $yp
+    return [list $xl $xr]
+}
+
+# an inverter: sources to the rails, drain bar at the right; returns {pad_x bar_x}
+proc inv {x wn wp y {l 0.15}} {
+    mos_pair $x $wn $wp $l $l
+    set sl [strip $x $l l]
+    set sr [strip $x $l r]
+    n_rail $sl $wn
+    p_rail $sl $wp
+    bar $sr
+    set px [expr {$sl - 0.32}]
+    gate $x $wn $wp $l $px $y
+    return [list $px $sr]
+}
+proc tap {x y} { via1 $x $y }
+proc seg {track x1 x2} { global row ; hwire m2 $x1 $x2 $row($track) 0.26 }
+proc riser {x y1 y2} {
+    via2 $x $y1
+    via2 $x $y2
+    vwire m3 $x $y1 $y2 0.3
+}
+
+# a bank of nf gate-capacitor fingers (nfet 0.42/0.15): every strip on one net through
+# the band track, the gate from a contact at the left on track T0; returns {pad_x left right}
+proc bank {x0 nf} {
+    global row
+    if {$nf == 1} {
+        set xs [list $x0 [expr {$x0 + 0.44}]]
+        set centre [expr {$x0 + 0.22}]
+    } else {
+        set xs {}
+        for {set k 0} {$k <= $nf} {incr k} { lappend xs [expr {$x0 + 0.48 * $k}] }
+        set centre [expr {$x0 + 0.24 * $nf}]
+    }
+    place [devname n 0.42 0.15 $nf] $centre [expr {$row(nb) + 0.21}]
+    foreach xx $xs { tap $xx $row(band) }
+    hwire m2 [lindex $xs 0] [lindex $xs end] $row(band) 0.26
+    set px [expr {$x0 - 0.32}]
+    rect poly [expr {$x0 + 0.075}] [expr {$row(nb) + 0.495}] [expr {[lindex $xs end] - 0.075}] [expr {$row(T0) + 0.165}]
+    hwire poly $px [expr {$x0 + 0.075}] $row(T0) 0.15
+    polycontact $px $row(T0)
+    tap $px $row(T0)
+    return [list $px [lindex $xs 0] [lindex $xs end]]
+}
+
+# mirrored inverter: bar at the left, sources and contact at the right
+proc inv_m {x wn wp y {l 0.15}} {
+    mos_pair $x $wn $wp $l $l
+    set sl [strip $x $l l]
+    set sr [strip $x $l r]
+    n_rail $sr $wn
+    p_rail $sr $wp
+    bar $sl
+    set px [expr {$sr + 0.32}]
+    gate $x $wn $wp $l $px $y
+    return [list $px $sl]
+}
+
+# ---------------------------------------------------------------- row 1: banks, buffers, arbiter
+# Mirror-symmetric about the arbiter so that a1 and b1 see the same wiring: the match
+# bank (b1) at the left, the trim bank (a1) with its drivers at the right. The match
+# bank's 61 fingers tied to vdd are split 32/16/8/4/1 to mirror the trim groups.
+proc draw_row1 {x0 base} {
+    global row pins
+    row_setup $base
+    set x $x0
+    set b1_pads {}
+    set slots {}
+
+    # match bank
+    foreach {nf tie} {32 vdd 16 vdd 8 vdd 4 vdd 2 vss 1 vdd} {
+        lassign [bank [expr {$x + 0.6}] $nf] px left right
+        lappend b1_pads $px
+        set xv [expr {$right + 0.8}]
+        hwire m2 $right $xv $row(band) 0.26
+        tap $xv $row(band)
+        if {$tie eq "vdd"} {
+            vwire m1 $xv $row(band) [lindex $row(vdd) 0] 0.26
+        } else {
+            vwire m1 $xv [lindex $row(vss) 1] $row(band) 0.26
+        }
+        set x [expr {$xv + 0.8}]
+    }
+
+    # buffers of the divider path
+    set xb1 [expr {$x + 0.9}]
+    lassign [inv $xb1 0.84 1.68 $row(T2)] div_pad b1_bar
+    tap $b1_bar $row(T0)
+    tap $div_pad $row(T2)
+    set xb2 [expr {$xb1 + 1.6}]
+    lassign [inv $xb2 0.42 0.84 $row(T0)] pad b_bar
+    lappend b1_pads $pad
+    tap $pad $row(T0)
+    tap $b_bar $row(T1)
+    seg T0 [lindex $b1_pads 0] $pad
+
+    # arbiter: c4 c3 | c2 c1
+    set x4 [expr {$xb2 + 1.7}]
+    set x3 [expr {$x4 + 1.55}]
+    set x2 [expr {$x3 + 1.55}]
+    set x1 [expr {$x2 + 1.55}]
+    foreach xc [list $x4 $x3 $x2 $x1] { mos_pair $xc 0.84 0.84 }
+    # c4: nb bar left, sb at the right n strip, vdd at the right p strip, gate b
+    bar [strip $x4 0.15 l]
+    p_rail [strip $x4 0.15 r] 0.84
+    set pad4 [expr {[strip $x4 0.15 l] - 0.45}]
+    gate $x4 0.84 0.84 0.15 $pad4 $row(T1)
+    # c3: sb at the left n strip, vss right; nb from the left p strip; vdd right; gate na
+    n_rail [strip $x3 0.15 r] 0.84
+    p_rail [strip $x3 0.15 r] 0.84
+    p_ext [strip $x3 0.15 l] 0.84 $row(T2)
+    set pad3 [expr {[strip $x3 0.15 l] - 0.45}]
+    gate $x3 0.84 0.84 0.15 $pad3 $row(T3)
+    # c2: mirror of c3, gate nb
+    n_rail [strip $x2 0.15 l] 0.84
+    p_rail [strip $x2 0.15 l] 0.84
+    p_ext [strip $x2 0.15 r] 0.84 $row(T3)
+    set pad2 [expr {[strip $x2 0.15 r] + 0.45}]
+    gate $x2 0.84 0.84 0.15 $pad2 $row(T2)
+    # c1: mirror of c4, gate a
+    bar [strip $x1 0.15 r]
+    p_rail [strip $x1 0.15 l] 0.84
+    set pad1 [expr {[strip $x1 0.15 r] + 0.45}]
+    gate $x1 0.84 0.84 0.15 $pad1 $row(T1)
+    # sb and sa in the n band
+    hwire m1 [strip $x4 0.15 r] [strip $x3 0.15 l] [expr {$row(nb) + 0.42}] 0.23
+    hwire m1 [strip $x2 0.15 r] [strip $x1 0.15 l] [expr {$row(nb) + 0.42}] 0.23
+    # b, nb, na, a
+    tap $pad4 $row(T1)
+    seg T1 $b_bar $pad4
+    tap [strip $x4 0.15 l] $row(T2)
+    tap [strip $x3 0.15 l] $row(T2)
+    tap $pad2 $row(T2)
+    seg T2 [strip $x4 0.15 l] $pad2
+    tap $pad3 $row(T3)
+    tap [strip $x2 0.15 r] $row(T3)
+    tap [strip $x1 0.15 r] $row(T3)
+    seg T3 $pad3 [strip $x1 0.15 r]
+    tap $pad1 $row(T1)
+
+    # buffers of the DTC output path
+    set xa2 [expr {$x1 + 1.7}]
+    lassign [inv_m $xa2 0.42 0.84 $row(T0)] a1_pad a_bar
+    tap $a_bar $row(T1)
+    seg T1 $pad1 $a_bar
+    tap $a1_pad $row(T0)
+    set xa1 [expr {$xa2 + 1.6}]
+    lassign [inv_m $xa1 0.84 1.68 $row(T2)] out_pad a1_bar
+    tap $a1_bar $row(T0)
+    tap $out_pad $row(T2)
+    set x [expr {$xa1 + 0.9}]
+
+    # trim bank, each group with its driver at its left
+    set a1_end $a1_pad
+    foreach {nf bit} {1 0 2 1 4 2 8 3 16 4 32 5} {
+        set xd [expr {$x + 0.8}]
+        lassign [inv $xd 0.42 0.84 $row(T2)] trim_pad t_bar
+        tap $trim_pad $row(T2)
+        tap $t_bar $row(band)
+        lassign [bank [expr {$xd + 1.3}] $nf] px left right
+        hwire m2 $t_bar $left $row(band) 0.26
+        set a1_end $px
+        dict set pins trim$bit [list $trim_pad $row(T2)]
+        set x $right
+    }
+    seg T0 $a1_pad $a1_end
+    set x [expr {$x + 0.6}]
+
+    # rails, taps and well
+    set left [expr {$x0 - 0.2}]
+    rect m1 $left [lindex $row(vss) 0] $x [lindex $row(vss) 1]
+    rect m1 $left [lindex $row(vdd) 0] $x [lindex $row(vdd) 1]
+    rect psd $left [lindex $row(vss) 0] $x [expr {[lindex $row(vss) 1] - 0.05}]
+    rect nsd $left [expr {[lindex $row(vdd) 0] + 0.05}] $x [lindex $row(vdd) 1]
+    rect nwell [expr {$left - 0.2}] [expr {$base + 2.2}] [expr {$x + 0.2}] [expr {[lindex $row(vdd) 1] + 0.2}]
+    set ys [expr {[lindex $row(vss) 0] + 0.175}]
+    set yd [expr {[lindex $row(vdd) 1] - 0.175}]
+    hwire li $left $x $ys 0.17
+    hwire li $left $x $yd 0.17
+    for {set xt [expr {$left + 0.3}]} {$xt < $x - 0.3} {set xt [expr {$xt + 0.6}]} {
+        foreach {y kind} [list $ys psc $yd nsc] {
+            square $kind $xt $y 0.085
+            square mcon $xt $y 0.085
+        }
+    }
+
+    dict set pins div [list $div_pad $row(T2)]
+    dict set pins out [list $out_pad $row(T2)]
+    dict set pins row1_b [list $b_bar $row(T1)]
+    dict set pins row1_nb [list [strip $x4 0.15 l] $row(T2)]
+    dict set pins row1_na [list [strip $x1 0.15 r] $row(T3)]
+    return $x
+}
+
+# a transmission gate column: n below p, both strips joined by bars; returns
+# {left_bar right_bar n_pad p_pad}
+proc tg {x yn yp} {
+    mos_pair $x 0.42 0.42
+    set sl [strip $x 0.15 l]
+    set sr [strip $x 0.15 r]
+    bar $sl
+    bar $sr
+    lassign [tgate $x 0.42 $yn $yp] xn xp
+    tap $xn $yn
+    tap $xp $yp
+    return [list $sl $sr $xn $xp]
+}
+
+# ---------------------------------------------------------------- row 2: capture flop
+# The capture clock (ck, ckb) runs on two tracks each, low for the n gates of the
+# transmission gates and high for their p gates, so no gate contact crosses another.
+proc draw_row2 {x0 base} {
+    global row pins
+    row_setup $base
+    set pitch 1.45
+    set x [expr {$x0 + 0.9}]
+
+    # dummy load on na, then the clock delay from b
+    lassign [inv $x 0.42 0.84 $row(T5)] na_pad nd_bar
+    tap $na_pad $row(T5)
+    set x [expr {$x + $pitch}]
+    lassign [inv $x 0.42 0.84 $row(T5)] b_pad d_bar
+    tap $b_pad $row(T5)
+    set nb_land [expr {$x + 0.75}]
+    foreach k {1 2 3} {
+        tap $d_bar $row(T2)
+        set x [expr {$x + $pitch}]
+        lassign [inv $x 0.42 0.84 $row(T2)] pad next
+        tap $pad $row(T2)
+        seg T2 $d_bar $pad
+        set d_bar $next
+    }
+    set ck_bar $d_bar
+    tap $ck_bar $row(T1)
+    tap $ck_bar $row(T4)
+    set x [expr {$x + $pitch}]
+    lassign [inv $x 0.42 0.84 $row(T1)] ck_pad ckb_bar
+    tap $ck_pad $row(T1)
+    tap $ckb_bar $row(T0)
+    tap $ckb_bar $row(T3)
+
+    # master: pass gate, hold gate, inverter, keeper
+    set x [expr {$x + 1.75}]
+    lassign [tg $x $row(T0) $row(T4)] mp_l mp_r mp_n mp_p
+    tap $mp_l $row(T5)
+    tap $mp_r $row(T2)
+    set x [expr {$x + 1.75}]
+    lassign [tg $x $row(T1) $row(T3)] mh_l mh_r mh_n mh_p
+    tap $mh_l $row(T5)
+    tap $mh_r $row(T2)
+    set x [expr {$x + 1.75}]
+    lassign [inv $x 0.42 0.84 $row(T2)] minv_pad mb_bar
+    tap $minv_pad $row(T2)
+    tap $mb_bar $row(T2)
+    seg T2 $mp_r $minv_pad
+    set x [expr {$x + 1.5}]
+    lassign [inv $x 0.42 0.42 $row(T2) 0.5] mk_pad mk_bar
+    tap $mk_pad $row(T2)
+    tap $mk_bar $row(T5)
+    seg T5 $mh_l $mk_bar
+
+    # slave: pass gate, inverter, keeper, hold gate, then the sign output
+    set x [expr {$x + 1.8}]
+    lassign [tg $x $row(T1) $row(T3)] sp_l sp_r sp_n sp_p
+    tap $sp_l $row(T2)
+    tap $sp_r $row(T5)
+    seg T2 $mb_bar $sp_l
+    set x [expr {$x + 1.75}]
+    lassign [inv $x 0.42 0.84 $row(T5)] sinv_pad sq_bar
+    tap $sinv_pad $row(T5)
+    tap $sq_bar $row(T2)
+    set x [expr {$x + 1.5}]
+    lassign [inv $x 0.42 0.42 $row(T2) 0.5] sk_pad sk_bar
+    tap $sk_pad $row(T2)
+    tap $sk_bar $row(T2)
+    seg T2 $sq_bar $sk_pad
+    set x [expr {$x + 1.8}]
+    lassign [tg $x $row(T0) $row(T4)] sh_l sh_r sh_n sh_p
+    tap $sh_l $row(T2)
+    tap $sh_r $row(T5)
+    seg T2 $sk_bar $sh_l
+    set x [expr {$x + 1.75}]
+    lassign [inv $x 0.84 1.68 $row(T5)] sign_pad sign_bar
+    tap $sign_pad $row(T5)
+    tap $sign_bar $row(T0)
+    seg T5 $sp_r $sign_pad
+
+    # clock tracks
+    seg T1 $ck_bar $sp_n
+    seg T4 $ck_bar $sh_p
+    seg T0 $ckb_bar $sh_n
+    seg T3 $ckb_bar $sp_p
+    # nb from its landing to the master's pass gate
+    tap $nb_land $row(T5)
+    seg T5 $nb_land $mp_l
+    set x [expr {$x + 1.0}]
+
+    # rails, taps and well
+    set left [expr {$x0 - 0.2}]
+    rect m1 $left [lindex $row(vss) 0] $x [lindex $row(vss) 1]
+    rect m1 $left [lindex $row(vdd) 0] $x [lindex $row(vdd) 1]
+    rect psd $left [lindex $row(vss) 0] $x [expr {[lindex $row(vss) 1] - 0.05}]
+    rect nsd $left [expr {[lindex $row(vdd) 0] + 0.05}] $x [lindex $row(vdd) 1]
+    rect nwell [expr {$left - 0.2}] [expr {$base + 2.2}] [expr {$x + 0.2}] [expr {[lindex $row(vdd) 1] + 0.2}]
+    set ys [expr {[lindex $row(vss) 0] + 0.175}]
+    set yd [expr {[lindex $row(vdd) 1] - 0.175}]
+    hwire li $left $x $ys 0.17
+    hwire li $left $x $yd 0.17
+    for {set xt [expr {$left + 0.3}]} {$xt < $x - 0.3} {set xt [expr {$xt + 0.6}]} {
+        foreach {y kind} [list $ys psc $yd nsc] {
+            square $kind $xt $y 0.085
+            square mcon $xt $y 0.085
+        }
+    }
+
+    dict set pins row2_na [list $na_pad $row(T5)]
+    dict set pins row2_b [list $b_pad $row(T5)]
+    dict set pins row2_nb [list $nb_land $row(T5)]
+    dict set pins sign [list $sign_bar $row(T0)]
+    return $x
+}
+
+# ---------------------------------------------------------------- delay stage and output inverters
+# Right of the array, in one tall row: the pull-up of the delay stage is a single
+# 10 um finger. x reaches the delay stage and the first output inverter along the
+# array's x track.
+proc draw_output {x0} {
+    global row pins y_x
+    set row(nb)  -7.1
+    set row(pt)   6.6
+    set row(vss) {-8.0 -7.6}
+    set row(vdd) {7.15 7.55}
+    set xd $x0
+    lassign [inv $xd 2.25 10 -4.1] in_pad x_bar
+    tap $in_pad -4.1
+    tap $x_bar $y_x
+    set x1 [expr {$xd + 1.6}]
+    lassign [inv $x1 0.42 0.84 $y_x] x_pad y1_bar
+    tap $x_pad $y_x
+    hwire m2 [colx -1] $x_pad $y_x 0.3
+    set x2 [expr {$x1 + 1.6}]
+    lassign [inv $x2 0.84 1.68 0.0] y1_pad y2_bar
+    tap $y1_bar 0.0
+    tap $y1_pad 0.0
+    hwire m2 $y1_bar $y1_pad 0.0 0.26
+    set x3 [expr {$x2 + 1.7}]
+    lassign [inv $x3 2 4 -1.0] y2_pad out_bar
+    tap $y2_bar -1.0
+    tap $y2_pad -1.0
+    hwire m2 $y2_bar $y2_pad -1.0 0.26
+    tap $out_bar 4.0
+
+    set left [expr {$x0 - 1.3}]
+    set right [expr {$x3 + 1.0}]
+    rect m1 $left [lindex $row(vss) 0] $right [lindex $row(vss) 1]
+    rect m1 [expr {$x0 - 0.8}] [lindex $row(vdd) 0] $right [lindex $row(vdd) 1]
+    rect psd $left [lindex $row(vss) 0] $right [expr {[lindex $row(vss) 1] - 0.05}]
+    rect nsd [expr {$x0 - 0.8}] [expr {[lindex $row(vdd) 0] + 0.05}] $right [lindex $row(vdd) 1]
+    rect nwell [expr {$x0 - 1.0}] -4.45 [expr {$right + 0.2}] [expr {[lindex $row(vdd) 1] + 0.2}]
+    set ys [expr {[lindex $row(vss) 0] + 0.175}]
+    set yd [expr {[lindex $row(vdd) 1] - 0.175}]
+    hwire li $left $right $ys 0.17
+    hwire li [expr {$x0 - 0.8}] $right $yd 0.17
+    for {set xt [expr {$left + 0.3}]} {$xt < $right - 0.3} {set xt [expr {$xt + 0.6}]} {
+        square psc $xt $ys 0.085
+        square mcon $xt $ys 0.085
+        if {$xt > $x0 - 0.5} {
+            square nsc $xt $yd 0.085
+            square mcon $xt $yd 0.085
+        }
+    }
+    dict set pins in [list $in_pad -4.1]
+    dict set pins out_stage [list $out_bar 4.0]
+    return $right
+}
+
+# ---------------------------------------------------------------- block
+proc stack123 {x y} { via1 $x $y ; via2 $x $y }
+proc jump {x1 y1 yj x2 y2} {
+    # m3 up from a via2 at (x1, y1), m4 across at yj, m3 down to a via2 at (x2, y2)
+    via2 $x1 $y1
+    vwire m3 $x1 $y1 $yj 0.3
+    via3 $x1 $yj
+    hwire m4 $x1 $x2 $yj 0.3
+    via3 $x2 $yj
+    vwire m3 $x2 $yj $y2 0.3
+    via2 $x2 $y2
+}
+proc pin {name layer x y index} {
+    box values [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
+    label $name c $layer
+    port make $index
+}
+
+proc draw_block {} {
+    global pins y_vss y_vdd y_x columns
+    set pins [dict create]
+    draw_array
+    draw_drivers
+    set row1_end [draw_row1 77.1 12.4]
+    set row2_end [draw_row2 115.0 20.3]
+    set out_end  [draw_output 180.2]
+
+    # rows 1 and 2: b, nb, na
+    lassign [dict get $pins row1_b]  xs ys ; lassign [dict get $pins row2_b]  xt yt ; jump $xs $ys 21.0 $xt $yt
+    lassign [dict get $pins row1_nb] xs ys ; lassign [dict get $pins row2_nb] xt yt ; jump $xs $ys 21.8 $xt $yt
+    lassign [dict get $pins row1_na] xs ys ; lassign [dict get $pins row2_na] xt yt ; jump $xs $ys 22.6 $xt $yt
+
+    # out: from the last output inverter to the buffer of the sampling flop
+    lassign [dict get $pins out_stage] xs ys
+    lassign [dict get $pins out] xt yt
+    stack123 $xs $ys
+    vwire m3 $xs $ys 12.1 0.3
+    hwire m3 $xt $xs 12.1 0.3
+    vwire m3 $xt 12.1 $yt 0.3
+    via2 $xt $yt
+
+    # power: vss
+    set xv 178.9
+    rect m1 $row1_end 12.4 [expr {$xv + 0.15}] 12.8
+    vwire m1 $xv -8.0 12.8 0.3
+    hwire m2 177.8 [expr {$xv + 0.15}] $y_vss 0.3
+    via1 $xv $y_vss
+    vwire m1 -16.2 $y_vss 13.2 0.3
+    hwire m2 -16.35 -3.7 $y_vss 0.3
+    via1 -16.2 $y_vss
+    # power: vdd
+    hwire m2 -15.7 [colx 8] $y_vdd 0.3
+    hwire m2 [colx 71] 179.75 $y_vdd 0.3
+    vwire m2 179.6 $y_vdd 7.35 0.3
+    via1 179.6 7.35
+    rect m1 $row1_end 19.45 186.15 19.85
+    foreach y {7.35 19.65} { stack123 186.0 $y }
+    vwire m3 186.0 7.35 19.65 0.3
+    foreach y [list $y_vdd 17.15] { stack123 -15.5 $y }
+    vwire m3 -15.5 $y_vdd 17.15 0.3
+    # row 2 rails to row 1
+    rect m1 113.2 20.3 115.0 20.7
+    rect m1 113.2 27.35 115.0 27.75
+    foreach {x y1 y2} {113.45 12.6 20.5  114.1 19.65 27.55} {
+        stack123 $x $y1
+        stack123 $x $y2
+        vwire m3 $x $y1 $y2 0.3
+    }
+
+    # pins, in the order of the schematic's ports
+    set top 28.6
+    pin vdd m3 -15.5 12.0 1
+    pin vss m1 -16.2 5.0 2
+    lassign [dict get $pins in] x y
+    vwire m2 $x -8.5 $y 0.26
+    pin in m2 $x -8.4 3
+    set index 4
+    for {set bit 6} {$bit >= 0} {incr bit -1} {
+        lassign [dict get $pins code$bit] x y
+        pin code$bit m2 $x [expr {$y - 0.1}] $index
+        incr index
+    }
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        lassign [dict get $pins trim$bit] x y
+        via2 $x $y
+        vwire m3 $x $y $top 0.3
+        pin trim$bit m3 $x [expr {$top - 0.1}] $index
+        incr index
+    }
+    lassign [dict get $pins div] x y
+    via2 $x $y
+    vwire m3 $x $y $top 0.3
+    pin div m3 $x [expr {$top - 0.1}] $index
+    incr index
+    lassign [dict get $pins out_stage] x y
+    pin out m3 $x 10.0 $index
+    incr index
+    lassign [dict get $pins sign] x y
+    via2 $x $y
+    vwire m3 $x $y $top 0.3
+    pin sign m3 $x [expr {$top - 0.1}] $index
+}
+
+# ---------------------------------------------------------------- write
+draw_block
+select top cell
+writeall force
+gds write $out/dtc.gds
+quit -noprompt
