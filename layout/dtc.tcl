@@ -710,7 +710,7 @@ proc draw_row1 {x0 base} {
     lassign [inv_m $xa1 0.84 1.68 $row(T2)] out_pad a1_bar
     tap $a1_bar $row(T0)
     tap $out_pad $row(T2)
-    set x [expr {$xa1 + 0.9}]
+    set x [expr {$xa1 + 1.1}]
 
     # trim bank, each group with its driver at its left
     set a1_end $a1_pad
@@ -972,9 +972,9 @@ proc draw_block {} {
     lassign [dict get $pins out_stage] xs ys
     lassign [dict get $pins out] xt yt
     stack123 $xs $ys
-    vwire m3 $xs $ys 12.1 0.3
-    hwire m3 $xt $xs 12.1 0.3
-    vwire m3 $xt 12.1 $yt 0.3
+    vwire m3 $xs $ys 12.25 0.3
+    hwire m3 [expr {$xt - 0.15}] [expr {$xs + 0.15}] 12.1 0.3
+    vwire m3 $xt 11.95 $yt 0.3
     via2 $xt $yt
 
     # power: vss
@@ -983,9 +983,9 @@ proc draw_block {} {
     vwire m1 $xv -8.0 12.8 0.3
     hwire m2 177.8 [expr {$xv + 0.15}] $y_vss 0.3
     via1 $xv $y_vss
-    vwire m1 -16.2 $y_vss 13.2 0.3
-    hwire m2 -16.35 -3.7 $y_vss 0.3
-    via1 -16.2 $y_vss
+    vwire m1 -15.9 $y_vss 13.2 0.3
+    hwire m2 -16.05 -3.7 $y_vss 0.3
+    via1 -15.9 $y_vss
     # power: vdd
     hwire m2 -15.7 [colx 8] $y_vdd 0.3
     hwire m2 [colx 71] 179.75 $y_vdd 0.3
@@ -994,8 +994,8 @@ proc draw_block {} {
     rect m1 $row1_end 19.45 186.15 19.85
     foreach y {7.35 19.65} { stack123 186.0 $y }
     vwire m3 186.0 7.35 19.65 0.3
-    foreach y [list $y_vdd 17.15] { stack123 -15.5 $y }
-    vwire m3 -15.5 $y_vdd 17.15 0.3
+    foreach y [list $y_vdd 17.15] { stack123 -15.2 $y }
+    vwire m3 -15.2 $y_vdd 17.15 0.3
     # row 2 rails to row 1
     rect m1 113.2 20.3 115.0 20.7
     rect m1 113.2 27.35 115.0 27.75
@@ -1007,8 +1007,8 @@ proc draw_block {} {
 
     # pins, in the order of the schematic's ports
     set top 28.6
-    pin vdd m3 -15.5 12.0 1
-    pin vss m1 -16.2 5.0 2
+    pin vdd m3 -15.2 12.0 1
+    pin vss m1 -15.9 5.0 2
     lassign [dict get $pins in] x y
     vwire m2 $x -8.5 $y 0.26
     pin in m2 $x -8.4 3
