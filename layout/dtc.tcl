@@ -575,7 +575,7 @@ proc inv {x wn wp y {l 0.15}} {
     return [list $px $sr]
 }
 proc tap {x y} { via1 $x $y }
-proc seg {track x1 x2} { global row ; hwire m2 $x1 $x2 $row($track) 0.26 }
+proc seg {track x1 x2} { global row ; hwire m2 $x1 $x2 $row($track) 0.24 }
 proc riser {x y1 y2} {
     via2 $x $y1
     via2 $x $y2
@@ -644,12 +644,17 @@ proc draw_row1 {x0 base} {
         set x [expr {$xv + 0.8}]
     }
 
-    # buffers of the divider path
+    # buffers of the divider path, with the first stage of the capture clock between
+    # them so that b stays as short as a
     set xb1 [expr {$x + 0.9}]
     lassign [inv $xb1 0.84 1.68 $row(T2)] div_pad b1_bar
     tap $b1_bar $row(T0)
     tap $div_pad $row(T2)
-    set xb2 [expr {$xb1 + 1.6}]
+    set xd1 [expr {$xb1 + 1.6}]
+    lassign [inv $xd1 0.42 0.84 $row(T1)] d1_pad d1_bar
+    tap $d1_pad $row(T1)
+    tap $d1_bar $row(T3)
+    set xb2 [expr {$xd1 + 1.6}]
     lassign [inv $xb2 0.42 0.84 $row(T0)] pad b_bar
     lappend b1_pads $pad
     tap $pad $row(T0)
@@ -689,7 +694,7 @@ proc draw_row1 {x0 base} {
     hwire m1 [strip $x2 0.15 r] [strip $x1 0.15 l] [expr {$row(nb) + 0.42}] 0.23
     # b, nb, na, a
     tap $pad4 $row(T1)
-    seg T1 $b_bar $pad4
+    seg T1 $d1_pad $pad4
     tap [strip $x4 0.15 l] $row(T2)
     tap [strip $x3 0.15 l] $row(T2)
     tap $pad2 $row(T2)
@@ -704,13 +709,21 @@ proc draw_row1 {x0 base} {
     set xa2 [expr {$x1 + 1.7}]
     lassign [inv_m $xa2 0.42 0.84 $row(T0)] a1_pad a_bar
     tap $a_bar $row(T1)
-    seg T1 $pad1 $a_bar
+    # a runs on to the mirror image of the clock stage's contact, as far as b does
+    seg T1 $pad1 [expr {$x4 + $x1 - $d1_pad}]
     tap $a1_pad $row(T0)
-    set xa1 [expr {$xa2 + 1.6}]
+    set xa1 [expr {$xa2 + 3.2}]
     lassign [inv_m $xa1 0.84 1.68 $row(T2)] out_pad a1_bar
     tap $a1_bar $row(T0)
     tap $out_pad $row(T2)
     set x [expr {$xa1 + 1.1}]
+
+    # Dangling track ends give na, a and a1 the wiring that nb, b and b1 carry to the
+    # capture flop, the clock stage and the longer match side; lengths from extraction.
+    foreach {xs track length} [list [strip $x1 0.15 r] T5 -2.6  $a_bar T4 4.2  $a1_bar T5 4.1] {
+        tap $xs $row($track)
+        seg $track $xs [expr {$xs + $length}]
+    }
 
     # trim bank, each group with its driver at its left
     set a1_end $a1_pad
@@ -748,7 +761,7 @@ proc draw_row1 {x0 base} {
 
     dict set pins div [list $div_pad $row(T2)]
     dict set pins out [list $out_pad $row(T2)]
-    dict set pins row1_b [list $b_bar $row(T1)]
+    dict set pins row1_d1 [list $d1_bar $row(T3)]
     dict set pins row1_nb [list [strip $x4 0.15 l] $row(T2)]
     dict set pins row1_na [list [strip $x1 0.15 r] $row(T3)]
     return $x
@@ -777,14 +790,14 @@ proc draw_row2 {x0 base} {
     set pitch 1.45
     set x [expr {$x0 + 0.9}]
 
-    # dummy load on na, then the clock delay from b
+    # dummy load on na, then the clock delay from d1
     lassign [inv $x 0.42 0.84 $row(T5)] na_pad nd_bar
     tap $na_pad $row(T5)
     set x [expr {$x + $pitch}]
-    lassign [inv $x 0.42 0.84 $row(T5)] b_pad d_bar
-    tap $b_pad $row(T5)
-    set nb_land [expr {$x + 0.75}]
-    foreach k {1 2 3} {
+    lassign [inv $x 0.42 0.84 $row(T5)] d1_pad d_bar
+    tap $d1_pad $row(T5)
+    set nb_land [expr {$x + 1.0}]
+    foreach k {2 3} {
         tap $d_bar $row(T2)
         set x [expr {$x + $pitch}]
         lassign [inv $x 0.42 0.84 $row(T2)] pad next
@@ -876,7 +889,7 @@ proc draw_row2 {x0 base} {
     }
 
     dict set pins row2_na [list $na_pad $row(T5)]
-    dict set pins row2_b [list $b_pad $row(T5)]
+    dict set pins row2_d1 [list $d1_pad $row(T5)]
     dict set pins row2_nb [list $nb_land $row(T5)]
     dict set pins sign [list $sign_bar $row(T0)]
     return $x
@@ -959,12 +972,12 @@ proc draw_block {} {
     set pins [dict create]
     draw_array
     draw_drivers
-    set row1_end [draw_row1 77.1 12.4]
+    set row1_end [draw_row1 73.9 12.4]
     set row2_end [draw_row2 115.0 20.3]
     set out_end  [draw_output 180.2]
 
-    # rows 1 and 2: b, nb, na
-    lassign [dict get $pins row1_b]  xs ys ; lassign [dict get $pins row2_b]  xt yt ; jump $xs $ys 21.0 $xt $yt
+    # rows 1 and 2: d1, nb, na
+    lassign [dict get $pins row1_d1] xs ys ; lassign [dict get $pins row2_d1] xt yt ; jump $xs $ys 21.0 $xt $yt
     lassign [dict get $pins row1_nb] xs ys ; lassign [dict get $pins row2_nb] xt yt ; jump $xs $ys 21.8 $xt $yt
     lassign [dict get $pins row1_na] xs ys ; lassign [dict get $pins row2_na] xt yt ; jump $xs $ys 22.6 $xt $yt
 
