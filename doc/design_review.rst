@@ -173,8 +173,8 @@ Status column come from the runs that it names.
        step comes at a crest of the source. Each gap is taken against its mean over the cycles
        before the step.
      - Loop bench ``settling_model_error_pct`` and ``core_model_error_pct`` (row model_agreement).
-     - settling run SETTLING_FIGURES; core run CORE_FIGURES, where the
-       core's oscillator is still moving (listed, doc/notes/model-agreement-attempts.md)
+     - settling run 10.2% at tt, 10.7% at ss and 6.9% at ff; core run 26.6% at tt, 108.6% at ss
+       and 14.9% at ff, where the core's oscillator is still moving (listed, doc/notes/model-agreement-attempts.md)
    * - R4
      - The settling run's numerical error (about 10 ps from edge to edge) was larger than what it
        measured.
@@ -191,7 +191,8 @@ Status column come from the runs that it names.
        its own first divider edge (in place of three), KLU for the core deck, a settling run of
        220 cycles under KLU with 40 ps steps (460 to 528 s of CPU a corner, from 856 to 922 s).
      - ``times`` at the end of ``.ci/run``; README records each bench.
-     - CPU_FIGURES, over the 150-minute aim
+     - 156 CPU minutes in the benches of the clean-clone run, about 166 with the faults and
+       tests, over the 150-minute aim
        (listed); README records each bench
    * - R6
      - The pump's up and down currents differ by 6.8 to 9.4% at the window ends, a static offset of

@@ -24,8 +24,10 @@ and ff (1.89 V, -40 C, passives low). Every block figure comes from the schemati
 and with wire loads estimated in the benches where a net is long, through the command benches in
 `natiq/benches/`, run by `signoff run signoff/natiq.toml` in a clean-clone CI run on 2026-12-20. The
 model figures come from the edge model and the linear loop model fed with the same runs' block
-characterisation, and the jitter is an estimate from .noise and simulated sensitivities, because
-ngspice has no periodic noise analysis. No layout is drawn yet, so no figure is extracted.
+characterisation, the pump's measured charge transfer included (its gain near aligned edges is
+1.36 to 1.59 times its DC current), and the jitter is an estimate from .noise and simulated sensitivities, because
+ngspice has no periodic noise analysis. The DTC is drawn (doc/dtc_layout.png, written by
+layout/png.py) and passes DRC and LVS in signoff/dtc.toml, but no figure below is extracted yet.
 
 | Row | Limit | Figure | Corner | Run | Source |
 |---|---|---|---|---|---|
@@ -60,21 +62,20 @@ ngspice has no periodic noise analysis. No layout is drawn yet, so no figure is 
 
 Rows that are not built or not met stand in `signoff/pending` with their figure or reason.
 
-The whole CI run of this landing (`bash .ci/run` on a clean clone, 8 cores) took 49 minutes of wall
-time and 189 CPU minutes, over the 150-minute aim (an earlier clean-clone run of the same code took
-46 and 177). Each bench prints its own CPU time (`bench_cpu_s`), and the table below adds them up
-over the corners and mismatch samples of the last run.
+The clean-clone CI run of this landing (`bash .ci/run`, 8 cores) spent 155.6 CPU minutes in the
+benches and about 166 in all, over the 150-minute aim. Each bench prints its own CPU time
+(`bench_cpu_s`), and the table below adds them up over the corners and mismatch samples of that run.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| vco | 3 corners, 5 mismatch samples | 16.8 |
-| dtc | 3 corners | 6.2 |
-| pump | 3 corners, 10 mismatch samples | 15.3 |
-| divider | 3 corners | 5.8 |
-| model (with the jitter estimate) | 3 corners | 28.7 |
-| loop (band choice, settling run, two core runs) | 3 corners | 102.6 |
-| logic | once | 5.7 |
-| faults (pump bench three times, logic bench once), unit tests, RTL | | about 8 |
+| vco | 3 corners, 5 mismatch samples | 16.1 |
+| dtc | 3 corners | 5.6 |
+| pump | 3 corners, 10 mismatch samples | 13.9 |
+| divider | 3 corners | 5.3 |
+| model (with the jitter estimate) | 3 corners | 27.8 |
+| loop (band choice, settling run, pump transfer, two core runs) | 3 corners | 82.1 |
+| logic | once | 4.9 |
+| faults (pump bench three times, logic bench once), unit tests, RTL | | about 10 |
 
 ## 2. Sign-off
 
@@ -105,7 +106,8 @@ The make targets are listed below.
 | `make rtl` | compiles the loop logic and its co-simulation wrapper with Icarus |
 | `make test` | unit tests of the measurements, the model and the logic |
 | `make check` | RTL, unit tests and `signoff run signoff/natiq.toml` |
-| `make dtc`, `make datasheet` | not built yet, and fail with a message |
+| `make dtc` | draws the DTC and its sampling flop in Magic (layout/dtc.tcl) into build/dtc/; `signoff run signoff/dtc.toml` checks it |
+| `make datasheet` | not built yet, and fails with a message |
 
 ## 4. Files
 
