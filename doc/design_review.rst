@@ -191,8 +191,8 @@ Status column come from the runs that it names.
        its own first divider edge (in place of three), KLU for the core deck, a settling run of
        220 cycles under KLU with 40 ps steps (460 to 528 s of CPU a corner, from 856 to 922 s).
      - ``times`` at the end of ``.ci/run``; README records each bench.
-     - 156 CPU minutes in the benches of the clean-clone run, about 166 with the faults and
-       tests, over the 150-minute aim
+     - 164.7 CPU minutes and 44 minutes of wall time on 8 cores (156.6 in the benches), over the
+       150-minute aim
        (listed); README records each bench
    * - R6
      - The pump's up and down currents differ by 6.8 to 9.4% at the window ends, a static offset of

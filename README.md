@@ -62,20 +62,21 @@ layout/png.py) and passes DRC and LVS in signoff/dtc.toml, but no figure below i
 
 Rows that are not built or not met stand in `signoff/pending` with their figure or reason.
 
-The clean-clone CI run of this landing (`bash .ci/run`, 8 cores) spent 155.6 CPU minutes in the
-benches and about 166 in all, over the 150-minute aim. Each bench prints its own CPU time
-(`bench_cpu_s`), and the table below adds them up over the corners and mismatch samples of that run.
+The clean-clone CI run of this landing (`bash .ci/run`, 8 cores) took 44 minutes of wall time and
+164.7 CPU minutes, 156.6 of them in the benches, over the 150-minute aim. Each bench prints its own
+CPU time (`bench_cpu_s`), and the table below adds them up over the corners and mismatch samples
+of that run.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| vco | 3 corners, 5 mismatch samples | 16.1 |
-| dtc | 3 corners | 5.6 |
-| pump | 3 corners, 10 mismatch samples | 13.9 |
-| divider | 3 corners | 5.3 |
-| model (with the jitter estimate) | 3 corners | 27.8 |
-| loop (band choice, settling run, pump transfer, two core runs) | 3 corners | 82.1 |
-| logic | once | 4.9 |
-| faults (pump bench three times, logic bench once), unit tests, RTL | | about 10 |
+| vco | 3 corners, 5 mismatch samples | 15.7 |
+| dtc | 3 corners | 5.5 |
+| pump | 3 corners, 10 mismatch samples | 15.2 |
+| divider | 3 corners | 6.3 |
+| model (with the jitter estimate) | 3 corners | 29.7 |
+| loop (band choice, settling run, pump transfer, two core runs) | 3 corners | 79.4 |
+| logic | once | 4.8 |
+| faults (pump bench three times, logic bench once), unit tests, RTL | | about 8 |
 
 ## 2. Sign-off
 
