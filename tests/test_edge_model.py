@@ -212,7 +212,7 @@ def test_garbled_inputs_raise():
 
 # ---------------------------------------------------------------- pump excess transfer
 def test_excess_within_a_band_acts_as_a_larger_current():
-    # an excess of half the lead within +-50 ps is a pump 1.5 times stronger for small errors
+    # an excess of half the phase error within +-50 ps is a pump 1.5 times stronger for small errors
     leads = [-50e-12, 50e-12]
     excess = [-25e-12, 25e-12]
     stronger = em.simulate(params(icp_up=300e-6, icp_down=300e-6), 120, em.Start(step=10e-12, step_cycle=10))
