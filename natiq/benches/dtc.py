@@ -150,8 +150,9 @@ def _reference_rises(wave, periods, vdd):
 def _edges_after(starts, edges):
     """Time from each source edge to the next given edge. The buffer's coupled input leads the
     source, so the search opens a quarter period early and an edge ahead of the source comes out
-    negative."""
-    return dtc_measure.edge_delays(starts - PERIOD / 4, edges, PERIOD / 2) - PERIOD / 4
+    negative. It stays open for three quarters of a period, because the extracted DTC at ss puts
+    its last code 3 ns after the source."""
+    return dtc_measure.edge_delays(starts - PERIOD / 4, edges, 3 * PERIOD / 4) - PERIOD / 4
 
 
 # ---------------------------------------------------------------- runs
