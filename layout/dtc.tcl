@@ -100,13 +100,14 @@ snap internal
 # beneath, and the switches of both units (nf=2 devices). Every column of a bit is
 # drawn alike, so the wiring on each f node grows with the bit's weight.
 #
-# The bits are nested about the middle of the row: bit 3 sits on the centre, bits 4, 5
-# and 6 are split in two halves mirrored about it, and the pedestal takes the ends.
-# Every split bit therefore has its centroid on the centre and a linear gradient
-# cancels within it. Bits 0 to 2 (7 of 127 units) sit beside the centre; a gradient of
-# 1% over the 180 um row moves them by under 0.02 LSB. Each half pair is joined by a
-# bridge under the band whose length, 2^k/2 + 1 columns, keeps the wiring per unit of
-# bits 4 to 6 within 10% of each other.
+# The bits are nested about the middle of the row: bit 3 takes the four centre columns,
+# bits 4, 5 and 6 are split in two halves mirrored about the centre, and the pedestal
+# takes the ends. Every column holds one unit above and one below the band, so bits 3 to
+# 6 have their centroid on the centre in both directions and a linear gradient cancels
+# within each of them. Bits 0 to 2 (7 of 127 units) sit within 8 um of the centre; a
+# gradient of 1% per 100 um moves them by under 0.005 LSB together, against the 0.25 LSB
+# that is half of the curve's INL. The halves of a bit are joined by a bridge under the
+# band whose length, 2^k/2 + 1 columns, grows with the bit.
 set pitch   2.2
 set columns 80
 set bits {}
@@ -322,7 +323,7 @@ proc draw_array {} {
         }
     }
 
-    # bridges under the band, each between two vss shields
+    # bridges under the band
     set k 0
     foreach bit {4 5 6} {
         set inner_left  [expr {[lsearch $bits $bit] + [llength [lsearch -all $bits $bit]] / 2 - 1}]
@@ -457,7 +458,6 @@ proc draw_drivers {} {
     set x -15.0
     set left [expr {$x - 1.0}]
     foreach {bit m_code m_on} {6 4 8  5 2 4  4 1 2  3 1 1  2 1 1  1 1 1  0 1 1} {
-        set nets [list code$bit off$bit off$bit on$bit]
         set results {}
         foreach nf [list $m_code $m_on] {
             set width [expr {$nf == 1 ? 0.44 : 0.48 * $nf}]
@@ -538,7 +538,6 @@ proc mos_pair {x wn wp {ln 0.15} {lp 0.15}} {
 proc n_rail {xs wn} { global row ; vwire m1 $xs [lindex $row(vss) 1] [expr {$row(nb) + $wn}] 0.23 }
 proc p_rail {xs wp} { global row ; vwire m1 $xs [expr {$row(pt) - $wp}] [lindex $row(vdd) 0] 0.23 }
 proc bar {xs} { global row ; vwire m1 $xs $row(nb) $row(pt) 0.23 }
-proc n_ext {xs y} { global row ; vwire m1 $xs $row(nb) [expr {$y + 0.18}] 0.23 }
 proc p_ext {xs wp y} { global row ; vwire m1 $xs [expr {$y - 0.18}] $row(pt) 0.23 }
 
 # common gate: one poly line from n to p with a stub to the contact at (px, y)
@@ -576,11 +575,6 @@ proc inv {x wn wp y {l 0.15}} {
 }
 proc tap {x y} { via1 $x $y }
 proc seg {track x1 x2} { global row ; hwire m2 $x1 $x2 $row($track) 0.24 }
-proc riser {x y1 y2} {
-    via2 $x $y1
-    via2 $x $y2
-    vwire m3 $x $y1 $y2 0.3
-}
 
 # a bank of nf gate-capacitor fingers (nfet 0.42/0.15): every strip on one net through
 # the band track, the gate from a contact at the left on track T0; returns {pad_x left right}
