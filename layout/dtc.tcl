@@ -621,7 +621,6 @@ proc draw_row1 {x0 base} {
     row_setup $base
     set x $x0
     set b1_pads {}
-    set slots {}
 
     # match bank
     foreach {nf tie} {32 vdd 16 vdd 8 vdd 4 vdd 2 vss 1 vdd} {
@@ -655,30 +654,30 @@ proc draw_row1 {x0 base} {
     tap $b_bar $row(T1)
     seg T0 [lindex $b1_pads 0] $pad
 
-    # arbiter: c4 c3 | c2 c1
+    # arbiter: NAND b (x4, x3) and NAND a (x2, x1), mirror images about the middle
     set x4 [expr {$xb2 + 1.7}]
     set x3 [expr {$x4 + 1.55}]
     set x2 [expr {$x3 + 1.55}]
     set x1 [expr {$x2 + 1.55}]
     foreach xc [list $x4 $x3 $x2 $x1] { mos_pair $xc 0.84 0.84 }
-    # c4: nb bar left, sb at the right n strip, vdd at the right p strip, gate b
+    # x4, xnandb_nb and xnandb_pb: nb bar at the left, sb and vdd at the right, gate b
     bar [strip $x4 0.15 l]
     p_rail [strip $x4 0.15 r] 0.84
     set pad4 [expr {[strip $x4 0.15 l] - 0.45}]
     gate $x4 0.84 0.84 0.15 $pad4 $row(T1)
-    # c3: sb at the left n strip, vss right; nb from the left p strip; vdd right; gate na
+    # x3, xnandb_na and xnandb_pa: sb and nb at the left, vss and vdd at the right, gate na
     n_rail [strip $x3 0.15 r] 0.84
     p_rail [strip $x3 0.15 r] 0.84
     p_ext [strip $x3 0.15 l] 0.84 $row(T2)
     set pad3 [expr {[strip $x3 0.15 l] - 0.45}]
     gate $x3 0.84 0.84 0.15 $pad3 $row(T3)
-    # c2: mirror of c3, gate nb
+    # x2, xnanda_nb and xnanda_pb: mirror of x3, gate nb
     n_rail [strip $x2 0.15 l] 0.84
     p_rail [strip $x2 0.15 l] 0.84
     p_ext [strip $x2 0.15 r] 0.84 $row(T3)
     set pad2 [expr {[strip $x2 0.15 r] + 0.45}]
     gate $x2 0.84 0.84 0.15 $pad2 $row(T2)
-    # c1: mirror of c4, gate a
+    # x1, xnanda_na and xnanda_pa: mirror of x4, gate a
     bar [strip $x1 0.15 r]
     p_rail [strip $x1 0.15 l] 0.84
     set pad1 [expr {[strip $x1 0.15 r] + 0.45}]
