@@ -151,8 +151,8 @@ def _reference_rises(wave, periods, vdd):
 def _edges_after(starts, edges):
     """Time from each source edge to the next given edge. The buffer's coupled input leads the
     source, so the search opens a quarter period early and an edge ahead of the source comes out
-    negative. It closes half a period late, because at ss and -40 C the output at code 127 comes
-    2.9 ns after the source."""
+    negative. It stays open for three quarters of a period, because the output at code 127 comes
+    2.9 ns after the source at ss and -40 C, and 3 ns after it at ss with the extracted DTC."""
     return dtc_measure.edge_delays(starts - PERIOD / 4, edges, 3 * PERIOD / 4) - PERIOD / 4
 
 
