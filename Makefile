@@ -9,7 +9,7 @@ STAMP   := build/.setup
 
 export CORNER
 
-.PHONY: all setup rtl blocks vco dtc-bench pump divider loop loop-tolerance model logic dtc datasheet test check signoff clean
+.PHONY: all setup rtl blocks vco dtc-bench pump divider loop loop-tolerance model logic dtc dtc-netlist datasheet test check signoff clean
 
 all: rtl
 
@@ -51,6 +51,13 @@ dtc:
 	@if grep -q "^Error" build/dtc/magic.log || [ ! -s build/dtc/dtc.gds ]; then \
 		grep "^Error" build/dtc/magic.log >&2; echo "make dtc: the layout script failed; see build/dtc/magic.log" >&2; exit 1; fi
 
+# Magic's netlist with parallel fingers and MIM units merged, which simulates at the
+# schematic's speed
+dtc-netlist:
+	@test -s build/dtc/dtc.gds || { echo "make dtc-netlist: run make dtc first" >&2; exit 1; }
+	signoff extract signoff/dtc.toml dtc -D merged=
+	$(PYTHON) -m natiq.netlist build/extracted/dtc.spice build/dtc/dtc_merged.spice --schematic circuits/dtc.spice
+
 datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
@@ -58,7 +65,9 @@ datasheet:
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl dtc
+	$(MAKE) dtc-netlist
+	signoff run signoff/dtc.toml
 	signoff run signoff/natiq.toml
 
 check: rtl test signoff

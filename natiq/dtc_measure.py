@@ -95,3 +95,28 @@ def threshold(offsets, signs, tolerance=0.0):
     if low.max() - high.min() > tolerance:
         raise MeasureError("the sign is not monotonic in the offset")
     return 0.5 * (low.max() + high.min()), high.min() - low.max()
+
+
+def node_wiring(text, cell, node):
+    """Farads of extracted wiring capacitance on one node of a subcircuit, coupling included."""
+    import re
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b", text)
+    if not match:
+        raise MeasureError(f"no subcircuit {cell} in the netlist")
+    total, found = 0.0, 0
+    for line in match[0].splitlines()[1:-1]:
+        words = line.split()
+        if not words or not words[0].lower().startswith("c"):
+            continue
+        if len(words) != 4:
+            raise MeasureError(f"unread capacitor line: {line}")
+        try:
+            value = float(words[3])
+        except ValueError as error:
+            raise MeasureError(f"unread capacitor value: {line}") from error
+        if node in (words[1].lower(), words[2].lower()) and words[1].lower() != words[2].lower():
+            total += value
+            found += 1
+    if not found:
+        raise MeasureError(f"no wiring capacitor on {node} in {cell}")
+    return total

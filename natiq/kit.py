@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # natiq/kit.py  corners, model headers and cell netlists
 # ---------------------------------------------------------------------------
+import contextlib
 import os
 import re
 import tomllib
@@ -112,14 +113,59 @@ def header_path(folder):
     return path
 
 
+_cell_files = {}
+
+
+def use_dtc_netlist(path):
+    """Runs of this process take the DTC from the given netlist instead of its schematic."""
+    if not path.is_file():
+        raise SystemExit(f"no DTC netlist at {path}")
+    _cell_files["dtc"] = path
+
+
+_dtc_schematic = False
+
+
+@contextlib.contextmanager
+def dtc_schematic():
+    """Runs inside take the DTC's schematic even where the run's netlist holds its extraction."""
+    global _dtc_schematic
+    _dtc_schematic = True
+    try:
+        yield
+    finally:
+        _dtc_schematic = False
+
+
 def netlist_path(folder, cells):
     """The run's cell netlist: signoff's where it gives one, else the schematics of the named cells."""
     given = os.environ.get("SIGNOFF_NETLIST")
-    if given:
-        return Path(given)
     path = Path(folder) / "cells.spice"
-    path.write_text("".join((CIRCUITS / f"{cell}.spice").read_text() for cell in cells))
+    if given and not _dtc_schematic:
+        return Path(given)
+    if given:
+        text, found = re.subn(r"(?ims)^\.subckt\s+dtc\b.*?^\.ends\b[^\n]*$",
+                              lambda _: (CIRCUITS / "dtc.spice").read_text().strip(), Path(given).read_text())
+        if found != 1:
+            raise SystemExit(f"{given} holds {found} dtc subcircuits")
+        path.write_text(text)
+        return path
+    files = {} if _dtc_schematic else _cell_files
+    path.write_text("".join(files.get(cell, CIRCUITS / f"{cell}.spice").read_text() for cell in cells))
     return path
+
+
+def dtc_source():
+    """'extracted' where the run's DTC is a layout extraction, else 'schematic'."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    path = Path(given) if given else _cell_files.get("dtc", CIRCUITS / "dtc.spice")
+    extracted = re.search(r"(?im)^\*\s*dtc, extracted by", path.read_text())
+    return "extracted" if extracted else "schematic"
+
+
+def source_note():
+    """How a run that holds the DTC was made, for figure notes."""
+    return "schematic with the extracted DTC" if dtc_source() == "extracted" else "schematic"
 
 
 def vdd():

@@ -163,3 +163,30 @@ def test_levels_read_logic_and_reject_a_middle_value():
         dtc_measure.levels(time, value, np.array([8e-9]), 1.8)
     with pytest.raises(MeasureError):
         dtc_measure.levels(time, value, np.array([12e-9]), 1.8)
+
+
+# ---------------------------------------------------------------- wiring on a node
+WIRED = """\
+.subckt dtc vdd vss in x out
+Cw0 x vss 2e-15
+Cw1 in x 0.5e-15
+Cw2 out vss 7e-15
+X0 x in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends dtc
+"""
+
+
+def test_node_wiring_sums_both_ends():
+    assert dtc_measure.node_wiring(WIRED, "dtc", "x") == pytest.approx(2.5e-15)
+    assert dtc_measure.node_wiring(WIRED, "dtc", "out") == pytest.approx(7e-15)
+
+
+@pytest.mark.parametrize("text, node", [
+    (WIRED.replace("0.5e-15", "half"), "x"),
+    (WIRED.replace("Cw2 out vss 7e-15", "Cw2 out vss"), "x"),
+    (WIRED.replace(".subckt dtc", ".subckt other"), "x"),
+    (WIRED, "y"),
+])
+def test_node_wiring_fails_on_garbled_netlists(text, node):
+    with pytest.raises(MeasureError):
+        dtc_measure.node_wiring(text, "dtc", node)

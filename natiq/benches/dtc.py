@@ -244,20 +244,53 @@ def curve(folder):
     return delays
 
 
+def figures_of(folder):
+    """Every figure of the bench from one run in folder, by name."""
+    wave, schedule = main_run(folder)
+    delays, glitches, power = curve_figures(wave, schedule)
+    figures = dtc_measure.linearity(delays)
+    offsets = {trim: flop_threshold(wave, schedule, trim) for trim in (0, TRIM_MIDDLE, TRIM_TOP)}
+    return delays, {
+        "range_ps": figures["range"] * 1e12,
+        "lsb_ps": figures["lsb"] * 1e12,
+        "inl_ps": figures["inl"] * 1e12,
+        "dnl_lsb": figures["dnl"],
+        "delay0_ps": delays[0] * 1e12,
+        "flop_offset_ps": offsets[TRIM_MIDDLE] * 1e12,
+        "trim_step_ps": (offsets[TRIM_TOP] - offsets[0]) / TRIM_TOP * 1e12,
+        "trim_low_ps": (offsets[0] - offsets[TRIM_MIDDLE]) * 1e12,
+        "trim_high_ps": (offsets[TRIM_TOP] - offsets[TRIM_MIDDLE]) * 1e12,
+        "glitches": glitches,
+        "power_mw": power * 1e3,
+    }
+
+
+NOTES = {"trim_low_ps": "ps from the middle trim", "trim_high_ps": "ps from the middle trim"}
+BESIDE = ("range_ps", "lsb_ps", "inl_ps", "dnl_lsb", "delay0_ps", "flop_offset_ps", "trim_step_ps", "power_mw")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m natiq.benches.dtc")
     parser.add_argument("--crossing", choices=sorted(kit.CROSSINGS),
                         help="a crossing beyond the specification's corners, run outside CI")
+    parser.add_argument("--beside-schematic", action="store_true",
+                        help="where the DTC is extracted, run its schematic too and print both")
     arguments = parser.parse_args(argv)
     if arguments.crossing:
         kit.use_crossing(arguments.crossing)
 
     folder = ngspice.run_folder("dtc")
+    source = kit.dtc_source()
     try:
-        wave, schedule = main_run(folder)
-        delays, glitches, power = curve_figures(wave, schedule)
-        figures = dtc_measure.linearity(delays)
-        offsets = {trim: flop_threshold(wave, schedule, trim) for trim in (0, TRIM_MIDDLE, TRIM_TOP)}
+        delays, figures = figures_of(folder)
+        beside = None
+        if arguments.beside_schematic and source == "extracted":
+            schematic = folder / "schematic"
+            schematic.mkdir(exist_ok=True)
+            with kit.dtc_schematic():
+                _, beside = figures_of(schematic)
+            netlist = kit.netlist_path(folder, CELLS).read_text()
+            wiring = dtc_measure.node_wiring(netlist, "dtc", "x")
     except (ngspice.SimulationError, MeasureError) as error:
         print(f"dtc bench failed: {error}", file=sys.stderr)
         return 1
@@ -267,17 +300,12 @@ def main(argv=None):
         for code, delay in enumerate(delays - delays[0]):
             table.write(f"{code},{delay * 1e12:.3f}\n")
 
-    ngspice.emit("range_ps", figures["range"] * 1e12)
-    ngspice.emit("lsb_ps", figures["lsb"] * 1e12)
-    ngspice.emit("inl_ps", figures["inl"] * 1e12)
-    ngspice.emit("dnl_lsb", figures["dnl"])
-    ngspice.emit("delay0_ps", delays[0] * 1e12)
-    ngspice.emit("flop_offset_ps", offsets[TRIM_MIDDLE] * 1e12)
-    ngspice.emit("trim_step_ps", (offsets[TRIM_TOP] - offsets[0]) / TRIM_TOP * 1e12)
-    ngspice.emit("trim_low_ps", (offsets[0] - offsets[TRIM_MIDDLE]) * 1e12, "ps from the middle trim")
-    ngspice.emit("trim_high_ps", (offsets[TRIM_TOP] - offsets[TRIM_MIDDLE]) * 1e12, "ps from the middle trim")
-    ngspice.emit("glitches", glitches)
-    ngspice.emit("power_mw", power * 1e3)
+    for name, value in figures.items():
+        ngspice.emit(name, value, ", ".join(filter(None, [NOTES.get(name), source])))
+    if beside:
+        for name in BESIDE:
+            ngspice.emit(f"schematic_{name}", beside[name], ", ".join(filter(None, [NOTES.get(name), "schematic"])))
+        ngspice.emit("x_wiring_ff", wiring * 1e15, "fF of extracted wiring on x, coupling included")
     return 0
 
 

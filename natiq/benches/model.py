@@ -333,8 +333,8 @@ def corner_blocks(folder, jitter=True):
     return blocks, extra
 
 
-def write_blocks(path, blocks, command):
-    data = {"generator": f"{command} (schematic benches at the {blocks.corner} corner)"}
+def write_blocks(path, blocks, command, dtc_source="schematic"):
+    data = {"generator": f"{command} (schematic benches with the {dtc_source} DTC at the {blocks.corner} corner)"}
     data.update(blocks.to_dict())
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
@@ -630,7 +630,7 @@ def run(folder, channel, hop_channel):
     ngspice.emit("window_ns", min(blocks.window) * 1e9, "ns, lead that sets wide, schematic")
     ngspice.emit("pump_small_signal_factor", small_signal_factor(blocks),
                  "charge gain within 10 ps of aligned edges over the DC current, code 16, schematic")
-    ngspice.emit("flop_offset_ps", blocks.flop_offset * 1e12, "ps, at mid trim, schematic")
+    ngspice.emit("flop_offset_ps", blocks.flop_offset * 1e12, f"ps, at mid trim, {kit.dtc_source()}")
     if noisy:
         ngspice.emit("dtc_jitter_fs", noisy.dtc_jitter * 1e15, "fs rms, model estimate from .noise")
 
@@ -707,6 +707,8 @@ def main():
                                      description="block figures of the present corner for the edge model")
     parser.add_argument("--write-blocks", metavar="PATH", help="JSON file of the Blocks table to write")
     parser.add_argument("--no-jitter", action="store_true", help="leave the DTC edge jitter at zero")
+    parser.add_argument("--dtc-netlist", metavar="PATH",
+                        help="the DTC's extracted netlist (make dtc dtc-netlist) in place of its schematic")
     parser.add_argument("--write-flop-mismatch", metavar="PATH",
                         help="JSON file of the flop threshold with each mismatch seed")
     parser.add_argument("--seeds", type=int, default=10, help="mismatch seeds, 1 to N")
@@ -715,6 +717,8 @@ def main():
     if not (arguments.write_blocks or arguments.write_flop_mismatch or arguments.crossing):
         parser.error("nothing to do")
     corner = kit.corner_name()
+    if arguments.dtc_netlist:
+        kit.use_dtc_netlist(Path(arguments.dtc_netlist))
     try:
         if arguments.crossing:
             try:
@@ -726,8 +730,11 @@ def main():
             command = f"CORNER={corner} python3 -m natiq.benches.model --write-blocks {arguments.write_blocks}"
             if arguments.no_jitter:
                 command += " --no-jitter"
+            if arguments.dtc_netlist:
+                command += f" --dtc-netlist {arguments.dtc_netlist}"
             blocks, _ = corner_blocks(ngspice.run_folder("blocks"), jitter=not arguments.no_jitter)
-            write_blocks(arguments.write_blocks, blocks, command)
+            write_blocks(arguments.write_blocks, blocks, command,
+                         "extracted" if arguments.dtc_netlist else "schematic")
         if arguments.write_flop_mismatch:
             seeds = list(range(1, arguments.seeds + 1))
             nominal, thresholds = flop_mismatch(ngspice.run_folder("flop_mismatch"), seeds)
