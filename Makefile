@@ -9,7 +9,7 @@ STAMP   := build/.setup
 
 export CORNER
 
-.PHONY: all setup rtl blocks vco dtc-bench pump divider loop loop-tolerance model logic dtc dtc-netlist datasheet test check signoff clean
+.PHONY: all setup rtl blocks vco dtc-bench pump divider loop loop-tolerance model logic dtc dtc-netlist datasheet test check signoff release clean
 
 all: rtl
 
@@ -71,6 +71,13 @@ signoff: rtl dtc
 	signoff run signoff/natiq.toml
 
 check: rtl test signoff
+
+# The release bars over both configurations, a report of what still stands open; it repeats
+# every bench, so it runs outside CI
+release: rtl dtc
+	$(MAKE) dtc-netlist
+	-signoff run signoff/dtc.toml --release
+	-signoff run signoff/natiq.toml --release
 
 clean:
 	rm -rf build
