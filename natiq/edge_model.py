@@ -855,21 +855,42 @@ def tone_amplitude(values, period_cycles, periods=1, harmonic=1):
     return float(2 * abs(np.mean(tail * np.exp(-2j * np.pi * harmonic * index / period_cycles))))
 
 
-def spur_dbc(phase, period_cycles, periods=64):
-    """Largest sideband at the multiples of the tone frequency, in dBc, from the output phase in
-    cycles sampled once a reference cycle. The mean frequency is taken between the ends of the
-    whole periods, where the periodic part cancels."""
+def _phase_deviation(phase, period_cycles, periods):
+    """The output phase less its mean frequency over the last whole periods. The mean frequency is
+    taken between the ends of those periods, where the periodic part cancels."""
     tail = _whole_periods(phase, period_cycles, periods + 1)
     tail = tail[-(int(period_cycles) * periods + 1):]
     slope = (tail[-1] - tail[0]) / (tail.size - 1)
     deviation = tail[:-1] - slope * np.arange(tail.size - 1)
     deviation -= np.mean(deviation)
+    return deviation
+
+
+def spur_dbc(phase, period_cycles, periods=64):
+    """Largest sideband at the multiples of the tone frequency, in dBc, from the output phase in
+    cycles sampled once a reference cycle."""
+    deviation = _phase_deviation(phase, period_cycles, periods)
     spectrum = np.fft.fft(np.exp(2j * np.pi * deviation))
     carrier = abs(spectrum[0])
     step = periods
     sidebands = [max(abs(spectrum[k * step]), abs(spectrum[-k * step]))
                  for k in range(1, int(period_cycles) // 2 + 1)]
     return float(20 * np.log10(max(sidebands) / carrier))
+
+
+SPECTRUM_FLOOR = -200.0
+
+
+def spur_spectrum(phase, period_cycles, periods=64):
+    """The output spectrum of the record that spur_dbc judges: offsets from the carrier as a share of
+    the reference frequency, rising, and levels in dBc, floored at SPECTRUM_FLOOR."""
+    deviation = _phase_deviation(phase, period_cycles, periods)
+    spectrum = np.abs(np.fft.fft(np.exp(2j * np.pi * deviation)))
+    offsets = np.fft.fftfreq(deviation.size)
+    order = np.argsort(offsets)
+    with np.errstate(divide="ignore"):
+        levels = 20 * np.log10(spectrum[order] / spectrum[0])
+    return offsets[order], np.maximum(levels, SPECTRUM_FLOOR)
 
 
 # ---------------------------------------------------------------------------

@@ -207,3 +207,20 @@ def test_filter_fit_below_a_leak():
         model.fitted_filter(frequency, leaky)
     _, factors = model.fitted_filter(frequency, leaky, lowest=10e3)
     assert factors == pytest.approx([1.17, 1.13], rel=0.02)
+
+
+def test_spur_spectrum_holds_the_judged_sidebands():
+    # A tone of 0.004 rad at 2 MHz and one of 0.001 rad at 6 MHz, on a ramp
+    phase = tone_phase(0.004) + tone_phase(0.001, harmonic=3) + 0.37 * np.arange(48 * 70)
+    offsets, levels = em.spur_spectrum(phase, 48)
+    assert np.all(np.diff(offsets) > 0)
+    assert levels[np.argmin(np.abs(offsets))] == pytest.approx(0.0, abs=1e-4)
+    for harmonic, amplitude in ((1, 0.004), (-1, 0.004), (3, 0.001), (-3, 0.001)):
+        at = np.argmin(np.abs(offsets - harmonic / 48))
+        assert levels[at] == pytest.approx(20 * np.log10(amplitude / 2), abs=0.01)
+    assert np.max(levels[np.abs(offsets) > 0]) == pytest.approx(em.spur_dbc(phase, 48), abs=1e-9)
+
+
+def test_spur_spectrum_refuses_a_short_record():
+    with pytest.raises(em.ModelError):
+        em.spur_spectrum(np.zeros(100), 48)

@@ -2,6 +2,7 @@
 # natiq/benches/jitter.py  edge noise and the jitter estimate
 # ---------------------------------------------------------------------------
 import argparse
+import csv
 import math
 import os
 import re
@@ -1001,6 +1002,19 @@ def plot(result, path):
     figure.tight_layout(rect=(0, 0, 1, 0.97))
     figure.savefig(path)
     pyplot.close(figure)
+
+
+def write_table(result, path):
+    """The phase noise by source in dBc/Hz, offset by offset, as the plot draws it."""
+    names = ["free_running", *SOURCES, "total"]
+    spectra = [result["free_running"], *(result["sources"][name] for name in SOURCES), result["total"]]
+    carrier = result["carrier"] / 1e6
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["carrier_mhz", "offset_hz", *(f"{name}_dbc_hz" for name in names)])
+        for index, offset in enumerate(result["offsets"]):
+            writer.writerow([f"{carrier:.0f}", f"{offset:.6g}",
+                             *(f"{float(jitter.dbc(spectrum[index])):.2f}" for spectrum in spectra)])
 
 
 def main(argv=None):

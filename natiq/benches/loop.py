@@ -561,7 +561,16 @@ def meeting_index(divider, meeting_after):
     return index
 
 
-def settling_gap(settled, params):
+def write_settling_table(path, measured, modelled, step_index):
+    """The settling run's and the model's divider-to-reference error by cycle from the meeting edge."""
+    with open(path, "w") as handle:
+        handle.write("cycle,step_ps,run_ps,model_ps\n")
+        for cycle, (run, model) in enumerate(zip(measured, modelled)):
+            step = SETTLING_STEP * 1e12 if cycle >= step_index else 0.0
+            handle.write(f"{cycle},{step:.1f},{run * 1e12:.4f},{model * 1e12:.4f}\n")
+
+
+def settling_gap(settled, params, table=None):
     """Largest gap between the model's and the settling run's response to the reference step, as a
     share of the step. The model starts at the run's meeting edge with the run's own lag there, so both
     carry the same start, and the gap is taken against its mean over the STEP_LEAD cycles before the step."""
@@ -574,6 +583,8 @@ def settling_gap(settled, params):
         raise measure.MeasureError("the step must fall after the cycles that set its baseline and 20 cycles before the end")
     run = edge_model.simulate(params, measured.size, edge_model.Start(vctrl=params.v0, step=SETTLING_STEP,
                                                                        step_cycle=step_index, lag=float(measured[0])))
+    if table:
+        write_settling_table(table, measured, run.phase_error[:measured.size], step_index)
     return lock_measure.gap_after_step(measured, run.phase_error[:measured.size], step_index, STEP_LEAD, SETTLING_STEP)
 
 
@@ -603,7 +614,8 @@ def model_gaps(folder, plan, settled, core):
     # both runs start from the held lock voltage, and the core's oscillator runs at its own trimmed frequency
     settling = model_params(plan, filter_values, icp, icp, excess=excess)
     whole = model_params(dict(plan, vctrl=core["vctrl"]), filter_values, icp, icp, core["core_frequency_trimmed"], excess)
-    return {"settling": settling_gap(settled, settling), "core": core_gap(core, whole)}
+    return {"settling": settling_gap(settled, settling, Path(folder) / "settling_model.csv"),
+            "core": core_gap(core, whole)}
 
 
 def start_phase(delays, gain, channel):

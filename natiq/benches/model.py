@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import argparse
 import copy
+import csv
 import json
 import re
 import sys
@@ -547,6 +548,18 @@ def spur_cases(blocks, codes, offset):
     return results
 
 
+def write_spur_spectra(path, results):
+    """The output spectrum about the carrier of each spur case, from the record that its spur comes from."""
+    columns = {}
+    for name, (_, trace) in results.items():
+        offsets, columns[name] = edge_model.spur_spectrum(trace.deviation, SPUR_PERIOD, SPUR_PERIODS)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["offset_mhz", *(f"{name}_dbc" for name in columns)])
+        for index, offset in enumerate(offsets):
+            writer.writerow([f"{offset * loop.F_REF / 1e6:.6f}", *(f"{levels[index]:.2f}" for levels in columns.values())])
+
+
 # ---------------------------------------------------------------- crossings
 LEAK_BAND = 10e3
 
@@ -684,6 +697,7 @@ def run(folder, channel, hop_channel):
                          f"measured cycles, bow {state['bow']:.3f} LSB, trim {state['trim']}, sign {state['sign']:.2f}")
         ngspice.emit("frac_spur_dbc", max(spur for spur, _ in results.values()),
                      "dBc, model, worst of the corner's curve, its full-scale sweeps and the 10 ps bow")
+        write_spur_spectra(folder / "spur_spectrum.csv", results)
         cpu = np.mean([trace.cpu for _, trace in results.values()])
         ngspice.emit("model_cpu_us_per_cycle", cpu * 1e6, "us of CPU a reference cycle, golden logic and plant")
     # integrated jitter at 2441 MHz by source, from this corner's oscillator, filter and pump
@@ -696,6 +710,7 @@ def run(folder, channel, hop_channel):
                                          filter_values=fitted, pump_current=current)
         for name, value, unit in jitter_bench.figure_lines(estimate):
             ngspice.emit(name, value, unit)
+        jitter_bench.write_table(estimate, folder / "jitter" / "phase_noise.csv")
     except (ngspice.SimulationError, measure.MeasureError) as error:
         failures.append(f"jitter: {error}")
     if failures:
