@@ -51,8 +51,10 @@ dtc:
 	@if grep -q "^Error" build/dtc/magic.log || [ ! -s build/dtc/dtc.gds ]; then \
 		grep "^Error" build/dtc/magic.log >&2; echo "make dtc: the layout script failed; see build/dtc/magic.log" >&2; exit 1; fi
 
-datasheet:
-	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+# ---------------------------------------------------------------- documents
+# from the last sign-off run in build/signoff; no simulation
+datasheet: $(STAMP)
+	$(PYTHON) -m natiq.datasheet
 
 # ---------------------------------------------------------------- checks
 test: $(STAMP)
