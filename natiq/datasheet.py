@@ -316,7 +316,7 @@ def spec_table(run, configuration):
                 cells.append(ABSENT)
             elif corner in figures:
                 value, count = figures[corner]
-                cells.append(number(value) + (f" (worst of {count})" if count > 1 else ""))
+                cells.append(number(value) + (f" (worst of {count} seeds)" if count > 1 else ""))
             else:
                 cells.append(NOT_RUN)
         if reason:
