@@ -234,7 +234,7 @@ def row_figures(run, row):
 def number(value):
     if value == int(value) and abs(value) < 1e6:
         return str(int(value))
-    return f"{value:.5g}"
+    return f"{value:.1f}" if abs(value) >= 1000 else f"{value:.4g}"
 
 
 def limit_text(row):
@@ -337,13 +337,13 @@ def bench_value(run, bench, quantity, corner):
 
 
 def bench_rows(run, corners, entries):
-    """One table row an entry (label, bench, quantity, scale, digits), a figure a corner or "not run"."""
+    """One table row an entry (label, bench, quantity, digits), a figure a corner or "not run"."""
     lines = []
-    for label, bench, quantity, scale, digits in entries:
+    for label, bench, quantity, digits in entries:
         cells = []
         for corner in corners:
             value = bench_value(run, bench, quantity, corner)
-            cells.append(NOT_RUN if value is None else f"{value * scale:.{digits}f}")
+            cells.append(NOT_RUN if value is None else f"{value:.{digits}f}")
         lines.append([label, *cells])
     return lines
 
@@ -491,8 +491,8 @@ class Plotter:
         self.pyplot.close(figure)
         return path
 
-    def tuning(self, data, low, high):
-        figure, axes = self.pyplot.subplots(1, len(data), figsize=(3.2 * len(data), 3.2), dpi=90, sharey=True,
+    def tuning(self, data, edges):
+        figure, axes = self.pyplot.subplots(1, len(data), figsize=(max(6.4, 3.2 * len(data)), 3.2), dpi=90, sharey=True,
                                             squeeze=False)
         for axis, (corner, (path, columns)) in zip(axes[0], data.items()):
             bands = column(columns, "band", path)
@@ -501,7 +501,7 @@ class Plotter:
             for band in sorted(set(bands)):
                 points = [(v, f) for b, v, f in zip(bands, voltage, frequency) if b == band]
                 axis.plot(*zip(*points), linewidth=0.9)
-            for edge in (low, high):
+            for edge in edges:
                 axis.axhline(edge, color="black", linestyle="--", linewidth=0.7)
             axis.set_title(f"{corner}, {len(set(bands))} bands (schematic)", fontsize=9)
             axis.set_xlabel("vctrl (V)")
@@ -510,7 +510,7 @@ class Plotter:
         return self.save(figure, "tuning")
 
     def transient(self, data):
-        figure, axes = self.pyplot.subplots(1, len(data), figsize=(3.2 * len(data), 3.0), dpi=90, sharey=True,
+        figure, axes = self.pyplot.subplots(1, len(data), figsize=(max(6.4, 3.2 * len(data)), 3.0), dpi=90, sharey=True,
                                             squeeze=False)
         for axis, (corner, (path, columns)) in zip(axes[0], data.items()):
             cycle = column(columns, "cycle", path)
@@ -522,7 +522,7 @@ class Plotter:
             axis.set_title(corner, fontsize=9)
             axis.set_xlabel("reference cycle from the meeting edge")
             axis.grid(True, color="0.88", linewidth=0.5)
-        axes[0][0].set_ylabel("divider minus delayed reference (ps)")
+        axes[0][0].set_ylabel("time error (ps)")
         axes[0][0].legend(fontsize=7)
         return self.save(figure, "lock_transient")
 
@@ -581,6 +581,11 @@ def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(cell(value) for value in row) + " |" for row in rows]
     return "\n".join(lines)
+
+
+def corner_text(corner):
+    passives = f", passives {corner['res']}" if corner.get("res") else ""
+    return f"{corner['name']} ({corner['vdd']} V, {corner['temp']} C{passives})"
 
 
 def corner_list(corners):
@@ -693,8 +698,8 @@ def generate(sources, output, pictures=None):
     if missing:
         raise DatasheetError(f"the logic's ports {', '.join(missing)} have no description in {sources.logic_doc}")
     add("## 2. Pins and registers", "", "### 2.1 Logic", "",
-        f"The ports of natiq_logic are listed below, as {Path(sources.logic_top).name} declares "
-        f"{len(ports)} of them. The reset is synchronous and active high.", "",
+        "The ports of natiq_logic, the logic's top module, are listed below. The reset is synchronous and "
+        "active high.", "",
         table(["Port", "Dir", "Width", "Function"], port_rows), "")
 
     cell_names = list(dict.fromkeys(cell for bench in configuration.benches.values()
@@ -723,9 +728,7 @@ def generate(sources, output, pictures=None):
     # ---------------------------------------------------------------- 3 electrical characteristics
     rows, reasons = spec_table(run, configuration)
     add("## 3. Electrical characteristics", "",
-        f"The corners are {corner_list(corners)}: "
-        + "; ".join(f"{corner['name']} at {corner['vdd']} V and {corner['temp']} C" for corner in
-                    configuration.corner_entries) + ". "
+        f"The corners are {corner_list([corner_text(corner) for corner in configuration.corner_entries])}. "
         "Every row of the specification is listed below with its figure at each corner. A row with "
         "mismatch samples gives the worst of them, a dash marks a corner that the row does not ask for, "
         "and the run says whether the figure comes from the model, the schematic or an extracted layout.", "",
@@ -733,11 +736,11 @@ def generate(sources, output, pictures=None):
     if reasons:
         add("The rows that ask for fewer corners give these reasons:", "",
             *[f"- {reason}" for reason in reasons], "")
-    low = next((row.get("max") for row in configuration.rows if row["name"] == "band_low"), 2390)
-    high = next((row.get("min") for row in configuration.rows if row["name"] == "band_high"), 2495)
+    edges = [row.get(bound) for row in configuration.rows for name, bound in (("band_low", "max"), ("band_high", "min"))
+             if row["name"] == name and row.get(bound) is not None]
     data = plot_data(run, configuration, "vco.fmin_mhz", "vco_table.csv")
     if data:
-        path = plotter.tuning(data, low, high)
+        path = plotter.tuning(data, edges)
         add(f"The tuning curves of every band at {corner_list(list(data))} are shown below, from the VCO "
             "bench's ramps on the schematic, with the channel range dashed.", "",
             picture(path, output, "tuning curves"), "")
@@ -753,12 +756,12 @@ def generate(sources, output, pictures=None):
         "The model bench fits the filter cell at each corner and measures the pump. Its figures are "
         "listed below.", "",
         table(["Figure", *corners], bench_rows(run, corners, [
-            ("Resistor factor, fitted", "model", "resistor_factor", 1, 3),
-            ("Capacitor factor, fitted", "model", "capacitor_factor", 1, 3),
-            ("Varactor load (pF)", "model", "varactor_pf", 1, 2),
-            ("Pump current at code 16 (uA)", "model", "pump_ua_code16", 1, 1),
-            ("Pump charge gain near aligned edges over DC", "model", "pump_small_signal_factor", 1, 3),
-            ("Reset pulse (ps)", "model", "reset_ps", 1, 0)])), "")
+            ("Resistor factor, fitted", "model", "resistor_factor", 3),
+            ("Capacitor factor, fitted", "model", "capacitor_factor", 3),
+            ("Varactor load (pF)", "model", "varactor_pf", 2),
+            ("Pump current at code 16 (uA)", "model", "pump_ua_code16", 1),
+            ("Pump charge gain near aligned edges over DC", "model", "pump_small_signal_factor", 3),
+            ("Reset pulse (ps)", "model", "reset_ps", 0)])), "")
     loop_rows = [row for row in rows if row[0].strip("`") in ("bandwidth_low", "bandwidth_high", "phase_margin")]
     if not loop_rows:
         raise DatasheetError("the configuration has no bandwidth_low, bandwidth_high or phase_margin row")
@@ -769,10 +772,11 @@ def generate(sources, output, pictures=None):
     data = plot_data(run, configuration, "loop.model_error_pct", "settling_model.csv")
     if data:
         path = plotter.transient(data)
+        step = max(max(column(columns, "step_ps", table_path)) for table_path, columns in data.values())
         add("The settling run (transistor reference path, DTC, detector, pump and filter with the fitted "
-            "oscillator and divider, and the logic in co-simulation) starts near lock and takes a 100 ps "
-            "reference step. Its error at each divider edge is shown below beside the edge model's from "
-            "the same start.", "", picture(path, output, "lock transient"), "")
+            "oscillator and divider, and the logic in co-simulation) starts near lock and takes a "
+            f"{number(step)} ps reference step. Its error at each divider edge is shown below beside the "
+            "edge model's from the same start.", "", picture(path, output, "lock transient"), "")
     else:
         add(f"The lock transient is {NOT_RUN}: the loop bench gave no model agreement in this run.", "")
 
@@ -794,13 +798,13 @@ def generate(sources, output, pictures=None):
         "The model bench runs the whole logic from reset around the edge model. Its figures are listed below.",
         "",
         table(["Figure", *corners], bench_rows(run, corners, [
-            ("Cold start at 2402 MHz to LOCKED (us)", "model", "cold_start_us", 1, 1),
-            ("Hop to 2480 MHz, write to LOCKED (us)", "model", "hop_locked_us", 1, 1),
-            ("Hop to 2480 MHz, within 1 kHz, noiseless (us)", "model", "hop_us", 1, 1),
-            ("Largest 1 us mean error after the hop with DTC jitter (kHz)", "model", "hop_noise_khz", 1, 2),
-            ("CAL pump code, band 0", "model", "cal_code_b00", 1, 0),
-            ("CAL pump code, band 15", "model", "cal_code_b15", 1, 0),
-            ("DTC edge jitter (fs rms)", "model", "dtc_jitter_fs", 1, 0)])), "")
+            ("Cold start at 2402 MHz to LOCKED (us)", "model", "cold_start_us", 1),
+            ("Hop to 2480 MHz, write to LOCKED (us)", "model", "hop_locked_us", 1),
+            ("Hop to 2480 MHz, within 1 kHz, noiseless (us)", "model", "hop_us", 1),
+            ("Largest 1 us mean error after the hop with DTC jitter (kHz)", "model", "hop_noise_khz", 2),
+            ("CAL pump code, band 0", "model", "cal_code_b00", 0),
+            ("CAL pump code, band 15", "model", "cal_code_b15", 0),
+            ("DTC edge jitter (fs rms)", "model", "dtc_jitter_fs", 0)])), "")
     data = plot_data(run, configuration, "model.frac_spur_dbc", "spur_spectrum.csv")
     spur_corner = "tt" if "tt" in data else next(iter(data), None)
     if spur_corner:
@@ -824,10 +828,10 @@ def generate(sources, output, pictures=None):
 
     # ---------------------------------------------------------------- 6 power
     power = bench_rows(run, corners, [
-        (f"{', '.join(bench_cells(configuration, bench))} ({bench} bench)", bench, "power_mw", 1, 2)
+        (f"{', '.join(bench_cells(configuration, bench))} ({bench} bench)", bench, "power_mw", 2)
         for bench in ("vco", "dtc", "pump", "divider") if bench in configuration.benches])
     power += bench_rows(run, corners, [("Whole core, buffers and mixer loads (loop bench, core run)", "loop",
-                                        "power_mw", 1, 2)])
+                                        "power_mw", 2)])
     logic_power = flow_figure(run, "power_mw")
     power.append(["Logic (flow, tt)", NOT_RUN if logic_power is None else f"{logic_power:.3f}",
                   *[ABSENT] * (len(corners) - 1)])

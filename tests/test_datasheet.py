@@ -92,6 +92,7 @@ def test_plots_written_and_referenced(document):
     for name in ("tuning", "lock_transient", "phase_noise", "fractional_spur"):
         assert (output.parent / ds.PICTURES / f"{name}.png").stat().st_size > 1000
         assert f"]({ds.PICTURES}/{name}.png)" in text
+    assert "takes a 100 ps reference step" in text
 
 
 def test_not_met_lists_failed_items_and_pending_rows(document):
