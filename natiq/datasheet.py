@@ -132,12 +132,16 @@ def run_label(run):
 
 
 def commit():
+    """The checked-out commit, marked when tracked files differ from it; None outside git."""
     try:
         done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                               timeout=10)
+        changed = subprocess.run(["git", "diff", "--quiet", "HEAD", "--"], cwd=ROOT, capture_output=True, timeout=10)
     except (OSError, subprocess.SubprocessError):
         return None
-    return done.stdout.strip() if done.returncode == 0 else None
+    if done.returncode != 0:
+        return None
+    return done.stdout.strip() + (" with local changes" if changed.returncode == 1 else "")
 
 
 # ---------------------------------------------------------------------------
