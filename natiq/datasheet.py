@@ -369,7 +369,8 @@ def read_text(path):
 
 
 def markdown_table(text, header):
-    """The first table in a markdown text whose header row starts with the given cells."""
+    """The first table in a markdown text whose header row starts with the given cells. References to the
+    text's own sections are dropped from the cells, because they mean nothing in another document."""
     lines = text.splitlines()
     for index, line in enumerate(lines):
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
@@ -378,7 +379,8 @@ def markdown_table(text, header):
             for body in lines[index + 2:]:
                 if not body.lstrip().startswith("|"):
                     break
-                rows.append([cell.strip() for cell in body.strip().strip("|").split("|")])
+                rows.append([re.sub(r"\s*\(sections? [\d.]+(?: and [\d.]+)?\)", "", cell).strip()
+                             for cell in body.strip().strip("|").split("|")])
             return cells, rows
     raise DatasheetError(f"no table headed {' | '.join(header)}")
 
@@ -787,7 +789,7 @@ def generate(sources, output, pictures=None):
     # ---------------------------------------------------------------- 5 calibration
     add("## 5. Calibration", "",
         "A sequencer in the logic takes the loop from OFF through BIAS, CAL, SEARCH, CLOSE and ACQUIRE to "
-        "LOCKED, each wait a count of reference cycles. BIAS turns on the bias and the VCO for 2 us. CAL "
+        "LOCKED. BIAS turns on the bias and the VCO for 2 us. CAL "
         "counts every band for 20 us with the filter preset at one third and at two thirds of the supply, "
         "from the beats of the divider at ratio 21 against the reference, and keeps each band's slope and "
         "the pump code that holds the product of Kvco and pump current near its design value. It checks the "
@@ -799,6 +801,10 @@ def generate(sources, output, pictures=None):
         "then trim the DTC gain and, once the gain has geared down to its fine step, the DTC bow, while "
         "the sign stays balanced. A channel write rescales the gain to the new channel and starts a new "
         "search, and loss of lock returns to SEARCH.", "",
+        "The sequencer's states are listed below. Every wait is a count of reference cycles.", "",
+        table(*markdown_table(logic_doc, ["Code", "State", "Action", "Leaves"])), "",
+        "The causes that STATUS gives in FAIL are listed below.", "",
+        table(*markdown_table(logic_doc, ["Cause", "Name", "Meaning"])), "",
         "The model bench runs the whole logic from reset around the edge model. Its figures are listed below.",
         "",
         table(["Figure", *corners], bench_rows(run, corners, [
