@@ -525,7 +525,7 @@ class Plotter:
             axis.plot(cycle, column(columns, "model_ps", path), color="tab:orange", linestyle="--", linewidth=1.0,
                       label="edge model")
             axis.plot(cycle, column(columns, "step_ps", path), color="0.6", linewidth=0.7, label="reference step")
-            axis.set_title(corner, fontsize=9)
+            axis.set_title(f"{corner}, settling run and model", fontsize=9)
             axis.set_xlabel("reference cycle from the meeting edge")
             axis.grid(True, color="0.88", linewidth=0.5)
         axes[0][0].set_ylabel("time error (ps)")
