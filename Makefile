@@ -9,7 +9,7 @@ STAMP   := build/.setup
 
 export CORNER
 
-.PHONY: all setup rtl blocks vco dtc-bench pump divider loop loop-tolerance model logic dtc datasheet test check signoff clean
+.PHONY: all setup rtl blocks vco dtc-bench pump divider loop loop-tolerance model logic dtc dtc-netlist datasheet test check signoff clean
 
 all: rtl
 
@@ -51,8 +51,15 @@ dtc:
 	@if grep -q "^Error" build/dtc/magic.log || [ ! -s build/dtc/dtc.gds ]; then \
 		grep "^Error" build/dtc/magic.log >&2; echo "make dtc: the layout script failed; see build/dtc/magic.log" >&2; exit 1; fi
 
+# Magic's netlist with parallel fingers and MIM units merged, which simulates at the
+# schematic's speed
+dtc-netlist:
+	@test -s build/dtc/dtc.gds || { echo "make dtc-netlist: run make dtc first" >&2; exit 1; }
+	signoff extract signoff/dtc.toml dtc -D merged=
+	$(PYTHON) -m natiq.netlist build/extracted/dtc.spice build/dtc/dtc_merged.spice --schematic circuits/dtc.spice
+
 # ---------------------------------------------------------------- documents
-# from the last sign-off run in build/signoff; no simulation
+# from the last sign-off runs in build/signoff; no simulation
 datasheet: $(STAMP)
 	$(PYTHON) -m natiq.datasheet
 
@@ -60,7 +67,9 @@ datasheet: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl dtc
+	$(MAKE) dtc-netlist
+	signoff run signoff/dtc.toml
 	signoff run signoff/natiq.toml
 
 check: rtl test signoff
