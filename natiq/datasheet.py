@@ -214,7 +214,9 @@ def source(configuration, bench):
         return "schematic"
     if len(drawn) == len(cells):
         return "extracted"
-    return f"extracted {', '.join(drawn)}, schematic {', '.join(cell for cell in cells if cell not in drawn)}"
+    others = [cell for cell in cells if cell not in drawn]
+    return f"extracted {', '.join(drawn)}, " + (f"schematic {', '.join(others)}" if len(others) < 3
+                                                  else "other cells schematic")
 
 
 # ---------------------------------------------------------------------------

@@ -66,6 +66,7 @@ def test_sources_of_the_figures():
     assert ds.source(configuration, "model") == "model"
     assert ds.source(configuration, "vco") == "schematic"
     assert ds.source(configuration, "dtc") == "extracted dtc, schematic ref_buffer"
+    assert ds.source(configuration, "loop") == "extracted dtc, other cells schematic"
     configuration.layouts.add("ref_buffer")
     assert ds.source(configuration, "dtc") == "extracted"
 
