@@ -113,6 +113,19 @@ def test_flow_figures_from_the_flow_bench(document):
     assert "| Logic (flow, tt) | 1.850 |" in text
 
 
+def test_plot_of_an_earlier_run_is_removed(tmp_path):
+    run = copy_run(tmp_path)
+    shutil.rmtree(run / "spec" / "vco")
+    table = run / "spec" / "values.csv"
+    table.write_text("".join(line for line in table.read_text().splitlines(True) if not line.startswith("band_")))
+    stale = tmp_path / ds.PICTURES / "tuning.png"
+    stale.parent.mkdir()
+    stale.write_bytes(b"earlier run")
+    text = ds.generate(sources(run), tmp_path / "datasheet.md")
+    assert "The tuning curves are not run" in text
+    assert not stale.exists() and (tmp_path / ds.PICTURES / "phase_noise.png").exists()
+
+
 def test_missing_dtc_report_is_not_run(tmp_path):
     text = ds.generate(sources(dtc_run=tmp_path / "nothing"), tmp_path / "datasheet.md")
     assert "The DTC's sign-off run (DRC, LVS and wiring) is not run" in text
