@@ -293,12 +293,11 @@ def run_text(run, configuration, row, figures):
     """The bench and its run that made the row's figure, and whether model, schematic or extracted."""
     bench = bench_of(row)
     words = f"{bench} bench"
-    for corner in figures or {}:
+    corner = next(iter(figures), None)
+    if corner:
         comment = run.bench_figures(bench, corner).get(quantity_of(row), (0, ""))[1]
         parts = [part.strip() for part in comment.split(",") if re.search(r"\brun\b|\bcore\b", part)]
-        if parts:
-            words += ", " + parts[0]
-        break
+        words += ", " + parts[0] if parts else ""
     return f"{words} ({source(configuration, bench)})"
 
 
