@@ -58,8 +58,10 @@ dtc-netlist:
 	signoff extract signoff/dtc.toml dtc -D merged=
 	$(PYTHON) -m natiq.netlist build/extracted/dtc.spice build/dtc/dtc_merged.spice --schematic circuits/dtc.spice
 
-datasheet:
-	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+# ---------------------------------------------------------------- documents
+# from the last sign-off runs in build/signoff; no simulation
+datasheet: $(STAMP)
+	$(PYTHON) -m natiq.datasheet
 
 # ---------------------------------------------------------------- checks
 test: $(STAMP)
