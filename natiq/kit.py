@@ -109,8 +109,18 @@ def header_path(folder):
     if given:
         return Path(given)
     path = Path(folder) / "header.spice"
-    path.write_text(header_text(corner()))
+    path.write_text(header_text(corner(), seed()))
     return path
+
+
+def seed():
+    """The run's mismatch seed, or None for a run without mismatch."""
+    text = os.environ.get("SIGNOFF_SEED", "").strip()
+    if not text:
+        return None
+    if not text.isdigit() or int(text) < 1:
+        raise SystemExit(f"SIGNOFF_SEED={text!r} is not a seed (1 or more)")
+    return int(text)
 
 
 _cell_files = {}

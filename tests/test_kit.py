@@ -68,3 +68,23 @@ def test_unknown_crossing_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(kit, "ROOT", tmp_path)
     with pytest.raises(SystemExit):
         kit.use_crossing("ss_hot")
+
+
+# ---------------------------------------------------------------- mismatch seed
+def test_standalone_seed_takes_mismatch_section(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "")
+    monkeypatch.setenv("CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_CORNER", "")
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    text = kit.header_path(tmp_path).read_text()
+    assert ".param MC_MM_SWITCH=1" in text and ".option seed=3" in text
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    text = kit.header_path(tmp_path).read_text()
+    assert ".param MC_MM_SWITCH=0" in text and ".option seed=1" in text
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "two", "1.5"])
+def test_garbled_seed_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_SEED", text)
+    with pytest.raises(SystemExit):
+        kit.seed()
