@@ -104,11 +104,12 @@ xout3_n    out    y2     vss    vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad
 xout3_p    out    y2     vdd    vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58
 
 * ---------- flop input buffers --------------------------------------------
-* The two paths are identical apart from their gate capacitor banks of 63 units each. The out
-* path carries the 6-bit trim bank, and the div path two units on and 61 off. That balances
-* trim 32 within about 1 ps for a divider edge slower than the DTC output (60 ps through
-* 500 Ohm against about 45 ps). An on unit adds 0.7 to 0.9 ps at tt, so the trim spans about
-* -21 to +26 ps from the middle, for the loop's static offset with mismatch.
+* The two paths are identical apart from their gate capacitor banks of 79 units each. The out
+* path carries the 6-bit trim bank and 16 units held on, and the div path two units on and 77
+* off. An on unit adds 0.7 to 0.9 ps at tt. The 16 held units put trim 32 at a divider edge
+* about 12 ps behind the DTC output, because the loop settles with the divider that far behind
+* at ss and ff and the trim then reached its top there; the trim spans about -21 to +26 ps
+* around that point, for the loop's static offset with mismatch.
 * first stage sized so one trim unit adds about 1 ps, second stage minimum
 xbufa1_n   a1     out    vss    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
 xbufa1_p   a1     out    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94   ps=3.94
@@ -127,9 +128,10 @@ xtrim3     t3     a1     t3     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad
 xtrim2     t2     a1     t2     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=4
 xtrim1     t1     a1     t1     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=2
 xtrim0     t0     a1     t0     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xtrimheld  vss    a1     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=16
 * fixed match on the div path, same unit
 xmatchon   vss    b1     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=2
-xmatchoff  vdd    b1     vdd    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=61
+xmatchoff  vdd    b1     vdd    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   m=77
 * trim drivers, minimum because the bits are static
 xtdrv5_n   t5     trim5  vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 xtdrv5_p   t5     trim5  vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26

@@ -615,7 +615,8 @@ proc inv_m {x wn wp y {l 0.15}} {
 # ---------------------------------------------------------------- row 1: banks, buffers, arbiter
 # Mirror-symmetric about the arbiter so that a1 and b1 see the same wiring: the match
 # bank (b1) at the left, the trim bank (a1) with its drivers at the right. The match
-# bank's 61 fingers tied to vdd are split 32/16/8/4/1 to mirror the trim groups.
+# bank's 77 fingers tied to vdd are split 16/32/16/8/4/1 to mirror the trim groups and
+# the 16 held-on fingers at the far end of the trim bank.
 proc draw_row1 {x0 base} {
     global row pins
     row_setup $base
@@ -623,7 +624,7 @@ proc draw_row1 {x0 base} {
     set b1_pads {}
 
     # match bank
-    foreach {nf tie} {32 vdd 16 vdd 8 vdd 4 vdd 2 vss 1 vdd} {
+    foreach {nf tie} {16 vdd 32 vdd 16 vdd 8 vdd 4 vdd 2 vss 1 vdd} {
         lassign [bank [expr {$x + 0.6}] $nf] px left right
         lappend b1_pads $px
         set xv [expr {$right + 0.8}]
@@ -731,6 +732,15 @@ proc draw_row1 {x0 base} {
         dict set pins trim$bit [list $trim_pad $row(T2)]
         set x $right
     }
+    # held-on group, tied to vss like the match bank's on fingers, clear of the last
+    # group's poly
+    lassign [bank [expr {$x + 1.0}] 16] px left right
+    set a1_end $px
+    set xv [expr {$right + 0.8}]
+    hwire m2 $right $xv $row(band) 0.26
+    tap $xv $row(band)
+    vwire m1 $xv [lindex $row(vss) 1] $row(band) 0.26
+    set x [expr {$xv + 0.2}]
     seg T0 $a1_pad $a1_end
     set x [expr {$x + 0.6}]
 
@@ -965,8 +975,9 @@ proc draw_block {} {
     set pins [dict create]
     draw_array
     draw_drivers
-    set row1_end [draw_row1 73.9 12.4]
-    set row2_end [draw_row2 115.0 20.3]
+    set row1_end [draw_row1 54.7 12.4]
+    set row2_x0 105.68
+    set row2_end [draw_row2 $row2_x0 20.3]
     set out_end  [draw_output 180.2]
 
     # rows 1 and 2: d1, nb, na
@@ -1003,9 +1014,10 @@ proc draw_block {} {
     foreach y [list $y_vdd 17.15] { stack123 -15.2 $y }
     vwire m3 -15.2 $y_vdd 17.15 0.3
     # row 2 rails to row 1
-    rect m1 113.2 20.3 115.0 20.7
-    rect m1 113.2 27.35 115.0 27.75
-    foreach {x y1 y2} {113.45 12.6 20.5  114.1 19.65 27.55} {
+    set xr [expr {$row2_x0 - 1.8}]
+    rect m1 $xr 20.3 $row2_x0 20.7
+    rect m1 $xr 27.35 $row2_x0 27.75
+    foreach {x y1 y2} [list [expr {$xr + 0.25}] 12.6 20.5  [expr {$xr + 0.9}] 19.65 27.55] {
         stack123 $x $y1
         stack123 $x $y2
         vwire m3 $x $y1 $y2 0.3

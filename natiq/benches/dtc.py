@@ -39,12 +39,13 @@ cw_sign  sign  0  10f
 # ---------------------------------------------------------------- sweeps
 GLITCH_CODES = [127, 0, 64, 63]
 GLITCH_OFFSETS = [-30e-12, 40e-12, 150e-12]
-CURVE_SPAN = 12e-12
+# The held bank puts the mid-trim threshold 12 to 16 ps behind the output edge, and a trim
+# step is about 0.7 ps (ff) to 1.1 ps (ss) either side of it.
+CURVE_SPAN = 30e-12
 TRIM_BITS = 6
 TRIM_MIDDLE = 32
 TRIM_TOP = 2**TRIM_BITS - 1
-# about 0.8 ps (ff) to 1.3 ps (ss) a trim step either side of the middle
-TRIM_OFFSETS = {0: np.arange(-60e-12, -10e-12, 2e-12), TRIM_TOP: np.arange(10e-12, 60e-12, 2e-12)}
+TRIM_OFFSETS = {0: np.arange(-50e-12, 0, 2e-12), TRIM_TOP: np.arange(10e-12, 70e-12, 2e-12)}
 
 # The flop threshold moves by up to 0.7 ps from code to code (seen at ss and -40 C), so points
 # taken along the curve may disagree by that much.
