@@ -9,7 +9,7 @@ STAMP   := build/.setup
 
 export CORNER
 
-.PHONY: all setup rtl blocks vco dtc-bench pump divider loop loop-tolerance model logic dtc datasheet test check signoff clean
+.PHONY: all setup rtl blocks vco dtc-bench pump divider loop loop-tolerance model logic flow dtc datasheet test check signoff clean
 
 all: rtl
 
@@ -41,6 +41,10 @@ model: $(STAMP)
 
 logic: $(STAMP)
 	$(PYTHON) -m natiq.benches.logic
+
+# ---------------------------------------------------------------- stock flow
+flow:
+	flow/run.sh
 
 # ---------------------------------------------------------------- layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
