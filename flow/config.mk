@@ -23,6 +23,10 @@ export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES     = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# One thread a step. On a loaded host, global placement took 199 CPU seconds
+# on eight threads and 9 on one.
+export NUM_CORES          = 1
+
 # ---------------------------------------------------------------- floorplan
 # The arithmetic packed at the platform's density of 0.60 left 3 to 8% of the
 # routing tiles overflowed, so the cells are spread over the whole core.

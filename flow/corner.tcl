@@ -26,12 +26,23 @@ set units [expr {double([$block getDefUnits])}]
 set die [$block getDieArea]
 puts "natiq die_um2 [format %.1f [expr {[$die dx] / $units * [$die dy] / $units}]]"
 
+# decap cells are of class CORE too, but have no signal pin
+proc kind {master} {
+    set type [$master getType]
+    if {$type ne "CORE"} { return $type }
+    foreach term [$master getMTerms] {
+        if {[$term getSigType] eq "SIGNAL"} { return CORE }
+    }
+    return CORE_DECAP
+}
+
 set count [dict create]
 set area 0.0
 foreach instance [$block getInsts] {
     set master [$instance getMaster]
-    dict incr count [$master getType]
-    if {[$master getType] eq "CORE"} {
+    set type [kind $master]
+    dict incr count $type
+    if {$type eq "CORE"} {
         set area [expr {$area + [$master getWidth] / $units * [$master getHeight] / $units}]
     }
 }

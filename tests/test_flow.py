@@ -51,6 +51,7 @@ def test_corner_figures_are_read():
     assert figures["cell_area_um2"] == 158220.4
     assert figures["cells"] == 18210
     assert figures["power_w"] == pytest.approx(16.82007e-3, rel=1e-9)
+    assert figures["unannotated_drivers"] == 0
 
 
 @pytest.mark.parametrize("change", [
@@ -59,6 +60,7 @@ def test_corner_figures_are_read():
     ("natiq hold_slack_ns 0.1325", "natiq hold_slack_ns 1e+30"),
     ("natiq setup_slack_ns -2.4170", "natiq setup_slack_ns -2.41.70"),
     ("natiq instances CORE 18210\n", ""),
+    ("Found 0 unannotated drivers.\n", ""),
     ("Total                1.001000e-02", "Total                2.001000e-02"),
     ("Total                1.001000e-02 6.810000e-03 7.000000e-08 1.682007e-02 100.0%\n", ""),
 ])

@@ -23,6 +23,7 @@ NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 VIOLATION = re.compile(r"^\s*violation type:", re.M)
 BOX = re.compile(r"^\s*bbox = \(", re.M)
 ANTENNA = re.compile(r"\[INFO ANT-0002\] Found (\S+) net violations\.")
+UNANNOTATED = re.compile(r"^Found (\S+) unannotated drivers\.$", re.M)
 POWER_TOTAL = re.compile(r"^Total((?:\s+\S+){4})\s+100\.0%\s*$", re.M)
 SLACK_LIMIT_NS = 1e3
 
@@ -97,6 +98,10 @@ def parse_corner(text):
         raise BenchError("the STA run counted no standard cell")
     figures["cells"] = instances["CORE"]
     figures["power_w"] = parse_power(text)
+    unannotated = UNANNOTATED.findall(text)
+    if len(unannotated) != 1:
+        raise BenchError("the STA run did not report its parasitic annotation once")
+    figures["unannotated_drivers"] = int(number(unannotated[0], "unannotated drivers"))
     return figures
 
 
@@ -193,6 +198,8 @@ def main():
         ngspice.emit(f"setup_slack_{corner}_ns", figures[corner]["setup_slack_ns"], f"ns, {layout}")
         ngspice.emit(f"hold_slack_{corner}_ns", figures[corner]["hold_slack_ns"], f"ns, {layout}")
         ngspice.emit(f"setup_tns_{corner}_ns", figures[corner]["setup_tns_ns"], f"ns, {layout}")
+    ngspice.emit("unannotated_drivers", max(figures[corner]["unannotated_drivers"] for corner in figures),
+                 "nets without extracted parasitics, routed layout")
     ngspice.emit("area_um2", typical["die_um2"], "um2, die of the routed layout")
     ngspice.emit("cell_area_um2", typical["cell_area_um2"], "um2, standard cells of the routed layout")
     ngspice.emit("cells", typical["cells"], "standard cells of the routed layout, without fill and taps")
