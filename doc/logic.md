@@ -548,3 +548,110 @@ bow ends 0.47 LSB off in the noiseless sign-LMS's dead zone.
 With the code one reference cycle late, every pipeline case fails by more than 100 LSB. With the
 LMS paired with the residue of the edge before or after, 2441 and 2480 MHz fail with g 4 to 23%
 off, while 2402 MHz passes because its residue moves by only 1/48 a cycle.
+
+## 10. Physical implementation
+
+### 10.1 Flow
+
+The logic is taken from rtl/ to a routed layout by the stock OpenROAD flow on sky130hd. `make flow`
+runs flow/run.sh, which calls the flow in $FLOW_HOME with flow/config.mk and flow/constraint.sdc
+and leaves every result under build/flow/. Yosys reads the SystemVerilog with read_slang. The flow
+repairs timing at two corners in one session, and its own repair after the clock tree is skipped
+and redone in flow/post_cts.tcl once the constraints have been read again with the clock
+propagated. The corners are listed below. The slow and fast Liberty bracket the specification's
+ss (1.71 V, 85 C) and ff (1.89 V, -40 C) corners, since the kit has no view at those points.
+
+| Corner | Liberty | Use |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_100C_1v60 | setup and hold, repair |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | setup and hold, repair |
+| typical | sky130_fd_sc_hd__tt_025C_1v80 | synthesis, power |
+
+The settings that depart from the platform's defaults are shown below, with the notes that
+explain them.
+
+| Setting | Value | Reason |
+|---|---|---|
+| CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.45 | routing congestion (doc/notes/flow-placement-congestion.md) |
+| GPL_TIMING_DRIVEN, GPL_ROUTABILITY_DRIVEN | 0, 0 | CPU time (doc/notes/flow-repair-cpu.md) |
+| TNS_END_PERCENT, SKIP_LAST_GASP | 5, 1 | CPU time while the slow corner misses |
+| HOLD_SLACK_MARGIN | 0.1 ns | hold repair against the 5% derate |
+| NUM_CORES | 1 | CPU time on a busy host (doc/notes/flow-thread-cpu.md) |
+
+### 10.2 Constraints
+
+The clock is 96 MHz (10.417 ns) at the clk port, with 0.10 ns of setup and 0.05 ns of hold
+uncertainty and a 0.10 ns edge. Every cell and net delay is derated by 5%, late by 1.05 and
+early by 0.95. Port delays count from the clk port and not from the tree's mean arrival,
+because the analog blocks take the reference straight from ref_buffer, so the tree's latency
+is part of every port path. Inputs are driven by sky130_fd_sc_hd__buf_2 and every output
+carries 10 fF. The port delays are shown below.
+
+| Ports | Max (ns) | Min (ns) | Reason |
+|---|---|---|---|
+| rst, psel, penable, pwrite, paddr, pwdata | 3.0 | 0.2 | register bus and reset from the host |
+| sign, wide | 2.0 | 0.3 | detector flops, about 1 ns after the reference edge |
+| code, ratio, trim | 1.0 | 0.0 | falling-edge registers, settled 1 ns before the rising edge at the DTC and prog_latch |
+| prdata, pready, pslverr, enable, divider_restart, band, icode, preset, state | 2.0 | 0.0 | read data and static controls |
+
+The paths into the falling-edge registers (code_next to code, ratio_next to ratio, trim_next
+to trim, and the reset) and from them to code, ratio and trim are real half-period paths
+(section 7). They keep their single half-period check, with no multicycle or false path.
+
+### 10.3 Flow bench
+
+`python3 -m natiq.benches.flow` (the command bench flow of signoff/natiq.toml) runs flow/run.sh,
+or reads a finished run when given its folder, and fails on a failed step, a missing report or
+an unparsed line. Violations are the detailed router's DRC report after its last iteration
+plus the net violations of the last antenna check. Slack, power, area and cells come from
+OpenSTA in OpenROAD (flow/corner.tcl) on 6_final.odb with the flow's extracted parasitics
+(6_final.spef), one corner at a time with only that corner's Liberty loaded and the 5% derate
+of the constraints. Power is vectorless, at OpenSTA's default input activity, at the typical
+Liberty. Cells are the standard cells with a signal pin, so fill, tap and decap cells are left out. The worst paths and
+every failing endpoint of each corner are kept in the bench's folder (slow.max.rpt,
+slow.ends.rpt and so on).
+
+### 10.4 Results
+
+`make flow` has not yet finished a routed layout. The run with the settings of section 10.1 took
+16.8 CPU minutes up to global routing, on one thread, and its detailed routing was stopped in its
+second iteration (6825 violations left after the first, 10 minutes of CPU), so the flow bench has
+no figures yet. The figures below come from flow/corner.tcl run by hand on that run's
+5_1_grt.odb, one corner at a time, with the resizer's placement estimate of the wiring in place of
+extracted parasitics.
+
+| Figure | slow | fast | typical |
+|---|---|---|---|
+| worst setup slack (ns) | -42.55 | -6.50 | -16.99 |
+| setup TNS (ns) | -7494 | -395 | -1928 |
+| failing setup endpoints | 460 | 134 | |
+| worst hold slack (ns) | 0.319 | 0.108 | 0.143 |
+| power, vectorless (mW) | | | 88.4 |
+
+The die is 389 938 um2 (624 um square) and holds 17 669 standard cells of 172 325 um2, 5175 tap
+cells and 9 antenna diodes. The vectorless power assumes OpenSTA's default activity, which
+toggles the arithmetic far more often than the LMS loops do, so it bounds the power from above.
+
+### 10.5 Paths that miss the period
+
+The logic misses the 10.417 ns period at the slow corner by 42.5 ns, and at the fast corner
+too. The failing endpoints at the slow corner are grouped below by module.
+
+| Module | Endpoints | Worst slack (ns) | Path |
+|---|---|---|---|
+| natiq_dtc_code | 56 | -42.55 | residue to code_next and error: the square of the residue, its product with the bow, the 36 x 13 bit gain product, the 52-bit sum, the division by 9 and the limited step, in one cycle |
+| natiq_bow_lms | 24 | -30.85 | CHANNEL through the channel split and the visited-residue mean to the bow update |
+| natiq_gain_lms | 128 | -28.63 | CHANNEL through the channel split and twice_mean to the gain update, and the rescale's 36 x 12 bit product |
+| natiq_band_search | 42 | -27.05 | band table look-up, the products by 21 and the distance compare |
+| natiq_loop_logic | 27 | -25.06 | CHANNEL to the gear tally |
+| natiq_calibration | 137 | -20.97 | pump code search and the table checks |
+| natiq_accumulator | 12 | -5.95 | residue to ratio_next |
+| natiq_offset_loop | 17 | -3.19 | sign to trim_next |
+| top | 17 | -2.63 | paddr to prdata through the read multiplexer |
+
+The flow's repair does not reach these paths, because each holds one to three multipliers and
+several wide adders in series. The default adder mapping of the platform gives ripple-carry
+adders, and with Kogge-Stone adders (ADDER_MAP_FILE left empty) the worst unsized path at the
+slow corner fell from 59.6 to 35.7 ns while the cells grew from 16 800 to 26 200. Neither is
+within reach of the period, so the arithmetic must be pipelined in the RTL, with the outputs
+kept cycle for cycle, before the rows logic_route, logic_setup and logic_hold can be met.

@@ -16,5 +16,7 @@ crowd the lower metal layers, although the core is filled to only 40%.
 ## 3. Fix
 
 The target density is lowered to 0.45, so the cells spread over the whole core, and placement is
-driven by wire length alone (GPL_ROUTABILITY_DRIVEN = 0). Detailed routing then has to clear
-what congestion is left.
+driven by wire length alone (GPL_ROUTABILITY_DRIVEN = 0). Global placement then took 23 CPU
+seconds on one thread. Whether detailed routing clears what congestion is left is not known
+yet, because the first run at this density was stopped with 6825 violations after the router's
+first iteration.
