@@ -614,11 +614,11 @@ slow.ends.rpt and so on).
 ### 10.4 Results
 
 `make flow` has not yet finished a routed layout. The run with the settings of section 10.1 took
-16.8 CPU minutes up to global routing, on one thread, and its detailed routing was stopped in its
-second iteration (6825 violations left after the first, 10 minutes of CPU), so the flow bench has
-no figures yet. The figures below come from flow/corner.tcl run by hand on that run's
-5_1_grt.odb, one corner at a time, with the resizer's placement estimate of the wiring in place of
-extracted parasitics.
+16.8 CPU minutes up to global routing, on one thread, and its detailed routing was stopped
+halfway through its second iteration after 23 CPU minutes, with 10 231 violations left by the
+first iteration and 9247 at that point, so the flow bench has no figures yet. The figures
+below come from flow/corner.tcl on that run's 5_1_grt.odb, one corner at a time, with the
+resizer's placement estimate of the wiring in place of extracted parasitics.
 
 | Figure | slow | fast | typical |
 |---|---|---|---|
@@ -627,6 +627,17 @@ extracted parasitics.
 | failing setup endpoints | 460 | 134 | |
 | worst hold slack (ns) | 0.319 | 0.108 | 0.143 |
 | power, vectorless (mW) | | | 88.4 |
+
+The CPU time of that run is shown below by step, all on one thread.
+
+| Step | CPU time (s) |
+|---|---|
+| synthesis | 88 |
+| floorplan, taps and grid | 64 |
+| placement and resizing | 62 |
+| clock tree and its repair | 202 |
+| global routing (pin access 362 s, repair 129 s) | 593 |
+| detailed routing, stopped in its second iteration | 1390 |
 
 The die is 389 938 um2 (624 um square) and holds 17 669 standard cells of 172 325 um2, 5175 tap
 cells and 9 antenna diodes. The vectorless power assumes OpenSTA's default activity, which

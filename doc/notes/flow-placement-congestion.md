@@ -18,5 +18,5 @@ crowd the lower metal layers, although the core is filled to only 40%.
 The target density is lowered to 0.45, so the cells spread over the whole core, and placement is
 driven by wire length alone (GPL_ROUTABILITY_DRIVEN = 0). Global placement then took 23 CPU
 seconds on one thread. Whether detailed routing clears what congestion is left is not known
-yet, because the first run at this density was stopped with 6825 violations after the router's
-first iteration.
+yet, because the first run at this density was stopped in the router's second iteration, with
+10 231 violations left by the first and 9247 halfway through the second.
