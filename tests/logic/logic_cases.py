@@ -307,10 +307,11 @@ async def gain_converges(dut, channel, start):
 
 @cocotb.test()
 async def offset_removed(dut):
-    """A constant 20 ps at the flop: the trim takes it up before the gain loop runs."""
+    """A constant 20 ps at the flop beyond its own threshold at the middle trim: the trim takes
+    it up before the gain loop runs."""
     checks = Checks("offset_tt")
     blocks = corner_blocks("tt", linear=True)
-    bench = await cold_start(dut, blocks, 2441, gain_error=0.05, offset=20e-12)
+    bench = await cold_start(dut, blocks, 2441, gain_error=0.05, offset=blocks.flop_offset + 20e-12)
     checks.check(bench.state == model.LOCKED, "no lock")
     start_trim = bench.outputs["trim"]
     await bench.run(model.SETTLE_CYCLES)
