@@ -17,6 +17,11 @@ UNIT = MODULUS**2 * 2**16          # one code LSB in sum units, 9 << 38
 BOW_OFFSET = MODULUS**2 // 12
 STEP_LIMIT = UNIT * 15 // 16      # largest step of the shaped error, 15/16 LSB
 ERROR_BOUND = UNIT * 5 // 8       # running error, 5/8 LSB
+EXPECT_SHIFT = 36                 # step to sixteenths of an expected sign, 36 a code LSB
+EXPECT_MIDDLE = 8
+EXPECT_LOW = 2
+EXPECT_HIGH = 14
+SIGN_WEIGHT = 16
 REFERENCE_MHZ = 96.0
 
 TRIM_MIDDLE = 32
@@ -31,9 +36,10 @@ STUCK_LIMIT = 4096
 
 SETTLE_CYCLES = 1024
 GAIN_SHIFT = 6
-BOW_SHIFT = 15
-GAIN_FINE_SHIFT = 9
-BOW_FINE_SHIFT = 15
+BOW_SHIFT = 14
+GAIN_FINE_SHIFT = 10
+BOW_FINE_SHIFT = 14
+WEIGHT_SHIFT = 3                  # a sign without a shaped step weighs 8, one step
 COARSE_UNITS = 8
 COARSE_UNIT = 64
 RESCALE_BITS = 48
@@ -90,6 +96,17 @@ def clamp(value, low, high):
     return min(max(value, low), high)
 
 
+def expected_sign(step):
+    """Sixteenths of a sign that the shaped step alone gives at the flop: a half at no step,
+    rising by 36 an LSB of step and held within 2 to 14."""
+    return clamp(EXPECT_MIDDLE + (step >> EXPECT_SHIFT), EXPECT_LOW, EXPECT_HIGH)
+
+
+def sign_weight(sign, expected):
+    """The sign less its expected part, in sixteenths of a sign. Eight is one LMS step."""
+    return (SIGN_WEIGHT if sign else 0) - expected
+
+
 @dataclass
 class Settings:
     channel: int
@@ -129,6 +146,8 @@ class LoopLogic:
         self.error = 0
         self.code_residue = 0
         self.edge_residue = 0
+        self.code_expected = EXPECT_MIDDLE
+        self.edge_expected = EXPECT_MIDDLE
 
         # LOCKED order and sign monitor
         self.settled = 0
@@ -194,6 +213,10 @@ class LoopLogic:
         step = accumulator_step(channel, settings.fine)
         twice_mean, bow_mean = visited(channel, settings.fine)
         residue, edge_residue = self.residue, self.edge_residue
+        # The shaped step of the code alone sets most signs, and its sign follows the residue
+        # wherever the ideal code's fraction drifts slowly across the channel. The offset, gain
+        # and bow loops therefore count only what the sign adds to the step's expected part.
+        weight = sign_weight(sign, self.edge_expected)
         gain, bow = self.gain, self.bow
         running = self.lms_running(locked)
         settle_done = self.settle_done
@@ -205,7 +228,9 @@ class LoopLogic:
         if count_mode:
             self.code_next, self.error = reset_code(settings.gain_preset), 0
             self.code_residue = self.edge_residue = 0
+            self.code_expected = self.edge_expected = EXPECT_MIDDLE
         else:
+            previous = self.error
             centred = residue - HALF_MODULUS
             total = gain * (MODULUS - residue) + bow * (centred * centred - BOW_OFFSET) + self.error
             whole = (total + UNIT // 2) >> UNIT_SHIFT
@@ -227,6 +252,8 @@ class LoopLogic:
                 self.code_next, self.error = nearest, rest
             self.edge_residue = self.code_residue
             self.code_residue = residue
+            self.edge_expected = self.code_expected
+            self.code_expected = expected_sign(self.error - previous)
 
         # LOCKED order
         if not locked:
@@ -253,8 +280,8 @@ class LoopLogic:
         if trim_load:
             self.count, self.trim_next = 0, settings.trim_preset
         elif locked and settings.offset_enable:
-            tally = self.count + (1 if sign else -1)
-            limit = OFFSET_SLOW if settle_done else OFFSET_FAST
+            tally = self.count + weight
+            limit = (OFFSET_SLOW if settle_done else OFFSET_FAST) << WEIGHT_SHIFT
             if tally >= limit:
                 self.count = 0
                 self.trim_next = min(self.trim_next + 1, TRIM_TOP)
@@ -284,16 +311,16 @@ class LoopLogic:
                 self.gain = min(self.dividend, GAIN_LIMIT)
         elif running:
             offset = (twice_mean - 2 * edge_residue) << 15
-            delta = offset >> gain_shift
-            self.gain = clamp(gain + delta if sign else gain - delta, 0, GAIN_LIMIT)
+            delta = (offset * weight) >> (WEIGHT_SHIFT + gain_shift)
+            self.gain = clamp(gain + delta, 0, GAIN_LIMIT)
 
         # bow loop, from the gain's gear on
         if bow_load:
             self.bow = settings.bow
         elif running and geared:
             centred = edge_residue - HALF_MODULUS
-            delta = (centred * centred - bow_mean) >> bow_shift
-            self.bow = clamp(bow + delta if sign else bow - delta, -BOW_LIMIT, BOW_LIMIT)
+            delta = ((centred * centred - bow_mean) * weight) >> (WEIGHT_SHIFT + bow_shift)
+            self.bow = clamp(bow + delta, -BOW_LIMIT, BOW_LIMIT)
 
         # gear: the gain's fine step once a window of coarse updates moves it both ways, then
         # one window of the bow at its coarse step
@@ -302,7 +329,7 @@ class LoopLogic:
             self.updates, self.tally, self.geared, self.bow_geared = 0, 0, False, False
         elif running and not geared:
             offset = twice_mean - 2 * edge_residue
-            tally = self.tally + ((1 if sign == (offset > 0) else -1) if offset else 0)
+            tally = self.tally + ((1 if (weight > 0) == (offset > 0) else -1) if offset and weight else 0)
             if last:
                 self.updates, self.tally = 0, 0
                 self.geared = abs(tally) < settings.coarse_cycles >> 2

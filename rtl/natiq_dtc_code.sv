@@ -14,7 +14,8 @@ module natiq_dtc_code
   input  logic [GAIN_WIDTH-1:0]       gain,          // g * MODULUS * 2^16
   input  logic signed [BOW_WIDTH-1:0] bow,           // h * 2^16
   output logic [6:0]                  code,
-  output logic [12:0]                 edge_residue   // residue behind the last reference edge
+  output logic [12:0]                 edge_residue,  // residue behind the last reference edge
+  output logic [4:0]                  edge_expected  // sixteenths of that edge's sign due to its step
 );
 
   // ---------------------------------------------------------------- code sum
@@ -68,36 +69,56 @@ module natiq_dtc_code
   assign raise = jump < -SUM_WIDTH'(STEP_LIMIT) && nearest < 32'd127
                  && rest - unit >= -SUM_WIDTH'(ERROR_BOUND);
 
+  // ---------------------------------------------------------------- expected sign
+  // The flop sees the step of the shaped error (error_next - error) on top of the loop's
+  // own error. In sixteenths of a sign, half at no step and 36 more an LSB of step, held
+  // within 2 to 14 so that no sign is ever wholly expected. A noiseless pattern would
+  // otherwise freeze the loops wherever no sign contradicts its step.
+  logic signed [SUM_WIDTH-1:0] error_next;
+  logic signed [SUM_WIDTH-1:0] step;
+  logic signed [15:0]          share;
+  logic [4:0]                  expected;
+
+  assign error_next = low || high ? '0
+                    : lower       ? rest + unit
+                    : raise       ? rest - unit
+                    :               rest;
+  assign step     = error_next - error;
+  assign share    = 16'(step >>> EXPECT_SHIFT) + 16'(EXPECT_MIDDLE);
+  assign expected = share < 16'(EXPECT_LOW)  ? 5'(EXPECT_LOW)
+                  : share > 16'(EXPECT_HIGH) ? 5'(EXPECT_HIGH)
+                  :                            share[4:0];
+
   // ---------------------------------------------------------------- rising edge
   // A saturated code drops its error, so the feedback cannot wind up at the range ends.
   logic [6:0]  code_next;
   logic [12:0] code_residue;
+  logic [4:0]  code_expected;
 
   always_ff @(posedge clk) begin
     if (rst || hold) begin
-      code_next    <= reset_code;
-      error        <= '0;
-      code_residue <= '0;
-      edge_residue <= '0;
+      code_next     <= reset_code;
+      error         <= '0;
+      code_residue  <= '0;
+      edge_residue  <= '0;
+      code_expected <= 5'(EXPECT_MIDDLE);
+      edge_expected <= 5'(EXPECT_MIDDLE);
     end else begin
-      if (low) begin
+      if (low)
         code_next <= 7'd0;
-        error     <= '0;
-      end else if (high) begin
+      else if (high)
         code_next <= 7'd127;
-        error     <= '0;
-      end else if (lower) begin
+      else if (lower)
         code_next <= nearest[6:0] - 7'd1;
-        error     <= rest + unit;
-      end else if (raise) begin
+      else if (raise)
         code_next <= nearest[6:0] + 7'd1;
-        error     <= rest - unit;
-      end else begin
+      else
         code_next <= nearest[6:0];
-        error     <= rest;
-      end
-      code_residue <= residue;
-      edge_residue <= code_residue;
+      error         <= error_next;
+      code_residue  <= residue;
+      edge_residue  <= code_residue;
+      code_expected <= expected;
+      edge_expected <= code_expected;
     end
   end
 

@@ -9,7 +9,7 @@ module natiq_gain_lms
   input  logic                  clk,
   input  logic                  rst,
   input  logic                  enable,
-  input  logic                  sign,           // 1: divider edge after the delayed reference
+  input  logic signed [5:0]     weight,         // sign less its expected part, sixteenths
   input  logic [12:0]           edge_residue,   // acc behind the edge that sign belongs to
   input  logic [12:0]           twice_mean,     // twice the mean of the residues the channel visits
   input  logic [4:0]            step_shift,     // mu = 2^-step_shift
@@ -34,12 +34,14 @@ module natiq_gain_lms
   // (2 mean - 2a) << 15 is (r - mean r) * MODULUS * 2^16 with r = (MODULUS - a) / MODULUS.
   // The mean is a half-integer for an odd step.
   logic signed [33:0] offset;
-  logic signed [33:0] delta;
-  logic signed [37:0] next;
+  logic signed [39:0] product;
+  logic signed [39:0] delta;
+  logic signed [40:0] next;
 
-  assign offset = (34'(twice_mean) - (34'(edge_residue) << 1)) <<< 15;
-  assign delta  = offset >>> step_shift;
-  assign next   = sign ? 38'(gain) + 38'(delta) : 38'(gain) - 38'(delta);
+  assign offset  = (34'(twice_mean) - (34'(edge_residue) << 1)) <<< 15;
+  assign product = 40'(offset) * 40'(weight);
+  assign delta   = product >>> (WEIGHT_SHIFT + step_shift);
+  assign next    = 41'(gain) + 41'(delta);
 
   // ---------------------------------------------------------------- rescale
   // The gain is held per reference period, G = N g, across a channel write: the
@@ -83,7 +85,7 @@ module natiq_gain_lms
     end else if (enable) begin
       if (next < 0)
         gain <= '0;
-      else if (next > 38'(GAIN_LIMIT))
+      else if (next > 41'(GAIN_LIMIT))
         gain <= GAIN_WIDTH'(GAIN_LIMIT);
       else
         gain <= next[GAIN_WIDTH-1:0];

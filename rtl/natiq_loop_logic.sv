@@ -86,6 +86,7 @@ module natiq_loop_logic
   // preset gain rounded, and the loop sees no jump when the reset is released.
   logic [8:0] preset_whole;
   logic [6:0] reset_code;
+  logic [4:0] edge_expected;
 
   assign preset_whole = 9'((17'(gain_preset) + 17'd128) >> 8);
   assign reset_code   = preset_whole > 9'd127 ? 7'd127 : preset_whole[6:0];
@@ -98,9 +99,18 @@ module natiq_loop_logic
     .residue      (residue),
     .gain         (gain),
     .bow          (bow),
-    .code         (code),
-    .edge_residue (edge_residue)
+    .code          (code),
+    .edge_residue  (edge_residue),
+    .edge_expected (edge_expected)
   );
+
+  // ---------------------------------------------------------------- sign weight
+  // The code's shaped step alone sets most signs, and where the ideal code's fraction drifts
+  // slowly across the channel its sign follows the residue. The offset, gain and bow loops
+  // therefore take the sign less the part that the step explains.
+  logic signed [5:0] weight;
+
+  assign weight = (sign ? 6'sd16 : 6'sd0) - signed'({1'b0, edge_expected});
 
   // ---------------------------------------------------------------- LOCKED order
   // The offset loop runs alone for settle_cycles, then slowly under the gain and
@@ -138,7 +148,8 @@ module natiq_loop_logic
   logic [4:0]         bow_step;
 
   assign toward     = 15'(twice_mean) - (15'(edge_residue) << 1);
-  assign tally_next = toward == '0 ? tally : (sign == (toward > 0)) ? tally + 13'sd1 : tally - 13'sd1;
+  assign tally_next = toward == '0 || weight == '0 ? tally
+                    : ((weight > 0) == (toward > 0)) ? tally + 13'sd1 : tally - 13'sd1;
   assign tally_size = tally_next < 0 ? 13'(-tally_next) : 13'(tally_next);
   assign window_done = (updates == coarse_cycles - 12'd1);
 
@@ -180,7 +191,7 @@ module natiq_loop_logic
     .rst      (rst),
     .enable   (locked && offset_enable),
     .slow     (settle_done),
-    .sign     (sign),
+    .weight   (weight),
     .preset   (trim_preset),
     .load     (trim_load),
     .trim     (trim),
@@ -191,7 +202,7 @@ module natiq_loop_logic
     .clk          (clk),
     .rst          (rst),
     .enable       (lms_running),
-    .sign         (sign),
+    .weight       (weight),
     .edge_residue (edge_residue),
     .twice_mean   (twice_mean),
     .step_shift   (gain_step),
@@ -209,7 +220,7 @@ module natiq_loop_logic
     .clk          (clk),
     .rst          (rst),
     .enable       (lms_running && geared),
-    .sign         (sign),
+    .weight       (weight),
     .edge_residue (edge_residue),
     .bow_mean     (bow_mean),
     .step_shift   (bow_step),

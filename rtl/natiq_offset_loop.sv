@@ -10,7 +10,7 @@ module natiq_offset_loop
   input  logic                  rst,
   input  logic                  enable,
   input  logic                  slow,           // under the LMS loops
-  input  logic                  sign,
+  input  logic signed [5:0]     weight,         // sign less its expected part, sixteenths
   input  logic [TRIM_WIDTH-1:0] preset,
   input  logic                  load,
   output logic [TRIM_WIDTH-1:0] trim,           // changes on the falling edge
@@ -18,15 +18,15 @@ module natiq_offset_loop
 );
 
   // ---------------------------------------------------------------- sign count
-  // An up/down count of the sign moves the trim one step at +-limit and restarts.
-  // A higher trim delays the flop's reference side, so a high count raises it.
-  logic signed [7:0]     count;
-  logic signed [7:0]     tally;
-  logic signed [7:0]     limit;
+  // An up/down count of the weighted sign moves the trim one step at +-limit signs and
+  // restarts. A higher trim delays the flop's reference side, so a high count raises it.
+  logic signed [11:0]    count;
+  logic signed [11:0]    tally;
+  logic signed [11:0]    limit;
   logic [TRIM_WIDTH-1:0] trim_next;
 
-  assign tally = sign ? count + 8'sd1 : count - 8'sd1;
-  assign limit = slow ? 8'(OFFSET_SLOW) : 8'(OFFSET_FAST);
+  assign tally = count + 12'(weight);
+  assign limit = slow ? 12'(OFFSET_SLOW << WEIGHT_SHIFT) : 12'(OFFSET_FAST << WEIGHT_SHIFT);
 
   always_ff @(posedge clk) begin
     if (rst || load) begin

@@ -23,6 +23,11 @@ package natiq_pkg;
   localparam longint BOW_OFFSET   = 64'd3145728;      // MODULUS^2 / 12
   localparam longint STEP_LIMIT   = 64'd135 << 34;    // 15/16 LSB, largest step of the shaped error
   localparam longint ERROR_BOUND  = 64'd45 << 35;     // 5/8 LSB, running error
+  localparam int     EXPECT_SHIFT = 36;               // step to sixteenths of a sign, 36 a code LSB
+  localparam int     EXPECT_MIDDLE = 8;
+  localparam int     EXPECT_LOW   = 2;
+  localparam int     EXPECT_HIGH  = 14;
+  localparam int     WEIGHT_SHIFT = 3;                // a sign without a shaped step weighs 8, one step
 
   // ---------------------------------------------------------------- offset loop
   localparam int     TRIM_WIDTH   = 6;
@@ -41,9 +46,9 @@ package natiq_pkg;
   // ---------------------------------------------------------------- defaults
   localparam int     SETTLE_CYCLES = 1024;            // offset loop alone after lock
   localparam int     GAIN_SHIFT    = 6;               // mu of the gain loop, 2^-6
-  localparam int     BOW_SHIFT     = 15;              // mu of the bow loop, 576 * 2^-15
-  localparam int     GAIN_FINE_SHIFT = 9;             // gain step once the coarse updates are done
-  localparam int     BOW_FINE_SHIFT  = 15;
+  localparam int     BOW_SHIFT     = 14;              // mu of the bow loop, 576 * 2^-14
+  localparam int     GAIN_FINE_SHIFT = 10;            // gain step once the coarse updates are done
+  localparam int     BOW_FINE_SHIFT  = 14;
   localparam int     COARSE_UNITS    = 8;             // coarse updates in units of COARSE_UNIT
   localparam int     COARSE_UNIT     = 64;
 

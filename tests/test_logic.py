@@ -44,10 +44,13 @@ def vector_lines(records):
                    for sign, ratio, code, gain, _, trim, bow in records)
 
 
-def close_loop(logic, dtc, cycles, sign=0):
-    """Signs and trims of the model around a linear DTC, from the logic's present state."""
+def close_loop(logic, dtc, cycles, sign=0, weights=None):
+    """Signs and trims of the model around a linear DTC, from the logic's present state. The
+    weight that the logic gives each sign is added to weights where given."""
     signs, trims = [], []
     for _ in range(cycles):
+        if weights is not None:
+            weights.append(model.sign_weight(sign, logic.edge_expected))
         logic.rise(sign)
         _, sign = dtc.edge(logic.code, logic.ratio, logic.trim)
         signs.append(sign)
@@ -144,6 +147,51 @@ def test_a_step_beyond_the_limit_goes_the_other_way(fraction, error, code, left)
     assert (logic.code_next, logic.error) == (code, left * model.UNIT // 32)
 
 
+@pytest.mark.parametrize("ninths, expected", [
+    (0, 8),                             # no step, half a sign
+    (1, 12),                            # 1/9 LSB up
+    (-1, 4),
+    (2, 14),                            # 2/9 LSB and up are held at 14
+    (9, 14),
+    (-9, 2),
+])
+def test_expected_sign_follows_the_step(ninths, expected):
+    assert model.expected_sign(ninths * model.UNIT // 9) == expected
+
+
+def test_expected_sign_travels_with_its_edge():
+    # The step of each code reaches the loops two rising edges later, with its residue.
+    logic = model.LoopLogic(model.Settings(2402, model.gain_preset_word(75.8), lms_enable=False))
+    steps, residues = [], []
+    for _ in range(40):
+        previous = logic.error
+        logic.rise(0)
+        steps.append(logic.error - previous)
+        residues.append(logic.code_residue)
+        if len(steps) >= 3:
+            assert logic.edge_residue == residues[-2]
+            assert logic.edge_expected == model.expected_sign(steps[-2])
+        logic.fall()
+    assert len({model.expected_sign(step) for step in steps}) > 3
+
+
+def test_a_sign_against_its_step_moves_the_gain_most():
+    moves = {}
+    for sign in (0, 1):
+        for expected in (2, 14):
+            logic = model.LoopLogic(model.Settings(2402, 0x6F00, settle_cycles=0))
+            logic.edge_residue, logic.edge_expected = 1000, expected
+            start = logic.gain
+            logic.rise(sign)
+            moves[sign, expected] = logic.gain - start
+    step = model.visited(2402)[0] - 2000 << 15 >> model.GAIN_SHIFT
+    assert moves[1, 2] == 14 * step >> model.WEIGHT_SHIFT
+    assert moves[1, 14] == 2 * step >> model.WEIGHT_SHIFT
+    assert moves[0, 14] == -14 * step >> model.WEIGHT_SHIFT
+    assert moves[0, 2] == -2 * step >> model.WEIGHT_SHIFT
+    assert moves[1, 2] > moves[1, 14] > 0 > moves[0, 2] > moves[0, 14]
+
+
 def test_gain_step_has_the_sign_of_the_centred_residue():
     settings = model.Settings(2402, 0x6F00, step_shift=6, settle_cycles=0)
     logic = model.LoopLogic(settings)
@@ -219,15 +267,19 @@ def test_offset_loop_balances_a_one_sided_sign(channel, offset_ps, lsb_ps):
     signs, _ = close_loop(logic, dtc, 600)
     assert np.all(signs[-100:] == (offset_ps > 0))
 
+    # The trim balances each sign less the part that the code's step explains, within a tenth of
+    # a sign (1.6 sixteenths), not the bare signs.
     settings.offset_enable = True
-    signs, trims = close_loop(logic, dtc, 1000, signs[-1])
+    weights = []
+    signs, trims = close_loop(logic, dtc, 1000, signs[-1], weights)
     assert abs(trims[250] - (model.TRIM_MIDDLE + offset_ps)) <= 3
-    assert 0.4 <= signs[250:].mean() <= 0.6
+    assert abs(np.mean(weights[251:])) <= 1.6
 
 
 def test_offset_loop_slows_under_the_lms_loops():
+    # An integer channel and a whole preset send one code without a step, so every sign weighs 8.
     settle = 60
-    settings = model.Settings(2441, 0x6F00, settle_cycles=settle, lms_enable=False)
+    settings = model.Settings(2400, 0x6F00, settle_cycles=settle, lms_enable=False)
     logic = model.LoopLogic(settings)
     trims = []
     for _ in range(settle + 8 * model.OFFSET_SLOW):
@@ -522,10 +574,12 @@ def test_bow_waits_for_the_gain_gear():
 
     def step(sign):
         centred = logic.edge_residue - model.HALF_MODULUS
+        weight = model.sign_weight(sign, logic.edge_expected)
         before = logic.bow
         logic.rise(sign)
         logic.fall()
-        return logic.bow - before, centred * centred - bow_mean
+        regressor = centred * centred - bow_mean
+        return logic.bow - before, regressor * weight >> model.WEIGHT_SHIFT, regressor
 
     # a balanced window gears the gain, with the bow held throughout
     for cycle in range(window):
@@ -533,15 +587,15 @@ def test_bow_waits_for_the_gain_gear():
     assert logic.geared and not logic.bow_geared
 
     # one window at the bow's acquisition step, then its fine step
-    moved, regressor = step(1)
-    assert moved == regressor >> 13 and moved != 0
-    moved, regressor = step(0)
-    assert moved == -(regressor >> 13)
+    moved, weighted, regressor = step(1)
+    assert moved == weighted >> 13 and moved * regressor > 0
+    moved, weighted, regressor = step(0)
+    assert moved == weighted >> 13 and moved * regressor < 0
     for cycle in range(window - 2):
         step(cycle % 2)
     assert logic.bow_geared
-    moved, regressor = step(1)
-    assert moved == regressor >> 16 and moved != 0
+    moved, weighted, regressor = step(1)
+    assert moved == weighted >> 16 and moved * regressor > 0
 
     logic.rise(0, channel_load=True)
     assert not logic.geared and not logic.bow_geared
