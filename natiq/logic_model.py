@@ -36,9 +36,9 @@ STUCK_LIMIT = 4096
 
 SETTLE_CYCLES = 1024
 GAIN_SHIFT = 6
-BOW_SHIFT = 14
+BOW_SHIFT = 15
 GAIN_FINE_SHIFT = 10
-BOW_FINE_SHIFT = 14
+BOW_FINE_SHIFT = 15
 WEIGHT_SHIFT = 3                  # a sign without a shaped step weighs 8, one step
 COARSE_UNITS = 8
 COARSE_UNIT = 64
@@ -214,9 +214,11 @@ class LoopLogic:
         twice_mean, bow_mean = visited(channel, settings.fine)
         residue, edge_residue = self.residue, self.edge_residue
         # The shaped step of the code alone sets most signs, and its sign follows the residue
-        # wherever the ideal code's fraction drifts slowly across the channel. The offset, gain
-        # and bow loops therefore count only what the sign adds to the step's expected part.
+        # wherever the ideal code's fraction drifts slowly across the channel. The loops count
+        # only what the sign adds to the step's expected part once they are near balance. The
+        # offset loop alone and the coarse gain take the bare sign, which acquires faster.
         weight = sign_weight(sign, self.edge_expected)
+        plain = sign_weight(sign, EXPECT_MIDDLE)
         gain, bow = self.gain, self.bow
         running = self.lms_running(locked)
         settle_done = self.settle_done
@@ -280,7 +282,7 @@ class LoopLogic:
         if trim_load:
             self.count, self.trim_next = 0, settings.trim_preset
         elif locked and settings.offset_enable:
-            tally = self.count + weight
+            tally = self.count + (weight if settle_done else plain)
             limit = (OFFSET_SLOW if settle_done else OFFSET_FAST) << WEIGHT_SHIFT
             if tally >= limit:
                 self.count = 0
@@ -311,7 +313,7 @@ class LoopLogic:
                 self.gain = min(self.dividend, GAIN_LIMIT)
         elif running:
             offset = (twice_mean - 2 * edge_residue) << 15
-            delta = (offset * weight) >> (WEIGHT_SHIFT + gain_shift)
+            delta = (offset * (weight if geared else plain)) >> (WEIGHT_SHIFT + gain_shift)
             self.gain = clamp(gain + delta, 0, GAIN_LIMIT)
 
         # bow loop, from the gain's gear on

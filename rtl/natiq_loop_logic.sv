@@ -106,11 +106,16 @@ module natiq_loop_logic
 
   // ---------------------------------------------------------------- sign weight
   // The code's shaped step alone sets most signs, and where the ideal code's fraction drifts
-  // slowly across the channel its sign follows the residue. The offset, gain and bow loops
-  // therefore take the sign less the part that the step explains.
+  // slowly across the channel its sign follows the residue. Near balance the loops take the
+  // sign less the part that the step explains. The offset loop alone and the coarse gain
+  // take the bare sign, which acquires faster.
   logic signed [5:0] weight;
+  logic signed [5:0] plain;
+  logic signed [5:0] trim_weight;
+  logic signed [5:0] gain_weight;
 
-  assign weight = (sign ? 6'sd16 : 6'sd0) - signed'({1'b0, edge_expected});
+  assign weight      = (sign ? 6'sd16 : 6'sd0) - signed'({1'b0, edge_expected});
+  assign plain       = sign ? 6'sd8 : -6'sd8;
 
   // ---------------------------------------------------------------- LOCKED order
   // The offset loop runs alone for settle_cycles, then slowly under the gain and
@@ -127,6 +132,7 @@ module natiq_loop_logic
   end
 
   assign settle_done = (settled >= settle_cycles);
+  assign trim_weight = settle_done ? weight : plain;
   assign lms_running = locked && lms_enable && settle_done && sign_balanced && !integer_channel && !gain_busy;
 
   // ---------------------------------------------------------------- gear
@@ -174,7 +180,8 @@ module natiq_loop_logic
     end
   end
 
-  assign gain_step = geared ? gain_fine_shift : gain_shift;
+  assign gain_step   = geared ? gain_fine_shift : gain_shift;
+  assign gain_weight = geared ? weight : plain;
   assign bow_step  = bow_geared ? bow_fine_shift : bow_shift;
 
   natiq_sign_monitor sign_monitor (
@@ -191,7 +198,7 @@ module natiq_loop_logic
     .rst      (rst),
     .enable   (locked && offset_enable),
     .slow     (settle_done),
-    .weight   (weight),
+    .weight   (trim_weight),
     .preset   (trim_preset),
     .load     (trim_load),
     .trim     (trim),
@@ -202,7 +209,7 @@ module natiq_loop_logic
     .clk          (clk),
     .rst          (rst),
     .enable       (lms_running),
-    .weight       (weight),
+    .weight       (gain_weight),
     .edge_residue (edge_residue),
     .twice_mean   (twice_mean),
     .step_shift   (gain_step),

@@ -175,16 +175,23 @@ def test_expected_sign_travels_with_its_edge():
     assert len({model.expected_sign(step) for step in steps}) > 3
 
 
-def test_a_sign_against_its_step_moves_the_gain_most():
+@pytest.mark.parametrize("geared", [False, True])
+def test_a_sign_against_its_step_moves_the_geared_gain_most(geared):
+    # The coarse gain takes the bare sign, one step either way.
     moves = {}
     for sign in (0, 1):
         for expected in (2, 14):
             logic = model.LoopLogic(model.Settings(2402, 0x6F00, settle_cycles=0))
-            logic.edge_residue, logic.edge_expected = 1000, expected
+            logic.edge_residue, logic.edge_expected, logic.geared = 1000, expected, geared
             start = logic.gain
             logic.rise(sign)
             moves[sign, expected] = logic.gain - start
-    step = model.visited(2402)[0] - 2000 << 15 >> model.GAIN_SHIFT
+    shift = model.GAIN_FINE_SHIFT if geared else model.GAIN_SHIFT
+    step = model.visited(2402)[0] - 2000 << 15 >> shift
+    if not geared:
+        assert moves[1, 2] == moves[1, 14] == step > 0
+        assert moves[0, 2] == moves[0, 14] == -step
+        return
     assert moves[1, 2] == 14 * step >> model.WEIGHT_SHIFT
     assert moves[1, 14] == 2 * step >> model.WEIGHT_SHIFT
     assert moves[0, 14] == -14 * step >> model.WEIGHT_SHIFT
