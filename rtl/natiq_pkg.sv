@@ -47,7 +47,7 @@ package natiq_pkg;
   localparam int     SETTLE_CYCLES = 1024;            // offset loop alone after lock
   localparam int     GAIN_SHIFT    = 6;               // mu of the gain loop, 2^-6
   localparam int     BOW_SHIFT     = 15;              // mu of the bow loop, 576 * 2^-15
-  localparam int     GAIN_FINE_SHIFT = 10;            // gain step once the coarse updates are done
+  localparam int     GAIN_FINE_SHIFT = 11;            // gain step once the coarse updates are done
   localparam int     BOW_FINE_SHIFT  = 15;
   localparam int     COARSE_UNITS    = 8;             // coarse updates in units of COARSE_UNIT
   localparam int     COARSE_UNIT     = 64;
