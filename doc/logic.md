@@ -84,7 +84,7 @@ changes nothing.
 | 0x0A | TRIM | RW | 32 | [5:0] trim preset, a write loads the trim; reads [13:8] as the trim in use |
 | 0x0B | TABLE_SELECT | RW | 0 | [3:0] band, [5:4] field: 0 count at 1/3, 1 count at 2/3, 2 pump code |
 | 0x0C | TABLE_DATA | R | | the selected field of the band table |
-| 0x0D | GEAR | RW | 0x21E9 | [4:0] fine gain step shift (9), [9:5] fine bow step shift (15), [15:10] coarse window in units of 64 updates (8) |
+| 0x0D | GEAR | RW | 0x21EB | [4:0] fine gain step shift (11), [9:5] fine bow step shift (15), [15:10] coarse window in units of 64 updates (8) |
 
 The STATUS bits are listed below. The refused and lost bits hold until a 1 is written to them.
 
@@ -237,6 +237,14 @@ whenever the new error stays within 5/8 LSB. The error may then reach 5/8 instea
 next step goes the other way, and no step exceeds 1 LSB. The constants are STEP_LIMIT and
 ERROR_BOUND in natiq_pkg.
 
+The sampling flop sees each edge's step on top of the loop's own time error, so a step up makes
+a 1 likely and a step down a 0. Each code therefore also sets the share of its edge's sign that
+the step alone explains, in sixteenths of a sign: 8 at no step, 36 more for each LSB of step
+(the step shifted down by EXPECT_SHIFT = 36 bits), held within 2 and 14 (EXPECT_LOW and
+EXPECT_HIGH). The share travels with the edge's residue and reaches the loops as edge_expected.
+It is never 0 or 16, so that no sign is wholly expected and a noiseless pattern cannot freeze the
+loops wherever no sign contradicts its step.
+
 ### 6.3 LOCKED order
 
 
@@ -256,8 +264,9 @@ The loop's static offset (pump mismatch times the reset pulse, the detector's in
 the balance point of the sampling flop by up to about 25 ps, so the flop gives one sign until
 its trim takes the offset up. A higher trim delays the flop's reference side by about 1 ps a
 step. The offset loop keeps an up/down count of the sign and moves the trim one step up at +K
-and one step down at -K, restarting the count after each step. K is 4 while the loop runs alone,
-so a one-sided sign moves the trim by 1 ps every 4 cycles, and K is 64 under the LMS loops. Near
+and one step down at -K, restarting the count after each step. While the loop runs alone each
+sign counts 8 and K is 4 x 8, so a one-sided sign moves the trim by 1 ps every 4 cycles. Under
+the LMS loops each sign counts its weight w (section 6.5) and K is 64 x 8. Near
 balance the loop's own phase dither spans the flop's threshold and the sign is only partly
 one-sided: with the pump's charge gain in the plant, a constant 20 ps at the flop took 1024
 cycles to take up at K = 8 only as far as 18 of its 25 steps, and 24 to 26 steps at K = 4. The trim stops at 0 and 63. It changes on the falling edge, like the code,
@@ -274,11 +283,21 @@ gcd(s, M), whose mean is (M - d)/2 (47/96 of M at 2402 MHz) and whose mean of (a
 M^2/12 + d^2/6 (kept rounded down). d is 2^min(tz(s), 11), times 3 when 3 divides s, so both
 come from a small table.
 
-    G += (+1 if sign else -1) x (((M - d - 2a) << 15) >>> gain_shift)
-    H += (+1 if sign else -1) x (((a - M/2)^2 - M^2/12 - d^2/6) >>> bow_shift)
+    w  = 16 x sign - edge_expected
+    G += (w x ((M - d - 2a) << 15)) >>> (3 + gain_shift)
+    H += (w x ((a - M/2)^2 - M^2/12 - d^2/6)) >>> (3 + bow_shift)
 
-The first is g += mu sign (r - mean r) with r = (M - a)/M. The second is h += mu_h sign
+The first is g += mu w/8 (r - mean r) with r = (M - a)/M. The second is h += mu_h w/8
 ((r - 1/2)^2 - its mean) with mu_h = 576 x 2^-bow_shift, 0.0176 at the default bow_shift of 15.
+The weight w runs from -14 to 14, and a sign without a step weighs 8, one step. Until the gain
+has geared it takes the bare sign (w = +-8), which acquires a gain 10% off as fast as before.
+
+The weight removes a bias of the bare sign. Where g/48 comes within a few hundredths of a whole
+LSB at 2402 MHz, the fraction f of the exact delay drifts slowly along the residue, the step is f
+or f - 1 LSB, and the flop gives a 1 with a probability near 1 - f. The bare sign then follows
+the residue and drove the gain 0.7% low and the bow 2 LSB off (Fractional spur at 2402 MHz,
+section 2). Weighed against its step, a sign that the step explains moves the loops by 1/4 of a
+step at most, and one that contradicts it by up to 7/4.
 The preset is loaded on reset as G = preset x 3 << 19, and G is clipped to 0 and 128 x M x 2^16
 - 1. H is clipped to +-(2^23 - 1). Both loops hold their state at integer channels, because the
 residue carries no information there.
@@ -288,9 +307,10 @@ residue carries no information there.
 After the lone phase of the offset loop, a channel write or a gain load, the gain loop uses the
 STEPS shift in windows of coarse_cycles updates. Each gain update is tallied +1 when it raises g
 and -1 when it lowers it. A window whose net tally is under a quarter of its length moves the
-gain loop to the GEAR shift, which holds until the next restart. The fine gain step of 2^-9 keeps
-the gain's dither near 0.03 LSB, so the hop's 1 us mean frequency holds within 1 kHz in the
-noiseless model. A gain far off its target keeps one direction and the coarse step.
+gain loop to the GEAR shift, which holds until the next restart. The fine gain step of 2^-11,
+up to 7/4 of it for a sign against its step, keeps the gain's dither small enough that the hop's
+1 us mean frequency holds within 1 kHz in the noiseless model. A gain far off its target keeps
+one direction and the coarse step.
 
 The bow loop holds its register until the gain has geared. A gain still several percent off
 reads as a bow through the loop's lag on the residue sawtooth (0.16 to 1.5 LSB in the logic
@@ -321,8 +341,9 @@ The pipeline is shown below for rising edge k, where acc(k) is the accumulator a
 | rising k | accumulator | acc(k) |
 | rising k | ratio_next | N0 + carry(k) - 16 |
 | rising k | code_next, error | code from acc(k-1), the code of reference edge k + 1 |
-| rising k | gain, bow | update with the sign of edge k - 1 and acc(k-3) |
-| rising k | trim_next | offset loop count with the sign of edge k - 1 |
+| rising k | edge_expected | share of edge k - 1's sign that its step explains, from acc(k-3) |
+| rising k | gain, bow | update with the sign of edge k - 1, its share and acc(k-3) |
+| rising k | trim_next | offset loop count with the sign of edge k - 1 and its share |
 | falling k + 1/2 | ratio | ratio_next |
 | falling k + 1/2 | code | code_next |
 | falling k + 1/2 | trim | trim_next |
@@ -451,7 +472,10 @@ plain step of 1/2 LSB, 31/32 LSB up and down taken the other way, and a step kep
 error would leave 5/8 LSB. Over 2000 cycles at a fixed gain of 107.3 and 75.8 LSB at 2402 MHz,
 no step may exceed 15/16 LSB and the error must stay within 5/8 LSB and go beyond 1/2 LSB. The
 bow must hold through a balanced window of the gain, then step by its STEPS shift for one window
-and by its GEAR shift after it.
+and by its GEAR shift after it. The share of a sign that its step explains must be 8, 12, 4, 14
+and 2 for steps of 0, 1/9, -1/9, 2/9 and -1 LSB, must reach the loops with its edge's residue, and
+a geared gain must move by 14/8 of a step for a sign against its step and by 2/8 for one with it,
+in both directions, while the coarse gain moves one step either way.
 
 ### 9.2 Logic bench
 
@@ -507,6 +531,14 @@ fail: the six gain cases end 50 to 56% off with 34 to 44 LSB of residual, the of
 off, and the hop case ends 41% and 66% off right after its two hops. The bench counts them
 without a crash.
 
+With the weighted sign (section 6.5) the bench fails only the three cold_ff cases, whose Kvco x
+Icp check does not involve the LMS loops, in 5.0 CPU minutes. The six gain cases end -0.232% to
++0.382% off with 1.64 to 1.98 LSB of time error, the 20 ps case moves the trim 26 steps and ends
++0.12% off, and the hop case's gain is -0.27% off before and -0.26% and -0.39% right after its
+hops. With the fault patch rewritten for the weighted update, 11 of the 21 cases fail: the three
+cold_ff cases, the six gain cases 51 to 56% off, the offset case 51% off and the hop case 41%
+off right after the hop to 2480 MHz (run with the fine gain step at 2^-10).
+
 ### 9.3 Reset test
 
 natiq_reset_tb brings the logic into each of the eight states around a behavioural beat source
@@ -520,31 +552,31 @@ reached. The run of this landing gave 0 unknown bits from the power-up and every
 ### 9.4 Core pipeline results
 
 The pipeline cases start with g 10% low and no offset, use mu = 2^-6 for 4000 cycles and then
-2^-9. Their results with the limited step and the bow's wait are shown below, from the RTL in loop
-mode, with the results before them.
+2^-9. Their results with the weighted sign (section 6.5) are shown below, from the RTL in loop
+mode, with the residual before it.
 
 | LSB (ps) | Channel | Jitter (ps rms) | Offset (ps) | g error (%) | Residual (LSB p-p) | Before (LSB p-p) | Verdict |
 |---|---|---|---|---|---|---|---|
-| 3.75 | 2402 | 0 | 0 | -0.070 | 1.920 | 1.981 | pass |
-| 3.75 | 2402 | 0.3 | 0 | -0.061 | 1.922 | 1.978 | pass |
-| 3.75 | 2402 | 0.3 | 20 | -0.062 | 1.918 | 2.037 | pass |
-| 3.75 | 2441 | 0 | 0 | -0.067 | 1.938 | 1.977 | pass |
-| 3.75 | 2441 | 0.3 | 0 | -0.045 | 1.892 | 1.992 | pass |
-| 3.75 | 2441 | 0.3 | 20 | -0.045 | 1.892 | 1.992 | pass |
-| 3.75 | 2480 | 0 | 0 | -0.190 | 1.430 | 1.973 | pass |
-| 3.75 | 2480 | 0.3 | 0 | -0.162 | 1.428 | 1.563 | pass |
-| 3.75 | 2480 | 0.3 | 20 | -0.162 | 1.428 | 1.563 | pass |
-| 8.33 | 2402 | 0 | 0 | -0.510 | 1.865 | 2.068 | pass |
-| 8.33 | 2402 | 0.3 | 0 | -0.438 | 1.902 | 1.984 | pass |
-| 8.33 | 2441 | 0 | 0 | -0.122 | 1.971 | 1.975 | pass |
-| 8.33 | 2441 | 0.3 | 0 | -0.008 | 1.961 | 1.974 | pass |
-| 8.33 | 2480 | 0 | 0 | +0.630 | 1.357 | 1.365 | pass |
-| 8.33 | 2480 | 0.3 | 0 | +0.618 | 1.364 | 1.363 | pass |
+| 3.75 | 2402 | 0 | 0 | -0.055 | 1.912 | 1.920 | pass |
+| 3.75 | 2402 | 0.3 | 0 | -0.031 | 1.853 | 1.922 | pass |
+| 3.75 | 2402 | 0.3 | 20 | -0.031 | 1.853 | 1.918 | pass |
+| 3.75 | 2441 | 0 | 0 | -0.040 | 1.921 | 1.938 | pass |
+| 3.75 | 2441 | 0.3 | 0 | -0.050 | 1.877 | 1.892 | pass |
+| 3.75 | 2441 | 0.3 | 20 | -0.050 | 1.877 | 1.892 | pass |
+| 3.75 | 2480 | 0 | 0 | -0.459 | 1.453 | 1.430 | pass |
+| 3.75 | 2480 | 0.3 | 0 | -0.183 | 1.450 | 1.428 | pass |
+| 3.75 | 2480 | 0.3 | 20 | -0.183 | 1.450 | 1.428 | pass |
+| 8.33 | 2402 | 0 | 0 | -0.359 | 1.873 | 1.865 | pass |
+| 8.33 | 2402 | 0.3 | 0 | -0.375 | 1.873 | 1.902 | pass |
+| 8.33 | 2441 | 0 | 0 | -0.082 | 1.927 | 1.971 | pass |
+| 8.33 | 2441 | 0.3 | 0 | -0.066 | 1.922 | 1.961 | pass |
+| 8.33 | 2480 | 0 | 0 | +0.370 | 1.374 | 1.357 | pass |
+| 8.33 | 2480 | 0.3 | 0 | +0.432 | 1.375 | 1.364 | pass |
 
-The two cases that were listed misses before (2.037 and 2.068 LSB) now pass, and no case is
-listed. The gain at 8.33 ps and 2402 MHz still ends 0.5% low (Gain loop bias at a coarse DTC LSB,
-section 2), and at 8.33 ps and 2441 MHz the residual keeps only 0.03 LSB of margin, because the
-bow ends 0.47 LSB off in the noiseless sign-LMS's dead zone.
+No case is listed as a miss. The gain at 8.33 ps and 2402 MHz now ends 0.36% low instead of
+0.5% (Gain loop bias at a coarse DTC LSB, section 2). At 3.75 ps and 2480 MHz without noise it
+ends 0.46% low, in the dead zone that the six residues leave without noise (same note, section
+2). At 8.33 ps and 2441 MHz the residual keeps 0.07 LSB of margin.
 With the code one reference cycle late, every pipeline case fails by more than 100 LSB. With the
 LMS paired with the residue of the edge before or after, 2441 and 2480 MHz fail with g 4 to 23%
 off, while 2402 MHz passes because its residue moves by only 1/48 a cycle.

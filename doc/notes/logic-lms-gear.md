@@ -43,3 +43,9 @@ window at its STEPS shift and goes on at its GEAR shift (Residual of the gain ca
 section 4). With this and the limited step of the DTC code, the model bench at tt gave a noiseless
 hop of 19.7 us (19.9 us before) with a floor of 0.33 kHz (0.30 kHz), and 1.00 kHz with the DTC's
 jitter (1.02 kHz).
+
+The loops now weigh each sign against the step of its code once the gain has geared, and the
+fine gain step is 2^-11, up to 7/4 of it for a sign against its step (Fractional spur at 2402
+MHz, section 3). On the model bench's block tables with the extracted DTC the noiseless hop took
+28.3, 28.5 and 33.0 us at tt, ss and ff, with floors of 0.44, 0.45 and 0.18 kHz (model). The
+hop time moves by tens of us with small changes of the tables (same note, section 5).
