@@ -298,6 +298,7 @@ or f - 1 LSB, and the flop gives a 1 with a probability near 1 - f. The bare sig
 the residue and drove the gain 0.7% low and the bow 2 LSB off (Fractional spur at 2402 MHz,
 section 2). Weighed against its step, a sign that the step explains moves the loops by 1/4 of a
 step at most, and one that contradicts it by up to 7/4.
+
 The preset is loaded on reset as G = preset x 3 << 19, and G is clipped to 0 and 128 x M x 2^16
 - 1. H is clipped to +-(2^23 - 1). Both loops hold their state at integer channels, because the
 residue carries no information there.
