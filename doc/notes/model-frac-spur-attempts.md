@@ -98,9 +98,12 @@ jitter (1.53, 1.71 and 0.88 kHz before).
 
 ## 5. Status
 
-Attempt 3 is kept. The bandwidth, phase margin and jitter rows do not depend on the three loops,
-because CAL's pump table is taken before LOCKED. The model bench at tt and ss on the extracted
-DTC gave 0.826 to 1.121 MHz and 55.5 deg, and 0.697 to 1.218 MHz and 51.2 deg (attempt 2).
+Attempt 3 is kept. The model bench on the extracted DTC (python3 -m natiq.benches.loop
+--model-only) gave frac_spur_dbc -49.85 dBc and a hop of 28.3 us at tt, and -49.44 dBc and 33.0
+us at ff, the bench tables' figures. The bandwidth, phase margin and jitter rows do not depend on
+the three loops, because CAL's pump table is taken before LOCKED. The same runs gave 0.826 to
+1.121 MHz and 55.5 deg at tt and 0.774 to 1.098 MHz and 56.8 deg at ff, and the run of attempt 2
+at ss gave 0.697 to 1.218 MHz and 51.2 deg.
 
 The hop row is not robust. Its 1 us mean error sits within a few tenths of a kHz of its 1 kHz
 before and after the change, and on the stored tables the kept attempt's hop at tt takes 103.7
