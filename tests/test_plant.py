@@ -229,16 +229,19 @@ def test_corner_tables_lock_a_fractional_channel(corner):
         frequency, slope = table.frequency(band, vctrl)
         vctrl -= (frequency - channel * 1e6) / slope
     plant = em.Plant(table, vctrl=vctrl, band=band)
-    errors = []
+    errors, frequencies = [], []
     for cycle in range(3000):
         logic.rise(0)
         result = plant.cycle(band, logic.ratio, logic.code, 16, 0, 32, restart=cycle == 2)
         errors.append(result.error)
+        frequencies.append(result.frequency)
         logic.fall()
     tail = np.array(errors[-480:])
     assert np.ptp(tail) < 2.5 * lsb
     assert abs(np.mean(tail)) < 30e-12
-    assert result.frequency == pytest.approx(channel * 1e6, rel=2e-6)
+    # the cycle's own frequency ripples by about 12 ppm peak to peak with the pump's pulses, so
+    # the lock is judged on the mean over the tail
+    assert np.mean(frequencies[-480:]) == pytest.approx(channel * 1e6, rel=2e-6)
 
 
 # ---------------------------------------------------------------------------
