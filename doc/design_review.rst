@@ -240,6 +240,35 @@ Status column come from the runs that it names.
        cold starts (design product) and offset case.
      - bandwidth 0.70 to 1.22 MHz and 51.2 degrees at ss; the cold starts at ff find Kvco x Icp
        up to 1.161 of the design product, over the case's 15% (listed)
+   * - R11
+     - With the drawn DTC in the loop, the offset loop took the flop trim to 56 at ss and to its
+       top code 63 at ff: the loop settles with the divider 12 to 15 ps behind the DTC output,
+       while the trim was centred on a flop balanced at zero lag.
+     - serious
+     - 16 units held on at the far end of the out path's trim bank and 16 off units on the div
+       path, in the schematic and the layout, put the middle trim 12 ps (ff) to 25.5 ps (ss)
+       behind the output edge (doc/notes/layout-trim-centre.md).
+     - Loop bench ``final_trim`` and ``sign_high_share`` on the extracted DTC, DTC bench
+       ``flop_offset_ps``, ``trim_low_ps`` and ``trim_high_ps``.
+     - trim 47 at ff with a sign share of 0.44 (settling run, extracted DTC, outside CI)
+   * - R12
+     - Magic's extraction of the DTC (631 fingers, 328 MIM units with two internal nodes each)
+       cost 800 to 860 s of CPU a corner in the dtc bench, against about 110 s on the schematic,
+       and the loop and model benches simulate the DTC too.
+     - serious
+     - The extraction is merged into one instance a device (natiq/netlist.py, make dtc-netlist),
+       which both configurations simulate; the wiring capacitors stay as extracted.
+     - tests/test_netlist.py; signoff's LVS of the merged netlist; DTC bench figures on both.
+     - the same figures to the printed digits at tt in 128 s of CPU
+   * - R13
+     - The logic computes the DTC code's error feedback (a 36 x 13 bit gain product and a 52-bit
+       sum), the LMS updates and the calibration arithmetic in one 96 MHz cycle. Through the
+       stock flow it is 17669 cells and misses the period by 42.55 ns at the slow corner.
+     - serious
+     - none yet: the arithmetic needs a pipeline that keeps the outputs equal cycle for cycle
+       with the golden model.
+     - make flow (flow/run.sh) and the flow bench, outside CI.
+     - open (logic_route, logic_setup and logic_hold listed)
    * - 13
      - The beat count folds below 2208 MHz with the divider at 23.
      - serious
