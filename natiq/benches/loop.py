@@ -309,6 +309,9 @@ def core_deck(plan, cycles, name, reference=True):
 .include "{kit.CIRCUITS / 'divider.spice'}"
 * KLU gives the same edges within 0.1 ps in 0.6 of the time on this deck
 .option {plan.get("method", CORE_METHODS[0])}
+* A 1 TOhm shunt on every node gives the varactors' inner nodes a DC path; without it the
+* operating point at ff with the drawn DTC found a singular matrix and failed at every step limit
+.option rshunt=1e12
 .param fref={REFERENCE} step={CORE_STEP}
 
 * ---------------------------------------------------------------- supply and reference

@@ -20,14 +20,16 @@ bias: pump, CML and VCO tail references
 ## 1. Results
 
 The figures below are the worst over the corners tt (1.8 V, 27 C), ss (1.71 V, 85 C, passives high)
-and ff (1.89 V, -40 C, passives low). Every block figure comes from the schematic with junction areas,
-and with wire loads estimated in the benches where a net is long, through the command benches in
-`natiq/benches/`, run by `signoff run signoff/natiq.toml` in a clean-clone CI run on 2026-12-20. The
-model figures come from the edge model and the linear loop model fed with the same runs' block
-characterisation, the pump's measured charge transfer included (its gain near aligned edges is
-1.36 to 1.59 times its DC current), and the jitter is an estimate from .noise and simulated sensitivities, because
-ngspice has no periodic noise analysis. The DTC is drawn (doc/dtc_layout.png, written by
-layout/png.py) and passes DRC and LVS in signoff/dtc.toml, but no figure below is extracted yet.
+and ff (1.89 V, -40 C, passives low), from a clean-clone CI run of `signoff run` on both
+configurations. Every block figure comes from the schematic with junction areas, and with wire
+loads estimated in the benches where a net is long, except the DTC and its sampling flop, which
+are drawn (doc/dtc_layout.png, written by layout/png.py) and simulated from Magic's extraction in
+every bench that holds them: the dtc bench, the loop bench's settling and core runs and the model
+bench's characterisation. The model figures come from the edge model and the linear loop model fed
+with the same runs' block characterisation, the pump's measured charge transfer included, and the
+jitter is an estimate from .noise and simulated sensitivities, because ngspice has no periodic
+noise analysis. The datasheet (doc/datasheet.md, written by `make datasheet` from the run's report)
+gives every row at every corner.
 
 | Row | Limit | Figure | Corner | Run | Source |
 |---|---|---|---|---|---|
@@ -37,7 +39,7 @@ layout/png.py) and passes DRC and LVS in signoff/dtc.toml, but no figure below i
 | Quadrature error | at most 5 deg | 0.23 deg | ff | vco bench | schematic |
 | Quadrature error, five mismatch seeds (stretch) | at most 2 deg | 2.21 deg, missed | tt | vco bench | schematic |
 | Oscillator drift, 50 to 250 ns from rest (project row) | within 0.5 MHz | 0.28 MHz | tt, ff | vco bench | schematic |
-| DTC full scale | at least 418 ps | 479.7 ps | ff | dtc bench | schematic (the row asks for extracted) |
+| DTC full scale | at least 418 ps | 476.8 ps | ff | dtc bench, both configurations | extracted |
 | Reference spur | at most -40 dBc | -90.9 dBc | ff | pump bench | schematic |
 | Reference spur, ten mismatch seeds | at most -40 dBc | -90.7 dBc | tt | pump bench | schematic |
 | Pump gain at 5 ps over 100 ps | at least 0.8 | 1.12 | ss | pump bench | schematic |
@@ -46,19 +48,19 @@ layout/png.py) and passes DRC and LVS in signoff/dtc.toml, but no figure below i
 | Bandwidth, lowest, with CAL's codes | at least 0.6 MHz | 0.70 MHz | ss | model bench | model |
 | Bandwidth, highest, with CAL's codes | at most 1.5 MHz | 1.22 MHz | ss | model bench | model |
 | Phase margin, with CAL's codes, worst count and one code high | at least 50 deg | 51.2 deg | ss | model bench | model |
-| Hop 2402 to 2480 MHz, within 1 kHz | at most 40 us | 29.6 us | ss | model bench | model, noiseless |
-| Fractional spur at 2402 MHz | at most -40 dBc | -44.5 dBc | tt | model bench | model, schematic DTC curve |
-| Fractional spur (stretch) | at most -45 dBc | -44.5 dBc at tt, -44.6 at ss, missed (-46.1 at ff) | tt | model bench | model |
+| Hop 2402 to 2480 MHz, within 1 kHz | at most 40 us | 19.3 us at tt, 29.2 at ss, 29.5 at ff | ff | model bench | model, noiseless |
+| Fractional spur at 2402 MHz | at most -40 dBc | -48.9 dBc | tt | model bench | model, extracted DTC curve |
+| Fractional spur (stretch) | at most -45 dBc | -48.9 dBc at tt, -52.8 at ss, -50.0 at ff | tt | model bench | model, extracted DTC curve |
 | Jitter, 10 kHz to 10 MHz at 2441 MHz | at most 2.0 ps | 2.40 at tt, 1.84 at ss, 3.16 at ff (missed) | ff | model bench | model estimate |
-| Lock, mean frequency error, last 20 cycles | at most 10 ppm | 2.06 at tt, 1.06 at ss, 3.28 at ff | all | loop bench, settling run | schematic, fitted oscillator and divider |
-| Lock, largest divider-to-reference error | at most 25 ps | 9.1 at tt, 12.6 at ss, 8.6 at ff | all | loop bench, settling run | schematic, fitted oscillator and divider |
-| Share of high flop signs, last 64 cycles (project row) | 0.3 to 0.7 | 0.42 at tt, 0.36 at ss, 0.41 at ff | all | loop bench, settling run | schematic |
+| Lock, mean frequency error, last 20 cycles | at most 10 ppm | 1.70 at tt, 5.01 at ss, 3.85 at ff | all | loop bench, settling run | schematic, extracted DTC, fitted oscillator and divider |
+| Lock, largest divider-to-reference error | at most 25 ps | 11.1 at tt, 26.0 at ss (missed), 15.3 at ff | ss | loop bench, settling run | schematic, extracted DTC, fitted oscillator and divider |
+| Share of high flop signs, last 64 cycles (project row) | 0.3 to 0.7 | 0.44 at tt, 0.45 at ss, 0.44 at ff (trim 25, 37, 47) | all | loop bench, settling run | schematic, extracted DTC |
 | Wrong divider periods, whole core | 0 | 0 | all | loop bench, core run | schematic |
 | Correction after a 20 ps step, whole core | +1 | +1 (-5.98 to -8.40 fC a cycle) | all | loop bench, core run | schematic |
 | Power, buffers and loads included | at most 60 mW | 29.8 mW | tt | loop bench, core run | schematic |
 | Model against the loop runs | at most 20% | settling run 10.2% at tt, 10.7% at ss, 6.9% at ff; core run 26.6% at tt, 108.6% at ss (missed), 14.9% at ff | ss | loop bench | model against schematic |
-| Logic bench, reset test | 0, 0 | 3 failed cases of 21 (missed, Kvco x Icp at ff), 0 | | logic bench | RTL around the model |
-| Flow | no violation, no negative slack | not built | | | |
+| Logic bench, reset test | 0, 0 | 3 failed cases of 21 (missed, Kvco x Icp at ff), 0 | | logic bench | RTL around the model, extracted DTC tables |
+| Logic through the stock flow | no violation, no negative slack | setup -42.55 ns at slow, -6.50 at fast; routing unfinished (missed) | slow | make flow, outside CI | globally routed, estimated wiring |
 
 Rows that are not built or not met stand in `signoff/pending` with their figure or reason.
 
@@ -81,9 +83,27 @@ of that run.
 ## 2. Sign-off
 
 natiq needs the `signoff` command, which judges the benches against the specification's corners
-and rows (`signoff run signoff/natiq.toml`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed stands in `signoff/pending`, which lists every row, cell,
-bench and planted fault not met or not built yet, with its figure or reason.
+and rows. Two configurations are signed off: signoff/dtc.toml holds the drawn DTC (DRC in Magic
+and KLayout, LVS, and the dtc bench on the extracted netlist), and signoff/natiq.toml the whole
+synthesizer (every block bench, the loop and model benches and the logic bench). Only a last line
+of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`, which lists every row, cell, bench and planted fault not met or not built yet,
+with its figure or reason.
+
+The release check (`make release`, `signoff run --release` on both configurations) repeats every
+bench, so it runs outside CI. What stands between natiq and a release is the list in
+`signoff/pending` together with the one stretch row still missed:
+
+| Open item | Figure | Reason, record |
+|---|---|---|
+| jitter | 2.40 ps at tt, 3.16 ps at ff (model) | the QVCO tail mirror's flicker; three attempts in doc/notes/jitter-attempts.md |
+| model agreement, core run | see the table above | residual oscillator drift in the core run; doc/notes/model-agreement-attempts.md |
+| logic bench | 3 of 21 cases | Kvco x Icp at ff up to 1.158 of the design product, over the case's 15% |
+| LMS sign fault | not judged | the logic bench fails without it |
+| logic through the stock flow | setup -42.55 ns at slow, routing unfinished | the arithmetic needs a pipeline (doc/logic.md section 10) |
+| hop with the DTC's jitter | 1.14 kHz at tt, 1.71 kHz at ss | the DTC's edge noise through the loop |
+| quadrature error with mismatch (stretch) | 2.21 deg at tt, five seeds | lag resistors, varactors and LO buffers; three attempts in doc/notes/qvco-quadrature-mismatch.md |
+| CI CPU time | see section 1 | over the 150-minute aim |
 
 ## 3. Getting started
 
@@ -106,9 +126,12 @@ The make targets are listed below.
 | `make logic` | the cocotb bench of the whole logic around the edge model, and the Icarus reset test |
 | `make rtl` | compiles the loop logic and its co-simulation wrapper with Icarus |
 | `make test` | unit tests of the measurements, the model and the logic |
-| `make check` | RTL, unit tests and `signoff run signoff/natiq.toml` |
-| `make dtc` | draws the DTC and its sampling flop in Magic (layout/dtc.tcl) into build/dtc/; `signoff run signoff/dtc.toml` checks it |
-| `make datasheet` | not built yet, and fails with a message |
+| `make check` | RTL, unit tests, the DTC's layout and netlist, and `signoff run` on signoff/dtc.toml and signoff/natiq.toml |
+| `make dtc` | draws the DTC and its sampling flop in Magic (layout/dtc.tcl) into build/dtc/ |
+| `make dtc-netlist` | Magic's extraction of the drawn DTC (`signoff extract`), merged into one instance a device (natiq/netlist.py) |
+| `make flow` | the logic through the stock OpenROAD flow on sky130hd (flow/run.sh), read by `python3 -m natiq.benches.flow` |
+| `make datasheet` | doc/datasheet.md and its plots from the last sign-off report |
+| `make release` | the release check of both configurations |
 
 ## 4. Files
 
@@ -120,6 +143,8 @@ The repository is laid out as shown below.
 | `natiq/benches/` | the command benches (`vco`, `dtc`, `pump`, `divider`, `loop` and its `model` part, `jitter`, `logic`) |
 | `natiq/` | measurements, the kit header, the linear loop model, the edge-by-edge model and the logic's golden model |
 | `rtl/` | the logic in SystemVerilog (sequencer, calibration, search, LMS loops, registers), its d_cosim wrapper and testbenches |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table, the logic datasheet and design notes |
+| `layout/` | the DTC's layout script for Magic and its picture |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and timing script for the logic |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `doc/` | the datasheet, the design review table, the logic datasheet and design notes |
 | `tests/` | unit tests, with project-written inputs in `tests/cases/` |
