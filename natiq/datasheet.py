@@ -527,7 +527,7 @@ class Plotter:
         for axis, (corner, (path, columns)) in zip(axes[0], data.items()):
             cycle = column(columns, "cycle", path)
             axis.plot(cycle, column(columns, "run_ps", path), color="tab:blue", linewidth=1.0,
-                      label="settling run (schematic)")
+                      label="settling run")
             axis.plot(cycle, column(columns, "model_ps", path), color="tab:orange", linestyle="--", linewidth=1.0,
                       label="edge model")
             axis.plot(cycle, column(columns, "step_ps", path), color="0.6", linewidth=0.7, label="reference step")

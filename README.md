@@ -55,30 +55,31 @@ gives every row at every corner.
 | Lock, mean frequency error, last 20 cycles | at most 10 ppm | 1.70 at tt, 5.01 at ss, 3.85 at ff | all | loop bench, settling run | schematic, extracted DTC, fitted oscillator and divider |
 | Lock, largest divider-to-reference error | at most 25 ps | 11.1 at tt, 26.0 at ss (missed), 15.3 at ff | ss | loop bench, settling run | schematic, extracted DTC, fitted oscillator and divider |
 | Share of high flop signs, last 64 cycles (project row) | 0.3 to 0.7 | 0.44 at tt, 0.45 at ss, 0.44 at ff (trim 25, 37, 47) | all | loop bench, settling run | schematic, extracted DTC |
-| Wrong divider periods, whole core | 0 | 0 | all | loop bench, core run | schematic |
-| Correction after a 20 ps step, whole core | +1 | +1 (-5.98 to -8.40 fC a cycle) | all | loop bench, core run | schematic |
-| Power, buffers and loads included | at most 60 mW | 29.8 mW | tt | loop bench, core run | schematic |
-| Model against the loop runs | at most 20% | settling run 10.2% at tt, 10.7% at ss, 6.9% at ff; core run 26.6% at tt, 108.6% at ss (missed), 14.9% at ff | ss | loop bench | model against schematic |
+| Wrong divider periods, whole core | 0 | 0 | all | loop bench, core run | schematic, extracted DTC |
+| Correction after a 20 ps step, whole core | +1 | +1 (-5.32 to -7.92 fC a cycle) | all | loop bench, core run | schematic, extracted DTC |
+| Power, buffers and loads included | at most 60 mW | 30.0 mW (26.3 at ss, 33.5 at ff) | tt | loop bench, core run | schematic, extracted DTC |
+| Model against the loop runs | at most 20% | settling run 8.4% at tt, 6.4% at ss, 8.6% at ff; core run 31.5% at tt, 133.4% at ss, 28.9% at ff (missed) | ss | loop bench | model against schematic with the extracted DTC |
 | Logic bench, reset test | 0, 0 | 3 failed cases of 21 (missed, Kvco x Icp at ff), 0 | | logic bench | RTL around the model, extracted DTC tables |
 | Logic through the stock flow | no violation, no negative slack | setup -42.55 ns at slow, -6.50 at fast; routing unfinished (missed) | slow | make flow, outside CI | globally routed, estimated wiring |
 
 Rows that are not built or not met stand in `signoff/pending` with their figure or reason.
 
-The clean-clone CI run of this landing (`bash .ci/run`, 8 cores) took 44 minutes of wall time and
-164.7 CPU minutes, 156.6 of them in the benches, over the 150-minute aim. Each bench prints its own
-CPU time (`bench_cpu_s`), and the table below adds them up over the corners and mismatch samples
-of that run.
+The clean-clone CI run of this landing (`bash .ci/run`, 8 cores) took 64 minutes of wall time and
+239.9 CPU minutes, over the 150-minute aim. Each bench prints its own CPU time (`bench_cpu_s`),
+and the table below adds them up over the corners and mismatch samples of that run.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| vco | 3 corners, 5 mismatch samples | 15.7 |
-| dtc | 3 corners | 5.5 |
-| pump | 3 corners, 10 mismatch samples | 15.2 |
-| divider | 3 corners | 6.3 |
-| model (with the jitter estimate) | 3 corners | 29.7 |
-| loop (band choice, settling run, pump transfer, two core runs) | 3 corners | 79.4 |
-| logic | once | 4.8 |
-| faults (pump bench three times, logic bench once), unit tests, RTL | | about 8 |
+| vco | 3 corners, 5 mismatch samples | 18.9 |
+| dtc (natiq.toml) | 3 corners | 8.3 |
+| dtc (dtc.toml, with the schematic beside) | 3 corners | 14.1 |
+| pump | 3 corners, 10 mismatch samples | 17.6 |
+| divider | 3 corners | 8.5 |
+| model (with the jitter estimate) | 3 corners | 39.5 |
+| loop (band choice, settling run, pump transfer, two core runs) | 3 corners | 88.9 |
+| logic | once | 5.2 |
+| faults: the model bench again (DTC bits 5 and 6), the pump bench, the logic bench | | 36.5 |
+| unit tests, RTL, layout, DRC, LVS and the datasheet | | about 3 |
 
 ## 2. Sign-off
 
@@ -91,13 +92,14 @@ of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed st
 with its figure or reason.
 
 The release check (`make release`, `signoff run --release` on both configurations) repeats every
-bench, so it runs outside CI. What stands between natiq and a release is the list in
-`signoff/pending` together with the one stretch row still missed:
+bench, so it runs outside CI, and it was not run for this landing. What stands between natiq
+and a release is the list in `signoff/pending` together with the one stretch row still missed:
 
 | Open item | Figure | Reason, record |
 |---|---|---|
 | jitter | 2.40 ps at tt, 3.16 ps at ff (model) | the QVCO tail mirror's flicker; three attempts in doc/notes/jitter-attempts.md |
-| model agreement, core run | see the table above | residual oscillator drift in the core run; doc/notes/model-agreement-attempts.md |
+| model agreement, core run | 31.5% at tt, 133.4% at ss | residual oscillator drift in the core run; doc/notes/model-agreement-attempts.md |
+| lock phase at ss | 26.0 ps against 25 | the drawn DTC's slower output edge; doc/notes/loop-lock-phase-drawn-dtc.md |
 | logic bench | 3 of 21 cases | Kvco x Icp at ff up to 1.158 of the design product, over the case's 15% |
 | LMS sign fault | not judged | the logic bench fails without it |
 | logic through the stock flow | setup -42.55 ns at slow, routing unfinished | the arithmetic needs a pipeline (doc/logic.md section 10) |

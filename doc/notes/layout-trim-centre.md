@@ -33,8 +33,9 @@ plus and minus 30 ps around the output edge, and the trim sweeps cover -50 to 0 
 
 | Corner | Final trim before | Final trim after | Sign share after |
 |---|---|---|---|
-| ss | 56 | see below | |
+| tt | not run | 25 | 0.44 |
+| ss | 56 | 37 | 0.45 |
 | ff | 63 (top) | 47 | 0.44 |
 
-Both runs are the loop bench's settling run at 2441 MHz on the extracted DTC, run outside CI
-before the landing's clean-clone run.
+The runs before the change are the loop bench's settling run at 2441 MHz on the extracted DTC,
+run outside CI; the runs after it come from the clean-clone CI run of the landing.

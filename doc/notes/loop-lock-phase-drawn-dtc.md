@@ -1,0 +1,26 @@
+# Loop bench: lock phase at ss with the drawn DTC
+
+## 1. Failure
+
+With the drawn DTC, the settling run at ss ends with its largest divider-to-reference error
+over the last 20 cycles at 26.0 ps, over the 25 ps of lock_phase. The divider lags the DTC
+output by 16.6 ps on average over the last 64 cycles, with 4.2 ps rms about that. The same
+run with the DTC's schematic lags by 3.7 ps on average and reaches 12.3 ps at most.
+
+## 2. Cause
+
+The drawn DTC's output edge is twice as slow: 69 to 72 ps from 20 to 80% of the supply at ss
+in the settling run, against 37 to 38 ps for the schematic and 40 ps for the divider's edge.
+Extraction puts 12.3 fF of wiring on out, the route from the last output inverter to the
+sampling flop's buffer, which the output inverter (2 and 4 um) was not sized for. The phase
+detector's reference flop then fires later than its divider flop for the same crossing, and
+the loop settles with the divider that much later. A settling run at ss with the schematic
+DTC and 12.3 fF added on out lags by 14.9 ps on average (20.4 ps at most), which accounts for
+most of the difference. All three runs were made outside CI with the landing's code.
+
+## 3. Fix
+
+Not made yet. The output inverter must drive the wire with an edge near the divider's, for
+example at twice its width with its driver scaled to match, in the schematic and the layout
+alike, followed by the dtc and loop benches at every corner. The row stands in
+signoff/pending until then.
