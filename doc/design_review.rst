@@ -250,7 +250,8 @@ Status column come from the runs that it names.
        behind the output edge (doc/notes/layout-trim-centre.md).
      - Loop bench ``final_trim`` and ``sign_high_share`` on the extracted DTC, DTC bench
        ``flop_offset_ps``, ``trim_low_ps`` and ``trim_high_ps``.
-     - trim 47 at ff with a sign share of 0.44 (settling run, extracted DTC, outside CI)
+     - trim 25, 37 and 47 at tt, ss and ff with sign shares of 0.44, 0.45 and 0.44 (clean-clone
+       CI run)
    * - R12
      - Magic's extraction of the DTC (631 fingers, 328 MIM units with two internal nodes each)
        cost 800 to 860 s of CPU a corner in the dtc bench, against about 110 s on the schematic,
@@ -269,6 +270,15 @@ Status column come from the runs that it names.
        with the golden model.
      - make flow (flow/run.sh) and the flow bench, outside CI.
      - open (logic_route, logic_setup and logic_hold listed)
+   * - R14
+     - With the drawn DTC the settling run at ss settles with the divider 16.6 ps behind on
+       average (3.7 ps with the schematic DTC), and lock_phase reaches 26.0 ps against 25.
+     - serious
+     - none yet: the output inverter drives 12.3 fF of extracted wiring on out with an edge twice
+       the schematic's, so the detector's reference flop fires late; it is to be resized in the
+       schematic and the layout (doc/notes/loop-lock-phase-drawn-dtc.md).
+     - Loop bench ``phase_error_ps`` (row lock_phase) at every corner.
+     - open (listed)
    * - 13
      - The beat count folds below 2208 MHz with the divider at 23.
      - serious
