@@ -20,7 +20,8 @@ most of the difference. All three runs were made outside CI with the landing's c
 
 ## 3. Fix
 
-Not made yet. The output inverter must drive the wire with an edge near the divider's, for
-example at twice its width with its driver scaled to match, in the schematic and the layout
-alike, followed by the dtc and loop benches at every corner. The row stands in
-signoff/pending until then.
+Not landed yet. A settling run at ss with the schematic DTC, 12.3 fF on out, and the last two
+output inverters at twice their width (xout2 1.68 and 3.36 um, xout3 4 and 8 um) lags by 4.2 ps
+on average and reaches 16.2 ps at most, against 14.9 and 20.4 ps at the present widths (run
+outside CI). The widths must change in the schematic and in the layout script alike, followed by
+the dtc and loop benches at every corner. The row stands in signoff/pending until then.
