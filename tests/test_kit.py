@@ -88,3 +88,37 @@ def test_garbled_seed_fails(monkeypatch, text):
     monkeypatch.setenv("SIGNOFF_SEED", text)
     with pytest.raises(SystemExit):
         kit.seed()
+
+
+# ---------------------------------------------------------------- the DTC's netlist
+EXTRACTED_DTC = """\
+* dtc, extracted by the project
+.subckt dtc vdd vss in out
+Cw0 in vss 1e-15
+.ends dtc
+"""
+
+
+def test_extracted_dtc_is_named_and_swapped_for_its_schematic(tmp_path, monkeypatch):
+    given = tmp_path / "netlist.spice"
+    given.write_text(".subckt ref_buffer a b\n.ends ref_buffer\n" + EXTRACTED_DTC)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+    assert kit.dtc_source() == "extracted"
+    assert kit.netlist_path(tmp_path, ["ref_buffer", "dtc"]) == given
+    with kit.dtc_schematic():
+        text = kit.netlist_path(tmp_path, ["ref_buffer", "dtc"]).read_text()
+    assert "Cw0" not in text and "xdrive_n" in text and ".subckt ref_buffer" in text
+    assert kit.netlist_path(tmp_path, ["ref_buffer", "dtc"]) == given
+
+
+def test_schematic_dtc_is_named_schematic(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert kit.dtc_source() == "schematic"
+
+
+def test_netlist_without_one_dtc_fails(tmp_path, monkeypatch):
+    given = tmp_path / "netlist.spice"
+    given.write_text(".subckt ref_buffer a b\n.ends ref_buffer\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+    with pytest.raises(SystemExit), kit.dtc_schematic():
+        kit.netlist_path(tmp_path, ["ref_buffer", "dtc"])
