@@ -71,10 +71,13 @@ datasheet: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
+# The two configurations run side by side; the drawn DTC's log follows the synthesizer's
 signoff: rtl dtc
 	$(MAKE) dtc-netlist
-	signoff run signoff/dtc.toml
-	signoff run signoff/natiq.toml
+	signoff run signoff/dtc.toml > build/signoff_dtc.log 2>&1 & drawn=$$!; \
+	signoff run signoff/natiq.toml; synthesizer=$$?; \
+	wait $$drawn; drawn=$$?; cat build/signoff_dtc.log; \
+	test $$synthesizer -eq 0 && test $$drawn -eq 0
 
 check: rtl test signoff
 

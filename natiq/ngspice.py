@@ -3,7 +3,11 @@
 # ---------------------------------------------------------------------------
 import os
 import re
+import signal
 import subprocess
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -39,17 +43,70 @@ def simulate(folder, name, body, cells, timeout=1800):
     # one thread a run, and the start-up file beside the deck
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice ran over {timeout} s") from error
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0 or FATAL.search(text):
+    code, seconds = _run(["ngspice", "-b", deck.name], folder, environment, log, timeout)
+    _record(folder, name, seconds)
+    if code is None:
+        raise SimulationError(f"{name}: ngspice ran over {timeout} s")
+    text = log.read_text(errors="replace")
+    if code != 0 or FATAL.search(text):
         found = FATAL.search(text)
-        raise SimulationError(f"{name}: ngspice failed ({found[0] if found else 'exit ' + str(done.returncode)}); see {log}")
+        raise SimulationError(f"{name}: ngspice failed ({found[0] if found else 'exit ' + str(code)}); see {log}")
     return text
+
+
+def _run(argv, folder, environment, log, timeout):
+    """Exit code (None after a time-out) and CPU seconds of one process, its output in log. The CPU
+    comes from the process's own rusage, so runs side by side are told apart."""
+    with open(log, "w") as stream:
+        process = subprocess.Popen(argv, cwd=folder, env=environment, stdin=subprocess.DEVNULL, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+        expired = threading.Event()
+
+        def stop():
+            expired.set()
+            process.send_signal(signal.SIGKILL)
+
+        timer = threading.Timer(timeout, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return (None if expired.is_set() else process.returncode), usage.ru_utime + usage.ru_stime
+
+
+# ---------------------------------------------------------------- CPU by run
+_ledger = []
+_ledger_lock = threading.Lock()
+
+
+def _record(folder, name, seconds):
+    with _ledger_lock:
+        _ledger.append((Path(folder).resolve(), threading.get_ident(), seconds))
+
+
+def cpu_under(folder):
+    """CPU seconds of the ngspice runs made so far in folder and below it."""
+    top = Path(folder).resolve()
+    with _ledger_lock:
+        return sum(seconds for place, _, seconds in _ledger if place == top or top in place.parents)
+
+
+def cpu_of_thread():
+    """CPU seconds of the ngspice runs made so far by the calling thread."""
+    me = threading.get_ident()
+    with _ledger_lock:
+        return sum(seconds for _, thread, seconds in _ledger if thread == me)
+
+
+def side_by_side(*jobs):
+    """Runs each job, a (function, argument, ...) tuple, in a thread of its own and returns their
+    results in order. Each ngspice run is a process with one thread, so the jobs' runs share the
+    machine's cores. Every job ends before the first error is raised."""
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        futures = [pool.submit(function, *arguments) for function, *arguments in jobs]
+    return [future.result() for future in futures]
 
 
 def measures(text):
@@ -91,9 +148,14 @@ def emit(name, value, unit=""):
     print(f"{name} = {value:.6g}" + (f"  $ {unit}" if unit else ""), flush=True)
 
 
+_started = time.monotonic()
+
+
 def emit_cpu():
-    """The bench's CPU time, its own and its simulators', as the last figure it prints."""
+    """The bench's wall time since this module was loaded, and its CPU time, its own and its
+    simulators', as the last figures it prints."""
     import resource
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    emit("bench_wall_s", time.monotonic() - _started, "s")
     emit("bench_cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime, "s")

@@ -1,6 +1,9 @@
 # ---------------------------------------------------------------------------
 # tests/test_ngspice.py  data tables from ngspice runs
 # ---------------------------------------------------------------------------
+import os
+import time
+
 import numpy as np
 import pytest
 
@@ -28,3 +31,67 @@ def test_falling_or_garbled_times_fail():
         ngspice.distinct_times([[0.0, 1.0]])
     with pytest.raises(ngspice.SimulationError):
         ngspice.distinct_times([0.0, 1.0, 2.0])
+
+
+# ---------------------------------------------------------------- runs side by side
+def test_jobs_side_by_side_return_in_order():
+    finished = []
+
+    def job(value, delay):
+        time.sleep(delay)
+        finished.append(value)
+        return value * 2
+
+    assert ngspice.side_by_side((job, 1, 0.2), (job, 2, 0.0)) == [2, 4]
+    assert finished == [2, 1]
+
+
+def test_an_error_comes_after_every_job_has_ended():
+    finished = []
+
+    def fails():
+        raise ngspice.SimulationError("first")
+
+    def slow():
+        time.sleep(0.2)
+        finished.append(True)
+
+    with pytest.raises(ngspice.SimulationError, match="first"):
+        ngspice.side_by_side((fails,), (slow,))
+    assert finished == [True]
+
+
+def test_process_cpu_and_exit_code(tmp_path):
+    busy = ["python3", "-c", "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"]
+    code, seconds = ngspice._run(busy, tmp_path, dict(os.environ), tmp_path / "busy.log", 30)
+    assert code == 0
+    assert 0.28 < seconds < 0.55
+    code, seconds = ngspice._run(["python3", "-c", "import time; time.sleep(0.5)"], tmp_path, dict(os.environ),
+                                 tmp_path / "idle.log", 30)
+    assert code == 0 and seconds < 0.2
+    code, _ = ngspice._run(["python3", "-c", "print('out'); raise SystemExit(3)"], tmp_path, dict(os.environ),
+                           tmp_path / "fails.log", 30)
+    assert code == 3
+    assert (tmp_path / "fails.log").read_text().strip() == "out"
+
+
+def test_a_run_past_its_time_is_stopped(tmp_path):
+    started = time.monotonic()
+    code, _ = ngspice._run(["sleep", "30"], tmp_path, dict(os.environ), tmp_path / "sleep.log", 0.3)
+    assert code is None
+    assert time.monotonic() - started < 5
+
+
+def test_cpu_is_summed_by_folder_and_thread(tmp_path):
+    inner, other = tmp_path / "loop" / "core", tmp_path / "model"
+    ngspice._record(inner, "core", 2.0)
+    ngspice._record(tmp_path / "loop", "plan", 1.0)
+    ngspice._record(other, "bands", 4.0)
+    assert ngspice.cpu_under(tmp_path / "loop") == 3.0
+    assert ngspice.cpu_under(inner) == 2.0
+    assert ngspice.cpu_under(tmp_path / "elsewhere") == 0.0
+    before = ngspice.cpu_of_thread()
+    ngspice.side_by_side((ngspice._record, other, "kicks", 8.0))
+    assert ngspice.cpu_of_thread() == before
+    ngspice._record(other, "noise", 0.5)
+    assert ngspice.cpu_of_thread() == before + 0.5

@@ -6,8 +6,8 @@ import csv
 import math
 import os
 import re
-import resource
 import sys
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -235,6 +235,7 @@ OFFSETS = np.geomspace(1e3, REFERENCE / 2, 301)
 
 
 _EDGE_RUNS = {}
+_EDGE_LOCK = threading.Lock()
 
 
 def edge_noise(folder):
@@ -244,9 +245,11 @@ def edge_noise(folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     key = (folder, kit.corner_name(), os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
-    if key not in _EDGE_RUNS:
-        _EDGE_RUNS[key] = _edge_noise(folder)
-    return _EDGE_RUNS[key]
+    # a second caller waits for the first one's runs
+    with _EDGE_LOCK:
+        if key not in _EDGE_RUNS:
+            _EDGE_RUNS[key] = _edge_noise(folder)
+        return _EDGE_RUNS[key]
 
 
 def _edge_noise(folder):
@@ -884,8 +887,8 @@ CAVEAT = ("model estimate from .noise and simulated sensitivities: ngspice has n
 
 
 def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    """CPU of this thread's ngspice runs, since the model bench runs the estimate beside others."""
+    return ngspice.cpu_of_thread()
 
 
 def estimate(folder, channel=2441, oscillator=None, filter_values=None, pump_current=None):

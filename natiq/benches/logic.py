@@ -119,4 +119,6 @@ def main():
 
 
 if __name__ == "__main__":
+    import atexit
+    atexit.register(ngspice.emit_cpu)
     main()

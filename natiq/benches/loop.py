@@ -206,7 +206,6 @@ def _whole_cycles(time, phase):
 
 
 def settling_run(folder, plan, name="settling"):
-    started = cpu_seconds()
     deck = settling_deck(plan).replace("wrdata settling.txt", f"wrdata {name}.txt")
     ngspice.simulate(folder, name, deck, SETTLING_CELLS, timeout=5400)
     table = ngspice.read_table(folder / f"{name}.txt", 13)
@@ -232,7 +231,7 @@ def settling_run(folder, plan, name="settling"):
         "vctrl": float(table[-1, 3]),
         "step_vctrl": float(np.interp(step_at, time, table[:, 3])),
         "step_time": step_at,
-        "cpu": cpu_seconds() - started,
+        "cpu": ngspice.cpu_under(folder),
         "table": table,
         "reference": reference,
         "divider": divider,
@@ -240,9 +239,10 @@ def settling_run(folder, plan, name="settling"):
 
 
 def tolerance_check(folder, plan):
-    """The settling run at its own tolerance and at a four times tighter one, and the difference of
-    their divider-to-reference errors cycle by cycle."""
-    runs = [settling_run(folder, plan), settling_run(folder, dict(plan, reltol=SETTLING_RELTOL / 4), "settling_tight")]
+    """The settling run at its own tolerance and at a four times tighter one, side by side, and the
+    difference of their divider-to-reference errors cycle by cycle."""
+    runs = ngspice.side_by_side((settling_run, *part(folder, "settling", plan)),
+                                (settling_run, *part(folder, "settling_tight", dict(plan, reltol=SETTLING_RELTOL / 4))))
     errors = [lock_measure.phase_errors(run["divider"], run["reference"], PERIOD)[1] for run in runs]
     count = min(error.size for error in errors)
     difference = (errors[0][:count] - errors[1][:count]) * 1e12
@@ -250,6 +250,13 @@ def tolerance_check(folder, plan):
     ngspice.emit("tolerance_max_ps", float(np.max(np.abs(difference))), "ps, settling run against reltol/4")
     for run, name in zip(runs, ("settling", "settling_tight")):
         ngspice.emit(f"{name}_cpu_s", run["cpu"], "s")
+
+
+def part(folder, name, plan):
+    """A run folder of its own below folder, and the plan pointed at it, for runs side by side."""
+    place = Path(folder) / name
+    place.mkdir(parents=True, exist_ok=True)
+    return place, dict(plan, folder=place)
 
 
 # ---------------------------------------------------------------------------
@@ -439,7 +446,6 @@ def _core_figures(folder, plan, cycles):
     curve's lock voltage, and vctrl is trimmed to the channel from it. The core run then times the
     reference from its own first divider edge (reference_offset) and delays it by CORE_STEP from cycle
     CORE_STEP_CYCLE on."""
-    started = cpu_seconds()
     supply = kit.vdd()
     target = plan["channel"] * 1e6
 
@@ -461,7 +467,7 @@ def _core_figures(folder, plan, cycles):
     # the step comes at a crest of the source, where the AC-coupled squarer sees no jump; at a zero
     # crossing a 20 ps step jumps the source by 4.8 mV, and the squarer's bias takes up part of it
     step_time = shift + (CORE_STEP_CYCLE + 0.75) * PERIOD
-    figures = {"cpu": cpu_seconds() - started, "core_frequency": frequency, "vctrl": trimmed["vctrl"],
+    figures = {"cpu": ngspice.cpu_under(folder), "core_frequency": frequency, "vctrl": trimmed["vctrl"],
                "method": plan.get("method", CORE_METHODS[0]),
                "frequency_error_ppm": (frequency / target - 1) * 1e6,
                "trimmed_error_ppm": (running_frequency(run, shift) / target - 1) * 1e6,
@@ -602,21 +608,26 @@ def core_gap(core, params):
     return lock_measure.gap_after_step(charges, run.pump_charge, step_cycle, step_cycle, params.icp_up * CORE_STEP)
 
 
-def model_gaps(folder, plan, settled, core):
-    from natiq.benches import model
+def model_inputs(folder, plan):
+    """The corner's fitted filter with the varactor load, the pump current at the plan's code and the
+    pump's measured transfer beyond its straight line at the lock voltage."""
+    from natiq import pump_measure
+    from natiq.benches import model, pump
     frequency, response = model.filter_response(folder)
     filter_values, _ = model.fitted_filter(frequency, response)
-    filter_values = filter_values.loaded(plan["varactor"])
     currents, _ = model.pump_currents(folder)
     icp = float(currents[int(plan["logic"]["icode"])])
-    # the pump's measured transfer, beyond its straight line, at the lock voltage
-    from natiq import pump_measure
-    from natiq.benches import pump
     offsets, charges = pump.transfer(folder, plan["vctrl"])
-    excess = pump_measure.excess_times(offsets, charges, icp, icp)
-    # both runs start from the held lock voltage, and the core's oscillator runs at its own trimmed frequency
-    settling = model_params(plan, filter_values, icp, icp, excess=excess)
-    whole = model_params(dict(plan, vctrl=core["vctrl"]), filter_values, icp, icp, core["core_frequency_trimmed"], excess)
+    return {"filter": filter_values.loaded(plan["varactor"]), "icp": icp,
+            "excess": pump_measure.excess_times(offsets, charges, icp, icp)}
+
+
+def model_gaps(folder, plan, settled, core, inputs):
+    """Both runs start from the held lock voltage, and the core's oscillator runs at its own trimmed
+    frequency."""
+    icp, excess = inputs["icp"], inputs["excess"]
+    settling = model_params(plan, inputs["filter"], icp, icp, excess=excess)
+    whole = model_params(dict(plan, vctrl=core["vctrl"]), inputs["filter"], icp, icp, core["core_frequency_trimmed"], excess)
     return {"settling": settling_gap(settled, settling, Path(folder) / "settling_model.csv"),
             "core": core_gap(core, whole)}
 
@@ -634,9 +645,11 @@ def start_phase(delays, gain, channel):
 def plan_for(folder, channel):
     from natiq.benches import dtc
     supply = kit.vdd()
-    band, oscillator = choose_band(folder, channel, supply)
+    bands = Path(folder) / "bands"
+    bands.mkdir(parents=True, exist_ok=True)
+    (band, oscillator), delays = ngspice.side_by_side((choose_band, bands, channel, supply), (dtc.curve, folder))
     curve = oscillator["curve"]
-    delays = np.asarray(dtc.curve(folder), dtype=float)
+    delays = np.asarray(delays, dtype=float)
     lsb = (delays[-1] - delays[0]) / (delays.size - 1)
     vco_period = 1 / (channel * 1e6)
     gain = vco_period / lsb
@@ -686,8 +699,13 @@ def main():
         if arguments.tolerance:
             tolerance_check(folder, plan)
             return
-        if not arguments.whole:
-            settled = settling_run(folder, plan)
+        if arguments.whole:
+            core = core_figures(*part(folder, "core", plan), 40)
+        else:
+            # the settling run, the core runs and the model's block runs side by side
+            settled, core, inputs = ngspice.side_by_side((settling_run, *part(folder, "settling", plan)),
+                                                         (core_figures, *part(folder, "core", plan), CORE_CYCLES),
+                                                         (model_inputs, *part(folder, "inputs", plan)))
             ngspice.emit("lock_ppm", settled["lock_ppm"], f"ppm, settling run, {kit.source_note()}")
             ngspice.emit("phase_error_ps", settled["phase_error_ps"], f"ps, settling run, {kit.source_note()}")
             ngspice.emit("sign_high_share", settled["sign_high"], f"of the last {SIGN_CYCLES} cycles, settling run, {kit.source_note()}")
@@ -695,7 +713,6 @@ def main():
             ngspice.emit("settling_cpu_s", settled["cpu"], "s")
             ngspice.emit("settling_cpu_ms_per_cycle", settled["cpu"] / SETTLING_CYCLES * 1e3,
                          "ms of CPU a reference cycle, settling run (the model's is model_cpu_us_per_cycle)")
-        core = core_figures(folder, plan, 40 if arguments.whole else CORE_CYCLES)
         ngspice.emit("count_errors", core["count_errors"], f"whole transistor core, {kit.source_note()}")
         ngspice.emit("counted_periods", core["periods"])
         ngspice.emit("correction_sign", core["correction_sign"], f"whole transistor core, {kit.source_note()}")
@@ -706,7 +723,7 @@ def main():
         ngspice.emit("core_trimmed_error_ppm", core["trimmed_error_ppm"], "ppm after the trim, before the reference starts")
         ngspice.emit("core_cpu_s", core["cpu"], f"s, {core['method']}")
         if not arguments.whole:
-            gap = model_gaps(folder, plan, settled, core)
+            gap = model_gaps(folder, plan, settled, core, inputs)
             ngspice.emit("settling_model_error_pct", gap["settling"] * 100, "%")
             ngspice.emit("core_model_error_pct", gap["core"] * 100, "%")
             ngspice.emit("model_error_pct", max(gap.values()) * 100, "%, model against schematic runs")

@@ -7,6 +7,7 @@ import csv
 import json
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -303,35 +304,59 @@ def tuning_table(oscillator):
     return tuning, (low - vco.RAMP_MARGIN, high + vco.RAMP_MARGIN)
 
 
-def corner_blocks(folder, jitter=True):
-    """The Blocks table of the present corner, from the block benches."""
+def block_runs(pool, folder):
+    """The block runs of the present corner, started side by side in pool, each in a folder of its own."""
     from natiq.benches import vco
     folder = Path(folder)
     supply = kit.vdd()
-    oscillator = vco.characterise(folder, BANDS, [vco.WINDOW[0], supply / 2, vco.WINDOW[1]], name="bands")
+
+    def place(name):
+        path = folder / name
+        path.mkdir(parents=True, exist_ok=True)
+        return path
+
+    def detector(path):
+        up, down = pump_table(path)
+        return up, down, detector_figures(path, up, down)
+
+    return {
+        "oscillator": pool.submit(vco.characterise, folder, BANDS, [vco.WINDOW[0], supply / 2, vco.WINDOW[1]], "bands"),
+        "filter": pool.submit(filter_response, place("filter")),
+        "detector": pool.submit(detector, place("detector")),
+        "dtc": pool.submit(dtc_figures, folder),
+        "preset": pool.submit(preset_figures, place("preset")),
+    }
+
+
+def blocks_of(runs, edge_jitter=None):
+    """The Blocks table from the block runs; edge_jitter None leaves the DTC's edge jitter out."""
+    oscillator = runs["oscillator"].result()
     tuning, span = tuning_table(oscillator)
-
-    frequency, response = filter_response(folder)
-    corner_filter, factors = fitted_filter(frequency, response)
+    corner_filter, factors = fitted_filter(*runs["filter"].result())
     varactor = oscillator["capacitance"]
-
-    up, down = pump_table(folder)
-    detector = detector_figures(folder, up, down)
-    delays, flop_offset, trim_step = dtc_figures(folder)
-    levels, taps = preset_figures(folder)
-    edge_jitter = dtc_jitter(folder) if jitter else 0.0
+    up, down, detector = runs["detector"].result()
+    delays, flop_offset, trim_step = runs["dtc"].result()
+    levels, taps = runs["preset"].result()
 
     blocks = edge_model.Blocks(
-        corner=kit.corner_name(), vdd=supply, tuning=tuning, tuning_span=span,
+        corner=kit.corner_name(), vdd=kit.vdd(), tuning=tuning, tuning_span=span,
         kvco=[oscillator["kvco"][band] for band in BANDS], filter=corner_filter.loaded(varactor),
         varactor=varactor, pump_up=up.tolist(), pump_down=down.tolist(),
         aligned_charge=detector["aligned_charge"], reset=detector["reset"], window=detector["window"],
         dtc_curve=delays.tolist(), flop_offset=flop_offset, trim_step=trim_step, preset_levels=levels,
-        preset_conductance=taps, dtc_jitter=edge_jitter, pump_excess=detector["excess"],
-        source=f"schematic benches at {kit.corner_name()}" + ("" if jitter else ", without the DTC edge jitter"))
+        preset_conductance=taps, dtc_jitter=edge_jitter or 0.0, pump_excess=detector["excess"],
+        source=f"schematic benches at {kit.corner_name()}" + ("" if edge_jitter else ", without the DTC edge jitter"))
     extra = {"resistor_factor": factors[0], "capacitor_factor": factors[1], "net_charge": detector["net_charge"],
              "oscillator": oscillator}
     return blocks, extra
+
+
+def corner_blocks(folder, jitter=True):
+    """The Blocks table of the present corner, from the block benches."""
+    with ThreadPoolExecutor(6) as pool:
+        runs = block_runs(pool, folder)
+        edge_jitter = pool.submit(dtc_jitter, folder) if jitter else None
+        return blocks_of(runs, edge_jitter.result() if jitter else None)
 
 
 def write_blocks(path, blocks, command, dtc_source="schematic"):
@@ -625,11 +650,28 @@ JITTER_CHANNEL = 2441
 
 def run(folder, channel, hop_channel):
     """Block characterisation and the model's rows. The rows fix the spur at 2402 MHz and the hop's
-    start there, so channel, the loop bench's own channel, is not used."""
+    start there, so channel, the loop bench's own channel, is not used. The block runs, the DTC's
+    edge noise and the jitter estimate's runs go side by side, and the model runs once the blocks are in."""
+    with ThreadPoolExecutor(8) as pool:
+        runs = block_runs(pool, folder)
+        edge_jitter = pool.submit(dtc_jitter, folder)
+        estimate = pool.submit(jitter_estimate, folder, runs)
+        model_rows(folder, hop_channel, *blocks_of(runs), edge_jitter, estimate)
+
+
+def jitter_estimate(folder, runs):
+    """Integrated jitter at JITTER_CHANNEL by source, from this corner's oscillator, filter and pump."""
+    from natiq.benches import jitter as jitter_bench
+    fitted, _ = fitted_filter(*runs["filter"].result(), lowest=LEAK_BAND)
+    up, down, _ = runs["detector"].result()
+    return jitter_bench.estimate(folder / "jitter", JITTER_CHANNEL, oscillator=runs["oscillator"].result(),
+                                 filter_values=fitted, pump_current=(np.asarray(up) + np.asarray(down)) / 2)
+
+
+def model_rows(folder, hop_channel, blocks, extra, edge_jitter, estimate):
     failures = []
-    blocks, extra = corner_blocks(folder, jitter=False)
     try:
-        noisy = replace(blocks, dtc_jitter=dtc_jitter(folder), source=f"schematic benches at {blocks.corner}")
+        noisy = replace(blocks, dtc_jitter=edge_jitter.result(), source=f"schematic benches at {blocks.corner}")
     except (ngspice.SimulationError, measure.MeasureError) as error:
         failures.append(f"DTC edge jitter: {error}")
         noisy = None
@@ -700,17 +742,13 @@ def run(folder, channel, hop_channel):
         write_spur_spectra(folder / "spur_spectrum.csv", results)
         cpu = np.mean([trace.cpu for _, trace in results.values()])
         ngspice.emit("model_cpu_us_per_cycle", cpu * 1e6, "us of CPU a reference cycle, golden logic and plant")
-    # integrated jitter at 2441 MHz by source, from this corner's oscillator, filter and pump
+    # integrated jitter at 2441 MHz by source
     try:
         from natiq.benches import jitter as jitter_bench
-        frequency, response = filter_response(folder)
-        fitted, _ = fitted_filter(frequency, response, lowest=LEAK_BAND)
-        current = (np.asarray(blocks.pump_up) + np.asarray(blocks.pump_down)) / 2
-        estimate = jitter_bench.estimate(folder / "jitter", JITTER_CHANNEL, oscillator=extra["oscillator"],
-                                         filter_values=fitted, pump_current=current)
-        for name, value, unit in jitter_bench.figure_lines(estimate):
+        result = estimate.result()
+        for name, value, unit in jitter_bench.figure_lines(result):
             ngspice.emit(name, value, unit)
-        jitter_bench.write_table(estimate, folder / "jitter" / "phase_noise.csv")
+        jitter_bench.write_table(result, folder / "jitter" / "phase_noise.csv")
     except (ngspice.SimulationError, measure.MeasureError) as error:
         failures.append(f"jitter: {error}")
     if failures:
