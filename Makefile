@@ -71,15 +71,22 @@ datasheet: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-# The two configurations run side by side; the drawn DTC's log follows the synthesizer's
+# The two configurations run side by side, and the drawn DTC's log follows the synthesizer's.
+# signoff starts runs in the order of the rows, which puts the loop bench, the longest, last:
+# -j 24 starts them all at once, and gives each fault eight of them.
 signoff: rtl dtc
 	$(MAKE) dtc-netlist
 	signoff run signoff/dtc.toml > build/signoff_dtc.log 2>&1 & drawn=$$!; \
-	signoff run signoff/natiq.toml; synthesizer=$$?; \
+	signoff run -j 24 signoff/natiq.toml; synthesizer=$$?; \
 	wait $$drawn; drawn=$$?; cat build/signoff_dtc.log; \
 	test $$synthesizer -eq 0 && test $$drawn -eq 0
 
-check: rtl test signoff
+# The unit tests run beside the sign-off runs, and their report follows them
+check: rtl $(STAMP)
+	$(PYTHON) -m pytest -q tests > build/tests.log 2>&1 & tests=$$!; \
+	$(MAKE) signoff; signed=$$?; \
+	wait $$tests; tested=$$?; cat build/tests.log; \
+	test $$tested -eq 0 && test $$signed -eq 0
 
 # The release bars over both configurations, a report of what still stands open; it repeats
 # every bench, so it runs outside CI

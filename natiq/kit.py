@@ -4,6 +4,7 @@
 import contextlib
 import os
 import re
+import threading
 import tomllib
 from pathlib import Path
 
@@ -133,25 +134,30 @@ def use_dtc_netlist(path):
     _cell_files["dtc"] = path
 
 
-_dtc_schematic = False
+# per thread, so that a bench can run the schematic beside the extraction
+_dtc_schematic = threading.local()
 
 
 @contextlib.contextmanager
 def dtc_schematic():
-    """Runs inside take the DTC's schematic even where the run's netlist holds its extraction."""
-    global _dtc_schematic
-    _dtc_schematic = True
+    """Runs of this thread inside take the DTC's schematic even where the run's netlist holds its
+    extraction."""
+    _dtc_schematic.on = True
     try:
         yield
     finally:
-        _dtc_schematic = False
+        _dtc_schematic.on = False
+
+
+def _on_dtc_schematic():
+    return getattr(_dtc_schematic, "on", False)
 
 
 def netlist_path(folder, cells):
     """The run's cell netlist: signoff's where it gives one, else the schematics of the named cells."""
     given = os.environ.get("SIGNOFF_NETLIST")
     path = Path(folder) / "cells.spice"
-    if given and not _dtc_schematic:
+    if given and not _on_dtc_schematic():
         return Path(given)
     if given:
         text, found = re.subn(r"(?ims)^\.subckt\s+dtc\b.*?^\.ends\b[^\n]*$",
@@ -160,7 +166,7 @@ def netlist_path(folder, cells):
             raise SystemExit(f"{given} holds {found} dtc subcircuits")
         path.write_text(text)
         return path
-    files = {} if _dtc_schematic else _cell_files
+    files = {} if _on_dtc_schematic() else _cell_files
     path.write_text("".join(files.get(cell, CIRCUITS / f"{cell}.spice").read_text() for cell in cells))
     return path
 

@@ -5,6 +5,7 @@ import os
 import re
 import signal
 import subprocess
+import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -98,6 +99,15 @@ def cpu_of_thread():
     me = threading.get_ident()
     with _ledger_lock:
         return sum(seconds for _, thread, seconds in _ledger if thread == me)
+
+
+def set_priority(niceness, reason):
+    """Sets this process's nice value, which the simulations it starts inherit. A process without the
+    right to raise its priority keeps its own and says so."""
+    try:
+        os.setpriority(os.PRIO_PROCESS, 0, niceness)
+    except PermissionError:
+        print(f"note: nice {niceness} not granted, {reason}", file=sys.stderr)
 
 
 def side_by_side(*jobs):

@@ -2,6 +2,7 @@
 # tests/test_kit.py  crossing headers against the kit's own sections
 # ---------------------------------------------------------------------------
 import os
+import threading
 from pathlib import Path
 
 import pytest
@@ -122,3 +123,32 @@ def test_netlist_without_one_dtc_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
     with pytest.raises(SystemExit), kit.dtc_schematic():
         kit.netlist_path(tmp_path, ["ref_buffer", "dtc"])
+
+
+def test_schematic_dtc_holds_in_its_own_thread_alone(tmp_path, monkeypatch):
+    given = tmp_path / "netlist.spice"
+    given.write_text(".subckt ref_buffer a b\n.ends ref_buffer\n" + EXTRACTED_DTC)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+    inside, outside = threading.Event(), threading.Event()
+    seen = {}
+
+    def schematic():
+        with kit.dtc_schematic():
+            inside.set()
+            outside.wait(5)
+            seen["schematic"] = kit.netlist_path(tmp_path / "s", ["ref_buffer", "dtc"]).read_text()
+
+    def extracted():
+        inside.wait(5)
+        seen["extracted"] = kit.netlist_path(tmp_path / "e", ["ref_buffer", "dtc"])
+        outside.set()
+
+    (tmp_path / "s").mkdir()
+    (tmp_path / "e").mkdir()
+    threads = [threading.Thread(target=schematic), threading.Thread(target=extracted)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert seen["extracted"] == given
+    assert "xdrive_n" in seen["schematic"] and "Cw0" not in seen["schematic"]

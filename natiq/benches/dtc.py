@@ -266,6 +266,11 @@ def figures_of(folder):
     }
 
 
+def schematic_figures(folder):
+    with kit.dtc_schematic():
+        return figures_of(folder)
+
+
 NOTES = {"trim_low_ps": "ps from the middle trim", "trim_high_ps": "ps from the middle trim"}
 BESIDE = ("range_ps", "lsb_ps", "inl_ps", "dnl_lsb", "delay0_ps", "flop_offset_ps", "trim_step_ps", "power_mw")
 
@@ -283,15 +288,15 @@ def main(argv=None):
     folder = ngspice.run_folder("dtc")
     source = kit.dtc_source()
     try:
-        delays, figures = figures_of(folder)
         beside = None
         if arguments.beside_schematic and source == "extracted":
             schematic = folder / "schematic"
             schematic.mkdir(exist_ok=True)
-            with kit.dtc_schematic():
-                _, beside = figures_of(schematic)
+            (delays, figures), (_, beside) = ngspice.side_by_side((figures_of, folder), (schematic_figures, schematic))
             netlist = kit.netlist_path(folder, CELLS).read_text()
             wiring = dtc_measure.node_wiring(netlist, "dtc", "x")
+        else:
+            delays, figures = figures_of(folder)
     except (ngspice.SimulationError, MeasureError) as error:
         print(f"dtc bench failed: {error}", file=sys.stderr)
         return 1

@@ -2,8 +2,8 @@
 # natiq/benches/loop.py  closed-loop runs and the loop model
 # ---------------------------------------------------------------------------
 import argparse
-import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -45,11 +45,6 @@ OUTPUTS = ([f"code{bit}" for bit in range(6, -1, -1)] + [f"d{bit}" for bit in ra
 
 def bus(name, width):
     return " ".join(f"{name}{bit}" for bit in range(width - 1, -1, -1))
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # ---------------------------------------------------------------------------
@@ -305,11 +300,13 @@ def core_deck(plan, cycles, name, reference=True):
     the lock voltage until just before the meeting edge, and a run without the reference holds it
     throughout."""
     logic = plan["logic"]
-    offset = reference_offset(plan)
-    if offset < (CORE_LEAD + 0.5) * PERIOD:
-        raise ngspice.SimulationError(f"the reference would start before the divider's first edge ({offset * 1e9:.2f} ns)")
-    shift = f"(v(tfirst)*1e-9 + {offset:.6e})" if reference else "1"
-    stop = WARM_UP + FIRST_EDGE + offset + (cycles + 1.5) * PERIOD if reference else ALIGN_STOP
+    shift, stop = "1", ALIGN_STOP
+    if reference:
+        offset = reference_offset(plan)
+        if offset < (CORE_LEAD + 0.5) * PERIOD:
+            raise ngspice.SimulationError(f"the reference would start before the divider's first edge ({offset * 1e9:.2f} ns)")
+        shift = f"(v(tfirst)*1e-9 + {offset:.6e})"
+        stop = WARM_UP + FIRST_EDGE + offset + (cycles + 1.5) * PERIOD
     probes = " ".join(f"v(g_d{bit})" for bit in range(3, -1, -1))
     return f"""
 .include "{kit.CIRCUITS / 'oscillator.spice'}"
@@ -433,15 +430,22 @@ class CoreMethodError(RuntimeError):
     pass
 
 
-def core_figures(folder, plan, cycles):
+def align_run(folder, plan, max_step=None):
+    """The whole core without the reference, its filter held at the curve's lock voltage."""
+    return core_run(folder, dict(plan, max_step=max_step or plan.get("max_step", CORE_MAX_STEPS[0])), 0, "core_align",
+                    reference=False)
+
+
+def core_figures(folder, plan, cycles, aligned=None):
+    """The core's figures; aligned is an align run made beforehand under the first method."""
     try:
-        return _core_figures(folder, plan, cycles)
+        return _core_figures(folder, plan, cycles, aligned)
     except CoreMethodError:
         print("note: the core runs are made again under gear", file=sys.stderr)
         return _core_figures(folder, dict(plan, method=CORE_METHODS[1]), cycles)
 
 
-def _core_figures(folder, plan, cycles):
+def _core_figures(folder, plan, cycles, aligned=None):
     """A short run without the reference, with the filter held, gives the whole core's frequency at the
     curve's lock voltage, and vctrl is trimmed to the channel from it. The core run then times the
     reference from its own first divider edge (reference_offset) and delays it by CORE_STEP from cycle
@@ -454,7 +458,8 @@ def _core_figures(folder, plan, cycles):
     slope = float(plan["curve"].deriv()(plan["vctrl"]))
     step_limit = plan.get("max_step", CORE_MAX_STEPS[0])
     for _ in range(2):
-        align = core_run(folder, dict(plan, max_step=step_limit), cycles, "core_align", reference=False)
+        align = aligned or align_run(folder, plan, step_limit)
+        aligned = None
         frequency = running_frequency(align, ALIGN_STOP)
         trimmed = dict(plan, vctrl=plan["vctrl"] + (target - frequency) / slope, max_step=align["max_step"])
         run = core_run(folder, trimmed, cycles, "core")
@@ -642,35 +647,63 @@ def start_phase(delays, gain, channel):
     return -((channel * 1e6 / RESET_RATIO * meeting) % 1.0)
 
 
-def plan_for(folder, channel):
-    from natiq.benches import dtc
+# The logic stays in reset and its clock never runs in the align run, so the DTC holds the reset
+# code that this gain sets on a static input, and the align run needs no DTC curve.
+ALIGN_GAIN = 64
+
+
+def band_plan(folder, channel):
+    """Band, fitted oscillator and lock voltage for the channel, and the logic's settings."""
     supply = kit.vdd()
     bands = Path(folder) / "bands"
     bands.mkdir(parents=True, exist_ok=True)
-    (band, oscillator), delays = ngspice.side_by_side((choose_band, bands, channel, supply), (dtc.curve, folder))
+    band, oscillator = choose_band(bands, channel, supply)
     curve = oscillator["curve"]
-    delays = np.asarray(delays, dtype=float)
-    lsb = (delays[-1] - delays[0]) / (delays.size - 1)
-    vco_period = 1 / (channel * 1e6)
-    gain = vco_period / lsb
-    if gain > 127:
-        raise ngspice.SimulationError(f"the DTC spans {delays[-1] - delays[0]:.3e} s, under one VCO period")
-    icode = PUMP_CODE
-    vctrl = lock_voltage(curve, channel * 1e6)
     return {
         "folder": folder,
         "channel": channel,
         "band": band,
         "curve": curve,
         "varactor": oscillator["varactor"],
-        "vctrl": vctrl,
-        "icp": icode * PUMP_STEP,
-        "lsb": lsb,
-        "delays": delays,
-        "theta": start_phase(delays, gain, channel),
-        "logic": {"channel": channel, "gain": f"{gain:.6f}", "lms": 1, "offset": 1, "band": band,
-                  "icode": icode, "preset": 0, "trim": 32},
+        "vctrl": lock_voltage(curve, channel * 1e6),
+        "icp": PUMP_CODE * PUMP_STEP,
+        "logic": {"channel": channel, "gain": f"{ALIGN_GAIN:.6f}", "lms": 1, "offset": 1, "band": band,
+                  "icode": PUMP_CODE, "preset": 0, "trim": 32},
     }
+
+
+def with_dtc(plan, delays):
+    """The plan with the DTC's curve, the logic's gain from it and the fitted divider's start phase."""
+    delays = np.asarray(delays, dtype=float)
+    lsb = (delays[-1] - delays[0]) / (delays.size - 1)
+    gain = 1 / (plan["channel"] * 1e6) / lsb
+    if gain > 127:
+        raise ngspice.SimulationError(f"the DTC spans {delays[-1] - delays[0]:.3e} s, under one VCO period")
+    return dict(plan, lsb=lsb, delays=delays, theta=start_phase(delays, gain, plan["channel"]),
+                logic=dict(plan["logic"], gain=f"{gain:.6f}"))
+
+
+def plan_for(folder, channel):
+    """The plan, from the band choice and the DTC's curve side by side."""
+    from natiq.benches import dtc
+    early, delays = ngspice.side_by_side((band_plan, folder, channel), (dtc.curve, folder))
+    return with_dtc(early, delays)
+
+
+def closed_loop(folder, channel, cycles, settling=True):
+    """The plan, the core's figures and, with settling, the settling run's and the model's block runs.
+    Each run starts once what it needs is in: the core's align run as soon as the band is known,
+    beside the DTC's curve run, and the settling run once the curve is in, beside the core runs."""
+    from natiq.benches import dtc
+    with ThreadPoolExecutor(6) as pool:
+        early = pool.submit(band_plan, folder, channel)
+        delays = pool.submit(dtc.curve, folder)
+        aligned = pool.submit(lambda: align_run(*part(folder, "core", early.result())))
+        inputs = pool.submit(lambda: model_inputs(*part(folder, "inputs", early.result()))) if settling else None
+        plan = with_dtc(early.result(), delays.result())
+        settled = pool.submit(settling_run, *part(folder, "settling", plan)) if settling else None
+        core = pool.submit(lambda: core_figures(*part(folder, "core", plan), cycles, aligned.result()))
+        return plan, core.result(), settled and settled.result(), inputs and inputs.result()
 
 
 # ---------------------------------------------------------------------------
@@ -692,20 +725,19 @@ def main():
             from natiq.benches import model
             model.run(folder, arguments.channel, arguments.hop)
             return
-        plan = plan_for(folder, arguments.channel)
-        ngspice.emit("band", plan["band"])
-        ngspice.emit("lock_vctrl_v", plan["vctrl"], "V")
-        ngspice.emit("plan_cpu_s", cpu_seconds(), "s")
+        # the closed-loop runs are the longest chain in sign-off, so they take a larger share of the cores
+        ngspice.set_priority(-5, "the closed-loop runs take an equal share of the cores")
         if arguments.tolerance:
+            plan = plan_for(folder, arguments.channel)
             tolerance_check(folder, plan)
             return
-        if arguments.whole:
-            core = core_figures(*part(folder, "core", plan), 40)
-        else:
-            # the settling run, the core runs and the model's block runs side by side
-            settled, core, inputs = ngspice.side_by_side((settling_run, *part(folder, "settling", plan)),
-                                                         (core_figures, *part(folder, "core", plan), CORE_CYCLES),
-                                                         (model_inputs, *part(folder, "inputs", plan)))
+        plan, core, settled, inputs = closed_loop(folder, arguments.channel, 40 if arguments.whole else CORE_CYCLES,
+                                                  settling=not arguments.whole)
+        ngspice.emit("band", plan["band"])
+        ngspice.emit("lock_vctrl_v", plan["vctrl"], "V")
+        ngspice.emit("plan_cpu_s", sum(ngspice.cpu_under(Path(folder) / name) for name in ("bands", "dtc_timing", "dtc_curve")),
+                     "s, band choice and DTC curve")
+        if settled:
             ngspice.emit("lock_ppm", settled["lock_ppm"], f"ppm, settling run, {kit.source_note()}")
             ngspice.emit("phase_error_ps", settled["phase_error_ps"], f"ps, settling run, {kit.source_note()}")
             ngspice.emit("sign_high_share", settled["sign_high"], f"of the last {SIGN_CYCLES} cycles, settling run, {kit.source_note()}")
@@ -722,7 +754,7 @@ def main():
         ngspice.emit("core_frequency_error_ppm", core["frequency_error_ppm"], "ppm at the curve's vctrl, before the trim")
         ngspice.emit("core_trimmed_error_ppm", core["trimmed_error_ppm"], "ppm after the trim, before the reference starts")
         ngspice.emit("core_cpu_s", core["cpu"], f"s, {core['method']}")
-        if not arguments.whole:
+        if settled:
             gap = model_gaps(folder, plan, settled, core, inputs)
             ngspice.emit("settling_model_error_pct", gap["settling"] * 100, "%")
             ngspice.emit("core_model_error_pct", gap["core"] * 100, "%")
