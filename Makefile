@@ -72,12 +72,12 @@ test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # The two configurations run side by side, and the drawn DTC's log follows the synthesizer's.
-# signoff starts runs in the order of the rows, which puts the loop bench, the longest, last:
-# -j 24 starts them all at once, and gives each fault eight of them.
+# signoff gives each fault's rerun the cores over the number of faults, so with -j 9 each of the
+# three reruns every corner of its bench at once.
 signoff: rtl dtc
 	$(MAKE) dtc-netlist
 	signoff run signoff/dtc.toml > build/signoff_dtc.log 2>&1 & drawn=$$!; \
-	signoff run -j 24 signoff/natiq.toml; synthesizer=$$?; \
+	signoff run -j 9 signoff/natiq.toml; synthesizer=$$?; \
 	wait $$drawn; drawn=$$?; cat build/signoff_dtc.log; \
 	test $$synthesizer -eq 0 && test $$drawn -eq 0
 

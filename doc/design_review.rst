@@ -305,3 +305,64 @@ Status column come from the runs that it names.
        flags a loop at a limit and a sign one-sided for 4096 cycles.
      - Logic bench cases where calibration cannot succeed, [[fault]] of the inverted LMS sign.
      - run (logic bench), fault entered
+
+3. Review of the plan after the third landing
+=============================================
+
+The plan as revised after the third landing was reviewed against that landing's measured
+figures. The table below holds its five findings. The figures in the Status column come from the
+runs that it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 24 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 17
+     - A tail-line filter at 100 kHz leaves the VCO at 1.2 to 1.4 ps at tt against its 1.0 ps
+       share, because the loop's zero sits at 178 kHz and the filter resistor adds its own noise.
+     - serious
+     - Tail line filtered near 10 kHz on 10 pF or more, its resistor counted in the VCO's share.
+     - Model bench ``jitter_vco_ps`` at tt, ss and ff with the line's resistor and plate in the
+       frozen QVCO cell.
+     - open (listed as jitter); the tail line is not built
+   * - 18
+     - A slow tail line is kicked by the tanks' start-up and by every band change, so the core
+       run and SEARCH's counts see a drifting oscillator.
+     - serious
+     - A settle switch across the line's resistor, closed in BIAS and after each band or preset
+       change, and held closed through the core run's warm-up.
+     - Loop bench printing the drift's share of the step's effect; the model's hop with the
+       line's recovery.
+     - open; not built
+   * - 19
+     - One wide adder a cycle misses 10.4 ns at the slow Liberty.
+     - serious
+     - About 10 bits of carry a one-cycle loop, the accumulator as an 11-bit field and a modulo-3
+       digit, sliced accumulators, registered inputs.
+     - Flow bench in CI with the worst path into each loop register; the golden model equal to
+       the RTL cycle for cycle.
+     - open (listed as logic_setup, logic_route, logic_hold)
+   * - 20
+     - A clean-clone CI run took 2 h 08 min and 465 CPU minutes on an 8-core host, past CI's
+       120 minutes, with the loop bench's runs one after another and the bit swap rerunning the
+       whole model bench at every corner.
+     - serious
+     - The loop and model benches run their independent simulations side by side, the loop's
+       chain at a larger share of the cores, the two configurations and the unit tests side by
+       side, and each fault's rerun gets three runs at once (doc/notes/ci-time.md).
+     - The clean-clone CI run, with each bench's and fault's CPU and wall time in README.
+     - CI_RUN_STATUS
+   * - 21
+     - CAL leaves the pump current out, so the bandwidth spreads 2.44 to 1 over the crossings and
+       three cold starts at ff miss the logic bench's 15%.
+     - serious
+     - CAL measures the loop gain with the pump in it and sets the pump code from it.
+     - Model bench at ss -40 C and ff 85 C with the golden logic's codes, logic bench cases with
+       the pump current 31% low and 45% high.
+     - open (listed as logic_bench); not built

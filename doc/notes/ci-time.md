@@ -32,12 +32,12 @@ and its faults.
 - The model bench starts its block runs (bands, detector, DTC, filter, preset), the DTC's edge
   noise and the jitter estimate together. The estimate waits only for the oscillator, filter
   and pump, and the edge model runs once the blocks are in.
-- `make check` runs signoff/natiq.toml with `-j 24`, so that every run starts at once and the
-  loop bench is not held back by the order of the rows, and the loop bench runs at nice -5, so
-  that its chain takes a larger share of the cores while the other benches fill what is left.
-  Each bench's time-out allows for the shared cores. signoff gives each fault's rerun the
-  cores over the number of faults, eight with -j 24, so the model bench's three corners of the
-  bit swap run at once (with the default of eight, two ran and then the third alone).
+- The loop bench runs at nice -5, so that its chain takes a larger share of the cores while the
+  other benches fill what is left.
+- signoff gives each fault's rerun the cores over the number of faults, so with its default of
+  eight the model bench's three corners of the bit swap ran two at once and then the third alone.
+  `make check` runs signoff/natiq.toml with `-j 9`, three for each fault. Each bench's time-out
+  allows for the shared cores.
 - The dtc bench runs the schematic beside the extraction in dtc.toml, the two configurations are
   signed off side by side, and the unit tests run beside them (Makefile `check`).
 - Each bench prints its wall time (`bench_wall_s`) beside its CPU time.
