@@ -357,7 +357,8 @@ runs that it names.
        chain at a larger share of the cores, the two configurations and the unit tests side by
        side, and each fault's rerun gets three runs at once (doc/notes/ci-time.md).
      - The clean-clone CI run, with each bench's and fault's CPU and wall time in README.
-     - CI_RUN_STATUS
+     - run, open: 93.4 minutes and 481 CPU minutes in a clean-clone run on this host, over
+       the 60-minute aim (listed as ci_time)
    * - 21
      - CAL leaves the pump current out, so the bandwidth spreads 2.44 to 1 over the crossings and
        three cold starts at ff miss the logic bench's 15%.

@@ -430,22 +430,15 @@ class CoreMethodError(RuntimeError):
     pass
 
 
-def align_run(folder, plan, max_step=None):
-    """The whole core without the reference, its filter held at the curve's lock voltage."""
-    return core_run(folder, dict(plan, max_step=max_step or plan.get("max_step", CORE_MAX_STEPS[0])), 0, "core_align",
-                    reference=False)
-
-
-def core_figures(folder, plan, cycles, aligned=None):
-    """The core's figures; aligned is an align run made beforehand under the first method."""
+def core_figures(folder, plan, cycles):
     try:
-        return _core_figures(folder, plan, cycles, aligned)
+        return _core_figures(folder, plan, cycles)
     except CoreMethodError:
         print("note: the core runs are made again under gear", file=sys.stderr)
         return _core_figures(folder, dict(plan, method=CORE_METHODS[1]), cycles)
 
 
-def _core_figures(folder, plan, cycles, aligned=None):
+def _core_figures(folder, plan, cycles):
     """A short run without the reference, with the filter held, gives the whole core's frequency at the
     curve's lock voltage, and vctrl is trimmed to the channel from it. The core run then times the
     reference from its own first divider edge (reference_offset) and delays it by CORE_STEP from cycle
@@ -458,8 +451,7 @@ def _core_figures(folder, plan, cycles, aligned=None):
     slope = float(plan["curve"].deriv()(plan["vctrl"]))
     step_limit = plan.get("max_step", CORE_MAX_STEPS[0])
     for _ in range(2):
-        align = aligned or align_run(folder, plan, step_limit)
-        aligned = None
+        align = core_run(folder, dict(plan, max_step=step_limit), cycles, "core_align", reference=False)
         frequency = running_frequency(align, ALIGN_STOP)
         trimmed = dict(plan, vctrl=plan["vctrl"] + (target - frequency) / slope, max_step=align["max_step"])
         run = core_run(folder, trimmed, cycles, "core")
@@ -647,11 +639,6 @@ def start_phase(delays, gain, channel):
     return -((channel * 1e6 / RESET_RATIO * meeting) % 1.0)
 
 
-# The logic stays in reset and its clock never runs in the align run, so the DTC holds the reset
-# code that this gain sets on a static input, and the align run needs no DTC curve.
-ALIGN_GAIN = 64
-
-
 def band_plan(folder, channel):
     """Band, fitted oscillator and lock voltage for the channel, and the logic's settings."""
     supply = kit.vdd()
@@ -667,8 +654,8 @@ def band_plan(folder, channel):
         "varactor": oscillator["varactor"],
         "vctrl": lock_voltage(curve, channel * 1e6),
         "icp": PUMP_CODE * PUMP_STEP,
-        "logic": {"channel": channel, "gain": f"{ALIGN_GAIN:.6f}", "lms": 1, "offset": 1, "band": band,
-                  "icode": PUMP_CODE, "preset": 0, "trim": 32},
+        "logic": {"channel": channel, "lms": 1, "offset": 1, "band": band, "icode": PUMP_CODE, "preset": 0,
+                  "trim": 32},
     }
 
 
@@ -679,8 +666,8 @@ def with_dtc(plan, delays):
     gain = 1 / (plan["channel"] * 1e6) / lsb
     if gain > 127:
         raise ngspice.SimulationError(f"the DTC spans {delays[-1] - delays[0]:.3e} s, under one VCO period")
-    return dict(plan, lsb=lsb, delays=delays, theta=start_phase(delays, gain, plan["channel"]),
-                logic=dict(plan["logic"], gain=f"{gain:.6f}"))
+    logic = {"channel": plan["channel"], "gain": f"{gain:.6f}", **plan["logic"]}
+    return dict(plan, lsb=lsb, delays=delays, theta=start_phase(delays, gain, plan["channel"]), logic=logic)
 
 
 def plan_for(folder, channel):
@@ -692,17 +679,16 @@ def plan_for(folder, channel):
 
 def closed_loop(folder, channel, cycles, settling=True):
     """The plan, the core's figures and, with settling, the settling run's and the model's block runs.
-    Each run starts once what it needs is in: the core's align run as soon as the band is known,
-    beside the DTC's curve run, and the settling run once the curve is in, beside the core runs."""
+    Each run starts once what it needs is in: the model's block runs as soon as the band is known,
+    and the settling run and the core runs side by side once the DTC's curve is in."""
     from natiq.benches import dtc
-    with ThreadPoolExecutor(6) as pool:
+    with ThreadPoolExecutor(5) as pool:
         early = pool.submit(band_plan, folder, channel)
         delays = pool.submit(dtc.curve, folder)
-        aligned = pool.submit(lambda: align_run(*part(folder, "core", early.result())))
         inputs = pool.submit(lambda: model_inputs(*part(folder, "inputs", early.result()))) if settling else None
         plan = with_dtc(early.result(), delays.result())
         settled = pool.submit(settling_run, *part(folder, "settling", plan)) if settling else None
-        core = pool.submit(lambda: core_figures(*part(folder, "core", plan), cycles, aligned.result()))
+        core = pool.submit(core_figures, *part(folder, "core", plan), cycles)
         return plan, core.result(), settled and settled.result(), inputs and inputs.result()
 
 

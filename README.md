@@ -64,22 +64,34 @@ gives every row at every corner.
 
 Rows that are not built or not met stand in `signoff/pending` with their figure or reason.
 
-The clean-clone CI run of this landing (`bash .ci/run`, 8 cores) took 64 minutes of wall time and
-239.9 CPU minutes, over the 150-minute aim. Each bench prints its own CPU time (`bench_cpu_s`),
-and the table below adds them up over the corners and mismatch samples of that run.
+CI's time is set by CPU. A clean-clone run of `.ci/run` on this project's 8-core host (whose CPU is
+about half as fast as that of the host where an earlier run took 64 minutes) took 93.4 minutes of
+wall time and 481 CPU minutes by its own `times`, with other simulations beside it from its 59th
+minute, against the aim of 60 minutes. The loop and model benches run their independent
+simulations side by side, the two configurations and the unit tests run side by side, and each
+fault reruns every corner of its bench at once (doc/notes/ci-time.md, which also gives what is
+left). Each bench prints its own wall and CPU time (`bench_wall_s`, `bench_cpu_s`), and the table
+below adds them up over the corners and mismatch samples of that run.
 
-| Bench | Runs | CPU minutes |
-|---|---|---|
-| vco | 3 corners, 5 mismatch samples | 18.9 |
-| dtc (natiq.toml) | 3 corners | 8.3 |
-| dtc (dtc.toml, with the schematic beside) | 3 corners | 14.1 |
-| pump | 3 corners, 10 mismatch samples | 17.6 |
-| divider | 3 corners | 8.5 |
-| model (with the jitter estimate) | 3 corners | 39.5 |
-| loop (band choice, settling run, pump transfer, two core runs) | 3 corners | 88.9 |
-| logic | once | 5.2 |
-| faults: the model bench again (DTC bits 5 and 6), the pump bench, the logic bench | | 36.5 |
-| unit tests, RTL, layout, DRC, LVS and the datasheet | | about 3 |
+| Bench | Runs | CPU minutes | Longest run, minutes |
+|---|---|---|---|
+| vco | 3 corners, 5 mismatch samples | 47.7 | 9.9 |
+| dtc (natiq.toml) | 3 corners | 20.5 | 11.0 |
+| dtc (dtc.toml, with the schematic beside) | 3 corners | 34.2 | 23.1 |
+| pump | 3 corners, 10 mismatch samples | 36.6 | 6.3 |
+| divider | 3 corners | 9.8 | 8.1 |
+| model (with the jitter estimate) | 3 corners | 56.6 | 13.5 |
+| loop (band choice, DTC curve, settling run, pump transfer, two core runs) | 3 corners | 165.1 | 41.8 |
+| logic | once | 8.7 | 11.7 |
+| fault: DTC bits 5 and 6, the model bench again | 3 corners | 86.3 | 15.9 |
+| fault: PFD reset shorted, the pump bench again | 3 corners | 10.4 | 11.3 |
+| fault: inverted LMS sign, the logic bench again | once | not printed | |
+
+The spec check of natiq.toml took 64.5 minutes and its faults 25.6, and dtc.toml ran beside them.
+The run was of an earlier commit of this landing. The later changes run the unit tests beside
+sign-off, give each fault three runs at once, raise the loop bench's priority and run the dtc
+bench's schematic beside its extraction, and no clean-clone run of the landed configuration
+finished in time to be recorded.
 
 ## 2. Sign-off
 
@@ -105,7 +117,7 @@ and a release is the list in `signoff/pending` together with the one stretch row
 | logic through the stock flow | setup -42.55 ns at slow, routing unfinished | the arithmetic needs a pipeline (doc/logic.md section 10) |
 | hop with the DTC's jitter | 1.14 kHz at tt, 1.71 kHz at ss | the DTC's edge noise through the loop |
 | quadrature error with mismatch (stretch) | 2.21 deg at tt, five seeds | lag resistors, varactors and LO buffers; three attempts in doc/notes/qvco-quadrature-mismatch.md |
-| CI CPU time | see section 1 | over the 150-minute aim |
+| CI time | 93.4 min, 481 CPU min (section 1) | over the 60-minute aim; bound by CPU, doc/notes/ci-time.md |
 
 ## 3. Getting started
 
@@ -128,7 +140,7 @@ The make targets are listed below.
 | `make logic` | the cocotb bench of the whole logic around the edge model, and the Icarus reset test |
 | `make rtl` | compiles the loop logic and its co-simulation wrapper with Icarus |
 | `make test` | unit tests of the measurements, the model and the logic |
-| `make check` | RTL, unit tests, the DTC's layout and netlist, and `signoff run` on signoff/dtc.toml and signoff/natiq.toml |
+| `make check` | RTL, the DTC's layout and netlist, then the unit tests beside `signoff run` on signoff/dtc.toml and signoff/natiq.toml |
 | `make dtc` | draws the DTC and its sampling flop in Magic (layout/dtc.tcl) into build/dtc/ |
 | `make dtc-netlist` | Magic's extraction of the drawn DTC (`signoff extract`), merged into one instance a device (natiq/netlist.py) |
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd (flow/run.sh), read by `python3 -m natiq.benches.flow` |

@@ -26,9 +26,8 @@ and its faults.
   with one thread, and every simulation's CPU time is taken from its own process
   (`ngspice.cpu_under`), so the CPU figures of runs side by side stay apart.
 - The loop bench starts each run once what it needs is in. The band choice and the DTC's curve
-  go side by side. The core's align run starts as soon as the band is known, because the logic
-  stays in reset and its clock never runs in that run, so the DTC's code there needs no curve.
-  The settling run starts once the curve is in, beside the core run and the model's block runs.
+  go side by side, the model's block runs (filter, pump table, pump transfer) start as soon as
+  the band is known, and the settling run and the core runs go side by side once the curve is in.
 - The model bench starts its block runs (bands, detector, DTC, filter, preset), the DTC's edge
   noise and the jitter estimate together. The estimate waits only for the oscillator, filter
   and pump, and the edge model runs once the blocks are in.
@@ -52,6 +51,13 @@ dtc.toml at ff gives the same figures in 346 s of wall time.
 
 ## 4. Attempts that were not kept
 
+- The core's align run started as soon as the band was known, with the logic's reset code from a
+  placeholder gain, since the logic stays in reset and its clock never runs in that run. At tt
+  every figure but one was equal to the printed digits (core_frequency_error_ppm 1781.92
+  against 1781.75). In the clean-clone run of that version the core runs at ss and ff then
+  stalled on the kit varactor's cosh overflow at every trap step limit and went to gear, which
+  the unchanged decks had not done, so the align run waits for the DTC's curve again and its
+  deck is the one that ran clean.
 - Several bands in one oscillator run, each after a band change at the end of the previous
   ramp, to share the 50 ns start. Ten nanoseconds after a change from band 7 to 8 the next ramp
   read up to 5.9 MHz high, and band 9 after a second change read 1.1 MHz high, falling to zero
@@ -64,3 +70,53 @@ dtc.toml at ff gives the same figures in 346 s of wall time.
   buffer, DTC, detector and logic left out, took 0.37 of the CPU time but read the core's
   frequency 335 ppm lower than the whole core at tt, so its trim would start the core run out of
   lock.
+
+## 5. Runs and what remains
+
+Two clean-clone runs were made on this session's 8-core host, whose CPU is about half as fast as
+that of the host of the 64-minute run (the model bench took 1229 s of CPU at tt against 790).
+
+| Run | Wall time | CPU by `times` | Result |
+|---|---|---|---|
+| side by side within the loop and model benches, the configurations side by side, eight runs at once | 93.4 min | 480.9 min | exit 0, natiq.toml SIGNOFF OPEN with the same misses, dtc.toml SIGNOFF PASS; other simulations ran beside it from its 59th minute |
+| as above, with the unit tests beside sign-off, nine runs at once, the loop at nice -5, the dtc bench's schematic beside and the early align run | stopped at 82 min | | the core runs at ss and ff went to gear (section 4) |
+
+The landed configuration is the second without the early align run, and no clean-clone run of it
+finished here. The first run's benches, by their own `bench_cpu_s` and `bench_wall_s`, are listed below.
+
+| Bench | Runs | CPU minutes | Longest run, minutes |
+|---|---|---|---|
+| vco | 8 | 47.7 | 9.9 |
+| dtc (natiq.toml) | 3 | 20.5 | 11.0 |
+| dtc (dtc.toml, schematic beside) | 3 | 34.2 | 23.1 |
+| pump | 13 | 36.6 | 6.3 |
+| divider | 3 | 9.8 | 8.1 |
+| model | 3 | 56.6 | 13.5 |
+| loop | 3 | 165.1 | 41.8 |
+| logic | 1 | 8.7 | 11.7 |
+| fault: DTC bits 5 and 6, model bench | 3 | 86.3 | 15.9 |
+| fault: PFD reset shorted, pump bench | 3 | 10.4 | 11.3 |
+
+The spec check took 64.5 minutes and the faults 25.6. The run is bound by CPU. Its 481 CPU
+minutes need 60 minutes on eight cores even with every core busy throughout, and three effects
+keep it from that.
+
+- The loop bench's runs start last, 18 minutes (first run) and 26 minutes (second run) into the
+  stage, because signoff starts them in the order of the rows, and the bench's longest chain at
+  tt then takes 38 to 42 minutes with most of the cores idle for its last 15. The whole-core run
+  takes 42 ms of CPU a time step (31 698 steps at tt for 1320 s), the align run 45 ms, the
+  settling run 14 ms (90 506 steps for 1241 s).
+- CPU time grows when more runs are under way than there are cores. The model bench took 1100
+  to 1180 s of CPU a corner in the first run's spec stage, 1726 s in its fault stage and 1700 to
+  1900 s in the second run, and the divider bench 190 to 204 s against 267 to 290 s. Running more
+  side by side therefore shortened the chains but did not shorten the run.
+- signoff's faults rerun their benches with the cores over the number of faults, two each at the
+  default of eight, so the model bench's third corner for the bit swap ran alone after the
+  other two (nine gives three each).
+
+The model bench's characterisation still takes about 17 CPU minutes a corner on this host
+(bands 380 s, DTC 305 s, detector 162 s, DTC edge noise 78 s, jitter estimate 215 s, edge model 60
+s), against the plan's 5. The larger cuts left are in the runs themselves: the whole core's cost a
+time step, an align run that keeps the detector and the DTC's load on the divider (the run
+without them read 335 ppm low), and the model bench's own bands and DTC curve, which repeat the
+vco and dtc benches' runs at every corner.
