@@ -56,11 +56,15 @@ def simulate(folder, name, body, cells, timeout=1800):
 
 
 def _run(argv, folder, environment, log, timeout):
-    """Exit code (None after a time-out) and CPU seconds of one process, its output in log. The CPU
-    comes from the process's own rusage, so runs side by side are told apart."""
-    with open(log, "w") as stream:
+    """Exit code (None after a time-out) and CPU seconds of one process, its output and then its
+    error stream in log. The CPU comes from the process's own rusage, so runs side by side are told
+    apart. The streams go to two files, because a buffered output stream and an unbuffered error
+    stream in one file can split each other's lines."""
+    log = Path(log)
+    errors = log.with_name(log.name + ".stderr")
+    with open(log, "w") as stream, open(errors, "w") as error_stream:
         process = subprocess.Popen(argv, cwd=folder, env=environment, stdin=subprocess.DEVNULL, stdout=stream,
-                                   stderr=subprocess.STDOUT)
+                                   stderr=error_stream)
         expired = threading.Event()
 
         def stop():
@@ -74,6 +78,9 @@ def _run(argv, folder, environment, log, timeout):
         finally:
             timer.cancel()
         process.returncode = os.waitstatus_to_exitcode(status)
+    with open(log, "a") as stream:
+        stream.write(errors.read_text(errors="replace"))
+    errors.unlink()
     return (None if expired.is_set() else process.returncode), usage.ru_utime + usage.ru_stime
 
 

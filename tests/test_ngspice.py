@@ -69,10 +69,11 @@ def test_process_cpu_and_exit_code(tmp_path):
     code, seconds = ngspice._run(["python3", "-c", "import time; time.sleep(0.5)"], tmp_path, dict(os.environ),
                                  tmp_path / "idle.log", 30)
     assert code == 0 and seconds < 0.2
-    code, _ = ngspice._run(["python3", "-c", "print('out'); raise SystemExit(3)"], tmp_path, dict(os.environ),
-                           tmp_path / "fails.log", 30)
+    both = "import sys\nprint('out a', end='', flush=True)\nprint('err', file=sys.stderr, flush=True)\nprint(' = 1')\nraise SystemExit(3)"
+    code, _ = ngspice._run(["python3", "-c", both], tmp_path, dict(os.environ), tmp_path / "fails.log", 30)
     assert code == 3
-    assert (tmp_path / "fails.log").read_text().strip() == "out"
+    assert (tmp_path / "fails.log").read_text() == "out a = 1\nerr\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["busy.log", "fails.log", "idle.log"]
 
 
 def test_a_run_past_its_time_is_stopped(tmp_path):
