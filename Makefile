@@ -72,12 +72,14 @@ test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # The two configurations run side by side, and the drawn DTC's log follows the synthesizer's.
-# signoff gives each fault's rerun the cores over the number of faults, so with -j 9 each of the
-# three reruns every corner of its bench at once.
+# With -j 24 sign-off starts all 19 bench runs at once, the loop bench's among them, and each of
+# the three faults reruns every corner of its bench at once (signoff gives a fault's rerun the
+# cores over the number of faults); the simulations themselves wait for a free core of the
+# machine (natiq/ngspice.py, CorePool), the loop bench's first, so no more run than there are cores.
 signoff: rtl dtc
 	$(MAKE) dtc-netlist
 	signoff run signoff/dtc.toml > build/signoff_dtc.log 2>&1 & drawn=$$!; \
-	signoff run -j 9 signoff/natiq.toml; synthesizer=$$?; \
+	signoff run -j 24 signoff/natiq.toml; synthesizer=$$?; \
 	wait $$drawn; drawn=$$?; cat build/signoff_dtc.log; \
 	test $$synthesizer -eq 0 && test $$drawn -eq 0
 

@@ -1,11 +1,15 @@
 # ---------------------------------------------------------------------------
 # natiq/ngspice.py  batch ngspice runs and their data files
 # ---------------------------------------------------------------------------
+import contextlib
+import fcntl
 import os
+import random
 import re
 import signal
 import subprocess
 import sys
+import tempfile
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -44,8 +48,11 @@ def simulate(folder, name, body, cells, timeout=1800):
     # one thread a run, and the start-up file beside the deck
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    code, seconds = _run(["ngspice", "-b", deck.name], folder, environment, log, timeout)
-    _record(folder, name, seconds)
+    waited = time.monotonic()
+    with CORES.take(_first):
+        waited = time.monotonic() - waited
+        code, seconds = _run(["ngspice", "-b", deck.name], folder, environment, log, timeout)
+    _record(folder, name, seconds, waited)
     if code is None:
         raise SimulationError(f"{name}: ngspice ran over {timeout} s")
     text = log.read_text(errors="replace")
@@ -84,33 +91,102 @@ def _run(argv, folder, environment, log, timeout):
     return (None if expired.is_set() else process.returncode), usage.ru_utime + usage.ru_stime
 
 
+# ---------------------------------------------------------------- the machine's cores
+class CorePool:
+    """The machine's cores, shared by every natiq process on it: one lock file a core in folder, and a
+    run holds one with flock while its simulator runs, so that the benches that sign-off starts all at
+    once run one simulation a core and never more. The lock goes with the process that holds it, so
+    a killed bench frees its cores. A run that goes first leaves a file named want-PID-THREAD while it
+    waits, and the other runs take no core while one of those lives."""
+
+    def __init__(self, folder, count, poll=0.25):
+        self.folder = Path(folder)
+        self.count = count
+        self.poll = poll
+        self._random = random.Random()
+
+    def _free_of_firsts(self):
+        for want in self.folder.glob("want-*"):
+            try:
+                os.kill(int(want.name.split("-")[1]), 0)
+                return False
+            except (ValueError, IndexError, ProcessLookupError):
+                want.unlink(missing_ok=True)
+            except PermissionError:
+                return False
+        return True
+
+    def _try(self):
+        for index in self._random.sample(range(self.count), self.count):
+            handle = os.open(self.folder / f"core-{index}", os.O_RDWR | os.O_CREAT, 0o666)
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return handle
+            except BlockingIOError:
+                os.close(handle)
+        return None
+
+    @contextlib.contextmanager
+    def take(self, first=False):
+        """Holds one core for the body; first goes ahead of every run that does not."""
+        self.folder.mkdir(parents=True, exist_ok=True)
+        want = self.folder / f"want-{os.getpid()}-{threading.get_ident()}"
+        if first:
+            want.touch()
+        try:
+            while True:
+                handle = self._try() if first or self._free_of_firsts() else None
+                if handle is not None:
+                    break
+                time.sleep(self.poll * self._random.uniform(0.5, 1.5))
+        finally:
+            want.unlink(missing_ok=True)
+        try:
+            yield
+        finally:
+            os.close(handle)
+
+
+CORES = CorePool(Path(tempfile.gettempdir()) / f"natiq-cores-{os.getuid()}", len(os.sched_getaffinity(0)))
+_first = False
+
+
 # ---------------------------------------------------------------- CPU by run
 _ledger = []
 _ledger_lock = threading.Lock()
 
 
-def _record(folder, name, seconds):
+def _record(folder, name, seconds, waited=0.0):
     with _ledger_lock:
-        _ledger.append((Path(folder).resolve(), threading.get_ident(), seconds))
+        _ledger.append((Path(folder).resolve(), threading.get_ident(), seconds, waited))
 
 
 def cpu_under(folder):
     """CPU seconds of the ngspice runs made so far in folder and below it."""
     top = Path(folder).resolve()
     with _ledger_lock:
-        return sum(seconds for place, _, seconds in _ledger if place == top or top in place.parents)
+        return sum(seconds for place, _, seconds, _ in _ledger if place == top or top in place.parents)
 
 
 def cpu_of_thread():
     """CPU seconds of the ngspice runs made so far by the calling thread."""
     me = threading.get_ident()
     with _ledger_lock:
-        return sum(seconds for _, thread, seconds in _ledger if thread == me)
+        return sum(seconds for _, thread, seconds, _ in _ledger if thread == me)
+
+
+def waited():
+    """Seconds that this process's runs have waited for a core, summed over the runs."""
+    with _ledger_lock:
+        return sum(wait for *_, wait in _ledger)
 
 
 def set_priority(niceness, reason):
-    """Sets this process's nice value, which the simulations it starts inherit. A process without the
-    right to raise its priority keeps its own and says so."""
+    """Sets this process's nice value, which the simulations it starts inherit. A raised priority also
+    takes a free core ahead of other benches' runs (CorePool). A process without the right to raise
+    its nice value keeps its own and says so."""
+    global _first
+    _first = niceness < 0
     try:
         os.setpriority(os.PRIO_PROCESS, 0, niceness)
     except PermissionError:
@@ -175,4 +251,5 @@ def emit_cpu():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     emit("bench_wall_s", time.monotonic() - _started, "s")
+    emit("bench_wait_s", waited(), "s that the runs waited for a free core, summed over the runs")
     emit("bench_cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime, "s")

@@ -2,6 +2,8 @@
 # tests/test_ngspice.py  data tables from ngspice runs
 # ---------------------------------------------------------------------------
 import os
+import subprocess
+import threading
 import time
 
 import numpy as np
@@ -96,3 +98,79 @@ def test_cpu_is_summed_by_folder_and_thread(tmp_path):
     assert ngspice.cpu_of_thread() == before
     ngspice._record(other, "noise", 0.5)
     assert ngspice.cpu_of_thread() == before + 0.5
+
+
+# ---------------------------------------------------------------- the machine's cores
+def _holder(pool, held, release, first=False):
+    with pool.take(first):
+        held.append(threading.current_thread().name)
+        release.wait(5)
+
+
+def test_a_core_is_held_by_one_run_at_a_time(tmp_path):
+    pool = ngspice.CorePool(tmp_path, 1, poll=0.01)
+    held, release = [], threading.Event()
+    threads = [threading.Thread(target=_holder, args=(pool, held, release), name=name) for name in "ab"]
+    for thread in threads:
+        thread.start()
+    time.sleep(0.3)
+    assert len(held) == 1
+    release.set()
+    for thread in threads:
+        thread.join(5)
+    assert sorted(held) == ["a", "b"]
+
+
+def test_a_run_that_goes_first_takes_the_next_free_core(tmp_path):
+    pool = ngspice.CorePool(tmp_path, 1, poll=0.01)
+    held, release = [], threading.Event()
+    first_release, late_release = threading.Event(), threading.Event()
+    holder = threading.Thread(target=_holder, args=(pool, held, release), name="holder")
+    holder.start()
+    time.sleep(0.1)
+    late = threading.Thread(target=_holder, args=(pool, held, late_release), name="late")
+    late.start()
+    time.sleep(0.1)
+    urgent = threading.Thread(target=_holder, args=(pool, held, first_release, True), name="first")
+    urgent.start()
+    time.sleep(0.1)
+    release.set()
+    time.sleep(0.3)
+    assert held == ["holder", "first"]
+    first_release.set()
+    late_release.set()
+    for thread in (holder, late, urgent):
+        thread.join(5)
+    assert held == ["holder", "first", "late"]
+    assert not list(tmp_path.glob("want-*"))
+
+
+def test_a_want_file_of_an_ended_process_is_cleared(tmp_path):
+    ended = subprocess.run(["python3", "-c", "import os; print(os.getpid())"], capture_output=True, text=True)
+    (tmp_path / f"want-{ended.stdout.strip()}-1").touch()
+    pool = ngspice.CorePool(tmp_path, 1, poll=0.01)
+    with pool.take():
+        pass
+    assert not list(tmp_path.glob("want-*"))
+
+
+def test_a_killed_holder_frees_its_core(tmp_path):
+    pool = ngspice.CorePool(tmp_path, 1, poll=0.01)
+    code = (f"import fcntl, os, time\nhandle = os.open({str(tmp_path / 'core-0')!r}, os.O_RDWR | os.O_CREAT)\n"
+            "fcntl.flock(handle, fcntl.LOCK_EX)\nprint('held', flush=True)\ntime.sleep(60)")
+    holder = subprocess.Popen(["python3", "-c", code], stdout=subprocess.PIPE, text=True)
+    assert holder.stdout.readline().strip() == "held"
+    taken = threading.Event()
+
+    def take():
+        with pool.take():
+            taken.set()
+
+    thread = threading.Thread(target=take)
+    thread.start()
+    time.sleep(0.3)
+    assert not taken.is_set()
+    holder.kill()
+    holder.wait()
+    thread.join(5)
+    assert taken.is_set()
