@@ -76,11 +76,14 @@ test: $(STAMP)
 # the three faults reruns every corner of its bench at once (signoff gives a fault's rerun the
 # cores over the number of faults); the simulations themselves wait for a free core of the
 # machine (natiq/ngspice.py, CorePool), the loop bench's first, so no more run than there are cores.
+# A run whose deck equals one made earlier in the same sign-off run is copied from it
+# (natiq/deck_cache.py): the shared folder lives for this recipe alone.
 signoff: rtl dtc
 	$(MAKE) dtc-netlist
+	runs=$$(mktemp -d -t natiq-runs.XXXXXX); export NATIQ_RUNS=$$runs; \
 	signoff run signoff/dtc.toml > build/signoff_dtc.log 2>&1 & drawn=$$!; \
 	signoff run -j 24 signoff/natiq.toml; synthesizer=$$?; \
-	wait $$drawn; drawn=$$?; cat build/signoff_dtc.log; \
+	wait $$drawn; drawn=$$?; rm -rf $$runs; cat build/signoff_dtc.log; \
 	test $$synthesizer -eq 0 && test $$drawn -eq 0
 
 # The unit tests run beside the sign-off runs, and their report follows them

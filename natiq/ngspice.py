@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
+from . import deck_cache, kit
 
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open input file|Undefined parameter|Too (few|many) parameters|"
@@ -46,7 +46,28 @@ def simulate(folder, name, body, cells, timeout=1800):
     log = folder / f"{name}.log"
 
     # one thread a run, and the start-up file beside the deck
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
+    setup = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
+    (folder / ".spiceinit").write_text(setup)
+    cache, names, identity = deck_cache.folder(), deck_cache.outputs(body), None
+    if cache and names is not None:
+        try:
+            identity = deck_cache.key(deck, folder, setup)
+        except (deck_cache.DeckError, OSError, UnicodeError) as error:
+            print(f"note: {name} is run without the shared runs: {error}", file=sys.stderr)
+    if not identity:
+        return _simulated(folder, name, deck, log, timeout)[0]
+    # a second run of the same deck waits here, holding no core, for the first one's outputs
+    with deck_cache.entry(cache, identity) as place:
+        if (place / "done").is_file():
+            _record(folder, name, 0.0, 0.0, deck_cache.restore(place, folder, log))
+            return _checked(name, 0, log)
+        text, seconds = _simulated(folder, name, deck, log, timeout)
+        deck_cache.keep(place, folder, log, names, seconds)
+        return text
+
+
+def _simulated(folder, name, deck, log, timeout):
+    """One ngspice run of the deck on a free core; the log's text and the run's CPU seconds."""
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     waited = time.monotonic()
     with CORES.take(_first):
@@ -55,7 +76,11 @@ def simulate(folder, name, body, cells, timeout=1800):
     _record(folder, name, seconds, waited)
     if code is None:
         raise SimulationError(f"{name}: ngspice ran over {timeout} s")
-    text = log.read_text(errors="replace")
+    return _checked(name, code, log), seconds
+
+
+def _checked(name, code, log):
+    text = Path(log).read_text(errors="replace")
     if code != 0 or FATAL.search(text):
         found = FATAL.search(text)
         raise SimulationError(f"{name}: ngspice failed ({found[0] if found else 'exit ' + str(code)}); see {log}")
@@ -152,33 +177,42 @@ _first = False
 
 
 # ---------------------------------------------------------------- CPU by run
+# (folder, thread, CPU seconds, seconds waited for a core, CPU seconds of the first run where a run
+# was taken from the shared runs)
 _ledger = []
 _ledger_lock = threading.Lock()
 
 
-def _record(folder, name, seconds, waited=0.0):
+def _record(folder, name, seconds, waited=0.0, reused=None):
     with _ledger_lock:
-        _ledger.append((Path(folder).resolve(), threading.get_ident(), seconds, waited))
+        _ledger.append((Path(folder).resolve(), threading.get_ident(), seconds, waited, reused))
 
 
 def cpu_under(folder):
     """CPU seconds of the ngspice runs made so far in folder and below it."""
     top = Path(folder).resolve()
     with _ledger_lock:
-        return sum(seconds for place, _, seconds, _ in _ledger if place == top or top in place.parents)
+        return sum(entry[2] for entry in _ledger if entry[0] == top or top in entry[0].parents)
 
 
 def cpu_of_thread():
     """CPU seconds of the ngspice runs made so far by the calling thread."""
     me = threading.get_ident()
     with _ledger_lock:
-        return sum(seconds for _, thread, seconds, _ in _ledger if thread == me)
+        return sum(entry[2] for entry in _ledger if entry[1] == me)
 
 
 def waited():
     """Seconds that this process's runs have waited for a core, summed over the runs."""
     with _ledger_lock:
-        return sum(wait for *_, wait in _ledger)
+        return sum(entry[3] for entry in _ledger)
+
+
+def reused():
+    """Runs of this process taken from the shared runs, and the CPU seconds that their first runs took."""
+    with _ledger_lock:
+        taken = [entry[4] for entry in _ledger if entry[4] is not None]
+    return len(taken), sum(taken)
 
 
 def set_priority(niceness, reason):
@@ -252,4 +286,7 @@ def emit_cpu():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     emit("bench_wall_s", time.monotonic() - _started, "s")
     emit("bench_wait_s", waited(), "s that the runs waited for a free core, summed over the runs")
+    count, seconds = reused()
+    emit("bench_reused_runs", count, "runs taken from the same deck's run earlier in this sign-off run")
+    emit("bench_reused_cpu_s", seconds, "s of CPU that those runs took where they were made")
     emit("bench_cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime, "s")
