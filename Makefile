@@ -72,8 +72,8 @@ test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # The two configurations run side by side, and the drawn DTC's log follows the synthesizer's.
-# With -j 24 sign-off starts all 19 bench runs at once, the loop bench's among them, and each of
-# the three faults reruns every corner of its bench at once (signoff gives a fault's rerun the
+# With -j 40 sign-off starts all 34 bench runs (corners and mismatch samples) at once, the loop
+# bench's among them, and each of the three faults reruns every corner of its bench at once (signoff gives a fault's rerun the
 # cores over the number of faults); the simulations themselves wait for a free core of the
 # machine (natiq/ngspice.py, CorePool), the loop bench's first, so no more run than there are cores.
 # A run whose deck equals one made earlier in the same sign-off run is copied from it
@@ -82,7 +82,7 @@ signoff: rtl dtc
 	$(MAKE) dtc-netlist
 	runs=$$(mktemp -d -t natiq-runs.XXXXXX); export NATIQ_RUNS=$$runs; \
 	signoff run signoff/dtc.toml > build/signoff_dtc.log 2>&1 & drawn=$$!; \
-	signoff run -j 24 signoff/natiq.toml; synthesizer=$$?; \
+	signoff run -j 40 signoff/natiq.toml; synthesizer=$$?; \
 	wait $$drawn; drawn=$$?; rm -rf $$runs; cat build/signoff_dtc.log; \
 	test $$synthesizer -eq 0 && test $$drawn -eq 0
 
