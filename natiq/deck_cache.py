@@ -158,15 +158,23 @@ def key(deck, run_folder, setup):
 
 
 @contextlib.contextmanager
-def entry(cache, name):
-    """Holds the entry's lock; yields its folder, which holds 'done' once a run is kept."""
+def entry(cache, name, first=False):
+    """Holds the entry's lock; yields its folder, which holds 'done' once a run is kept. A caller
+    that goes first marks the entry before it waits (wanted_first)."""
     cache.mkdir(parents=True, exist_ok=True)
+    if first:
+        (cache / f"{name}.first").touch()
     handle = os.open(cache / f"{name}.lock", os.O_RDWR | os.O_CREAT, 0o666)
     try:
         fcntl.flock(handle, fcntl.LOCK_EX)
         yield cache / name
     finally:
         os.close(handle)
+
+
+def wanted_first(cache, name):
+    """Whether a run that goes first has waited for this entry."""
+    return (Path(cache) / f"{name}.first").exists()
 
 
 def restore(place, run_folder, log):

@@ -56,21 +56,23 @@ def simulate(folder, name, body, cells, timeout=1800):
             print(f"note: {name} is run without the shared runs: {error}", file=sys.stderr)
     if not identity:
         return _simulated(folder, name, deck, log, timeout)[0]
-    # a second run of the same deck waits here, holding no core, for the first one's outputs
-    with deck_cache.entry(cache, identity) as place:
+    # A second run of the same deck waits here, holding no core, for the first one's outputs. A
+    # run that goes first marks the deck so, and the run that holds it then goes first too.
+    with deck_cache.entry(cache, identity, first=_first) as place:
         if (place / "done").is_file():
             _record(folder, name, 0.0, 0.0, deck_cache.restore(place, folder, log))
             return _checked(name, 0, log)
-        text, seconds = _simulated(folder, name, deck, log, timeout)
+        text, seconds = _simulated(folder, name, deck, log, timeout,
+                                   lambda: _first or deck_cache.wanted_first(cache, identity))
         deck_cache.keep(place, folder, log, names, seconds)
         return text
 
 
-def _simulated(folder, name, deck, log, timeout):
+def _simulated(folder, name, deck, log, timeout, first=None):
     """One ngspice run of the deck on a free core; the log's text and the run's CPU seconds."""
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     waited = time.monotonic()
-    with CORES.take(_first):
+    with CORES.take(first or _first):
         waited = time.monotonic() - waited
         code, seconds = _run(["ngspice", "-b", deck.name], folder, environment, log, timeout)
     _record(folder, name, seconds, waited)
@@ -153,14 +155,18 @@ class CorePool:
 
     @contextlib.contextmanager
     def take(self, first=False):
-        """Holds one core for the body; first goes ahead of every run that does not."""
+        """Holds one core for the body; first (a flag, or a function asked at every try) goes ahead
+        of every run that does not."""
         self.folder.mkdir(parents=True, exist_ok=True)
         want = self.folder / f"want-{os.getpid()}-{threading.get_ident()}"
-        if first:
-            want.touch()
+        urgent = first if callable(first) else (lambda: first)
+        wanting = False
         try:
             while True:
-                handle = self._try() if first or self._free_of_firsts() else None
+                if not wanting and urgent():
+                    want.touch()
+                    wanting = True
+                handle = self._try() if wanting or self._free_of_firsts() else None
                 if handle is not None:
                     break
                 time.sleep(self.poll * self._random.uniform(0.5, 1.5))

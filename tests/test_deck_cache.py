@@ -124,3 +124,12 @@ def test_without_a_shared_folder_every_run_is_made(tmp_path, monkeypatch):
     ngspice.simulate(tmp_path / "second", "run", body, [])
     assert ngspice.reused() == before
     assert not (tmp_path / "runs").exists()
+
+
+def test_a_first_waiter_marks_the_entry(tmp_path):
+    with deck_cache.entry(tmp_path, "abc") as place:
+        assert place == tmp_path / "abc"
+    assert not deck_cache.wanted_first(tmp_path, "abc")
+    with deck_cache.entry(tmp_path, "abc", first=True):
+        pass
+    assert deck_cache.wanted_first(tmp_path, "abc")

@@ -174,3 +174,28 @@ def test_a_killed_holder_frees_its_core(tmp_path):
     holder.wait()
     thread.join(5)
     assert taken.is_set()
+
+
+def test_a_waiting_run_goes_first_once_asked(tmp_path):
+    pool = ngspice.CorePool(tmp_path, 1, poll=0.01)
+    held, release, late_release, asked_release = [], threading.Event(), threading.Event(), threading.Event()
+    asked = threading.Event()
+    holder = threading.Thread(target=_holder, args=(pool, held, release), name="holder")
+    holder.start()
+    time.sleep(0.1)
+    late = threading.Thread(target=_holder, args=(pool, held, late_release), name="late")
+    late.start()
+    time.sleep(0.05)
+    promoted = threading.Thread(target=_holder, args=(pool, held, asked_release, asked.is_set), name="promoted")
+    promoted.start()
+    time.sleep(0.1)
+    asked.set()
+    time.sleep(0.1)
+    release.set()
+    time.sleep(0.3)
+    assert held == ["holder", "promoted"]
+    asked_release.set()
+    late_release.set()
+    for thread in (holder, late, promoted):
+        thread.join(5)
+    assert held == ["holder", "promoted", "late"]
