@@ -7,7 +7,8 @@
 # the Makefile makes for it and removes after), a run whose deck equals one already made, with
 # every file that it reads, is not made again: its log and output files are copied from the
 # first. Two decks are equal when their text is, with these rules:
-#   - comment lines and blank lines are left out, and continuation lines joined;
+#   - comment lines and blank lines are left out, continuation lines joined, and each run of
+#     spaces taken as one;
 #   - a file of the project that a deck includes is taken by its content, wherever it lies, so
 #     that a fault's copy of the project matches where its files match;
 #   - a file of the kit under $PDK_ROOT is taken by its path, as the installed kit is read only;
@@ -43,10 +44,11 @@ def folder():
 
 
 def _lines(text):
-    """Non-blank, non-comment lines, with continuation lines joined."""
+    """Non-blank, non-comment lines, with continuation lines joined and each run of spaces and tabs
+    taken as one space."""
     joined = []
     for raw in text.splitlines():
-        line = raw.strip()
+        line = " ".join(raw.split())
         if not line or line.startswith("*"):
             continue
         if line.startswith("+") and joined:

@@ -39,9 +39,10 @@ def test_a_change_in_a_used_subcircuit_changes_the_key(tmp_path):
     inner = write_deck(tmp_path / "b", NETLIST.replace("c1 a b 1p", "c1 a b 2p"))
     unused = write_deck(tmp_path / "c", NETLIST.replace("r1 a b 2k", "r1 a b 3k"))
     continued = write_deck(tmp_path / "d", NETLIST.replace("r1 a b 1k", "r1 a b\n+ 1k"))
-    keys = [deck_cache.key(deck, deck.parent, "") for deck in (base, inner, unused, continued)]
+    spaced = write_deck(tmp_path / "e", NETLIST.replace("r1 a b 1k", "r1   a\tb  1k"))
+    keys = [deck_cache.key(deck, deck.parent, "") for deck in (base, inner, unused, continued, spaced)]
     assert keys[0] != keys[1]
-    assert keys[0] == keys[2] == keys[3]
+    assert keys[0] == keys[2] == keys[3] == keys[4]
     text = deck_cache.canonical(base, base.parent)
     assert "unused" not in text and ".subckt inner" in text and "title" not in text
 

@@ -27,12 +27,17 @@ def cpu_seconds():
 
 
 # ---------------------------------------------------------------- cocotb cases
-def run_cases(folder, only=None):
-    """Every case's record, from the cocotb run of natiq_logic around the plant."""
-    from cocotb_tools.runner import get_results, get_runner
+# The cases run in groups side by side, one Icarus process each on a free core of the machine; a
+# case that no group names is missing from the count and counts as failed.
+GROUPS = [r"cold_start_locks.*tt", r"cold_start_locks.*ss", r"cold_start_locks.*ff", r"gain_converges.*2402",
+          r"gain_converges.*2441", r"gain_converges.*2480", r"hop_and_back|offset_removed",
+          r"channel_out_of_range|loss_of_lock|calibration_fails"]
 
-    results = folder / "cases.jsonl"
-    results.unlink(missing_ok=True)
+
+def run_cases(folder, only=None):
+    """Every case's record, from the cocotb runs of natiq_logic around the plant."""
+    from cocotb_tools.runner import get_runner
+
     runner = get_runner("icarus")
     runner.build(sources=[str(path) for path in rtl.SOURCES], hdl_toplevel="natiq_logic",
                  build_dir=str(folder / "sim"), timescale=("1ps", "1ps"), always=True,
@@ -41,13 +46,29 @@ def run_cases(folder, only=None):
     for entry in (str(ROOT), str(CASES_FOLDER)):
         if entry not in sys.path:
             sys.path.insert(0, entry)
-    xml = runner.test(hdl_toplevel="natiq_logic", test_module=CASES_MODULE, test_dir=str(folder),
-                      build_dir=str(folder / "sim"), results_xml=str(folder / "results.xml"),
-                      extra_env={"NATIQ_LOGIC_RESULTS": str(results)}, test_filter=only,
-                      log_file=str(folder / "cases.log"))
+    groups = [only] if only else GROUPS
+    results = ngspice.side_by_side(*[(run_group, folder, index, pattern) for index, pattern in enumerate(groups)])
+    cases = sum(count for count, _, _ in results)
+    failed = sum(count for _, count, _ in results)
+    return cases, failed, [record for *_, records in results for record in records]
+
+
+def run_group(folder, index, pattern):
+    """One group's cases in a runner and folder of their own: cases run, cases failed, records."""
+    from cocotb_tools.runner import get_results, get_runner
+
+    place = folder / f"cases_{index}"
+    place.mkdir(exist_ok=True)
+    results = place / "cases.jsonl"
+    results.unlink(missing_ok=True)
+    with ngspice.CORES.take():
+        xml = get_runner("icarus").test(
+            hdl_toplevel="natiq_logic", hdl_toplevel_lang="verilog", test_module=CASES_MODULE, test_dir=str(place),
+            build_dir=str(folder / "sim"),
+            results_xml=str(place / "results.xml"), extra_env={"NATIQ_LOGIC_RESULTS": str(results)},
+            test_filter=pattern, timescale=("1ps", "1ps"), log_file=str(place / "cases.log"))
     cases, failed = get_results(xml)
-    records = read_records(results)
-    return cases, failed, records
+    return cases, failed, read_records(results)
 
 
 def read_records(path):
