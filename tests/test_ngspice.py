@@ -101,8 +101,8 @@ def test_cpu_is_summed_by_folder_and_thread(tmp_path):
 
 
 # ---------------------------------------------------------------- the machine's cores
-def _holder(pool, held, release, level=0):
-    with pool.take(level):
+def _holder(pool, held, release, first=False):
+    with pool.take(first):
         held.append(threading.current_thread().name)
         release.wait(5)
 
@@ -121,28 +121,33 @@ def test_a_core_is_held_by_one_run_at_a_time(tmp_path):
     assert sorted(held) == ["a", "b"]
 
 
-def test_runs_of_higher_levels_take_the_next_free_cores_first(tmp_path):
+def test_a_run_that_goes_first_takes_the_next_free_core(tmp_path):
     pool = ngspice.CorePool(tmp_path, 1, poll=0.01)
-    held = []
-    releases = {name: threading.Event() for name in ("holder", "late", "one", "two")}
-    threads = {}
-    for name, level in (("holder", 0), ("late", 0), ("one", 1), ("two", 2)):
-        threads[name] = threading.Thread(target=_holder, args=(pool, held, releases[name], level), name=name)
-        threads[name].start()
-        time.sleep(0.1)
-    for name in ("holder", "two", "one"):
-        releases[name].set()
-        time.sleep(0.3)
-    assert held == ["holder", "two", "one", "late"]
-    releases["late"].set()
-    for thread in threads.values():
+    held, release = [], threading.Event()
+    first_release, late_release = threading.Event(), threading.Event()
+    holder = threading.Thread(target=_holder, args=(pool, held, release), name="holder")
+    holder.start()
+    time.sleep(0.1)
+    late = threading.Thread(target=_holder, args=(pool, held, late_release), name="late")
+    late.start()
+    time.sleep(0.1)
+    urgent = threading.Thread(target=_holder, args=(pool, held, first_release, True), name="first")
+    urgent.start()
+    time.sleep(0.1)
+    release.set()
+    time.sleep(0.3)
+    assert held == ["holder", "first"]
+    first_release.set()
+    late_release.set()
+    for thread in (holder, late, urgent):
         thread.join(5)
+    assert held == ["holder", "first", "late"]
     assert not list(tmp_path.glob("want-*"))
 
 
 def test_a_want_file_of_an_ended_process_is_cleared(tmp_path):
     ended = subprocess.run(["python3", "-c", "import os; print(os.getpid())"], capture_output=True, text=True)
-    (tmp_path / f"want-2-{ended.stdout.strip()}-1").touch()
+    (tmp_path / f"want-{ended.stdout.strip()}-1").touch()
     pool = ngspice.CorePool(tmp_path, 1, poll=0.01)
     with pool.take():
         pass
@@ -181,8 +186,7 @@ def test_a_waiting_run_goes_first_once_asked(tmp_path):
     late = threading.Thread(target=_holder, args=(pool, held, late_release), name="late")
     late.start()
     time.sleep(0.05)
-    promoted = threading.Thread(target=_holder, args=(pool, held, asked_release, lambda: int(asked.is_set())),
-                                name="promoted")
+    promoted = threading.Thread(target=_holder, args=(pool, held, asked_release, asked.is_set), name="promoted")
     promoted.start()
     time.sleep(0.1)
     asked.set()
