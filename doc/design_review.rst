@@ -353,12 +353,14 @@ runs that it names.
        120 minutes, with the loop bench's runs one after another and the bit swap rerunning the
        whole model bench at every corner.
      - serious
-     - The loop and model benches run their independent simulations side by side, the loop's
-       chain at a larger share of the cores, the two configurations and the unit tests side by
-       side, and each fault's rerun gets three runs at once (doc/notes/ci-time.md).
+     - The loop and model benches run their independent simulations side by side, the two
+       configurations and the unit tests side by side; every bench run starts at once and each
+       simulation waits for a free core, the loop bench's first; a run whose deck equals one
+       already made in the same sign-off run is copied from it, so the bit swap remakes only the
+       DTC's runs; the logic bench runs its cases in groups (doc/notes/ci-time.md).
      - The clean-clone CI run, with each bench's and fault's CPU and wall time in README.
-     - run, open: 93.4 minutes and 481 CPU minutes in a clean-clone run on this host, over
-       the 60-minute aim (listed as ci_time)
+     - run, open: 60.4 minutes and 417.7 CPU minutes in a clean-clone run on this host (93.4
+       and 481 before), 0.4 minutes over the 60-minute aim (listed as ci_time)
    * - 21
      - CAL leaves the pump current out, so the bandwidth spreads 2.44 to 1 over the crossings and
        three cold starts at ff miss the logic bench's 15%.

@@ -64,34 +64,40 @@ gives every row at every corner.
 
 Rows that are not built or not met stand in `signoff/pending` with their figure or reason.
 
-CI's time is set by CPU. A clean-clone run of `.ci/run` on this project's 8-core host (whose CPU is
-about half as fast as that of the host where an earlier run took 64 minutes) took 93.4 minutes of
-wall time and 481 CPU minutes by its own `times`, with other simulations beside it from its 59th
-minute, against the aim of 60 minutes. The loop and model benches run their independent
-simulations side by side, the two configurations and the unit tests run side by side, and each
-fault reruns every corner of its bench at once (doc/notes/ci-time.md, which also gives what is
-left). Each bench prints its own wall and CPU time (`bench_wall_s`, `bench_cpu_s`), and the table
-below adds them up over the corners and mismatch samples of that run.
+CI's time is set by CPU. A clean-clone run of `.ci/run` (commit 3c5c5c0) on this project's 8-core
+host (whose CPU is about half as fast as that of the host where an earlier run took 64 minutes)
+took 60.4 minutes of wall time and 417.7 CPU minutes by its own `times`, against the aim of 60
+minutes; the run before these changes took 93.4 minutes and 481 CPU minutes. Sign-off starts
+every bench run at once, and every simulation waits for a free core of the machine, the loop
+bench's first; a run whose deck, with every file it reads, equals one already made in the same
+sign-off run is copied from it, so the model bench takes the vco bench's bands and the dtc
+bench's curve, dtc.toml takes natiq.toml's extracted DTC runs, and the bit-swap fault remakes
+only the DTC's runs; the logic bench runs its cases in eight groups (doc/notes/ci-time.md, which
+also gives what is left). Each bench prints its own wall and CPU time (`bench_wall_s`,
+`bench_cpu_s`), the time its runs waited for a core (`bench_wait_s`) and the runs it took from
+another bench (`bench_reused_runs`, `bench_reused_cpu_s`, the CPU they took where they were
+made); the table below adds them up over the corners and mismatch samples of that run. A
+bench's longest run counts from sign-off's start of all runs, so it holds its waits.
 
-| Bench | Runs | CPU minutes | Longest run, minutes |
-|---|---|---|---|
-| vco | 3 corners, 5 mismatch samples | 47.7 | 9.9 |
-| dtc (natiq.toml) | 3 corners | 20.5 | 11.0 |
-| dtc (dtc.toml, with the schematic beside) | 3 corners | 34.2 | 23.1 |
-| pump | 3 corners, 10 mismatch samples | 36.6 | 6.3 |
-| divider | 3 corners | 9.8 | 8.1 |
-| model (with the jitter estimate) | 3 corners | 56.6 | 13.5 |
-| loop (band choice, DTC curve, settling run, pump transfer, two core runs) | 3 corners | 165.1 | 41.8 |
-| logic | once | 8.7 | 11.7 |
-| fault: DTC bits 5 and 6, the model bench again | 3 corners | 86.3 | 15.9 |
-| fault: PFD reset shorted, the pump bench again | 3 corners | 10.4 | 11.3 |
-| fault: inverted LMS sign, the logic bench again | once | not printed | |
+| Bench | Runs | CPU minutes | Longest run, minutes | Runs taken from others (their CPU minutes) |
+|---|---|---|---|---|
+| vco | 3 corners, 5 mismatch samples | 40.4 | 45.2 | 0 |
+| dtc (natiq.toml) | 3 corners | 12.5 | 24.1 | 1 (4.9) |
+| dtc (dtc.toml, with the schematic beside) | 3 corners | 20.8 | 47.8 | 5 (12.4) |
+| pump | 3 corners, 10 mismatch samples | 39.2 | 45.9 | 0 |
+| divider | 3 corners | 13.3 | 45.7 | 0 |
+| model (with the jitter estimate) | 3 corners | 34.5 | 48.3 | 18 (40.6) |
+| loop (band choice, DTC curve, settling run, pump transfer, two core runs) | 3 corners | 183.7 | 46.7 | 9 (1.1) |
+| logic | once | 14.3 | 33.9 | 0 |
+| fault: DTC bits 5 and 6, the model bench again | 3 corners | 29.8 | 11.0 | 51 (48.6) |
+| fault: PFD reset shorted, the pump bench again | 3 corners | 8.5 | 5.5 | 4 (1.2) |
+| fault: inverted LMS sign, the logic bench again | once | 14.8 | 4.5 | 0 |
 
-The spec check of natiq.toml took 64.5 minutes and its faults 25.6, and dtc.toml ran beside them.
-The run was of an earlier commit of this landing. The later changes run the unit tests beside
-sign-off, give each fault three runs at once, raise the loop bench's priority and run the dtc
-bench's schematic beside its extraction, and no clean-clone run of the landed configuration
-finished in time to be recorded.
+The spec check of natiq.toml took 48.5 minutes and its faults 11.4, dtc.toml ran beside them
+(its spec check 48.0 minutes), and the unit tests beside both took 42.9 minutes of wall time. The
+landed commit differs from the run's only in its documents and in the logic bench's time-out,
+raised from 40 to 100 minutes because its groups now wait for free cores as the other benches'
+runs do (section 6 of doc/notes/ci-time.md).
 
 ## 2. Sign-off
 
@@ -117,7 +123,7 @@ and a release is the list in `signoff/pending` together with the one stretch row
 | logic through the stock flow | setup -42.55 ns at slow, routing unfinished | the arithmetic needs a pipeline (doc/logic.md section 10) |
 | hop with the DTC's jitter | 1.14 kHz at tt, 1.71 kHz at ss | the DTC's edge noise through the loop |
 | quadrature error with mismatch (stretch) | 2.21 deg at tt, five seeds | lag resistors, varactors and LO buffers; three attempts in doc/notes/qvco-quadrature-mismatch.md |
-| CI time | 93.4 min, 481 CPU min (section 1) | over the 60-minute aim; bound by CPU, doc/notes/ci-time.md |
+| CI time | 60.4 min, 417.7 CPU min (section 1) | 0.4 minutes over the 60-minute aim; bound by CPU, the loop bench 184 CPU minutes of it, doc/notes/ci-time.md |
 
 ## 3. Getting started
 

@@ -120,3 +120,87 @@ s), against the plan's 5. The larger cuts left are in the runs themselves: the w
 time step, an align run that keeps the detector and the DTC's load on the divider (the run
 without them read 335 ppm low), and the model bench's own bands and DTC curve, which repeat the
 vco and dtc benches' runs at every corner.
+
+## 6. Shared cores and shared runs
+
+### Cause
+
+The run of section 5 and a run of the same configuration with signoff started at `-j 24`
+showed three more causes.
+
+- signoff starts a configuration's runs in the order of its rows, and a bench's mismatch samples
+  are runs too: natiq.toml has 34 (vco 3 corners and 5 samples, pump 3 and 10, dtc, divider, model
+  and loop 3 each, logic once). At `-j 24` the loop bench's three corners again were not among
+  those started.
+- Each bench ran its simulations side by side without regard to the others, so more runs than
+  cores were under way for most of the stage.
+- Benches repeated each other's runs. The model bench's sixteen oscillator bands are the vco
+  bench's decks, its DTC timing and curve runs are the dtc bench's, dtc.toml's extracted runs are
+  natiq.toml's, and the bit-swap fault's rerun of the model bench repeated at every corner the
+  bands, detector, filter, preset, pump and jitter runs that the swap does not touch.
+- The logic bench ran its 21 cases in one Icarus process, 16 minutes of wall time, and the
+  inverted-LMS fault reruns it: in the faults stage it was the last run to end, after 14 minutes.
+
+### Fix
+
+- `ngspice.CorePool` (natiq/ngspice.py): every simulation takes one of the machine's cores
+  through a lock file in the system's temporary folder before ngspice starts, and gives it back
+  when ngspice ends (the lock goes with the process, so a killed bench frees its cores). A bench
+  that raises its priority (the loop bench, at nice -5) goes first: its waiting runs leave a
+  file that holds the others back. signoff runs natiq.toml with `-j 40`, so that all 34 runs start at once and only the pool
+  decides which simulates.
+- `natiq/deck_cache.py`: within one sign-off run (the Makefile makes a folder for it, named by
+  `NATIQ_RUNS`, and removes it after), a run whose deck equals one already made, with every file
+  it reads, is not made again; its log and output files are copied from the first. The deck is
+  compared without comments and runs of spaces, with the project's included files by content,
+  the kit's by path, only the subcircuits that it names, and the co-simulated logic by content.
+  A second run of the same deck waits for the first without holding a core, and a loop-bench run
+  that waits so marks the deck, so that the run that makes it goes first too. A fault's copy
+  changes some files, and every deck that reads one of them is made again: the bit swap remakes
+  the DTC's timing, curve and edge-noise runs at each corner and takes the rest.
+- Each bench prints `bench_wait_s` (seconds its runs waited for a core), `bench_reused_runs` and
+  `bench_reused_cpu_s` (runs copied, and what they took where they were made) beside
+  `bench_cpu_s` and `bench_wall_s`.
+- The logic bench runs its cases in eight groups side by side, each an Icarus process of its
+  own on a core of the pool; a case that no group names is counted as failed. Its time-out is
+  100 minutes, as the other benches', since its groups wait for cores too (the last run below).
+
+No deck, step or tolerance changed, so no figure moved: a copied run's files are those of the
+same deck. At tt (`signoff sim`, vco, dtc and model side by side with a shared folder) the model
+bench took four band runs and the DTC timing run from the vco and dtc benches and the dtc bench
+its curve run from the model bench (5 runs, 513 s, and 1 run, 317 s), and the model bench's
+first 25 figures and its seven rows were equal to the printed digits of its run without the
+shared folder (bandwidth 0.826082 to 1.12097 MHz, phase margin 55.4765 deg, hop 19.3125 us,
+spur -48.9412 dBc, jitter 2.40235 ps); the dtc bench's range was 686.83 ps, as in the datasheet.
+The logic bench in groups gave 21 cases with the same three failed (cold_ff_2402, 2441, 2480) in
+140 s of wall time instead of 952. In the clean-clone runs below the loop bench gave lock 1.70357,
+5.006 and 3.84936 ppm, phase error 11.0683, 26.0171 and 15.294 ps, trim 25, 37 and 47, power
+29.97, 26.26 and 33.48 mW and model gaps of 31.5%, 133.4% and 28.9% (tt, ss, ff), and the model
+bench a spur of -48.94, -52.82 and -49.99 dBc and jitter of 2.40, 1.84 and 3.16 ps: the figures
+of the run before the change.
+
+### Runs
+
+| Run | Wall time | CPU by `times` | Result |
+|---|---|---|---|
+| pool and `-j 24` | stopped at 9 min | | the loop bench's runs had not started |
+| pool, shared runs and `-j 40` | stopped at 9 min | | the loop bench's DTC timing run waited behind a run of the dtc bench that held the same deck and waited for a core |
+| pool, shared runs, `-j 40`, marked decks | 65.1 min | 436.4 min | exit 0, natiq.toml SIGNOFF OPEN with the same misses, dtc.toml SIGNOFF PASS; spec 50.3 min, faults 14.2 min, the logic bench (one Icarus process) the last of them |
+| as above, the logic bench in groups, dtc.toml's extracted runs shared | 60.4 min | 417.7 min | exit 0, the same verdicts; spec 48.5 min, faults 11.4 min; in the faults the DTC timing run of the bit swap waited 2 min behind the logic bench's eight groups, and its curve run took 6.8 min |
+| as above, the model bench's runs ahead of the block benches' (a level between the loop's and the others') | ended with the spec check in error | | spec 47.3 min, but the logic bench's groups, last in line, passed its 40-minute time-out, so logic_bench and logic_reset gave no value; the levels were taken out again |
+
+The landed configuration is the 60.4-minute run's (commit 3c5c5c0) with the logic bench's
+time-out raised from 40 to 100 minutes. Its benches and faults are listed in README section 1.
+Against the run of section 5 the CPU fell from 481 to 418 minutes and the faults from 25.6 to 11.4
+minutes.
+
+What remains: 0.4 minutes over the aim, and nothing in hand for a slower host. The run is bound by
+CPU: the spec stage's 384 CPU minutes need 48 minutes on eight cores, and the loop bench takes 184
+of them (settling run about 1240 s, whole-core align and core runs about 1800 s a corner), against
+the plan's 10 CPU minutes a corner for the loop's transistor runs. The model bench still takes
+about 11.5 CPU minutes a corner of its own runs against the plan's 5 (jitter estimate, detector,
+DTC edge noise and its Python). In the faults the bit swap's chain is the DTC's curve run, 6.8
+minutes under load, and the edge model. The next cuts are a whole-core run that shares its warm-up
+with the align run, the DTC's curve in segments side by side, and the model bench's runs ahead of
+the block benches' with the logic bench's longer time-out.
+
