@@ -121,25 +121,27 @@ def test_a_core_is_held_by_one_run_at_a_time(tmp_path):
     assert sorted(held) == ["a", "b"]
 
 
-def test_a_run_that_goes_first_takes_the_next_free_core(tmp_path):
+@pytest.mark.parametrize("asked_late", [False, True])
+def test_a_run_that_goes_first_takes_the_next_free_core(tmp_path, asked_late):
+    """A run that goes first from the start, or one asked to while it waits, takes the core that
+    frees next, ahead of a run that waited before it."""
     pool = ngspice.CorePool(tmp_path, 1, poll=0.01)
-    held, release = [], threading.Event()
-    first_release, late_release = threading.Event(), threading.Event()
-    holder = threading.Thread(target=_holder, args=(pool, held, release), name="holder")
-    holder.start()
+    held, asked = [], threading.Event()
+    releases = {name: threading.Event() for name in ("holder", "late", "first")}
+    first = asked.is_set if asked_late else True
+    threads = []
+    for name, level in (("holder", False), ("late", False), ("first", first)):
+        threads.append(threading.Thread(target=_holder, args=(pool, held, releases[name], level), name=name))
+        threads[-1].start()
+        time.sleep(0.1)
+    asked.set()
     time.sleep(0.1)
-    late = threading.Thread(target=_holder, args=(pool, held, late_release), name="late")
-    late.start()
-    time.sleep(0.1)
-    urgent = threading.Thread(target=_holder, args=(pool, held, first_release, True), name="first")
-    urgent.start()
-    time.sleep(0.1)
-    release.set()
+    releases["holder"].set()
     time.sleep(0.3)
     assert held == ["holder", "first"]
-    first_release.set()
-    late_release.set()
-    for thread in (holder, late, urgent):
+    releases["first"].set()
+    releases["late"].set()
+    for thread in threads:
         thread.join(5)
     assert held == ["holder", "first", "late"]
     assert not list(tmp_path.glob("want-*"))
@@ -174,28 +176,3 @@ def test_a_killed_holder_frees_its_core(tmp_path):
     holder.wait()
     thread.join(5)
     assert taken.is_set()
-
-
-def test_a_waiting_run_goes_first_once_asked(tmp_path):
-    pool = ngspice.CorePool(tmp_path, 1, poll=0.01)
-    held, release, late_release, asked_release = [], threading.Event(), threading.Event(), threading.Event()
-    asked = threading.Event()
-    holder = threading.Thread(target=_holder, args=(pool, held, release), name="holder")
-    holder.start()
-    time.sleep(0.1)
-    late = threading.Thread(target=_holder, args=(pool, held, late_release), name="late")
-    late.start()
-    time.sleep(0.05)
-    promoted = threading.Thread(target=_holder, args=(pool, held, asked_release, asked.is_set), name="promoted")
-    promoted.start()
-    time.sleep(0.1)
-    asked.set()
-    time.sleep(0.1)
-    release.set()
-    time.sleep(0.3)
-    assert held == ["holder", "promoted"]
-    asked_release.set()
-    late_release.set()
-    for thread in (holder, late, promoted):
-        thread.join(5)
-    assert held == ["holder", "promoted", "late"]
