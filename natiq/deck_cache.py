@@ -160,12 +160,15 @@ def key(deck, run_folder, setup):
 
 
 @contextlib.contextmanager
-def entry(cache, name, first=False):
-    """Holds the entry's lock; yields its folder, which holds 'done' once a run is kept. A caller
-    that goes first marks the entry before it waits (wanted_first)."""
+def entry(cache, name, level=0):
+    """Holds the entry's lock; yields its folder, which holds 'done' once a run is kept. A caller of
+    a level above 0 marks the entry with it before it waits (wanted_level)."""
     cache.mkdir(parents=True, exist_ok=True)
-    if first:
-        (cache / f"{name}.first").touch()
+    if level > 0 and wanted_level(cache, name) < level:
+        marker = cache / f"{name}.level"
+        partial = cache / f"{name}.level.{os.getpid()}"
+        partial.write_text(str(int(level)))
+        os.replace(partial, marker)
     handle = os.open(cache / f"{name}.lock", os.O_RDWR | os.O_CREAT, 0o666)
     try:
         fcntl.flock(handle, fcntl.LOCK_EX)
@@ -174,9 +177,12 @@ def entry(cache, name, first=False):
         os.close(handle)
 
 
-def wanted_first(cache, name):
-    """Whether a run that goes first has waited for this entry."""
-    return (Path(cache) / f"{name}.first").exists()
+def wanted_level(cache, name):
+    """The highest level of a run that has waited for this entry, 0 where none has."""
+    try:
+        return int((Path(cache) / f"{name}.level").read_text())
+    except (FileNotFoundError, ValueError):
+        return 0
 
 
 def restore(place, run_folder, log):

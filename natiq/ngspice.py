@@ -57,22 +57,22 @@ def simulate(folder, name, body, cells, timeout=1800):
     if not identity:
         return _simulated(folder, name, deck, log, timeout)[0]
     # A second run of the same deck waits here, holding no core, for the first one's outputs. A
-    # run that goes first marks the deck so, and the run that holds it then goes first too.
-    with deck_cache.entry(cache, identity, first=_first) as place:
+    # run that goes ahead marks the deck with its level, and the run that holds it takes that level.
+    with deck_cache.entry(cache, identity, level=_level) as place:
         if (place / "done").is_file():
             _record(folder, name, 0.0, 0.0, deck_cache.restore(place, folder, log))
             return _checked(name, 0, log)
         text, seconds = _simulated(folder, name, deck, log, timeout,
-                                   lambda: _first or deck_cache.wanted_first(cache, identity))
+                                   lambda: max(_level, deck_cache.wanted_level(cache, identity)))
         deck_cache.keep(place, folder, log, names, seconds)
         return text
 
 
-def _simulated(folder, name, deck, log, timeout, first=None):
+def _simulated(folder, name, deck, log, timeout, level=None):
     """One ngspice run of the deck on a free core; the log's text and the run's CPU seconds."""
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     waited = time.monotonic()
-    with CORES.take(first or _first):
+    with CORES.take(_level if level is None else level):
         waited = time.monotonic() - waited
         code, seconds = _run(["ngspice", "-b", deck.name], folder, environment, log, timeout)
     _record(folder, name, seconds, waited)
@@ -123,8 +123,8 @@ class CorePool:
     """The machine's cores, shared by every natiq process on it: one lock file a core in folder, and a
     run holds one with flock while its simulator runs, so that the benches that sign-off starts all at
     once run one simulation a core and never more. The lock goes with the process that holds it, so
-    a killed bench frees its cores. A run that goes first leaves a file named want-PID-THREAD while it
-    waits, and the other runs take no core while one of those lives."""
+    a killed bench frees its cores. A run of a level above 0 leaves a file named want-LEVEL-PID-THREAD
+    while it waits, and a run takes no core while a live one of a higher level waits."""
 
     def __init__(self, folder, count, poll=0.25):
         self.folder = Path(folder)
@@ -132,12 +132,15 @@ class CorePool:
         self.poll = poll
         self._random = random.Random()
 
-    def _free_of_firsts(self):
+    def _none_above(self, level):
         for want in self.folder.glob("want-*"):
             try:
-                os.kill(int(want.name.split("-")[1]), 0)
+                _, wanted, pid, _ = want.name.split("-")
+                if int(wanted) <= level:
+                    continue
+                os.kill(int(pid), 0)
                 return False
-            except (ValueError, IndexError, ProcessLookupError):
+            except (ValueError, ProcessLookupError):
                 want.unlink(missing_ok=True)
             except PermissionError:
                 return False
@@ -154,24 +157,27 @@ class CorePool:
         return None
 
     @contextlib.contextmanager
-    def take(self, first=False):
-        """Holds one core for the body; first (a flag, or a function asked at every try) goes ahead
-        of every run that does not."""
+    def take(self, level=0):
+        """Holds one core for the body. level (a number, or a function asked at every try) puts the
+        run ahead of every run of a lower level."""
         self.folder.mkdir(parents=True, exist_ok=True)
-        want = self.folder / f"want-{os.getpid()}-{threading.get_ident()}"
-        urgent = first if callable(first) else (lambda: first)
-        wanting = False
+        asked = level if callable(level) else (lambda: level)
+        want = None
         try:
             while True:
-                if not wanting and urgent():
+                now = int(asked())
+                if now > 0 and (want is None or not want.name.startswith(f"want-{now}-")):
+                    if want is not None:
+                        want.unlink(missing_ok=True)
+                    want = self.folder / f"want-{now}-{os.getpid()}-{threading.get_ident()}"
                     want.touch()
-                    wanting = True
-                handle = self._try() if wanting or self._free_of_firsts() else None
+                handle = self._try() if self._none_above(now) else None
                 if handle is not None:
                     break
                 time.sleep(self.poll * self._random.uniform(0.5, 1.5))
         finally:
-            want.unlink(missing_ok=True)
+            if want is not None:
+                want.unlink(missing_ok=True)
         try:
             yield
         finally:
@@ -179,7 +185,14 @@ class CorePool:
 
 
 CORES = CorePool(Path(tempfile.gettempdir()) / f"natiq-cores-{os.getuid()}", len(os.sched_getaffinity(0)))
-_first = False
+_level = 0
+
+
+def take_cores_ahead(level):
+    """This process's runs take a free core ahead of those of a lower level (0 unless set): the loop
+    bench's chain at 2, the model bench's, which the bit-swap fault reruns, at 1."""
+    global _level
+    _level = int(level)
 
 
 # ---------------------------------------------------------------- CPU by run
@@ -222,11 +235,8 @@ def reused():
 
 
 def set_priority(niceness, reason):
-    """Sets this process's nice value, which the simulations it starts inherit. A raised priority also
-    takes a free core ahead of other benches' runs (CorePool). A process without the right to raise
-    its nice value keeps its own and says so."""
-    global _first
-    _first = niceness < 0
+    """Sets this process's nice value, which the simulations it starts inherit. A process without the
+    right to raise its priority keeps its own and says so."""
     try:
         os.setpriority(os.PRIO_PROCESS, 0, niceness)
     except PermissionError:

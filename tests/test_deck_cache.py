@@ -127,10 +127,12 @@ def test_without_a_shared_folder_every_run_is_made(tmp_path, monkeypatch):
     assert not (tmp_path / "runs").exists()
 
 
-def test_a_first_waiter_marks_the_entry(tmp_path):
+def test_a_waiter_marks_the_entry_with_its_level(tmp_path):
     with deck_cache.entry(tmp_path, "abc") as place:
         assert place == tmp_path / "abc"
-    assert not deck_cache.wanted_first(tmp_path, "abc")
-    with deck_cache.entry(tmp_path, "abc", first=True):
+    assert deck_cache.wanted_level(tmp_path, "abc") == 0
+    with deck_cache.entry(tmp_path, "abc", level=2):
         pass
-    assert deck_cache.wanted_first(tmp_path, "abc")
+    with deck_cache.entry(tmp_path, "abc", level=1):
+        pass
+    assert deck_cache.wanted_level(tmp_path, "abc") == 2

@@ -101,8 +101,8 @@ def test_cpu_is_summed_by_folder_and_thread(tmp_path):
 
 
 # ---------------------------------------------------------------- the machine's cores
-def _holder(pool, held, release, first=False):
-    with pool.take(first):
+def _holder(pool, held, release, level=0):
+    with pool.take(level):
         held.append(threading.current_thread().name)
         release.wait(5)
 
@@ -128,9 +128,9 @@ def test_a_run_that_goes_first_takes_the_next_free_core(tmp_path, asked_late):
     pool = ngspice.CorePool(tmp_path, 1, poll=0.01)
     held, asked = [], threading.Event()
     releases = {name: threading.Event() for name in ("holder", "late", "first")}
-    first = asked.is_set if asked_late else True
+    first = (lambda: int(asked.is_set())) if asked_late else 1
     threads = []
-    for name, level in (("holder", False), ("late", False), ("first", first)):
+    for name, level in (("holder", 0), ("late", 0), ("first", first)):
         threads.append(threading.Thread(target=_holder, args=(pool, held, releases[name], level), name=name))
         threads[-1].start()
         time.sleep(0.1)
@@ -147,9 +147,28 @@ def test_a_run_that_goes_first_takes_the_next_free_core(tmp_path, asked_late):
     assert not list(tmp_path.glob("want-*"))
 
 
+def test_runs_of_higher_levels_take_the_next_free_cores_first(tmp_path):
+    pool = ngspice.CorePool(tmp_path, 1, poll=0.01)
+    held = []
+    releases = {name: threading.Event() for name in ("holder", "late", "one", "two")}
+    threads = {}
+    for name, level in (("holder", 0), ("late", 0), ("one", 1), ("two", 2)):
+        threads[name] = threading.Thread(target=_holder, args=(pool, held, releases[name], level), name=name)
+        threads[name].start()
+        time.sleep(0.1)
+    for name in ("holder", "two", "one"):
+        releases[name].set()
+        time.sleep(0.3)
+    assert held == ["holder", "two", "one", "late"]
+    releases["late"].set()
+    for thread in threads.values():
+        thread.join(5)
+    assert not list(tmp_path.glob("want-*"))
+
+
 def test_a_want_file_of_an_ended_process_is_cleared(tmp_path):
     ended = subprocess.run(["python3", "-c", "import os; print(os.getpid())"], capture_output=True, text=True)
-    (tmp_path / f"want-{ended.stdout.strip()}-1").touch()
+    (tmp_path / f"want-2-{ended.stdout.strip()}-1").touch()
     pool = ngspice.CorePool(tmp_path, 1, poll=0.01)
     with pool.take():
         pass

@@ -709,10 +709,14 @@ def main():
     try:
         if arguments.model_only:
             from natiq.benches import model
+            # the bit-swap fault's longest chain is the model bench's, so its runs go next after the loop's
+            ngspice.take_cores_ahead(1)
             model.run(folder, arguments.channel, arguments.hop)
             return
-        # the closed-loop runs are the longest chain in sign-off, so they take a larger share of the cores
+        # the closed-loop runs are the longest chain in sign-off, so they take a larger share of the
+        # cores and a free core ahead of every other bench's runs
         ngspice.set_priority(-5, "the closed-loop runs take an equal share of the cores")
+        ngspice.take_cores_ahead(2)
         if arguments.tolerance:
             plan = plan_for(folder, arguments.channel)
             tolerance_check(folder, plan)
