@@ -355,9 +355,11 @@ runs that it names.
      - serious
      - The loop and model benches run their independent simulations side by side, the two
        configurations and the unit tests side by side; every bench run starts at once and each
-       simulation waits for a free core, the loop bench's first; a run whose deck equals one
-       already made in the same sign-off run is copied from it, so the bit swap remakes only the
-       DTC's runs; the logic bench runs its cases in groups (doc/notes/ci-time.md).
+       simulation waits for a free core, the loop bench's first and the model bench's next; a run
+       whose deck equals one already made in the same sign-off run is copied from it, so the bit
+       swap remakes only the DTC's runs; the DTC's curve is made in five segments side by side and
+       the loop bench takes the same curve; the logic bench runs its cases in groups
+       (doc/notes/ci-time.md).
      - The clean-clone CI run, with each bench's and fault's CPU and wall time in README.
      - run, open: 60.4 minutes and 417.7 CPU minutes in a clean-clone run on this host (93.4
        and 481 before), 0.4 minutes over the 60-minute aim (listed as ci_time)

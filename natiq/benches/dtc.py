@@ -53,19 +53,22 @@ THRESHOLD_SPREAD = 1e-12
 
 
 class Schedule:
-    """Per-period code, trim, code step time and divider edge of one run."""
+    """Per-period code, trim, code step time, divider edge and part of one run."""
 
     def __init__(self):
         self.codes = []
         self.trims = []
         self.code_offsets = []
         self.div_times = []
+        self.parts = []
 
-    def add(self, code, trim=TRIM_MIDDLE, code_offset=0.0, div_time=None):
+    def add(self, code, trim=TRIM_MIDDLE, code_offset=0.0, div_time=None, part="settle"):
+        """One period; part names what it measures: "settle", "curve", "glitch" or "sweep"."""
         self.codes.append(code)
         self.trims.append(trim)
         self.code_offsets.append(code_offset)
         self.div_times.append(div_time)
+        self.parts.append(part)
 
     def __len__(self):
         return len(self.codes)
@@ -175,82 +178,141 @@ def timing(folder):
     return PERIOD / 2 + fall, guide
 
 
-def main_run(folder, flop=True):
-    """Every code once a period, then code steps across the falling input edge, then trim sweeps.
+# The curve run is made in segments side by side, each from its own start: the codes in three
+# parts, then the glitch steps with the low trim's sweep, then the high trim's sweep. A segment
+# holds the code (and divider edge) that precedes it in the sweep for its first periods,
+# so each code is taken after the same code step as in one run through every code. Each segment
+# starts from the operating point, and after six periods the reference buffer's coupled input
+# still moved the first code's edge by 0.55 ps at ff (0.13 ps a period later, 0.04 ps two
+# later), so a segment settles for nine.
+CURVE_PARTS = 3
+CURVE_SETTLE = 9
+
+
+def _curve_part(guide, codes):
+    """Settling at the code before the first, then one code a period, each with its divider edge."""
+    def div_time(code):
+        return np.polyval(guide, code) + CURVE_SPAN * (2 * code / (CODES - 1) - 1)
+
+    schedule = Schedule()
+    first = codes[0]
+    for _ in range(CURVE_SETTLE):
+        if first == 0:
+            schedule.add(0)
+        else:
+            schedule.add(first - 1, div_time=div_time(first - 1))
+    for code in codes:
+        schedule.add(code, div_time=div_time(code), part="curve")
+    schedule.add(codes[-1])
+    return schedule
+
+
+def segments(guide):
+    """The curve run's segments by name: every code once a period, then code steps across the
+    falling input edge, then the trim sweeps.
 
     The divider edge in each curve period is placed around the expected output edge, so the
     curve also sweeps the flop at the middle trim. The offsets that count are measured afterwards.
     """
-    fall_offset, guide = timing(folder)
     first = np.polyval(guide, 0)
-    schedule = Schedule()
-    for _ in range(SETTLE):
-        schedule.add(0)
-    for code in range(CODES):
-        expected = np.polyval(guide, code)
-        offset = CURVE_SPAN * (2 * code / (CODES - 1) - 1)
-        schedule.add(code, div_time=expected + offset if flop else None)
+    parts = {}
+    for index, codes in enumerate(np.array_split(np.arange(CODES), CURVE_PARTS)):
+        parts[f"dtc_curve_{index + 1}"] = _curve_part(guide, [int(code) for code in codes])
+
+    steps = Schedule()
+    for _ in range(CURVE_SETTLE):
+        steps.add(CODES - 1)
     for offset in GLITCH_OFFSETS:
         for code in GLITCH_CODES:
-            schedule.add(code, code_offset=offset)
-    if flop:
-        for trim, offsets in TRIM_OFFSETS.items():
-            schedule.add(0, trim)
-            for offset in offsets:
-                schedule.add(0, trim, div_time=first + offset)
-    schedule.add(0)
-    wave = _simulate(folder, "dtc_curve", schedule, fall_offset)
-    return wave, schedule
+            steps.add(code, code_offset=offset, part="glitch")
+    steps.add(0, 0)
+    for offset in TRIM_OFFSETS[0]:
+        steps.add(0, 0, div_time=first + offset, part="sweep")
+    steps.add(0)
+    parts[f"dtc_curve_{CURVE_PARTS + 1}"] = steps
+
+    high = Schedule()
+    for _ in range(CURVE_SETTLE):
+        high.add(0, TRIM_TOP)
+    for offset in TRIM_OFFSETS[TRIM_TOP]:
+        high.add(0, TRIM_TOP, div_time=first + offset, part="sweep")
+    high.add(0)
+    parts[f"dtc_curve_{CURVE_PARTS + 2}"] = high
+    return parts
 
 
-def curve_figures(wave, schedule):
-    """Delay by code from the source edge, extra output edges, and supply power over the curve."""
+def main_run(folder):
+    """The curve run's segments side by side, as a list of (waveforms, schedule)."""
+    fall_offset, guide = timing(folder)
+    jobs = [(_simulate, folder, name, schedule, fall_offset) for name, schedule in segments(guide).items()]
+    waves = ngspice.side_by_side(*jobs)
+    return [(wave, job[3]) for wave, job in zip(waves, jobs)]
+
+
+def curve_figures(runs):
+    """Delay by code from the source edge, extra output edges over the code and glitch steps, and
+    supply power over the curve, from the curve run's segments."""
     vdd = kit.vdd()
-    starts = _reference_rises(wave, len(schedule), vdd)
-    curve_end = SETTLE + CODES
-    glitch_end = curve_end + len(GLITCH_OFFSETS) * len(GLITCH_CODES)
-    outs = crossings(wave["time"], wave["out"], vdd / 2, "rise")
-    delays = _edges_after(starts[SETTLE:curve_end], outs)
-
-    # whole periods from the first code step to the last glitch step
-    bounds = np.append(starts[SETTLE:glitch_end], starts[glitch_end - 1] + PERIOD)
-    glitches = dtc_measure.extra_edges(wave["time"], wave["out"], vdd / 2, bounds)
-
-    window = (wave["time"] >= starts[SETTLE]) & (wave["time"] < starts[curve_end])
-    power = -vdd * float(np.mean(wave["ivdd"][window]))
+    delays = np.full(CODES, np.nan)
+    glitches = 0
+    currents = []
+    for wave, schedule in runs:
+        starts = _reference_rises(wave, len(schedule), vdd)
+        outs = crossings(wave["time"], wave["out"], vdd / 2, "rise")
+        curve = [n for n in range(len(schedule)) if schedule.parts[n] == "curve"]
+        if curve:
+            delays[[schedule.codes[n] for n in curve]] = _edges_after(starts[curve], outs)
+            window = (wave["time"] >= starts[curve[0]]) & (wave["time"] < starts[curve[-1] + 1])
+            currents.append(wave["ivdd"][window])
+        # whole periods from the first code step to the last glitch step
+        stepped = [n for n in range(len(schedule)) if schedule.parts[n] in ("curve", "glitch")]
+        if stepped:
+            if stepped != list(range(stepped[0], stepped[-1] + 1)):
+                raise MeasureError("the code and glitch steps of a curve segment are not one span")
+            bounds = np.append(starts[stepped], starts[stepped[-1]] + PERIOD)
+            glitches += dtc_measure.extra_edges(wave["time"], wave["out"], vdd / 2, bounds)
+    if np.isnan(delays).any():
+        raise MeasureError(f"the curve segments miss codes {np.flatnonzero(np.isnan(delays)).tolist()}")
+    power = -vdd * float(np.mean(np.concatenate(currents)))
     return delays, glitches, power
 
 
-def flop_threshold(wave, schedule, trim):
-    """Div-minus-out offset at which sign turns to 1, for one trim."""
+def flop_threshold(runs, trim):
+    """Div-minus-out offset at which sign turns to 1, for one trim, over the runs' sweeps."""
     vdd = kit.vdd()
-    starts = _reference_rises(wave, len(schedule), vdd)
-    periods = [n for n in range(len(schedule)) if schedule.trims[n] == trim and schedule.div_times[n] is not None]
-    if not periods:
+    offsets, signs = [], []
+    for wave, schedule in runs:
+        periods = [n for n in range(len(schedule))
+                   if schedule.parts[n] != "settle" and schedule.trims[n] == trim and schedule.div_times[n] is not None]
+        if not periods:
+            continue
+        starts = _reference_rises(wave, len(schedule), vdd)
+        begin = starts[periods]
+        outs = crossings(wave["time"], wave["out"], vdd / 2, "rise")
+        divs = crossings(wave["time"], wave["div"], vdd / 2, "rise")
+        out_times = begin + _edges_after(begin, outs)
+        div_times = begin + _edges_after(begin, divs)
+        signs.append(dtc_measure.levels(wave["time"], wave["sign"], div_times + DIV_HIGH - 1e-9, vdd))
+        offsets.append(div_times - out_times)
+    if not offsets:
         raise MeasureError(f"no flop sweep at trim {trim}")
-    begin = starts[periods]
-    outs = crossings(wave["time"], wave["out"], vdd / 2, "rise")
-    divs = crossings(wave["time"], wave["div"], vdd / 2, "rise")
-    out_times = begin + _edges_after(begin, outs)
-    div_times = begin + _edges_after(begin, divs)
-    signs = dtc_measure.levels(wave["time"], wave["sign"], div_times + DIV_HIGH - 1e-9, vdd)
-    middle, _ = dtc_measure.threshold(div_times - out_times, signs, THRESHOLD_SPREAD)
+    middle, _ = dtc_measure.threshold(np.concatenate(offsets), np.concatenate(signs), THRESHOLD_SPREAD)
     return middle
 
 
 def curve(folder):
-    """DTC delay in seconds by code, from the source's rising edge, at the run's corner."""
-    wave, schedule = main_run(folder, flop=False)
-    delays, _, _ = curve_figures(wave, schedule)
+    """DTC delay in seconds by code, from the source's rising edge, at the run's corner, from the
+    same runs as the bench's figures, with the divider's edges beside the output's as in lock."""
+    delays, _, _ = curve_figures(main_run(folder))
     return delays
 
 
 def figures_of(folder):
     """Every figure of the bench from one run in folder, by name."""
-    wave, schedule = main_run(folder)
-    delays, glitches, power = curve_figures(wave, schedule)
+    runs = main_run(folder)
+    delays, glitches, power = curve_figures(runs)
     figures = dtc_measure.linearity(delays)
-    offsets = {trim: flop_threshold(wave, schedule, trim) for trim in (0, TRIM_MIDDLE, TRIM_TOP)}
+    offsets = {trim: flop_threshold(runs, trim) for trim in (0, TRIM_MIDDLE, TRIM_TOP)}
     return delays, {
         "range_ps": figures["range"] * 1e12,
         "lsb_ps": figures["lsb"] * 1e12,

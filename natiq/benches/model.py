@@ -181,13 +181,13 @@ def dtc_figures(folder):
     """Delay by code from the reference edge, and the flop threshold at mid trim with its step a
     trim code, from the DTC bench's curve run."""
     from natiq.benches import dtc
-    wave, schedule = dtc.main_run(folder)
-    delays, glitches, _ = dtc.curve_figures(wave, schedule)
+    runs = dtc.main_run(folder)
+    delays, glitches, _ = dtc.curve_figures(runs)
     if glitches:
         raise measure.MeasureError(f"the DTC made {glitches} extra output edges")
     top = 2 ** trim_bits() - 1
     middle = (top + 1) // 2
-    thresholds = {trim: dtc.flop_threshold(wave, schedule, trim) for trim in (0, middle, top)}
+    thresholds = {trim: dtc.flop_threshold(runs, trim) for trim in (0, middle, top)}
     step = (thresholds[top] - thresholds[0]) / top
     if step <= 0:
         raise measure.MeasureError("a higher trim does not delay the flop's reference side")
@@ -264,10 +264,10 @@ def flop_threshold(folder):
     for _ in range(dtc.SETTLE):
         schedule.add(0, middle)
     for offset in FLOP_SWEEP:
-        schedule.add(0, middle, div_time=first + offset)
+        schedule.add(0, middle, div_time=first + offset, part="sweep")
     schedule.add(0, middle)
     wave = dtc._simulate(folder, "flop_sweep", schedule, fall_offset)
-    return dtc.flop_threshold(wave, schedule, middle)
+    return dtc.flop_threshold([(wave, schedule)], middle)
 
 
 def flop_mismatch(folder, seeds):

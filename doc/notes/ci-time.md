@@ -204,3 +204,63 @@ minutes under load, and the edge model. The next cuts are a whole-core run that 
 with the align run, the DTC's curve in segments side by side, and the model bench's runs ahead of
 the block benches' with the logic bench's longer time-out.
 
+
+## 7. The DTC's curve in segments, one curve for every bench, levels again
+
+### Cause
+
+In the 60.4-minute run the faults took 11.4 minutes, and their longest chain was the bit swap's:
+the DTC's timing run, which waited 2 minutes for a core behind the logic bench's eight groups,
+then the DTC's curve run, one run of 204 reference periods that took 6.8 minutes under load,
+then the edge model. The loop bench also made a curve run of its own at every corner (147
+periods, without the divider's edges beside the output), which no other bench shared.
+
+### Fix
+
+- The curve run is made in five segments side by side (natiq/benches/dtc.py, `segments`): the
+  128 codes in three parts of 43, 43 and 42, the glitch steps with the low trim's flop sweep, and
+  the high trim's sweep. Each segment starts from the operating point and first holds, for nine
+  periods, the code and divider edge that precede its first code in the sweep, so each code is
+  still taken right after the code below it. The measurements take the periods by their part
+  (curve, glitch, sweep) from every segment (tests/test_dtc_bench_segments.py).
+- The loop bench takes its curve from the same segments, with the divider's edges beside the
+  output's as the flop sees them in lock, so its runs are the dtc and model benches' runs and
+  are copied within a sign-off run.
+- Simulations take free cores by level again: the loop bench's runs first, then the model
+  bench's (which the bit swap reruns), then the others. The run that tried this before ended
+  with the logic bench past its 40-minute time-out (section 6); its time-out is now 100 minutes.
+
+### Checks
+
+At ff, `signoff sim signoff/natiq.toml dtc --corner ff` against the curve of the 60.4-minute run:
+
+- With six periods of settling a segment, codes 43 and 86 (the first of their segments) read
+  0.55 and 0.20 ps late, falling to 0.13 and 0.04 ps over the next two codes: the reference
+  buffer's coupled input is still settling, as its comment says (0.3 ps within six periods).
+  The old run's code 0 was taken at the same point and so read about 0.2 ps late too.
+- With nine periods every code but code 0 reads 0.20 to 0.21 ps later relative to code 0 than in
+  the old run, except six codes that differ by 0.1 to 0.33 ps more, as two runs of the same deck
+  with other time steps do. Code 0's delay is 1240.8 ps (1241.01 before), the range 477.03 ps
+  (476.80), INL 1.117 ps (0.925, the end-point line now starts from a settled code 0), DNL
+  0.345 LSB (0.323), power 0.604 mW (0.605). The flop's mid-trim threshold is 12.77 ps (12.70);
+  the high trim's reads 20.68 ps from the middle (22.61) because its sweep steps by 2 ps and
+  the bracketing pair moved: the old run read 0 at 34.0 ps and 1 at 36.6 ps, the new one 0 at
+  32.5 ps and 1 at 34.4 ps, both consistent with a threshold near 34.2 ps. The trim step is
+  0.661 ps (0.688).
+- The bench took 393 s of CPU and 104 s of wall time on free cores.
+
+At tt, the model and loop benches side by side with one shared folder:
+
+- Model bench: the spur at 2402 MHz is -49.93 dBc (-48.94 before), bandwidths, phase margin and
+  jitter unchanged to the printed digits (0.826 and 1.121 MHz, 55.48 deg, 2.40 ps), hop 28.95 us
+  (19.31). The hop's change comes from the gain loop's start 1024 cycles into LOCKED, which
+  lifts the 1 us mean error to 1.09 kHz with the new curve and to 0.33 to 0.78 kHz with the old
+  curve or the old flop figures: the old tt inputs run through the same model give 19.31 us
+  again, and only the curve or only the flop threshold (0.05 ps apart) each bring it back to
+  19.3 us (doc/notes/model-hop-settling.md). The ss and ff hops were already 29.2 and 29.5 us.
+- Loop bench: lock 5.20 ppm (1.70), phase error 7.56 ps (11.07), sign share 0.391 (0.438),
+  trim 23 (25), power 29.97 mW (29.97), settling model gap 6.9% (8.4%), core model gap 32.7%
+  (31.5%), charge after the 20 ps step -8.76 fC a cycle. Its gain comes from the curve's end
+  points and the start phase from its delays, and the lock figure's 20 cycles hold about 1 ps of
+  phase change at 5 ppm, within the settling run's own numerical error (0.49 ps rms and 1.54 ps
+  at most at reltol/4, listed as settling_tolerance).

@@ -25,3 +25,15 @@ None in the model, which runs the logic's golden model with its reset steps. A s
 step once the loop has converged would let the hop row hold at ss. The bench prints
 hop_floor_khz, the largest 1 us mean error over the last 20 us of the noiseless run, beside
 hop_us, and hop_noise_khz for the same hop with the DTC's jitter.
+
+## At tt, after the DTC's curve was made in segments
+
+The tt hop read 19.31 us until the DTC's curve was made in segments (doc/notes/ci-time.md
+section 7) and 28.95 us after. The offset loop alone takes the 1 us mean error to within 0.2
+kHz by 19.5 us; the gain loop then starts at its coarse step 1024 cycles into LOCKED (27.3 us
+after the write) and moves the gain by 0.16% towards the new channel's, which lifts the 1 us
+mean error for about 2 us. That excursion reached 1.09 kHz with the new curve and flop figures,
+and 0.33 to 0.78 kHz with the old curve, the old flop threshold and trim step (19.178 ps and
+0.807 ps against 19.228 and 0.811 ps), or both, in the same model with the same blocks
+otherwise. The hop row (40 us) holds either way; the 1 kHz margin of the gain loop's start is
+what the ss and ff figures (29.2 and 29.5 us) already showed.
