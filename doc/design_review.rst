@@ -278,7 +278,8 @@ Status column come from the runs that it names.
        the schematic's, so the detector's reference flop fires late; it is to be resized in the
        schematic and the layout (doc/notes/loop-lock-phase-drawn-dtc.md).
      - Loop bench ``phase_error_ps`` (row lock_phase) at every corner.
-     - open (listed)
+     - open: the row is met in the clean-clone CI run (22.1 ps at ss) with the same 16.3 ps mean
+       lag, so the margin is listed as lock_phase_margin
    * - 13
      - The beat count folds below 2208 MHz with the divider at 23.
      - serious

@@ -153,6 +153,19 @@ def _on_dtc_schematic():
     return getattr(_dtc_schematic, "on", False)
 
 
+def carried(function):
+    """function, to be called in another thread with this thread's choice of the DTC's schematic,
+    so that runs a bench starts side by side take the same DTC as the thread that starts them."""
+    schematic = _on_dtc_schematic()
+
+    def call(*arguments):
+        if not schematic:
+            return function(*arguments)
+        with dtc_schematic():
+            return function(*arguments)
+    return call
+
+
 def netlist_path(folder, cells):
     """The run's cell netlist: signoff's where it gives one, else the schematics of the named cells."""
     given = os.environ.get("SIGNOFF_NETLIST")

@@ -246,9 +246,10 @@ def set_priority(niceness, reason):
 def side_by_side(*jobs):
     """Runs each job, a (function, argument, ...) tuple, in a thread of its own and returns their
     results in order. Each ngspice run is a process with one thread, so the jobs' runs share the
-    machine's cores. Every job ends before the first error is raised."""
+    machine's cores. Every job takes the calling thread's choice of the DTC's schematic. Every job
+    ends before the first error is raised."""
     with ThreadPoolExecutor(len(jobs)) as pool:
-        futures = [pool.submit(function, *arguments) for function, *arguments in jobs]
+        futures = [pool.submit(kit.carried(function), *arguments) for function, *arguments in jobs]
     return [future.result() for future in futures]
 
 

@@ -9,7 +9,7 @@ import time
 import numpy as np
 import pytest
 
-from natiq import ngspice
+from natiq import kit, ngspice
 
 
 def test_repeated_times_are_dropped():
@@ -195,3 +195,25 @@ def test_a_killed_holder_frees_its_core(tmp_path):
     holder.wait()
     thread.join(5)
     assert taken.is_set()
+
+
+def test_side_by_side_jobs_take_the_callers_choice_of_the_dtc_schematic(tmp_path, monkeypatch):
+    """A bench running the DTC's schematic beside its extraction starts runs side by side from
+    the schematic's thread; each must take the schematic, and runs started elsewhere the netlist."""
+    given = tmp_path / "given.spice"
+    given.write_text("* dtc, extracted by magic\n.subckt dtc a b\nr1 a b 1\n.ends dtc\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+    folders = [tmp_path / name for name in ("one", "two", "three")]
+    for folder in folders:
+        folder.mkdir()
+
+    def netlist(folder):
+        return kit.netlist_path(folder, ["dtc"])
+
+    with kit.dtc_schematic():
+        inside = ngspice.side_by_side((netlist, folders[0]), (netlist, folders[1]))
+    outside = ngspice.side_by_side((netlist, folders[2]))
+    assert inside == [folders[0] / "cells.spice", folders[1] / "cells.spice"]
+    for path in inside:
+        assert "r1 a b 1" not in path.read_text()
+    assert outside == [given]

@@ -25,3 +25,13 @@ output inverters at twice their width (xout2 1.68 and 3.36 um, xout3 4 and 8 um)
 on average and reaches 16.2 ps at most, against 14.9 and 20.4 ps at the present widths (run
 outside CI). The widths must change in the schematic and in the layout script alike, followed by
 the dtc and loop benches at every corner. The row stands in signoff/pending until then.
+
+## 4. Met by the dither, not by a fix
+
+After the DTC's curve was made in segments and the loop bench took it from the same runs as the
+dtc bench (doc/notes/ci-time.md section 7), the clean-clone CI run's settling run at ss read
+22.1 ps over the last 20 cycles, within the row. Its cause is unchanged: the divider lags by
+16.3 ps on average over the last 40 cycles with 4.1 ps rms, and 24.5 ps was reached ten cycles
+before the window opened. The row's figure is the largest of 20 dithered samples, which moves
+by several ps with any change of the run, so the row no longer stands in signoff/pending as
+unmet, and the margin stands there as lock_phase_margin until the output inverter is resized.
