@@ -362,8 +362,8 @@ runs that it names.
        the loop bench takes the same curve; the logic bench runs its cases in groups
        (doc/notes/ci-time.md).
      - The clean-clone CI run, with each bench's and fault's CPU and wall time in README.
-     - run, open: 60.4 minutes and 417.7 CPU minutes in a clean-clone run on this host (93.4
-       and 481 before), 0.4 minutes over the 60-minute aim (listed as ci_time)
+     - run: 51.6 minutes and 373.2 CPU minutes in a clean-clone run on this host (60.4 and 417.7
+       before, 93.4 and 481 before that), under the 60-minute aim
    * - 21
      - CAL leaves the pump current out, so the bandwidth spreads 2.44 to 1 over the crossings and
        three cold starts at ff miss the logic bench's 15%.

@@ -39,7 +39,7 @@ gives every row at every corner.
 | Quadrature error | at most 5 deg | 0.23 deg | ff | vco bench | schematic |
 | Quadrature error, five mismatch seeds (stretch) | at most 2 deg | 2.21 deg, missed | tt | vco bench | schematic |
 | Oscillator drift, 50 to 250 ns from rest (project row) | within 0.5 MHz | 0.28 MHz | tt, ff | vco bench | schematic |
-| DTC full scale | at least 418 ps | 476.8 ps | ff | dtc bench, both configurations | extracted |
+| DTC full scale | at least 418 ps | 477.0 ps | ff | dtc bench, both configurations | extracted |
 | Reference spur | at most -40 dBc | -90.9 dBc | ff | pump bench | schematic |
 | Reference spur, ten mismatch seeds | at most -40 dBc | -90.7 dBc | tt | pump bench | schematic |
 | Pump gain at 5 ps over 100 ps | at least 0.8 | 1.12 | ss | pump bench | schematic |
@@ -48,56 +48,59 @@ gives every row at every corner.
 | Bandwidth, lowest, with CAL's codes | at least 0.6 MHz | 0.70 MHz | ss | model bench | model |
 | Bandwidth, highest, with CAL's codes | at most 1.5 MHz | 1.22 MHz | ss | model bench | model |
 | Phase margin, with CAL's codes, worst count and one code high | at least 50 deg | 51.2 deg | ss | model bench | model |
-| Hop 2402 to 2480 MHz, within 1 kHz | at most 40 us | 19.3 us at tt, 29.2 at ss, 29.5 at ff | ff | model bench | model, noiseless |
-| Fractional spur at 2402 MHz | at most -40 dBc | -48.9 dBc | tt | model bench | model, extracted DTC curve |
-| Fractional spur (stretch) | at most -45 dBc | -48.9 dBc at tt, -52.8 at ss, -50.0 at ff | tt | model bench | model, extracted DTC curve |
+| Hop 2402 to 2480 MHz, within 1 kHz | at most 40 us | 28.9 us at tt, 30.2 at ss, 18.8 at ff | ss | model bench | model, noiseless |
+| Fractional spur at 2402 MHz | at most -40 dBc | -49.1 dBc | ff | model bench | model, extracted DTC curve |
+| Fractional spur (stretch) | at most -45 dBc | -49.9 dBc at tt, -49.5 at ss, -49.1 at ff | ff | model bench | model, extracted DTC curve |
 | Jitter, 10 kHz to 10 MHz at 2441 MHz | at most 2.0 ps | 2.40 at tt, 1.84 at ss, 3.16 at ff (missed) | ff | model bench | model estimate |
-| Lock, mean frequency error, last 20 cycles | at most 10 ppm | 1.70 at tt, 5.01 at ss, 3.85 at ff | all | loop bench, settling run | schematic, extracted DTC, fitted oscillator and divider |
-| Lock, largest divider-to-reference error | at most 25 ps | 11.1 at tt, 26.0 at ss (missed), 15.3 at ff | ss | loop bench, settling run | schematic, extracted DTC, fitted oscillator and divider |
-| Share of high flop signs, last 64 cycles (project row) | 0.3 to 0.7 | 0.44 at tt, 0.45 at ss, 0.44 at ff (trim 25, 37, 47) | all | loop bench, settling run | schematic, extracted DTC |
+| Lock, mean frequency error, last 20 cycles | at most 10 ppm | 5.20 at tt, 0.23 at ss, 0.77 at ff | all | loop bench, settling run | schematic, extracted DTC, fitted oscillator and divider |
+| Lock, largest divider-to-reference error | at most 25 ps | 7.6 at tt, 22.1 at ss (mean lag 16.3 ps, listed as lock_phase_margin), 13.9 at ff | ss | loop bench, settling run | schematic, extracted DTC, fitted oscillator and divider |
+| Share of high flop signs, last 64 cycles (project row) | 0.3 to 0.7 | 0.39 at tt, 0.45 at ss, 0.41 at ff (trim 23, 38, 45) | all | loop bench, settling run | schematic, extracted DTC |
 | Wrong divider periods, whole core | 0 | 0 | all | loop bench, core run | schematic, extracted DTC |
-| Correction after a 20 ps step, whole core | +1 | +1 (-5.32 to -7.92 fC a cycle) | all | loop bench, core run | schematic, extracted DTC |
+| Correction after a 20 ps step, whole core | +1 | +1 (-4.29 to -8.76 fC a cycle) | all | loop bench, core run | schematic, extracted DTC |
 | Power, buffers and loads included | at most 60 mW | 30.0 mW (26.3 at ss, 33.5 at ff) | tt | loop bench, core run | schematic, extracted DTC |
-| Model against the loop runs | at most 20% | settling run 8.4% at tt, 6.4% at ss, 8.6% at ff; core run 31.5% at tt, 133.4% at ss, 28.9% at ff (missed) | ss | loop bench | model against schematic with the extracted DTC |
+| Model against the loop runs | at most 20% | settling run 6.9% at tt, 12.1% at ss, 6.8% at ff; core run 32.7% at tt, 134.9% at ss, 29.8% at ff (missed) | ss | loop bench | model against schematic with the extracted DTC |
 | Logic bench, reset test | 0, 0 | 3 failed cases of 21 (missed, Kvco x Icp at ff), 0 | | logic bench | RTL around the model, extracted DTC tables |
 | Logic through the stock flow | no violation, no negative slack | setup -42.55 ns at slow, -6.50 at fast; routing unfinished (missed) | slow | make flow, outside CI | globally routed, estimated wiring |
 
 Rows that are not built or not met stand in `signoff/pending` with their figure or reason.
 
-CI's time is set by CPU. A clean-clone run of `.ci/run` (commit 3c5c5c0) on this project's 8-core
-host (whose CPU is about half as fast as that of the host where an earlier run took 64 minutes)
-took 60.4 minutes of wall time and 417.7 CPU minutes by its own `times`, against the aim of 60
-minutes; the run before these changes took 93.4 minutes and 481 CPU minutes. Sign-off starts
-every bench run at once, and every simulation waits for a free core of the machine, the loop
-bench's first; a run whose deck, with every file it reads, equals one already made in the same
-sign-off run is copied from it, so the model bench takes the vco bench's bands and the dtc
-bench's curve, dtc.toml takes natiq.toml's extracted DTC runs, and the bit-swap fault remakes
-only the DTC's runs; the logic bench runs its cases in eight groups (doc/notes/ci-time.md, which
-also gives what is left). Each bench prints its own wall and CPU time (`bench_wall_s`,
-`bench_cpu_s`), the time its runs waited for a core (`bench_wait_s`) and the runs it took from
-another bench (`bench_reused_runs`, `bench_reused_cpu_s`, the CPU they took where they were
-made); the table below adds them up over the corners and mismatch samples of that run. A
-bench's longest run counts from sign-off's start of all runs, so it holds its waits.
+CI's time is set by CPU. A clean-clone run of `.ci/run` (commit 501cdb5) on this project's 8-core
+host took 51.6 minutes of wall time and 373.2 CPU minutes by its own `times` (368.0 user, 5.2
+system), against the aim of 60 minutes; the run before these changes took 60.4 minutes and 417.7
+CPU minutes, and the first run with the benches' runs side by side 93.4 minutes
+(doc/notes/ci-time.md). Sign-off starts every bench run at once, and every simulation waits for a
+free core of the machine, the loop bench's first and the model bench's next; a run whose deck,
+with every file it reads, equals one already made in the same sign-off run is copied from it, so
+the dtc and model benches take the loop bench's DTC runs, the model bench the vco bench's bands,
+dtc.toml natiq.toml's extracted DTC runs, and the bit-swap fault remakes only the DTC's runs; the
+DTC's curve is made in five segments side by side; the logic bench runs its cases in eight groups
+(doc/notes/ci-time.md, which also gives what is left). Each bench prints its own wall and CPU time
+(`bench_wall_s`, `bench_cpu_s`), the time its runs waited for a core (`bench_wait_s`) and the
+runs it took from another bench (`bench_reused_runs`, `bench_reused_cpu_s`, the CPU they took
+where they were made); the table below adds them up over the corners and mismatch samples of that
+run. A bench's longest run counts from sign-off's start of all runs, so it holds its waits.
 
 | Bench | Runs | CPU minutes | Longest run, minutes | Runs taken from others (their CPU minutes) |
 |---|---|---|---|---|
-| vco | 3 corners, 5 mismatch samples | 40.4 | 45.2 | 0 |
-| dtc (natiq.toml) | 3 corners | 12.5 | 24.1 | 1 (4.9) |
-| dtc (dtc.toml, with the schematic beside) | 3 corners | 20.8 | 47.8 | 5 (12.4) |
-| pump | 3 corners, 10 mismatch samples | 39.2 | 45.9 | 0 |
-| divider | 3 corners | 13.3 | 45.7 | 0 |
-| model (with the jitter estimate) | 3 corners | 34.5 | 48.3 | 18 (40.6) |
-| loop (band choice, DTC curve, settling run, pump transfer, two core runs) | 3 corners | 183.7 | 46.7 | 9 (1.1) |
-| logic | once | 14.3 | 33.9 | 0 |
-| fault: DTC bits 5 and 6, the model bench again | 3 corners | 29.8 | 11.0 | 51 (48.6) |
-| fault: PFD reset shorted, the pump bench again | 3 corners | 8.5 | 5.5 | 4 (1.2) |
-| fault: inverted LMS sign, the logic bench again | once | 14.8 | 4.5 | 0 |
+| vco | 3 corners, 5 mismatch samples | 36.4 | 39.2 | 0 |
+| dtc (natiq.toml) | 3 corners | 0.9 | 9.4 | 15 (22.0) |
+| dtc (dtc.toml, with the schematic beside) | 3 corners | 22.2 | 40.6 | 14 (16.7) |
+| pump | 3 corners, 10 mismatch samples | 35.8 | 40.7 | 0 |
+| divider | 3 corners | 12.1 | 41.3 | 0 |
+| model (with the jitter estimate) | 3 corners | 30.1 | 25.5 | 30 (43.8) |
+| loop (band choice, DTC timing and curve, settling run, pump transfer, two core runs) | 3 corners | 173.4 | 44.5 | 13 (7.2) |
+| logic | once | 13.0 | 37.0 | 0 |
+| fault: DTC bits 5 and 6, the model bench again | 3 corners | 26.0 | 6.3 | 51 (42.8) |
+| fault: PFD reset shorted, the pump bench again | 3 corners | 6.2 | 4.7 | 4 (1.0) |
+| fault: inverted LMS sign, the logic bench again | once | 12.0 | 6.1 | 0 |
 
-The spec check of natiq.toml took 48.5 minutes and its faults 11.4, dtc.toml ran beside them
-(its spec check 48.0 minutes), and the unit tests beside both took 42.9 minutes of wall time. The
-landed commit differs from the run's only in its documents and in the logic bench's time-out,
-raised from 40 to 100 minutes because its groups now wait for free cores as the other benches'
-runs do (section 6 of doc/notes/ci-time.md).
+The spec check of natiq.toml took 44.7 minutes and its faults 6.5, dtc.toml ran beside them
+(its spec check 40.8 minutes), and the unit tests beside both took 33.6 minutes of wall time. The
+first clean-clone run of the same change took 57.4 minutes and 434.8 CPU minutes and failed
+dtc.toml's spec check on a fault since mended (doc/notes/ci-time.md section 7); its loop bench took
+203.6 CPU minutes for the same decks, so the CPU of one bench moves by 15% from run to run on this
+host. The landed commit differs from the run's only in its documents and in the texts of
+`signoff/pending`.
 
 ## 2. Sign-off
 
@@ -116,14 +119,13 @@ and a release is the list in `signoff/pending` together with the one stretch row
 | Open item | Figure | Reason, record |
 |---|---|---|
 | jitter | 2.40 ps at tt, 3.16 ps at ff (model) | the QVCO tail mirror's flicker; three attempts in doc/notes/jitter-attempts.md |
-| model agreement, core run | 31.5% at tt, 133.4% at ss | residual oscillator drift in the core run; doc/notes/model-agreement-attempts.md |
-| lock phase at ss | 26.0 ps against 25 | the drawn DTC's slower output edge; doc/notes/loop-lock-phase-drawn-dtc.md |
+| model agreement, core run | 32.7% at tt, 134.9% at ss | residual oscillator drift in the core run; doc/notes/model-agreement-attempts.md |
+| lock phase margin at ss | 22.1 ps against 25, a mean lag of 16.3 ps | the drawn DTC's slower output edge; doc/notes/loop-lock-phase-drawn-dtc.md |
 | logic bench | 3 of 21 cases | Kvco x Icp at ff up to 1.158 of the design product, over the case's 15% |
 | LMS sign fault | not judged | the logic bench fails without it |
 | logic through the stock flow | setup -42.55 ns at slow, routing unfinished | the arithmetic needs a pipeline (doc/logic.md section 10) |
-| hop with the DTC's jitter | 1.14 kHz at tt, 1.71 kHz at ss | the DTC's edge noise through the loop |
+| hop with the DTC's jitter | 1.70 kHz at ss (0.97 at tt) | the DTC's edge noise through the loop |
 | quadrature error with mismatch (stretch) | 2.21 deg at tt, five seeds | lag resistors, varactors and LO buffers; three attempts in doc/notes/qvco-quadrature-mismatch.md |
-| CI time | 60.4 min, 417.7 CPU min (section 1) | 0.4 minutes over the 60-minute aim; bound by CPU, the loop bench 184 CPU minutes of it, doc/notes/ci-time.md |
 
 ## 3. Getting started
 

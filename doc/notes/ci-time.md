@@ -249,6 +249,11 @@ At ff, `signoff sim signoff/natiq.toml dtc --corner ff` against the curve of the
   0.661 ps (0.688).
 - The bench took 393 s of CPU and 104 s of wall time on free cores.
 
+At tt (`signoff sim signoff/dtc.toml dtc --corner tt`, the schematic beside) code 0 reads 1586.8
+ps (1587.7 before), so the old run's code 0 was 0.9 ps from settled there; the range is 687.71
+ps (686.83), INL 2.16 ps (1.72), DNL 0.275 LSB (0.278), the mid-trim flop threshold 19.23 ps
+(19.18) and the trim step 0.811 ps (0.807). The schematic's range is 687.57 ps.
+
 At tt, the model and loop benches side by side with one shared folder:
 
 - Model bench: the spur at 2402 MHz is -49.93 dBc (-48.94 before), bandwidths, phase margin and
@@ -264,3 +269,41 @@ At tt, the model and loop benches side by side with one shared folder:
   points and the start phase from its delays, and the lock figure's 20 cycles hold about 1 ps of
   phase change at 5 ppm, within the settling run's own numerical error (0.49 ps rms and 1.54 ps
   at most at reltol/4, listed as settling_tolerance).
+
+### A run of the schematic beside the extraction
+
+The first clean-clone run of this change failed dtc.toml's spec check: its dtc bench, which runs
+the DTC's schematic beside its extraction, found no flop threshold in the schematic's sweeps.
+The choice of the schematic is kept per thread (`kit.dtc_schematic`), and the segments ran in
+threads of their own, so they took the extraction while the timing run, in the choosing thread,
+took the schematic; the divider edges, placed from the schematic's timing, came 450 ps ahead of
+the extracted output. `ngspice.side_by_side` now gives every job the calling thread's choice
+(`kit.carried`, tests/test_ngspice.py). No other bench chooses the schematic, so no figure of
+natiq.toml was touched. The same run showed lock_phase met at ss by its dither (22.1 ps against
+26.0 before, with the same 16.3 ps mean lag, doc/notes/loop-lock-phase-drawn-dtc.md section 4),
+so its pending row became the item lock_phase_margin.
+
+### Runs
+
+| Run | Wall time | CPU by `times` | Result |
+|---|---|---|---|
+| segments, one curve for every bench, levels | 57.4 min | 434.8 min | exit 2: dtc.toml's spec check in error (the schematic's segments on the extraction, above) and natiq.toml's pending lock_phase row met; spec 50.1 min, faults 6.8 min |
+| as above, with runs side by side carrying the schematic's choice and lock_phase's row made an item | 51.6 min | 373.2 min | exit 0, natiq.toml SIGNOFF OPEN with the same misses but lock_phase, dtc.toml SIGNOFF PASS; spec 44.7 min, faults 6.5 min, dtc.toml's spec 40.8 min, unit tests 33.6 min beside |
+
+The second run's benches and faults are listed in README section 1. The model bench gave a spur
+of -49.93, -49.46 and -49.10 dBc, jitter of 2.40, 1.84 and 3.16 ps and hops of 28.95, 30.25 and
+18.83 us (tt, ss, ff); the loop bench lock of 5.20, 0.23 and 0.77 ppm, phase error of 7.56, 22.15
+and 13.88 ps, sign shares of 0.391, 0.453 and 0.406 at trims 23, 38 and 45, power of 29.97, 26.27
+and 33.47 mW and model gaps of 6.9% and 32.7%, 12.1% and 134.9%, 6.8% and 29.8% (settling and
+core run). The two runs made the same decks for natiq.toml, yet the loop bench took 203.6 CPU
+minutes in the first and 173.4 in the second, and the vco bench 41.3 and 36.4: the CPU that a run
+takes on this host moves by up to 15% from one CI run to the next.
+
+What remains: the run is still bound by CPU (the spec stage's 324 CPU minutes, both
+configurations, in 44.7 minutes on eight cores), and the loop bench takes more than half of it,
+about 58 CPU minutes a corner (settling run 1170 to 1300 s, align and core runs 1200 to 2040 s,
+band choice and DTC curve 270 to 500 s)
+against the plan's 10 for the loop's transistor runs. The model bench's own runs (detector, DTC
+edge noise, jitter estimate, filter, preset and the model) take about 10 CPU minutes a corner
+against the plan's 5. A whole-core run that shares its warm-up with the align run would cut the
+loop bench's share.
