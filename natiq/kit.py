@@ -141,7 +141,8 @@ _dtc_schematic = threading.local()
 @contextlib.contextmanager
 def dtc_schematic():
     """Runs of this thread inside take the DTC's schematic even where the run's netlist holds its
-    extraction."""
+    extraction. Threads that ngspice.side_by_side starts take the choice over (carried); a thread
+    started any other way does not."""
     _dtc_schematic.on = True
     try:
         yield

@@ -725,9 +725,8 @@ def main():
                                                   settling=not arguments.whole)
         ngspice.emit("band", plan["band"])
         ngspice.emit("lock_vctrl_v", plan["vctrl"], "V")
-        from natiq.benches import dtc
-        plan_runs = ["bands", "dtc_timing"] + [f"dtc_curve_{index}" for index in range(1, dtc.CURVE_PARTS + 3)]
-        ngspice.emit("plan_cpu_s", sum(ngspice.cpu_under(Path(folder) / name) for name in plan_runs),
+        plan_runs = [Path(folder) / "bands", Path(folder) / "dtc_timing", *Path(folder).glob("dtc_curve_*")]
+        ngspice.emit("plan_cpu_s", sum(ngspice.cpu_under(run) for run in plan_runs),
                      "s, band choice and DTC curve")
         if settled:
             ngspice.emit("lock_ppm", settled["lock_ppm"], f"ppm, settling run, {kit.source_note()}")
