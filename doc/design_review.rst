@@ -362,7 +362,7 @@ runs that it names.
        the loop bench takes the same curve; the logic bench runs its cases in groups
        (doc/notes/ci-time.md).
      - The clean-clone CI run, with each bench's and fault's CPU and wall time in README.
-     - run: 51.6 minutes and 373.2 CPU minutes in a clean-clone run on this host (60.4 and 417.7
+     - run: 50.0 minutes and 385.7 CPU minutes in a clean-clone run on this host (60.4 and 417.7
        before, 93.4 and 481 before that), under the 60-minute aim
    * - 21
      - CAL leaves the pump current out, so the bandwidth spreads 2.44 to 1 over the crossings and

@@ -64,8 +64,8 @@ gives every row at every corner.
 
 Rows that are not built or not met stand in `signoff/pending` with their figure or reason.
 
-CI's time is set by CPU. A clean-clone run of `.ci/run` (commit 501cdb5) on this project's 8-core
-host took 51.6 minutes of wall time and 373.2 CPU minutes by its own `times` (368.0 user, 5.2
+CI's time is set by CPU. A clean-clone run of `.ci/run` (commit a22fe1d) on this project's 8-core
+host took 50.0 minutes of wall time and 385.7 CPU minutes by its own `times` (380.5 user, 5.2
 system), against the aim of 60 minutes; the run before these changes took 60.4 minutes and 417.7
 CPU minutes, and the first run with the benches' runs side by side 93.4 minutes
 (doc/notes/ci-time.md). Sign-off starts every bench run at once, and every simulation waits for a
@@ -82,25 +82,25 @@ run. A bench's longest run counts from sign-off's start of all runs, so it holds
 
 | Bench | Runs | CPU minutes | Longest run, minutes | Runs taken from others (their CPU minutes) |
 |---|---|---|---|---|
-| vco | 3 corners, 5 mismatch samples | 36.4 | 39.2 | 0 |
-| dtc (natiq.toml) | 3 corners | 0.9 | 9.4 | 15 (22.0) |
-| dtc (dtc.toml, with the schematic beside) | 3 corners | 22.2 | 40.6 | 14 (16.7) |
-| pump | 3 corners, 10 mismatch samples | 35.8 | 40.7 | 0 |
-| divider | 3 corners | 12.1 | 41.3 | 0 |
-| model (with the jitter estimate) | 3 corners | 30.1 | 25.5 | 30 (43.8) |
-| loop (band choice, DTC timing and curve, settling run, pump transfer, two core runs) | 3 corners | 173.4 | 44.5 | 13 (7.2) |
-| logic | once | 13.0 | 37.0 | 0 |
-| fault: DTC bits 5 and 6, the model bench again | 3 corners | 26.0 | 6.3 | 51 (42.8) |
-| fault: PFD reset shorted, the pump bench again | 3 corners | 6.2 | 4.7 | 4 (1.0) |
-| fault: inverted LMS sign, the logic bench again | once | 12.0 | 6.1 | 0 |
+| vco | 3 corners, 5 mismatch samples | 36.2 | 41.7 | 0 |
+| dtc (natiq.toml) | 3 corners | 2.0 | 5.1 | 15 (18.7) |
+| dtc (dtc.toml, with the schematic beside) | 3 corners | 21.3 | 39.7 | 15 (16.6) |
+| pump | 3 corners, 10 mismatch samples | 36.6 | 43.1 | 0 |
+| divider | 3 corners | 11.9 | 43.2 | 0 |
+| model (with the jitter estimate) | 3 corners | 33.8 | 29.7 | 30 (41.5) |
+| loop (band choice, DTC timing and curve, settling run, pump transfer, two core runs) | 3 corners | 181.1 | 42.9 | 12 (6.2) |
+| logic | once | 13.0 | 39.5 | 0 |
+| fault: DTC bits 5 and 6, the model bench again | 3 corners | 26.7 | 6.1 | 51 (46.0) |
+| fault: PFD reset shorted, the pump bench again | 3 corners | 6.4 | 5.3 | 4 (1.0) |
+| fault: inverted LMS sign, the logic bench again | once | 11.8 | 6.2 | 0 |
 
-The spec check of natiq.toml took 44.7 minutes and its faults 6.5, dtc.toml ran beside them
-(its spec check 40.8 minutes), and the unit tests beside both took 33.6 minutes of wall time. The
-first clean-clone run of the same change took 57.4 minutes and 434.8 CPU minutes and failed
-dtc.toml's spec check on a fault since mended (doc/notes/ci-time.md section 7); its loop bench took
-203.6 CPU minutes for the same decks, so the CPU of one bench moves by 15% from run to run on this
-host. The landed commit differs from the run's only in its documents and in the texts of
-`signoff/pending`.
+The spec check of natiq.toml took 43.2 minutes and its faults 6.4, dtc.toml ran beside them
+(its spec check 39.9 minutes), and the unit tests beside both took 33.5 minutes of wall time.
+Two earlier clean-clone runs of this change took 57.4 minutes (434.8 CPU minutes, failed on a
+fault since mended) and 51.6 minutes (373.2 CPU minutes), with the same figures (doc/notes/ci-time.md
+section 7); the loop bench took 203.6, 173.4 and 181.1 CPU minutes in the three for the same decks,
+so the CPU of one bench moves by up to 15% from run to run on this host. The landed commit differs
+from the run's only in its documents.
 
 ## 2. Sign-off
 

@@ -289,20 +289,25 @@ so its pending row became the item lock_phase_margin.
 |---|---|---|---|
 | segments, one curve for every bench, levels | 57.4 min | 434.8 min | exit 2: dtc.toml's spec check in error (the schematic's segments on the extraction, above) and natiq.toml's pending lock_phase row met; spec 50.1 min, faults 6.8 min |
 | as above, with runs side by side carrying the schematic's choice and lock_phase's row made an item | 51.6 min | 373.2 min | exit 0, natiq.toml SIGNOFF OPEN with the same misses but lock_phase, dtc.toml SIGNOFF PASS; spec 44.7 min, faults 6.5 min, dtc.toml's spec 40.8 min, unit tests 33.6 min beside |
+| as above, the loop bench's plan CPU taken over the curve runs its folder holds (commit a22fe1d) | 50.0 min | 385.7 min | exit 0, the same verdicts and figures; spec 43.2 min, faults 6.4 min, dtc.toml's spec 39.9 min, unit tests 33.5 min beside |
 
-The second run's benches and faults are listed in README section 1. The model bench gave a spur
+The third run's benches and faults are listed in README section 1. The second and third runs gave
+the same figures. The model bench gave a spur
 of -49.93, -49.46 and -49.10 dBc, jitter of 2.40, 1.84 and 3.16 ps and hops of 28.95, 30.25 and
 18.83 us (tt, ss, ff); the loop bench lock of 5.20, 0.23 and 0.77 ppm, phase error of 7.56, 22.15
 and 13.88 ps, sign shares of 0.391, 0.453 and 0.406 at trims 23, 38 and 45, power of 29.97, 26.27
 and 33.47 mW and model gaps of 6.9% and 32.7%, 12.1% and 134.9%, 6.8% and 29.8% (settling and
 core run). The two runs made the same decks for natiq.toml, yet the loop bench took 203.6 CPU
-minutes in the first and 173.4 in the second, and the vco bench 41.3 and 36.4: the CPU that a run
-takes on this host moves by up to 15% from one CI run to the next.
+minutes in the first, 173.4 in the second and 181.1 in the third, and the vco bench 41.3, 36.4 and
+36.2: the CPU that a run takes on this host moves by up to 15% from one CI run to the next. At tt
+the settling run had settled: its mean frequency error over each 20 cycles stays within 5 ppm from
+cycle 120 to the end (222 cycles) and vctrl within 0.2 mV of 0.990 V, so the lock figure of 5.2
+ppm is the loop's dither over the last 20 cycles.
 
-What remains: the run is still bound by CPU (the spec stage's 324 CPU minutes, both
-configurations, in 44.7 minutes on eight cores), and the loop bench takes more than half of it,
-about 58 CPU minutes a corner (settling run 1170 to 1300 s, align and core runs 1200 to 2040 s,
-band choice and DTC curve 270 to 500 s)
+What remains: the run is still bound by CPU (the spec stage's 336 CPU minutes, both
+configurations, in 43.2 minutes on eight cores in the third run), and the loop bench takes more
+than half of it, about 60 CPU minutes a corner (settling run 1290 to 1460 s, align and core runs
+1230 to 2160 s, band choice and DTC curve 320 to 390 s)
 against the plan's 10 for the loop's transistor runs. The model bench's own runs (detector, DTC
 edge noise, jitter estimate, filter, preset and the model) take about 10 CPU minutes a corner
 against the plan's 5. A whole-core run that shares its warm-up with the align run would cut the
