@@ -9,7 +9,7 @@ STAMP   := build/.setup
 
 export CORNER
 
-.PHONY: all setup rtl blocks vco dtc-bench pump divider loop loop-tolerance model logic flow dtc dtc-netlist datasheet test check signoff release clean
+.PHONY: all setup rtl blocks vco dtc-bench pump divider loop loop-tolerance model logic flow dtc dtc-layout dtc-netlist datasheet test check signoff release clean
 
 all: rtl
 
@@ -24,20 +24,31 @@ rtl: $(STAMP)
 	$(PYTHON) -m natiq.rtl
 
 # ---------------------------------------------------------------- benches
-blocks: $(STAMP)
-	$(PYTHON) -m natiq.benches.vco
-	$(PYTHON) -m natiq.benches.dtc
-	$(PYTHON) -m natiq.benches.pump
-	$(PYTHON) -m natiq.benches.divider
+# The benches take the drawn DTC's merged extraction, as sign-off does
+DTC_NETLIST := build/dtc/dtc_merged.spice
+STAGE        = @echo "---- $@ at $(CORNER): $(1), DTC from $(DTC_NETLIST) (extracted)"
 
-loop: rtl
-	$(PYTHON) -m natiq.benches.loop --whole --channel $(CH)
+blocks: $(STAMP) dtc
+	$(call STAGE,vco bench)
+	NATIQ_DTC_NETLIST=$(DTC_NETLIST) $(PYTHON) -m natiq.benches.vco
+	$(call STAGE,dtc bench)
+	NATIQ_DTC_NETLIST=$(DTC_NETLIST) $(PYTHON) -m natiq.benches.dtc
+	$(call STAGE,detector-pump bench)
+	NATIQ_DTC_NETLIST=$(DTC_NETLIST) $(PYTHON) -m natiq.benches.pump
+	$(call STAGE,divider bench)
+	NATIQ_DTC_NETLIST=$(DTC_NETLIST) $(PYTHON) -m natiq.benches.divider
 
-loop-tolerance: rtl
-	$(PYTHON) -m natiq.benches.loop --tolerance --channel $(CH)
+loop: rtl dtc
+	$(call STAGE,whole transistor core for 40 cycles at $(CH) MHz)
+	NATIQ_DTC_NETLIST=$(DTC_NETLIST) $(PYTHON) -m natiq.benches.loop --whole --channel $(CH)
 
-model: $(STAMP)
-	$(PYTHON) -m natiq.benches.loop --model-only --channel $(CH) --hop $(HOP)
+loop-tolerance: rtl dtc
+	$(call STAGE,settling run at two tolerances at $(CH) MHz)
+	NATIQ_DTC_NETLIST=$(DTC_NETLIST) $(PYTHON) -m natiq.benches.loop --tolerance --channel $(CH)
+
+model: $(STAMP) dtc
+	$(call STAGE,block characterisation and the edge model for $(CH) and $(HOP) MHz)
+	NATIQ_DTC_NETLIST=$(DTC_NETLIST) $(PYTHON) -m natiq.benches.loop --model-only --channel $(CH) --hop $(HOP)
 
 logic: $(STAMP)
 	$(PYTHON) -m natiq.benches.logic
@@ -49,7 +60,13 @@ flow:
 # ---------------------------------------------------------------- layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-dtc:
+# make dtc draws the DTC, extracts it and merges the extraction; make dtc-layout only draws it
+dtc: dtc-layout
+	@echo "---- dtc: extraction and merged netlist"
+	$(MAKE) dtc-netlist
+
+dtc-layout:
+	@echo "---- dtc: layout in Magic"
 	rm -rf build/dtc && mkdir -p build/dtc
 	cd build/dtc && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/dtc.tcl > magic.log 2>&1 < /dev/null
 	@if grep -q "^Error" build/dtc/magic.log || [ ! -s build/dtc/dtc.gds ]; then \
@@ -58,7 +75,7 @@ dtc:
 # Magic's netlist with parallel fingers and MIM units merged, which simulates at the
 # schematic's speed
 dtc-netlist:
-	@test -s build/dtc/dtc.gds || { echo "make dtc-netlist: run make dtc first" >&2; exit 1; }
+	@test -s build/dtc/dtc.gds || { echo "make dtc-netlist: run make dtc-layout first" >&2; exit 1; }
 	signoff extract signoff/dtc.toml dtc -D merged=
 	$(PYTHON) -m natiq.netlist build/extracted/dtc.spice build/dtc/dtc_merged.spice --schematic circuits/dtc.spice
 
@@ -73,17 +90,14 @@ test: $(STAMP)
 
 # The two configurations run side by side, and the drawn DTC's log follows the synthesizer's.
 # With -j 40 sign-off starts all 34 bench runs (corners and mismatch samples) at once, the loop
-# bench's among them, and each of the three faults reruns every corner of its bench at once (signoff gives a fault's rerun the
-# cores over the number of faults); the simulations themselves wait for a free core of the
-# machine (natiq/ngspice.py, CorePool), the loop bench's first, so no more run than there are cores.
-# A run whose deck equals one made earlier in the same sign-off run is copied from it
-# (natiq/deck_cache.py): the shared folder lives for this recipe alone.
+# bench's among them, and each of the three faults reruns every corner of its bench at once
+# (signoff gives a fault's rerun the cores over the number of faults). The simulations wait for
+# a free core of the machine (natiq/ngspice.py, CorePool), the loop bench's first, so no more
+# run than there are cores. Every bench makes every run that it reads.
 signoff: rtl dtc
-	$(MAKE) dtc-netlist
-	runs=$$(mktemp -d -t natiq-runs.XXXXXX); export NATIQ_RUNS=$$runs; \
 	signoff run signoff/dtc.toml > build/signoff_dtc.log 2>&1 & drawn=$$!; \
 	signoff run -j 40 signoff/natiq.toml; synthesizer=$$?; \
-	wait $$drawn; drawn=$$?; rm -rf $$runs; cat build/signoff_dtc.log; \
+	wait $$drawn; drawn=$$?; cat build/signoff_dtc.log; \
 	test $$synthesizer -eq 0 && test $$drawn -eq 0
 
 # The unit tests run beside the sign-off runs, and their report follows them
@@ -96,7 +110,6 @@ check: rtl $(STAMP)
 # The release bars over both configurations, a report of what still stands open; it repeats
 # every bench, so it runs outside CI
 release: rtl dtc
-	$(MAKE) dtc-netlist
 	-signoff run signoff/dtc.toml --release
 	-signoff run signoff/natiq.toml --release
 

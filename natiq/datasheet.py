@@ -845,7 +845,11 @@ def generate(sources, output, pictures=None):
     # ---------------------------------------------------------------- 6 power
     power = bench_rows(run, corners, [
         (f"{', '.join(bench_cells(configuration, bench))} ({bench} bench)", bench, "power_mw", 2)
-        for bench in ("vco", "dtc", "pump", "divider") if bench in configuration.benches])
+        for bench in ("vco", "pump", "divider") if bench in configuration.benches])
+    # the synthesizer's dtc bench measures the range alone, so the DTC's power comes from its own sign-off
+    power[1:1] = bench_rows(dtc_run, corners, [("ref_buffer, dtc (dtc bench of signoff/dtc.toml, extracted)", "dtc",
+                                                "power_mw", 2)]) if dtc_run else [
+        ["ref_buffer, dtc (dtc bench of signoff/dtc.toml)", *[NOT_RUN] * len(corners)]]
     power += bench_rows(run, corners, [("Whole core, buffers and mixer loads (loop bench, core run)", "loop",
                                         "power_mw", 2)])
     logic_power = flow_figure(run, "power_mw")

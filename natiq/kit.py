@@ -134,6 +134,15 @@ def use_dtc_netlist(path):
     _cell_files["dtc"] = path
 
 
+def _outside_files():
+    """Cell files of a run outside sign-off. NATIQ_DTC_NETLIST names the drawn DTC's netlist, which
+    make blocks, loop and model build first and pass on."""
+    given = os.environ.get("NATIQ_DTC_NETLIST", "").strip()
+    if given and "dtc" not in _cell_files:
+        use_dtc_netlist(Path(given))
+    return _cell_files
+
+
 # per thread, so that a bench can run the schematic beside the extraction
 _dtc_schematic = threading.local()
 
@@ -180,7 +189,7 @@ def netlist_path(folder, cells):
             raise SystemExit(f"{given} holds {found} dtc subcircuits")
         path.write_text(text)
         return path
-    files = {} if _on_dtc_schematic() else _cell_files
+    files = {} if _on_dtc_schematic() else _outside_files()
     path.write_text("".join(files.get(cell, CIRCUITS / f"{cell}.spice").read_text() for cell in cells))
     return path
 
@@ -188,7 +197,7 @@ def netlist_path(folder, cells):
 def dtc_source():
     """'extracted' where the run's DTC is a layout extraction, else 'schematic'."""
     given = os.environ.get("SIGNOFF_NETLIST")
-    path = Path(given) if given else _cell_files.get("dtc", CIRCUITS / "dtc.spice")
+    path = Path(given) if given else _outside_files().get("dtc", CIRCUITS / "dtc.spice")
     extracted = re.search(r"(?im)^\*\s*dtc, extracted by", path.read_text())
     return "extracted" if extracted else "schematic"
 

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import deck_cache, kit
+from . import kit
 
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open input file|Undefined parameter|Too (few|many) parameters|"
@@ -48,37 +48,15 @@ def simulate(folder, name, body, cells, timeout=1800):
     # one thread a run, and the start-up file beside the deck
     setup = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
     (folder / ".spiceinit").write_text(setup)
-    cache, names, identity = deck_cache.folder(), deck_cache.outputs(body), None
-    if cache and names is not None:
-        try:
-            identity = deck_cache.key(deck, folder, setup)
-        except (deck_cache.DeckError, OSError, UnicodeError) as error:
-            print(f"note: {name} is run without the shared runs: {error}", file=sys.stderr)
-    if not identity:
-        return _simulated(folder, name, deck, log, timeout)[0]
-    # A second run of the same deck waits here, holding no core, for the first one's outputs. A
-    # run that goes ahead marks the deck with its level, and the run that holds it takes that level.
-    with deck_cache.entry(cache, identity, level=_level) as place:
-        if (place / "done").is_file():
-            _record(folder, name, 0.0, 0.0, deck_cache.restore(place, folder, log))
-            return _checked(name, 0, log)
-        text, seconds = _simulated(folder, name, deck, log, timeout,
-                                   lambda: max(_level, deck_cache.wanted_level(cache, identity)))
-        deck_cache.keep(place, folder, log, names, seconds)
-        return text
-
-
-def _simulated(folder, name, deck, log, timeout, level=None):
-    """One ngspice run of the deck on a free core; the log's text and the run's CPU seconds."""
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     waited = time.monotonic()
-    with CORES.take(_level if level is None else level):
+    with CORES.take(_level):
         waited = time.monotonic() - waited
         code, seconds = _run(["ngspice", "-b", deck.name], folder, environment, log, timeout)
     _record(folder, name, seconds, waited)
     if code is None:
         raise SimulationError(f"{name}: ngspice ran over {timeout} s")
-    return _checked(name, code, log), seconds
+    return _checked(name, code, log)
 
 
 def _checked(name, code, log):
@@ -158,20 +136,16 @@ class CorePool:
 
     @contextlib.contextmanager
     def take(self, level=0):
-        """Holds one core for the body. level (a number, or a function asked at every try) puts the
-        run ahead of every run of a lower level."""
+        """Holds one core for the body. A level above 0 puts the run ahead of every run of a lower level."""
         self.folder.mkdir(parents=True, exist_ok=True)
-        asked = level if callable(level) else (lambda: level)
+        level = int(level)
         want = None
+        if level > 0:
+            want = self.folder / f"want-{level}-{os.getpid()}-{threading.get_ident()}"
+            want.touch()
         try:
             while True:
-                now = int(asked())
-                if now > 0 and (want is None or not want.name.startswith(f"want-{now}-")):
-                    if want is not None:
-                        want.unlink(missing_ok=True)
-                    want = self.folder / f"want-{now}-{os.getpid()}-{threading.get_ident()}"
-                    want.touch()
-                handle = self._try() if self._none_above(now) else None
+                handle = self._try() if self._none_above(level) else None
                 if handle is not None:
                     break
                 time.sleep(self.poll * self._random.uniform(0.5, 1.5))
@@ -196,15 +170,14 @@ def take_cores_ahead(level):
 
 
 # ---------------------------------------------------------------- CPU by run
-# (folder, thread, CPU seconds, seconds waited for a core, CPU seconds of the first run where a run
-# was taken from the shared runs)
+# (folder, thread, CPU seconds, seconds waited for a core)
 _ledger = []
 _ledger_lock = threading.Lock()
 
 
-def _record(folder, name, seconds, waited=0.0, reused=None):
+def _record(folder, name, seconds, waited=0.0):
     with _ledger_lock:
-        _ledger.append((Path(folder).resolve(), threading.get_ident(), seconds, waited, reused))
+        _ledger.append((Path(folder).resolve(), threading.get_ident(), seconds, waited))
 
 
 def cpu_under(folder):
@@ -225,13 +198,6 @@ def waited():
     """Seconds that this process's runs have waited for a core, summed over the runs."""
     with _ledger_lock:
         return sum(entry[3] for entry in _ledger)
-
-
-def reused():
-    """Runs of this process taken from the shared runs, and the CPU seconds that their first runs took."""
-    with _ledger_lock:
-        taken = [entry[4] for entry in _ledger if entry[4] is not None]
-    return len(taken), sum(taken)
 
 
 def set_priority(niceness, reason):
@@ -303,7 +269,4 @@ def emit_cpu():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     emit("bench_wall_s", time.monotonic() - _started, "s")
     emit("bench_wait_s", waited(), "s that the runs waited for a free core, summed over the runs")
-    count, seconds = reused()
-    emit("bench_reused_runs", count, "runs taken from the same deck's run earlier in this sign-off run")
-    emit("bench_reused_cpu_s", seconds, "s of CPU that those runs took where they were made")
     emit("bench_cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime, "s")

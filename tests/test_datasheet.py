@@ -76,6 +76,21 @@ def test_run_text_names_the_core_run(document):
     assert table_row(text, "power")[-1].startswith("loop bench, whole transistor core (")
 
 
+def plain_row(text, label):
+    for line in text.splitlines():
+        if line.startswith(f"| {label} |"):
+            return [cell.strip() for cell in line.strip("|").split("|")]
+    raise AssertionError(f"no row {label}")
+
+
+def test_dtc_power_from_the_drawn_dtc_run(document, tmp_path):
+    text, _ = document
+    row = plain_row(text, "ref_buffer, dtc (dtc bench of signoff/dtc.toml, extracted)")
+    assert row[1:] == ["0.61", ds.NOT_RUN, ds.NOT_RUN]
+    alone = ds.generate(sources(dtc_run=tmp_path / "nothing"), tmp_path / "datasheet.md")
+    assert plain_row(alone, "ref_buffer, dtc (dtc bench of signoff/dtc.toml)")[1:] == [ds.NOT_RUN] * 3
+
+
 # ---------------------------------------------------------------------------
 # Document
 # ---------------------------------------------------------------------------

@@ -152,3 +152,24 @@ def test_schematic_dtc_holds_in_its_own_thread_alone(tmp_path, monkeypatch):
         thread.join()
     assert seen["extracted"] == given
     assert "xdrive_n" in seen["schematic"] and "Cw0" not in seen["schematic"]
+
+
+def test_outside_sign_off_the_named_dtc_netlist_is_taken(tmp_path, monkeypatch):
+    drawn = tmp_path / "dtc_merged.spice"
+    drawn.write_text(EXTRACTED_DTC)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setattr(kit, "_cell_files", {})
+    monkeypatch.setenv("NATIQ_DTC_NETLIST", str(drawn))
+    assert kit.dtc_source() == "extracted"
+    text = kit.netlist_path(tmp_path, ["ref_buffer", "dtc"]).read_text()
+    assert "Cw0" in text and "xdrive_n" not in text and ".subckt ref_buffer" in text
+    with kit.dtc_schematic():
+        assert "xdrive_n" in kit.netlist_path(tmp_path, ["dtc"]).read_text()
+
+
+def test_missing_dtc_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setattr(kit, "_cell_files", {})
+    monkeypatch.setenv("NATIQ_DTC_NETLIST", str(tmp_path / "none.spice"))
+    with pytest.raises(SystemExit):
+        kit.netlist_path(tmp_path, ["dtc"])

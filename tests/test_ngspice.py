@@ -121,21 +121,16 @@ def test_a_core_is_held_by_one_run_at_a_time(tmp_path):
     assert sorted(held) == ["a", "b"]
 
 
-@pytest.mark.parametrize("asked_late", [False, True])
-def test_a_run_that_goes_first_takes_the_next_free_core(tmp_path, asked_late):
-    """A run that goes first from the start, or one asked to while it waits, takes the core that
-    frees next, ahead of a run that waited before it."""
+def test_a_run_that_goes_first_takes_the_next_free_core(tmp_path):
+    """A run of a higher level takes the core that frees next, ahead of a run that waited before it."""
     pool = ngspice.CorePool(tmp_path, 1, poll=0.01)
-    held, asked = [], threading.Event()
+    held = []
     releases = {name: threading.Event() for name in ("holder", "late", "first")}
-    first = (lambda: int(asked.is_set())) if asked_late else 1
     threads = []
-    for name, level in (("holder", 0), ("late", 0), ("first", first)):
+    for name, level in (("holder", 0), ("late", 0), ("first", 1)):
         threads.append(threading.Thread(target=_holder, args=(pool, held, releases[name], level), name=name))
         threads[-1].start()
         time.sleep(0.1)
-    asked.set()
-    time.sleep(0.1)
     releases["holder"].set()
     time.sleep(0.3)
     assert held == ["holder", "first"]

@@ -191,9 +191,9 @@ def _edges(wave, supply):
 
 # ---------------------------------------------------------------- phase run
 
-def phase_run(folder, supply):
-    """Charge per cycle at 0, +-5 and +-100 ps of phase error, and the waveforms."""
-    plan = [0.0, SMALL, -SMALL, LARGE, -LARGE]
+def phase_run(folder, supply, large=True):
+    """Charge per cycle at 0, +-5 and, with large, +-100 ps of phase error, and the waveforms."""
+    plan = [0.0, SMALL, -SMALL] + ([LARGE, -LARGE] if large else [])
     offsets = np.repeat(plan, SEGMENT)
     wave = _transient(folder, "phase", offsets)
     reference, divider = _edges(wave, supply)
@@ -264,16 +264,13 @@ def lock_point(wave, supply):
     return float(np.mean(divider[cycles] - reference[cycles])), float(np.mean(charges[cycles]))
 
 
-def largest_kvco(folder, kvco=None):
-    """The VCO bench's largest Kvco at this corner in Hz/V, or the given value in MHz/V."""
+def largest_kvco(folder, kvco=None, sample=False):
+    """The VCO bench's largest Kvco at this corner in Hz/V (the top band's alone in a mismatch
+    sample), or the given value in MHz/V."""
     if kvco is not None:
         return kvco * 1e6
-    try:
-        from natiq.benches import vco
-        finder = vco.largest_kvco
-    except (ImportError, AttributeError) as error:
-        raise SystemExit("pump: natiq.benches.vco has no largest_kvco yet; give --kvco in MHz/V") from error
-    return float(finder(folder / "vco"))
+    from natiq.benches import vco
+    return float((vco.top_band_kvco if sample else vco.largest_kvco)(folder / "vco"))
 
 
 # ---------------------------------------------------------------- main
@@ -290,23 +287,29 @@ def main(argv=None):
     folder = ngspice.run_folder("pump")
     supply = kit.vdd()
 
+    # A mismatch sample serves the reference spur row alone, so it makes only the runs that the
+    # spur reads: the phase run's aligned and small errors, the lock run and the top band's Kvco.
+    sample = kit.seed() is not None
+
     # static currents
-    sweeps, points = static_currents(folder)
-    (voltage, up), (voltage_down, down) = sweeps["up"], sweeps["dn"]
-    down = np.interp(voltage, voltage_down, down)
-    ngspice.emit("iup_ua", pm.value_at(voltage, up, MIDDLE) * 1e6, "uA")
-    ngspice.emit("idn_ua", pm.value_at(voltage, down, MIDDLE) * 1e6, "uA")
-    ngspice.emit("mismatch_pct", abs(pm.window_mismatch_pct(voltage, up, down, *WINDOW)), "%")
-    for code in EDGE_CODES:
-        for direction in ("up", "dn"):
-            ngspice.emit(f"i{direction}_code{code}_ua", points[code, direction] * 1e6, "uA")
+    if not sample:
+        sweeps, points = static_currents(folder)
+        (voltage, up), (voltage_down, down) = sweeps["up"], sweeps["dn"]
+        down = np.interp(voltage, voltage_down, down)
+        ngspice.emit("iup_ua", pm.value_at(voltage, up, MIDDLE) * 1e6, "uA")
+        ngspice.emit("idn_ua", pm.value_at(voltage, down, MIDDLE) * 1e6, "uA")
+        ngspice.emit("mismatch_pct", abs(pm.window_mismatch_pct(voltage, up, down, *WINDOW)), "%")
+        for code in EDGE_CODES:
+            for direction in ("up", "dn"):
+                ngspice.emit(f"i{direction}_code{code}_ua", points[code, direction] * 1e6, "uA")
 
     # gain at small and large phase errors
-    charges, wave, reference = phase_run(folder, supply)
+    charges, wave, reference = phase_run(folder, supply, large=not sample)
     small = pm.charge_gain(*charges[SMALL], *charges[-SMALL])
-    large = pm.charge_gain(*charges[LARGE], *charges[-LARGE])
     rises = pm.transfer_rises(list(charges.values()))
-    ngspice.emit("small_gain_ratio", pm.dead_zone_ratio(small, large, rises))
+    if not sample:
+        large = pm.charge_gain(*charges[LARGE], *charges[-LARGE])
+        ngspice.emit("small_gain_ratio", pm.dead_zone_ratio(small, large, rises))
 
     # A broken detector ends the bench here with its failing ratio printed; the figures that
     # need a working transfer are then missing, so their rows fail too.
@@ -329,14 +332,16 @@ def main(argv=None):
     ngspice.emit("static_offset_ps", pm.zero_crossing(transfer) * 1e12, "ps")
 
     # reference spur in lock
-    kvco = largest_kvco(folder, arguments.kvco)
-    ngspice.emit("ref_spur_dbc", pm.spur_dbc(kvco, amplitude, REFERENCE), "dBc")
+    kvco = largest_kvco(folder, arguments.kvco, sample)
+    ngspice.emit("ref_spur_dbc", pm.spur_dbc(kvco, amplitude, REFERENCE),
+                 "dBc, top band's Kvco, mismatch sample" if sample else "dBc")
     reset = reset_pulse(wave, reference, supply)
     ngspice.emit("reset_ps", reset * 1e12, "ps")
-    ngspice.emit("window_offset_ps", pm.window_offset(voltage, up, down, *WINDOW, reset) * 1e12,
-                 "ps, mismatch times reset pulse at the worst point of the window")
-    ngspice.emit("lock_offset_ps", pm.window_offset(voltage, up, down, *LOCK_RANGE, reset) * 1e12,
-                 "ps, the same within 0.15 V of mid-rail")
+    if not sample:
+        ngspice.emit("window_offset_ps", pm.window_offset(voltage, up, down, *WINDOW, reset) * 1e12,
+                     "ps, mismatch times reset pulse at the worst point of the window")
+        ngspice.emit("lock_offset_ps", pm.window_offset(voltage, up, down, *LOCK_RANGE, reset) * 1e12,
+                     "ps, the same within 0.15 V of mid-rail")
     ngspice.emit("power_mw", power(wave, reference, supply) * 1e3, "mW")
     return 0
 

@@ -326,6 +326,13 @@ def largest_kvco(folder):
     return max(gains + [more[band]["kvco"] for band in rest])
 
 
+def top_band_kvco(folder):
+    """Kvco of the top band in Hz/V. largest_kvco's three-band probe finds it the largest at every
+    corner, and mismatch moves it by far less than the 20 MHz between bands, so a mismatch sample
+    of the detector-pump bench runs this band alone."""
+    return _characterise(folder, [BANDS[-1]], [MIDDLE], "top_kvco")[BANDS[-1]]["kvco"]
+
+
 def _startups(folder, results, supply):
     """The top and bottom bands at both ends of the window, from rest and from the wrong sequence."""
     runs = []
