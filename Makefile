@@ -9,7 +9,7 @@ STAMP   := build/.setup
 
 export CORNER
 
-.PHONY: all setup rtl blocks vco dtc-bench pump divider loop loop-tolerance model logic flow dtc dtc-layout dtc-netlist datasheet test check signoff release clean
+.PHONY: all setup rtl blocks vco dtc-bench pump divider loop loop-tolerance model logic flow dtc dtc-layout dtc-netlist dtc-joins datasheet test check signoff release clean
 
 all: rtl
 
@@ -49,6 +49,13 @@ loop-tolerance: rtl dtc
 model: $(STAMP) dtc
 	$(call STAGE,block characterisation and the edge model for $(CH) and $(HOP) MHz)
 	NATIQ_DTC_NETLIST=$(DTC_NETLIST) $(PYTHON) -m natiq.benches.loop --model-only --channel $(CH) --hop $(HOP)
+
+# The curve's code segments against one run through every code, at CORNER and outside CI. It
+# takes the drawn DTC's extraction as it stands, so make dtc comes first.
+dtc-joins: $(STAMP)
+	@test -s $(DTC_NETLIST) || { echo "make dtc-joins: no $(DTC_NETLIST), run make dtc first" >&2; exit 1; }
+	$(call STAGE,the curve's code segments against one run through every code)
+	NATIQ_DTC_NETLIST=$(DTC_NETLIST) $(PYTHON) -m natiq.benches.dtc --joins
 
 logic: $(STAMP)
 	$(PYTHON) -m natiq.benches.logic

@@ -75,6 +75,24 @@ def linearity(delays):
     return {"range": full_scale, "lsb": lsb, "inl": inl, "dnl": dnl}
 
 
+def join_differences(whole, pieces, firsts):
+    """Delays of a curve made in segments less those of one run through every code: the largest
+    difference and its code, and for each segment's first code k the differences at k - 1 and k
+    and of the step from k - 1 to k."""
+    whole = _finite("whole", whole, 2)
+    pieces = _finite("pieces", pieces, 2)
+    if whole.shape != pieces.shape:
+        raise MeasureError("the two curves differ in length")
+    difference = pieces - whole
+    worst = int(np.argmax(np.abs(difference)))
+    joins = {}
+    for code in firsts:
+        if not 0 < code < whole.size:
+            raise MeasureError(f"no join at code {code}")
+        joins[code] = (difference[code - 1], difference[code], difference[code] - difference[code - 1])
+    return difference[worst], worst, joins
+
+
 # ---------------------------------------------------------------- sampling flop
 def threshold(offsets, signs, tolerance=0.0):
     """Offset at which the sign turns from 0 to 1, as the middle of the closest bracketing pair.
@@ -95,6 +113,20 @@ def threshold(offsets, signs, tolerance=0.0):
     if low.max() - high.min() > tolerance:
         raise MeasureError("the sign is not monotonic in the offset")
     return 0.5 * (low.max() + high.min()), high.min() - low.max()
+
+
+def trim_step(trims, delays):
+    """Slope of the delay to the arbiter's input against the trim code, by least squares. Every
+    delay is from the DTC output's edge to the later input edge, so none may be 0 or less."""
+    trims = _finite("trims", trims, 2)
+    delays = _finite("delays", delays, 2)
+    if trims.shape != delays.shape:
+        raise MeasureError("one delay is needed for every trim")
+    if np.unique(trims).size < 2:
+        raise MeasureError("the delays cover one trim code alone")
+    if np.any(delays <= 0):
+        raise MeasureError("the arbiter's input edge does not follow the output's")
+    return float(np.polyfit(trims, delays, 1)[0])
 
 
 def node_wiring(text, cell, node):

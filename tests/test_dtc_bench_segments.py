@@ -101,11 +101,13 @@ def test_segments_take_every_code_once_after_the_code_before_it():
         before = schedule.codes[n - 1]
         assert before == max(schedule.codes[n] - 1, 0)
         assert schedule.div_times[n] == pytest.approx(np.polyval(guide, schedule.codes[n])
-                                                      + dtc.CURVE_SPAN * (2 * schedule.codes[n] / 3 - 1))
+                                                      + dtc.CURVE_SPAN * (2 * schedule.codes[n] / 3 - 1), abs=1e-3 * PS)
     sweeps = {trim: sum(1 for schedule in parts.values() for n in range(len(schedule))
                         if schedule.parts[n] == "sweep" and schedule.trims[n] == trim)
               for trim in dtc.TRIM_OFFSETS}
     assert sweeps == {trim: len(offsets) for trim, offsets in dtc.TRIM_OFFSETS.items()}
+    settling = [schedule.parts.index("curve") for schedule in list(parts.values())[:dtc.CURVE_PARTS]]
+    assert settling == [dtc.CURVE_SETTLE] * dtc.CURVE_PARTS
 
 
 def _sweep(offsets, trim, settle_offset=None):
@@ -136,3 +138,117 @@ def test_flop_threshold_without_a_sweep_at_the_trim_fails():
     runs = [(_run(low, lambda n: _delay(0), 1e-3, sign_threshold=0.0), low)]
     with pytest.raises(MeasureError, match="no flop sweep"):
         dtc.flop_threshold(runs, 0)
+
+
+def test_code_segments_step_the_trim_while_the_first_settles():
+    guide = np.array([0.0, 5 * PS, 1.2e-9])
+    codes = dtc.code_segments(guide)
+    curve = dtc.segments(guide)
+    assert list(codes) == list(curve)[:dtc.CURVE_PARTS]
+    for name, schedule in codes.items():
+        assert schedule.codes == curve[name].codes
+        assert schedule.div_times == curve[name].div_times
+    first = codes["dtc_curve_1"]
+    measured = [n for n in range(len(first)) if first.parts[n] == "trim"]
+    assert sorted(first.trims[n] for n in measured) == [0, dtc.TRIM_TOP]
+    # each measured period follows one at the same trim, and no divider edge comes near
+    assert all(first.trims[n - 1] == first.trims[n] for n in measured)
+    assert all(first.div_times[n] is None for n in range(dtc.CURVE_SETTLE))
+    start = first.parts.index("curve")
+    assert set(first.trims[max(measured) + 1:]) == {dtc.TRIM_MIDDLE}
+    assert start - max(measured) > 3
+    for name in list(codes)[1:]:
+        assert set(codes[name].trims) == {dtc.TRIM_MIDDLE}
+        assert "trim" not in codes[name].parts
+
+
+GUIDE = np.array([0.0, 5 * PS, 1.2e-9])
+
+
+def test_range_run_takes_the_top_code_right_after_the_one_below():
+    schedule = dtc.range_schedule(GUIDE)
+    curve = [n for n in range(len(schedule)) if schedule.parts[n] == "curve"]
+    assert curve == [dtc.CURVE_SETTLE, dtc.CURVE_SETTLE + 2]
+    assert schedule.codes == [0] * (dtc.CURVE_SETTLE + 1) + [2, 3, 3]
+    assert set(schedule.trims) == {dtc.TRIM_MIDDLE}
+    # the divider edges of the curve's own periods, at the same codes
+    curve_periods = dtc.segments(GUIDE)
+    placed = {schedule.codes[n]: schedule.div_times[n] for n in range(len(schedule)) if schedule.div_times[n] is not None}
+    expected = {part.codes[n]: part.div_times[n] for part in curve_periods.values() for n in range(len(part))
+                if part.parts[n] == "curve"}
+    assert placed == {code: expected[code] for code in (0, 2, 3)}
+    assert all(time is None for time in schedule.div_times[:dtc.CURVE_SETTLE])
+
+
+def test_range_figures_from_code_0_and_the_top_code():
+    schedule = dtc.range_schedule(GUIDE)
+    wave = _run(schedule, lambda n: _delay(schedule.codes[n]), 1e-3)
+    delay0, full_scale = dtc.range_figures(wave, schedule)
+    assert delay0 == pytest.approx(_delay(0), abs=0.05 * PS)
+    assert full_scale == pytest.approx(15 * PS, abs=0.05 * PS)
+
+
+def test_range_figures_fail_on_an_extra_edge_or_a_missing_code():
+    schedule = dtc.range_schedule(GUIDE)
+    extra = [(dtc.CURVE_SETTLE + 1) * PERIOD + 5e-9]
+    wave = _run(schedule, lambda n: _delay(schedule.codes[n]), 1e-3, extra=extra)
+    with pytest.raises(MeasureError, match="extra output edges"):
+        dtc.range_figures(wave, schedule)
+    short = dtc.range_schedule(GUIDE)
+    short.parts[-2] = "settle"
+    wave = _run(short, lambda n: _delay(short.codes[n]), 1e-3)
+    with pytest.raises(MeasureError, match="top code"):
+        dtc.range_figures(wave, short)
+
+
+# ---------------------------------------------------------------- trim step
+def _with_input(wave, schedule, lag_of, rise_of):
+    """The run's waveforms with the arbiter's input a, which rises linearly over rise_of(trim)
+    from lag_of(trim) after each output edge and falls at the same point of every period."""
+    time = wave["time"]
+    out_rises = np.arange(len(schedule)) * PERIOD + np.array([_delay(code) for code in schedule.codes])
+    value = np.zeros_like(time)
+    for n, rise in enumerate(out_rises):
+        trim = schedule.trims[n]
+        begin = rise + lag_of(trim)
+        ramp = np.clip((time - begin) / rise_of(trim), 0, 1)
+        value = np.where((time >= n * PERIOD) & (time < n * PERIOD + 4.5e-9), VDD * ramp, value)
+    return dict(wave, a=value)
+
+
+def _trim_run(lag_of=lambda trim: 100 * PS + 0.5 * PS * trim, rise_of=lambda trim: 60 * PS + 0.5 * PS * trim):
+    guide = np.array([0.0, 5 * PS, _delay(0)])
+    schedule = dtc.code_segments(guide)["dtc_curve_1"]
+    wave = _run(schedule, lambda n: _delay(schedule.codes[n]), 1e-3)
+    return _with_input(wave, schedule, lag_of, rise_of), schedule
+
+
+def test_trim_step_times_the_arbiter_input_above_mid_rail():
+    """The input starts 0.5 ps later a trim code and rises 0.5 ps slower, so at 60% of the supply
+    it comes 0.5 + 0.6 x 0.5 = 0.8 ps later a code (0.75 ps at mid-rail)."""
+    assert dtc.trim_step([_trim_run()]) == pytest.approx(0.8 * PS, abs=0.004 * PS)
+
+
+def test_trim_step_over_runs_without_trim_periods():
+    wave, schedule = _trim_run()
+    plain = _curve_segment([2, 3], 1)
+    runs = [(_run(plain, lambda n: _delay(plain.codes[n]), 1e-3), plain), (wave, schedule)]
+    assert dtc.trim_step(runs) == pytest.approx(dtc.trim_step(runs[::-1]), abs=1e-6 * PS)
+    with pytest.raises(MeasureError, match="no run holds trim periods"):
+        dtc.trim_step(runs[:1])
+
+
+def test_trim_step_without_the_input_or_its_edge_fails():
+    wave, schedule = _trim_run()
+    del wave["a"]
+    with pytest.raises(MeasureError, match="arbiter's input"):
+        dtc.trim_step([(wave, schedule)])
+    wave, schedule = _trim_run()
+    wave["a"][:] = 0.0
+    with pytest.raises(MeasureError):
+        dtc.trim_step([(wave, schedule)])
+
+
+def test_trim_step_fails_when_the_input_leads_the_output():
+    with pytest.raises(MeasureError, match="does not follow"):
+        dtc.trim_step([_trim_run(lag_of=lambda trim: -200 * PS + 0.5 * PS * trim)])

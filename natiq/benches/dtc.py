@@ -92,8 +92,9 @@ def _word_source(name, values, times, vdd):
     return f"v{name} {name}_drive 0 {_pwl(points)}\nr{name} {name}_drive {name} {LOGIC_OHMS}"
 
 
-def _deck(schedule, fall_offset, vdd, max_step):
-    """Deck body for one schedule; codes and trims step at the falling edge of the DTC input."""
+def _deck(schedule, fall_offset, vdd, max_step, probes=()):
+    """Deck body for one schedule; codes and trims step at the falling edge of the DTC input.
+    probes names nodes inside the DTC that are written after the bench's own."""
     periods = len(schedule)
     change_times = [(n - 1) * PERIOD + fall_offset + schedule.code_offsets[n] for n in range(periods)]
     body = ["vdd vdd 0 {vdd}",
@@ -125,18 +126,19 @@ def _deck(schedule, fall_offset, vdd, max_step):
     body += [".option method=trap trtol=1",
              f".tran 10p {periods * PERIOD:.6e} 0 {max_step}",
              ".control", "run",
-             "wrdata data.txt v(rin) v(din) v(out) v(div) v(sign) v(clk) i(vdd)",
+             "wrdata data.txt v(rin) v(din) v(out) v(div) v(sign) v(clk) i(vdd)"
+             + "".join(f" v(xdtc.{node})" for node in probes),
              ".endc"]
     return "\n".join(body)
 
 
-def _simulate(folder, name, schedule, fall_offset, max_step=MAX_STEP):
-    """One run; the waveforms by name."""
+def _simulate(folder, name, schedule, fall_offset, max_step=MAX_STEP, probes=()):
+    """One run; the waveforms by name, the probed DTC nodes by their own."""
     run = Path(folder) / name
     run.mkdir(exist_ok=True)
-    ngspice.simulate(run, name, _deck(schedule, fall_offset, kit.vdd(), max_step), CELLS)
-    table = ngspice.read_table(run / "data.txt", 7)
-    names = ["time", "rin", "din", "out", "div", "sign", "clk", "ivdd"]
+    ngspice.simulate(run, name, _deck(schedule, fall_offset, kit.vdd(), max_step, probes), CELLS)
+    names = ["time", "rin", "din", "out", "div", "sign", "clk", "ivdd", *probes]
+    table = ngspice.read_table(run / "data.txt", len(names) - 1)
     return {key: table[:, index] for index, key in enumerate(names)}
 
 
@@ -184,27 +186,50 @@ def timing(folder):
 # so each code is taken after the same code step as in one run through every code. Each segment
 # starts from the operating point, and after six periods the reference buffer's coupled input
 # still moved the first code's edge by 0.55 ps at ff (0.13 ps a period later, 0.04 ps two
-# later), so a segment settles for nine.
+# later). At ss what remains only halves each period, and after nine the first codes of the later
+# code parts still read 0.27 ps late against one run through every code (make dtc-joins), so every
+# segment settles for twelve (0.03 ps).
 CURVE_PARTS = 3
-CURVE_SETTLE = 9
+CURVE_SETTLE = 12
+
+# The code runs of the model and loop benches step the trim while their first segment settles at
+# code 0: two periods at trim 0 and two at the top, each pair timed in its second period, and the
+# middle trim again seven periods ahead of the first code.
+TRIM_SETTLE = [(TRIM_MIDDLE, "settle"), (0, "settle"), (0, "trim"), (TRIM_TOP, "settle"), (TRIM_TOP, "trim")]
+# The arbiter's NAND switches above mid-rail (series pull-down), and the trim slows the edge on a
+# as well as delaying it. Timed at 60% of the supply the step matches fine flop sweeps within 0.5%
+# at ss, tt and ff; timed at mid-rail it reads 2 to 3% low.
+TRIM_LEVEL = 0.6
 
 
-def _curve_part(guide, codes):
-    """Settling at the code before the first, then one code a period, each with its divider edge."""
-    def div_time(code):
-        return np.polyval(guide, code) + CURVE_SPAN * (2 * code / (CODES - 1) - 1)
+def _div_time(guide, code):
+    """The divider edge of a curve period, swept across the expected output edge over the codes."""
+    return np.polyval(guide, code) + CURVE_SPAN * (2 * code / (CODES - 1) - 1)
 
+
+def _curve_part(guide, codes, trims=()):
+    """Settling at the code before the first, then one code a period, each with its divider edge.
+    trims gives (trim, part) for the first settling periods; the rest settle at the middle trim."""
     schedule = Schedule()
     first = codes[0]
-    for _ in range(CURVE_SETTLE):
+    for n in range(CURVE_SETTLE):
+        trim, part = trims[n] if n < len(trims) else (TRIM_MIDDLE, "settle")
         if first == 0:
-            schedule.add(0)
+            schedule.add(0, trim, part=part)
         else:
-            schedule.add(first - 1, div_time=div_time(first - 1))
+            schedule.add(first - 1, trim, div_time=_div_time(guide, first - 1), part=part)
     for code in codes:
-        schedule.add(code, div_time=div_time(code), part="curve")
+        schedule.add(code, div_time=_div_time(guide, code), part="curve")
     schedule.add(codes[-1])
     return schedule
+
+
+def _curve_parts(guide, trims=()):
+    """The codes in CURVE_PARTS segments by name; trims goes to the first (see _curve_part)."""
+    parts = {}
+    for index, codes in enumerate(np.array_split(np.arange(CODES), CURVE_PARTS)):
+        parts[f"dtc_curve_{index + 1}"] = _curve_part(guide, [int(code) for code in codes], trims if index == 0 else ())
+    return parts
 
 
 def segments(guide):
@@ -215,9 +240,7 @@ def segments(guide):
     curve also sweeps the flop at the middle trim. The offsets that count are measured afterwards.
     """
     first = np.polyval(guide, 0)
-    parts = {}
-    for index, codes in enumerate(np.array_split(np.arange(CODES), CURVE_PARTS)):
-        parts[f"dtc_curve_{index + 1}"] = _curve_part(guide, [int(code) for code in codes])
+    parts = _curve_parts(guide)
 
     steps = Schedule()
     for _ in range(CURVE_SETTLE):
@@ -245,6 +268,21 @@ def main_run(folder):
     """The curve run's segments side by side, as a list of (waveforms, schedule)."""
     fall_offset, guide = timing(folder)
     jobs = [(_simulate, folder, name, schedule, fall_offset) for name, schedule in segments(guide).items()]
+    waves = ngspice.side_by_side(*jobs)
+    return [(wave, job[3]) for wave, job in zip(waves, jobs)]
+
+
+def code_segments(guide):
+    """The code runs' segments by name: the curve's code parts at the middle trim, the first
+    stepping the trim while it settles."""
+    return _curve_parts(guide, TRIM_SETTLE)
+
+
+def codes_run(folder):
+    """The model and loop benches' DTC runs side by side, as a list of (waveforms, schedule)."""
+    fall_offset, guide = timing(folder)
+    jobs = [(_simulate, folder, name, schedule, fall_offset, MAX_STEP, ("a",) if "trim" in schedule.parts else ())
+            for name, schedule in code_segments(guide).items()]
     waves = ngspice.side_by_side(*jobs)
     return [(wave, job[3]) for wave, job in zip(waves, jobs)]
 
@@ -300,10 +338,31 @@ def flop_threshold(runs, trim):
     return middle
 
 
+def trim_step(runs):
+    """Change a trim code of the delay from the output's rising edge to the arbiter's out-side
+    input, over the trim periods of the runs."""
+    vdd = kit.vdd()
+    trims, delays = [], []
+    for wave, schedule in runs:
+        periods = [n for n in range(len(schedule)) if schedule.parts[n] == "trim"]
+        if not periods:
+            continue
+        if "a" not in wave:
+            raise MeasureError("a run with trim periods does not hold the arbiter's input a")
+        begin = _reference_rises(wave, len(schedule), vdd)[periods]
+        outs = crossings(wave["time"], wave["out"], vdd / 2, "rise")
+        inputs = crossings(wave["time"], wave["a"], TRIM_LEVEL * vdd, "rise")
+        delays.append(_edges_after(begin, inputs) - _edges_after(begin, outs))
+        trims.append([schedule.trims[n] for n in periods])
+    if not trims:
+        raise MeasureError("no run holds trim periods")
+    return dtc_measure.trim_step(np.concatenate(trims), np.concatenate(delays))
+
+
 def curve(folder):
     """DTC delay in seconds by code, from the source's rising edge, at the run's corner, from the
-    same runs as the bench's figures, with the divider's edges beside the output's as in lock."""
-    delays, _, _ = curve_figures(main_run(folder))
+    code runs, with the divider's edges beside the output's as in lock."""
+    delays, _, _ = curve_figures(codes_run(folder))
     return delays
 
 
@@ -337,19 +396,98 @@ NOTES = {"trim_low_ps": "ps from the middle trim", "trim_high_ps": "ps from the 
 BESIDE = ("range_ps", "lsb_ps", "inl_ps", "dnl_lsb", "delay0_ps", "flop_offset_ps", "trim_step_ps", "power_mw")
 
 
+# ---------------------------------------------------------------- range alone
+# The range run takes the timing run's input edge and divider placement, as the curve does. A
+# divider edge from 60 ps ahead of the output to 30 ps behind it brings the output 0.2 to 1.0 ps
+# earlier (ff), so with the divider idle the range read 0.5 to 0.7 ps below the curve's.
+def range_schedule(guide):
+    """Code 0 settled as in the curve's first segment, then code 127 right after code 126."""
+    schedule = Schedule()
+    for _ in range(CURVE_SETTLE):
+        schedule.add(0)
+    schedule.add(0, div_time=_div_time(guide, 0), part="curve")
+    schedule.add(CODES - 2, div_time=_div_time(guide, CODES - 2))
+    schedule.add(CODES - 1, div_time=_div_time(guide, CODES - 1), part="curve")
+    schedule.add(CODES - 1)
+    return schedule
+
+
+def range_figures(wave, schedule):
+    """Delay at code 0 and full scale from the range run, which must make one output edge a period
+    from code 0 to the top code."""
+    vdd = kit.vdd()
+    curve = [n for n in range(len(schedule)) if schedule.parts[n] == "curve"]
+    if [schedule.codes[n] for n in curve] != [0, CODES - 1]:
+        raise MeasureError("the range run does not take code 0 and then the top code")
+    starts = _reference_rises(wave, len(schedule), vdd)
+    outs = crossings(wave["time"], wave["out"], vdd / 2, "rise")
+    first, last = _edges_after(starts[curve], outs)
+    bounds = np.append(starts[curve[0]:curve[-1] + 1], starts[curve[-1]] + PERIOD)
+    extra = dtc_measure.extra_edges(wave["time"], wave["out"], vdd / 2, bounds)
+    if extra:
+        raise MeasureError(f"the DTC made {extra} extra output edges in the range run")
+    return first, last - first
+
+
+def range_of(folder):
+    fall_offset, guide = timing(folder)
+    schedule = range_schedule(guide)
+    return range_figures(_simulate(folder, "dtc_range", schedule, fall_offset), schedule)
+
+
+# ---------------------------------------------------------------- segment joins, outside CI
+def joins_of(folder):
+    """Curve from the code segments and from one run through every code, side by side."""
+    fall_offset, guide = timing(folder)
+    parts = _curve_parts(guide)
+    parts["dtc_whole"] = _curve_part(guide, list(range(CODES)))
+    jobs = [(_simulate, folder, name, schedule, fall_offset) for name, schedule in parts.items()]
+    runs = [(wave, job[3]) for wave, job in zip(ngspice.side_by_side(*jobs), jobs)]
+    pieces, _, _ = curve_figures(runs[:-1])
+    whole, _, _ = curve_figures(runs[-1:])
+    firsts = [parts[name].codes[parts[name].parts.index("curve")] for name in list(parts)[1:CURVE_PARTS]]
+    return whole, pieces, firsts
+
+
+def show_joins(folder):
+    whole, pieces, firsts = joins_of(folder)
+    with open(folder / "dtc_joins.csv", "w") as table:
+        table.write("code,whole_ps,segments_ps\n")
+        for code, (one, other) in enumerate(zip(whole, pieces)):
+            table.write(f"{code},{one * 1e12:.3f},{other * 1e12:.3f}\n")
+    worst, code, joins = dtc_measure.join_differences(whole, pieces, firsts)
+    source = kit.dtc_source()
+    ngspice.emit("largest_difference_ps", worst * 1e12, f"ps at code {code}, segments less one run, {source}")
+    for first, (before, at, step) in joins.items():
+        ngspice.emit(f"join_{first}_step_ps", step * 1e12,
+                     f"ps, step {first - 1} to {first}, segments less one run ({before * 1e12:+.3f} and {at * 1e12:+.3f} ps)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m natiq.benches.dtc")
     parser.add_argument("--crossing", choices=sorted(kit.CROSSINGS),
                         help="a crossing beyond the specification's corners, run outside CI")
     parser.add_argument("--beside-schematic", action="store_true",
                         help="where the DTC is extracted, run its schematic too and print both")
+    parser.add_argument("--range-only", action="store_true",
+                        help="only the short run that the range row reads, code 0 and the top code")
+    parser.add_argument("--joins", action="store_true",
+                        help="the curve's code segments against one run through every code, outside CI")
     arguments = parser.parse_args(argv)
     if arguments.crossing:
         kit.use_crossing(arguments.crossing)
 
-    folder = ngspice.run_folder("dtc")
+    folder = ngspice.run_folder("dtc_joins" if arguments.joins else "dtc")
     source = kit.dtc_source()
     try:
+        if arguments.range_only:
+            delay0, full_scale = range_of(folder)
+            ngspice.emit("range_ps", full_scale * 1e12, source)
+            ngspice.emit("delay0_ps", delay0 * 1e12, source)
+            return 0
+        if arguments.joins:
+            show_joins(folder)
+            return 0
         beside = None
         if arguments.beside_schematic and source == "extracted":
             schematic = folder / "schematic"

@@ -178,20 +178,18 @@ def trim_bits():
 
 
 def dtc_figures(folder):
-    """Delay by code from the reference edge, and the flop threshold at mid trim with its step a
-    trim code, from the DTC bench's curve run."""
+    """Delay by code from the reference edge, the flop threshold at mid trim over the curve's
+    divider edges, and its step a trim code, from the DTC bench's code runs."""
     from natiq.benches import dtc
-    runs = dtc.main_run(folder)
+    runs = dtc.codes_run(folder)
     delays, glitches, _ = dtc.curve_figures(runs)
     if glitches:
         raise measure.MeasureError(f"the DTC made {glitches} extra output edges")
-    top = 2 ** trim_bits() - 1
-    middle = (top + 1) // 2
-    thresholds = {trim: dtc.flop_threshold(runs, trim) for trim in (0, middle, top)}
-    step = (thresholds[top] - thresholds[0]) / top
+    middle = 2 ** (trim_bits() - 1)
+    step = dtc.trim_step(runs)
     if step <= 0:
         raise measure.MeasureError("a higher trim does not delay the flop's reference side")
-    return np.asarray(delays, dtype=float), thresholds[middle], step
+    return np.asarray(delays, dtype=float), dtc.flop_threshold(runs, middle), step
 
 
 def dtc_jitter(folder):
@@ -652,11 +650,20 @@ def run(folder, channel, hop_channel):
     """Block characterisation and the model's rows. The rows fix the spur at 2402 MHz and the hop's
     start there, so channel, the loop bench's own channel, is not used. The block runs, the DTC's
     edge noise and the jitter estimate's runs go side by side, and the model runs once the blocks are in."""
+    stage(f"block runs (oscillator bands, detector, DTC, filter, preset), the DTC's edge noise and the jitter "
+          f"estimate side by side, DTC {kit.dtc_source()}")
     with ThreadPoolExecutor(8) as pool:
         runs = block_runs(pool, folder)
         edge_jitter = pool.submit(dtc_jitter, folder)
         estimate = pool.submit(jitter_estimate, folder, runs)
-        model_rows(folder, hop_channel, *blocks_of(runs), edge_jitter, estimate)
+        blocks, extra = blocks_of(runs)
+        stage("edge model and linear loop model (bandwidth, lock, hop, spur)")
+        model_rows(folder, hop_channel, blocks, extra, edge_jitter, estimate)
+
+
+def stage(text):
+    """A line on the error stream as a stage of the bench starts."""
+    print(f"model at {kit.corner_name()}: {text}", file=sys.stderr, flush=True)
 
 
 def jitter_estimate(folder, runs):

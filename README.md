@@ -137,7 +137,10 @@ make loop            # the whole transistor core at CH=2441 for 40 reference cyc
 make check           # RTL build, unit tests and the whole sign-off run (the test command of CI)
 ```
 
-The make targets are listed below.
+The make targets are listed below. `make blocks`, `loop`, `loop-tolerance` and `model` first draw
+the DTC, extract it and merge the extraction, as sign-off does, and their benches take that netlist
+(named to them in `NATIQ_DTC_NETLIST`). Each target prints a line as each stage starts, with the DTC
+that it takes.
 
 | Target | Action |
 |---|---|
@@ -149,7 +152,8 @@ The make targets are listed below.
 | `make rtl` | compiles the loop logic and its co-simulation wrapper with Icarus |
 | `make test` | unit tests of the measurements, the model and the logic |
 | `make check` | RTL, the DTC's layout and netlist, then the unit tests beside `signoff run` on signoff/dtc.toml and signoff/natiq.toml |
-| `make dtc` | draws the DTC and its sampling flop in Magic (layout/dtc.tcl) into build/dtc/ |
+| `make dtc` | draws the DTC and its sampling flop in Magic (layout/dtc.tcl) into build/dtc/, extracts it and merges the extraction (`make dtc-layout`, then `make dtc-netlist`) |
+| `make dtc-layout` | the layout alone |
 | `make dtc-netlist` | Magic's extraction of the drawn DTC (`signoff extract`), merged into one instance a device (natiq/netlist.py) |
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd (flow/run.sh), read by `python3 -m natiq.benches.flow` |
 | `make datasheet` | doc/datasheet.md and its plots from the last sign-off report |

@@ -55,13 +55,14 @@ them for the logic bench, which runs without a corner. Each file names its gener
 | R1, R2, C1, C2, C3 | AC run of the filter cell, fitted to the nominal form |
 | up and down current of codes 1 to 31 at mid-rail | DC runs of bias and pump |
 | reset pulse, charge at aligned edges beyond the current mismatch, lock window | transient of bias, detector, pump and filter at code 16 |
-| DTC delay by code, flop threshold at mid trim, trim step | DTC bench curve run |
+| DTC delay by code, flop threshold at mid trim | the DTC bench's code segments at mid trim, divider edges swept across the output edge |
+| trim step | the same runs' first segment, the arbiter's out-side input timed at trims 0 and 63 while it settles |
 | preset levels and tap conductances at in and out | DC runs of the filter cell |
 | DTC edge jitter | .noise estimate of the jitter bench |
 
-The DTC schematic has a 4-bit trim today, against the 6-bit trim of the logic. The model takes
-the threshold at the schematic's middle code as that of code 32, and the measured step for
-every code.
+The model takes the threshold at trim 32 and the measured step for every other trim code. The
+threshold is not quite linear in the trim (at tt it moves 0.78 ps a code below trim 32 and 0.87 ps
+above it, doc/notes/dtc-runs-by-bench.md), which the offset loop absorbs in lock.
 
 ## 4. Runs of the model bench
 
