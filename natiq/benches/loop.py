@@ -260,9 +260,19 @@ def part(folder, name, plan):
 # The whole core's oscillator still rises by 1 to 2 MHz from 25 to 45 ns after a start from rest
 # (tt and ff) and moves by under 0.3 MHz after that, so the divider leaves reset at 45 ns.
 WARM_UP = 45e-9
-# the divider's first edge comes 7 to 12 ns after its release
-FIRST_EDGE = 16e-9
-ALIGN_STOP = WARM_UP + FIRST_EDGE
+# The run stops here and reads the oscillator's frequency from 1 ns after the divider's release.
+TRIM_STOP  = WARM_UP + 16e-9
+READ_START = WARM_UP + 1e-9
+# The trim enters the filter hold through a tanh, because the kit varactor's cosh overflows on a
+# sharp step; the reference is timed from the divider's first rising edge after it has settled.
+TRIM_RAMP   = 0.4e-9
+TRIM_CENTRE = TRIM_STOP + 2e-9
+ARMED       = TRIM_STOP + 6e-9
+# the longest wait for that edge, one divider period at the reset ratio and a margin
+FIRST_EDGE = 12e-9
+# The run's own frequency read and the written table's can differ by an edge at the window's ends,
+# a few ppm; a cycle missed in the count moves it by about 3%.
+TRIM_AGREEMENT = 100e-6
 RESET_RELEASE = 0.75
 # The reference starts at a trough (reference_gate) CORE_LEAD edges ahead of its edge 0, with the
 # logic in reset, and the filter is held until just before the meeting edge, so that the two cycles
@@ -274,13 +284,14 @@ MIXER_LOAD = "w=10 l=10"
 
 
 def filter_hold(voltage, release):
-    """The filter's nodes held at the lock voltage until release (an expression in time), as the preset
-    switch holds them at its own fractions of vdd in CAL and SEARCH. The tanks' start-up pushes charge
-    through the varactors into vctrl, and without the hold that charge moved the oscillator by up to
-    1.4% over 40 ns."""
+    """The filter's nodes held at the lock voltage (volts, or an expression) until release (an
+    expression in time), as the preset switch holds them at its own fractions of vdd in CAL and
+    SEARCH. The tanks' start-up pushes charge through the varactors into vctrl, and without the hold
+    that charge moved the oscillator by up to 1.4% over 40 ns."""
+    target = f"({voltage})" if isinstance(voltage, str) else f"{voltage:.5f}"
     lines = []
     for index, node in enumerate(("filterin", "vctrl", "xfilter.zero")):
-        lines.append(f"bhold{index} {node} 0 i = 0.1*(v({node}) - {voltage:.5f})*0.5*(1 - tanh((time - ({release}))/20p))")
+        lines.append(f"bhold{index} {node} 0 i = 0.1*(v({node}) - {target})*0.5*(1 - tanh((time - ({release}))/20p))")
     return "\n".join(lines)
 
 
@@ -292,21 +303,61 @@ def reference_offset(plan):
     return 3 * RESET_RATIO / (plan["channel"] * 1e6) - delay - 2 * PERIOD
 
 
-def core_deck(plan, cycles, name, reference=True):
-    """Every analog block on transistors. The divider leaves reset at WARM_UP, and the bench notes the
-    time of its first rising edge in tfirst (ns). The reference rests at its mean, which keeps the
-    AC-coupled buffer settled, and starts CORE_LEAD edges before its edge 0, which comes reference_offset
-    after the first divider edge. It is delayed by CORE_STEP from cycle CORE_STEP_CYCLE on. The filter is held at
-    the lock voltage until just before the meeting edge, and a run without the reference holds it
-    throughout."""
+def trim_lines(target, slope, level, offset, length):
+    """Control lines that run to TRIM_STOP, read the mean frequency of v(tap_p) from READ_START, set vtrim to (target - frequency)/slope and go on to the first rising edge after
+    ARMED (v(seen)). There vshift is set to the reference's start, offset after that edge (tfirst, in
+    ns), and the run ends length after the start. The whole cycles between the first and last edges
+    come from the first period, which holds within 0.1% over the window."""
+    start = f"{READ_START:.6e}"
+    return f"""\
+stop when time > {TRIM_STOP:.6e}
+run
+delete all
+let trim_stop = time[length(time) - 1]
+let trim_frequency = 0
+meas tran trim_first when v(tap_p)={level:.6f} rise=1 from={start}
+meas tran trim_second when v(tap_p)={level:.6f} rise=2 from={start}
+meas tran trim_last when v(tap_p)={level:.6f} rise=last from={start}
+let trim_frequency = floor((trim_last - trim_first)/(trim_second - trim_first) + 0.5)/(trim_last - trim_first)
+let trim_vctrl = ({target:.9e} - trim_frequency)/{slope:.9e}
+print trim_stop trim_frequency trim_vctrl
+* A resume after the run's last time point starts the analysis again, which the co-simulated logic
+* cannot follow, so each resume waits for the stop before it.
+if trim_frequency > 0
+  alter vtrim dc = trim_vctrl
+  stop when v(seen) > 0.5
+  resume
+  delete all
+  if v(seen)[length(time) - 1] > 0.5
+    let trim_shift = v(tfirst)[length(time) - 1]*1e-9 + {offset:.6e}
+    let trim_end = trim_shift + {length:.6e}
+    alter vshift dc = trim_shift
+    print trim_shift trim_end
+    stop when time > $&trim_end
+    resume
+  end
+end"""
+
+
+def core_deck(plan, cycles, name):
+    """Every analog block on transistors, in one run from rest. The filter is held at the curve's lock
+    voltage while the oscillator warms up, and the divider leaves reset at WARM_UP. At TRIM_STOP the run
+    reads the oscillator's frequency and moves the hold's target by the trim (trim_lines), and the
+    bench notes the time of the divider's first rising edge after ARMED in tfirst (ns). The run stops
+    there again and sets the time of the reference's edge 0 (v(shift), in s), reference_offset after
+    that edge. The reference rests at its mean, which keeps the AC-coupled buffer settled, and starts
+    CORE_LEAD edges before its edge 0. It is delayed by CORE_STEP from cycle CORE_STEP_CYCLE on. The
+    filter is held until just before the meeting edge."""
     logic = plan["logic"]
-    shift, stop = "1", ALIGN_STOP
-    if reference:
-        offset = reference_offset(plan)
-        if offset < (CORE_LEAD + 0.5) * PERIOD:
-            raise ngspice.SimulationError(f"the reference would start before the divider's first edge ({offset * 1e9:.2f} ns)")
-        shift = f"(v(tfirst)*1e-9 + {offset:.6e})"
-        stop = WARM_UP + FIRST_EDGE + offset + (cycles + 1.5) * PERIOD
+    offset = reference_offset(plan)
+    if offset < (CORE_LEAD + 0.5) * PERIOD:
+        raise ngspice.SimulationError(f"the reference would start before the divider's first edge ({offset * 1e9:.2f} ns)")
+    shift = "v(shift)"
+    length = (cycles + 1.5) * PERIOD
+    stop = ARMED + FIRST_EDGE + offset + length
+    slope = float(plan["curve"].deriv()(plan["vctrl"]))
+    control = trim_lines(plan["channel"] * 1e6, slope, kit.vdd() / 2, offset, length)
+    target = f"{plan['vctrl']:.5f} + v(trim)*0.5*(1 + tanh((time - {TRIM_CENTRE:.6e})/{TRIM_RAMP * 1e12:.0f}p))"
     probes = " ".join(f"v(g_d{bit})" for bit in range(3, -1, -1))
     return f"""
 .include "{kit.CIRCUITS / 'oscillator.spice'}"
@@ -325,14 +376,22 @@ bref refstep 0 v = {{vdd/2}} + 0.4*sin(2*pi*fref*(time - {shift} - step*(time > 
 rref refstep refin 50
 
 * ---------------------------------------------------------------- reference timing
-* armed once the divider output is low after its reset, seen at its first rising edge, and tfirst
-* follows time (1 V a ns) until then
+* armed once the trim has settled and the divider output is low, seen at its next rising edge, and
+* tfirst follows time (1 V a ns) until then
 carmed armed 0 1p
-barmed 0 armed i = 0.1*((v(div) < {{vdd/4}} && time > {WARM_UP:.6e}) || v(armed) > 0.5)*(1.1 - v(armed))
+barmed 0 armed i = 0.1*((v(div) < {{vdd/4}} && time > {ARMED:.6e}) || v(armed) > 0.5)*(1.1 - v(armed))
 cseen seen 0 1p
 bseen 0 seen i = 0.1*((v(div) > {{vdd/2}} && v(armed) > 0.5) || v(seen) > 0.5)*(1.1 - v(seen))
 ctfirst tfirst 0 1p
 btfirst 0 tfirst i = 1e-3*(v(seen) < 0.5)
+
+* ---------------------------------------------------------------- trim and reference start
+* Both are altered by the control lines, the trim (V) at the stop after the warm-up and the start (s)
+* at the first edge after the trim; 1 s keeps the reference off until then. The expressions read
+* them straight from independent sources: a B source in between cost 9% more Newton iterations in
+* the warm-up, and tfirst in place of the start 20 to 30% more.
+vtrim trim 0 0
+vshift shift 0 1
 
 * ---------------------------------------------------------------- blocks
 xbias vdd 0 en ib_pump ib_cml1 ib_cml2 ib_vco bias
@@ -356,34 +415,34 @@ vdivreset_ground divreset_ground 0 0
 bdivreset divreset_source divreset_ground v = {{vdd}}*0.5*(1 - tanh((time - {WARM_UP + 50e-12:.6e})/25p))
 rdivreset divreset_source divreset 500
 {logic_lines(logic, plan['folder'], f"{shift} + {RESET_RELEASE * PERIOD:.6e}")}
-{filter_hold(plan['vctrl'], f"{shift} + {HOLD_RELEASE * PERIOD:.6e}")}
+{filter_hold(target, f"{shift} + {HOLD_RELEASE * PERIOD:.6e}")}
 
 .ic v(xosc.ip)=1.0 v(xosc.in)=0.9 v(armed)=0 v(seen)=0 v(tfirst)=0 {preset(plan['vctrl'])}
 .tran 4p {stop * 1e12:.1f}p 0 {plan.get('max_step', CORE_MAX_STEPS[0]) * 1e12:.0f}p
 .control
-run
-wrdata {name}.txt v(refdel) v(div) v(tap_p) i(vfilter) i(vsupply) {probes} v(tfirst)
+{control}
+wrdata {name}.txt v(refdel) v(div) v(tap_p) i(vfilter) i(vsupply) {probes} v(tfirst) v(vctrl)
 .endc
 """
 
 
 # The kit varactor's log(cosh()) can overflow in a step and stop the run, at a point that moves with
 # the time steps (seen under trap at ss and, with the reference started at a trough, at tt, and under
-# gear in the align run at tt). A run that stops so is made again with a shorter step limit, and only
-# then under gear, which runs the oscillator about 0.4% slow at 50 steps a cycle, so that the align
-# run and the core run then both take gear and the trim holds.
+# gear at tt). A run that stops so is made again from rest with a shorter step limit, and only then
+# under gear, which runs the oscillator about 0.4% slow at 50 steps a cycle. Trap's own phase error at
+# a step limit h is about (2 pi f h)^2 / 12, 1260 ppm at 8 ps and 965 ppm at 7 ps, so the frequency
+# that sets the trim must come from the same method and step limit as the cycles after it, as it does
+# in one run.
 CORE_METHODS = ("method=trap klu xmu=0.49", "method=gear maxord=2 klu")
 CORE_MAX_STEPS = (8e-12, 7e-12, 6e-12)
 
 
-def core_run(folder, plan, cycles, name, reference=True):
-    """One run of the core deck from the plan's step limit on, made again with shorter step limits if
-    it stalls."""
-    steps = CORE_MAX_STEPS[CORE_MAX_STEPS.index(plan.get("max_step", CORE_MAX_STEPS[0])):]
-    for max_step in steps:
+def core_run(folder, plan, cycles, name="core"):
+    """The core deck, made again with shorter step limits if it stalls."""
+    for max_step in CORE_MAX_STEPS:
         try:
-            ngspice.simulate(folder, name, core_deck(dict(plan, max_step=max_step), cycles, name, reference),
-                             ALL_CELLS, timeout=5400)
+            text = ngspice.simulate(folder, name, core_deck(dict(plan, max_step=max_step), cycles, name),
+                                    ALL_CELLS, timeout=5400)
             break
         except ngspice.SimulationError:
             log = (Path(folder) / f"{name}.log").read_text()
@@ -393,32 +452,54 @@ def core_run(folder, plan, cycles, name, reference=True):
                   f"{max_step * 1e12:.0f} ps step limit", file=sys.stderr)
     else:
         raise CoreMethodError(name)
-    table = ngspice.read_table(folder / f"{name}.txt", 10)
+    read = ngspice.measures(text)
+    table = ngspice.read_table(folder / f"{name}.txt", 11)
     supply = kit.vdd()
     time = table[:, 0]
-    first = float(table[-1, -1]) * 1e-9
-    if not WARM_UP < first < time[-1]:
-        raise measure.MeasureError(f"{name}: the divider gave no rising edge after its reset")
+    oscillator = measure.crossings(time, table[:, 3], supply / 2)
+    first = float(table[-1, 10]) * 1e-9
+    if not ARMED < first < time[-1]:
+        raise measure.MeasureError(f"{name}: the divider gave no rising edge after the trim")
+    checked = trim_agrees(read, oscillator)
     return {
         "time": time,
         "reference": measure.crossings(time, table[:, 1], supply / 2),
         "divider": measure.crossings(time, table[:, 2], supply / 2),
-        "oscillator": measure.crossings(time, table[:, 3], supply / 2),
+        "oscillator": oscillator,
         "current": table[:, 4],
         "supply": table[:, 5],
         "bits": table[:, 6:10],
+        "vctrl": table[:, 11],
         "first": first,
+        "frequency": checked,
+        "trim": read["trim_vctrl"],
         "max_step": max_step,
     }
 
 
-def running_frequency(run, stop):
-    """The oscillator's mean frequency from 1 ns after the divider's release to stop; the divider loads
-    the taps, so it is read once the divider runs."""
-    running = run["oscillator"][(run["oscillator"] > WARM_UP + 1e-9) & (run["oscillator"] < stop)]
+def running_frequency(oscillator, start, stop):
+    """Mean frequency of the oscillator's rising edges from start to stop, both included."""
+    edges = np.asarray(oscillator, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("the oscillator edges must rise from edge to edge")
+    running = edges[(edges >= start) & (edges <= stop)]
     if running.size < 3:
-        raise measure.MeasureError("no oscillation after the divider's release")
+        raise measure.MeasureError(f"{running.size} oscillator edges from {start * 1e9:.2f} to {stop * 1e9:.2f} ns, three or more needed")
     return (running.size - 1) / (running[-1] - running[0])
+
+
+def trim_agrees(read, oscillator):
+    """The frequency that the run read at its stop (trim_lines), once the written table's edges over the
+    same window give it within TRIM_AGREEMENT."""
+    for name in ("trim_stop", "trim_frequency", "trim_vctrl"):
+        if name not in read:
+            raise measure.MeasureError(f"the run printed no {name}")
+    frequency = read["trim_frequency"]
+    table = running_frequency(oscillator, READ_START, read["trim_stop"])
+    if not abs(frequency / table - 1) < TRIM_AGREEMENT:
+        raise measure.MeasureError(f"the run read {frequency / 1e6:.3f} MHz at its stop, its table "
+                                   f"{table / 1e6:.3f} MHz")
+    return frequency
 
 
 def expected_ratios(run, supply):
@@ -434,41 +515,28 @@ def core_figures(folder, plan, cycles):
     try:
         return _core_figures(folder, plan, cycles)
     except CoreMethodError:
-        print("note: the core runs are made again under gear", file=sys.stderr)
+        print("note: the core run is made again under gear", file=sys.stderr)
         return _core_figures(folder, dict(plan, method=CORE_METHODS[1]), cycles)
 
 
 def _core_figures(folder, plan, cycles):
-    """A short run without the reference, with the filter held, gives the whole core's frequency at the
-    curve's lock voltage, and vctrl is trimmed to the channel from it. The core run then times the
-    reference from its own first divider edge (reference_offset) and delays it by CORE_STEP from cycle
-    CORE_STEP_CYCLE on."""
+    """One run gives the whole core's frequency at the curve's lock voltage, trims vctrl to the channel
+    from it and times the reference from its first divider edge after the trim (reference_offset),
+    delayed by CORE_STEP from cycle CORE_STEP_CYCLE on."""
     supply = kit.vdd()
     target = plan["channel"] * 1e6
-
-    # Trap's own phase error at a step limit h is about (2 pi f h)^2 / 12, 1260 ppm at 8 ps and 965 ppm
-    # at 7 ps, so both runs take the same limit, or the trim misses by some 300 ppm.
-    slope = float(plan["curve"].deriv()(plan["vctrl"]))
-    step_limit = plan.get("max_step", CORE_MAX_STEPS[0])
-    for _ in range(2):
-        align = core_run(folder, dict(plan, max_step=step_limit), cycles, "core_align", reference=False)
-        frequency = running_frequency(align, ALIGN_STOP)
-        trimmed = dict(plan, vctrl=plan["vctrl"] + (target - frequency) / slope, max_step=align["max_step"])
-        run = core_run(folder, trimmed, cycles, "core")
-        if run["max_step"] == align["max_step"]:
-            break
-        step_limit = run["max_step"]
-    else:
-        raise CoreMethodError("core")
+    run = core_run(folder, plan, cycles)
+    frequency = run["frequency"]
     shift = run["first"] + reference_offset(plan)
     # the step comes at a crest of the source, where the AC-coupled squarer sees no jump; at a zero
     # crossing a 20 ps step jumps the source by 4.8 mV, and the squarer's bias takes up part of it
     step_time = shift + (CORE_STEP_CYCLE + 0.75) * PERIOD
-    figures = {"cpu": ngspice.cpu_under(folder), "core_frequency": frequency, "vctrl": trimmed["vctrl"],
-               "method": plan.get("method", CORE_METHODS[0]),
+    trimmed = running_frequency(run["oscillator"], ARMED, shift)
+    figures = {"cpu": ngspice.cpu_under(folder), "core_frequency": frequency, "vctrl": plan["vctrl"] + run["trim"],
+               "method": plan.get("method", CORE_METHODS[0]), "max_step": run["max_step"],
                "frequency_error_ppm": (frequency / target - 1) * 1e6,
-               "trimmed_error_ppm": (running_frequency(run, shift) / target - 1) * 1e6,
-               "core_frequency_trimmed": running_frequency(run, shift)}
+               "trimmed_error_ppm": (trimmed / target - 1) * 1e6,
+               "core_frequency_trimmed": trimmed}
     meeting = shift
 
     # count over the periods after the first aligned edge
@@ -682,14 +750,22 @@ def closed_loop(folder, channel, cycles, settling=True):
     Each run starts once what it needs is in: the model's block runs as soon as the band is known,
     and the settling run and the core runs side by side once the DTC's curve is in."""
     from natiq.benches import dtc
+    stage(f"band choice and the DTC's code runs side by side, DTC {kit.dtc_source()}")
     with ThreadPoolExecutor(5) as pool:
         early = pool.submit(band_plan, folder, channel)
         delays = pool.submit(dtc.curve, folder)
         inputs = pool.submit(lambda: model_inputs(*part(folder, "inputs", early.result()))) if settling else None
         plan = with_dtc(early.result(), delays.result())
+        stage(f"band {plan['band']}, {'the settling run beside ' if settling else ''}the whole-core run of "
+              f"{cycles} reference cycles")
         settled = pool.submit(settling_run, *part(folder, "settling", plan)) if settling else None
         core = pool.submit(core_figures, *part(folder, "core", plan), cycles)
         return plan, core.result(), settled and settled.result(), inputs and inputs.result()
+
+
+def stage(text):
+    """A line on the error stream as a stage of the bench starts."""
+    print(f"loop at {kit.corner_name()}: {text}", file=sys.stderr, flush=True)
 
 
 # ---------------------------------------------------------------------------
@@ -744,7 +820,7 @@ def main():
         ngspice.emit("core_start_error_ps", core["errors_ps"][0], "ps")
         ngspice.emit("core_frequency_error_ppm", core["frequency_error_ppm"], "ppm at the curve's vctrl, before the trim")
         ngspice.emit("core_trimmed_error_ppm", core["trimmed_error_ppm"], "ppm after the trim, before the reference starts")
-        ngspice.emit("core_cpu_s", core["cpu"], f"s, {core['method']}")
+        ngspice.emit("core_cpu_s", core["cpu"], f"s, {core['method']}, {core['max_step'] * 1e12:.0f} ps step limit")
         if settled:
             gap = model_gaps(folder, plan, settled, core, inputs)
             ngspice.emit("settling_model_error_pct", gap["settling"] * 100, "%")
