@@ -160,7 +160,6 @@ def trim_run(tmp_path, monkeypatch):
     (tmp_path / "empty.spice").write_text("* empty\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "empty.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "empty.spice"))
-    monkeypatch.delenv("NATIQ_RUNS", raising=False)
 
     def run(frequency):
         text = ngspice.simulate(tmp_path, "trim", trim_deck(frequency), [])

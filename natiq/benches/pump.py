@@ -191,9 +191,9 @@ def _edges(wave, supply):
 
 # ---------------------------------------------------------------- phase run
 
-def phase_run(folder, supply, large=True):
-    """Charge per cycle at 0, +-5 and, with large, +-100 ps of phase error, and the waveforms."""
-    plan = [0.0, SMALL, -SMALL] + ([LARGE, -LARGE] if large else [])
+def phase_run(folder, supply):
+    """Charge per cycle at 0, +-5 and +-100 ps of phase error, and the waveforms."""
+    plan = [0.0, SMALL, -SMALL, LARGE, -LARGE]
     offsets = np.repeat(plan, SEGMENT)
     wave = _transient(folder, "phase", offsets)
     reference, divider = _edges(wave, supply)
@@ -288,7 +288,8 @@ def main(argv=None):
     supply = kit.vdd()
 
     # A mismatch sample serves the reference spur row alone, so it makes only the runs that the
-    # spur reads: the phase run's aligned and small errors, the lock run and the top band's Kvco.
+    # spur reads: the phase run, whose +-100 ps points bracket the zero of the charge for the
+    # lock run, the lock run and the top band's Kvco (doc/notes/pump-sample-bracket.md).
     sample = kit.seed() is not None
 
     # static currents
@@ -304,7 +305,7 @@ def main(argv=None):
                 ngspice.emit(f"i{direction}_code{code}_ua", points[code, direction] * 1e6, "uA")
 
     # gain at small and large phase errors
-    charges, wave, reference = phase_run(folder, supply, large=not sample)
+    charges, wave, reference = phase_run(folder, supply)
     small = pm.charge_gain(*charges[SMALL], *charges[-SMALL])
     rises = pm.transfer_rises(list(charges.values()))
     if not sample:
