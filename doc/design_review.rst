@@ -356,14 +356,12 @@ runs that it names.
      - serious
      - The loop and model benches run their independent simulations side by side, the two
        configurations and the unit tests side by side; every bench run starts at once and each
-       simulation waits for a free core, the loop bench's first and the model bench's next; a run
-       whose deck equals one already made in the same sign-off run is copied from it, so the bit
-       swap remakes only the DTC's runs; the DTC's curve is made in five segments side by side and
-       the loop bench takes the same curve; the logic bench runs its cases in groups
-       (doc/notes/ci-time.md).
+       simulation waits for a free core, the loop bench's first and the model bench's next; the
+       DTC's curve is made in segments side by side; the logic bench runs its cases in groups.
+       The copying of runs between benches that this landing first used is gone (finding 22), and
+       the time is won back by the cuts of finding 23 (doc/notes/ci-time.md sections 6 to 8).
      - The clean-clone CI run, with each bench's and fault's CPU and wall time in README.
-     - run: 50.0 minutes and 385.7 CPU minutes in a clean-clone run on this host (60.4 and 417.7
-       before, 93.4 and 481 before that), under the 60-minute aim
+     - run: 20.5 minutes and 153.3 CPU minutes in a clean-clone run of 24ad5da on the present host, about 445 CPU minutes and 62 minutes on CI's host at that host's factor of 2.93 (README section 1)
    * - 21
      - CAL leaves the pump current out, so the bandwidth spreads 2.44 to 1 over the crossings and
        three cold starts at ff miss the logic bench's 15%.
@@ -372,3 +370,57 @@ runs that it names.
      - Model bench at ss -40 C and ff 85 C with the golden logic's codes, logic bench cases with
        the pump current 31% low and 45% high.
      - open (listed as logic_bench); not built
+
+
+4. Review of the CI budget
+==========================
+
+The CI budget was reviewed against a clean-clone CI run of the third landing, counting every
+ngspice run where it was made. The table below holds its three findings. The figures in the
+Status column come from the runs that it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 24 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 22
+     - 127 ngspice runs, 126 CPU minutes where they were made, were copied by deck text from other
+       benches' runs, the bit-swap fault took 51 of its runs from the unfaulted project, and
+       ``signoff run`` without make made every run, so CI did not time the sign-off that README
+       names.
+     - serious
+     - The store of runs and the ``bench_reused`` figures are gone; every bench makes every run
+       that it reads in its own folder, and nothing keeps a run for another bench, fault or
+       sign-off run (doc/notes/ci-time.md section 8).
+     - The clean-clone CI run with each bench's own CPU in README; ``make check`` calls
+       ``signoff run`` on each configuration with no setting of its own; the unit tests of the
+       pump and loop benches' runs (tests/test_pump_bench_runs.py, tests/test_loop_bench_runs.py).
+     - run: the clean-clone run of 24ad5da, exit 0, with every bench's own CPU in README
+   * - 23
+     - The first CI budget sat below the cost of the benches with nothing copied, and only the
+       model bench and the bit swap had a named cut.
+     - serious
+     - The cuts of the plan's budget table: a pump mismatch sample makes only the reference
+       spur's runs; natiq.toml's dtc bench measures the range alone; the model and loop benches'
+       DTC runs hold the codes at the middle trim with the trim step; the whole-core run shares
+       the align run's warm-up. Each was checked against the longer run at one corner
+       (doc/notes/ci-time.md section 8, doc/notes/dtc-runs-by-bench.md,
+       doc/notes/loop-core-shared-warm-up.md).
+     - README's CPU table by bench against the plan's budget table.
+     - run: 151.5 bench CPU minutes here, 444 at CI's host's factor against 424; pump, vco, model and dtc over by more than 15% on that estimate, each with its next cut in doc/notes/ci-time.md section 8
+   * - 24
+     - The model bench cannot count fewer bands, nor fit 12 CPU minutes a corner; the DTC curve's
+       segment joins at ss and ff stood 2 to 3 standard deviations from the other steps.
+     - serious
+     - The model bench keeps all 16 bands, its DTC run holding the codes and the middle trim
+       alone. ``make dtc-joins`` runs the curve in one piece at a corner and compares it code by
+       code with the segments; every segment now settles twelve periods in place of nine.
+     - The model bench's CPU in README; ``make dtc-joins CORNER=ss``, recorded in
+       doc/notes/dtc-runs-by-bench.md section 4.
+     - run: model bench 25.6 CPU minutes over three corners here (75 at the factor, against 60); the joins within 0.034 ps at ss after the longer settling

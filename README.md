@@ -48,58 +48,63 @@ gives every row at every corner.
 | Bandwidth, lowest, with CAL's codes | at least 0.6 MHz | 0.70 MHz | ss | model bench | model |
 | Bandwidth, highest, with CAL's codes | at most 1.5 MHz | 1.22 MHz | ss | model bench | model |
 | Phase margin, with CAL's codes, worst count and one code high | at least 50 deg | 51.2 deg | ss | model bench | model |
-| Hop 2402 to 2480 MHz, within 1 kHz | at most 40 us | 28.9 us at tt, 30.2 at ss, 18.8 at ff | ss | model bench | model, noiseless |
+| Hop 2402 to 2480 MHz, within 1 kHz | at most 40 us | 19.3 us at tt, 27.5 at ss, 29.4 at ff | ff | model bench | model, noiseless |
 | Fractional spur at 2402 MHz | at most -40 dBc | -49.1 dBc | ff | model bench | model, extracted DTC curve |
-| Fractional spur (stretch) | at most -45 dBc | -49.9 dBc at tt, -49.5 at ss, -49.1 at ff | ff | model bench | model, extracted DTC curve |
+| Fractional spur (stretch) | at most -45 dBc | -50.4 dBc at tt, -53.7 at ss, -49.1 at ff | ff | model bench | model, extracted DTC curve |
 | Jitter, 10 kHz to 10 MHz at 2441 MHz | at most 2.0 ps | 2.40 at tt, 1.84 at ss, 3.16 at ff (missed) | ff | model bench | model estimate |
-| Lock, mean frequency error, last 20 cycles | at most 10 ppm | 5.20 at tt, 0.23 at ss, 0.77 at ff | all | loop bench, settling run | schematic, extracted DTC, fitted oscillator and divider |
-| Lock, largest divider-to-reference error | at most 25 ps | 7.6 at tt, 22.1 at ss (mean lag 16.3 ps, listed as lock_phase_margin), 13.9 at ff | ss | loop bench, settling run | schematic, extracted DTC, fitted oscillator and divider |
-| Share of high flop signs, last 64 cycles (project row) | 0.3 to 0.7 | 0.39 at tt, 0.45 at ss, 0.41 at ff (trim 23, 38, 45) | all | loop bench, settling run | schematic, extracted DTC |
+| Lock, mean frequency error, last 20 cycles | at most 10 ppm | 1.61 at tt, 2.37 at ss, 0.77 at ff | all | loop bench, settling run | schematic, extracted DTC, fitted oscillator and divider |
+| Lock, largest divider-to-reference error | at most 25 ps | 8.4 at tt, 21.1 at ss (listed as lock_phase_margin), 13.9 at ff | ss | loop bench, settling run | schematic, extracted DTC, fitted oscillator and divider |
+| Share of high flop signs, last 64 cycles (project row) | 0.3 to 0.7 | 0.48 at tt, 0.45 at ss, 0.41 at ff (trim 26, 38, 45) | all | loop bench, settling run | schematic, extracted DTC |
 | Wrong divider periods, whole core | 0 | 0 | all | loop bench, core run | schematic, extracted DTC |
-| Correction after a 20 ps step, whole core | +1 | +1 (-4.29 to -8.76 fC a cycle) | all | loop bench, core run | schematic, extracted DTC |
+| Correction after a 20 ps step, whole core | +1 | +1 (-4.43 to -7.08 fC a cycle) | all | loop bench, core run | schematic, extracted DTC |
 | Power, buffers and loads included | at most 60 mW | 30.0 mW (26.3 at ss, 33.5 at ff) | tt | loop bench, core run | schematic, extracted DTC |
-| Model against the loop runs | at most 20% | settling run 6.9% at tt, 12.1% at ss, 6.8% at ff; core run 32.7% at tt, 134.9% at ss, 29.8% at ff (missed) | ss | loop bench | model against schematic with the extracted DTC |
+| Model against the loop runs | at most 20% | settling run 12.0% at tt, 11.2% at ss, 7.3% at ff; core run 40.9% at tt, 91.5% at ss, 43.6% at ff (missed) | ss | loop bench | model against schematic with the extracted DTC |
 | Logic bench, reset test | 0, 0 | 3 failed cases of 21 (missed, Kvco x Icp at ff), 0 | | logic bench | RTL around the model, extracted DTC tables |
 | Logic through the stock flow | no violation, no negative slack | setup -42.55 ns at slow, -6.50 at fast; routing unfinished (missed) | slow | make flow, outside CI | globally routed, estimated wiring |
 
 Rows that are not built or not met stand in `signoff/pending` with their figure or reason.
 
-CI's time is set by CPU. A clean-clone run of `.ci/run` (commit a22fe1d) on this project's 8-core
-host took 50.0 minutes of wall time and 385.7 CPU minutes by its own `times` (380.5 user, 5.2
-system), against the aim of 60 minutes; the run before these changes took 60.4 minutes and 417.7
-CPU minutes, and the first run with the benches' runs side by side 93.4 minutes
-(doc/notes/ci-time.md). Sign-off starts every bench run at once, and every simulation waits for a
-free core of the machine, the loop bench's first and the model bench's next; a run whose deck,
-with every file it reads, equals one already made in the same sign-off run is copied from it, so
-the dtc and model benches take the loop bench's DTC runs, the model bench the vco bench's bands,
-dtc.toml natiq.toml's extracted DTC runs, and the bit-swap fault remakes only the DTC's runs; the
-DTC's curve is made in five segments side by side; the logic bench runs its cases in eight groups
-(doc/notes/ci-time.md, which also gives what is left). Each bench prints its own wall and CPU time
-(`bench_wall_s`, `bench_cpu_s`), the time its runs waited for a core (`bench_wait_s`) and the
-runs it took from another bench (`bench_reused_runs`, `bench_reused_cpu_s`, the CPU they took
-where they were made); the table below adds them up over the corners and mismatch samples of that
-run. A bench's longest run counts from sign-off's start of all runs, so it holds its waits.
+CI's time is set by CPU. Every bench makes every run that it reads, in its own folder, and no
+run is kept for another bench, a fault's rerun or a later sign-off run, so `make check` makes the
+runs that `signoff run` makes on each configuration. Sign-off starts every bench run at once and
+every simulation waits for a free core of the machine, the loop bench's first and the model
+bench's next; the DTC's curve is made in segments side by side and the logic bench runs its cases
+in eight groups. The cuts of the plan's CPU budget (architecture section 6) are built: a pump
+mismatch sample leaves out the static current sweep, natiq.toml's dtc bench measures the range
+alone, the model and loop benches' DTC runs hold the codes at the middle trim, and the whole-core
+run shares the align run's warm-up (doc/notes/ci-time.md section 8).
 
-| Bench | Runs | CPU minutes | Longest run, minutes | Runs taken from others (their CPU minutes) |
-|---|---|---|---|---|
-| vco | 3 corners, 5 mismatch samples | 36.2 | 41.7 | 0 |
-| dtc (natiq.toml) | 3 corners | 2.0 | 5.1 | 15 (18.7) |
-| dtc (dtc.toml, with the schematic beside) | 3 corners | 21.3 | 39.7 | 15 (16.6) |
-| pump | 3 corners, 10 mismatch samples | 36.6 | 43.1 | 0 |
-| divider | 3 corners | 11.9 | 43.2 | 0 |
-| model (with the jitter estimate) | 3 corners | 33.8 | 29.7 | 30 (41.5) |
-| loop (band choice, DTC timing and curve, settling run, pump transfer, two core runs) | 3 corners | 181.1 | 42.9 | 12 (6.2) |
-| logic | once | 13.0 | 39.5 | 0 |
-| fault: DTC bits 5 and 6, the model bench again | 3 corners | 26.7 | 6.1 | 51 (46.0) |
-| fault: PFD reset shorted, the pump bench again | 3 corners | 6.4 | 5.3 | 4 (1.0) |
-| fault: inverted LMS sign, the logic bench again | once | 11.8 | 6.2 | 0 |
+A clean-clone run of `.ci/run` at 24ad5da on this host's 8 cores, with nothing beside it, took
+20.5 minutes of wall time and 153.3 CPU minutes by its own `times` (150.8 user, 2.5 system),
+exit 0. The same commit's parent, 0064191, took 152.2 CPU minutes and 21.6 minutes here and
+445.4 CPU minutes and 61.6 minutes on CI's host (CI's own record of that run, which failed on
+three pump samples since mended; doc/notes/pump-sample-bracket.md), so CI's host takes about 2.93
+times the CPU of this one. The plan's budgets were set on a host of CI's speed. Each bench prints
+its own wall and CPU time (`bench_wall_s`, `bench_cpu_s`) and the time its runs waited for a core
+(`bench_wait_s`); the table below adds them up over the corners and mismatch samples of the
+24ad5da run, in the rows of the plan's budget table. The column "at 2.93" is that run's CPU times
+the factor, an estimate for CI's host and not a run there; the factor between the hosts ranges
+from 2.25 to 3.6 among benches that did not change, so a single bench's estimate is uncertain by
+about a quarter. A bench's longest run counts from sign-off's start of all runs, so it holds its
+waits.
 
-The spec check of natiq.toml took 43.2 minutes and its faults 6.4, dtc.toml ran beside them
-(its spec check 39.9 minutes), and the unit tests beside both took 33.5 minutes of wall time.
-Two earlier clean-clone runs of this change took 57.4 minutes (434.8 CPU minutes, failed on a
-fault since mended) and 51.6 minutes (373.2 CPU minutes), with the same figures (doc/notes/ci-time.md
-section 7); the loop bench took 203.6, 173.4 and 181.1 CPU minutes in the three for the same decks,
-so the CPU of one bench moves by up to 15% from run to run on this host. The landed commit differs
+| Bench or fault | Runs | CPU minutes, this host | At 2.93 | Plan's budget | Longest run, minutes |
+|---|---|---|---|---|---|
+| vco | 3 corners, 5 mismatch samples | 16.1 | 47 | 37 | 14.7 |
+| pump | 3 corners, 10 mismatch samples | 10.2 | 30 | 20 | 15.2 |
+| divider | 3 corners | 3.3 | 10 | 12 | 15.0 |
+| dtc, natiq.toml (range alone) and dtc.toml (whole curve, schematic beside) | 3 corners each | 0.8 + 15.4 = 16.2 | 47 | 40 | 12.8, 14.9 |
+| model (with the jitter estimate) | 3 corners | 25.6 | 75 | 60 | 10.5 |
+| loop (band choice, DTC code runs, settling run, pump transfer, one core run) | 3 corners | 41.3 | 121 | 140 | 8.9 |
+| logic | once | 4.9 | 14 | 13 | 13.9 |
+| flow | not in CI | | | 15 | |
+| faults: DTC bits 5 and 6 (model bench), PFD reset (pump bench), LMS sign (logic bench) | 3, 3 corners and once | 26.0 + 2.8 + 5.0 = 33.8 | 99 | 87 | 5.0, 4.2, 4.1 |
+| total of the benches | | 151.5 | 444 | 424 | |
+
+The spec check of natiq.toml took 15.2 minutes and its faults 5.2, dtc.toml ran beside them (its
+spec check 15.0 minutes), and the unit tests beside both took 12.2 minutes of wall time. On the
+estimate, the pump, vco, model and dtc benches stand more than 15% over their budgets and the
+total 5% over; doc/notes/ci-time.md section 8 gives each its next cut. The landed commit differs
 from the run's only in its documents.
 
 ## 2. Sign-off
@@ -119,12 +124,12 @@ and a release is the list in `signoff/pending` together with the one stretch row
 | Open item | Figure | Reason, record |
 |---|---|---|
 | jitter | 2.40 ps at tt, 3.16 ps at ff (model) | the QVCO tail mirror's flicker; three attempts in doc/notes/jitter-attempts.md |
-| model agreement, core run | 32.7% at tt, 134.9% at ss | residual oscillator drift in the core run; doc/notes/model-agreement-attempts.md |
-| lock phase margin at ss | 22.1 ps against 25, a mean lag of 16.3 ps | the drawn DTC's slower output edge; doc/notes/loop-lock-phase-drawn-dtc.md |
+| model agreement, core run | 40.9% at tt, 91.5% at ss | the oscillator's residue after the core run's trim; doc/notes/model-agreement-attempts.md, doc/notes/loop-core-shared-warm-up.md |
+| lock phase margin at ss | 21.1 ps against 25 | the drawn DTC's slower output edge; doc/notes/loop-lock-phase-drawn-dtc.md |
 | logic bench | 3 of 21 cases | Kvco x Icp at ff up to 1.158 of the design product, over the case's 15% |
 | LMS sign fault | not judged | the logic bench fails without it |
 | logic through the stock flow | setup -42.55 ns at slow, routing unfinished | the arithmetic needs a pipeline (doc/logic.md section 10) |
-| hop with the DTC's jitter | 1.70 kHz at ss (0.97 at tt) | the DTC's edge noise through the loop |
+| hop with the DTC's jitter | 1.74 kHz at ss (1.31 at tt) | the DTC's edge noise through the loop |
 | quadrature error with mismatch (stretch) | 2.21 deg at tt, five seeds | lag resistors, varactors and LO buffers; three attempts in doc/notes/qvco-quadrature-mismatch.md |
 
 ## 3. Getting started
@@ -155,6 +160,7 @@ that it takes.
 | `make dtc` | draws the DTC and its sampling flop in Magic (layout/dtc.tcl) into build/dtc/, extracts it and merges the extraction (`make dtc-layout`, then `make dtc-netlist`) |
 | `make dtc-layout` | the layout alone |
 | `make dtc-netlist` | Magic's extraction of the drawn DTC (`signoff extract`), merged into one instance a device (natiq/netlist.py) |
+| `make dtc-joins CORNER=ss` | the DTC's curve in one run through every code against the code segments that the benches make, code by code, outside CI (after `make dtc`) |
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd (flow/run.sh), read by `python3 -m natiq.benches.flow` |
 | `make datasheet` | doc/datasheet.md and its plots from the last sign-off report |
 | `make release` | the release check of both configurations |

@@ -312,3 +312,102 @@ against the plan's 10 for the loop's transistor runs. The model bench's own runs
 edge noise, jitter estimate, filter, preset and the model) take about 10 CPU minutes a corner
 against the plan's 5. A whole-core run that shares its warm-up with the align run would cut the
 loop bench's share.
+
+
+## 8. Every bench its own runs, and the plan's cuts
+
+### Cause
+
+In the clean-clone run of section 7, 127 ngspice runs were copied by deck text from other benches'
+runs, 126 CPU minutes where they were made. The bit-swap fault took 51 of its runs from the
+unfaulted project's runs, outside the copy that signoff makes for the fault, and `signoff run`
+called without make made every run, so the run that CI timed was not the sign-off that README
+names. Counted where they were made, the benches took 484 CPU minutes, which needs about 69
+minutes on eight cores at the run's packing.
+
+### Fix
+
+natiq/deck_cache.py, NATIQ_RUNS and the `bench_reused` figures are gone, so every bench makes
+every run that it reads in its own folder and `make check` makes the runs of `signoff run`. The
+core pool stays. The time is won back by the cuts of the plan's budget table.
+
+- A mismatch sample of the pump bench (SIGNOFF_SEED set) makes only what the reference spur reads:
+  the phase run, the lock run and the top band's Kvco. The static current sweep is left to the
+  corner runs. The cut first left out the phase run's ±100 ps errors too, and three of ten
+  samples of the first clean-clone run then found no zero of the charge, because those points
+  bracket it (doc/notes/pump-sample-bracket.md). The three-band probe of the
+  corner runs finds the top band's Kvco the largest at every corner, and mismatch moves it by far
+  less than the 20 MHz between bands.
+- natiq.toml's dtc bench (`--range-only`) makes the timing run and one range run of 16 periods.
+  dtc.toml's bench keeps the whole curve.
+- The model and loop benches' DTC runs hold the three code segments at mid trim. The trim step,
+  which the model needs, is timed at the arbiter's out-side input at trims 0 and 63 while the
+  first segment settles (doc/notes/dtc-runs-by-bench.md).
+- The whole-core run reads its frequency, trims vctrl and goes on in one run from rest
+  (doc/notes/loop-core-shared-warm-up.md).
+- Every DTC segment settles twelve periods in place of nine, after `make dtc-joins CORNER=ss`
+  found the later segments' first codes 0.27 ps late (doc/notes/dtc-runs-by-bench.md section 4).
+  This is charged to the dtc rows and costs three periods a segment.
+
+### Checks at one corner
+
+Each cut was checked against the longer run at one corner.
+
+| Cut | Run | Before | After |
+|---|---|---|---|
+| pump sample | pump bench at tt, seed 3, outside signoff | 155.8 s of CPU, ref_spur -90.9043 dBc, static offset -15.5434 ps | 84.9 s, -90.9043 dBc, -15.5434 ps |
+| pump samples, with the ±100 ps points | `signoff sim signoff/natiq.toml pump --corner tt --samples 10` | three of ten samples found no zero without them | all ten, ref_spur -93.4 to -90.74 dBc, 39.0 to 40.1 s a sample on the host of the runs below |
+| dtc range | `signoff sim signoff/natiq.toml dtc --corner ff` | 410.3 s, range 477.030 ps | 39.0 s, 477.036 ps |
+| model and loop DTC runs | the code runs against the whole curve at tt | | every code within 0.034 ps, trim step 0.8226 ps against the sweeps' 0.8107 (0.2 ps sweeps 0.8208) |
+| model bench | `signoff sim signoff/natiq.toml model --corner tt` | spur -49.93 dBc, hop 28.95 us | spur -50.18 dBc, hop 29.375 us, 1195 s of CPU on a shared machine |
+| whole-core run | `signoff sim signoff/natiq.toml loop --corner tt` | core 1774.6 s, bench 3515.6 s | core 1262.8 s, bench 3002.1 s |
+
+The spur and hop at tt moved with the trim step and the curve, traced input by input in
+doc/notes/dtc-runs-by-bench.md section 5. The core run's trimmed error rose from 68 to 177 ppm at
+tt and its model gap from 32.7% to 39.8% (doc/notes/loop-core-shared-warm-up.md sections 3 and 6).
+The code runs at ss and ff gave trim steps of 1.0027 and 0.6616 ps and ranges of 987.75 and 477.04
+ps, and the one core run held trap at 8 ps at tt, ss and ff.
+
+### Runs
+
+A clean-clone `.ci/run` of 0064191 on CI's host failed after 61.6 minutes and 445.4 CPU minutes
+(CI's own record): three pump samples found no zero of the charge (doc/notes/pump-sample-bracket.md).
+The same commit in a clean clone on this project's present host took 21.6 minutes and 152.2 CPU
+minutes, with the same failure, so CI's host takes about 2.93 times the CPU of this one. After
+the mend, a clean-clone `.ci/run` of 24ad5da here took 20.5 minutes of wall time and 153.3 CPU
+minutes by its own `times` (150.8 user, 2.5 system), exit 0, natiq.toml SIGNOFF OPEN with the rows
+of signoff/pending and dtc.toml SIGNOFF PASS. Its CPU by bench, summed from `bench_cpu_s` over the
+corners and samples, is listed below with the estimate at 2.93 (not a run on CI's host).
+
+| Bench or fault | CPU minutes here | At 2.93 | Budget | Over by |
+|---|---|---|---|---|
+| vco | 16.1 | 47.2 | 37 | 28% |
+| pump | 10.2 | 29.9 | 20 | 49% |
+| divider | 3.3 | 9.7 | 12 | |
+| dtc, both configurations | 16.2 | 47.5 | 40 | 19% |
+| model | 25.6 | 75.0 | 60 | 25% |
+| loop | 41.3 | 121.0 | 140 | |
+| logic | 4.9 | 14.4 | 13 | 11% |
+| faults | 33.8 | 99.0 | 87 | 14% |
+| total | 151.5 | 443.9 | 424 | 5% |
+
+The factor is not the same for every bench. Against the a22fe1d run of README's earlier table on
+the plan's host, the benches that have not changed since took 2.25 (vco), 3.6 (divider) and 2.65
+(logic) times the CPU that they take here, and the core run at tt 3.67 times (1262.8 s against
+343.8 s, the same deck). The loop bench's share is thus likelier above 121 and the vco bench's
+below 47. The benches over by more than 15% on the estimate, with their next cut:
+
+- pump: a sample's runs take 23.3 s (phase run), 11.7 s (lock run) and 11.3 s (top band's Kvco)
+  of CPU here, one at a time. The phase run's five segments of five cycles could go to four
+  cycles, two of them skipped, and a sample's ±5 ps points could give way to the line through the
+  aligned and the nearer ±100 ps point, with the secant run after it; neither is tried.
+- vco: 12.2 of its 16.1 minutes are the three corner runs (every band, the drift run
+  and the start-ups); the five samples already run the end bands alone. The next cut is the
+  start-ups of the corner runs, which the samples also make; not tried.
+- model: 8.3 to 8.9 CPU minutes a corner, the jitter estimate 1.4 to 1.6 of them; the 16 bands
+  stay (CAL counts them). The next cut is the jitter estimate's runs at the corners where its
+  row is not binding; not tried, since the row is missed at tt and ff.
+- dtc: dtc.toml's bench takes 4.9 to 5.5 minutes a corner with the schematic beside the
+  extraction; the schematic's curve, which no row reads, is the next cut.
+
+The run on CI's host of the landed commit gives the figures that these estimates stand in for.

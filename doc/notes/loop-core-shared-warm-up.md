@@ -182,9 +182,41 @@ of the time points and takes 38 ms a point against 44 ms. On this host the CPU t
 takes moves by up to 15% with the load, so the figures of the two bench runs (1774.6 s and 1262.8
 s) are the less exact comparison.
 
-## 6. Open
+## 6. Runs at ss and ff, and a later read
 
-- The trimmed error is 177 ppm at tt against 68 ppm before (section 3.1). A later read window would
-  follow the rise, at the price of the align run's window.
-- Only tt was run. The runs at ss and ff, where the step limit ladder and gear were met before, are
-  not checked.
+The band choice, the DTC's code runs, the model's pump and filter runs and the one core run were
+made at tt, ss and ff side by side, outside signoff with the project's own header
+(`python3` calling `loop.plan_for`, `loop.core_figures` and `loop.core_gap` with the extracted DTC
+in NATIQ_DTC_NETLIST), with the read taken over the last 8 ns before the stop (53 to 61 ns) in
+place of 46 to 61 ns. The read changes only the trim. The run up to the stop, where a stall would
+show, is the same deck. The figures are listed below.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| count_errors | 0 | 0 | 0 |
+| counted periods | 11 | 11 | 11 |
+| correction_sign | 1 | 1 | 1 |
+| step_charge_fc | -7.10 | -5.05 | -4.38 |
+| power_mw | 29.97 | 26.26 | 33.45 |
+| core_frequency_error_ppm, before the trim | 1785.8 | 2748.5 | 952.3 |
+| core_trimmed_error_ppm | 169.0 | 155.2 | 79.6 |
+| core_start_error_ps | 17.7 | 33.1 | 17.3 |
+| core model gap | 40.8% | 97.1% | 43.9% |
+| core run CPU | 1261 s | 902 s | 1540 s |
+| method, step limit | trap, 8 ps | trap, 8 ps | trap, 8 ps |
+
+Every corner ran at the 8 ps step limit under trap, without a stall. The later read left tt 169 ppm
+fast, against 177 ppm with the read from 46 ns, so the frequency that stays after the trim is not
+the rise through the read window. The read from 46 ns, the align run's window, is kept. The 2 ns
+windows of section 3.1 hold five cycles each and scatter by up to 350 ppm, which is as large as
+the rise that they seemed to show. The residue is a twentieth to a tenth of the error before the trim at
+every corner, and of its sign, so the trim falls short. The tuning curve's slope at the lock
+voltage, which sets the trim, is then the likelier cause. The model follows the trimmed frequency that the run records, so the core model gap does not
+take the residue as loop error, and the gap stays listed under model_agreement with the figures of
+the clean-clone CI run.
+
+## 7. Open
+
+- The trimmed error is 169 to 177 ppm at tt against 68 ppm before (sections 3.1 and 6). A second
+  read after the trim, before the reference starts, and a trim from the two reads' slope would
+  remove the curve's slope error; it is not built.

@@ -37,3 +37,18 @@ and 0.33 to 0.78 kHz with the old curve, the old flop threshold and trim step (1
 0.807 ps against 19.228 and 0.811 ps), or both, in the same model with the same blocks
 otherwise. The hop row (40 us) holds either way; the 1 kHz margin of the gain loop's start is
 what the ss and ff figures (29.2 and 29.5 us) already showed.
+
+## In the clean-clone run of 24ad5da
+
+The hop read 19.25 us at tt, 27.51 at ss and 29.41 at ff, against 28.95, 30.25 and 18.83 in the
+run of a22fe1d. The model bench's code did not change between this run and the tt check of
+b9fd24a on the earlier host (29.375 us), and the same bench rerun here gives 19.25 and 29.41 us
+again, so at tt the move from 29.375 to 19.25 us comes with the host alone; the moves against a22fe1d also hold the DTC code runs. The 1 us mean error of
+the noiseless hop, traced from the same blocks outside signoff, shows the cause of both moves:
+the offset loop alone brings it within 0.5 kHz by about 20 us at both corners, and when the gain
+loop starts, 1024 cycles into LOCKED (about 28 us), it lifts the error to 0.66 kHz at tt and 1.59
+kHz at ff for about 2 us. At ff that excursion crosses 1 kHz and sets the figure at 29.41 us; at
+tt it stays inside, and the figure is 19.25 us. After 30 us the tt error dithers with the gain
+loop by up to 0.93 kHz (hop_floor_khz), 0.07 kHz inside the 1 kHz. The hop row (40 us) holds at
+every corner either way; the figure flips by about 10 us on whether the gain loop's start crosses
+1 kHz, which the smaller gain step after convergence named above would remove.
