@@ -104,8 +104,11 @@ waits.
 The spec check of natiq.toml took 15.2 minutes and its faults 5.2, dtc.toml ran beside them (its
 spec check 15.0 minutes), and the unit tests beside both took 12.2 minutes of wall time. On the
 estimate, the pump, vco, model and dtc benches stand more than 15% over their budgets and the
-total 5% over; doc/notes/ci-time.md section 8 gives each its next cut. The landed commit differs
-from the run's only in its documents.
+total 5% over; doc/notes/ci-time.md section 8 gives each its next cut. A second clean-clone run, of 8a14fbf (24ad5da with these documents), took 26.5 minutes and
+193.9 CPU minutes here by its own `times` (190.5 user, 3.4 system), exit 0, with the same
+verdicts; its CPU stands 27% above the first run's for the same runs, more than the 15% by which
+one bench's CPU moved from run to run on the earlier host, and the table above keeps the first
+run's figures. The landed commit differs from the runs' only in its documents.
 
 ## 2. Sign-off
 
