@@ -10,7 +10,7 @@ export DESIGN_NICKNAME    = natiq_logic
 export PLATFORM           = sky130hd
 
 export VERILOG_FILES      = $(addprefix $(NATIQ_ROOT)/rtl/, \
-                              natiq_pkg.sv natiq_accumulator.sv natiq_dtc_code.sv \
+                              natiq_pkg.sv natiq_channel.sv natiq_accumulator.sv natiq_dtc_code.sv \
                               natiq_gain_lms.sv natiq_bow_lms.sv natiq_offset_loop.sv \
                               natiq_sign_monitor.sv natiq_loop_logic.sv natiq_beat_counter.sv \
                               natiq_lock_detect.sv natiq_calibration.sv natiq_band_search.sv \

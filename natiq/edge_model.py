@@ -60,7 +60,7 @@ def golden_logic(params, start, cycles):
         raise ModelError("the golden logic starts its accumulator from reset")
     settings = logic_model.Settings(channel=int(params.channel),
                                     gain_preset=logic_model.gain_preset_word(params.gain),
-                                    bow=round(params.dtc_bow * 2**16), lms_enable=False)
+                                    bow=logic_model.bow_preset_word(params.dtc_bow), lms_enable=False)
     seen = logic_model.replay(settings, [0] * (cycles + 2))
     ratios = np.array([logic_model.RATIO_BASE + ratio for ratio, _, _ in seen])
     codes = np.array([code for _, code, _ in seen])

@@ -10,19 +10,27 @@ MODULUS = 6144
 HALF_MODULUS = MODULUS // 2
 RATIO_BASE = 16
 COUNT_RATIO = 21
-GAIN_LIMIT = 128 * MODULUS * 2**16 - 1
-BOW_LIMIT = 2**23 - 1
-UNIT_SHIFT = 38
-UNIT = MODULUS**2 * 2**16          # one code LSB in sum units, 9 << 38
-BOW_OFFSET = MODULUS**2 // 12
-STEP_LIMIT = UNIT * 15 // 16      # largest step of the shaped error, 15/16 LSB
-ERROR_BOUND = UNIT * 5 // 8       # running error, 5/8 LSB
-EXPECT_SHIFT = 36                 # step to sixteenths of an expected sign, 36 a code LSB
+SPAN = MODULUS >> 3                # the code's residue q = a >> 3
+HALF_SPAN = SPAN // 2
+SPAN_OFFSET = SPAN**2 // 12
+UNIT = 256                         # sums in 1/256 code LSB
+STEP_LIMIT = 240                   # largest step of the shaped error, 15/16 LSB
+ERROR_BOUND = 160                  # running error, 5/8 LSB
+PRODUCT_SHIFT = 11
+PARABOLA_SHIFT = 8
+PARABOLA_ROUND = 128               # held in the parabola, so the bits the product drops are rounded
 EXPECT_MIDDLE = 8
 EXPECT_LOW = 2
 EXPECT_HIGH = 14
 SIGN_WEIGHT = 16
 REFERENCE_MHZ = 96.0
+
+SLICE = 14                         # lower slice of the gain and bow registers
+GAIN_HIGH_LIMIT = 43690            # upper slice g * 1024 / 3, g just under 128 LSB
+BOW_HIGH_LIMIT = 29127             # upper slice h * 2048 / 9, |h| just under 128 LSB
+STEP_SHIFT_MIN = 6
+PRODUCT_BITS = 42
+GAIN_BITS = 30
 
 TRIM_MIDDLE = 32
 TRIM_TOP = 63
@@ -42,64 +50,116 @@ BOW_FINE_SHIFT = 15
 WEIGHT_SHIFT = 3                  # a sign without a shaped step weighs 8, one step
 COARSE_UNITS = 8
 COARSE_UNIT = 64
-RESCALE_BITS = 48
 
 
 def split_channel(channel):
     """Integer ratio and accumulator step of a channel in MHz."""
-    quotient = ((channel >> 5) * 171) >> 9
-    remainder = channel - quotient * 96
-    return quotient, remainder * 64
+    return channel // 96, (channel % 96) * 64
 
 
 def accumulator_step(channel, fine=0):
     return split_channel(channel)[1] + fine
 
 
+def bow_spread(twos, threes):
+    """(d^2 / 6) rounded down for d = 2^twos, or 3 2^twos."""
+    spacing = (3 if threes else 1) << twos
+    return spacing * spacing // 6
+
+
 def visited(channel, fine=0):
-    """Twice the mean residue, and the mean of (a - M/2)^2 rounded down, over the residues
-    that a channel visits."""
-    remainder = (channel - (((channel >> 5) * 171) >> 9) * 96) & 0x7F
+    """Twice the mean of SPAN - q, and the mean of (q - HALF_SPAN)^2 less SPAN_OFFSET, over the
+    code residues q = a >> 3 that a channel visits. They are spaced by e = d / 8 when 8 divides
+    d = gcd(step, MODULUS); steps with d of 1, 2 or 4 cover every q, and those with d of 3, 6
+    or 12 take e = 1, a centre off by a fraction of a residue unit."""
     step = accumulator_step(channel, fine)
     twos = next((bit for bit in range(11) if step >> bit & 1), 11)
-    digits = remainder + fine
-    threes = (((digits * 683) >> 11) * 3) & 0xFF == digits
-    spacing = (3 if threes else 1) << twos
-    return MODULUS - spacing, BOW_OFFSET + spacing * spacing // 6
+    threes = step % 3 == 0
+    if twos < 3:
+        return SPAN + 1, 0
+    spacing = (3 if threes else 1) << (twos - 3)
+    return SPAN + spacing, bow_spread(twos - 3, threes)
+
+
+@dataclass(frozen=True)
+class ChannelConstants:
+    quotient: int
+    step: int
+    twice_mean: int
+    spread: int
+    first_span: int          # the residue terms at acc(1), the step
+    first_parabola: int
+
+
+def channel_constants(channel, fine=0):
+    quotient, _ = split_channel(channel)
+    step = accumulator_step(channel, fine)
+    twice_mean, spread = visited(channel, fine)
+    return ChannelConstants(quotient & 0x7F, step, twice_mean, spread, span_left(step), parabola(step))
 
 
 def preset_gain(preset):
-    """The gain register for a preset of code LSBs per VCO period with 8 fraction bits."""
-    return GAIN_LIMIT if preset & 0x8000 else (preset * 3) << 19
+    """The gain register after a load of a preset g * 1024 / 3."""
+    return min(preset, GAIN_HIGH_LIMIT) << SLICE
 
 
 def reset_code(gain_preset):
     """The code of a cleared accumulator: the preset gain rounded to whole LSBs."""
-    return min((gain_preset + 128) >> 8, 127)
+    return min((3 * gain_preset + 512) >> 10, 127)
 
 
 def gain_lsb(gain):
-    """Code LSBs per VCO period held by a gain register."""
-    return gain / (MODULUS * 2**16)
+    """Code LSBs per VCO period held by a gain register, g * 2^24 / 3."""
+    return gain * 3 / 2**24
 
 
 def gain_preset_word(lsb_per_period):
-    return int(lsb_per_period * 256 + 0.5) & 0xFFFF
+    return int(lsb_per_period * 1024 / 3 + 0.5) & 0xFFFF
+
+
+def bow_lsb(bow):
+    """Code LSBs held by a bow register, h * 2^25 / 9."""
+    return bow * 9 / 2**25
+
+
+def bow_preset_word(lsb):
+    """The bow's upper slice for h LSBs, h * 2048 / 9."""
+    return clamp(int(round(lsb * 2048 / 9)), -BOW_HIGH_LIMIT, BOW_HIGH_LIMIT)
 
 
 def rescaled(gain, old, new):
-    """The gain after a channel write: g old / new, rounded, as the divider leaves it."""
-    return min((gain * old + (new >> 1)) // new, GAIN_LIMIT)
+    """The gain after a channel write, g old / new rounded down, as the divider leaves it."""
+    quotient = gain * old // new
+    return min(quotient >> SLICE, GAIN_HIGH_LIMIT) << SLICE | quotient & (2**SLICE - 1)
 
 
 def clamp(value, low, high):
     return min(max(value, low), high)
 
 
+def span_left(residue):
+    return SPAN - (residue >> 3)
+
+
+def parabola(residue):
+    """(q - HALF_SPAN)^2 - SPAN_OFFSET, as the pipeline holds it with PARABOLA_ROUND added."""
+    return ((residue >> 3) - HALF_SPAN) ** 2 - SPAN_OFFSET + PARABOLA_ROUND
+
+
+def code_target(gain_high, bow_high, span, curve):
+    """The code's sum in 1/256 LSB from the two products, rounded, one tree in the RTL."""
+    return (2 * gain_high * span + bow_high * (curve >> PARABOLA_SHIFT) + 1024) >> PRODUCT_SHIFT
+
+
+def start_target(gain_high, bow_high):
+    """The same sum at acc(0), q = 0."""
+    return (12 * gain_high + 3 * bow_high + 8) >> 4
+
+
 def expected_sign(step):
     """Sixteenths of a sign that the shaped step alone gives at the flop: a half at no step,
-    rising by 36 an LSB of step and held within 2 to 14."""
-    return clamp(EXPECT_MIDDLE + (step >> EXPECT_SHIFT), EXPECT_LOW, EXPECT_HIGH)
+    rising by 36 an LSB of step (step in 1/256 LSB) and held within 2 to 14."""
+    return clamp(EXPECT_MIDDLE + ((9 * step) >> 6), EXPECT_LOW, EXPECT_HIGH)
 
 
 def sign_weight(sign, expected):
@@ -124,8 +184,14 @@ class Settings:
     coarse_cycles: int = COARSE_UNITS * COARSE_UNIT
 
 
+def _low(value):
+    return value & (2**SLICE - 1)
+
+
 class LoopLogic:
-    """Register-for-register copy of natiq_loop_logic, stepped one clock edge at a time."""
+    """Register-for-register copy of natiq_loop_logic, stepped one clock edge at a time. The
+    channel's constants follow the settings at once, as the co-simulation wrapper gives them,
+    unless rise() is handed those of natiq_channel."""
 
     def __init__(self, settings):
         self.settings = settings
@@ -133,24 +199,33 @@ class LoopLogic:
 
     def reset(self):
         settings = self.settings
+        constants = channel_constants(settings.channel, settings.fine)
+        step = constants.step
         self.learnt_channel = settings.channel
+        self.sign_seen = 0
 
         # accumulator
         self.residue = 0
+        self.ahead = 2 * step % MODULUS
         self.ratio_next = 9
         self.ratio = 9
 
-        # DTC code
+        # DTC code pipeline, as a single reset edge leaves it
+        bow_high = clamp(settings.bow, -2**15, 2**15 - 1)
+        self.linear_factor = span_left(step)
+        self.bow_factor = parabola(step)
+        self.target = start_target(settings.gain_preset, bow_high)
+        self.span_held, self.parabola_held = SPAN, parabola(0)
         self.code_next = reset_code(settings.gain_preset)
         self.code = self.code_next
-        self.error = 0
-        self.code_residue = 0
-        self.edge_residue = 0
-        self.code_expected = EXPECT_MIDDLE
+        self.error = self.error_before = 0
+        self.code_span, self.code_parabola = SPAN, parabola(0)
         self.edge_expected = EXPECT_MIDDLE
+        self.weight_high, self.weight_low = 8, -8
 
         # LOCKED order and sign monitor
         self.settled = 0
+        self.settle_done = settings.settle_cycles == 0
         self.average = 0
         self.last_sign = 0
         self.run_length = 0
@@ -161,43 +236,55 @@ class LoopLogic:
         self.trim_next = settings.trim_preset
         self.trim = settings.trim_preset
 
-        # gain and bow loops
-        self.gain = preset_gain(settings.gain_preset)
-        self.busy = False
-        self.dividend = 0
-        self.remainder = 0
-        self.divisor = 0
-        self.steps = 0
-        self.bow = settings.bow
+        # gain loop
+        self.gain_high = min(settings.gain_preset, GAIN_HIGH_LIMIT)
+        self.gain_low = 0
+        self.gain_delta = self.gain_delta_high = self.gain_carry = 0
+        self.gain_regressor = self.toward = self.gain_expected_part = 0
+        self.busy = self.multiplying = False
+        self.steps = self.work = self.partial = self.factor = 0
+
+        # bow loop
+        self.bow_high = bow_high
+        self.bow_low = 0
+        self.bow_delta = self.bow_delta_high = self.bow_carry = 0
+        self.bow_regressor = self.bow_toward = self.bow_expected_part = 0
+
+        # gear
         self.updates = 0
         self.tally = 0
         self.geared = False
         self.bow_geared = False
 
-    # ---------------------------------------------------------------- combinational
+    # ---------------------------------------------------------------- registers as the RTL shows them
+    @property
+    def gain(self):
+        return self.gain_high << SLICE | self.gain_low
+
+    @property
+    def bow(self):
+        return (self.bow_high << SLICE) + self.bow_low
+
     @property
     def integer_channel(self):
         return accumulator_step(self.settings.channel, self.settings.fine) == 0
 
     @property
-    def settle_done(self):
-        return self.settled >= self.settings.settle_cycles
-
-    @property
     def sign_balanced(self):
         return abs(self.average) < BALANCE_LIMIT
 
-    def lms_running(self, locked=True):
+    def lms_running(self, locked=True, constants=None):
+        step = (constants.step if constants else accumulator_step(self.settings.channel, self.settings.fine))
         return (locked and self.settings.lms_enable and self.settle_done and self.sign_balanced
-                and not self.integer_channel and not self.busy)
+                and step != 0 and not self.busy)
 
     @property
     def gain_limit(self):
-        return self.gain in (0, GAIN_LIMIT)
+        return self.gain_high in (0, GAIN_HIGH_LIMIT)
 
     @property
     def bow_limit(self):
-        return abs(self.bow) == BOW_LIMIT
+        return abs(self.bow_high) == BOW_HIGH_LIMIT
 
     @property
     def trim_limit(self):
@@ -205,153 +292,201 @@ class LoopLogic:
 
     # ---------------------------------------------------------------- rising edge
     def rise(self, sign, locked=True, count_mode=False, channel_load=False,
-             gain_load=False, bow_load=False, trim_load=False):
+             gain_load=False, bow_load=False, trim_load=False, constants=None):
         """Every register of the rising edge, from the values before it."""
         settings = self.settings
         channel = settings.channel
-        quotient, _ = split_channel(channel)
-        step = accumulator_step(channel, settings.fine)
-        twice_mean, bow_mean = visited(channel, settings.fine)
-        residue, edge_residue = self.residue, self.edge_residue
-        # The shaped step of the code alone sets most signs, and its sign follows the residue
-        # wherever the ideal code's fraction drifts slowly across the channel. The loops count
-        # only what the sign adds to the step's expected part once they are near balance. The
-        # offset loop alone and the coarse gain take the bare sign, which acquires faster.
-        weight = sign_weight(sign, self.edge_expected)
-        plain = sign_weight(sign, EXPECT_MIDDLE)
-        gain, bow = self.gain, self.bow
-        running = self.lms_running(locked)
-        settle_done = self.settle_done
-        geared, bow_geared = self.geared, self.bow_geared
-        gain_shift = settings.gain_fine_shift if geared else settings.step_shift
-        bow_shift = settings.bow_fine_shift if bow_geared else settings.bow_shift
+        if constants is None:
+            constants = channel_constants(channel, settings.fine)
+        step = constants.step
+        old = dict(vars(self))
+        seen = old["sign_seen"]
+        running = self.lms_running(locked, constants)
+        settle_done, geared, bow_geared = old["settle_done"], old["geared"], old["bow_geared"]
+        weight = old["weight_high"] if seen else old["weight_low"]
+        plain = 8 if seen else -8
+        gain_step = settings.gain_fine_shift if geared else settings.step_shift
+        bow_step = settings.bow_fine_shift if bow_geared else settings.bow_shift
 
-        # code sum from acc(k-1), the code of the next reference edge
+        self.sign_seen = sign
+        self.weight_high = SIGN_WEIGHT - old["edge_expected"]
+        self.weight_low = -old["edge_expected"]
+
+        # code pipeline: residue terms from the look-ahead copy, the products, the rounding
+        gain_high, bow_high = old["gain_high"], old["bow_high"]
         if count_mode:
-            self.code_next, self.error = reset_code(settings.gain_preset), 0
-            self.code_residue = self.edge_residue = 0
-            self.code_expected = self.edge_expected = EXPECT_MIDDLE
+            self.linear_factor, self.bow_factor = constants.first_span, constants.first_parabola
         else:
-            previous = self.error
-            centred = residue - HALF_MODULUS
-            total = gain * (MODULUS - residue) + bow * (centred * centred - BOW_OFFSET) + self.error
-            whole = (total + UNIT // 2) >> UNIT_SHIFT
-            nearest = ((whole & 0x3FFF) * 7282) >> 16
+            self.linear_factor, self.bow_factor = span_left(old["ahead"]), parabola(old["ahead"])
+        if count_mode:
+            self.target = start_target(gain_high, bow_high)
+            self.span_held, self.parabola_held = SPAN, parabola(0)
+        else:
+            self.target = code_target(gain_high, bow_high, old["linear_factor"], old["bow_factor"])
+            self.span_held, self.parabola_held = old["linear_factor"], old["bow_factor"]
+
+        if count_mode:
+            self.code_next = reset_code(settings.gain_preset)
+            self.error = self.error_before = 0
+            self.code_span, self.code_parabola = SPAN, parabola(0)
+            self.edge_expected = EXPECT_MIDDLE
+        else:
+            error = old["error"]
+            total = old["target"] + error
+            nearest = (total + UNIT // 2) >> 8
             rest = total - nearest * UNIT
 
             # A step of the shaped error beyond STEP_LIMIT is taken one code the other way while
             # the running error stays within ERROR_BOUND, so the residual keeps clear of 2 LSB.
-            jump = self.error - rest
-            if whole < 0:
+            jump = error - rest
+            if nearest < 0:
                 self.code_next, self.error = 0, 0
             elif nearest > 127:
                 self.code_next, self.error = 127, 0
-            elif jump > STEP_LIMIT and nearest > 0 and rest + UNIT <= ERROR_BOUND:
+            elif jump > STEP_LIMIT and nearest != 0 and rest <= ERROR_BOUND - UNIT:
                 self.code_next, self.error = nearest - 1, rest + UNIT
-            elif jump < -STEP_LIMIT and nearest < 127 and rest - UNIT >= -ERROR_BOUND:
+            elif jump < -STEP_LIMIT and nearest < 127 and rest >= UNIT - ERROR_BOUND:
                 self.code_next, self.error = nearest + 1, rest - UNIT
             else:
                 self.code_next, self.error = nearest, rest
-            self.edge_residue = self.code_residue
-            self.code_residue = residue
-            self.edge_expected = self.code_expected
-            self.code_expected = expected_sign(self.error - previous)
+            self.error_before = error
+            self.code_span, self.code_parabola = old["span_held"], old["parabola_held"]
+            self.edge_expected = expected_sign(error - old["error_before"])
 
         # LOCKED order
         if not locked:
-            self.settled = 0
+            self.settled, self.settle_done = 0, settings.settle_cycles == 0
         elif not settle_done:
-            self.settled += 1
+            self.settled = old["settled"] + 1
+            self.settle_done = old["settled"] + 1 >= settings.settle_cycles
 
         # sign monitor
         if not locked:
             self.average = 0
             self.last_sign, self.run_length, self.one_sided = 0, 0, False
         else:
-            step_sign = BALANCE_STEP if sign else -BALANCE_STEP
-            self.average = self.average - (self.average >> BALANCE_SHIFT) + step_sign
-            if sign != self.last_sign:
+            step_sign = BALANCE_STEP if seen else -BALANCE_STEP
+            self.average = old["average"] - (old["average"] >> BALANCE_SHIFT) + step_sign
+            if seen != old["last_sign"]:
                 self.run_length, self.one_sided = 0, False
-            elif self.run_length != STUCK_LIMIT - 1:
-                self.run_length += 1
+            elif old["run_length"] != STUCK_LIMIT - 1:
+                self.run_length = old["run_length"] + 1
             else:
                 self.one_sided = True
-            self.last_sign = sign
+            self.last_sign = seen
 
         # offset loop
         if trim_load:
             self.count, self.trim_next = 0, settings.trim_preset
         elif locked and settings.offset_enable:
-            tally = self.count + (weight if settle_done else plain)
+            tally = old["count"] + (weight if settle_done else plain)
             limit = (OFFSET_SLOW if settle_done else OFFSET_FAST) << WEIGHT_SHIFT
             if tally >= limit:
                 self.count = 0
-                self.trim_next = min(self.trim_next + 1, TRIM_TOP)
+                self.trim_next = min(old["trim_next"] + 1, TRIM_TOP)
             elif tally <= -limit:
                 self.count = 0
-                self.trim_next = max(self.trim_next - 1, 0)
+                self.trim_next = max(old["trim_next"] - 1, 0)
             else:
                 self.count = tally
 
+        # gain regressor, 7 (2 (SPAN - q) - twice the mean), and its expected part
+        self.gain_regressor = 7 * (2 * old["code_span"] - constants.twice_mean)
+        self.toward = old["gain_regressor"]
+        self.gain_expected_part = old["gain_regressor"] * old["edge_expected"]
+
         # gain loop, or the rescale after a channel write
-        rescale = channel_load and channel != self.learnt_channel
+        toward = old["toward"]
+        if not geared:
+            product = toward * 8 if seen else -toward * 8
+        else:
+            product = toward * 16 - old["gain_expected_part"] if seen else -old["gain_expected_part"]
+        rescale = channel_load and channel != old["learnt_channel"]
         if gain_load:
-            self.gain, self.busy = preset_gain(settings.gain_preset), False
+            self.gain_high, self.gain_low = min(settings.gain_preset, GAIN_HIGH_LIMIT), 0
+            self.gain_delta = self.gain_delta_high = self.gain_carry = 0
+            self.busy = self.multiplying = False
+            self.steps = self.work = self.partial = self.factor = 0
         elif rescale and channel:
-            self.busy = True
-            self.dividend = gain * self.learnt_channel + (channel >> 1)
-            self.remainder, self.divisor, self.steps = 0, channel, RESCALE_BITS
-        elif self.busy:
-            top = RESCALE_BITS - 1
-            trial = ((self.remainder & 0xFFF) << 1) | (self.dividend >> top & 1)
-            fits = trial >= self.divisor
-            self.remainder = trial - self.divisor if fits else trial
-            self.dividend = ((self.dividend << 1) & ((1 << RESCALE_BITS) - 1)) | int(fits)
-            self.steps -= 1
-            if self.steps == 0:
+            self.busy, self.multiplying = True, True
+            self.steps, self.work = GAIN_BITS - 1, old["gain_high"] << SLICE | old["gain_low"]
+            self.factor, self.partial = old["learnt_channel"], 0
+            self.gain_delta = self.gain_delta_high = self.gain_carry = 0
+        elif old["busy"] and old["multiplying"]:
+            work = old["work"]
+            added = (work >> GAIN_BITS) + (old["factor"] if work & 1 else 0)
+            self.work = added << (GAIN_BITS - 1) | (work & (2**GAIN_BITS - 1)) >> 1
+            self.steps = old["steps"] - 1
+            if old["steps"] == 0:
+                self.multiplying, self.steps, self.factor = False, PRODUCT_BITS - 1, channel
+        elif old["busy"]:
+            work = old["work"]
+            trial = (old["partial"] & 0xFFF) << 1 | work >> (PRODUCT_BITS - 1) & 1
+            fits = trial >= old["factor"]
+            self.partial = trial - old["factor"] if fits else trial
+            quotient = (work << 1) & (2**PRODUCT_BITS - 1) | int(fits)
+            self.work = quotient
+            self.steps = old["steps"] - 1
+            if old["steps"] == 0:
                 self.busy = False
-                self.gain = min(self.dividend, GAIN_LIMIT)
-        elif running:
-            offset = (twice_mean - 2 * edge_residue) << 15
-            delta = (offset * (weight if geared else plain)) >> (WEIGHT_SHIFT + gain_shift)
-            self.gain = clamp(gain + delta, 0, GAIN_LIMIT)
+                self.gain_high = min(quotient >> SLICE, GAIN_HIGH_LIMIT)
+                self.gain_low = _low(quotient)
+        else:
+            shift = max(gain_step - STEP_SHIFT_MIN, 0)
+            self.gain_delta = product >> shift if running else 0
+            low_sum = old["gain_low"] + _low(old["gain_delta"])
+            self.gain_low, self.gain_carry = _low(low_sum), low_sum >> SLICE
+            self.gain_delta_high = old["gain_delta"] >> SLICE
+            self.gain_high = clamp(old["gain_high"] + old["gain_delta_high"] + old["gain_carry"], 0,
+                                   GAIN_HIGH_LIMIT)
 
         # bow loop, from the gain's gear on
+        self.bow_regressor = 7 * (old["code_parabola"] - PARABOLA_ROUND - constants.spread)
+        self.bow_toward = old["bow_regressor"]
+        self.bow_expected_part = old["bow_regressor"] * old["edge_expected"]
         if bow_load:
-            self.bow = settings.bow
-        elif running and geared:
-            centred = edge_residue - HALF_MODULUS
-            delta = ((centred * centred - bow_mean) * weight) >> (WEIGHT_SHIFT + bow_shift)
-            self.bow = clamp(bow + delta, -BOW_LIMIT, BOW_LIMIT)
+            self.bow_high, self.bow_low = clamp(settings.bow, -2**15, 2**15 - 1), 0
+            self.bow_delta = self.bow_delta_high = self.bow_carry = 0
+        else:
+            product = (old["bow_toward"] * 16 - old["bow_expected_part"] if seen
+                       else -old["bow_expected_part"])
+            shift = max(bow_step - STEP_SHIFT_MIN, 0)
+            self.bow_delta = product >> shift if running and geared else 0
+            low_sum = old["bow_low"] + _low(old["bow_delta"])
+            self.bow_low, self.bow_carry = _low(low_sum), low_sum >> SLICE
+            self.bow_delta_high = old["bow_delta"] >> SLICE
+            self.bow_high = clamp(old["bow_high"] + old["bow_delta_high"] + old["bow_carry"],
+                                  -BOW_HIGH_LIMIT, BOW_HIGH_LIMIT)
 
         # gear: the gain's fine step once a window of coarse updates moves it both ways, then
         # one window of the bow at its coarse step
-        last = self.updates == (settings.coarse_cycles - 1) & 0xFFF
+        last = old["updates"] == (settings.coarse_cycles - 1) & 0xFFF
         if not locked or channel_load or gain_load:
             self.updates, self.tally, self.geared, self.bow_geared = 0, 0, False, False
         elif running and not geared:
-            offset = twice_mean - 2 * edge_residue
-            tally = self.tally + ((1 if (weight > 0) == (offset > 0) else -1) if offset and weight else 0)
+            tally = old["tally"] + ((1 if bool(seen) == (toward > 0) else -1) if toward else 0)
             if last:
                 self.updates, self.tally = 0, 0
                 self.geared = abs(tally) < settings.coarse_cycles >> 2
             else:
-                self.updates, self.tally = self.updates + 1, tally
+                self.updates, self.tally = old["updates"] + 1, tally
         elif running and not bow_geared:
-            self.updates = 0 if last else self.updates + 1
+            self.updates = 0 if last else old["updates"] + 1
             self.bow_geared = last
 
         if channel_load:
             self.learnt_channel = channel
 
-        # accumulator
+        # accumulator and its look-ahead copy
         if count_mode:
-            self.residue, self.ratio_next = 0, COUNT_RATIO - RATIO_BASE
+            self.residue, self.ahead = 0, 2 * step % MODULUS
+            self.ratio_next = COUNT_RATIO - RATIO_BASE
         else:
-            total = residue + step
+            total = old["residue"] + step
             wrap = int(total >= MODULUS)
             self.residue = total - MODULUS if wrap else total
-            self.ratio_next = (quotient + wrap - RATIO_BASE) & 0xF
+            self.ahead = ((old["residue"] + 3 * step) if channel_load else (old["ahead"] + step)) % MODULUS
+            self.ratio_next = (constants.quotient + wrap) & 0xF
 
     # ---------------------------------------------------------------- falling edge
     def fall(self):
@@ -694,6 +829,52 @@ class BandSearch:
         self.count_start, self.done, self.fail = count_start, done, fail
 
 
+class ChannelUnit:
+    """natiq_channel: the channel's constants, 26 cycles after a write."""
+
+    def __init__(self):
+        self.phase = "idle"
+        self.count = self.dividend = self.remainder = self.quotient = self.fine = 0
+        self.step = self.scan = self.modulo = self.zeros = 0
+        self.constants = channel_constants(2441, 0)
+        self.ready = True
+
+    def rise(self, load, channel, fine):
+        if load:
+            self.phase, self.count, self.dividend = "divide", 11, channel
+            self.remainder, self.quotient, self.fine, self.ready = 0, 0, fine, False
+        elif self.phase == "divide":
+            trial = self.remainder << 1 | self.dividend >> 11 & 1
+            fits = trial >= 96
+            remainder = trial - 96 if fits else trial
+            self.remainder = remainder & 0x7F
+            self.quotient = (self.quotient << 1 | fits) & 0x7F
+            self.dividend = self.dividend << 1 & 0xFFF
+            self.count -= 1
+            if self.count == -1:
+                self.step = self.scan = (remainder & 0x7F) << 6 | self.fine
+                self.modulo, self.zeros, self.count, self.phase = 0, 0, 12, "scan"
+        elif self.phase == "scan":
+            top = self.scan >> 12 & 1
+            doubled = 2 * self.modulo + top
+            self.modulo = doubled - 3 if doubled >= 3 else doubled
+            self.zeros = 0 if top else self.zeros + 1
+            self.scan = self.scan << 1 & 0x1FFF
+            self.count -= 1
+            if self.count == -1:
+                self.phase = "finish"
+        elif self.phase == "finish":
+            twos, threes = min(self.zeros, 11), self.modulo == 0
+            if twos < 3:
+                twice_mean, spread = SPAN + 1, 0
+            else:
+                twice_mean = SPAN + ((3 if threes else 1) << (twos - 3))
+                spread = bow_spread(twos - 3, threes)
+            self.constants = ChannelConstants(self.quotient, self.step, twice_mean, spread,
+                                              span_left(self.step), parabola(self.step))
+            self.ready, self.phase = True, "idle"
+
+
 class Sequencer:
     def __init__(self):
         self.state = OFF
@@ -701,10 +882,11 @@ class Sequencer:
         self.cause = CAUSE_NONE
         self.cal_start = self.search_start = self.lost_event = False
 
-    def rise(self, enable, channel_written, band_override, table_valid, calibration, search, lock):
+    def rise(self, enable, channel_written, channel_ready, band_override, table_valid, calibration, search,
+             lock):
         cal_start = search_start = lost_event = False
         state = self.state
-        search_or_close = CLOSE if band_override else SEARCH
+        search_or_close = SEARCH
         if not enable:
             self.state, self.timer, self.cause = OFF, 0, CAUSE_NONE
         elif state == OFF:
@@ -720,10 +902,10 @@ class Sequencer:
                 self.state, search_start = search_or_close, not band_override
         elif state == SEARCH:
             if channel_written:
-                search_start = True
+                search_start = not band_override
             elif search.fail:
                 self.state, self.cause = FAIL, search.cause
-            elif search.done:
+            elif search.done or (band_override and channel_ready):
                 self.state = CLOSE
         elif state in (CLOSE, ACQUIRE, LOCKED):
             if channel_written or (state == LOCKED and lock.lost):
@@ -755,7 +937,7 @@ class Registers:
         self.fine = 0
         self.band_value = 8
         self.icode_value = 16
-        self.gain_preset = 0x6C00
+        self.gain_preset = 0x9000
         self.gain_shift = GAIN_SHIFT
         self.bow_shift = BOW_SHIFT
         self.gain_fine_shift = GAIN_FINE_SHIFT
@@ -833,6 +1015,8 @@ class Logic:
         self.search = BandSearch()
         self.lock = LockDetect()
         self.core = LoopLogic(self.core_settings())
+        self.channel_unit = ChannelUnit()
+        self.wide_seen = 0
         self.enable = False
         self.divider_restart = False
         self.band = 8
@@ -903,11 +1087,11 @@ class Logic:
         if address == GAIN:
             return registers.gain_preset
         if address == GAIN_NOW:
-            return core.gain >> 20 & 0xFFFF
+            return core.gain_high & 0xFFFF
         if address == STEPS:
             return registers.gain_shift | registers.bow_shift << 5
         if address == BOW_NOW:
-            return core.bow >> 8 & 0xFFFF
+            return core.bow_high & 0xFFFF
         if address == TRIM:
             return registers.trim_preset | core.trim << 8
         if address == TABLE_SELECT:
@@ -939,13 +1123,20 @@ class Logic:
         self.icode = 0 if not closed else registers.icode_value if registers.icode_override else table_icode
         self.preset = calibration.preset if state == CAL else PRESET_OFF if closed else PRESET_HALF
 
-        sequencer.rise(enable, channel_written, band_override, table_valid, calibration, search, lock)
-        counter.rise(count_start, CAL_CYCLES if state == CAL else SEARCH_CYCLES, sign)
+        unit = self.channel_unit
+        constants, channel_ready = unit.constants, unit.ready
+        sign_seen, wide_seen = core.sign_seen, self.wide_seen
+
+        sequencer.rise(enable, channel_written, channel_ready, band_override, table_valid, calibration, search,
+                       lock)
+        counter.rise(count_start, CAL_CYCLES if state == CAL else SEARCH_CYCLES, sign_seen)
         calibration.rise(cal_start, count_done, count_value)
         search.rise(search_start, core.settings.channel, low, high, count_done, count_value)
-        lock.rise(state == ACQUIRE, state == LOCKED, wide)
+        lock.rise(state == ACQUIRE, state == LOCKED, wide_seen)
         core.rise(sign, locked=state == LOCKED, count_mode=not closed, channel_load=channel_written,
-                  gain_load=gain_load, trim_load=trim_load)
+                  gain_load=gain_load, trim_load=trim_load, constants=constants)
+        unit.rise(channel_written, registers.channel, registers.fine)
+        self.wide_seen = wide
         registers.rise(bus, lost_event)
 
     def fall(self):

@@ -15,6 +15,7 @@ RTL = ROOT / "rtl"
 BUILD = ROOT / "build" / "rtl"
 SOURCES = [RTL / name for name in (
     "natiq_pkg.sv",
+    "natiq_channel.sv",
     "natiq_accumulator.sv",
     "natiq_dtc_code.sv",
     "natiq_gain_lms.sv",

@@ -9,43 +9,81 @@ module natiq_bow_lms
   input  logic                        clk,
   input  logic                        rst,
   input  logic                        enable,
-  input  logic signed [5:0]           weight,         // sign less its expected part, sixteenths
-  input  logic [12:0]                 edge_residue,
-  input  logic [23:0]                 bow_mean,       // mean of (a - MODULUS/2)^2 over the channel
-  input  logic [4:0]                  step_shift,     // mu = 576 * 2^-step_shift
-  input  logic signed [BOW_WIDTH-1:0] preset,         // h * 2^16
+  input  logic                        sign,           // of the edge whose code the regressor came with
+  input  logic [4:0]                  expected,       // that edge's expected sixteenths, a cycle early
+  input  logic signed [18:0]          code_parabola,  // (q - HALF_SPAN)^2 - SPAN_OFFSET + PARABOLA_ROUND of the code just formed
+  input  logic [16:0]                 spread,         // its mean over the channel
+  input  logic [4:0]                  step_shift,     // mu = 63/64 576 2^-step_shift, 6 or more
+  input  logic signed [15:0]          preset,         // upper slice, h * 2048 / 9
   input  logic                        load,
-  output logic signed [BOW_WIDTH-1:0] bow,            // h * 2^16
+  output logic signed [BOW_WIDTH-1:0] bow,            // upper slice and lower slice
   output logic                        at_limit
 );
 
-  // ---------------------------------------------------------------- update
-  // (a - MODULUS/2)^2 - mean is ((r - 1/2)^2 - its channel mean) * MODULUS^2.
-  logic signed [13:0] centred;
-  logic signed [26:0] regressor;
-  logic signed [32:0] product;
-  logic signed [32:0] delta;
-  logic signed [33:0] next;
+  logic signed [15:0] high;
+  logic [SLICE-1:0]   low;
 
-  assign centred   = 14'(edge_residue) - 14'(HALF_MODULUS);
-  assign regressor = 27'(centred) * 27'(centred) - 27'(bow_mean);
-  assign product   = 33'(regressor) * 33'(weight);
-  assign delta     = product >>> (WEIGHT_SHIFT + step_shift);
-  assign next      = 34'(bow) + 34'(delta);
+  assign bow = {high, low};
+
+  // ---------------------------------------------------------------- regressor
+  // 7 ((q - HALF_SPAN)^2 - its mean), 7/64 of ((r - 1/2)^2 - its mean) * SPAN^2 * 2^6,
+  // then its product with the expected part of the sign a cycle later.
+  logic signed [18:0] centred;
+  logic signed [21:0] regressor;
+  logic signed [21:0] toward;
+  logic signed [25:0] expected_part;
+
+  assign centred = code_parabola - 19'(spread) - 19'(PARABOLA_ROUND);
 
   always_ff @(posedge clk) begin
-    if (rst || load)
-      bow <= preset;
-    else if (enable) begin
-      if (next > 34'(BOW_LIMIT))
-        bow <= BOW_WIDTH'(BOW_LIMIT);
-      else if (next < -34'(BOW_LIMIT))
-        bow <= -BOW_WIDTH'(BOW_LIMIT);
-      else
-        bow <= next[BOW_WIDTH-1:0];
+    if (rst) begin
+      regressor     <= '0;
+      toward        <= '0;
+      expected_part <= '0;
+    end else begin
+      regressor     <= (22'(centred) <<< 3) - 22'(centred);
+      toward        <= regressor;
+      expected_part <= 26'(regressor) * 26'(signed'({1'b0, expected}));
     end
   end
 
-  assign at_limit = (bow == BOW_WIDTH'(BOW_LIMIT)) || (bow == -BOW_WIDTH'(BOW_LIMIT));
+  // ---------------------------------------------------------------- update
+  // (16 sign - expected) times the regressor; the lower slice takes it with its carry,
+  // the upper slice a cycle later.
+  logic signed [25:0] product;
+  logic [4:0]         shift;
+  logic signed [25:0] delta;
+  logic               carry;
+  logic signed [11:0] delta_high;
+  logic [SLICE:0]     low_sum;
+  logic signed [17:0] high_sum;
+
+  assign product  = sign ? (26'(toward) <<< 4) - expected_part : -expected_part;
+  assign shift    = step_shift < 5'(STEP_SHIFT_MIN) ? 5'd0 : step_shift - 5'(STEP_SHIFT_MIN);
+  assign low_sum  = {1'b0, low} + {1'b0, delta[SLICE-1:0]};
+  assign high_sum = 18'(high) + 18'(delta_high) + 18'(carry);
+
+  always_ff @(posedge clk) begin
+    if (rst || load) begin
+      high       <= preset;
+      low        <= '0;
+      delta      <= '0;
+      delta_high <= '0;
+      carry      <= 1'b0;
+    end else begin
+      delta      <= enable ? product >>> shift : 26'sd0;
+      low        <= low_sum[SLICE-1:0];
+      carry      <= low_sum[SLICE];
+      delta_high <= 12'(delta >>> SLICE);
+      if (high_sum > 18'(BOW_HIGH_LIMIT))
+        high <= 16'(BOW_HIGH_LIMIT);
+      else if (high_sum < -18'(BOW_HIGH_LIMIT))
+        high <= -16'(BOW_HIGH_LIMIT);
+      else
+        high <= high_sum[15:0];
+    end
+  end
+
+  assign at_limit = (high == 16'(BOW_HIGH_LIMIT)) || (high == -16'(BOW_HIGH_LIMIT));
 
 endmodule

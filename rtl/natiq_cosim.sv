@@ -35,6 +35,7 @@ module natiq_cosim
   int  trim_value    = TRIM_MIDDLE;
 
   logic [15:0] gain_preset;
+  channel_t    constants;
 
   initial begin
     void'($value$plusargs("channel=%d", channel));
@@ -52,7 +53,8 @@ module natiq_cosim
     void'($value$plusargs("icode=%d", icode_value));
     void'($value$plusargs("preset=%d", preset_value));
     void'($value$plusargs("trim=%d", trim_value));
-    gain_preset = 16'($rtoi(gain_value * 256.0 + 0.5));
+    gain_preset = 16'($rtoi(gain_value * 1024.0 / 3.0 + 0.5));
+    constants   = channel_constants(channel, 0);
     $display("natiq_cosim channel %0d gain %0.4f bow %0d mu %0d bow_mu %0d fine_mu %0d bow_fine_mu %0d coarse %0d lms %0d offset %0d wait %0d band %0d icode %0d preset %0d trim %0d",
              channel, gain_value, bow_value, mu, bow_mu, fine_mu, bow_fine_mu, coarse, lms, offset, settle, band_value, icode_value,
              preset_value, trim_value);
@@ -72,11 +74,11 @@ module natiq_cosim
     .clk             (clk),
     .rst             (rst),
     .channel         (12'(channel)),
-    .fine            (6'd0),
+    .constants       (constants),
     .channel_load    (1'b0),
     .gain_preset     (gain_preset),
     .gain_load       (1'b0),
-    .bow_preset      (BOW_WIDTH'(bow_value)),
+    .bow_preset      (16'(bow_value)),
     .bow_load        (1'b0),
     .trim_preset     (6'(trim_value)),
     .trim_load       (1'b0),
@@ -91,6 +93,7 @@ module natiq_cosim
     .locked          (1'b1),
     .count_mode      (1'b0),
     .sign            (control[0]),
+    .sign_seen       (),
     .code            (code),
     .ratio           (ratio),
     .trim            (trim),
@@ -122,11 +125,11 @@ module natiq_cosim
   always @(negedge clk)
     if (rst) clocked <= 1'b1;
 
-  logic [8:0] preset_whole;
+  logic [7:0] preset_whole;
   logic [6:0] reset_code;
 
-  assign preset_whole = 9'((17'(gain_preset) + 17'd128) >> 8);
-  assign reset_code   = preset_whole > 9'd127 ? 7'd127 : preset_whole[6:0];
+  assign preset_whole = 8'((18'(gain_preset) * 18'd3 + 18'd512) >> 10);
+  assign reset_code   = preset_whole > 8'd127 ? 7'd127 : preset_whole[6:0];
   assign analog = clocked ? {code, ratio, band, icode, preset, trim}
                           : {reset_code, 4'd9, 4'(band_value), 5'(icode_value), 2'(preset_value), 6'(trim_value)};
 endmodule

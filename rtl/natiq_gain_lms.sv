@@ -9,89 +9,142 @@ module natiq_gain_lms
   input  logic                  clk,
   input  logic                  rst,
   input  logic                  enable,
-  input  logic signed [5:0]     weight,         // sign less its expected part, sixteenths
-  input  logic [12:0]           edge_residue,   // acc behind the edge that sign belongs to
-  input  logic [12:0]           twice_mean,     // twice the mean of the residues the channel visits
-  input  logic [4:0]            step_shift,     // mu = 2^-step_shift
-  input  logic [15:0]           preset,         // code LSBs per VCO period, 8 fraction bits
+  input  logic                  geared,         // the sign's weight, else the bare sign
+  input  logic                  sign,           // of the edge whose code the regressor came with
+  input  logic [4:0]            expected,       // that edge's expected sixteenths, a cycle early
+  input  logic [10:0]           code_span,      // SPAN - q of the code just formed
+  input  logic [10:0]           twice_mean,     // twice the mean of SPAN - q over the channel
+  input  logic [4:0]            step_shift,     // mu = 63/64 2^-step_shift, 6 or more
+  input  logic [15:0]           preset,         // upper slice, g * 1024 / 3
   input  logic                  load,
   input  logic                  rescale,        // start g = g * from / to
   input  logic [11:0]           from_channel,
   input  logic [11:0]           to_channel,
-  output logic [GAIN_WIDTH-1:0] gain,           // g * MODULUS * 2^16
+  output logic [GAIN_WIDTH-1:0] gain,           // upper slice and lower slice
+  output logic signed [14:0]    toward,         // the regressor that meets the sign
   output logic                  busy,
   output logic                  at_limit
 );
 
-  // ---------------------------------------------------------------- preset
-  // preset * MODULUS * 2^8 is preset * 3 << 19, clamped below 128 LSB.
-  logic [GAIN_WIDTH-1:0] preset_gain;
+  logic [15:0]      high;
+  logic [SLICE-1:0] low;
 
-  assign preset_gain = preset[15] ? GAIN_WIDTH'(GAIN_LIMIT)
-                                  : (GAIN_WIDTH'(preset) * GAIN_WIDTH'(3)) << 19;
+  assign gain = {high, low};
 
-  // ---------------------------------------------------------------- update
-  // (2 mean - 2a) << 15 is (r - mean r) * MODULUS * 2^16 with r = (MODULUS - a) / MODULUS.
-  // The mean is a half-integer for an odd step.
-  logic signed [33:0] offset;
-  logic signed [39:0] product;
-  logic signed [39:0] delta;
-  logic signed [40:0] next;
+  // ---------------------------------------------------------------- regressor
+  // 7 (2 (SPAN - q) - twice the mean), 7/64 of (r - mean r) * 2^10, then its product with
+  // the expected part of the sign a cycle later, as the sign arrives.
+  logic signed [14:0] regressor;
+  logic signed [11:0] centred;
+  logic signed [19:0] expected_part;
 
-  assign offset  = (34'(twice_mean) - (34'(edge_residue) << 1)) <<< 15;
-  assign product = 40'(offset) * 40'(weight);
-  assign delta   = product >>> (WEIGHT_SHIFT + step_shift);
-  assign next    = 41'(gain) + 41'(delta);
-
-  // ---------------------------------------------------------------- rescale
-  // The gain is held per reference period, G = N g, across a channel write: the
-  // dividend g * from + to / 2 is divided by the new channel, one bit a cycle.
-  logic [RESCALE_BITS-1:0] dividend;
-  logic [12:0]             remainder;
-  logic [11:0]             divisor;
-  logic [5:0]              count;
-  logic [12:0]             trial;
-  logic                    fits;
-
-  assign trial = {remainder[11:0], dividend[RESCALE_BITS-1]};
-  assign fits  = trial >= 13'(divisor);
+  assign centred = (12'(code_span) << 1) - 12'(twice_mean);
 
   always_ff @(posedge clk) begin
     if (rst) begin
-      gain      <= preset_gain;
-      busy      <= 1'b0;
-      dividend  <= '0;
-      remainder <= '0;
-      divisor   <= '0;
-      count     <= '0;
-    end else if (load) begin
-      gain <= preset_gain;
-      busy <= 1'b0;
-    end else if (rescale && to_channel != 12'd0) begin
-      busy      <= 1'b1;
-      dividend  <= RESCALE_BITS'(gain) * RESCALE_BITS'(from_channel) + RESCALE_BITS'(to_channel >> 1);
-      remainder <= '0;
-      divisor   <= to_channel;
-      count     <= 6'(RESCALE_BITS);
-    end else if (busy) begin
-      remainder <= fits ? trial - 13'(divisor) : trial;
-      dividend  <= {dividend[RESCALE_BITS-2:0], fits};
-      count     <= count - 6'd1;
-      if (count == 6'd1) begin
-        busy <= 1'b0;
-        gain <= {dividend[RESCALE_BITS-2:0], fits} > RESCALE_BITS'(GAIN_LIMIT)
-                ? GAIN_WIDTH'(GAIN_LIMIT) : GAIN_WIDTH'({dividend[RESCALE_BITS-2:0], fits});
-      end
-    end else if (enable) begin
-      if (next < 0)
-        gain <= '0;
-      else if (next > 41'(GAIN_LIMIT))
-        gain <= GAIN_WIDTH'(GAIN_LIMIT);
-      else
-        gain <= next[GAIN_WIDTH-1:0];
+      regressor     <= '0;
+      toward        <= '0;
+      expected_part <= '0;
+    end else begin
+      regressor     <= (15'(centred) <<< 3) - 15'(centred);
+      toward        <= regressor;
+      expected_part <= 20'(regressor) * 20'(signed'({1'b0, expected}));
     end
   end
 
-  assign at_limit = (gain == '0) || (gain == GAIN_WIDTH'(GAIN_LIMIT));
+  // ---------------------------------------------------------------- update
+  // The weighted step is (16 sign - expected) times the regressor, the bare one 8 sign
+  // times it. The lower slice takes it with its carry, the upper slice a cycle later.
+  logic signed [19:0] product;
+  logic [4:0]         shift;
+  logic signed [19:0] delta;
+  logic               carry;
+  logic signed [5:0]  delta_high;
+  logic [SLICE:0]     low_sum;
+  logic signed [17:0] high_sum;
+
+  assign product  = !geared ? (sign ? 20'(toward) <<< 3 : -(20'(toward) <<< 3))
+                  : sign    ? (20'(toward) <<< 4) - expected_part
+                  :           -expected_part;
+  assign shift    = step_shift < 5'(STEP_SHIFT_MIN) ? 5'd0 : step_shift - 5'(STEP_SHIFT_MIN);
+  assign low_sum  = {1'b0, low} + {1'b0, delta[SLICE-1:0]};
+  assign high_sum = 18'(high) + 18'(delta_high) + 18'(carry);
+
+  // ---------------------------------------------------------------- rescale
+  // The gain is held per reference period, G = N g, across a channel write. It is
+  // multiplied by the old channel and divided by the new one, one bit a cycle each.
+  logic                          multiplying;
+  logic [5:0]                    count;
+  logic [PRODUCT_BITS-1:0]       work;
+  logic [12:0]                   partial;
+  logic [11:0]                   factor;
+  logic [12:0]                   added;
+  logic [12:0]                   trial;
+  logic                          fits;
+  logic [PRODUCT_BITS-1:0]       quotient;
+  logic [PRODUCT_BITS-SLICE-1:0] quotient_high;
+
+  assign added         = {1'b0, work[PRODUCT_BITS-1:GAIN_WIDTH]} + (work[0] ? 13'(factor) : 13'd0);
+  assign trial         = {partial[11:0], work[PRODUCT_BITS-1]};
+  assign fits          = trial >= 13'(factor);
+  assign quotient      = {work[PRODUCT_BITS-2:0], fits};
+  assign quotient_high = quotient[PRODUCT_BITS-1:SLICE];
+
+  always_ff @(posedge clk) begin
+    if (rst || load) begin
+      high        <= preset > 16'(GAIN_HIGH_LIMIT) ? 16'(GAIN_HIGH_LIMIT) : preset;
+      low         <= '0;
+      delta       <= '0;
+      delta_high  <= '0;
+      carry       <= 1'b0;
+      busy        <= 1'b0;
+      multiplying <= 1'b0;
+      count       <= '0;
+      work        <= '0;
+      partial     <= '0;
+      factor      <= '0;
+    end else if (rescale && to_channel != 12'd0) begin
+      busy        <= 1'b1;
+      multiplying <= 1'b1;
+      count       <= 6'(GAIN_WIDTH - 1);
+      work        <= PRODUCT_BITS'(gain);
+      factor      <= from_channel;
+      partial     <= '0;
+      delta       <= '0;
+      delta_high  <= '0;
+      carry       <= 1'b0;
+    end else if (busy && multiplying) begin
+      work  <= {added, work[GAIN_WIDTH-1:1]};
+      count <= count - 6'd1;
+      if (count == 6'd0) begin
+        multiplying <= 1'b0;
+        count       <= 6'(PRODUCT_BITS - 1);
+        factor      <= to_channel;
+      end
+    end else if (busy) begin
+      partial <= fits ? trial - 13'(factor) : trial;
+      work    <= quotient;
+      count   <= count - 6'd1;
+      if (count == 6'd0) begin
+        busy <= 1'b0;
+        high <= quotient_high > (PRODUCT_BITS-SLICE)'(GAIN_HIGH_LIMIT) ? 16'(GAIN_HIGH_LIMIT)
+                                                                       : 16'(quotient_high);
+        low  <= quotient[SLICE-1:0];
+      end
+    end else begin
+      delta      <= enable ? product >>> shift : 20'sd0;
+      low        <= low_sum[SLICE-1:0];
+      carry      <= low_sum[SLICE];
+      delta_high <= 6'(delta >>> SLICE);
+      if (high_sum < 0)
+        high <= '0;
+      else if (high_sum > 18'(GAIN_HIGH_LIMIT))
+        high <= 16'(GAIN_HIGH_LIMIT);
+      else
+        high <= high_sum[15:0];
+    end
+  end
+
+  assign at_limit = (high == '0) || (high == 16'(GAIN_HIGH_LIMIT));
 
 endmodule

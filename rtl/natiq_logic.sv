@@ -63,6 +63,10 @@ module natiq_logic
   logic                        lost_event;
   logic                        table_valid;
   logic [GAIN_WIDTH-1:0]       gain;
+  logic                        sign_seen;
+  logic                        wide_seen;
+  channel_t                    constants;
+  logic                        channel_ready;
   logic signed [BOW_WIDTH-1:0] bow;
   logic                        gain_limit;
   logic                        bow_limit;
@@ -137,6 +141,7 @@ module natiq_logic
     .rst             (rst),
     .enable          (enable_bit),
     .channel_written (channel_written),
+    .channel_ready   (channel_ready),
     .band_override   (band_override),
     .table_valid     (table_valid),
     .cal_done        (cal_done),
@@ -178,7 +183,7 @@ module natiq_logic
     .rst    (rst),
     .start  (cal_count_start || search_count_start),
     .length (in_cal ? 11'(CAL_CYCLES) : 11'(SEARCH_CYCLES)),
-    .sign   (sign),
+    .sign   (sign_seen),
     .busy   (),
     .done   (count_done),
     .count  (count_value)
@@ -231,15 +236,34 @@ module natiq_logic
                     : table_field == 2'd2 ? 11'(table_icode[table_band]) : 11'd0;
 
   // ---------------------------------------------------------------- lock
+  // The window flop is taken into a register first, as the sign is in the loop core.
+  always_ff @(posedge clk) begin
+    if (rst)
+      wide_seen <= 1'b0;
+    else
+      wide_seen <= wide;
+  end
+
   natiq_lock_detect lock_detect (
     .clk     (clk),
     .rst     (rst),
     .acquire (in_acquire),
     .locked  (in_locked),
-    .wide    (wide),
+    .wide    (wide_seen),
     .quiet   (quiet),
     .timeout (timeout),
     .lost    (lost)
+  );
+
+  // ---------------------------------------------------------------- channel constants
+  natiq_channel channel_unit (
+    .clk       (clk),
+    .rst       (rst),
+    .load      (channel_written),
+    .channel   (channel),
+    .fine      (fine),
+    .constants (constants),
+    .ready     (channel_ready)
   );
 
   // ---------------------------------------------------------------- loop core
@@ -247,7 +271,7 @@ module natiq_logic
     .clk             (clk),
     .rst             (rst),
     .channel         (channel),
-    .fine            (fine),
+    .constants       (constants),
     .channel_load    (channel_written),
     .gain_preset     (gain_preset),
     .gain_load       (gain_load),
@@ -266,6 +290,7 @@ module natiq_logic
     .locked          (in_locked),
     .count_mode      (!closed),
     .sign            (sign),
+    .sign_seen       (sign_seen),
     .code            (code),
     .ratio           (ratio),
     .trim            (trim),

@@ -11,11 +11,11 @@ module natiq_loop_logic
 
   // settings
   input  logic [11:0]                 channel,
-  input  logic [5:0]                  fine,
+  input  channel_t                    constants,      // of channel, from natiq_channel
   input  logic                        channel_load,   // new channel: rescale the gain
-  input  logic [15:0]                 gain_preset,
+  input  logic [15:0]                 gain_preset,    // g * 1024 / 3
   input  logic                        gain_load,
-  input  logic signed [BOW_WIDTH-1:0] bow_preset,
+  input  logic signed [15:0]          bow_preset,     // h * 2048 / 9
   input  logic                        bow_load,
   input  logic [TRIM_WIDTH-1:0]       trim_preset,
   input  logic                        trim_load,
@@ -34,6 +34,7 @@ module natiq_loop_logic
 
   // sampling flop
   input  logic                        sign,
+  output logic                        sign_seen,      // registered on arrival
 
   // analog side
   output logic [6:0]                  code,
@@ -52,55 +53,72 @@ module natiq_loop_logic
 );
 
   // ---------------------------------------------------------------- channel
-  // The accumulator follows the register block's channel at once, and the
-  // gain is rescaled from the one it was learnt at.
+  // The gain is rescaled from the channel it was learnt at.
   logic [11:0] learnt_channel;
+  logic        integer_channel;
 
   always_ff @(posedge clk) begin
     if (rst || channel_load)
       learnt_channel <= channel;
   end
 
+  assign integer_channel = constants.step == '0;
+
+  // ---------------------------------------------------------------- sign
+  // The sampling flop's output is taken into a register first, so no path starts at the
+  // detector's input delay.
+  always_ff @(posedge clk) begin
+    if (rst)
+      sign_seen <= 1'b0;
+    else
+      sign_seen <= sign;
+  end
+
   // ---------------------------------------------------------------- accumulator
   logic [12:0] residue;
-  logic [12:0] edge_residue;
-  logic [12:0] twice_mean;
-  logic [23:0] bow_mean;
-  logic        integer_channel;
+  logic [12:0] ahead;
 
   natiq_accumulator accumulator (
-    .clk             (clk),
-    .rst             (rst),
-    .channel         (channel),
-    .fine            (fine),
-    .count_mode      (count_mode),
-    .residue         (residue),
-    .integer_channel (integer_channel),
-    .twice_mean      (twice_mean),
-    .bow_mean        (bow_mean),
-    .ratio           (ratio)
+    .clk        (clk),
+    .rst        (rst),
+    .count_mode   (count_mode),
+    .channel_load (channel_load),
+    .quotient     (constants.quotient),
+    .step       (constants.step),
+    .residue    (residue),
+    .ahead      (ahead),
+    .ratio      (ratio)
   );
 
   // ---------------------------------------------------------------- DTC code
   // The cleared accumulator asks for g LSBs at the first edges, so the code resets to the
   // preset gain rounded, and the loop sees no jump when the reset is released.
-  logic [8:0] preset_whole;
-  logic [6:0] reset_code;
-  logic [4:0] edge_expected;
+  logic [17:0] preset_triple;
+  logic [7:0]  preset_whole;
+  logic [6:0]  reset_code;
+  logic [10:0]        code_span;
+  logic signed [18:0] code_parabola;
+  logic [4:0]         edge_expected;
 
-  assign preset_whole = 9'((17'(gain_preset) + 17'd128) >> 8);
-  assign reset_code   = preset_whole > 9'd127 ? 7'd127 : preset_whole[6:0];
+  assign preset_triple = (18'(gain_preset) << 1) + 18'(gain_preset);
+  assign preset_whole  = 8'((preset_triple + 18'd512) >> 10);
+  assign reset_code    = preset_whole > 8'd127 ? 7'd127 : preset_whole[6:0];
 
   natiq_dtc_code dtc_code (
-    .clk          (clk),
-    .rst          (rst),
-    .hold         (count_mode),
-    .reset_code   (reset_code),
-    .residue      (residue),
-    .gain         (gain),
-    .bow          (bow),
+    .clk           (clk),
+    .rst           (rst),
+    .hold          (count_mode),
+    .reset_code    (reset_code),
+    .first_span     (constants.first_span),
+    .first_parabola (constants.first_parabola),
+    .ahead         (ahead),
+    .gain          (gain[GAIN_WIDTH-1:SLICE]),
+    .bow           (bow[BOW_WIDTH-1:SLICE]),
+    .gain_preset   (gain_preset),
+    .bow_preset    (bow_preset),
     .code          (code),
-    .edge_residue  (edge_residue),
+    .code_span     (code_span),
+    .code_parabola (code_parabola),
     .edge_expected (edge_expected)
   );
 
@@ -108,14 +126,25 @@ module natiq_loop_logic
   // The code's shaped step alone sets most signs, and where the ideal code's fraction drifts
   // slowly across the channel its sign follows the residue. Near balance the loops take the
   // sign less the part that the step explains. The offset loop alone and the coarse gain
-  // take the bare sign, which acquires faster.
+  // take the bare sign, which acquires faster. Both weights are formed a cycle early.
+  logic signed [5:0] weight_high;
+  logic signed [5:0] weight_low;
   logic signed [5:0] weight;
   logic signed [5:0] plain;
   logic signed [5:0] trim_weight;
-  logic signed [5:0] gain_weight;
 
-  assign weight      = (sign ? 6'sd16 : 6'sd0) - signed'({1'b0, edge_expected});
-  assign plain       = sign ? 6'sd8 : -6'sd8;
+  always_ff @(posedge clk) begin
+    if (rst) begin
+      weight_high <= 6'sd8;
+      weight_low  <= -6'sd8;
+    end else begin
+      weight_high <= 6'sd16 - signed'({1'b0, edge_expected});
+      weight_low  <= -signed'({1'b0, edge_expected});
+    end
+  end
+
+  assign weight = sign_seen ? weight_high : weight_low;
+  assign plain  = sign_seen ? 6'sd8 : -6'sd8;
 
   // ---------------------------------------------------------------- LOCKED order
   // The offset loop runs alone for settle_cycles, then slowly under the gain and
@@ -124,14 +153,18 @@ module natiq_loop_logic
   logic        settle_done;
   logic        gain_busy;
 
+  // settle_done is settled >= settle_cycles, kept in a register of its own because every
+  // loop's step reads it.
   always_ff @(posedge clk) begin
-    if (rst || !locked)
-      settled <= '0;
-    else if (!settle_done)
-      settled <= settled + 16'd1;
+    if (rst || !locked) begin
+      settled     <= '0;
+      settle_done <= settle_cycles == '0;
+    end else if (!settle_done) begin
+      settled     <= settled + 16'd1;
+      settle_done <= 17'(settled) + 17'd1 >= 17'(settle_cycles);
+    end
   end
 
-  assign settle_done = (settled >= settle_cycles);
   assign trim_weight = settle_done ? weight : plain;
   assign lms_running = locked && lms_enable && settle_done && sign_balanced && !integer_channel && !gain_busy;
 
@@ -153,9 +186,9 @@ module natiq_loop_logic
   logic [4:0]         gain_step;
   logic [4:0]         bow_step;
 
-  assign toward     = 15'(twice_mean) - (15'(edge_residue) << 1);
-  assign tally_next = toward == '0 || weight == '0 ? tally
-                    : ((weight > 0) == (toward > 0)) ? tally + 13'sd1 : tally - 13'sd1;
+  // A weight is never zero and has the sign of the sign.
+  assign tally_next = toward == '0 ? tally
+                    : (sign_seen == (toward > 0)) ? tally + 13'sd1 : tally - 13'sd1;
   assign tally_size = tally_next < 0 ? 13'(-tally_next) : 13'(tally_next);
   assign window_done = (updates == coarse_cycles - 12'd1);
 
@@ -180,15 +213,14 @@ module natiq_loop_logic
     end
   end
 
-  assign gain_step   = geared ? gain_fine_shift : gain_shift;
-  assign gain_weight = geared ? weight : plain;
+  assign gain_step = geared ? gain_fine_shift : gain_shift;
   assign bow_step  = bow_geared ? bow_fine_shift : bow_shift;
 
   natiq_sign_monitor sign_monitor (
     .clk       (clk),
     .rst       (rst),
     .enable    (locked),
-    .sign      (sign),
+    .sign      (sign_seen),
     .balanced  (sign_balanced),
     .one_sided (one_sided)
   );
@@ -209,9 +241,11 @@ module natiq_loop_logic
     .clk          (clk),
     .rst          (rst),
     .enable       (lms_running),
-    .weight       (gain_weight),
-    .edge_residue (edge_residue),
-    .twice_mean   (twice_mean),
+    .geared       (geared),
+    .sign         (sign_seen),
+    .expected     (edge_expected),
+    .code_span    (code_span),
+    .twice_mean   (constants.twice_mean),
     .step_shift   (gain_step),
     .preset       (gain_preset),
     .load         (gain_load),
@@ -219,6 +253,7 @@ module natiq_loop_logic
     .from_channel (learnt_channel),
     .to_channel   (channel),
     .gain         (gain),
+    .toward       (toward),
     .busy         (gain_busy),
     .at_limit     (gain_limit)
   );
@@ -226,10 +261,11 @@ module natiq_loop_logic
   natiq_bow_lms bow_lms (
     .clk          (clk),
     .rst          (rst),
-    .enable       (lms_running && geared),
-    .weight       (weight),
-    .edge_residue (edge_residue),
-    .bow_mean     (bow_mean),
+    .enable        (lms_running && geared),
+    .sign          (sign_seen),
+    .expected      (edge_expected),
+    .code_parabola (code_parabola),
+    .spread        (constants.spread),
     .step_shift   (bow_step),
     .preset       (bow_preset),
     .load         (bow_load),

@@ -106,7 +106,7 @@ module natiq_registers
       fine            <= '0;
       band_value      <= 4'd8;
       icode_value     <= 5'd16;
-      gain_preset     <= 16'h6C00;
+      gain_preset     <= 16'h9000;
       gain_shift      <= 5'(GAIN_SHIFT);
       bow_shift       <= 5'(BOW_SHIFT);
       gain_fine_shift <= 5'(GAIN_FINE_SHIFT);
@@ -176,8 +176,8 @@ module natiq_registers
   logic [15:0] gain_word;
   logic [15:0] bow_word;
 
-  assign gain_word = gain_now[35:20];
-  assign bow_word  = bow_now[23:8];
+  assign gain_word = gain_now[GAIN_WIDTH-1:SLICE];
+  assign bow_word  = bow_now[BOW_WIDTH-1:SLICE];
   assign status = {1'b0, sign_balanced, one_sided, trim_limit, bow_limit, gain_limit, state == LOCKED,
                    table_valid, lost_flag, refused, cause, state};
 

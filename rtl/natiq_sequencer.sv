@@ -10,6 +10,7 @@ module natiq_sequencer
   input  logic       rst,
   input  logic       enable,
   input  logic       channel_written,
+  input  logic       channel_ready,
   input  logic       band_override,
   input  logic       table_valid,
   input  logic       cal_done,
@@ -30,10 +31,11 @@ module natiq_sequencer
 
   logic [7:0] timer;
 
-  // A search with the band overridden goes straight to CLOSE.
+  // With the band overridden SEARCH makes no count and ends once the channel's constants
+  // are ready.
   logic [2:0] search_or_close;
 
-  assign search_or_close = band_override ? CLOSE : SEARCH;
+  assign search_or_close = SEARCH;
 
   always_ff @(posedge clk) begin
     cal_start    <= 1'b0;
@@ -69,11 +71,11 @@ module natiq_sequencer
 
         SEARCH:
           if (channel_written)
-            search_start <= 1'b1;
+            search_start <= !band_override;
           else if (search_fail) begin
             state <= FAIL;
             cause <= search_cause;
-          end else if (search_done)
+          end else if (search_done || (band_override && channel_ready))
             state <= CLOSE;
 
         CLOSE:

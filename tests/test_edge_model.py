@@ -10,7 +10,7 @@ from scipy import signal
 from scipy.linalg import expm
 
 from natiq import edge_model as em
-from natiq import loop
+from natiq import logic_model, loop
 
 FILTER = loop.design(200e-6, 80e6, 25.4)
 FINE_CURVE = np.arange(1024) * (500e-12 / 1023)
@@ -43,19 +43,28 @@ def test_dtc_codes_carry_their_rounding_error():
     assert em.dtc_codes([0], 6144, 0.0, bow=12.0).tolist() == [2]
 
 
-# Gains sit on the preset's 1/256 grid, so both sides round the same sums
 @pytest.mark.parametrize("channel, gain, bow", [(2402, 110.25, 0.0), (2480, 120.5, 5.5)])
 def test_golden_logic_gives_the_same_ratios_and_codes(channel, gain, bow):
+    # the plain logic takes the gain and bow that the logic's preset words hold
+    gain = logic_model.gain_preset_word(gain) * 3 / 1024
+    bow = logic_model.bow_preset_word(bow) * 9 / 2048
     p = params(channel=channel, dtc_gain=gain, dtc_bow=bow)
     word = channel * 64 % 6144
     residues, ratios, codes = em.plain_logic(p, em.Start(accumulator=word), 3000)
     golden = em.golden_logic(p, em.Start(), 3000)
     assert np.array_equal(golden[0], residues)
     assert np.array_equal(golden[1], ratios)
-    # Error feedback may start from a different remainder, so the codes can differ by
-    # one LSB while their running sums stay within one LSB
+    # Error feedback may start from a different remainder, so the codes can differ by one LSB.
+    # The logic rounds each target to 1/256 LSB, and a channel that visits few residues keeps
+    # the same rounding at each, a constant offset of at most 1/512 LSB a code. About it the
+    # running sums differ by no more than the two error bounds allow: the logic's running
+    # error of 5/8 LSB at either end (it starts from the error of the codes dropped after
+    # reset) and the plain arithmetic's 1/2.
     assert np.max(np.abs(golden[2] - codes)) <= 1
-    assert np.max(np.abs(np.cumsum(golden[2] - codes))) <= 1
+    running = np.cumsum(golden[2] - codes)
+    offset = running[-1] / running.size
+    assert abs(offset) <= 1 / 512
+    assert np.max(np.abs(running - offset * np.arange(1, running.size + 1))) <= 2 * 5 / 8 + 1 / 2
 
 
 def test_golden_logic_saturates_and_refuses_what_it_lacks():

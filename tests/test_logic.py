@@ -89,37 +89,56 @@ def test_visited_residues_match_a_direct_walk(fine):
         while residue not in residues:
             residues.add(residue)
             residue = (residue + step) % model.MODULUS
-        values = np.array(sorted(residues), dtype=np.int64)
-        twice_mean, bow_mean = model.visited(channel, fine)
-        assert twice_mean == 2 * values.mean()
-        assert bow_mean == int(np.sum((values - model.HALF_MODULUS) ** 2)) // len(values)
-    assert model.visited(2402)[0] == model.MODULUS * 47 // 48
-    assert model.visited(2400) == (0, model.MODULUS**2 // 4)
+        spans = model.SPAN - (np.array(sorted(residues), dtype=np.int64) >> 3)
+        squares = (model.SPAN - spans - model.HALF_SPAN) ** 2 - model.SPAN_OFFSET
+        twice_mean, spread = model.visited(channel, fine)
+        spacing = model.MODULUS // len(residues)
+        if spacing % 8 == 0 or 8 % spacing == 0:
+            assert twice_mean == 2 * spans.mean()
+            assert 0 <= squares.mean() - spread < 1
+        else:
+            assert abs(twice_mean - 2 * spans.mean()) <= 1
+            assert abs(squares.mean() - spread) <= 0.5
+    assert model.visited(2402) == (model.SPAN + 16, 42)
+    assert model.visited(2400) == (2 * model.SPAN, model.SPAN**2 // 6)
+
+
+def test_code_target_follows_the_exact_delay():
+    # The products take q = a >> 3, so the target lies up to 7/6144 of g above the exact delay,
+    # and it is rounded to 1/256 LSB; on whole-MHz channels (steps of 64) it is exact to that.
+    for lsb in (75.8, 107.3, 127.9):
+        gain = model.gain_preset_word(lsb)
+        g = gain * 3 / 1024
+        for residue in range(0, model.MODULUS, 7):
+            target = model.code_target(gain, 0, model.span_left(residue), model.parabola(residue)) / 256
+            exact = g * (model.MODULUS - residue) / model.MODULUS
+            assert -0.5 / 256 <= target - exact <= g * (residue % 8) / model.MODULUS + 0.5 / 256
+    bow = model.bow_preset_word(10.0)
+    for residue, shape in ((0, 1 / 6), (model.HALF_MODULUS, -1 / 12)):
+        curve = model.code_target(0, bow, model.span_left(residue), model.parabola(residue)) / 256
+        assert curve == pytest.approx(10.0 * shape, abs=0.01)
 
 
 def test_error_feedback_keeps_the_running_sum():
-    # With the gain fixed, the codes add up to the exact delays within one LSB.
+    # With the gain fixed, the codes add up to the targets within one LSB.
     settings = model.Settings(2402, model.gain_preset_word(107.3), lms_enable=False)
     logic = model.LoopLogic(settings)
-    gain = model.gain_lsb(logic.gain)
     exact = 0.0
     total = 0
-    residues = []
     for cycle in range(500):
+        target = logic.target
         logic.rise(0)
-        residues.append(logic.residue)
         logic.fall()
-        if cycle >= 1:
-            exact += gain * (model.MODULUS - residues[cycle - 1]) / model.MODULUS
-            total += logic.code
-            assert abs(total - exact) < 1.0
+        exact += target / model.UNIT
+        total += logic.code
+        assert abs(total - exact) < 1.0
     assert logic.error != 0
 
 
 def test_error_feedback_step_is_limited():
-    # With the gain fixed, the shaped error steps by at most 15/16 LSB and runs within 5/8 LSB,
-    # where plain feedback would step by up to 0.95 LSB here.
-    for gain in (107.3, 75.8):
+    # With the gain fixed, the shaped error steps by at most 15/16 LSB and runs within 5/8 LSB.
+    # At these two gains the limit acts, so the error passes 1/2 LSB.
+    for gain in (120.2, 88.4):
         logic = model.LoopLogic(model.Settings(2402, model.gain_preset_word(gain), lms_enable=False))
         steps, errors = [], []
         for _ in range(2000):
@@ -139,38 +158,38 @@ def test_error_feedback_step_is_limited():
     (1, 20, 41, -11),                   # the running error would leave 5/8, so the step stays
 ])
 def test_a_step_beyond_the_limit_goes_the_other_way(fraction, error, code, left):
-    # x = 40 + fraction/32 LSB at residue 0, and a running error of error/32 LSB before the edge
+    # a target of 40 + fraction/32 LSB, and a running error of error/32 LSB before the edge
     logic = model.LoopLogic(model.Settings(2402, 0x2800, lms_enable=False))
-    logic.gain = (40 * 32 + fraction) * model.MODULUS * 2**16 // 32
-    logic.residue, logic.error = 0, error * model.UNIT // 32
+    logic.target = 40 * model.UNIT + fraction * model.UNIT // 32
+    logic.error = error * model.UNIT // 32
     logic.rise(0)
     assert (logic.code_next, logic.error) == (code, left * model.UNIT // 32)
 
 
-@pytest.mark.parametrize("ninths, expected", [
+@pytest.mark.parametrize("step, expected", [
     (0, 8),                             # no step, half a sign
-    (1, 12),                            # 1/9 LSB up
-    (-1, 4),
-    (2, 14),                            # 2/9 LSB and up are held at 14
-    (9, 14),
-    (-9, 2),
+    (15, 10),                           # 15/256 LSB, 2.1 sixteenths
+    (29, 12),                           # 1/9 LSB up
+    (-28, 4),
+    (57, 14),                           # 2/9 LSB and up are held at 14
+    (256, 14),
+    (-256, 2),
 ])
-def test_expected_sign_follows_the_step(ninths, expected):
-    assert model.expected_sign(ninths * model.UNIT // 9) == expected
+def test_expected_sign_follows_the_step(step, expected):
+    assert model.expected_sign(step) == expected
 
 
 def test_expected_sign_travels_with_its_edge():
-    # The step of each code reaches the loops two rising edges later, with its residue.
+    # The step of each code reaches the loops a rising edge later, with its residue terms.
     logic = model.LoopLogic(model.Settings(2402, model.gain_preset_word(75.8), lms_enable=False))
-    steps, residues = [], []
+    steps = []
     for _ in range(40):
-        previous = logic.error
+        held = logic.span_held, logic.parabola_held
         logic.rise(0)
-        steps.append(logic.error - previous)
-        residues.append(logic.code_residue)
-        if len(steps) >= 3:
-            assert logic.edge_residue == residues[-2]
-            assert logic.edge_expected == model.expected_sign(steps[-2])
+        assert (logic.code_span, logic.code_parabola) == held
+        if steps:
+            assert logic.edge_expected == model.expected_sign(steps[-1])
+        steps.append(logic.error - logic.error_before)
         logic.fall()
     assert len({model.expected_sign(step) for step in steps}) > 3
 
@@ -178,63 +197,76 @@ def test_expected_sign_travels_with_its_edge():
 @pytest.mark.parametrize("geared", [False, True])
 def test_a_sign_against_its_step_moves_the_geared_gain_most(geared):
     # The coarse gain takes the bare sign, one step either way.
+    toward = 7 * 300
     moves = {}
     for sign in (0, 1):
         for expected in (2, 14):
-            logic = model.LoopLogic(model.Settings(2402, 0x6F00, settle_cycles=0))
-            logic.edge_residue, logic.edge_expected, logic.geared = 1000, expected, geared
-            start = logic.gain
+            logic = model.LoopLogic(model.Settings(2402, 0x9000, settle_cycles=0))
+            logic.toward, logic.gain_expected_part, logic.geared = toward, toward * expected, geared
+            logic.sign_seen = sign
             logic.rise(sign)
-            moves[sign, expected] = logic.gain - start
-    shift = model.GAIN_FINE_SHIFT if geared else model.GAIN_SHIFT
-    step = model.visited(2402)[0] - 2000 << 15 >> shift
+            moves[sign, expected] = logic.gain_delta
     if not geared:
-        assert moves[1, 2] == moves[1, 14] == step > 0
-        assert moves[0, 2] == moves[0, 14] == -step
+        assert moves[1, 2] == moves[1, 14] == 8 * toward
+        assert moves[0, 2] == moves[0, 14] == -8 * toward
         return
-    assert moves[1, 2] == 14 * step >> model.WEIGHT_SHIFT
-    assert moves[1, 14] == 2 * step >> model.WEIGHT_SHIFT
-    assert moves[0, 14] == -14 * step >> model.WEIGHT_SHIFT
-    assert moves[0, 2] == -2 * step >> model.WEIGHT_SHIFT
+    shift = model.GAIN_FINE_SHIFT - model.STEP_SHIFT_MIN
+    assert moves[1, 2] == 14 * toward >> shift
+    assert moves[1, 14] == 2 * toward >> shift
+    assert moves[0, 14] == -14 * toward >> shift
+    assert moves[0, 2] == -2 * toward >> shift
     assert moves[1, 2] > moves[1, 14] > 0 > moves[0, 2] > moves[0, 14]
 
 
-def test_gain_step_has_the_sign_of_the_centred_residue():
-    settings = model.Settings(2402, 0x6F00, step_shift=6, settle_cycles=0)
-    logic = model.LoopLogic(settings)
-    start = logic.gain
+def test_gain_regressor_has_the_sign_of_the_centred_residue():
+    logic = model.LoopLogic(model.Settings(2402, 0x9000, settle_cycles=0))
     twice_mean, _ = model.visited(2402)
-    logic.edge_residue = 1000              # r above its mean
-    logic.rise(1)
-    assert logic.gain - start == ((twice_mean - 2000) << 15) >> 6
-    assert logic.gain > start
-    logic.edge_residue = 1000
+    logic.code_span = 700                   # q small, r above its mean
     logic.rise(0)
-    assert logic.gain == start
+    assert logic.gain_regressor == 7 * (1400 - twice_mean) > 0
+    logic.code_span = 100
+    logic.rise(0)
+    assert logic.gain_regressor < 0 < logic.toward
+
+
+@pytest.mark.parametrize("delta", [1, -1, 5000, -5000, 70000, -70000])
+def test_sliced_gain_adds_a_step_exactly(delta):
+    # the lower slice takes the step and its carry reaches the upper slice a cycle later
+    logic = model.LoopLogic(model.Settings(2402, 0x9000, lms_enable=False))
+    start = logic.gain
+    logic.gain_delta = delta
+    logic.rise(0)
+    assert logic.gain_low == (delta & (2**model.SLICE - 1))
+    logic.rise(0)
+    assert logic.gain == start + delta
+    logic.rise(0)
+    assert logic.gain == start + delta
 
 
 def test_bow_step_has_the_sign_of_the_parabola():
-    settings = model.Settings(2441, 0x6F00, settle_cycles=0)
+    settings = model.Settings(2441, 0x9000, settle_cycles=0)
     logic = model.LoopLogic(settings)
-    logic.geared = True
-    _, bow_mean = model.visited(2441)
-    logic.edge_residue = 0                  # an end of the range, parabola above its mean
+    _, spread = model.visited(2441)
+    logic.code_parabola = model.parabola(0)  # an end of the range, above its mean
+    logic.rise(0)
+    assert logic.bow_regressor == 7 * (model.parabola(0) - model.PARABOLA_ROUND - spread) > 0
+    toward = logic.bow_regressor
+    logic.bow_toward, logic.bow_expected_part, logic.sign_seen, logic.geared = toward, 8 * toward, 1, True
     logic.rise(1)
-    assert logic.bow == (model.HALF_MODULUS**2 - bow_mean) >> model.BOW_SHIFT
-    assert logic.bow > 0
-    logic.edge_residue = model.HALF_MODULUS
+    assert logic.bow_delta == 8 * toward >> (model.BOW_SHIFT - model.STEP_SHIFT_MIN) > 0
+    logic.code_parabola = model.parabola(model.HALF_MODULUS)
     logic.rise(1)
-    assert logic.bow < (model.HALF_MODULUS**2 - bow_mean) >> model.BOW_SHIFT
+    assert logic.bow_regressor < 0
 
 
 def test_centred_regressors_add_to_nothing_over_the_channel():
     for channel in (2402, 2441, 2480, 2391):
         _, step = model.split_channel(channel)
-        twice_mean, bow_mean = model.visited(channel)
+        twice_mean, spread = model.visited(channel)
         count = model.MODULUS // np.gcd(step, model.MODULUS)
         residues = (np.arange(count, dtype=np.int64) * step) % model.MODULUS
-        assert np.sum(twice_mean - 2 * residues) == 0
-        assert 0 <= np.sum((residues - model.HALF_MODULUS) ** 2 - bow_mean) < count
+        assert np.sum(2 * (model.SPAN - (residues >> 3)) - twice_mean) == 0
+        assert 0 <= np.sum(((residues >> 3) - model.HALF_SPAN) ** 2 - model.SPAN_OFFSET - spread) < count
 
 
 def test_one_sided_sign_closes_the_gate():
@@ -286,14 +318,15 @@ def test_offset_loop_balances_a_one_sided_sign(channel, offset_ps, lsb_ps):
 def test_offset_loop_slows_under_the_lms_loops():
     # An integer channel and a whole preset send one code without a step, so every sign weighs 8.
     settle = 60
-    settings = model.Settings(2400, 0x6F00, settle_cycles=settle, lms_enable=False)
+    # The sign is registered on arrival, so the first edge counts the reset's low sign.
+    settings = model.Settings(2400, 0x9000, settle_cycles=settle, lms_enable=False)
     logic = model.LoopLogic(settings)
     trims = []
     for _ in range(settle + 8 * model.OFFSET_SLOW):
         logic.rise(1)
         logic.fall()
         trims.append(logic.trim)
-    assert trims[settle - 1] - model.TRIM_MIDDLE == settle // model.OFFSET_FAST
+    assert trims[settle - 1] - model.TRIM_MIDDLE == (settle - 1) // model.OFFSET_FAST
     assert trims[-1] - trims[settle - 1] in (7, 8)
 
 
@@ -320,20 +353,21 @@ def test_gain_is_held_per_reference_period_across_a_hop():
     before = logic.gain
     settings.channel = 2480
     logic.rise(0, channel_load=True)
-    for _ in range(model.RESCALE_BITS - 1):
+    for _ in range(model.GAIN_BITS + model.PRODUCT_BITS - 1):
         assert logic.busy and logic.gain == before
         logic.rise(0)
     logic.rise(0)
     assert not logic.busy
     assert logic.gain == model.rescaled(before, 2402, 2480)
-    assert model.gain_lsb(logic.gain) == pytest.approx(model.gain_lsb(before) * 2402 / 2480, rel=1e-9)
+    assert model.gain_lsb(logic.gain) == pytest.approx(model.gain_lsb(before) * 2402 / 2480, rel=1e-8)
     assert logic.learnt_channel == 2480
 
 
 def test_integer_channel_holds_gain_and_bow():
-    settings = model.Settings(2400, 0x6F00, bow=3 << 16, settle_cycles=0)
+    settings = model.Settings(2400, 0x9000, bow=model.bow_preset_word(3.0), settle_cycles=0)
     records, logic = model.run_closed_loop(settings, model.LinearDtc(2400, LSB_FAST), 3000)
-    assert logic.gain == model.preset_gain(0x6F00) and logic.bow == 3 << 16
+    assert logic.gain == model.preset_gain(0x9000)
+    assert logic.bow == model.bow_preset_word(3.0) << model.SLICE
 
 
 def test_model_converges_and_inverted_sign_does_not():
@@ -355,12 +389,15 @@ def test_model_converges_and_inverted_sign_does_not():
 
 
 def test_stuck_flag_waits_for_its_limit():
-    logic = model.LoopLogic(model.Settings(2402, 0x6F00))
-    for _ in range(model.STUCK_LIMIT):
+    # the monitor sees each sign a cycle after it arrives
+    logic = model.LoopLogic(model.Settings(2402, 0x9000))
+    for _ in range(model.STUCK_LIMIT + 1):
         logic.rise(1)
         logic.fall()
     assert not logic.one_sided
     logic.rise(1)
+    assert logic.one_sided
+    logic.rise(0)
     assert logic.one_sided
     logic.rise(0)
     assert not logic.one_sided
@@ -416,12 +453,12 @@ def test_hop_rescale_matches(bench, tmp_path):
     found, text = run_vectors(bench, tmp_path, records, settings, ["hop=2480", "hop_cycle=1000"])
     assert found["failures"] == "0", text
     assert records[1001][3] == records[999][3] or records[1000][3] == records[999][3]
-    assert records[1000 + model.RESCALE_BITS][3] != records[999][3]
+    assert records[1000 + model.GAIN_BITS + model.PRODUCT_BITS + 1][3] != records[999][3]
 
 
 @pytest.mark.parametrize("bow_lsb, preset_lsb, clipped", [(20, 126.0, 127), (-20, 100.0, 0)])
 def test_bow_term_and_code_limits_match(bench, tmp_path, bow_lsb, preset_lsb, clipped):
-    settings = model.Settings(2441, model.gain_preset_word(preset_lsb), bow=bow_lsb * 2**16)
+    settings = model.Settings(2441, model.gain_preset_word(preset_lsb), bow=model.bow_preset_word(bow_lsb))
     records, _ = model.run_closed_loop(settings, model.LinearDtc(2441, LSB_FAST), 600)
     assert clipped in {record[2] for record in records}
     found, text = run_vectors(bench, tmp_path, records, settings)
@@ -559,50 +596,49 @@ def test_gear_waits_for_a_balanced_window():
 
 
 def test_gear_shifts_on_a_balanced_tally_only():
-    settings = model.Settings(2441, 0x6F00, settle_cycles=0, offset_enable=False)
+    settings = model.Settings(2441, 0x9000, settle_cycles=0, offset_enable=False)
     logic = model.LoopLogic(settings)
     for cycle in range(4000):
         logic.rise(cycle % 2)
         logic.fall()
     assert logic.geared
 
+    # a sign that follows the regressor it will meet
     logic = model.LoopLogic(settings)
     for cycle in range(4000):
-        logic.rise(int(logic.edge_residue < model.HALF_MODULUS))
+        logic.rise(int(logic.gain_regressor > 0))
         logic.fall()
     assert not logic.geared
 
 
 def test_bow_waits_for_the_gain_gear():
-    settings = model.Settings(2441, 0x6F00, settle_cycles=0, offset_enable=False, bow_shift=13, bow_fine_shift=16)
+    settings = model.Settings(2441, 0x9000, settle_cycles=0, offset_enable=False, bow_shift=13, bow_fine_shift=16)
     logic = model.LoopLogic(settings)
-    _, bow_mean = model.visited(2441)
     window = settings.coarse_cycles
 
     def step(sign):
-        centred = logic.edge_residue - model.HALF_MODULUS
-        weight = model.sign_weight(sign, logic.edge_expected)
-        before = logic.bow
+        seen, toward, part = logic.sign_seen, logic.bow_toward, logic.bow_expected_part
         logic.rise(sign)
         logic.fall()
-        regressor = centred * centred - bow_mean
-        return logic.bow - before, regressor * weight >> model.WEIGHT_SHIFT, regressor
+        return logic.bow_delta, toward * 16 - part if seen else -part, toward, seen
 
     # a balanced window gears the gain, with the bow held throughout
-    for cycle in range(window):
+    cycle = 0
+    while not logic.geared and cycle <= window:
         assert step(cycle % 2)[0] == 0
+        cycle += 1
     assert logic.geared and not logic.bow_geared
 
     # one window at the bow's acquisition step, then its fine step
-    moved, weighted, regressor = step(1)
-    assert moved == weighted >> 13 and moved * regressor > 0
-    moved, weighted, regressor = step(0)
-    assert moved == weighted >> 13 and moved * regressor < 0
-    for cycle in range(window - 2):
+    for cycle in range(2):
+        moved, weighted, toward, seen = step(cycle % 2)
+        assert moved == weighted >> (13 - model.STEP_SHIFT_MIN)
+        assert moved * toward > 0 if seen else moved * toward < 0
+    for cycle in range(window):
         step(cycle % 2)
     assert logic.bow_geared
-    moved, weighted, regressor = step(1)
-    assert moved == weighted >> 16 and moved * regressor > 0
+    moved, weighted, toward, seen = step(1)
+    assert moved == weighted >> (16 - model.STEP_SHIFT_MIN)
 
     logic.rise(0, channel_load=True)
     assert not logic.geared and not logic.bow_geared

@@ -549,8 +549,8 @@ def spur_case(blocks, codes, channel=SPUR_CHANNEL, settle=SPUR_SETTLE, seed=1):
 
 def converged(trace, cycles=SPUR_PERIOD * SPUR_PERIODS):
     """Gain (LSBs) and bow (LSBs) over the measured cycles, with their drift over them."""
-    gain = trace.gain[-cycles:] / (logic_model.MODULUS * 2**16)
-    bow = trace.bow[-cycles:] / 2**16
+    gain = logic_model.gain_lsb(trace.gain[-cycles:])
+    bow = logic_model.bow_lsb(trace.bow[-cycles:])
     return {"gain": float(gain[-1]), "gain_drift": float(np.ptp(gain)), "bow": float(bow[-1]),
             "bow_drift": float(np.ptp(bow)), "trim": int(trace.trim[-1]),
             "sign": float(np.mean(trace.sign[-cycles:]))}

@@ -15,8 +15,8 @@ module natiq_loop_tb;
   string vector_file = "";
   string trace_file  = "";
   int    channel     = 2402;
-  int    gain_word   = 28416;               // 111.0 in 8.8
-  int    bow_value   = 0;                    // h * 2^16
+  int    gain_word   = 37888;               // 111.0 as g * 1024 / 3
+  int    bow_value   = 0;                    // h * 2048 / 9
   int    mu          = 6;
   int    mu_final    = -1;                   // smaller step from cycle gear on
   int    fine_mu     = GAIN_FINE_SHIFT;
@@ -45,6 +45,7 @@ module natiq_loop_tb;
   logic                  rst = 1'b1;
   logic                  sign = 1'b0;
   logic                  channel_load = 1'b0;
+  channel_t              constants    = channel_constants(2402, 0);
   logic [6:0]                  code;
   logic [3:0]                  ratio;
   logic [TRIM_WIDTH-1:0]       trim;
@@ -61,11 +62,11 @@ module natiq_loop_tb;
     .clk             (clk),
     .rst             (rst),
     .channel         (12'(channel)),
-    .fine            (6'd0),
+    .constants       (constants),
     .channel_load    (channel_load),
     .gain_preset     (16'(gain_word)),
     .gain_load       (1'b0),
-    .bow_preset      (BOW_WIDTH'(bow_value)),
+    .bow_preset      (16'(bow_value)),
     .bow_load        (1'b0),
     .trim_preset     (TRIM_WIDTH'(trim_start)),
     .trim_load       (1'b0),
@@ -107,7 +108,7 @@ module natiq_loop_tb;
   real high_lsb   = -1.0e9;
 
   function automatic real gain_lsb(input logic [GAIN_WIDTH-1:0] value);
-    return real'(value) / (real'(MODULUS) * 65536.0);
+    return real'(value) * 3.0 / 16777216.0;
   endfunction
 
   task automatic fail(input string message);
@@ -132,8 +133,9 @@ module natiq_loop_tb;
     // so does a channel write at cycle hop_cycle
     channel_load = (index == hop_cycle - 1);
     if (channel_load) begin
-      channel = hop_channel;
-      vco_ps  = 1.0e6 / real'(channel);
+      channel   = hop_channel;
+      constants = channel_constants(channel, 0);
+      vco_ps    = 1.0e6 / real'(channel);
     end
 
     // An XOR reduction is x when any bit is x or z. Icarus 13's $isunknown can call a
@@ -209,6 +211,7 @@ module natiq_loop_tb;
     void'($value$plusargs("trim=%d", trim_start));
     void'($value$plusargs("offset_ps=%f", offset_ps));
     void'($value$plusargs("trim_ps=%f", trim_ps));
+    constants  = channel_constants(channel, 0);
     vco_ps     = 1.0e6 / real'(channel);
     divider_ps = vco_ps;
 
@@ -240,7 +243,7 @@ module natiq_loop_tb;
     verdict       = "PASS";
     if (mode == "loop") begin
       if (expect_hold != 0) begin
-        if (gain !== (GAIN_WIDTH'(gain_word) * 3) << 19)
+        if (gain !== GAIN_WIDTH'(gain_word) << SLICE)
           fail("the gain moved at an integer channel");
         if (spread > 2.0)
           fail($sformatf("residual %.3f LSB peak to peak", spread));

@@ -186,7 +186,7 @@ class Bench:
 
     async def gain_error(self, channel):
         word = await self.read(model.GAIN_NOW)
-        return (word / 384) / target_gain(self.blocks, channel) - 1
+        return model.gain_lsb(word << model.SLICE) / target_gain(self.blocks, channel) - 1
 
     async def table(self, band):
         entries = []
