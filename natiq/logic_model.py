@@ -546,46 +546,79 @@ class LockDetect:
 
 
 class Calibration:
-    IDLE, SETTLE, COUNT, CODE = range(4)
+    IDLE, SETTLE, COUNT, CHECK, CODE = range(5)
+    CHECK_LAST, CODE_LAST = 4, 24
+    BOTTOM_LIMIT = count_of(CHANNEL_LOW) // 21          # 356, lowest count that band 0 must reach
+    TOP_LIMIT = -(-count_of(CHANNEL_HIGH) // 21)        # 457, highest count that band 15 must reach
+    DIVIDEND, FRACTION = PRODUCT // 8, PRODUCT % 8
 
     def __init__(self):
         self.phase = self.IDLE
+        self.step = 0
         self.band = 0
         self.preset = PRESET_THIRD
         self.timer = 0
         self.second = False
-        self.first_count = 0
         self.cause = CAUSE_NONE
         self.valid = False
         self.low = [0] * 16
         self.high = [0] * 16
         self.icode = [0] * 16
-        self.slope_held = 0
-        self.trial = 0
-        self.product = 0
-        self.best = 0
-        self.best_error = 0
+        self.entry_low = self.entry_high = 0
+        self.slope = self.sum = self.reach = self.bottom = self.top = 0
+        self.bad_entry = self.bad_order = self.bad_hole = self.bottom_high = self.top_low = False
+        self.below_sum = self.below_top = 0
+        self.bottom_short = False
+        self.remainder = self.quotient = 0
+        self.overflow = self.round_up = False
+        self.write = 0
         self.count_start = self.done = self.fail = False
 
-    def checks(self, count_value):
-        """New entry and the entry, order, hole and span checks of the RTL."""
+    @property
+    def divisor(self):
+        return self.slope & 0xFF
+
+    def code(self):
+        nearest = self.quotient + self.round_up
+        return 31 if self.overflow or nearest > 31 else 1 if nearest == 0 else nearest
+
+    def begin_code(self):
+        """Division registers at the end of CHECK, from the slope register."""
+        self.remainder, self.quotient = self.DIVIDEND >> 5, 0
+        self.overflow = self.DIVIDEND >> 5 >= self.slope
+        self.step, self.phase = 0, self.CODE
+
+    def pipeline(self):
+        """Next values of the registers that run every cycle."""
         band = self.band
-        new_low, new_high = (count_value, self.first_count) if band & 1 else (self.first_count, count_value)
-        slope = wrap(new_high - new_low, 12)
-        reach = wrap(slope * 3, 12) >> 3
-        below = (band - 1) & 15
-        below_reach = reach_of(self.low[below], self.high[below])
-        bad_entry = (new_low < COUNT_LOW or new_high > COUNT_HIGH or new_high < new_low + SLOPE_LOW
-                     or new_high > new_low + SLOPE_HIGH)
-        bad_order = band != 0 and new_low + new_high <= self.low[below] + self.high[below]
-        bad_hole = band != 0 and new_low > self.high[below] + below_reach + reach
-        bottom_reach = reach_of(self.low[0], self.high[0])
-        bad_span = (self.low[0] * 21 > count_of(CHANNEL_LOW) + bottom_reach * 21
-                    or (new_high + reach) * 21 < count_of(CHANNEL_HIGH))
-        return new_low, new_high, slope, bad_entry, bad_order, bad_hole, bad_span
+        return dict(
+            slope=wrap(self.entry_high - self.entry_low, 12),
+            sum=self.entry_low + self.entry_high,
+            reach=wrap(self.slope * 3, 12) >> 3,
+            bottom=self.entry_low - self.reach,
+            top=self.entry_high + self.reach,
+            bad_entry=(self.entry_low < COUNT_LOW or self.entry_high > COUNT_HIGH
+                       or self.slope < SLOPE_LOW or self.slope > SLOPE_HIGH),
+            bad_order=band != 0 and self.sum <= self.below_sum,
+            bad_hole=band != 0 and self.bottom > self.below_top,
+            bottom_high=self.bottom > self.BOTTOM_LIMIT,
+            top_low=self.top < self.TOP_LIMIT,
+            round_up=(self.remainder << 3 | self.FRACTION) > self.divisor << 2)
 
     def rise(self, start, count_done, count_value):
         count_start = done = fail = False
+        following = self.pipeline()
+
+        # table
+        for band in range(16):
+            if self.write >> band & 1 and self.phase == self.CHECK:
+                self.low[band], self.high[band] = self.entry_low, self.entry_high
+            if self.write >> band & 1 and self.phase == self.CODE:
+                self.icode[band] = self.code()
+        write = 0
+
+        # sequence
+        band, step = self.band, self.step
         if start:
             self.phase, self.band, self.preset = self.SETTLE, 0, PRESET_THIRD
             self.timer, self.second, self.cause, self.valid = PRESET_CYCLES, False, CAUSE_NONE, False
@@ -594,103 +627,164 @@ class Calibration:
                 count_start, self.phase = True, self.COUNT
             self.timer = (self.timer - 1) & 0x3FF
         elif self.phase == self.COUNT and count_done:
+            if (band & 1) == self.second:
+                self.entry_low = count_value
+            else:
+                self.entry_high = count_value
             if not self.second:
-                self.first_count, self.second = count_value, True
+                self.second = True
                 self.preset = PRESET_TWO if self.preset == PRESET_THIRD else PRESET_THIRD
                 self.timer, self.phase = PRESET_CYCLES, self.SETTLE
             else:
-                new_low, new_high, slope, bad_entry, bad_order, bad_hole, bad_span = self.checks(count_value)
-                self.low[self.band], self.high[self.band] = new_low, new_high
-                if bad_entry or bad_order or bad_hole or (self.band == 15 and bad_span):
+                self.step, self.phase = 0, self.CHECK
+        elif self.phase == self.CHECK:
+            self.step = (step + 1) & 0x1F
+            if step == self.CHECK_LAST - 1:
+                write = 1 << band
+            if step == self.CHECK_LAST:
+                bad_span = band == 15 and (self.bottom_short or self.top_low)
+                if band == 0:
+                    self.bottom_short = self.bottom_high
+                if self.bad_entry or self.bad_order or self.bad_hole or bad_span:
                     self.phase, fail = self.IDLE, True
-                    self.cause = (CAUSE_ENTRY if bad_entry else CAUSE_ORDER if bad_order
-                                  else CAUSE_HOLE if bad_hole else CAUSE_SPAN)
+                    self.cause = (CAUSE_ENTRY if self.bad_entry else CAUSE_ORDER if self.bad_order
+                                  else CAUSE_HOLE if self.bad_hole else CAUSE_SPAN)
                 else:
-                    first = wrap(slope << 3, 17)
-                    self.slope_held, self.trial, self.product, self.best = slope, 1, first, 1
-                    self.best_error = abs(first - PRODUCT)
-                    self.phase = self.CODE
+                    self.below_sum, self.below_top = self.sum, self.top
+                    self.begin_code()
         elif self.phase == self.CODE:
-            product = wrap(self.product + (self.slope_held << 3), 17)
-            error = abs(product - PRODUCT)
-            trial = self.trial
-            better = error < self.best_error
-            if trial == 30:
-                self.icode[self.band] = 31 if better else self.best
-                if self.band == 15:
+            self.step = (step + 1) & 0x1F
+            if step == self.CODE_LAST - 1:
+                write = 1 << band
+            if step < 5:
+                trial = self.remainder << 1 | self.DIVIDEND >> (4 - step) & 1
+                bit = trial >= self.divisor
+                self.remainder = (trial - self.divisor if bit else trial) & 0xFF
+                self.quotient = (self.quotient << 1 | bit) & 0x1F
+            if step == self.CODE_LAST:
+                if band == 15:
                     self.phase, done, self.valid = self.IDLE, True, True
                 else:
                     self.band += 1
                     self.second, self.timer, self.phase = False, BAND_CYCLES, self.SETTLE
-            if better:
-                self.best, self.best_error = trial + 1, error
-            self.trial, self.product = (trial + 1) & 0x1F, product
+
+        for name, value in following.items():
+            setattr(self, name, value)
+        self.write = write
         self.count_start, self.done, self.fail = count_start, done, fail
 
 
 class BandSearch:
-    IDLE, PICK, SETTLE, COUNT = range(4)
+    IDLE, DIVIDE, PICK, SETTLE, COUNT = range(5)
+    DIVIDE_LAST, CHOOSE, DECIDE = 18, 21, 22
 
     def __init__(self):
         self.phase = self.IDLE
         self.scan = 0
         self.best = 0
-        self.best_distance = 0
-        self.drift = 0
         self.tries = 0
         self.previous = 0
         self.band = 8
         self.timer = 0
         self.cause = CAUSE_NONE
+        self.quotient = self.remainder = 0
+        self.channel_level = self.level = 0
+        self.level_low = self.count_high = 0
+        self.inexact = False
+        self.pair_bias = 0
+        self.select = 0
+        self.picked_low = self.picked_high = 0
+        self.sum = self.slope = self.previous_sum = self.older_sum = 0
+        self.above = self.found = False
+        self.upper = self.lower_sum = self.upper_sum = self.pair_low = self.pair = 0
+        self.reach = self.bottom = self.top = self.base = 0
+        self.reaches = False
         self.count_start = self.done = self.fail = False
 
-    def reaches(self, channel, low, high):
-        band = self.band
-        reach = reach_of(low[band], high[band])
-        target = wrap(40 * channel - 80640, 21, True)
-        bottom = wrap(21 * (2 * low[band] - 2 * reach + self.drift), 21, True)
-        top = wrap(21 * (2 * high[band] + 2 * reach + self.drift), 21, True)
-        return bottom <= target <= top
+    def lower_nearer(self):
+        half, level = self.pair >> 1, self.level
+        return half > level or (half == level and (self.pair_bias == 0 or (self.pair_bias == 1 and self.pair & 1)))
 
-    def distance(self, channel, low, high):
-        index = self.scan & 15
-        target = wrap(40 * channel - 80640, 21, True)
-        predicted = wrap(21 * (low[index] + high[index] + self.drift), 21, True)
-        return wrap(abs(predicted - target), 21)
+    def pipeline(self, low, high):
+        """Next values of the registers that run every cycle."""
+        picked_low = picked_high = 0
+        for band in range(16):
+            if self.select >> band & 1:
+                picked_low, picked_high = picked_low | low[band], picked_high | high[band]
+        following = dict(
+            picked_low=picked_low,
+            picked_high=picked_high,
+            sum=self.picked_low + self.picked_high,
+            slope=wrap(self.picked_high - self.picked_low, 12),
+            previous_sum=self.sum,
+            older_sum=self.previous_sum,
+            above=self.sum > self.level,
+            pair_low=(self.lower_sum & 0x3F) + (self.upper_sum & 0x3F),
+            pair=((self.lower_sum >> 6) + (self.upper_sum >> 6) + (self.pair_low >> 6)) << 6 | self.pair_low & 0x3F,
+            reaches=(2 * self.bottom <= self.level
+                     and (self.level < 2 * self.top if self.inexact else self.level <= 2 * self.top)))
+        if self.phase in (self.SETTLE, self.COUNT):
+            following.update(reach=wrap(self.slope * 3, 12) >> 3, bottom=self.picked_low - self.reach,
+                             top=self.picked_high + self.reach, base=self.channel_level + self.sum)
+        return following
 
     def rise(self, start, channel, low, high, count_done, count_value):
         count_start = done = fail = False
+        following = self.pipeline(low, high)
+        scan = self.scan
         if start:
-            self.phase, self.scan, self.drift, self.tries, self.cause = self.PICK, 0, 0, 0, CAUSE_NONE
-        elif self.phase == self.PICK:
-            distance = self.distance(channel, low, high)
-            scan, best = self.scan, self.best
-            if scan == 0 or (scan != 16 and distance < self.best_distance):
-                self.best, self.best_distance = scan & 15, distance
+            self.phase, self.scan, self.tries, self.cause = self.DIVIDE, 0, 0, CAUSE_NONE
+            self.quotient, self.remainder = 5 * channel << 3, 0
+        elif self.phase == self.DIVIDE:
             self.scan = scan + 1
-            if scan == 16:
+            if scan != self.DIVIDE_LAST:
+                trial = self.remainder << 1 | self.quotient >> 17
+                bit = trial >= 21
+                self.remainder = trial - 21 if bit else trial
+                self.quotient = (self.quotient << 1 | bit) & 0x3FFFF
+            else:
+                self.channel_level = self.level = self.quotient - 3840
+                self.inexact = self.remainder != 0
+                self.pair_bias = 0 if self.remainder == 0 else 1 if self.remainder <= 10 else 2
+                self.scan, self.select, self.found, self.phase = 0, 1, False, self.PICK
+        elif self.phase == self.PICK:
+            self.scan = scan + 1
+            self.select = self.select << 1 & 0xFFFF
+            if scan == 0 and self.tries != 0:
+                self.level = ((self.base >> 8) - self.count_high - (self.level_low >> 8)) * 256 + (self.level_low & 0xFF)
+            if 3 <= scan < 19 and not self.found and self.above:
+                self.found, self.upper = True, scan - 3
+                self.lower_sum, self.upper_sum = self.older_sum, self.previous_sum
+            if scan == self.CHOOSE:
+                self.best = (15 if not self.found else 0 if self.upper == 0
+                             else self.upper - 1 if self.lower_nearer() else self.upper)
+            if scan == self.DECIDE:
+                best = self.best
                 self.scan = 0
                 if self.tries == 0:
-                    self.band, self.timer, self.phase = best, PRESET_CYCLES, self.SETTLE
+                    self.band, self.select, self.timer, self.phase = best, 1 << best, PRESET_CYCLES, self.SETTLE
                 elif best == self.band or best == self.previous:
                     self.phase = self.IDLE
-                    if self.reaches(channel, low, high):
+                    if self.reaches:
                         done = True
                     else:
                         fail, self.cause = True, CAUSE_LIMIT
                 elif self.tries == SEARCH_TRIES:
                     self.phase, fail, self.cause = self.IDLE, True, CAUSE_COUNTS
                 else:
-                    self.previous, self.band = self.band, best
+                    self.previous, self.band, self.select = self.band, best, 1 << best
                     self.timer, self.phase = BAND_CYCLES, self.SETTLE
         elif self.phase == self.SETTLE:
             if self.timer == 1:
                 count_start, self.phase = True, self.COUNT
             self.timer = (self.timer - 1) & 0x3FF
         elif self.phase == self.COUNT and count_done:
-            self.drift = wrap(8 * count_value - low[self.band] - high[self.band], 16, True)
+            self.level_low = wrap((self.base & 0xFF) - 8 * (count_value & 0x1F), 9)
+            self.count_high = count_value >> 5
             self.tries += 1
-            self.phase = self.PICK
+            self.scan, self.select, self.found, self.phase = 0, 1, False, self.PICK
+        for name, value in following.items():
+            setattr(self, name, value)
         self.count_start, self.done, self.fail = count_start, done, fail
 
 

@@ -112,18 +112,48 @@ def test_cold_start_reaches_locked_with_a_plausible_table():
     assert logic.icode == 10 and logic.preset == model.PRESET_OFF
 
 
-def test_pump_code_is_the_nearest_product():
-    calibration = model.Calibration()
-    for slope in range(model.SLOPE_LOW, model.SLOPE_HIGH + 1):
-        calibration.phase, calibration.band, calibration.second = calibration.COUNT, 1, True
-        calibration.low[0], calibration.high[0] = 180, 180 + slope
-        calibration.first_count = 200 + slope
-        calibration.rise(False, True, 200)
-        assert calibration.phase == calibration.CODE
-        for _ in range(30):
+def count_band(calibration, low, high):
+    """Hands the model one band's two counts and runs its checks."""
+    first, second = (low, high) if calibration.band % 2 == 0 else (high, low)
+    for value in (first, second):
+        while calibration.phase != calibration.COUNT:
             calibration.rise(False, False, 0)
+        calibration.rise(False, True, value)
+    while calibration.phase == calibration.CHECK:
+        calibration.rise(False, False, 0)
+
+
+def calibrated(bands):
+    """The model after a start and the given bands' counts, each band's code included."""
+    calibration = model.Calibration()
+    calibration.rise(True, False, 0)
+    for low, high in bands:
+        count_band(calibration, low, high)
+        while calibration.phase == calibration.CODE:
+            calibration.rise(False, False, 0)
+    return calibration
+
+
+def stepped_code(slope):
+    """The pump code of the earlier sequence, which stepped k from 1 to 31 once a cycle."""
+    best, best_error, product = 1, abs(8 * slope - model.PRODUCT), 8 * slope
+    for trial in range(1, 31):
+        product += 8 * slope
+        if abs(product - model.PRODUCT) < best_error:
+            best, best_error = trial + 1, abs(product - model.PRODUCT)
+    return best
+
+
+def test_pump_code_is_the_nearest_product():
+    for slope in range(model.SLOPE_LOW, model.SLOPE_HIGH + 1):
+        calibration = calibrated([(180, 180 + slope)])
         errors = [abs(8 * slope * code - model.PRODUCT) for code in range(1, 32)]
-        assert calibration.icode[1] == 1 + int(np.argmin(errors)), slope
+        assert calibration.icode[0] == 1 + int(np.argmin(errors)), slope
+
+
+def test_pump_code_by_division_matches_the_stepped_code():
+    for slope in range(model.SLOPE_LOW, model.SLOPE_HIGH + 1):
+        assert calibrated([(200, 200 + slope)]).icode[0] == stepped_code(slope), slope
 
 
 @pytest.mark.parametrize("counts, cause", [
@@ -135,25 +165,88 @@ def test_pump_code_is_the_nearest_product():
     ((240, 286), None),
 ])
 def test_table_checks(counts, cause):
-    calibration = model.Calibration()
-    calibration.low[0], calibration.high[0] = 200, 246
-    calibration.phase, calibration.band, calibration.second = calibration.COUNT, 1, True
-    calibration.first_count = counts[1]
-    calibration.rise(False, True, counts[0])
+    calibration = calibrated([(200, 246)])
+    count_band(calibration, *counts)
     if cause is None:
         assert calibration.phase == calibration.CODE and not calibration.fail
     else:
         assert calibration.fail and calibration.cause == cause
+    assert (calibration.low[1], calibration.high[1]) == counts
 
 
 def test_span_check_needs_both_ends():
-    calibration = model.Calibration()
-    calibration.low[0], calibration.high[0] = 380, 426         # band 0 from about 2419 MHz
-    calibration.low[14], calibration.high[14] = 640, 686
-    calibration.phase, calibration.band, calibration.second = calibration.COUNT, 15, True
-    calibration.first_count = 700                               # odd band: first count at 2/3
-    calibration.rise(False, True, 654)
+    # band 0 from about 2419 MHz, the others 18 to 19 counts apart
+    lows = [380 + round(260 * band / 14) for band in range(15)] + [654]
+    calibration = calibrated([(low, low + 46) for low in lows[:15]])
+    assert calibration.band == 15 and not calibration.fail
+    count_band(calibration, 654, 700)
     assert calibration.fail and calibration.cause == model.CAUSE_SPAN
+
+
+def test_span_rewrite_is_exact():
+    # 21 c = 20 f - 40320 against counts alone, over every pair of 11-bit counts
+    low, high = np.meshgrid(np.arange(2048), np.arange(2048), indexing="ij")
+    reach = ((high - low) % 4096 * 3 % 4096) >> 3
+    short_below = low * 21 > model.count_of(model.CHANNEL_LOW) + reach * 21
+    short_above = (high + reach) * 21 < model.count_of(model.CHANNEL_HIGH)
+    assert np.array_equal(short_below, low - reach > model.Calibration.BOTTOM_LIMIT)
+    assert np.array_equal(short_above, high + reach < model.Calibration.TOP_LIMIT)
+    assert (model.Calibration.BOTTOM_LIMIT, model.Calibration.TOP_LIMIT) == (356, 457)
+
+
+def nearest_band(channel, low, high, drift):
+    """The earlier search's pick: the least |21 (low + high + drift) - (40 f - 80640)|, ties low."""
+    target = 40 * channel - 80640
+    distances = [abs(21 * (low[band] + high[band] + drift) - target) for band in range(16)]
+    return int(np.argmin(distances))
+
+
+def band_reaches(channel, low, high, band, drift):
+    target = 40 * channel - 80640
+    reach = model.reach_of(low[band], high[band])
+    return 21 * (2 * low[band] - 2 * reach + drift) <= target <= 21 * (2 * high[band] + 2 * reach + drift)
+
+
+def earlier_search(channel, low, high, count):
+    """Bands counted and the end of the earlier search, with count(band) for each count."""
+    drift, band, previous, counted = 0, None, 0, []
+    for tries in range(model.SEARCH_TRIES + 1):
+        best = nearest_band(channel, low, high, drift)
+        if tries == 0:
+            band = best
+        elif best in (band, previous):
+            return counted, ("done" if band_reaches(channel, low, high, band, drift) else "limit")
+        elif tries == model.SEARCH_TRIES:
+            return counted, "counts"
+        else:
+            previous, band = band, best
+        counted.append(band)
+        drift = 8 * count(band) - low[band] - high[band]
+    raise AssertionError("no end")
+
+
+def searched(channel, low, high, count):
+    search = model.BandSearch()
+    search.rise(True, channel, low, high, False, 0)
+    counted = []
+    while True:
+        counting = search.phase == search.COUNT
+        search.rise(False, channel, low, high, counting, count(search.band) if counting else 0)
+        if counting:
+            counted.append(search.band)
+        if search.done or search.fail:
+            return counted, "done" if search.done else model.CAUSES[search.cause]
+
+
+def test_search_takes_the_same_bands_as_before():
+    # a table 22 MHz a band from 2200 MHz at 80 MHz/V, and a VCO that has drifted by shift
+    low = [round(model.count_of(2200 + 22 * band - 24) / 21) for band in range(16)]
+    high = [round(model.count_of(2200 + 22 * band + 24) / 21) for band in range(16)]
+    for shift in (-150, -31, -11, 0, 9, 40, 180):
+        for channel in range(model.CHANNEL_LOW, model.CHANNEL_HIGH + 1, 3):
+            def count(band):
+                return round(model.count_of(2200 + 22 * band + shift) / 84)
+            assert searched(channel, low, high, count) == earlier_search(channel, low, high, count), (shift, channel)
 
 
 def test_stuck_flop_ends_in_fail_with_its_cause():

@@ -365,15 +365,13 @@ def write_blocks(path, blocks, command, dtc_source="schematic"):
 
 # ---------------------------------------------------------------- pump codes from CAL
 def logic_pump_code(low, high):
-    """The pump code that the logic's calibration takes for two beat counts, stepped through the
-    golden model's code search."""
+    """The pump code that the logic's calibration takes for two beat counts, divided out by
+    the golden model's code sequence."""
     calibration = logic_model.Calibration()
-    slope = logic_model.wrap(high - low, 12)
-    first = logic_model.wrap(slope << 3, 17)
-    calibration.phase, calibration.band = calibration.CODE, 0
-    calibration.slope_held, calibration.trial, calibration.product, calibration.best = slope, 1, first, 1
-    calibration.best_error = abs(first - logic_model.PRODUCT)
-    for _ in range(30):
+    calibration.entry_low, calibration.entry_high = low, high
+    calibration.rise(False, False, 0)
+    calibration.begin_code()
+    while calibration.phase == calibration.CODE:
         calibration.rise(False, False, 0)
     return calibration.icode[0]
 

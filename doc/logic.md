@@ -160,19 +160,38 @@ change alone by 16. The slope s = c(2/3) - c(1/3) stands for Kvco = 1.75 s MHz/V
 as 1.8 V. The pump code is the k from 1 to 31 whose product with the slope lies nearest 687.9,
 the count of the design product of 80 MHz/V and 200 uA with the presets 0.564 V apart as at
 1.71 V (5503 is 8 times that count), divided by the pump's charge gain within 10 ps of aligned
-edges, 1.474 at tt (PRODUCT 3733), found by stepping k once a cycle. The pump's DC current sets
+edges, 1.474 at tt (PRODUCT 3733). The pump's DC current sets
 the code's step, but in lock the loop sees its charge gain near aligned edges, which the model
 bench measures at 1.36 to 1.59 times the DC current over the three corners
 (doc/notes/model-pump-transfer.md). Because the presets
 follow the supply, the loop gain is nominal at 1.71 V and about 10% low at 1.89 V. The table takes about 75 000 cycles (0.8 ms).
 
-Each band is checked as it is entered, and the first bad entry sends the sequencer to FAIL.
-A band reaches 3/8 of its slope beyond each count point, which is about the 0.35 to 1.45 V
-control window. A hole is a band whose reach stops below the reach of the band under it.
+The code is found by restoring division of PRODUCT / 8 (466) by the slope, one quotient bit a
+cycle. The quotient is raised by one when the remainder, joined to the three low bits of PRODUCT,
+exceeds four times the slope, so a tie goes to the lower k, and the result is held within 1 to
+31. CHECK and CODE together take 30 cycles, the length of the stepped code search that the
+division replaced, so the count windows and with them the table did not move. The steps of one
+band after its preset has settled are listed below.
+
+| Phase | Cycles | Action |
+|---|---|---|
+| COUNT | 1920 | the count at the first preset, then the preset change and its 768 cycles |
+| COUNT | 1920 | the count at the second preset |
+| CHECK | 5 | the entry's sum, slope, reach and checks, one adder deep a cycle; the entry is written to the table |
+| CODE | 25 | five quotient bits and the rounding, then the code written to the table at the end |
+
+Each band is checked as it is entered, and the first bad entry sends the sequencer to FAIL at
+the end of its CHECK. A band reaches 3/8 of its slope beyond each count point, which is about the 0.35 to 1.45 V
+control window, and its reach runs from its lowest count in reach, c(1/3) - 3s/8, to its
+highest, c(2/3) + 3s/8. A hole is a band whose lowest count in reach lies above the highest
+count in reach of the band under it. The span is checked in counts alone: band 0's lowest count
+in reach must be at most 356 and band 15's highest at least 457. Because counts are integers,
+these limits, the floor of 7480/21 and the ceiling of 9580/21, are exactly the rule
+21 c = 20 f - 40320 at 2390 and 2495 MHz.
 
 ### 5.2 Search
 
-SEARCH works in units of 1/42 count, where a channel f sits at 40 f - 80640 and band b at
+SEARCH works in units of 1/42 count, where a channel f sits at T = 40 f - 80640 and band b at
 21 (c1(b) + c2(b) + drift). It first picks the band whose table mid-point lies nearest the
 channel with no drift, and counts it for 5 us (480 cycles) at mid-rail, after 768 cycles for
 the preset. The drift is then 8 x count - c1 - c2, the departure of the band from its table,
@@ -181,6 +200,21 @@ just counted, or to the one before it, ends the search if the channel lies withi
 reach, and fails with cause limit if it does not. Any other pick is counted in its turn, after
 16 cycles, up to four counts, after which the search fails with cause counts. One count serves
 when the table holds, and a hop or a drift of one band takes two.
+
+No product by 21 is formed. With q = floor(T / 21) and r = T mod 21, the level q - drift is the
+largest sum c1 + c2 at or below the channel, and each compare with T becomes a compare of
+table sums with the level. The order check of CAL makes the sums rise with the band, so the
+nearest band is the first band whose sum lies above the level, or the band below it. The lower
+of the two is taken when their two sums less twice the level reach ceil(2r / 21), which gives
+the nearest band and sends a tie to the lower one. The band in use reaches the channel when
+twice its lowest count in reach is at most the level and twice its highest is at least the
+level plus one for r other than 0. The search steps are listed below.
+
+| Step | Cycles | Action |
+|---|---|---|
+| DIVIDE | 19 | q and r from 40 f / 21, one quotient bit a cycle, at every start of the search |
+| PICK | 23 | one band a cycle into the table scan, then the pair and the pick |
+| SETTLE, COUNT | 768 or 16, then 480 | the band's count; its reach and the new level are formed meanwhile |
 
 ## 6. Loop core
 
