@@ -461,8 +461,10 @@ class LoopLogic:
         # gear: the gain's fine step once a window of coarse updates moves it both ways, then
         # one window of the bow at its coarse step
         last = old["updates"] == (settings.coarse_cycles - 1) & 0xFFF
-        if not locked or channel_load or gain_load:
+        if gain_load:
             self.updates, self.tally, self.geared, self.bow_geared = 0, 0, False, False
+        elif not locked:
+            self.updates, self.tally = 0, 0
         elif running and not geared:
             tally = old["tally"] + ((1 if bool(seen) == (toward > 0) else -1) if toward else 0)
             if last:

@@ -169,12 +169,14 @@ module natiq_loop_logic
   assign lms_running = locked && lms_enable && settle_done && sign_balanced && !integer_channel && !gain_busy;
 
   // ---------------------------------------------------------------- gear
-  // After the lone phase, a channel write or a gain load the gain loop takes its acquisition
-  // step in windows of coarse_cycles updates. A window whose gain updates went up and
+  // After a reset or a gain load the gain loop takes its acquisition step in windows of
+  // coarse_cycles updates. A window whose gain updates went up and
   // down about equally (net under a quarter of the window) shifts it to its fine step,
   // which keeps the gain's dither well under the hop's 1 kHz. The bow loop holds until
   // then, because a gain still far off reads as a bow that takes thousands of cycles to
-  // shed. It then runs one window at its acquisition step and goes on at its fine step.
+  // shed. It then runs one window at its acquisition step and goes on at its fine step. The
+  // gear holds across a channel write and a relock, because the rescale keeps g per reference
+  // period, and a coarse restart after a hop moved the 1 us mean frequency by up to 1.1 kHz.
   logic [11:0]        updates;
   logic               window_done;
   logic signed [12:0] tally;
@@ -193,11 +195,14 @@ module natiq_loop_logic
   assign window_done = (updates == coarse_cycles - 12'd1);
 
   always_ff @(posedge clk) begin
-    if (rst || !locked || channel_load || gain_load) begin
+    if (rst || gain_load) begin
       updates    <= '0;
       tally      <= '0;
       geared     <= 1'b0;
       bow_geared <= 1'b0;
+    end else if (!locked) begin
+      updates <= '0;
+      tally   <= '0;
     end else if (lms_running && !geared) begin
       if (window_done) begin
         updates <= '0;

@@ -103,6 +103,21 @@ def test_visited_residues_match_a_direct_walk(fine):
     assert model.visited(2400) == (2 * model.SPAN, model.SPAN**2 // 6)
 
 
+def test_channel_unit_gives_the_constants_of_every_channel():
+    # the sequential unit, one bit a cycle, against the direct formulas
+    unit = model.ChannelUnit()
+    assert unit.ready and unit.constants == model.channel_constants(2441, 0)
+    for channel in list(range(2390, 2496)) + [96, 4095]:
+        for fine in (0, 1, 3, 8, 21, 32, 63):
+            unit.rise(True, channel, fine)
+            cycles = 1
+            while not unit.ready:
+                unit.rise(False, 0, 0)
+                cycles += 1
+            assert cycles == 27
+            assert unit.constants == model.channel_constants(channel, fine), (channel, fine)
+
+
 def test_code_target_follows_the_exact_delay():
     # The products take q = a >> 3, so the target lies up to 7/6144 of g above the exact delay,
     # and it is rounded to 1/256 LSB; on whole-MHz channels (steps of 64) it is exact to that.
@@ -465,6 +480,33 @@ def test_bow_term_and_code_limits_match(bench, tmp_path, bow_lsb, preset_lsb, cl
     assert found["failures"] == "0", text
 
 
+# Listed differences of the random channels, by case index; none at present.
+RANDOM_MISSES = {}
+
+
+def test_random_channels_and_fine_words_match(bench, tmp_path):
+    # 100 channels and FINE words, each with a channel write while the pipeline is full, and
+    # presets and bows that drive the code to 0 and to 127 in some of them
+    random = np.random.default_rng(11)
+    differing, clipped = {}, set()
+    for index in range(100):
+        channel, hop = (int(value) for value in random.integers(2390, 2496, size=2))
+        fine = int(random.integers(0, 64))
+        preset = float(random.uniform(60.0, 126.0))
+        bow = float(random.choice([0.0, random.uniform(-30.0, 30.0)]))
+        settings = model.Settings(channel, model.gain_preset_word(preset), bow=model.bow_preset_word(bow),
+                                  settle_cycles=40, fine=fine)
+        dtc = model.LinearDtc(channel, LSB_FAST, jitter_ps=JITTER_PS, seed=index)
+        records, _ = model.run_closed_loop(settings, dtc, 300, hop=(150, hop))
+        clipped |= {record[2] for record in records} & {0, 127}
+        found, _ = run_vectors(bench, tmp_path, records, settings,
+                               [f"fine={fine}", f"hop={hop}", "hop_cycle=150"])
+        if found["failures"] != "0":
+            differing[index] = int(found["failures"])
+    assert clipped == {0, 127}
+    assert set(differing) == set(RANDOM_MISSES), f"differing cycles by case: {differing}"
+
+
 def test_a_wrong_vector_is_reported(bench, tmp_path):
     settings = model.Settings(2402, preset_for(2402, LSB_FAST))
     records, _ = model.run_closed_loop(settings, model.LinearDtc(2402, LSB_FAST), 200)
@@ -591,7 +633,11 @@ def test_gear_waits_for_a_balanced_window():
     target = 1e6 / channel / LSB_FAST
     assert abs(model.gain_lsb(logic.gain) / target - 1) < 0.01
 
+    # the gear holds across a channel write and a relock, and a gain load restarts it
     logic.rise(sign, channel_load=True)
+    logic.rise(sign, locked=False)
+    assert logic.geared
+    logic.rise(sign, gain_load=True)
     assert not logic.geared
 
 
@@ -641,6 +687,8 @@ def test_bow_waits_for_the_gain_gear():
     assert moved == weighted >> (16 - model.STEP_SHIFT_MIN)
 
     logic.rise(0, channel_load=True)
+    assert logic.geared and logic.bow_geared
+    logic.rise(0, gain_load=True)
     assert not logic.geared and not logic.bow_geared
 
 

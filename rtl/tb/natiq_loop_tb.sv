@@ -15,6 +15,7 @@ module natiq_loop_tb;
   string vector_file = "";
   string trace_file  = "";
   int    channel     = 2402;
+  int    fine        = 0;                    // FINE word, held across a hop
   int    gain_word   = 37888;               // 111.0 as g * 1024 / 3
   int    bow_value   = 0;                    // h * 2048 / 9
   int    mu          = 6;
@@ -134,7 +135,7 @@ module natiq_loop_tb;
     channel_load = (index == hop_cycle - 1);
     if (channel_load) begin
       channel   = hop_channel;
-      constants = channel_constants(channel, 0);
+      constants = channel_constants(channel, fine);
       vco_ps    = 1.0e6 / real'(channel);
     end
 
@@ -198,6 +199,7 @@ module natiq_loop_tb;
     void'($value$plusargs("bow_fine_mu=%d", bow_fine_mu));
     void'($value$plusargs("coarse=%d", coarse));
     void'($value$plusargs("hop=%d", hop_channel));
+    void'($value$plusargs("fine=%d", fine));
     void'($value$plusargs("hop_cycle=%d", hop_cycle));
     void'($value$plusargs("jitter_ps=%f", jitter_ps));
     void'($value$plusargs("seed=%d", seed));
@@ -211,7 +213,7 @@ module natiq_loop_tb;
     void'($value$plusargs("trim=%d", trim_start));
     void'($value$plusargs("offset_ps=%f", offset_ps));
     void'($value$plusargs("trim_ps=%f", trim_ps));
-    constants  = channel_constants(channel, 0);
+    constants  = channel_constants(channel, fine);
     vco_ps     = 1.0e6 / real'(channel);
     divider_ps = vco_ps;
 
