@@ -60,7 +60,7 @@ gives every row at every corner.
 | Power, buffers and loads included | at most 60 mW | 30.0 mW (26.3 at ss, 33.5 at ff) | tt | loop bench, core run | schematic, extracted DTC |
 | Model against the loop runs | at most 20% | settling run 12.0% at tt, 11.2% at ss, 7.3% at ff; core run 40.9% at tt, 91.5% at ss, 43.6% at ff (missed) | ss | loop bench | model against schematic with the extracted DTC |
 | Logic bench, reset test | 0, 0 | 3 failed cases of 21 (missed, Kvco x Icp at ff), 0 | | logic bench | RTL around the model, extracted DTC tables |
-| Logic through the stock flow | no violation, no negative slack | setup -42.55 ns at slow, -6.50 at fast; routing unfinished (missed) | slow | make flow, outside CI | globally routed, estimated wiring |
+| Logic through the stock flow | no violation, no negative slack | setup -14.10 ns at slow, +0.62 at fast; 12 512 cells; 3395 violations after the second detailed routing pass (missed; make flow on 4da96b6) | slow | make flow, outside CI | globally routed, estimated wiring |
 
 Rows that are not built or not met stand in `signoff/pending` with their figure or reason.
 
@@ -131,7 +131,7 @@ and a release is the list in `signoff/pending` together with the one stretch row
 | lock phase margin at ss | 21.1 ps against 25 | the drawn DTC's slower output edge; doc/notes/loop-lock-phase-drawn-dtc.md |
 | logic bench | 3 of 21 cases | Kvco x Icp at ff up to 1.158 of the design product, over the case's 15% |
 | LMS sign fault | not judged | the logic bench fails without it |
-| logic through the stock flow | setup -42.55 ns at slow, routing unfinished | the arithmetic needs a pipeline (doc/logic.md section 10) |
+| logic through the stock flow | setup -14.10 ns at slow, routing not clean (make flow on 4da96b6) | the platform's adders ripple at about 0.9 ns a bit, so the products and the adds of more than about 10 bits need carry-save or look-ahead forms (doc/notes/logic-datapath-96mhz.md) |
 | hop with the DTC's jitter | 1.74 kHz at ss (1.31 at tt) | the DTC's edge noise through the loop |
 | quadrature error with mismatch (stretch) | 2.21 deg at tt, five seeds | lag resistors, varactors and LO buffers; three attempts in doc/notes/qvco-quadrature-mismatch.md |
 

@@ -23,8 +23,9 @@ The modules are listed below, one a file.
 | rtl/natiq_beat_counter.sv | natiq_beat_counter | beats of the divider at the sampling flop |
 | rtl/natiq_lock_detect.sv | natiq_lock_detect | lock, acquire time-out and loss of lock |
 | rtl/natiq_loop_logic.sv | natiq_loop_logic | the loop core and the LOCKED order |
-| rtl/natiq_accumulator.sv | natiq_accumulator | channel split, accumulator, ratio bits, mean residues |
-| rtl/natiq_dtc_code.sv | natiq_dtc_code | code sum, rounding with error feedback, residue pipeline |
+| rtl/natiq_channel.sv | natiq_channel | the channel's constants, computed one bit a cycle after a write |
+| rtl/natiq_accumulator.sv | natiq_accumulator | accumulator, its look-ahead copy and the ratio bits |
+| rtl/natiq_dtc_code.sv | natiq_dtc_code | code pipeline, rounding with error feedback, expected sign |
 | rtl/natiq_gain_lms.sv | natiq_gain_lms | gain register, LMS update, rescale at a channel write |
 | rtl/natiq_bow_lms.sv | natiq_bow_lms | bow register and its LMS update |
 | rtl/natiq_offset_loop.sv | natiq_offset_loop | sign count and flop trim |
@@ -77,10 +78,10 @@ changes nothing.
 | 0x03 | STATUS | R, W1C | 0 | see below |
 | 0x04 | BAND | RW | 8 | [3:0] band override; reads [11:8] as the band in use |
 | 0x05 | ICODE | RW | 16 | [4:0] pump code override; reads [12:8] as the code in use |
-| 0x06 | GAIN | RW | 0x6C00 | DTC gain preset in LSBs per VCO period, 8 fraction bits; a write loads the gain register |
-| 0x07 | GAIN_NOW | R | | the gain register's bits [35:20], g x 384 |
-| 0x08 | STEPS | RW | 0x01E6 | [4:0] gain loop step shift (6), [9:5] bow loop step shift (15) |
-| 0x09 | BOW_NOW | R | | the bow register's bits [23:8], h x 256, signed |
+| 0x06 | GAIN | RW | 0x9000 | DTC gain preset g x 1024 / 3 (108 LSBs per VCO period at reset), in code LSBs per 10-bit residue unit times 2^18; a write loads the gain register |
+| 0x07 | GAIN_NOW | R | | the gain register's upper slice, g x 1024 / 3 |
+| 0x08 | STEPS | RW | 0x01E6 | [4:0] gain loop step shift (6), [9:5] bow loop step shift (15); shifts under 6 act as 6 |
+| 0x09 | BOW_NOW | R | | the bow register's upper slice, h x 2048 / 9, signed |
 | 0x0A | TRIM | RW | 32 | [5:0] trim preset, a write loads the trim; reads [13:8] as the trim in use |
 | 0x0B | TABLE_SELECT | RW | 0 | [3:0] band, [5:4] field: 0 count at 1/3, 1 count at 2/3, 2 pump code |
 | 0x0C | TABLE_DATA | R | | the selected field of the band table |
@@ -123,7 +124,8 @@ The sequencer's states are shown below. Every wait is a count of reference cycle
 
 Clearing CTRL.enable returns to OFF from any state, and so does a reset. A channel write in
 SEARCH restarts the search, and one in CLOSE, ACQUIRE or LOCKED starts a new one. With the band
-override set the search is skipped and CLOSE follows CAL or the channel write directly. The
+override set SEARCH makes no count and ends as soon as natiq_channel holds the channel's
+constants (section 6.1), so CLOSE follows CAL or the channel write within 26 cycles. The
 divider runs at ratio 21 and the DTC code holds the preset's value in every state but CLOSE,
 ACQUIRE and LOCKED.
 
@@ -224,31 +226,57 @@ below. A load input copies its preset into the register on the next rising edge.
 
 | Port | Dir | Width | Function |
 |---|---|---|---|
-| channel, fine | in | 12, 6 | channel in MHz and FINE word |
+| channel | in | 12 | channel in MHz, for the rescale |
+| constants | in | 84 | the channel's constants (section 6.1), from natiq_channel |
 | channel_load | in | 1 | a channel was written, the gain is rescaled to it |
-| gain_preset, gain_load | in | 16, 1 | DTC gain g in code LSBs per VCO period, 8 fraction bits |
-| bow_preset, bow_load | in | 24, 1 | bow weight h in code LSBs, signed, 16 fraction bits |
+| gain_preset, gain_load | in | 16, 1 | DTC gain g x 1024 / 3, the gain register's upper slice |
+| bow_preset, bow_load | in | 16, 1 | bow weight h x 2048 / 9, signed, the bow register's upper slice |
 | trim_preset, trim_load | in | 6, 1 | flop trim, 32 in the middle |
-| gain_shift, bow_shift | in | 5 each | coarse loop steps, mu = 2^-gain_shift and mu_h = 576 x 2^-bow_shift |
+| gain_shift, bow_shift | in | 5 each | coarse loop steps, mu = 63/64 x 2^-gain_shift and mu_h = 63/64 x 576 x 2^-bow_shift |
 | gain_fine_shift, bow_fine_shift | in | 5 each | fine loop steps after the gear shift |
 | coarse_cycles | in | 12 | updates in a coarse window, 512 in natiq_logic |
 | lms_enable, offset_enable | in | 1 each | the LMS loops and the offset loop may run |
 | settle_cycles | in | 16 | cycles of the offset loop alone, 1024 in natiq_logic |
 | locked | in | 1 | LOCKED state |
 | count_mode | in | 1 | ratio 21, accumulator and code pipeline held as after reset |
-| gain, bow | out | 36, 24 | the registers, g x 6144 x 2^16 and h x 2^16 |
+| sign_seen | out | 1 | the sign, registered on arrival, for the beat counter |
+| gain, bow | out | 30 each | the registers, g x 2^24 / 3 and h x 2^25 / 9, upper and lower slice |
 | lms_running | out | 1 | the gain loop updates in this cycle, and the bow loop too once the gain has geared |
 | gain_limit, bow_limit, trim_limit, sign_balanced, one_sided | out | 1 each | status (section 6.8) |
 
+The sign enters a register on arrival, so no path starts at the detector's input delay, and
+every loop takes the sign of reference edge j at rising edge j + 2. The window flop's output
+is registered the same way in natiq_logic.
+
 ### 6.1 Accumulator and ratio
 
-The modulus is M = 6144. A channel of ch MHz is split into N0 = floor(ch / 96) and a step of
-(ch mod 96) x 64 + FINE. The division is done as ((ch >> 5) x 171) >> 9, which is exact for every
-12-bit channel. The accumulator adds the step on each rising edge, and its carry gives
-N = N0 + carry, so the band from 2390 to 2495 MHz uses the ratios 24, 25 and 26 (d = 8, 9 and 10).
-Channel 2400 with FINE at 0 has a zero step. The ratio register resets to d = 9. In count mode
-the accumulator is held at 0 and the ratio at d = 5 (21), and CLOSE releases it as a reset
-would, so the first edges after CLOSE follow the same pipeline as those after a reset.
+The modulus is M = 6144 = 3 x 2^11. The accumulator is held as an 11-bit field and a modulo-3
+digit, a = 2048 digit + field, so the field's carry goes into the digit and the digit's wrap at
+3 is the accumulator's carry, with no compare against M. A channel of ch MHz is split into
+N0 = floor(ch / 96) and a step of (ch mod 96) x 64 + FINE, and the accumulator adds the step on
+each rising edge. Its carry gives N = N0 + carry, so the band from 2390 to 2495 MHz uses the
+ratios 24, 25 and 26 (d = 8, 9 and 10). The ratio register resets to d = 9. In count mode the
+accumulator is held at 0 and the ratio at d = 5 (21), and CLOSE releases it as a reset would, so
+the first edges after CLOSE follow the same pipeline as those after a reset.
+
+A look-ahead copy of the accumulator runs two steps ahead of it, since the step is fixed within
+a channel. It restarts at 2 x step with the accumulator, and a channel write in the core
+restarts it at acc + 3 x step, the edge's new value two steps on.
+
+natiq_channel computes the channel's constants after every CHANNEL or FINE write, in 26 cycles,
+while the sequencer holds the core in count mode. It divides the channel by 96 one quotient bit a
+cycle, then scans the step one bit a cycle for its trailing zeros and its residue modulo 3, and
+squares the first residue's distance from the middle one bit a cycle. The constants are listed
+below. The co-simulation wrapper and the core's testbench take the same values from the
+package function channel_constants, because their channel is fixed.
+
+| Constant | Width | Value |
+|---|---|---|
+| quotient | 7 | N0 |
+| step | 13 | (ch mod 96) x 64 + FINE |
+| twice_mean | 11 | twice the mean of SPAN - q over the channel's residues (section 6.5) |
+| spread | 17 | the mean of (q - 384)^2 over them, less 49152 |
+| first_span, first_parabola | 11, 19 | the code's residue terms at acc(1) = step (section 6.2) |
 
 ### 6.2 DTC code
 
@@ -256,28 +284,44 @@ Reference edge j is delayed by
 
     code(j) = round( g (M - a)/M + h ((a/M - 1/2)^2 - 1/12) ),  a = acc(j-2)
 
-The sum is formed exactly in units of 2^-16 / M^2 code LSB, which avoids any division by 3.
-The gain register holds G = g M 2^16, so the linear term is G (M - a), and the bow term is
-h 2^16 ((a - M/2)^2 - M^2/12). The previous rounding error is added, the sum is rounded half
-up to whole LSBs (a division by 9 x 2^38, done as a shift and w x 7282 >> 16), and the new error
-is kept for the next code. A code outside 0 to 127 is clipped and its error is dropped, so the
-feedback cannot wind up at the ends of the range.
+The products take the residue's upper 10 bits, q = a >> 3, which run over SPAN = 768 values a
+period. The gain is held in code LSBs per residue unit times a power of two, G = g x 2^18 / 768
+= g x 1024 / 3, and the bow as B = h x 2^27 / 768^2 = h x 2048 / 9, so no product needs a
+division by 3 or 9. The sum is formed in 1/256 LSB as
 
-The step of the shaped error at an edge, the code less the exact delay, is the old error less the
-new one. With plain first-order feedback it is -f or 1 - f LSB for an exact delay with the
-fraction f, so it spans up to 2 LSB wherever exact delays come near whole codes, and the
-detector's residual then reaches 2 LSB peak to peak. A step beyond 15/16 LSB is therefore taken one code the other way
-whenever the new error stays within 5/8 LSB. The error may then reach 5/8 instead of 1/2 LSB, the
-next step goes the other way, and no step exceeds 1 LSB. The constants are STEP_LIMIT and
-ERROR_BOUND in natiq_pkg.
+    t = ( 2 G (768 - q) + B floor((p + 128) / 256) + 1024 ) >> 11,  p = (q - 384)^2 - 49152
+
+which is g (768 - q)/768 + h ((q/768 - 1/2)^2 - 1/12), rounded. Truncating the residue puts
+the linear term up to 7/6144 of g (0.14 LSB, 0.54 ps of a VCO period) above the exact delay, and
+not at all on whole-MHz channels, whose steps are multiples of 64.
+
+The code of reference edge k + 1 is formed at rising edge k over three stages. Stage 1 forms
+768 - q and p from the look-ahead copy, which holds acc(k + 1) at edge k - 2. Stage 2 forms t,
+both products in one tree, from the upper slices of the gain and bow registers, which it reads
+a cycle late (section 6.5). Stage 3 adds the running error, rounds half up to whole LSBs and
+keeps the error for the next code, a loop of one 19-bit adder and the limited-step compares.
+While the core is held, stage 1 holds the terms of acc(1) (first_span and first_parabola) and
+stage 2 the sum of acc(0), (12 G + 3 B + 8) >> 4, so the first codes after a restart follow
+the accumulator as they would with no pipeline. A reset may last a single reference edge in the
+co-simulation, so the sum of acc(0) takes the presets while the reset lasts. A code outside
+0 to 127 is clipped and its error is dropped, so the feedback cannot wind up at the ends of the
+range.
+
+The step of the shaped error at an edge, the code less its target, is the old error less the
+new one. With plain first-order feedback it is -f or 1 - f LSB for a target with the
+fraction f, so it spans up to 2 LSB wherever targets come near whole codes, and the detector's
+residual then reaches 2 LSB peak to peak. A step beyond 240/256 LSB is therefore taken one code
+the other way whenever the new error stays within 160/256 LSB. The error may then reach 5/8
+instead of 1/2 LSB, the next step goes the other way, and no step exceeds 1 LSB. The constants
+are STEP_LIMIT and ERROR_BOUND in natiq_pkg.
 
 The sampling flop sees each edge's step on top of the loop's own time error, so a step up makes
 a 1 likely and a step down a 0. Each code therefore also sets the share of its edge's sign that
-the step alone explains, in sixteenths of a sign: 8 at no step, 36 more for each LSB of step
-(the step shifted down by EXPECT_SHIFT = 36 bits), held within 2 and 14 (EXPECT_LOW and
-EXPECT_HIGH). The share travels with the edge's residue and reaches the loops as edge_expected.
-It is never 0 or 16, so that no sign is wholly expected and a noiseless pattern cannot freeze the
-loops wherever no sign contradicts its step.
+the step alone explains, in sixteenths of a sign: 8 at no step and 36 more for each LSB of step,
+8 + floor(9 s / 64) for a step of s/256 LSB, held within 2 and 14 (EXPECT_LOW and EXPECT_HIGH).
+It is formed a cycle after the code, off the rounding loop, and travels with the edge's residue
+terms to the loops as edge_expected. It is never 0 or 16, so that no sign is wholly expected
+and a noiseless pattern cannot freeze the loops wherever no sign contradicts its step.
 
 ### 6.3 LOCKED order
 
@@ -309,43 +353,59 @@ because the trim stage carries the reference edge just after the rising edge.
 ### 6.5 Gain and bow loops
 
 On each rising edge with lms_running asserted, the gain register is updated with the sign of
-reference edge j and the residue a = acc(j-2) that set its delay, and so is the bow register once
-the gain has geared (section 6.6). Both regressors are
-centred on their mean over the residues that the channel visits, so a one-sided sign moves
-neither loop. A channel with an accumulator step s visits the M/d residues spaced by d =
-gcd(s, M), whose mean is (M - d)/2 (47/96 of M at 2402 MHz) and whose mean of (a - M/2)^2 is
-M^2/12 + d^2/6 (kept rounded down). d is 2^min(tz(s), 11), times 3 when 3 divides s, so both
-come from a small table.
+reference edge j and the residue terms that set its delay, and so is the bow register once the
+gain has geared (section 6.6). Both regressors are centred on their means over the residues
+that the channel visits, so a one-sided sign moves neither loop. A channel with an accumulator
+step s visits the M/d residues spaced by d = gcd(s, M), and its code residues q are spaced by
+e = d/8 when 8 divides d. The mean of 768 - q is then (768 + e)/2 and that of (q - 384)^2 is
+49152 + e^2/6 (kept rounded down), twice_mean and spread in the channel's constants. Steps with
+d of 1, 2 or 4 cover every q and take e = 1 exactly. Steps with d of 3, 6 or 12 also take e = 1,
+which puts the centres off by up to one unit of 768 - q and half a unit of the parabola
+(tests/test_logic.py, every channel and six FINE words).
 
     w  = 16 x sign - edge_expected
-    G += (w x ((M - d - 2a) << 15)) >>> (3 + gain_shift)
-    H += (w x ((a - M/2)^2 - M^2/12 - d^2/6)) >>> (3 + bow_shift)
+    G += (w x 7 (2 (768 - q) - twice_mean)) >> (gain_shift - 6)
+    B += (w x 7 (p - spread)) >> (bow_shift - 6)
 
-The first is g += mu w/8 (r - mean r) with r = (M - a)/M. The second is h += mu_h w/8
-((r - 1/2)^2 - its mean) with mu_h = 576 x 2^-bow_shift, 0.0176 at the default bow_shift of 15.
-The weight w runs from -14 to 14, and a sign without a step weighs 8, one step. Until the gain
-has geared it takes the bare sign (w = +-8), which acquires a gain 10% off as fast as before.
+The gain and bow registers hold G and B with 14 more fraction bits, g x 2^24 / 3 and
+h x 2^25 / 9. The factor 7/64 stands in for the 1/9 that these units leave, so the first update
+is g += mu w/8 (r - mean r) with mu = 63/64 x 2^-gain_shift and r = (768 - q)/768, and the
+second h += mu_h w/8 ((r - 1/2)^2 - its mean) with mu_h = 63/64 x 576 x 2^-bow_shift, 0.0173
+at the default bow_shift of 15. Shifts under 6 act as 6. The weight w runs from -14 to 14, and a
+sign without a step weighs 8, one step. Until the gain has geared it takes the bare sign
+(w = +-8), which acquires a gain 10% off as fast as the weighted sign would near balance.
+
+Each register is a sliced accumulator: a 14-bit lower slice takes the update and its carry,
+and the 16-bit upper slice takes the carry and the update's upper bits a cycle later. The code's
+product reads the upper slice. Each regressor is formed a cycle after its code, and its product
+with the edge's expected share a cycle after that, as the sign arrives, so an update is a
+choice between two registered products, a shift and the lower slice's add. The upper slices
+are clipped to 0 and 43 690 for the gain (g just under 128 LSB) and to +-29 127 for the bow
+(|h| just under 128 LSB).
 
 The weight removes a bias of the bare sign. Where g/48 comes within a few hundredths of a whole
-LSB at 2402 MHz, the fraction f of the exact delay drifts slowly along the residue, the step is f
+LSB at 2402 MHz, the fraction f of the target drifts slowly along the residue, the step is f
 or f - 1 LSB, and the flop gives a 1 with a probability near 1 - f. The bare sign then follows
 the residue and drove the gain 0.7% low and the bow 2 LSB off (Fractional spur at 2402 MHz,
 section 2). Weighed against its step, a sign that the step explains moves the loops by 1/4 of a
 step at most, and one that contradicts it by up to 7/4.
 
-The preset is loaded on reset as G = preset x 3 << 19, and G is clipped to 0 and 128 x M x 2^16
-- 1. H is clipped to +-(2^23 - 1). Both loops hold their state at integer channels, because the
-residue carries no information there.
+A load sets the upper slice to its preset and clears the lower slice. Both loops hold their
+state at integer channels, because the residue carries no information there.
 
 ### 6.6 Gear
 
-After the lone phase of the offset loop, a channel write or a gain load, the gain loop uses the
-STEPS shift in windows of coarse_cycles updates. Each gain update is tallied +1 when it raises g
-and -1 when it lowers it. A window whose net tally is under a quarter of its length moves the
-gain loop to the GEAR shift, which holds until the next restart. The fine gain step of 2^-11,
-up to 7/4 of it for a sign against its step, keeps the gain's dither small enough that the hop's
-1 us mean frequency holds within 1 kHz in the noiseless model. A gain far off its target keeps
-one direction and the coarse step.
+After a reset or a gain load, the gain loop uses the STEPS shift in windows of coarse_cycles
+updates. Each gain update is tallied +1 when it raises g and -1 when it lowers it. A window
+whose net tally is under a quarter of its length moves the gain loop to the GEAR shift. The fine
+gain step of 2^-11, up to 7/4 of it for a sign against its step, keeps the gain's dither small
+enough that the hop's 1 us mean holds within 1 kHz in the noiseless model. A gain far off its
+target keeps one direction and the coarse step.
+
+The gear holds across a channel write and a relock, because the rescale keeps g per reference
+period. A coarse restart after each hop moved the gain by about 0.16% as the loop started, 1024
+cycles into LOCKED, which lifted the hop's 1 us mean error past 1 kHz for about 2 us at some
+corners (doc/notes/model-hop-settling.md).
 
 The bow loop holds its register until the gain has geared. A gain still several percent off
 reads as a bow through the loop's lag on the residue sawtooth (0.16 to 1.5 LSB in the logic
@@ -356,9 +416,11 @@ GEAR shift, both 15 by default.
 ### 6.7 Gain across a channel write
 
 The gain is held per reference period, G = N g, so a hop from 2402 to 2480 MHz does not arrive
-with g 3.2% off. At channel_load the core computes g_new = (g_old x ch_old + ch_new/2) / ch_new
-with a restoring divider, one quotient bit a cycle over 48 cycles. The gain loop is stopped
-meanwhile (lms_running is low), and the result is clipped to the register's range.
+with g 3.2% off. At channel_load the core computes g_new = floor(g_old x ch_old / ch_new) on the
+whole 30-bit register, multiplying by the old channel one bit a cycle over 30 cycles and
+dividing by the new one one quotient bit a cycle over 42 cycles. The gain loop is stopped
+meanwhile (lms_running is low), updates still in the slices are dropped, and the result is
+clipped to the register's range.
 
 ### 6.8 Status
 
@@ -373,12 +435,16 @@ The pipeline is shown below for rising edge k, where acc(k) is the accumulator a
 
 | Edge | Register | Value |
 |---|---|---|
-| rising k | accumulator | acc(k) |
+| rising k | accumulator, look-ahead copy | acc(k), acc(k + 2) |
 | rising k | ratio_next | N0 + carry(k) - 16 |
-| rising k | code_next, error | code from acc(k-1), the code of reference edge k + 1 |
-| rising k | edge_expected | share of edge k - 1's sign that its step explains, from acc(k-3) |
-| rising k | gain, bow | update with the sign of edge k - 1, its share and acc(k-3) |
-| rising k | trim_next | offset loop count with the sign of edge k - 1 and its share |
+| rising k | stage 1 | 768 - q and p of acc(k + 1) |
+| rising k | stage 2 | the target of acc(k) |
+| rising k | code_next, error | code from acc(k - 1), the code of reference edge k + 1 |
+| rising k | sign_seen | the sign of reference edge k - 1 |
+| rising k | edge_expected, regressors | share and regressors of the code formed at edge k - 1 |
+| rising k | expected products, sign weights | of the code formed at edge k - 2 |
+| rising k | gain, bow lower slices | update with the sign of edge k - 2, its share and its residue terms |
+| rising k | trim_next | offset loop count with the sign of edge k - 2 and its share |
 | falling k + 1/2 | ratio | ratio_next |
 | falling k + 1/2 | code | code_next |
 | falling k + 1/2 | trim | trim_next |
@@ -386,10 +452,10 @@ The pipeline is shown below for rising edge k, where acc(k) is the accumulator a
 prog_latch loads the ratio at divider edge k + 1, and the divider uses it for the cycle that
 ends at edge k + 2, which is therefore early by acc(k)/M of a VCO period. The code of reference
 edge k + 2 is formed from the same acc(k) at rising edge k + 1, so the code register runs one
-reference cycle behind the ratio. Every multiplier and adder sits in
-a full-period path between rising edges. Only plain register copies cross to the falling edge,
-so the half-period paths carry no logic. The sign is launched by the sampling flop about 1 ns
-after reference edge j and is captured at rising edge j + 1.
+reference cycle behind the ratio. Every multiplier and adder sits in a full-period path between
+rising edges. Only plain register copies cross to the falling edge, so the half-period paths
+carry no logic. The sign is launched by the sampling flop about 1 ns after reference edge j,
+captured at rising edge j + 1 and used at rising edge j + 2.
 
 ## 8. Co-simulation in ngspice
 
@@ -423,8 +489,8 @@ are shown below.
 | Plusarg | Default | Meaning |
 |---|---|---|
 | +channel= | 2441 | channel in MHz |
-| +gain= | 111.0 | preset g in code LSBs per VCO period (real, rounded to 8 fraction bits) |
-| +bow= | 0 | preset h x 2^16 |
+| +gain= | 111.0 | preset g in code LSBs per VCO period (real, rounded to the upper slice, g x 1024 / 3) |
+| +bow= | 0 | preset h x 2048 / 9, the bow's upper slice |
 | +mu= | 6 | gain_shift |
 | +bow_mu= | 15 | bow_shift |
 | +lms= | 1 | lms_enable |
@@ -490,7 +556,8 @@ The core's cases are listed below.
 | channels 2402, 2441, 2480, 2400 with 20 ps of offset and 0.3 ps rms jitter, 5000 cycles through the gear, vector mode | no mismatch |
 | 2402 MHz with bow shifts of 14 and 16 through the gear, 5000 cycles, vector mode | no mismatch |
 | random sign stream, 90% high, then 10%, then balanced, vector mode | no mismatch |
-| hop from 2402 to 2480 MHz at cycle 1000, vector mode | no mismatch, gain rescaled 48 cycles after the write |
+| hop from 2402 to 2480 MHz at cycle 1000, vector mode | no mismatch, gain rescaled 72 cycles after the write |
+| 100 random channels and FINE words, each with a hop at cycle 150 and a random preset and bow, 300 cycles each, vector mode | no differing cycle, codes clipped at 0 and at 127 in some cases |
 | bow of +20 and -20 LSB with the code clipped at 127 and 0 | no mismatch |
 | pipeline at 2402, 2441, 2480 with LSB 3.75 and 8.33 ps, noiseless and with 0.3 ps rms jitter | residual within 2 LSB peak to peak over the last 2000 of 14000 cycles, g within 1% of T/LSB |
 | the same at 3.75 ps and 0.3 ps with 20 ps of offset | as above, and the trim within 2 steps of 20 ps |
@@ -502,13 +569,18 @@ The golden model's own tests add a one-sided sign at +-25 ps of offset, for whic
 lie within 3 steps of the offset 250 cycles after the offset loop starts (it gets there in 160
 to 250 cycles), the closed gate under a one-sided sign, the wait of 1024 cycles, the slow count
 under the LMS loops, the trim's limits, the rescale and the centred regressors, which add to
-zero over the channel's residues. Four single edges check the limited step (section 6.2): a
+zero over the channel's residues. natiq_channel's sequence must give the constants of the direct
+formulas for every channel from 2390 to 2495 MHz and seven FINE words, 26 cycles after the write,
+and the target of every seventh residue must lie within 1/512 LSB below and 7/6144 of g plus
+1/512 LSB above the exact delay. A sliced register must add a step of +-1, +-5000 and +-70 000
+exactly. Four single edges check the limited step (section 6.2): a
 plain step of 1/2 LSB, 31/32 LSB up and down taken the other way, and a step kept because the
-error would leave 5/8 LSB. Over 2000 cycles at a fixed gain of 107.3 and 75.8 LSB at 2402 MHz,
+error would leave 5/8 LSB. Over 2000 cycles at a fixed gain of 120.2 and 88.4 LSB at 2402 MHz,
 no step may exceed 15/16 LSB and the error must stay within 5/8 LSB and go beyond 1/2 LSB. The
 bow must hold through a balanced window of the gain, then step by its STEPS shift for one window
-and by its GEAR shift after it. The share of a sign that its step explains must be 8, 12, 4, 14
-and 2 for steps of 0, 1/9, -1/9, 2/9 and -1 LSB, must reach the loops with its edge's residue, and
+and by its GEAR shift after it, and both gears must hold across a channel write and clear at a
+gain load. The share of a sign that its step explains must be 8, 10, 12, 4, 14 and 2 for steps
+of 0, 15, 29, -28, 57 and -256 in 1/256 LSB, must reach the loops with its code's residue terms, and
 a geared gain must move by 14/8 of a step for a sign against its step and by 2/8 for one with it,
 in both directions, while the coarse gain moves one step either way.
 
@@ -538,6 +610,9 @@ from code 0 to the codes that the channel uses.
 
 The results of `make logic` on the revision with the limited step and the bow's wait are shown
 below. Every figure comes from the RTL in Icarus around the model plant (schematic block figures).
+The logic bench on 4da96b6, with the datapath of section 6 and the search of section 5.2, gave
+the same verdict in every case, with the cold starts at ff at Kvco x Icp 1.014 to 1.155 and the
+hop to 2480 MHz in 17.1 us; its other figures are not copied into this table.
 
 | Case | Result | Figures |
 |---|---|---|
@@ -587,31 +662,31 @@ reached. The run of this landing gave 0 unknown bits from the power-up and every
 ### 9.4 Core pipeline results
 
 The pipeline cases start with g 10% low and no offset, use mu = 2^-6 for 4000 cycles and then
-2^-9. Their results with the weighted sign (section 6.5) are shown below, from the RTL in loop
-mode, with the residual before it.
+2^-9. Their results are shown below, from the RTL of 4da96b6 in loop mode, with the residual of
+the single-cycle datapath before it.
 
 | LSB (ps) | Channel | Jitter (ps rms) | Offset (ps) | g error (%) | Residual (LSB p-p) | Before (LSB p-p) | Verdict |
 |---|---|---|---|---|---|---|---|
-| 3.75 | 2402 | 0 | 0 | -0.055 | 1.912 | 1.920 | pass |
-| 3.75 | 2402 | 0.3 | 0 | -0.031 | 1.853 | 1.922 | pass |
-| 3.75 | 2402 | 0.3 | 20 | -0.031 | 1.853 | 1.918 | pass |
-| 3.75 | 2441 | 0 | 0 | -0.040 | 1.921 | 1.938 | pass |
-| 3.75 | 2441 | 0.3 | 0 | -0.050 | 1.877 | 1.892 | pass |
-| 3.75 | 2441 | 0.3 | 20 | -0.050 | 1.877 | 1.892 | pass |
-| 3.75 | 2480 | 0 | 0 | -0.459 | 1.453 | 1.430 | pass |
-| 3.75 | 2480 | 0.3 | 0 | -0.183 | 1.450 | 1.428 | pass |
-| 3.75 | 2480 | 0.3 | 20 | -0.183 | 1.450 | 1.428 | pass |
-| 8.33 | 2402 | 0 | 0 | -0.359 | 1.873 | 1.865 | pass |
-| 8.33 | 2402 | 0.3 | 0 | -0.375 | 1.873 | 1.902 | pass |
-| 8.33 | 2441 | 0 | 0 | -0.082 | 1.927 | 1.971 | pass |
-| 8.33 | 2441 | 0.3 | 0 | -0.066 | 1.922 | 1.961 | pass |
-| 8.33 | 2480 | 0 | 0 | +0.370 | 1.374 | 1.357 | pass |
-| 8.33 | 2480 | 0.3 | 0 | +0.432 | 1.375 | 1.364 | pass |
+| 3.75 | 2402 | 0 | 0 | -0.060 | 1.913 | 1.912 | pass |
+| 3.75 | 2402 | 0.3 | 0 | -0.046 | 1.911 | 1.853 | pass |
+| 3.75 | 2402 | 0.3 | 20 | -0.046 | 1.911 | 1.853 | pass |
+| 3.75 | 2441 | 0 | 0 | -0.045 | 1.927 | 1.921 | pass |
+| 3.75 | 2441 | 0.3 | 0 | -0.034 | 1.914 | 1.877 | pass |
+| 3.75 | 2441 | 0.3 | 20 | -0.034 | 1.914 | 1.877 | pass |
+| 3.75 | 2480 | 0 | 0 | -0.486 | 1.453 | 1.453 | pass |
+| 3.75 | 2480 | 0.3 | 0 | -0.268 | 1.500 | 1.450 | pass |
+| 3.75 | 2480 | 0.3 | 20 | -0.268 | 1.500 | 1.450 | pass |
+| 8.33 | 2402 | 0 | 0 | -0.358 | 1.870 | 1.873 | pass |
+| 8.33 | 2402 | 0.3 | 0 | -0.364 | 1.872 | 1.873 | pass |
+| 8.33 | 2441 | 0 | 0 | -0.077 | 1.969 | 1.927 | pass |
+| 8.33 | 2441 | 0.3 | 0 | -0.056 | 1.924 | 1.922 | pass |
+| 8.33 | 2480 | 0 | 0 | +0.317 | 1.376 | 1.374 | pass |
+| 8.33 | 2480 | 0.3 | 0 | +0.447 | 1.378 | 1.375 | pass |
 
-No case is listed as a miss. The gain at 8.33 ps and 2402 MHz now ends 0.36% low instead of
-0.5% (Gain loop bias at a coarse DTC LSB, section 2). At 3.75 ps and 2480 MHz without noise it
-ends 0.46% low, in the dead zone that the six residues leave without noise (same note, section
-2). At 8.33 ps and 2441 MHz the residual keeps 0.07 LSB of margin.
+No case is listed as a miss. The gain at 8.33 ps and 2402 MHz ends 0.36% low (Gain loop bias
+at a coarse DTC LSB, section 2). At 3.75 ps and 2480 MHz without noise it ends 0.49% low, in the
+dead zone that the six residues leave without noise (same note, section 2). At 8.33 ps and
+2441 MHz the residual keeps 0.03 LSB of margin.
 With the code one reference cycle late, every pipeline case fails by more than 100 LSB. With the
 LMS paired with the residue of the edge before or after, 2441 and 2480 MHz fail with g 4 to 23%
 off, while 2402 MHz passes because its residue moves by only 1/48 a cycle.
@@ -680,56 +755,25 @@ slow.ends.rpt and so on).
 
 ### 10.4 Results
 
-`make flow` has not yet finished a routed layout. The run with the settings of section 10.1 took
-16.8 CPU minutes up to global routing, on one thread, and its detailed routing was stopped
-halfway through its second iteration after 23 CPU minutes, with 10 231 violations left by the
-first iteration and 9247 at that point, so the flow bench has no figures yet. The figures
-below come from flow/corner.tcl on that run's 5_1_grt.odb, one corner at a time, with the
-resizer's placement estimate of the wiring in place of extracted parasitics.
+`make flow` has not yet finished a clean routed layout. On 4da96b6 it took about 9 CPU minutes
+on one thread up to global routing, which ended with no overflow, and its detailed routing left
+6251 violations after the first pass and 3395 after the second. The figures below come from
+OpenSTA on that run's 5_1_grt.odb, one corner at a time, with the wiring estimated from global
+routing in place of extracted parasitics.
 
-| Figure | slow | fast | typical |
-|---|---|---|---|
-| worst setup slack (ns) | -42.55 | -6.50 | -16.99 |
-| setup TNS (ns) | -7494 | -395 | -1928 |
-| failing setup endpoints | 460 | 134 | |
-| worst hold slack (ns) | 0.319 | 0.108 | 0.143 |
-| power, vectorless (mW) | | | 88.4 |
+| Figure | slow | fast |
+|---|---|---|
+| worst setup slack (ns) | -14.10 | +0.62 |
+| setup TNS (ns) | -1281 | 0 |
+| worst hold slack (ns) | +0.42 | +0.10 |
 
-The CPU time of that run is shown below by step, all on one thread.
-
-| Step | CPU time (s) |
-|---|---|
-| synthesis | 88 |
-| floorplan, taps and grid | 64 |
-| placement and resizing | 62 |
-| clock tree and its repair | 202 |
-| global routing (pin access 362 s, repair 129 s) | 593 |
-| detailed routing, stopped in its second iteration | 1390 |
-
-The die is 389 938 um2 (624 um square) and holds 17 669 standard cells of 172 325 um2, 5175 tap
-cells and 9 antenna diodes. The vectorless power assumes OpenSTA's default activity, which
-toggles the arithmetic far more often than the LMS loops do, so it bounds the power from above.
+The logic is 11 865 cells after synthesis and 12 512 after placement and the clock tree, on a
+die of 304 000 um2.
 
 ### 10.5 Paths that miss the period
 
-The logic misses the 10.417 ns period at the slow corner by 42.5 ns, and at the fast corner
-too. The failing endpoints at the slow corner are grouped below by module.
-
-| Module | Endpoints | Worst slack (ns) | Path |
-|---|---|---|---|
-| natiq_dtc_code | 56 | -42.55 | residue to code_next and error: the square of the residue, its product with the bow, the 36 x 13 bit gain product, the 52-bit sum, the division by 9 and the limited step, in one cycle |
-| natiq_bow_lms | 24 | -30.85 | CHANNEL through the channel split and the visited-residue mean to the bow update |
-| natiq_gain_lms | 128 | -28.63 | CHANNEL through the channel split and twice_mean to the gain update, and the rescale's 36 x 12 bit product |
-| natiq_band_search | 42 | -27.05 | band table look-up, the products by 21 and the distance compare |
-| natiq_loop_logic | 27 | -25.06 | CHANNEL to the gear tally |
-| natiq_calibration | 137 | -20.97 | pump code search and the table checks |
-| natiq_accumulator | 12 | -5.95 | residue to ratio_next |
-| natiq_offset_loop | 17 | -3.19 | sign to trim_next |
-| top | 17 | -2.63 | paddr to prdata through the read multiplexer |
-
-The flow's repair does not reach these paths, because each holds one to three multipliers and
-several wide adders in series. The default adder mapping of the platform gives ripple-carry
-adders, and with Kogge-Stone adders (ADDER_MAP_FILE left empty) the worst unsized path at the
-slow corner fell from 59.6 to 35.7 ns while the cells grew from 16 800 to 26 200. Neither is
-within reach of the period, so the arithmetic must be pipelined in the RTL, with the outputs
-kept cycle for cycle, before the rows logic_route, logic_setup and logic_hold can be met.
+Every miss is at the slow corner, in paths that hold a multiplier or an adder of more than about
+10 bits, because the platform maps each adder to a ripple of full and half adder cells of about
+0.9 ns a bit there. The modules and their worst paths are listed in
+doc/notes/logic-datapath-96mhz.md, with the steps that remain. The rows logic_route,
+logic_setup and logic_hold stand on signoff/pending, and the flow bench is not yet in CI.
