@@ -270,9 +270,9 @@ Status column come from the runs that it names.
        doc/notes/logic-datapath-96mhz.md), with the golden model equal to the RTL cycle for cycle.
      - make flow (flow/run.sh) and the flow bench, outside CI; tests/test_logic.py (100 random
        channels and FINE words against the golden model) and the logic bench.
-     - open: make flow on 4da96b6 gives 12 512 cells, -14.10 ns at the slow corner and +0.62 ns
-       at the fast one on the globally routed design, 3395 violations after the second detailed
-       routing pass (logic_route, logic_setup and logic_hold listed)
+     - open: make flow on 4da96b6 routes 12 512 cells with no violation and hold met, and misses
+       setup by 13.44 ns at the slow corner (+0.62 ns at the fast one), on the routed layout
+       (logic_route, logic_setup and logic_hold listed, the flow bench not yet in CI)
    * - R14
      - With the drawn DTC the settling run at ss settles with the divider 16.6 ps behind on
        average (3.7 ps with the schematic DTC), and lock_phase reaches 26.0 ps against 25.
@@ -355,8 +355,8 @@ runs that it names.
        channel's constants and CAL's divisions one bit a cycle are built, and the RTL equals the
        golden model on every cycle of the unit tests and the logic bench; the stock flow's adders
        ripple at about 0.9 ns a bit, so paths of a product or of more than about 10 bits still
-       miss (-14.10 ns at the slow corner, 12 512 cells, make flow on 4da96b6; listed as
-       logic_setup, logic_route, logic_hold); the flow bench is not yet in CI
+       miss (-13.44 ns at the slow corner on the routed layout, 12 512 cells, make flow on
+       4da96b6; listed as logic_setup, logic_route, logic_hold); the flow bench is not yet in CI
    * - 20
      - A clean-clone CI run took 2 h 08 min and 465 CPU minutes on an 8-core host, past CI's
        120 minutes, with the loop bench's runs one after another and the bit swap rerunning the

@@ -48,19 +48,19 @@ gives every row at every corner.
 | Bandwidth, lowest, with CAL's codes | at least 0.6 MHz | 0.70 MHz | ss | model bench | model |
 | Bandwidth, highest, with CAL's codes | at most 1.5 MHz | 1.22 MHz | ss | model bench | model |
 | Phase margin, with CAL's codes, worst count and one code high | at least 50 deg | 51.2 deg | ss | model bench | model |
-| Hop 2402 to 2480 MHz, within 1 kHz | at most 40 us | 19.3 us at tt, 27.5 at ss, 29.4 at ff | ff | model bench | model, noiseless |
-| Fractional spur at 2402 MHz | at most -40 dBc | -49.1 dBc | ff | model bench | model, extracted DTC curve |
-| Fractional spur (stretch) | at most -45 dBc | -50.4 dBc at tt, -53.7 at ss, -49.1 at ff | ff | model bench | model, extracted DTC curve |
+| Hop 2402 to 2480 MHz, within 1 kHz | at most 40 us | 19.5 us at tt, 21.9 at ss, 18.9 at ff | ss | model bench | model, noiseless |
+| Fractional spur at 2402 MHz | at most -40 dBc | -48.7 dBc | ff | model bench | model, extracted DTC curve |
+| Fractional spur (stretch) | at most -45 dBc | -50.8 dBc at tt, -50.3 at ss, -48.7 at ff | ff | model bench | model, extracted DTC curve |
 | Jitter, 10 kHz to 10 MHz at 2441 MHz | at most 2.0 ps | 2.40 at tt, 1.84 at ss, 3.16 at ff (missed) | ff | model bench | model estimate |
-| Lock, mean frequency error, last 20 cycles | at most 10 ppm | 1.61 at tt, 2.37 at ss, 0.77 at ff | all | loop bench, settling run | schematic, extracted DTC, fitted oscillator and divider |
-| Lock, largest divider-to-reference error | at most 25 ps | 8.4 at tt, 21.1 at ss (listed as lock_phase_margin), 13.9 at ff | ss | loop bench, settling run | schematic, extracted DTC, fitted oscillator and divider |
-| Share of high flop signs, last 64 cycles (project row) | 0.3 to 0.7 | 0.48 at tt, 0.45 at ss, 0.41 at ff (trim 26, 38, 45) | all | loop bench, settling run | schematic, extracted DTC |
+| Lock, mean frequency error, last 20 cycles | at most 10 ppm | 5.39 at tt, 1.43 at ss, 2.56 at ff | tt | loop bench, settling run | schematic, extracted DTC, fitted oscillator and divider |
+| Lock, largest divider-to-reference error | at most 25 ps | 7.7 at tt, 24.8 at ss (listed as lock_phase_margin), 16.3 at ff | ss | loop bench, settling run | schematic, extracted DTC, fitted oscillator and divider |
+| Share of high flop signs, last 64 cycles (project row) | 0.3 to 0.7 | 0.47 at tt, 0.50 at ss, 0.41 at ff (trim 24, 38, 45) | all | loop bench, settling run | schematic, extracted DTC |
 | Wrong divider periods, whole core | 0 | 0 | all | loop bench, core run | schematic, extracted DTC |
 | Correction after a 20 ps step, whole core | +1 | +1 (-4.43 to -7.08 fC a cycle) | all | loop bench, core run | schematic, extracted DTC |
 | Power, buffers and loads included | at most 60 mW | 30.0 mW (26.3 at ss, 33.5 at ff) | tt | loop bench, core run | schematic, extracted DTC |
-| Model against the loop runs | at most 20% | settling run 12.0% at tt, 11.2% at ss, 7.3% at ff; core run 40.9% at tt, 91.5% at ss, 43.6% at ff (missed) | ss | loop bench | model against schematic with the extracted DTC |
+| Model against the loop runs | at most 20% | settling run 12.1% at tt, 9.3% at ss, 7.6% at ff; core run 40.9% at tt, 91.5% at ss, 43.6% at ff (missed) | ss | loop bench | model against schematic with the extracted DTC |
 | Logic bench, reset test | 0, 0 | 3 failed cases of 21 (missed, Kvco x Icp at ff), 0 | | logic bench | RTL around the model, extracted DTC tables |
-| Logic through the stock flow | no violation, no negative slack | setup -14.10 ns at slow, +0.62 at fast; 12 512 cells; 3395 violations after the second detailed routing pass (missed; make flow on 4da96b6) | slow | make flow, outside CI | globally routed, estimated wiring |
+| Logic through the stock flow | no violation, no negative slack | setup -13.44 ns at slow (missed), +0.62 at fast; hold +0.41 and +0.10 ns; 0 routing violations; 12 512 cells (make flow on 4da96b6) | slow | make flow, outside CI | routed layout, extracted RC |
 
 Rows that are not built or not met stand in `signoff/pending` with their figure or reason.
 
@@ -74,41 +74,38 @@ mismatch sample leaves out the static current sweep, natiq.toml's dtc bench meas
 alone, the model and loop benches' DTC runs hold the codes at the middle trim, and the whole-core
 run shares the align run's warm-up (doc/notes/ci-time.md section 8).
 
-A clean-clone run of `.ci/run` at 24ad5da on this host's 8 cores, with nothing beside it, took
-20.5 minutes of wall time and 153.3 CPU minutes by its own `times` (150.8 user, 2.5 system),
-exit 0. The same commit's parent, 0064191, took 152.2 CPU minutes and 21.6 minutes here and
-445.4 CPU minutes and 61.6 minutes on CI's host (CI's own record of that run, which failed on
-three pump samples since mended; doc/notes/pump-sample-bracket.md), so CI's host takes about 2.93
-times the CPU of this one. The plan's budgets were set on a host of CI's speed. Each bench prints
-its own wall and CPU time (`bench_wall_s`, `bench_cpu_s`) and the time its runs waited for a core
-(`bench_wait_s`); the table below adds them up over the corners and mismatch samples of the
-24ad5da run, in the rows of the plan's budget table. The column "at 2.93" is that run's CPU times
-the factor, an estimate for CI's host and not a run there; the factor between the hosts ranges
-from 2.25 to 3.6 among benches that did not change, so a single bench's estimate is uncertain by
-about a quarter. A bench's longest run counts from sign-off's start of all runs, so it holds its
-waits.
+A clean-clone run of `.ci/run` at 146dde9 on this host's 8 cores took 28.2 minutes of wall
+time and 194.5 CPU minutes by its own `times` (191.0 user, 3.5 system), exit 0, while `make
+flow` ran beside it on one thread for its first 25 minutes. The run of 24ad5da, with nothing
+beside it, took 20.5 minutes and 153.3 CPU minutes, and CI's host took about 2.93 times the CPU of
+this one on 0064191 (445.4 against 152.2 CPU minutes; doc/notes/ci-time.md section 8). The plan's
+budgets were set on a host of CI's speed. Each bench prints its own wall and CPU time
+(`bench_wall_s`, `bench_cpu_s`) and the time its runs waited for a core (`bench_wait_s`); the
+table below adds them up over the corners and mismatch samples of the 146dde9 run, in the rows of
+the plan's budget table. The column "at 2.93" is that run's CPU times the factor, an estimate for
+CI's host and not a run there; the factor between the hosts ranged from 2.25 to 3.6 among benches
+that did not change, so a single bench's estimate is uncertain by about a quarter. A bench's
+longest run counts from sign-off's start of all runs, so it holds its waits.
 
 | Bench or fault | Runs | CPU minutes, this host | At 2.93 | Plan's budget | Longest run, minutes |
 |---|---|---|---|---|---|
-| vco | 3 corners, 5 mismatch samples | 16.1 | 47 | 37 | 14.7 |
-| pump | 3 corners, 10 mismatch samples | 10.2 | 30 | 20 | 15.2 |
-| divider | 3 corners | 3.3 | 10 | 12 | 15.0 |
-| dtc, natiq.toml (range alone) and dtc.toml (whole curve, schematic beside) | 3 corners each | 0.8 + 15.4 = 16.2 | 47 | 40 | 12.8, 14.9 |
-| model (with the jitter estimate) | 3 corners | 25.6 | 75 | 60 | 10.5 |
-| loop (band choice, DTC code runs, settling run, pump transfer, one core run) | 3 corners | 41.3 | 121 | 140 | 8.9 |
-| logic | once | 4.9 | 14 | 13 | 13.9 |
+| vco | 3 corners, 5 mismatch samples | 19.6 | 57 | 37 | 22.5 |
+| pump | 3 corners, 10 mismatch samples | 12.3 | 36 | 20 | 21.4 |
+| divider | 3 corners | 4.4 | 13 | 12 | 18.7 |
+| dtc, natiq.toml (range alone) and dtc.toml (whole curve, schematic beside) | 3 corners each | 1.1 + 18.0 = 19.1 | 56 | 40 | 20.1, 21.9 |
+| model (with the jitter estimate) | 3 corners | 32.3 | 95 | 60 | 16.0 |
+| loop (band choice, DTC code runs, settling run, pump transfer, one core run) | 3 corners | 63.2 | 185 | 140 | 15.0 |
+| logic | once | 7.2 | 21 | 13 | 20.9 |
 | flow | not in CI | | | 15 | |
-| faults: DTC bits 5 and 6 (model bench), PFD reset (pump bench), LMS sign (logic bench) | 3, 3 corners and once | 26.0 + 2.8 + 5.0 = 33.8 | 99 | 87 | 5.0, 4.2, 4.1 |
-| total of the benches | | 151.5 | 444 | 424 | |
+| faults: DTC bits 5 and 6 (model bench), PFD reset (pump bench) | 3, 3 corners | 30.3 + 3.4 = 33.7 | 99 | 87 | 5.4, 4.1 |
+| total of the benches | | 191.8 | 562 | 424 | |
 
-The spec check of natiq.toml took 15.2 minutes and its faults 5.2, dtc.toml ran beside them (its
-spec check 15.0 minutes), and the unit tests beside both took 12.2 minutes of wall time. On the
-estimate, the pump, vco, model and dtc benches stand more than 15% over their budgets and the
-total 5% over; doc/notes/ci-time.md section 8 gives each its next cut. A second clean-clone run, of 8a14fbf (24ad5da with these documents), took 26.5 minutes and
-193.9 CPU minutes here by its own `times` (190.5 user, 3.4 system), exit 0, with the same
-verdicts; its CPU stands 27% above the first run's for the same runs, more than the 15% by which
-one bench's CPU moved from run to run on the earlier host, and the table above keeps the first
-run's figures. The landed commit differs from the runs' only in its documents.
+The LMS-sign fault made no run in it: its patch no longer applied to the reshaped gain register,
+and it is remade in the landed commit (signoff/pending). Every bench's CPU stands 17 to 53% above
+the 24ad5da run's, the loop bench's most, which holds the co-simulated logic, so part of the rise
+is the flow's thread beside the run and part was not separated; on the estimate the total stands
+33% over the plan's budget, and doc/notes/ci-time.md section 8 gives each bench its next cut. The
+landed commit differs from the run's in its documents, the pending list and that fault patch.
 
 ## 2. Sign-off
 
@@ -131,7 +128,7 @@ and a release is the list in `signoff/pending` together with the one stretch row
 | lock phase margin at ss | 21.1 ps against 25 | the drawn DTC's slower output edge; doc/notes/loop-lock-phase-drawn-dtc.md |
 | logic bench | 3 of 21 cases | Kvco x Icp at ff up to 1.158 of the design product, over the case's 15% |
 | LMS sign fault | not judged | the logic bench fails without it |
-| logic through the stock flow | setup -14.10 ns at slow, routing not clean (make flow on 4da96b6) | the platform's adders ripple at about 0.9 ns a bit, so the products and the adds of more than about 10 bits need carry-save or look-ahead forms (doc/notes/logic-datapath-96mhz.md) |
+| logic through the stock flow | setup -13.44 ns at slow on the routed layout (make flow on 4da96b6) | the platform's adders ripple at about 0.9 ns a bit, so the products and the adds of more than about 10 bits need carry-save or look-ahead forms (doc/notes/logic-datapath-96mhz.md) |
 | hop with the DTC's jitter | 1.74 kHz at ss (1.31 at tt) | the DTC's edge noise through the loop |
 | quadrature error with mismatch (stretch) | 2.21 deg at tt, five seeds | lag resistors, varactors and LO buffers; three attempts in doc/notes/qvco-quadrature-mismatch.md |
 

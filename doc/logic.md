@@ -755,20 +755,24 @@ slow.ends.rpt and so on).
 
 ### 10.4 Results
 
-`make flow` has not yet finished a clean routed layout. On 4da96b6 it took about 9 CPU minutes
-on one thread up to global routing, which ended with no overflow, and its detailed routing left
-6251 violations after the first pass and 3395 after the second. The figures below come from
-OpenSTA on that run's 5_1_grt.odb, one corner at a time, with the wiring estimated from global
-routing in place of extracted parasitics.
+`make flow` on 4da96b6 routes the logic with no DRC or antenna violation. It took 49 CPU minutes
+on one thread, 39 of them in detailed routing and 6.6 in global routing, while a clean-clone CI
+run shared the host. The flow bench's figures of that run (python3 -m natiq.benches.flow
+build/flow) are shown below, on the routed layout with the flow's extracted RC and the 5%
+derate.
 
-| Figure | slow | fast |
-|---|---|---|
-| worst setup slack (ns) | -14.10 | +0.62 |
-| setup TNS (ns) | -1281 | 0 |
-| worst hold slack (ns) | +0.42 | +0.10 |
+| Figure | slow | fast | typical |
+|---|---|---|---|
+| worst setup slack (ns) | -13.44 | +0.62 | |
+| setup TNS (ns) | -1117 | 0 | |
+| worst hold slack (ns) | +0.41 | +0.10 | |
+| power, vectorless (mW) | | | 18.7 |
 
-The logic is 11 865 cells after synthesis and 12 512 after placement and the clock tree, on a
-die of 304 000 um2.
+The die is 304 000 um2 and holds 12 512 standard cells of 132 646 um2 (11 865 after synthesis),
+against 17 669 cells and a vectorless 88.4 mW before the datapath was shaped for the period. The
+bench reports 498 drivers without extracted parasitics. The vectorless power assumes OpenSTA's
+default activity, which toggles the arithmetic far more often than the LMS loops do, so it bounds
+the power from above.
 
 ### 10.5 Paths that miss the period
 

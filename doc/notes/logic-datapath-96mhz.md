@@ -36,7 +36,9 @@ product check as before, with Kvco x Icp from 1.014 to 1.155 (logic bench on 4da
 ## Runs
 
 The figures below come from make flow on 4da96b6, read with OpenSTA on its globally routed
-design with the wiring estimated from global routing, one corner at a time.
+design with the wiring estimated from global routing, one corner at a time, except the last row,
+which is the flow bench's on the routed layout with extracted RC. The flow took 49 CPU minutes,
+39 of them in detailed routing, against the plan's 15.
 
 | Figure | Before | After |
 |---|---|---|
@@ -47,6 +49,7 @@ design with the wiring estimated from global routing, one corner at a time.
 | worst hold slack, slow and fast (ns) | +0.319, +0.108 | +0.42, +0.10 |
 | global routing overflow | 3 to 8% of tiles | none |
 | detailed routing violations after the second pass | 9247, midway | 3395 |
+| routed layout: violations, setup at slow and fast, hold (ns) | not finished | 0; -13.44, +0.62; +0.41, +0.10 |
 
 The failing endpoints at the slow corner are grouped below by module.
 
@@ -96,3 +99,13 @@ hop on the bench's own blocks then took 19.5 us at tt, 21.9 at ss and 18.9 at ff
 27.5 and 29.4 us for the earlier logic on the same blocks (the golden models of e1c0782 and
 4da96b6 around the same plant). hop_floor_khz fell from 0.93 to 0.29 kHz and hop_noise_khz from
 1.31 to 1.09 kHz at tt (signoff sim of the model bench at tt on 4da96b6).
+
+## The settling run at tt
+
+The loop bench's settling run at tt on 4da96b6 (signoff sim of the loop bench at tt) meets its
+rows with lock 5.39 ppm against 1.61 in the clean-clone run of 24ad5da, lock_phase 7.7 ps, a
+high-sign share of 0.47 and the trim at 24. The divider-to-reference error, cycle by cycle, falls
+from a mean of 5.9 ps over cycles 100 to 120 to 2.9 ps over cycles 200 to 218, a slow tail that
+the model follows from 3.6 to 1.2 ps, and that tail sets the mean frequency error. Its cause was
+not traced; the sign reaches the offset loop a cycle later than before, and the trim ends two
+steps lower.
