@@ -79,15 +79,15 @@ module natiq_loop_logic
   logic [12:0] ahead;
 
   natiq_accumulator accumulator (
-    .clk        (clk),
-    .rst        (rst),
+    .clk          (clk),
+    .rst          (rst),
     .count_mode   (count_mode),
     .channel_load (channel_load),
     .quotient     (constants.quotient),
-    .step       (constants.step),
-    .residue    (residue),
-    .ahead      (ahead),
-    .ratio      (ratio)
+    .step         (constants.step),
+    .residue      (residue),
+    .ahead        (ahead),
+    .ratio        (ratio)
   );
 
   // ---------------------------------------------------------------- DTC code
@@ -105,21 +105,21 @@ module natiq_loop_logic
   assign reset_code    = preset_whole > 8'd127 ? 7'd127 : preset_whole[6:0];
 
   natiq_dtc_code dtc_code (
-    .clk           (clk),
-    .rst           (rst),
-    .hold          (count_mode),
-    .reset_code    (reset_code),
+    .clk            (clk),
+    .rst            (rst),
+    .hold           (count_mode),
+    .reset_code     (reset_code),
     .first_span     (constants.first_span),
     .first_parabola (constants.first_parabola),
-    .ahead         (ahead),
-    .gain          (gain[GAIN_WIDTH-1:SLICE]),
-    .bow           (bow[BOW_WIDTH-1:SLICE]),
-    .gain_preset   (gain_preset),
-    .bow_preset    (bow_preset),
-    .code          (code),
-    .code_span     (code_span),
-    .code_parabola (code_parabola),
-    .edge_expected (edge_expected)
+    .ahead          (ahead),
+    .gain           (gain[GAIN_WIDTH-1:SLICE]),
+    .bow            (bow[BOW_WIDTH-1:SLICE]),
+    .gain_preset    (gain_preset),
+    .bow_preset     (bow_preset),
+    .code           (code),
+    .code_span      (code_span),
+    .code_parabola  (code_parabola),
+    .edge_expected  (edge_expected)
   );
 
   // ---------------------------------------------------------------- sign weight

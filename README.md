@@ -20,8 +20,8 @@ bias: pump, CML and VCO tail references
 ## 1. Results
 
 The figures below are the worst over the corners tt (1.8 V, 27 C), ss (1.71 V, 85 C, passives high)
-and ff (1.89 V, -40 C, passives low), from a clean-clone CI run of `signoff run` on both
-configurations. Every block figure comes from the schematic with junction areas, and with wire
+and ff (1.89 V, -40 C, passives low), from the clean-clone CI run of `signoff run` on both
+configurations at 146dde9 (the run of a50cbf3 gave the same figures). Every block figure comes from the schematic with junction areas, and with wire
 loads estimated in the benches where a net is long, except the DTC and its sampling flop, which
 are drawn (doc/dtc_layout.png, written by layout/png.py) and simulated from Magic's extraction in
 every bench that holds them: the dtc bench, the loop bench's settling and core runs and the model
