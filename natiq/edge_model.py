@@ -464,6 +464,7 @@ class Blocks:
     preset_conductance: tuple    # tap switches at in and out (S)
     dtc_jitter: float = 0.0      # rms of each DTC output edge (s)
     pump_excess: tuple | None = None  # leads and excess times (excess_charge)
+    divider_limit: float | None = None  # highest VCO frequency that the divider counts (Hz)
     seed: int = 1
     source: str = ""
 
@@ -482,6 +483,14 @@ class Blocks:
             setattr(self, name, value)
         if self.dtc_jitter < 0:
             raise ModelError("dtc_jitter must be zero or positive")
+        if self.divider_limit is not None:
+            try:
+                limit = float(self.divider_limit)
+            except (TypeError, ValueError):
+                limit = math.nan
+            if isinstance(self.divider_limit, bool) or not math.isfinite(limit) or limit <= 0:
+                raise ModelError(f"divider_limit must be a positive frequency or None, not {self.divider_limit!r}")
+            self.divider_limit = limit
         self.pump_excess = _excess_table(self.pump_excess)
 
         if len(self.tuning) != BANDS:
@@ -769,6 +778,12 @@ class Plant:
             if span is not None:
                 self._advance(span, current)
                 charge += current * span
+                if blocks.divider_limit is not None and self._rate(self.state) > blocks.divider_limit:
+                    # Above its counted range the divider's output stays low. The edge is dropped
+                    # and the count goes on, which leaves the first edge after the VCO falls back
+                    # at an arbitrary phase against the reference.
+                    self.target += RATIO_BASE + ratio
+                    continue
                 self._divider_edge(ratio, threshold)
                 if math.isnan(divided):
                     divided = self.time

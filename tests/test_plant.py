@@ -207,6 +207,92 @@ def test_dtc_jitter_is_seeded():
 
 
 # ---------------------------------------------------------------------------
+# Divider's counted range
+# ---------------------------------------------------------------------------
+
+def preset_beats(table, preset, cycles=960):
+    """Beats of band 3 against ratio 21 with the filter held at a preset, after it settles."""
+    plant = em.Plant(table, vctrl=table.preset_levels[preset - 1], band=3)
+    for _ in range(300):
+        plant.cycle(3, 5, 64, 0, preset, 32)
+    found = [plant.cycle(3, 5, 64, 0, preset, 32) for _ in range(cycles)]
+    return beats([cycle.sign for cycle in found]), found
+
+
+def test_divider_counts_below_its_limit_only():
+    # band 3 runs at 2366 MHz on preset 1 and 2414 MHz on preset 3
+    table = blocks(divider_limit=2390e6)
+    low, _ = preset_beats(table, 1)
+    high, cycles = preset_beats(table, 3)
+    assert abs(low - (2366e6 / 21 - 96e6) * 960 * PERIOD) <= 1
+    assert high == 0
+    assert all(math.isnan(cycle.error) for cycle in cycles)
+    assert len({cycle.sign for cycle in cycles}) == 1
+
+
+def test_a_limit_above_the_band_changes_nothing():
+    free, limited = blocks(), blocks(divider_limit=2500e6)
+    for preset in (1, 3):
+        _, plain = preset_beats(free, preset, 200)
+        _, held = preset_beats(limited, preset, 200)
+        assert [(c.sign, c.error, c.phase) for c in plain] == [(c.sign, c.error, c.phase) for c in held]
+    _, plain = integer_lock(free, cycles=300)
+    _, held = integer_lock(limited, cycles=300)
+    assert [(c.error, c.vctrl) for c in plain] == [(c.error, c.vctrl) for c in held]
+
+
+def test_detector_pumps_up_on_reference_edges_alone():
+    # At 2400 MHz with the divider stopped above 2395 MHz, up never resets and the pump
+    # charges vctrl until its output reaches the 0.15 V headroom below vdd
+    plant = em.Plant(blocks(divider_limit=2395e6), vctrl=1.025, band=3)
+    cycles = [plant.cycle(3, 9, 64, 16, 0, 32) for _ in range(400)]
+    assert all(cycle.charge > 0 for cycle in cycles[:8]) and min(cycle.charge for cycle in cycles) >= 0
+    assert all(math.isnan(cycle.error) for cycle in cycles)
+    assert np.all(np.diff([cycle.vctrl for cycle in cycles[:8]]) > 0)
+    assert cycles[-1].vctrl == pytest.approx(1.65, abs=0.05)
+    assert cycles[-1].frequency == pytest.approx(2390e6 + 80e6 * 0.75, abs=4e6)
+
+
+def test_divider_limit_is_kept_in_the_file(tmp_path):
+    table = blocks(divider_limit=2.6e9)
+    again = em.Blocks.from_dict(json.loads(json.dumps(table.to_dict())))
+    assert again == table and again.divider_limit == 2.6e9
+
+    # files written before the limit load without one
+    data = blocks().to_dict()
+    del data["divider_limit"]
+    (tmp_path / "old.json").write_text(json.dumps(data))
+    assert em.Blocks.load(tmp_path / "old.json").divider_limit is None
+
+    for value in (-2.6e9, 0.0, math.nan, math.inf, "fast", True, [2.6e9]):
+        with pytest.raises(em.ModelError):
+            blocks(divider_limit=value)
+
+
+def test_stopped_divider_fails_cal_at_entry():
+    """The golden logic around the plant with the ss table: a divider that stops below band 15's
+    frequency at 2/3 of vdd leaves CAL a count of 0 there, and CAL fails at its entry check."""
+    table = em.Blocks.load(CASES / "blocks_ss.json")
+    third, two = table.preset_levels[0], table.preset_levels[2]
+    top = table.frequency(15, two)[0]
+    below = max([table.frequency(15, third)[0]] + [table.frequency(band, two)[0] for band in range(15)])
+    limited = em.Blocks.from_dict({**table.to_dict(), "divider_limit": (top + below) / 2})
+
+    lsb = (table.dtc_curve[-1] - table.dtc_curve[0]) / 127
+    found = {}
+    for name, plant_table in (("free", table), ("limited", limited)):
+        logic = logic_model.Logic()
+        run = em.LogicRun(plant_table, logic)
+        run.step(em.write_bus(logic_model.GAIN, logic_model.gain_preset_word(1 / (2441e6 * lsb))))
+        run.step(em.write_bus(logic_model.CHANNEL, 2441))
+        run.step(em.write_bus(logic_model.CTRL, 7))
+        ended = run.run_until(lambda step: step.logic.state in (logic_model.LOCKED, logic_model.FAIL), 120000)
+        found[name] = (ended, logic.state, logic.sequencer.cause, logic.calibration.band)
+    assert found["free"][:3] == (True, logic_model.LOCKED, logic_model.CAUSE_NONE)
+    assert found["limited"] == (True, logic_model.FAIL, logic_model.CAUSE_ENTRY, 15)
+
+
+# ---------------------------------------------------------------------------
 # Corner tables
 # ---------------------------------------------------------------------------
 

@@ -34,8 +34,9 @@ GROUPS = [r"cold_start_locks.*tt", r"cold_start_locks.*ss", r"cold_start_locks.*
           r"channel_out_of_range|loss_of_lock|calibration_fails"]
 
 
-def run_cases(folder, only=None):
-    """Every case's record, from the cocotb runs of natiq_logic around the plant."""
+def run_cases(folder, only=None, environment=None):
+    """Every case's record, from the cocotb runs of natiq_logic around the plant. environment
+    holds variables for the cases beyond their results file."""
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
@@ -47,13 +48,14 @@ def run_cases(folder, only=None):
         if entry not in sys.path:
             sys.path.insert(0, entry)
     groups = [only] if only else GROUPS
-    results = ngspice.side_by_side(*[(run_group, folder, index, pattern) for index, pattern in enumerate(groups)])
+    results = ngspice.side_by_side(*[(run_group, folder, index, pattern, environment)
+                                     for index, pattern in enumerate(groups)])
     cases = sum(count for count, _, _ in results)
     failed = sum(count for _, count, _ in results)
     return cases, failed, [record for *_, records in results for record in records]
 
 
-def run_group(folder, index, pattern):
+def run_group(folder, index, pattern, environment=None):
     """One group's cases in a runner and folder of their own: cases run, cases failed, records."""
     from cocotb_tools.runner import get_results, get_runner
 
@@ -65,7 +67,8 @@ def run_group(folder, index, pattern):
         xml = get_runner("icarus").test(
             hdl_toplevel="natiq_logic", hdl_toplevel_lang="verilog", test_module=CASES_MODULE, test_dir=str(place),
             build_dir=str(folder / "sim"),
-            results_xml=str(place / "results.xml"), extra_env={"NATIQ_LOGIC_RESULTS": str(results)},
+            results_xml=str(place / "results.xml"),
+            extra_env={**(environment or {}), "NATIQ_LOGIC_RESULTS": str(results)},
             test_filter=pattern, timescale=("1ps", "1ps"), log_file=str(place / "cases.log"))
     cases, failed = get_results(xml)
     return cases, failed, read_records(results)

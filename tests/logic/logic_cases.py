@@ -27,6 +27,8 @@ FINE_RUN = 4000                   # at 2^-9
 NOMINAL_PRODUCT = 80e6 * 200e-6   # Kvco x Icp of the loop design (Hz/V x A)
 PRODUCT_ERROR = 0.15              # Kvco 8%, supply 5%, rounding 3%
 SEARCH_MARGIN = 5e6               # one 5 us count resolves 4.2 MHz
+CROSSING_BLOCKS = "NATIQ_CROSSING_BLOCKS"
+CROSSING_CHANNEL = 2441
 
 
 # ---------------------------------------------------------------- results
@@ -258,6 +260,55 @@ async def cold_start_locks(dut, corner, channel):
     checks.check(bench.states >= {model.CAL, model.SEARCH, model.CLOSE, model.ACQUIRE, model.LOCKED}
                  and bench.state == model.LOCKED, f"states {sorted(bench.states)}, now {bench.state}")
     checks.figure("error_ps", round(float(np.max(np.abs(bench.errors[-200:]))) * 1e12, 1))
+    checks.close(bench)
+
+
+# ---------------------------------------------------------------- cold start at a crossing
+# The logic bench's groups leave this case out. natiq.benches.crossing_start runs it with the
+# block figures of a crossing, the divider's counted range among them.
+@cocotb.test()
+async def crossing_cold_start(dut):
+    """Cold start with the blocks named in NATIQ_CROSSING_BLOCKS: the state reached and the cause
+    of a FAIL; passes at LOCKED only."""
+    path = os.environ.get(CROSSING_BLOCKS)
+    if not path:
+        raise RuntimeError(f"{CROSSING_BLOCKS} names no block figures")
+    blocks = edge_model.Blocks.load(path)
+    checks = Checks(f"crossing_{blocks.corner}_{CROSSING_CHANNEL}")
+    checks.figure("divider_limit_mhz", None if blocks.divider_limit is None else round(blocks.divider_limit / 1e6, 1))
+
+    # cold start, with the last band that CAL counted
+    bench = Bench(dut, blocks)
+    await bench.start()
+    bench.write(model.GAIN, model.gain_preset_word(target_gain(blocks, CROSSING_CHANNEL)))
+    bench.write(model.CHANNEL, CROSSING_CHANNEL)
+    bench.write(model.CTRL, ENABLE)
+    counted = {}
+
+    def ended(bench):
+        if bench.state == model.CAL:
+            counted["band"] = bench.outputs["band"]
+        return bench.state in (model.LOCKED, model.FAIL)
+
+    await bench.run(COLD_LIMIT, until=ended)
+    state = bench.state
+    cause = await bench.read(model.STATUS) >> 3 & 7
+    checks.figure("state", model.STATES[state])
+    checks.figure("cause", model.CAUSES[cause])
+    checks.figure("cause_code", cause)
+    checks.figure("lock_us", round(bench.cycle / 96, 1) if state == model.LOCKED else None)
+    if "band" in counted:
+        low, high, _ = await bench.table(counted["band"])
+        checks.figure("cal_band", counted["band"])
+        checks.figure("cal_counts", [low, high])
+    checks.check(state == model.LOCKED, f"ended in {model.STATES[state]} with cause {model.CAUSES[cause]}, "
+                                        "not LOCKED")
+
+    # held
+    if state == model.LOCKED:
+        checks.figure("band", bench.outputs["band"])
+        await bench.run(LOCKED_RUN)
+        checks.check(bench.state == model.LOCKED, f"left LOCKED for {model.STATES[bench.state]}")
     checks.close(bench)
 
 

@@ -608,6 +608,10 @@ from code 0 to the codes that the channel uses.
 | the oscillator 80 MHz higher in LOCKED | SEARCH, STATUS.lost, and LOCKED again in a lower band |
 | a flop stuck high, and bands 8 to 15 80 MHz higher | FAIL with cause entry and hole, never LOCKED |
 
+The file also holds crossing_cold_start, which no group of the bench names, so the bench runs 21
+cases. It takes its block table from the file named in NATIQ_CROSSING_BLOCKS and is run by the
+crossing start bench (doc/model.md section 5).
+
 The results of `make logic` on the revision with the limited step and the bow's wait are shown
 below. Every figure comes from the RTL in Icarus around the model plant (schematic block figures).
 The logic bench on 4da96b6, with the datapath of section 6 and the search of section 5.2, gave

@@ -43,6 +43,12 @@ a divider edge that falls in that half cycle, which happens only out of lock, is
 cycle late. The pump gives no current in a direction whose output lies within 0.15 V of its
 rail, and an interval with the pump on is cut at 2 ns so that this is checked.
 
+A block table may give the highest VCO frequency that the divider counts (divider_limit). A
+divider edge that falls while the VCO runs above it is dropped, as div stays low on transistors
+there, and the count goes on to the next edge. The flop's sign then holds, the detector sees
+reference edges alone, so up stays on and the pump drives vctrl towards its rail, and the beat
+count of CAL reads 0. Without the figure the divider counts at every frequency.
+
 ## 3. Block figures
 
 `natiq.benches.model.corner_blocks` gathers the figures below from the block benches at the
@@ -59,6 +65,7 @@ them for the logic bench, which runs without a corner. Each file names its gener
 | trim step | the same runs' first segment, the arbiter's out-side input timed at trims 0 and 63 while it settles |
 | preset levels and tap conductances at in and out | DC runs of the filter cell |
 | DTC edge jitter | .noise estimate of the jitter bench |
+| highest frequency that the divider counts (crossing start bench only) | CAL's count points on transistors, midway between the lowest wrong point and the highest right point below it |
 
 The model takes the threshold at trim 32 and the measured step for every other trim code. The
 threshold is not quite linear in the trim (at tt it moves 0.78 ps a code below trim 32 and 0.87 ps
@@ -79,3 +86,29 @@ The spur run takes the worst flop offset of the mismatch seeds in `tests/cases/f
 and the DTC jitter as seeded random delays. It is repeated with the DTC curve stretched to full
 scales of 1000 to 1100 ps and 540 to 560 ps, and with the 10 ps bow of `tests/cases/dtc_bow.json`
 over the codes of one VCO period. frac_spur_dbc is the worst of these cases.
+
+## 5. Cold start at a crossing
+
+`python3 -m natiq.benches.crossing_start --crossing NAME --points FILE` characterises the
+blocks at a crossing with the model bench's `corner_blocks`, without the DTC's edge jitter and
+with the drawn DTC (NATIQ_DTC_NETLIST, else build/dtc/dtc_merged.spice from `make dtc`). It sets
+the divider's counted range from CAL's count points in FILE, writes the table to blocks.json in
+its run folder, and runs the cocotb case crossing_cold_start of tests/logic/logic_cases.py
+around it in Icarus. The case cold-starts the RTL at 2441 MHz and passes at LOCKED only. The
+logic bench's groups leave the case out.
+
+FILE holds a list of points, or a table with the list under points. Each point gives the band,
+vctrl, the tank frequency (frequency_hz), the divider periods in VCO cycles (counts) and
+whether the point counted right (right). The limit lies midway between the lowest wrong point
+and the highest right point below it. A file in which no point below the lowest wrong one
+counted right is refused. The bench's figures are listed below.
+
+| Figure | Meaning |
+|---|---|
+| cold_start_locked | 1 when the logic reached LOCKED and held it for 2000 cycles, else 0 |
+| fail_cause | STATUS cause of a FAIL (doc/logic.md section 4), 0 without one |
+| divider_limit_mhz | the divider's counted range, not printed when every point counted right |
+| lock_us | time from reset to LOCKED, printed at LOCKED only |
+| characterise_cpu_s, case_cpu_s | CPU of the block benches, and of the RTL build and the case |
+
+The case's record also gives the last band that CAL counted and its two counts.

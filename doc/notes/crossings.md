@@ -169,6 +169,41 @@ The cell starts from every state at every crossing. Its own check of the current
 of nominal fails at ss_cold and ff_hot, as in the note on the bias current at the temperature
 crossings, whose figures (17.2 and 35.6 uA) these runs repeat on the unchanged cell.
 
+### 3.7 Cold start of the logic
+
+The crossing start bench (doc/model.md section 5) characterised the blocks at ss_cold with the
+drawn DTC and the bias cell's references, and cold-started the RTL at 2441 MHz around them. Its
+count points were written by hand from the transistor figures of the oscillator driving the
+divider at ss_cold, listed below (counted right or not).
+
+| Band | vctrl | Tank frequency | Counted |
+|---|---|---|---|
+| 0, 2 | 0.57 V | 2125, 2178 MHz | right |
+| 12 | 1.14 V | 2559 MHz | right |
+| 13 | 0.57 V | 2548 MHz | right |
+| 13 | 1.14 V | 2600 MHz | wrong |
+| 14 | 1.14 V | 2642 MHz | wrong |
+| 15 | 0.57 V, 1.14 V | 2633, 2686 MHz | wrong |
+
+The bench's figures are shown below. The model's tuning table at ss_cold lies within 2 MHz of
+these points (band 13 at 2546.2 and 2599.4 MHz, band 12 at 2557.9 MHz).
+
+| Figure | ss_cold |
+|---|---|
+| divider_limit_mhz | 2579.5 |
+| cold_start_locked | 0 |
+| fail_cause | 1 (entry), at band 13 |
+| CAL counts of band 13 at vdd/3 and 2 vdd/3 | 505, 0 |
+| characterise_cpu_s | 464.3 |
+| case_cpu_s (RTL build and case) | 15.5 |
+
+The same table without the limit also ends in FAIL with cause entry, one band later. Band 14
+counts 545 and 560 (slope 15, under the entry check's 16), although the plant's beat at 2642 MHz
+gives 596. CAL counts with the DTC at code 53 (410 ps at ss_cold). The plant alone, held at band
+14 and 2 vdd/3, counts 563 beats in 1920 cycles with that code and 596 with code 0. With div a
+third faster than the reference, the delayed window leaves some of the flop's high spans between
+two 96 MHz edges, and beats are lost from about 2.6 GHz up.
+
 ## 4. CPU time
 
 The CPU time of each run, its own and its simulators', is given below in seconds (bench_cpu_s).
@@ -183,7 +218,8 @@ The VCO bench splits its bands over four ngspice processes, and was held to thre
 | model | 244 | 238 | 257 | 299 |
 | bias | 4 | 4 | 4 | 4 |
 
-The runs in the table took 57.5 CPU minutes, the divider's five runs at other frequencies
+The crossing start bench at ss_cold took 481 CPU seconds (bench_cpu_s) on three cores, 464 of
+them in the block benches. The runs in the table took 57.5 CPU minutes, the divider's five runs at other frequencies
 6.8 more (75.8 to 135.5 s each, 21.6 s at ss_cold and 2700 MHz), and the runs with the 100 uA
 references 20.9 more. With the 100 uA reference the VCO runs took 195 to 245 s. The pump's
 second lock run, made only at ss_cold, takes 17 s.
@@ -221,8 +257,11 @@ no CI run. The circuits were not changed.
    with CAL's codes at a random count phase (0.625 MHz with every code one step high). The pump
    gives 138 uA at code 16 (-31%) because its reference follows the bias, while CAL chooses the
    code from the counted Kvco alone. The phase margin (58.0 degrees) has room.
-6. **ss_cold and ff_hot, bias range.** The bias bench's own 30% check fails (ib_pump 17.2 and
-   35.6 uA). This is the cause of items 1, 2 and 5.
+6. **ss_cold, cold start.** The divider stops between 2559 and 2600 MHz, so CAL's count of
+   band 13 at two thirds of vdd reads 0 and the logic fails with cause entry (section 3.7).
+   Without that limit the count still loses beats at band 14 and fails the same check.
+7. **ss_cold and ff_hot, bias range.** The bias bench's own 30% check fails (ib_pump 17.2 and
+   35.6 uA). This is the cause of items 1, 2, 5 and the divider's part of 6.
 
 The bench failures met at the crossings and mended are described in the notes on the DTC
 bench edge window, the pump bench with a static offset beyond 100 ps, and the divider bench
