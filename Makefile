@@ -9,7 +9,7 @@ STAMP   := build/.setup
 
 export CORNER
 
-.PHONY: all setup rtl blocks vco dtc-bench pump divider loop loop-tolerance model logic flow dtc dtc-layout dtc-netlist dtc-joins datasheet test check signoff release clean
+.PHONY: all setup rtl blocks vco dtc-bench pump divider loop loop-tolerance model logic flow dtc dtc-layout dtc-netlist dtc-joins crossing-counts datasheet test check signoff release clean
 
 all: rtl
 
@@ -56,6 +56,11 @@ dtc-joins: $(STAMP)
 	@test -s $(DTC_NETLIST) || { echo "make dtc-joins: no $(DTC_NETLIST), run make dtc first" >&2; exit 1; }
 	$(call STAGE,the curve's code segments against one run through every code)
 	NATIQ_DTC_NETLIST=$(DTC_NETLIST) $(PYTHON) -m natiq.benches.dtc --joins
+
+# CAL's count points on transistors and the logic's cold start around the model, at slow
+# transistors, 1.71 V and -40 C; about 45 CPU minutes, outside CI
+crossing-counts: rtl dtc
+	signoff run crossings/crossing_ss_cold.toml
 
 logic: $(STAMP)
 	$(PYTHON) -m natiq.benches.logic

@@ -9,10 +9,19 @@
 * A Research In Sub-Harmonic Mixer for Wireless Application in 0.25 um CMOS".
 xcell1 vdd vss ib1 rst clkp clkn mod2p mod2n q0 fo1p fo1n mod1p mod1n cml_div23
 xcell2 vdd vss ib2 rst fo1p fo1n vdd mod3b q1 fo2p fo2n mod2p mod2n cml_div23
-xconvclk vdd vss fo2p fo2n clk3 cml_to_cmos
+xconvclk vdd vss fo2p fo2n fo2c cml_to_cmos
+* Cell 3 is clocked on the falling edge of fo2, so the modulus from cell 3
+* has two cycles of cell 2's clock to reach its end-of-cycle latch rather than
+* one. The NOR holds clk3 low during reset, so that the masters of cell 3
+* are transparent and it starts from a known state. NOR2 at the converter's
+* output drive, 4x series pull-up.
+xclk3na clk3 fo2c vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xclk3nb clk3 rst vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xclk3pb clk3top rst vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xclk3pa clk3 fo2c clk3top vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * Cell 2 reads only the inverted modulus input, and cell 3 gives the true
 * one. The unused true input is tied high to keep load off mod3, whose
-* loop from fo2 must close within two input cycles.
+* loop from the fall of fo2 must close within four input cycles.
 xmod3invn mod3b mod3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmod3invp mod3b mod3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
@@ -22,10 +31,11 @@ xcell4 vdd vss rst fo3 vdd q3 fo4 mod4 cmos_div23
 
 * ---------------------------------------------------------------- ratio register
 * The logic changes d on the falling reference edge, half a period before
-* a div edge. The register is clocked by mod3, three input cycles before div,
-* because cells 1 and 2 read their bits one input cycle after div and a load
-* on div itself would race that read. A change of d therefore sets the period
-* that starts at the next div edge, two div edges in all, for every bit.
+* a div edge. The register is clocked by mod3, four to five input cycles
+* before div, because cells 1 and 2 read their bits one input cycle after div
+* and a load on div itself would race that read. A change of d therefore
+* sets the period that starts at the next div edge, two div edges in all,
+* for every bit.
 xlatch vdd vss mod3 rst d3 d2 d1 d0 q3 q2 q1 q0 prog_latch
 
 * ---------------------------------------------------------------- output

@@ -225,8 +225,8 @@ Status column come from the runs that it names.
        0.873 MHz and 58.0 degrees, at ff 85 C 1.105 to 1.435 MHz and 53.6 degrees.
      - ``--crossing`` on the vco, divider, dtc, pump, bias and model benches,
        doc/notes/crossings.md.
-     - run outside CI; at ss -40 C the lowest bandwidth (0.588 MHz), band 0's start-up, the divider
-       near 2.7 GHz and the pump's offset miss, and at ff 85 C the offset (listed)
+     - run outside CI; at ss -40 C the lowest bandwidth (0.588 MHz), band 0's start-up and the
+       pump's offset miss, and at ff 85 C the offset (listed); the divider there is R15
    * - R10
      - The edge model and the bandwidth rows gave the pump its DC current, while its charge gain
        within 10 ps of aligned edges is 1.36 to 1.59 times it (ss, ff), so the loop in lock ran
@@ -283,6 +283,12 @@ Status column come from the runs that it names.
      - Loop bench ``phase_error_ps`` (row lock_phase) at every corner.
      - open: the row is met in the clean-clone CI run (22.1 ps at ss) with the same 16.3 ps mean
        lag, so the margin is listed as lock_phase_margin
+   * - R15
+     - At ss, 1.71 V and -40 C the divider stopped between 2561 and 2591 MHz, so CAL failed.
+     - serious
+     - Cell 3 clocked on fo2's falling edge (doc/notes/divider-cal-count-ss-cold.md).
+     - ``make crossing-counts``, rows cal_counts and cold_start.
+     - run: 0 of 32 points wrong; cold start still fails on beats (listed)
    * - 13
      - The beat count folds below 2208 MHz with the divider at 23.
      - serious

@@ -49,6 +49,16 @@ def period_counts(time, clock, clock_level, div, div_level):
     return edges, counts
 
 
+def within_clock(time, clock, clock_level):
+    """The number of leading samples up to the clock's last crossing either way, so that a div
+    edge at the very end of a run, past the last whole input cycle, is left out of a count."""
+    time, clock = _checked(time, clock)
+    last = [crossings(time, clock, clock_level, edge) for edge in ("rise", "fall")]
+    if any(found.size == 0 for found in last):
+        raise MeasureError("the input clock does not cross its level both ways")
+    return int(np.searchsorted(time, min(found[-1] for found in last), side="right"))
+
+
 def _schedule(changes, first):
     change_times = np.array([moment for moment, _ in changes], dtype=float)
     ratios = [first] + [value for _, value in changes]

@@ -162,3 +162,25 @@ def test_change_next_to_an_edge_raises():
 def test_unequal_lists_raise():
     with pytest.raises(MeasureError):
         dm.count_errors([25, 25, 26], [25, 25])
+
+
+def test_within_clock_leaves_out_a_div_edge_past_the_last_cycle():
+    time = np.linspace(0, 10.2e-9, 10201)
+    clock = np.sin(2 * np.pi * 1e9 * time)
+    div = np.where(((time - 0.25e-9) % 3e-9) > 1.5e-9, 1.0, 0.0)
+    div[time >= 10.15e-9] = 1.0
+    kept = dm.within_clock(time, clock, 0.0)
+    assert time[kept - 1] == pytest.approx(9.5e-9, abs=2e-12)
+    with pytest.raises(MeasureError):
+        dm.period_counts(time, clock, 0.0, div, 0.5)
+    edges, counts = dm.period_counts(time[:kept], clock[:kept], 0.0, div[:kept], 0.5)
+    assert list(counts) == [3, 3]
+    assert edges[-1] == pytest.approx(7.75e-9, abs=2e-12)
+
+
+def test_within_clock_needs_a_clock():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasureError):
+        dm.within_clock(time, np.zeros_like(time), 0.5)
+    with pytest.raises(MeasureError):
+        dm.within_clock(time, np.zeros(50), 0.0)

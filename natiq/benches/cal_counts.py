@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from natiq import divider_measure, kit, measure, ngspice
+from natiq.benches import crossing_start
 from natiq.benches.bias import DIODES
 from natiq.benches.divider import DIVIDER
 from natiq.benches.vco import BAND_RESISTOR, MIXER_LOAD, SOURCE_RESISTOR
@@ -232,7 +233,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m natiq.benches.cal_counts")
     parser.add_argument("--crossing", choices=sorted(kit.CROSSINGS),
                         help="a crossing beyond the specification's corners, run outside CI")
+    parser.add_argument("--dtc-netlist", metavar="PATH",
+                        help="outside sign-off, the drawn DTC's merged extraction for the cold start's blocks")
     arguments = parser.parse_args(argv)
+    if arguments.dtc_netlist:
+        kit.use_dtc_netlist(Path(arguments.dtc_netlist))
     if arguments.crossing:
         kit.use_crossing(arguments.crossing)
 
@@ -260,8 +265,15 @@ def main(argv=None):
         raise MeasureError("no count point is right")
     ngspice.emit("counted_max_mhz", max(right) / 1e6, "MHz, highest tank frequency of a right point")
 
+    # the logic's cold start around the model, with the divider's counted range from these points
+    record = crossing_start.run(folder / "cold_start", points, arguments.crossing or kit.corner_name())
+    crossing_start.report(record)
+
 
 if __name__ == "__main__":
     import atexit
     atexit.register(ngspice.emit_cpu)
-    main()
+    try:
+        main()
+    except (ngspice.SimulationError, MeasureError, crossing_start.BenchError) as error:
+        sys.exit(f"cal_counts: {error}")

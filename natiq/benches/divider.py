@@ -20,10 +20,9 @@ SEQUENCE  = (25, 26, 24, 25, 26, 26, 24, 24, 25, 24, 26, 25)
 RESET_END = 2e-9
 EDGE      = 100e-12
 GUARD     = 2e-9
-START_RUN = 30e-9
 
 # ---------------------------------------------------------------- CML references
-# 100 uA each, or at a crossing the bias cell with its other outputs into copies of their diodes
+# the bias cell with its other outputs into copies of their diodes, or 100 uA each on request
 IDEAL_REFERENCES = """iib1 vdd ib1 100u
 iib2 vdd ib2 100u"""
 BIAS_REFERENCES = f"""xbias vdd 0 vdd ibpump ib1 ib2 ibvco bias
@@ -89,12 +88,12 @@ wrdata {table} v(inp) v(inn) v(div) i(vdd)
 # ---------------------------------------------------------------- runs
 
 
-def simulate(folder, name, stop, changes, frequency=FREQUENCY):
+def simulate(folder, name, stop, changes, frequency=FREQUENCY, ideal=False):
     table = folder / f"{name}.txt"
-    if kit.bias_cell():
-        ngspice.simulate(folder, name, deck(stop, changes, table, BIAS_REFERENCES, frequency), CELLS + ["bias"])
-    else:
+    if ideal:
         ngspice.simulate(folder, name, deck(stop, changes, table, IDEAL_REFERENCES, frequency), CELLS)
+    else:
+        ngspice.simulate(folder, name, deck(stop, changes, table, BIAS_REFERENCES, frequency), CELLS + ["bias"])
     data = ngspice.distinct_times(ngspice.read_table(table, 4))
     return data[:, 0], data[:, 1] - data[:, 2], data[:, 3], -data[:, 4]
 
@@ -104,12 +103,13 @@ def main(argv=None):
     parser.add_argument("--crossing", choices=sorted(kit.CROSSINGS),
                         help="a crossing beyond the specification's corners, run outside CI")
     parser.add_argument("--ideal-references", action="store_true",
-                        help="at a crossing, 100 uA for each CML cell as in CI instead of the bias cell")
+                        help="100 uA for each CML cell instead of the bias cell, outside CI")
     parser.add_argument("--frequency", type=float, metavar="MHZ",
                         help=f"input frequency in MHz instead of {FREQUENCY / 1e6:.0f}, outside CI")
     arguments = parser.parse_args(argv)
     if arguments.crossing:
-        kit.use_crossing(arguments.crossing, bias_references=not arguments.ideal_references)
+        kit.use_crossing(arguments.crossing)
+    ideal = arguments.ideal_references
     frequency = arguments.frequency * 1e6 if arguments.frequency else FREQUENCY
     # The reference runs at the mean ratio, so the div edges stay within two
     # input cycles of its rising edges and the bits change near mid-period.
@@ -120,17 +120,18 @@ def main(argv=None):
     folder = ngspice.run_folder(name + ("_ideal_references" if arguments.ideal_references else ""))
     vdd = kit.vdd()
 
-    # Start-up run, to place the reference on the div edges. Away from 2.75 GHz it holds four and
-    # a half periods of 25, because at ss and -40 C the first div edge comes 12 ns after reset.
-    start_run = START_RUN if frequency == FREQUENCY else RESET_END + 4.5 * 25 / frequency
-    time, clock, div, _ = simulate(folder, "divider_start", start_run, [], frequency)
-    edges, _ = divider_measure.period_counts(time, clock, 0.0, div, vdd / 2)
+    # Start-up run, to place the reference on the div edges. It holds four and a half periods of
+    # 25, because at ss the first div edge comes up to 12 ns after reset.
+    start_run = RESET_END + 4.5 * 25 / frequency
+    time, clock, div, _ = simulate(folder, "divider_start", start_run, [], frequency, ideal)
+    kept = divider_measure.within_clock(time, clock, 0.0)
+    edges, _ = divider_measure.period_counts(time[:kept], clock[:kept], 0.0, div[:kept], vdd / 2)
     start = edges[1]
 
     # ratio changes on the falling edges of the reference
     changes = [(start + (number + 0.5) * reference, value) for number, value in enumerate(SEQUENCE)]
     stop = start + (len(SEQUENCE) + 1.5) * reference
-    time, clock, div, current = simulate(folder, "divider", stop, changes, frequency)
+    time, clock, div, current = simulate(folder, "divider", stop, changes, frequency, ideal)
 
     edges, counts = divider_measure.period_counts(time, clock, 0.0, div, vdd / 2)
     first = int(np.searchsorted(edges, start - period))
@@ -152,7 +153,7 @@ def main(argv=None):
     window = (time >= edges[0]) & (time <= edges[-1])
     energy = np.trapezoid(current[window], time[window]) * vdd
     ngspice.emit("power_mw", energy / (time[window][-1] - time[window][0]) * 1e3,
-                 "mW" + (", the bias cell included" if kit.bias_cell() else ""))
+                 "mW" + ("" if ideal else ", the bias cell included"))
 
 
 if __name__ == "__main__":

@@ -130,6 +130,7 @@ and a release is the list in `signoff/pending` together with the one stretch row
 | LMS sign fault | not judged | the logic bench fails without it |
 | logic through the stock flow | setup -13.44 ns at slow on the routed layout (make flow on 4da96b6) | the platform's adders ripple at about 0.9 ns a bit, so the products and the adds of more than about 10 bits need carry-save or look-ahead forms (doc/notes/logic-datapath-96mhz.md) |
 | hop with the DTC's jitter | 1.74 kHz at ss (1.31 at tt) | the DTC's edge noise through the loop |
+| CAL at ss, 1.71 V, -40 C | the cold start around the model of that condition ends in FAIL with cause entry (make crossing-counts) | CAL's beat count loses beats above about 2.6 GHz at the DTC code it counts with; the divider counts every count point (doc/notes/crossings.md section 3.7) |
 | quadrature error with mismatch (stretch) | 2.21 deg at tt, five seeds | lag resistors, varactors and LO buffers; three attempts in doc/notes/qvco-quadrature-mismatch.md |
 
 ## 3. Getting started
@@ -161,6 +162,7 @@ that it takes.
 | `make dtc-layout` | the layout alone |
 | `make dtc-netlist` | Magic's extraction of the drawn DTC (`signoff extract`), merged into one instance a device (natiq/netlist.py) |
 | `make dtc-joins CORNER=ss` | the DTC's curve in one run through every code against the code segments that the benches make, code by code, outside CI (after `make dtc`) |
+| `make crossing-counts` | CAL's count points on transistors (the oscillator into the divider at ratio 21, every band at one and two thirds of vdd) and the logic's cold start around the model, at ss, 1.71 V and -40 C, by `signoff run crossings/crossing_ss_cold.toml`, outside CI (about 50 CPU minutes) |
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd (flow/run.sh), read by `python3 -m natiq.benches.flow` |
 | `make datasheet` | doc/datasheet.md and its plots from the last sign-off report |
 | `make release` | the release check of both configurations |
@@ -172,11 +174,12 @@ The repository is laid out as shown below.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a cell, plus `oscillator.spice` and `divider.spice` above them |
-| `natiq/benches/` | the command benches (`vco`, `dtc`, `pump`, `divider`, `loop` and its `model` part, `jitter`, `logic`) |
+| `natiq/benches/` | the command benches (`vco`, `dtc`, `pump`, `divider`, `loop` and its `model` part, `jitter`, `logic`, and `cal_counts` with its cold start `crossing_start`) |
 | `natiq/` | measurements, the kit header, the linear loop model, the edge-by-edge model and the logic's golden model |
 | `rtl/` | the logic in SystemVerilog (sequencer, calibration, search, LMS loops, registers), its d_cosim wrapper and testbenches |
 | `layout/` | the DTC's layout script for Magic and its picture |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and timing script for the logic |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `crossings/` | the configuration of CAL's count points at ss, 1.71 V and -40 C, run by `make crossing-counts` outside CI |
 | `doc/` | the datasheet, the design review table, the logic datasheet and design notes |
 | `tests/` | unit tests, with project-written inputs in `tests/cases/` |

@@ -610,7 +610,7 @@ from code 0 to the codes that the channel uses.
 
 The file also holds crossing_cold_start, which no group of the bench names, so the bench runs 21
 cases. It takes its block table from the file named in NATIQ_CROSSING_BLOCKS and is run by the
-crossing start bench (doc/model.md section 5).
+cold start of the count-point bench (doc/model.md section 5).
 
 The results of `make logic` on the revision with the limited step and the bow's wait are shown
 below. Every figure comes from the RTL in Icarus around the model plant (schematic block figures).

@@ -89,22 +89,21 @@ over the codes of one VCO period. frac_spur_dbc is the worst of these cases.
 
 ## 5. Cold start at a crossing
 
-`python3 -m natiq.benches.crossing_start --crossing NAME --points FILE` characterises the
-blocks at a crossing with the model bench's `corner_blocks`, without the DTC's edge jitter and
-with the drawn DTC (NATIQ_DTC_NETLIST, else build/dtc/dtc_merged.spice from `make dtc`). It sets
-the divider's counted range from CAL's count points in FILE, writes the table to blocks.json in
-its run folder, and runs the cocotb case crossing_cold_start of tests/logic/logic_cases.py
-around it in Icarus. The case cold-starts the RTL at 2441 MHz and passes at LOCKED only. The
-logic bench's groups leave the case out.
-
-FILE holds a list of points, or a table with the list under points. Each point gives the band,
-vctrl, the tank frequency (frequency_hz), the divider periods in VCO cycles (counts) and
-whether the point counted right (right). The limit lies midway between the lowest wrong point
-and the highest right point below it. A file in which no point below the lowest wrong one
-counted right is refused. The bench's figures are listed below.
+The count-point bench (natiq/benches/cal_counts.py, run by `make crossing-counts` on
+crossings/crossing_ss_cold.toml) ends with a cold start of the logic around the model of its own
+condition. It characterises the blocks there with the model bench's `corner_blocks`, without the
+DTC's edge jitter, sets the divider's counted range from its own count points, writes the table
+to blocks.json in its run folder, and runs the cocotb case crossing_cold_start of
+tests/logic/logic_cases.py around it in Icarus. The case cold-starts the RTL at 2441 MHz and
+passes at LOCKED only. The logic bench's groups leave the case out. The limit lies midway between
+the lowest wrong point and the highest right point below it, and a set in which no point below the
+lowest wrong one counted right is refused. `python3 -m natiq.benches.crossing_start --crossing
+NAME --points FILE` runs the cold start alone from a file of points. The figures are listed below.
 
 | Figure | Meaning |
 |---|---|
+| count_errors | count points whose div periods are not all 21 VCO cycles, or fewer than the window holds |
+| counted_max_mhz, stop_mhz | highest tank frequency of a right point, lowest of a wrong one |
 | cold_start_locked | 1 when the logic reached LOCKED and held it for 2000 cycles, else 0 |
 | fail_cause | STATUS cause of a FAIL (doc/logic.md section 4), 0 without one |
 | divider_limit_mhz | the divider's counted range, not printed when every point counted right |

@@ -22,12 +22,12 @@ temperature, and puts each bench's run folder under build/crossings/NAME. Every 
 ngspice thread, and at most three benches ran at once.
 
 At a crossing the constant-gm bias moves far from its nominal currents, so there the VCO
-bench takes its tail reference and the divider bench its two CML references from the bias
-cell, with the cell's other outputs into copies of their diodes. In CI each bench's netlist
-holds its own cells alone, and both take an ideal 100 uA, which the bias cell matches within
-5% at the specification's corners (100.1, 95.2 and 103.1 uA of ib_vco at tt, ss and ff from
-`CORNER=<corner> python3 -m natiq.benches.bias`). `--ideal-references` runs a crossing with
-the 100 uA of CI instead.
+bench takes its tail reference from the bias cell, with the cell's other outputs into copies of
+their diodes. The divider bench takes its two CML references from the bias cell everywhere, in
+CI too. In CI the VCO bench takes an ideal 100 uA, which the bias cell matches within 5% at the
+specification's corners (100.1, 95.2 and 103.1 uA of ib_vco at tt, ss and ff from
+`CORNER=<corner> python3 -m natiq.benches.bias`). `--ideal-references` runs a bench with 100 uA
+references instead.
 
 ## 2. Runs
 
@@ -63,7 +63,7 @@ The figures of the VCO bench are shown below, with the bias cell feeding the tai
 | cvctrl_pf | | 1.774 | 1.618 | 1.514 | 1.783 |
 | power_mw, bias cell included | | 20.4 | 24.8 | 15.7 | 24.4 |
 
-With the 100 uA of CI (`--ideal-references`) every row held at every crossing. At ss_cold
+With 100 uA references (`--ideal-references`) every row held at every crossing. At ss_cold
 those runs gave fmin 2109.8, fmax 2658.0 and overlap 31.7 MHz, a quadrature error of 0.52
 degrees and a drift of 0.42 MHz.
 
@@ -91,9 +91,13 @@ below.
 | ss_cold | 2500 MHz | 0 | 2 | `divider --crossing ss_cold --frequency 2500` |
 | ss_cold | 2300 MHz | 0 | 2 | `divider --crossing ss_cold --frequency 2300` |
 
-With the 100 uA of CI (`--ideal-references`) at 2.75 GHz the chain counted without error at
+With 100 uA references (`--ideal-references`) at 2.75 GHz the chain counted without error at
 tt_high, tt_low and ss_cold, and failed at ff_hot (see the note on the divider bench
 references).
+
+These runs were made before cell 3 was clocked on the falling edge of fo2. The present divider
+counts at every count point at ss_cold (section 3.7) and at 2850 MHz or more at every crossing of
+the note on the divider at CAL's count points.
 
 ### 3.3 DTC bench
 
@@ -169,40 +173,29 @@ The cell starts from every state at every crossing. Its own check of the current
 of nominal fails at ss_cold and ff_hot, as in the note on the bias current at the temperature
 crossings, whose figures (17.2 and 35.6 uA) these runs repeat on the unchanged cell.
 
-### 3.7 Cold start of the logic
+### 3.7 CAL's count points and cold start
 
-The crossing start bench (doc/model.md section 5) characterised the blocks at ss_cold with the
-drawn DTC and the bias cell's references, and cold-started the RTL at 2441 MHz around them. Its
-count points were written by hand from the transistor figures of the oscillator driving the
-divider at ss_cold, listed below (counted right or not).
-
-| Band | vctrl | Tank frequency | Counted |
-|---|---|---|---|
-| 0, 2 | 0.57 V | 2125, 2178 MHz | right |
-| 12 | 1.14 V | 2559 MHz | right |
-| 13 | 0.57 V | 2548 MHz | right |
-| 13 | 1.14 V | 2600 MHz | wrong |
-| 14 | 1.14 V | 2642 MHz | wrong |
-| 15 | 0.57 V, 1.14 V | 2633, 2686 MHz | wrong |
-
-The bench's figures are shown below. The model's tuning table at ss_cold lies within 2 MHz of
-these points (band 13 at 2546.2 and 2599.4 MHz, band 12 at 2557.9 MHz).
+`make crossing-counts` runs crossings/crossing_ss_cold.toml, whose bench
+(natiq/benches/cal_counts.py) drives the divider from the oscillator at ratio 21 with the bias
+cell feeding the oscillator's tail and both CML references, every band at one and two thirds of
+the supply (0.57 and 1.14 V), each point over eight or more div periods after the tank and vctrl
+have settled. It then characterises the blocks at the same condition with the drawn DTC, sets the
+plant's divider limit from the points (doc/model.md section 5), and cold-starts the RTL at
+2441 MHz around that model in Icarus. Its figures are shown below (transistors; the extracted DTC
+enters the cold start's block figures only).
 
 | Figure | ss_cold |
 |---|---|
-| divider_limit_mhz | 2579.5 |
-| cold_start_locked | 0 |
-| fail_cause | 1 (entry), at band 13 |
-| CAL counts of band 13 at vdd/3 and 2 vdd/3 | 505, 0 |
-| characterise_cpu_s | 464.3 |
-| case_cpu_s (RTL build and case) | 15.5 |
+| count_errors | 0 of 32 points, 2125.1 to 2689.2 MHz, every period 21 cycles |
+| counted_max_mhz | 2689.2 |
+| cold_start_locked | 0, FAIL with cause entry, CAL's last band 15 counted 552 and 562 |
+| bench_cpu_s | 2978 (16 transistor runs of 144 to 177 s, block figures 467 s, case 18 s) |
 
-The same table without the limit also ends in FAIL with cause entry, one band later. Band 14
-counts 545 and 560 (slope 15, under the entry check's 16), although the plant's beat at 2642 MHz
-gives 596. CAL counts with the DTC at code 53 (410 ps at ss_cold). The plant alone, held at band
-14 and 2 vdd/3, counts 563 beats in 1920 cycles with that code and 596 with code 0. With div a
-third faster than the reference, the delayed window leaves some of the flop's high spans between
-two 96 MHz edges, and beats are lost from about 2.6 GHz up.
+The cold start fails on the beat count, not on the divider. CAL counts with the DTC at code 53
+(410 ps at ss_cold), and with div about a third faster than the reference the delayed window
+leaves some of the flop's high spans between two 96 MHz edges, so beats are lost from about
+2.6 GHz up. The plant alone, held at band 14 and 2 vdd/3, counts 563 beats in 1920 cycles with
+that code and 596 with code 0. The upper bands' slopes then fall under the entry check's 16.
 
 ## 4. CPU time
 
@@ -218,8 +211,7 @@ The VCO bench splits its bands over four ngspice processes, and was held to thre
 | model | 244 | 238 | 257 | 299 |
 | bias | 4 | 4 | 4 | 4 |
 
-The crossing start bench at ss_cold took 481 CPU seconds (bench_cpu_s) on three cores, 464 of
-them in the block benches. The runs in the table took 57.5 CPU minutes, the divider's five runs at other frequencies
+The runs in the table took 57.5 CPU minutes, the divider's five runs at other frequencies
 6.8 more (75.8 to 135.5 s each, 21.6 s at ss_cold and 2700 MHz), and the runs with the 100 uA
 references 20.9 more. With the 100 uA reference the VCO runs took 195 to 245 s. The pump's
 second lock run, made only at ss_cold, takes 17 s.
@@ -227,7 +219,7 @@ second lock run, made only at ss_cold, takes 17 s.
 ## 5. Misses and failures
 
 The crossings are not corners of the specification, so the misses below are recorded and fail
-no CI run. The circuits were not changed.
+no CI run. Only the divider (item 2) has been changed since.
 
 1. **ss_cold, VCO start-up.** The bias cell gives the oscillator 68.6 uA instead of 100 uA
    (-31%), and band 0 at 0.35 V, started from rest, decays to 0.61 V of differential tank
@@ -236,13 +228,9 @@ no CI run. The circuits were not changed.
    between 1.23 and 1.74 V, so the bench's quadrature measurement finds too few edges. Band 0
    at 1.45 V holds 0.70 V and still toggles. The tail current follows the constant-gm bias, and
    the buffer needs more tank swing than band 0 keeps there.
-2. **ss_cold, divider.** With 68.8 uA from the bias cell each CML latch carries about 207 uA
-   instead of 300 uA, and cell 1's output swings 0.46 V instead of 0.6 V. At 2.75 GHz cell 1's
-   end-of-cycle latch gives no modulus pulse after reset, so div rises once and stays low. At
-   2.70 GHz, the highest frequency of the VCO at this crossing, div rises twice and stops. The
-   chain counts right at 2.50 and 2.30 GHz, which covers the channels, but CAL counts band 15
-   at two thirds of vdd near 2.69 GHz (the crossing's VCO table), close to where the chain
-   stops.
+2. **ss_cold, divider.** Mended: cell 3 is clocked on the falling edge of fo2, and the divider
+   counts every count point to 2689 MHz (section 3.7) and 3000 MHz with a sine input (the note on
+   the divider at CAL's count points).
 3. **ss_cold, pump static offset.** With aligned edges the pump delivers -12.3 fC a cycle, so
    the loop would lock at +106.0 ps, far beyond the flop trim's +30.2 ps. In the bench's phase
    run the charge comes in two lumps, up early in the 404 ps reset pulse and down late in it:
@@ -257,11 +245,11 @@ no CI run. The circuits were not changed.
    with CAL's codes at a random count phase (0.625 MHz with every code one step high). The pump
    gives 138 uA at code 16 (-31%) because its reference follows the bias, while CAL chooses the
    code from the counted Kvco alone. The phase margin (58.0 degrees) has room.
-6. **ss_cold, cold start.** The divider stops between 2559 and 2600 MHz, so CAL's count of
-   band 13 at two thirds of vdd reads 0 and the logic fails with cause entry (section 3.7).
-   Without that limit the count still loses beats at band 14 and fails the same check.
+6. **ss_cold, cold start.** The logic's cold start around the model of this condition ends in
+   FAIL with cause entry, because CAL's beat count loses beats above about 2.6 GHz (section
+   3.7), so the synthesizer does not lock here.
 7. **ss_cold and ff_hot, bias range.** The bias bench's own 30% check fails (ib_pump 17.2 and
-   35.6 uA). This is the cause of items 1, 2, 5 and the divider's part of 6.
+   35.6 uA). This is the cause of items 1 and 5.
 
 The bench failures met at the crossings and mended are described in the notes on the DTC
 bench edge window, the pump bench with a static offset beyond 100 ps, and the divider bench

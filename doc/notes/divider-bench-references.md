@@ -15,8 +15,6 @@ feeding the same deck, the chain counted every period right.
 
 ## Fix
 
-At a crossing the bench now takes the CML references from the bias cell, with the bias cell's
-pump and VCO outputs into copies of their diodes, and `--ideal-references` keeps the 100 uA
-of CI. CI's divider bench cannot do the same until the bias cell is listed among its cells.
-With the bias cell, the crossing at ss and -40 C fails instead (the bias gives 69 uA there),
-which is listed in the note on the crossings.
+The bench takes the CML references from the bias cell, with the bias cell's pump and VCO
+outputs into copies of their diodes, at every corner and crossing, and the bias cell is listed
+among its cells in signoff/natiq.toml. `--ideal-references` gives 100 uA references instead.
