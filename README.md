@@ -21,7 +21,7 @@ bias: pump, CML and VCO tail references
 
 The figures below are the worst over the corners tt (1.8 V, 27 C), ss (1.71 V, 85 C, passives high)
 and ff (1.89 V, -40 C, passives low), from the clean-clone CI run of `signoff run` on both
-configurations at 146dde9 (the run of a50cbf3 gave the same figures). Every block figure comes from the schematic with junction areas, and with wire
+configurations at 18c42aa. Every block figure comes from the schematic with junction areas, and with wire
 loads estimated in the benches where a net is long, except the DTC and its sampling flop, which
 are drawn (doc/dtc_layout.png, written by layout/png.py) and simulated from Magic's extraction in
 every bench that holds them: the dtc bench, the loop bench's settling and core runs and the model
@@ -43,8 +43,10 @@ gives every row at every corner.
 | Reference spur | at most -40 dBc | -90.9 dBc | ff | pump bench | schematic |
 | Reference spur, ten mismatch seeds | at most -40 dBc | -90.7 dBc | tt | pump bench | schematic |
 | Pump gain at 5 ps over 100 ps | at least 0.8 | 1.12 | ss | pump bench | schematic |
-| Divider count errors, 24 to 26 at 2.75 GHz | 0 | 0 | all | divider bench | schematic |
-| Divider latency, d to new period | 2 edges | 2 edges | all | divider bench | schematic |
+| Divider count errors, 24 to 26 at 2.75 GHz | 0 | 0 | all | divider bench | schematic, bias cell's references |
+| Divider latency, d to new period | 2 edges | 2 edges | all | divider bench | schematic, bias cell's references |
+| CAL's count points at ss, 1.71 V, -40 C, ratio 21 (project row) | 0 wrong | 0 of 32, 2125.1 to 2689.2 MHz | ss, 1.71 V, -40 C | make crossing-counts on the code of 18c42aa, outside CI | schematic, oscillator into the divider |
+| Cold start at ss, 1.71 V, -40 C (project row) | LOCKED | FAIL with cause entry at band 15 (missed) | ss, 1.71 V, -40 C | make crossing-counts, outside CI | RTL around the model of that condition |
 | Bandwidth, lowest, with CAL's codes | at least 0.6 MHz | 0.70 MHz | ss | model bench | model |
 | Bandwidth, highest, with CAL's codes | at most 1.5 MHz | 1.22 MHz | ss | model bench | model |
 | Phase margin, with CAL's codes, worst count and one code high | at least 50 deg | 51.2 deg | ss | model bench | model |
@@ -58,7 +60,7 @@ gives every row at every corner.
 | Wrong divider periods, whole core | 0 | 0 | all | loop bench, core run | schematic, extracted DTC |
 | Correction after a 20 ps step, whole core | +1 | +1 (-4.43 to -7.08 fC a cycle) | all | loop bench, core run | schematic, extracted DTC |
 | Power, buffers and loads included | at most 60 mW | 30.0 mW (26.3 at ss, 33.5 at ff) | tt | loop bench, core run | schematic, extracted DTC |
-| Model against the loop runs | at most 20% | settling run 12.1% at tt, 9.3% at ss, 7.6% at ff; core run 40.9% at tt, 91.5% at ss, 43.6% at ff (missed) | ss | loop bench | model against schematic with the extracted DTC |
+| Model against the loop runs | at most 20% | settling run 12.1% at tt, 9.3% at ss, 7.6% at ff; core run 18.0% at tt, 74.4% at ss, 66.9% at ff (missed) | ss | loop bench | model against schematic with the extracted DTC |
 | Logic bench, reset test | 0, 0 | 3 failed cases of 21 (missed, Kvco x Icp at ff), 0 | | logic bench | RTL around the model, extracted DTC tables |
 | Logic through the stock flow | no violation, no negative slack | setup -13.44 ns at slow (missed), +0.62 at fast; hold +0.41 and +0.10 ns; 0 routing violations; 12 512 cells (make flow on 4da96b6) | slow | make flow, outside CI | routed layout, extracted RC |
 
@@ -74,38 +76,37 @@ mismatch sample leaves out the static current sweep, natiq.toml's dtc bench meas
 alone, the model and loop benches' DTC runs hold the codes at the middle trim, and the whole-core
 run shares the align run's warm-up (doc/notes/ci-time.md section 8).
 
-A clean-clone run of `.ci/run` at 146dde9 on this host's 8 cores took 28.2 minutes of wall
-time and 194.5 CPU minutes by its own `times` (191.0 user, 3.5 system), exit 0, while `make
-flow` ran beside it on one thread for its first 25 minutes. The run of 24ad5da, with nothing
-beside it, took 20.5 minutes and 153.3 CPU minutes, and CI's host took about 2.93 times the CPU of
-this one on 0064191 (445.4 against 152.2 CPU minutes; doc/notes/ci-time.md section 8). The plan's
-budgets were set on a host of CI's speed. Each bench prints its own wall and CPU time
-(`bench_wall_s`, `bench_cpu_s`) and the time its runs waited for a core (`bench_wait_s`); the
-table below adds them up over the corners and mismatch samples of the 146dde9 run, in the rows of
-the plan's budget table. The column "at 2.93" is that run's CPU times the factor, an estimate for
-CI's host and not a run there; the factor between the hosts ranged from 2.25 to 3.6 among benches
-that did not change, so a single bench's estimate is uncertain by about a quarter. A bench's
-longest run counts from sign-off's start of all runs, so it holds its waits.
+A clean-clone run of `.ci/run` at 18c42aa on this host's 8 cores took 24.3 minutes of wall
+time and 181.8 CPU minutes by its own `times` (178.8 user, 3.0 system), exit 0, with nothing
+beside it; natiq.toml ended in SIGNOFF OPEN with the rows of `signoff/pending` and dtc.toml in
+SIGNOFF PASS, and the 588 unit tests passed beside the sign-off runs. CI's host took about 2.93
+times the CPU of this one on 0064191 (445.4 against 152.2 CPU minutes; doc/notes/ci-time.md
+section 8), and the plan's budgets were set on a host of CI's speed. Each bench prints its own
+wall and CPU time (`bench_wall_s`, `bench_cpu_s`) and the time its runs waited for a core
+(`bench_wait_s`); the table below adds them up over the corners and mismatch samples of the
+18c42aa run, in the rows of the plan's budget table. The column "at 2.93" is that run's CPU
+times the factor, an estimate for CI's host and not a run there; the factor between the hosts
+ranged from 2.25 to 3.6 among benches that did not change, so a single bench's estimate is
+uncertain by about a quarter. A bench's longest run counts from sign-off's start of all runs, so
+it holds its waits.
 
 | Bench or fault | Runs | CPU minutes, this host | At 2.93 | Plan's budget | Longest run, minutes |
 |---|---|---|---|---|---|
-| vco | 3 corners, 5 mismatch samples | 19.6 | 57 | 37 | 22.5 |
-| pump | 3 corners, 10 mismatch samples | 12.3 | 36 | 20 | 21.4 |
-| divider | 3 corners | 4.4 | 13 | 12 | 18.7 |
-| dtc, natiq.toml (range alone) and dtc.toml (whole curve, schematic beside) | 3 corners each | 1.1 + 18.0 = 19.1 | 56 | 40 | 20.1, 21.9 |
-| model (with the jitter estimate) | 3 corners | 32.3 | 95 | 60 | 16.0 |
-| loop (band choice, DTC code runs, settling run, pump transfer, one core run) | 3 corners | 63.2 | 185 | 140 | 15.0 |
-| logic | once | 7.2 | 21 | 13 | 20.9 |
+| vco | 3 corners, 5 mismatch samples | 18.1 | 53 | 37 | 18.3 |
+| pump | 3 corners, 10 mismatch samples | 11.5 | 34 | 20 | 18.2 |
+| divider (bias cell included) | 3 corners | 4.4 | 13 | 12 | 17.8 |
+| dtc, natiq.toml (range alone) and dtc.toml (whole curve, schematic beside) | 3 corners each | 0.9 + 17.0 = 17.9 | 52 | 40 | 17.3, 17.9 |
+| model (with the jitter estimate) | 3 corners | 30.4 | 89 | 60 | 13.3 |
+| loop (band choice, DTC code runs, settling run, pump transfer, one core run) | 3 corners | 51.7 | 151 | 140 | 10.8 |
+| logic | once | 7.2 | 21 | 13 | 17.0 |
 | flow | not in CI | | | 15 | |
-| faults: DTC bits 5 and 6 (model bench), PFD reset (pump bench) | 3, 3 corners | 30.3 + 3.4 = 33.7 | 99 | 87 | 5.4, 4.1 |
-| total of the benches | | 191.8 | 562 | 424 | |
+| faults: DTC bits 5 and 6 (model bench), PFD reset (pump bench), LMS sign (logic bench) | 3, 3 corners, once | 28.1 + 2.8 + 7.1 = 38.0 | 111 | 87 | 5.6, 3.7, 4.7 |
+| total of the benches | | 179.4 | 526 | 424 | |
 
-The LMS-sign fault made no run in it: its patch no longer applied to the reshaped gain register,
-and it is remade in the landed commit (signoff/pending). Every bench's CPU stands 17 to 53% above
-the 24ad5da run's, the loop bench's most, which holds the co-simulated logic, so part of the rise
-is the flow's thread beside the run and part was not separated; on the estimate the total stands
-33% over the plan's budget, and doc/notes/ci-time.md section 8 gives each bench its next cut. The
-landed commit differs from the run's in its documents, the pending list and that fault patch.
+The count-point bench of `make crossing-counts` (49.6 CPU minutes, 8.1 minutes of wall time here)
+runs outside CI. On the estimate the total stands 24% over the plan's budget, and
+doc/notes/ci-time.md section 8 gives each bench its next cut. The landed commit differs from the
+run's in its documents and the pending list.
 
 ## 2. Sign-off
 
@@ -124,8 +125,8 @@ and a release is the list in `signoff/pending` together with the one stretch row
 | Open item | Figure | Reason, record |
 |---|---|---|
 | jitter | 2.40 ps at tt, 3.16 ps at ff (model) | the QVCO tail mirror's flicker; three attempts in doc/notes/jitter-attempts.md |
-| model agreement, core run | 40.9% at tt, 91.5% at ss | the oscillator's residue after the core run's trim; doc/notes/model-agreement-attempts.md, doc/notes/loop-core-shared-warm-up.md |
-| lock phase margin at ss | 21.1 ps against 25 | the drawn DTC's slower output edge; doc/notes/loop-lock-phase-drawn-dtc.md |
+| model agreement, core run | 74.4% at ss, 66.9% at ff (18.0% at tt) | the oscillator's residue after the core run's trim; doc/notes/model-agreement-attempts.md, doc/notes/loop-core-shared-warm-up.md |
+| lock phase margin at ss | 24.8 ps against 25 | the drawn DTC's slower output edge; doc/notes/loop-lock-phase-drawn-dtc.md |
 | logic bench | 3 of 21 cases | Kvco x Icp at ff up to 1.158 of the design product, over the case's 15% |
 | LMS sign fault | not judged | the logic bench fails without it |
 | logic through the stock flow | setup -13.44 ns at slow on the routed layout (make flow on 4da96b6) | the platform's adders ripple at about 0.9 ns a bit, so the products and the adds of more than about 10 bits need carry-save or look-ahead forms (doc/notes/logic-datapath-96mhz.md) |
