@@ -283,6 +283,72 @@ def row_status(run, row, figures):
     return ("met" if item.get("status") == "pass" else "missed") + pending, ""
 
 
+# A row whose report figure comes from the noiseless model, with the model bench's figure that holds
+# the same bound with the DTC's edge jitter in the plant: row to (bench, quantity, bound, unit, what).
+# hop_noise_khz is the largest 1 us mean error over the last 20 us of a 60 us hop run, so a value
+# over 1 kHz means that the hop has not settled within 1 kHz by 40 us.
+NOISELESS_ROWS = {"hop": ("model", "hop_noise_khz", 1.0, "kHz",
+                          "largest 1 us mean error over the last 20 us of the 60 us hop run")}
+
+
+def with_jitter(run, row_name, corners):
+    """The noiseless row's figure with the DTC's jitter: (corners over the bound with their values,
+    corners within it, corners without the figure), or None for a row that is not noiseless."""
+    if row_name not in NOISELESS_ROWS:
+        return None
+    bench, quantity, bound, _, _ = NOISELESS_ROWS[row_name]
+    found = {corner: bench_value(run, bench, quantity, corner) for corner in corners}
+    over = {corner: value for corner, value in found.items() if value is not None and value > bound}
+    within = [corner for corner, value in found.items() if value is not None and value <= bound]
+    missing = [corner for corner, value in found.items() if value is None]
+    return over, within, missing
+
+
+def jitter_words(run, row_name, corners):
+    """The words that the row's status adds for the DTC's jitter, empty for a row that is not noiseless."""
+    verdict = with_jitter(run, row_name, corners)
+    if verdict is None:
+        return ""
+    over, within, missing = verdict
+    _, _, bound, unit, _ = NOISELESS_ROWS[row_name]
+    parts = []
+    if over:
+        values = ", ".join(f"{value:.2f}" for value in over.values())
+        parts.append(f"missed at {corner_list(list(over))} with the DTC's jitter "
+                     f"({values} {unit} against {number(bound)} {unit})")
+    if within:
+        parts.append(f"met at {corner_list(within)} with the DTC's jitter")
+    if missing:
+        parts.append(f"with the DTC's jitter {NOT_RUN} at {corner_list(missing)}")
+    return "; ".join(parts)
+
+
+def hop_text(run, configuration):
+    """The words on the hop row in section 5: its noiseless figure and the row with the DTC's jitter."""
+    row = next((row for row in configuration.rows if row["name"] == "hop"), None)
+    if row is None:
+        return "The configuration has no hop row."
+    verdict = with_jitter(run, "hop", asked_corners(row, configuration))
+    over, within, missing = verdict
+    _, _, bound, unit, what = NOISELESS_ROWS["hop"]
+    words = (f"The hop row is judged in the sign-off run on the noiseless figure, at most {number(row['max'])} "
+             f"{row.get('unit', '')}. With the DTC's edge jitter in the plant the {what}")
+    if over:
+        words += (f" lies above {number(bound)} {unit} at {corner_list(list(over))}, so the hop has not settled "
+                  f"within {number(bound)} {unit} by {number(row['max'])} {row.get('unit', '')} there and the "
+                  f"row is missed at {corner_list(list(over))} for a chip, whose DTC has that jitter")
+        if within:
+            words += f"; it is met at {corner_list(within)}"
+    elif within:
+        words += f" stays within {number(bound)} {unit} at {corner_list(within)}, so the row is met there"
+    if not over and not within:
+        return (f"The hop row is judged in the sign-off run on the noiseless figure. The hop with the DTC's "
+                f"edge jitter is {NOT_RUN} at {corner_list(missing)}, so the row is not judged for a chip.")
+    if missing:
+        words += f"; with the jitter the hop is {NOT_RUN} at {corner_list(missing)}"
+    return words + "."
+
+
 def not_run_reason(run, check):
     if check in run.report.get("not_run", []):
         return f"the {check} check was left out of the run"
@@ -298,7 +364,8 @@ def run_text(run, configuration, row, figures):
         comment = run.bench_figures(bench, corner).get(quantity_of(row), (0, ""))[1]
         parts = [part.strip() for part in comment.split(",") if re.search(r"\brun\b|\bcore\b", part)]
         words += ", " + parts[0] if parts else ""
-    return f"{words} ({source(configuration, bench)})"
+    noiseless = ", noiseless, ideal divider restart" if row["name"] in NOISELESS_ROWS else ""
+    return f"{words} ({source(configuration, bench)}{noiseless})"
 
 
 def asked_corners(row, configuration):
@@ -327,6 +394,9 @@ def spec_table(run, configuration):
                 cells.append(NOT_RUN)
         if reason:
             status += f" ({reason})"
+        noisy = jitter_words(run, row["name"], asked)
+        if noisy:
+            status = f"{noisy}; noiseless: {status}"
         if row.get("reason"):
             reasons.append(f"{row['name']}: {row['reason']}")
         lines.append([f"`{row['name']}`", row_label(row, configuration.rows), limit_text(row), *cells, status,
@@ -745,6 +815,12 @@ def generate(sources, output, pictures=None):
         "mismatch samples gives the worst of them, a dash marks a corner that the row does not ask for, "
         "and the run says whether the figure comes from the model, the schematic or an extracted layout.", "",
         table(["Row", "Parameter", "Limit", *corners, "Status", "Run"], rows), "")
+    noiseless = [row["name"] for row in configuration.rows if row["name"] in NOISELESS_ROWS]
+    if noiseless:
+        add(f"The figures of {corner_list([f'`{name}`' for name in noiseless])} are the noiseless edge "
+            "model's, from an ideal divider restart (section 5), and the sign-off run judges the row on them. "
+            "The status also gives the row with the DTC's edge jitter in the model: a chip, whose DTC has "
+            "that jitter, meets the row only at the corners where it is met with the jitter.", "")
     if reasons:
         add("The rows that ask for fewer corners give these reasons:", "",
             *[f"- {reason}" for reason in reasons], "")
@@ -803,6 +879,28 @@ def generate(sources, output, pictures=None):
         "picks the band for the channel from the table and confirms it by a 5 us count at mid-rail, which "
         "also measures the band's drift since CAL. CLOSE releases the preset and restarts the divider, and "
         "ACQUIRE waits for the detector's window flop to stay quiet for 256 cycles.", "",
+        "CAL sets the pump codes once, from the slopes that it counts at start-up, and SEARCH refreshes "
+        "only the band. At the specification's corners the codes hold the bandwidth rows at the "
+        "temperature at which CAL ran, and the rows of section 4 are made that way, with CAL counting at "
+        "each corner's own temperature. Held while the temperature moves across the range they miss them, "
+        "because a band's slope and "
+        "the pump's current at a code both move with temperature and the pump's current follows the bias "
+        "cell, which falls when cold and rises when hot. At ss (1.71 V, passives high) CAL picks 15 for "
+        "band 0 and 11 for band 15 at 85 C (clean-clone CI run of 18c42aa) and 19 and 13 at -40 C "
+        "(crossing run of the note on the crossings, section 3.5, model on schematic block figures, "
+        "outside CI), and with its own codes of -40 C the lowest bandwidth there is already 0.588 MHz, "
+        "under the 0.6 MHz. The codes of 85 C give less pump current than those, so held at -40 C they "
+        "miss the row further. At ff the pump gives 213.3 uA at code 16 at -40 C and 1.89 V (the same CI "
+        "run) and 289.6 uA at 85 C and 1.71 V (the crossing run), so with the codes of -40 C held the "
+        "current alone takes the highest bandwidth of 1.10 MHz to about 1.5 MHz at 85 C, the row's limit, "
+        "with no margin left for the slope's own change. No model run holds the codes of one temperature "
+        "at the other, so the figure at ff is that estimate.", "",
+        "CAL is run again by clearing CTRL.enable and setting it again. The sequencer then passes through "
+        "OFF and BIAS to CAL, which counts the table afresh at the present temperature in about 0.8 ms with "
+        "the loop open, and SEARCH and CLOSE lock to CHANNEL again. A system whose temperature moves while "
+        "the synthesizer is on runs CAL again between packets; the project has no figure for how far the "
+        "temperature may move before the codes miss. The pump code override (CTRL[4] with ICODE) holds a "
+        "code that the host chooses instead.", "",
         "In LOCKED the offset loop first trims the sampling flop alone for 1024 cycles. The sign-LMS loops "
         "then trim the DTC gain and, once the gain has geared down to its fine step, the DTC bow, while "
         "the sign stays balanced. A channel write rescales the gain to the new channel and starts a new "
@@ -814,13 +912,25 @@ def generate(sources, output, pictures=None):
         "The model bench runs the whole logic from reset around the edge model. Its figures are listed below.",
         "",
         table(["Figure", *corners], bench_rows(run, corners, [
-            ("Cold start at 2402 MHz to LOCKED (us)", "model", "cold_start_us", 1),
-            ("Hop to 2480 MHz, write to LOCKED (us)", "model", "hop_locked_us", 1),
-            ("Hop to 2480 MHz, within 1 kHz, noiseless (us)", "model", "hop_us", 1),
-            ("Largest 1 us mean error after the hop with DTC jitter (kHz)", "model", "hop_noise_khz", 2),
+            ("Cold start at 2402 MHz to LOCKED, ideal divider restart (us)", "model", "cold_start_us", 1),
+            ("Hop to 2480 MHz, write to LOCKED, ideal divider restart (us)", "model", "hop_locked_us", 1),
+            ("Hop to 2480 MHz, within 1 kHz, noiseless, ideal divider restart (us)", "model", "hop_us", 1),
+            ("Largest 1 us mean error over the last 20 us of the hop run, noiseless (kHz)", "model",
+             "hop_floor_khz", 2),
+            ("The same with the DTC's edge jitter (kHz)", "model", "hop_noise_khz", 2),
             ("CAL pump code, band 0", "model", "cal_code_b00", 0),
             ("CAL pump code, band 15", "model", "cal_code_b15", 0),
-            ("DTC edge jitter (fs rms)", "model", "dtc_jitter_fs", 0)])), "")
+            ("DTC edge jitter (fs rms)", "model", "dtc_jitter_fs", 0)])), "",
+        hop_text(run, configuration), "",
+        "The cold start, the hop and the time from the write to LOCKED assume an ideal divider restart. At "
+        "CLOSE the model starts the divider so that its first edge comes a whole period after the delayed "
+        "reference edge of the restart cycle, with the detector cleared. On transistors divider_restart "
+        "holds the divider in reset for the whole restart period, so its delayed reference edge arrives "
+        "while the divider is held, the detector keeps that up pulse, "
+        "and the first divider edge after the release is not aligned with the next delayed edge; the pump, "
+        "whose code turns on at CLOSE, also sinks charge over its first cycles. The loop then starts further "
+        "from lock than the model assumes. The model has not been run here from such a start, so these "
+        "figures are those of the ideal restart, and a chip may take longer.", "")
     data = plot_data(run, configuration, "model.frac_spur_dbc", "spur_spectrum.csv")
     spur_corner = "tt" if "tt" in data else next(iter(data), None)
     if spur_corner:

@@ -61,6 +61,43 @@ def test_worst_sample_by_the_row_limit(order):
     assert ds.row_figures(run, {"name": "low", "min": 1}) == {"tt": (3.0, 3)}
 
 
+def test_hop_row_given_with_the_dtc_jitter(document):
+    text, _ = document
+    row = table_row(text, "hop")
+    assert row[3:6] == ["19.5", "21.9", "18.9"]
+    assert row[6] == ("missed at tt with the DTC's jitter (1.31 kHz against 1 kHz); met at ss with the DTC's "
+                      "jitter; with the DTC's jitter not run at ff; noiseless: met")
+    assert row[7] == "model bench (model, noiseless, ideal divider restart)"
+    assert table_row(text, "frac_spur")[6] == "met"
+    assert "row is missed at tt for a chip, whose DTC has that jitter; it is met at ss" in text
+    assert "| The same with the DTC's edge jitter (kHz) | 1.31 | 0.79 | not run |" in text
+
+
+def hop_noise(tmp_path, tt, ss):
+    run = copy_run(tmp_path)
+    for corner, value in (("tt", tt), ("ss", ss)):
+        log = run / "spec" / "model" / corner / "command.log"
+        log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("hop_noise"))
+                       + f"hop_noise_khz = {value}  $ kHz, model\n")
+    return ds.load_run(run / "report.json")
+
+
+@pytest.mark.parametrize("tt, ss, over", [(1.31, 0.79, ["tt"]), (0.79, 1.31, ["ss"]), (1.0, 2.0, ["ss"]),
+                                          (2.0, 1.0, ["tt"]), (0.5, 0.6, [])])
+def test_hop_with_jitter_over_the_bound_in_either_order(tmp_path, tt, ss, over):
+    found_over, within, missing = ds.with_jitter(hop_noise(tmp_path, tt, ss), "hop", ["tt", "ss", "ff"])
+    assert list(found_over) == over
+    assert within == [corner for corner in ("tt", "ss") if corner not in over]
+    assert missing == ["ff"]
+
+
+def test_garbled_hop_with_jitter_is_not_run(tmp_path):
+    run = hop_noise(tmp_path, "1.3x", 0.79)
+    assert ds.with_jitter(run, "hop", ["tt", "ss"]) == ({}, ["ss"], ["tt"])
+    assert "with the DTC's jitter not run at tt" in ds.jitter_words(run, "hop", ["tt", "ss"])
+    assert ds.with_jitter(run, "frac_spur", ["tt"]) is None and ds.jitter_words(run, "frac_spur", ["tt"]) == ""
+
+
 def test_sources_of_the_figures():
     configuration = ds.load_configuration(CASE / "natiq.toml")
     assert ds.source(configuration, "model") == "model"

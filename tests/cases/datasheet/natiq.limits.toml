@@ -108,3 +108,10 @@ figure = "model.phase_margin_deg"
 min    = 50
 unit   = "deg"
 about  = "smallest phase margin over the channels 2390 to 2495 MHz"
+
+[[spec]]
+name   = "hop"
+figure = "model.hop_us"
+max    = 40
+unit   = "us"
+about  = "2402 to 2480 MHz, band search included, until the 1 us mean frequency stays within 1 kHz"

@@ -47,10 +47,10 @@ gives every row at every corner.
 | Divider latency, d to new period | 2 edges | 2 edges | all | divider bench | schematic, bias cell's references |
 | CAL's count points at ss, 1.71 V, -40 C, ratio 21 (project row) | 0 wrong | 0 of 32, 2125.1 to 2689.2 MHz | ss, 1.71 V, -40 C | make crossing-counts on the code of 18c42aa, outside CI | schematic, oscillator into the divider |
 | Cold start at ss, 1.71 V, -40 C (project row) | LOCKED | FAIL with cause entry at band 15 (missed) | ss, 1.71 V, -40 C | make crossing-counts, outside CI | RTL around the model of that condition |
-| Bandwidth, lowest, with CAL's codes | at least 0.6 MHz | 0.70 MHz | ss | model bench | model |
-| Bandwidth, highest, with CAL's codes | at most 1.5 MHz | 1.22 MHz | ss | model bench | model |
+| Bandwidth, lowest, with CAL's codes at the corner's temperature | at least 0.6 MHz | 0.70 MHz | ss | model bench | model |
+| Bandwidth, highest, with CAL's codes at the corner's temperature | at most 1.5 MHz | 1.22 MHz | ss | model bench | model |
 | Phase margin, with CAL's codes, worst count and one code high | at least 50 deg | 51.2 deg | ss | model bench | model |
-| Hop 2402 to 2480 MHz, within 1 kHz | at most 40 us | 19.5 us at tt, 21.9 at ss, 18.9 at ff | ss | model bench | model, noiseless |
+| Hop 2402 to 2480 MHz, within 1 kHz | at most 40 us | missed at tt and ss with the DTC's jitter, whose 1 us mean error over the last 20 us of the 60 us hop run stays above 1 kHz (1.09 kHz at tt, 1.96 at ss; 0.79 at ff); the noiseless model's hop takes 19.5 us at tt, 21.9 at ss and 18.9 at ff | tt, ss | model bench | model, noiseless and with the DTC's jitter; ideal divider restart |
 | Fractional spur at 2402 MHz | at most -40 dBc | -48.7 dBc | ff | model bench | model, extracted DTC curve |
 | Fractional spur (stretch) | at most -45 dBc | -50.8 dBc at tt, -50.3 at ss, -48.7 at ff | ff | model bench | model, extracted DTC curve |
 | Jitter, 10 kHz to 10 MHz at 2441 MHz | at most 2.0 ps | 2.40 at tt, 1.84 at ss, 3.16 at ff (missed) | ff | model bench | model estimate |
@@ -64,7 +64,20 @@ gives every row at every corner.
 | Logic bench, reset test | 0, 0 | 3 failed cases of 21 (missed, Kvco x Icp at ff), 0 | | logic bench | RTL around the model, extracted DTC tables |
 | Logic through the stock flow | no violation, no negative slack | setup -13.44 ns at slow (missed), +0.62 at fast; hold +0.41 and +0.10 ns; 0 routing violations; 12 512 cells (make flow on 4da96b6) | slow | make flow, outside CI | routed layout, extracted RC |
 
-Rows that are not built or not met stand in `signoff/pending` with their figure or reason.
+Rows that are not built or not met stand in `signoff/pending` with their figure or reason. The sign-off
+run judges the hop row on the noiseless model's figure, which it meets; a chip, whose DTC has the
+jitter, misses it at tt and ss (`hop_with_jitter`). The hop, the cold start and the time from a
+channel write to LOCKED come from the edge model with an ideal divider restart: at CLOSE its first
+divider edge comes a whole period after the delayed reference edge, with the detector cleared. On
+transistors the divider is held in reset while the delayed edge of the restart period arrives, so the
+detector keeps that up pulse, the first divider edge after the release is not aligned with the next
+delayed edge, and the pump sinks charge over its first cycles; the model has not been run from such a
+start, so a chip may take longer (datasheet section 5). The bandwidth rows hold with the pump codes
+that CAL picks at the corner's own temperature. CAL sets them once, at start-up, and held while the
+temperature moves across the range they miss the rows (ss's lowest bandwidth falls under 0.6 MHz when
+cooled to -40 C, and ff's highest rises to about the 1.5 MHz when heated to 85 C, estimates from the
+crossing runs and not model runs), so CAL is run again, by clearing and setting CTRL.enable, after
+the temperature has moved (datasheet section 5, doc/logic.md section 5.1).
 
 CI's time is set by CPU. Every bench makes every run that it reads, in its own folder, and no
 run is kept for another bench, a fault's rerun or a later sign-off run, so `make check` makes the
@@ -130,7 +143,7 @@ and a release is the list in `signoff/pending` together with the one stretch row
 | logic bench | 3 of 21 cases | Kvco x Icp at ff up to 1.158 of the design product, over the case's 15% |
 | LMS sign fault | not judged | the logic bench fails without it |
 | logic through the stock flow | setup -13.44 ns at slow on the routed layout (make flow on 4da96b6) | the platform's adders ripple at about 0.9 ns a bit, so the products and the adds of more than about 10 bits need carry-save or look-ahead forms (doc/notes/logic-datapath-96mhz.md) |
-| hop with the DTC's jitter | 1.74 kHz at ss (1.31 at tt) | the DTC's edge noise through the loop |
+| hop with the DTC's jitter | 1.09 kHz at tt and 1.96 kHz at ss over the 1 kHz (0.79 at ff) | the DTC's edge noise through the loop |
 | CAL at ss, 1.71 V, -40 C | the cold start around the model of that condition ends in FAIL with cause entry (make crossing-counts) | CAL's beat count loses beats above about 2.6 GHz at the DTC code it counts with; the divider counts every count point (doc/notes/crossings.md section 3.7) |
 | quadrature error with mismatch (stretch) | 2.21 deg at tt, five seeds | lag resistors, varactors and LO buffers; three attempts in doc/notes/qvco-quadrature-mismatch.md |
 

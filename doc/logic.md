@@ -129,6 +129,17 @@ constants (section 6.1), so CLOSE follows CAL or the channel write within 26 cyc
 divider runs at ratio 21 and the DTC code holds the preset's value in every state but CLOSE,
 ACQUIRE and LOCKED.
 
+In CLOSE, divider_restart holds the divider in reset for one reference period, and the divider
+starts again on the edge that ends it. The edge model (doc/model.md) restarts the divider ideally:
+its first edge comes a whole period after the delayed reference edge of the restart cycle, aligned
+with the next one, and the detector is cleared. On transistors the delayed edge of the restart
+period arrives while the divider is held, so the detector keeps that up pulse, the first divider
+edge after the release is not aligned with the next delayed edge, and the pump, whose code turns on
+in CLOSE, sinks charge over its first cycles. The loop therefore starts further from lock than the
+model assumes. Every time to LOCKED and every hop time in this document and in the model bench
+assumes the ideal restart; the model has not been run from the transistors' start, so a chip may
+take longer.
+
 The FAIL causes are listed below.
 
 | Cause | Name | Meaning |
@@ -167,6 +178,28 @@ the code's step, but in lock the loop sees its charge gain near aligned edges, w
 bench measures at 1.36 to 1.59 times the DC current over the three corners
 (doc/notes/model-pump-transfer.md). Because the presets
 follow the supply, the loop gain is nominal at 1.71 V and about 10% low at 1.89 V. The table takes about 75 000 cycles (0.8 ms).
+
+CAL sets the pump codes once, and SEARCH refreshes only the band. At the specification's corners
+the codes hold the bandwidth rows at the temperature at which CAL ran: the model bench takes the
+codes of its cold start at the corner's own temperature. Held while the temperature moves across
+the range they miss them, because a band's slope and the pump's current at a code both move with
+temperature, and the pump's current follows the bias cell, which falls when cold and rises when hot
+(doc/notes/bias-temperature-crossings.md). At ss (1.71 V, passives high) CAL picks 15 for band 0
+and 11 for band 15 at 85 C (model bench, clean-clone CI run of 18c42aa) and 19 and 13 at -40 C
+(crossing run, doc/notes/crossings.md section 3.5), where its own codes already give a lowest
+bandwidth of 0.588 MHz; the codes of 85 C give less current than those, so held at -40 C the lowest
+bandwidth falls further under 0.6 MHz. At ff the pump gives 213.3 uA at code 16 at -40 C and
+1.89 V (the same CI run) and 289.6 uA at 85 C and 1.71 V (the crossing run), so with the codes of
+-40 C held the current alone takes the highest bandwidth of 1.10 MHz to about 1.5 MHz at 85 C, the
+row's limit. These are estimates from those runs; no model run holds the codes of one temperature
+at the other.
+
+CAL is run again by clearing CTRL.enable and setting it again: the sequencer goes through OFF and
+BIAS to CAL, which counts the table afresh at the present temperature in about 0.8 ms with the loop
+open, and SEARCH and CLOSE then lock to CHANNEL. A system whose temperature moves while the
+synthesizer is on runs CAL again between packets; there is no figure yet for how far the
+temperature may move before the codes miss. With CTRL[4] set the pump takes the ICODE register's
+code instead of the table's.
 
 The code is found by restoring division of PRODUCT / 8 (466) by the slope, one quotient bit a
 cycle. The quotient is raised by one when the remainder, joined to the three low bits of PRODUCT,
@@ -399,7 +432,11 @@ After a reset or a gain load, the gain loop uses the STEPS shift in windows of c
 updates. Each gain update is tallied +1 when it raises g and -1 when it lowers it. A window
 whose net tally is under a quarter of its length moves the gain loop to the GEAR shift. The fine
 gain step of 2^-11, up to 7/4 of it for a sign against its step, keeps the gain's dither small
-enough that the hop's 1 us mean holds within 1 kHz in the noiseless model. A gain far off its
+enough that the hop's 1 us mean holds within 1 kHz in the noiseless model. With the DTC's edge
+jitter in the model it does not at tt and ss: the largest 1 us mean error over the last 20 us of
+the 60 us hop run is 1.09 kHz at tt, 1.96 kHz at ss and 0.79 kHz at ff (model bench hop_noise_khz,
+clean-clone CI run of 18c42aa), so the hop row is missed there for a chip (signoff/pending,
+hop_with_jitter). A gain far off its
 target keeps one direction and the coarse step.
 
 The gear holds across a channel write and a relock, because the rescale keeps g per reference
@@ -592,7 +629,8 @@ rising edge's outputs set one cycle of the cycle-stepped plant (natiq.edge_model
 steps the reference path, DTC, divider, detector, pump, filter and VCO with one corner's block
 figures (tests/cases/blocks_{tt,ss,ff}.json, from the block benches' schematic runs), and its
 sampling flop and window flop feed the next rising edge. The divider restarts on the reference
-edge that ends the restart pulse. Registers are written and read through the APB-style port
+edge that ends the restart pulse, ideally, as section 4 describes: aligned, with the detector
+cleared, so the bench's times to LOCKED and its hop times are those of an ideal restart. Registers are written and read through the APB-style port
 only. The clock of the RTL runs at 10.416 ns, and the plant keeps the exact 96 MHz period.
 
 The cases and their pass rules are listed below. T/LSB is taken over the chord of the DTC curve

@@ -32,7 +32,7 @@ of `Plant.cycle` are listed below.
 | preset | in | filter preset, 0 off, 1, 2 and 3 for 1/3, 1/2 and 2/3 of vdd through the measured taps |
 | trim | in | flop trim 0 to 63, each code above 32 delays the flop's reference side by one trim step |
 | offset | in | time added to the error that the flop sees (s) |
-| restart | in | the divider starts afresh at this cycle's delayed reference edge (CLOSE) |
+| restart | in | the divider starts afresh at this cycle's delayed reference edge (CLOSE), its first edge a whole period later and the detector cleared, an ideal restart (doc/logic.md section 4) |
 | sign | out | 1 when the divider edge lagged the delayed reference edge beyond the flop's threshold |
 | wide | out | window flop after the last detector reset |
 | error | out | divider edge minus delayed reference edge of this cycle (s) |
