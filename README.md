@@ -21,9 +21,9 @@ bias: pump, CML and VCO tail references
 
 The figures below are the worst over the corners tt (1.8 V, 27 C), ss (1.71 V, 85 C, passives high)
 and ff (1.89 V, -40 C, passives low), from the clean-clone CI run of `signoff run` on both
-configurations at 18c42aa. Every block figure comes from the schematic with junction areas, and with wire
-loads estimated in the benches where a net is long, except the DTC and its sampling flop, which
-are drawn (doc/dtc_layout.png, written by layout/png.py) and simulated from Magic's extraction in
+configurations at 9198e9d, the same figures as the run of 18c42aa. Every block figure comes from
+the schematic with junction areas, and with wire loads estimated in the benches where a net is
+long, except the DTC and its sampling flop, which are drawn (doc/dtc_layout.png, written by layout/png.py) and simulated from Magic's extraction in
 every bench that holds them: the dtc bench, the loop bench's settling and core runs and the model
 bench's characterisation. The model figures come from the edge model and the linear loop model fed
 with the same runs' block characterisation, the pump's measured charge transfer included, and the
@@ -89,36 +89,37 @@ mismatch sample leaves out the static current sweep, natiq.toml's dtc bench meas
 alone, the model and loop benches' DTC runs hold the codes at the middle trim, and the whole-core
 run shares the align run's warm-up (doc/notes/ci-time.md section 8).
 
-A clean-clone run of `.ci/run` at 18c42aa on this host's 8 cores took 24.3 minutes of wall
-time and 181.8 CPU minutes by its own `times` (178.8 user, 3.0 system), exit 0, with nothing
+A clean-clone run of `.ci/run` at 9198e9d on this host's 8 cores took 67.1 minutes of wall
+time and 510.8 CPU minutes by its own `times` (503.7 user, 7.2 system), exit 0, with nothing
 beside it; natiq.toml ended in SIGNOFF OPEN with the rows of `signoff/pending` and dtc.toml in
-SIGNOFF PASS, and the 588 unit tests passed beside the sign-off runs. CI's host took about 2.93
-times the CPU of this one on 0064191 (445.4 against 152.2 CPU minutes; doc/notes/ci-time.md
-section 8), and the plan's budgets were set on a host of CI's speed. Each bench prints its own
-wall and CPU time (`bench_wall_s`, `bench_cpu_s`) and the time its runs waited for a core
-(`bench_wait_s`); the table below adds them up over the corners and mismatch samples of the
-18c42aa run, in the rows of the plan's budget table. The column "at 2.93" is that run's CPU
-times the factor, an estimate for CI's host and not a run there; the factor between the hosts
-ranged from 2.25 to 3.6 among benches that did not change, so a single bench's estimate is
-uncertain by about a quarter. A bench's longest run counts from sign-off's start of all runs, so
-it holds its waits.
+SIGNOFF PASS, and the 595 unit tests passed beside the sign-off runs. Its figures are those of the
+run of 18c42aa, whose circuits and benches it shares, but the host was slower: the benches took
+2.81 times the CPU of that run (504.4 against 179.4 CPU minutes; 2.26 to 3.27 by bench), close
+to the 2.93 by which CI's host exceeded an earlier host of this project on 0064191 (445.4 against
+152.2 CPU minutes; doc/notes/ci-time.md section 8). The plan's budgets were set on a host of CI's
+speed, so this run's figures stand beside them directly. Each bench prints its own wall and CPU
+time (`bench_wall_s`, `bench_cpu_s`) and the time its runs waited for a core (`bench_wait_s`);
+the table below adds them up over the corners and mismatch samples of the 9198e9d run, in the
+rows of the plan's budget table, with the 18c42aa run on the faster host beside them. A bench's
+longest run counts from sign-off's start of all runs, so it holds its waits.
 
-| Bench or fault | Runs | CPU minutes, this host | At 2.93 | Plan's budget | Longest run, minutes |
+| Bench or fault | Runs | CPU minutes, 9198e9d run | 18c42aa run, faster host | Plan's budget | Longest run, minutes |
 |---|---|---|---|---|---|
-| vco | 3 corners, 5 mismatch samples | 18.1 | 53 | 37 | 18.3 |
-| pump | 3 corners, 10 mismatch samples | 11.5 | 34 | 20 | 18.2 |
-| divider (bias cell included) | 3 corners | 4.4 | 13 | 12 | 17.8 |
-| dtc, natiq.toml (range alone) and dtc.toml (whole curve, schematic beside) | 3 corners each | 0.9 + 17.0 = 17.9 | 52 | 40 | 17.3, 17.9 |
-| model (with the jitter estimate) | 3 corners | 30.4 | 89 | 60 | 13.3 |
-| loop (band choice, DTC code runs, settling run, pump transfer, one core run) | 3 corners | 51.7 | 151 | 140 | 10.8 |
-| logic | once | 7.2 | 21 | 13 | 17.0 |
+| vco | 3 corners, 5 mismatch samples | 43.1 | 18.1 | 37 | 51.5 |
+| pump | 3 corners, 10 mismatch samples | 31.8 | 11.5 | 20 | 52.0 |
+| divider (bias cell included) | 3 corners | 14.3 | 4.4 | 12 | 49.2 |
+| dtc, natiq.toml (range alone) and dtc.toml (whole curve, schematic beside) | 3 corners each | 2.9 + 46.0 = 48.9 | 17.9 | 40 | 42.4, 50.8 |
+| model (with the jitter estimate) | 3 corners | 80.1 | 30.4 | 60 | 38.6 |
+| loop (band choice, DTC code runs, settling run, pump transfer, one core run) | 3 corners | 169.3 | 51.7 | 140 | 32.8 |
+| logic | once | 16.3 | 7.2 | 13 | 51.4 |
 | flow | not in CI | | | 15 | |
-| faults: DTC bits 5 and 6 (model bench), PFD reset (pump bench), LMS sign (logic bench) | 3, 3 corners, once | 28.1 + 2.8 + 7.1 = 38.0 | 111 | 87 | 5.6, 3.7, 4.7 |
-| total of the benches | | 179.4 | 526 | 424 | |
+| faults: DTC bits 5 and 6 (model bench), PFD reset (pump bench), LMS sign (logic bench) | 3, 3 corners, once | 76.6 + 7.7 + 16.3 = 100.6 | 38.0 | 87 | 14.6, 12.4, 12.9 |
+| total of the benches | | 504.4 | 179.4 | 424 | |
 
-The count-point bench of `make crossing-counts` (49.6 CPU minutes, 8.1 minutes of wall time here)
-runs outside CI. On the estimate the total stands 24% over the plan's budget, and
-doc/notes/ci-time.md section 8 gives each bench its next cut. The landed commit differs from the
+The count-point bench of `make crossing-counts` (49.6 CPU minutes, 8.1 minutes of wall time on the faster
+host) runs outside CI. The 9198e9d run's total stands 19% over the
+plan's budget, every bench over its own, and doc/notes/ci-time.md section 8 gives each bench its
+next cut. The landed commit differs from the
 run's in its documents and the pending list.
 
 ## 2. Sign-off

@@ -411,3 +411,14 @@ below 47. The benches over by more than 15% on the estimate, with their next cut
   extraction; the schematic's curve, which no row reads, is the next cut.
 
 The run on CI's host of the landed commit gives the figures that these estimates stand in for.
+
+A clean-clone run of `.ci/run` at 9198e9d, whose circuits and benches are those of 18c42aa and
+whose figures are the same, ran on a slower host of this project: 67.1 minutes of wall time and
+510.8 CPU minutes by its own `times`, against 24.3 and 181.8 for 18c42aa. Its benches took 504.4
+CPU minutes against 179.4 (2.81 times; vco 2.38, logic 2.26, model 2.63, pump 2.77, dtc 2.73,
+faults 2.65, divider 3.25, loop 3.27), near the 2.93 of CI's host above. On that host every bench
+stands over its budget: vco 43.1 against 37, pump 31.8 against 20, divider 14.3 against 12, dtc
+48.9 against 40, model 80.1 against 60, loop 169.3 against 140, logic 16.3 against 13, faults
+100.6 against 87, 504.4 in all against 424 (19% over). The loop bench, at 3.27, is over where the
+estimate of 121 above had it under, as the core run's factor of 3.67 foretold. The cuts listed
+above stand, and none was made for this run.
