@@ -324,29 +324,15 @@ def jitter_words(run, row_name, corners):
 
 
 def hop_text(run, configuration):
-    """The words on the hop row in section 5: its noiseless figure and the row with the DTC's jitter."""
+    """The words on the hop row in section 5: judged noiseless, and its status with the DTC's jitter."""
     row = next((row for row in configuration.rows if row["name"] == "hop"), None)
     if row is None:
         return "The configuration has no hop row."
-    verdict = with_jitter(run, "hop", asked_corners(row, configuration))
-    over, within, missing = verdict
     _, _, bound, unit, what = NOISELESS_ROWS["hop"]
-    words = (f"The hop row is judged in the sign-off run on the noiseless figure, at most {number(row['max'])} "
-             f"{row.get('unit', '')}. With the DTC's edge jitter in the plant the {what}")
-    if over:
-        words += (f" lies above {number(bound)} {unit} at {corner_list(list(over))}, so the hop has not settled "
-                  f"within {number(bound)} {unit} by {number(row['max'])} {row.get('unit', '')} there and the "
-                  f"row is missed at {corner_list(list(over))} for a chip, whose DTC has that jitter")
-        if within:
-            words += f"; it is met at {corner_list(within)}"
-    elif within:
-        words += f" stays within {number(bound)} {unit} at {corner_list(within)}, so the row is met there"
-    if not over and not within:
-        return (f"The hop row is judged in the sign-off run on the noiseless figure. The hop with the DTC's "
-                f"edge jitter is {NOT_RUN} at {corner_list(missing)}, so the row is not judged for a chip.")
-    if missing:
-        words += f"; with the jitter the hop is {NOT_RUN} at {corner_list(missing)}"
-    return words + "."
+    return (f"The sign-off run judges the hop row on the noiseless figure. With the DTC's edge jitter in the "
+            f"plant the hop has settled by {number(row['max'])} {row.get('unit', '')} only where the {what} "
+            f"stays within {number(bound)} {unit}, so for a chip, whose DTC has that jitter, the row is "
+            f"{jitter_words(run, 'hop', asked_corners(row, configuration))}.")
 
 
 def not_run_reason(run, check):

@@ -69,7 +69,8 @@ def test_hop_row_given_with_the_dtc_jitter(document):
                       "jitter; with the DTC's jitter not run at ff; noiseless: met")
     assert row[7] == "model bench (model, noiseless, ideal divider restart)"
     assert table_row(text, "frac_spur")[6] == "met"
-    assert "row is missed at tt for a chip, whose DTC has that jitter; it is met at ss" in text
+    assert ("for a chip, whose DTC has that jitter, the row is missed at tt with the DTC's jitter (1.31 kHz "
+            "against 1 kHz); met at ss with the DTC's jitter; with the DTC's jitter not run at ff.") in text
     assert "| The same with the DTC's edge jitter (kHz) | 1.31 | 0.79 | not run |" in text
 
 

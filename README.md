@@ -65,19 +65,11 @@ gives every row at every corner.
 | Logic through the stock flow | no violation, no negative slack | setup -13.44 ns at slow (missed), +0.62 at fast; hold +0.41 and +0.10 ns; 0 routing violations; 12 512 cells (make flow on 4da96b6) | slow | make flow, outside CI | routed layout, extracted RC |
 
 Rows that are not built or not met stand in `signoff/pending` with their figure or reason. The sign-off
-run judges the hop row on the noiseless model's figure, which it meets; a chip, whose DTC has the
-jitter, misses it at tt and ss (`hop_with_jitter`). The hop, the cold start and the time from a
-channel write to LOCKED come from the edge model with an ideal divider restart: at CLOSE its first
-divider edge comes a whole period after the delayed reference edge, with the detector cleared. On
-transistors the divider is held in reset while the delayed edge of the restart period arrives, so the
-detector keeps that up pulse, the first divider edge after the release is not aligned with the next
-delayed edge, and the pump sinks charge over its first cycles; the model has not been run from such a
-start, so a chip may take longer (datasheet section 5). The bandwidth rows hold with the pump codes
-that CAL picks at the corner's own temperature. CAL sets them once, at start-up, and held while the
-temperature moves across the range they miss the rows (ss's lowest bandwidth falls under 0.6 MHz when
-cooled to -40 C, and ff's highest rises to about the 1.5 MHz when heated to 85 C, estimates from the
-crossing runs and not model runs), so CAL is run again, by clearing and setting CTRL.enable, after
-the temperature has moved (datasheet section 5, doc/logic.md section 5.1).
+run judges the hop row on the noiseless model's figure; a chip, whose DTC has the jitter, misses it at
+tt and ss (`hop_with_jitter`). The hop, cold-start and write-to-LOCKED times assume the edge model's
+ideal divider restart, and the bandwidth rows hold with the pump codes that CAL picks at the corner's
+own temperature; held while the temperature moves they miss, so CAL is run again after it has moved.
+Datasheet section 5 gives both in full.
 
 CI's time is set by CPU. Every bench makes every run that it reads, in its own folder, and no
 run is kept for another bench, a fault's rerun or a later sign-off run, so `make check` makes the
