@@ -21,7 +21,7 @@ bias: pump, CML and VCO tail references
 
 The figures below are the worst over the corners tt (1.8 V, 27 C), ss (1.71 V, 85 C, passives high)
 and ff (1.89 V, -40 C, passives low), from the clean-clone CI run of `signoff run` on both
-configurations at 9198e9d, the same figures as the run of 18c42aa. Every block figure comes from
+configurations at 2f49426, the same figures as the run of 18c42aa. Every block figure comes from
 the schematic with junction areas, and with wire loads estimated in the benches where a net is
 long, except the DTC and its sampling flop, which are drawn (doc/dtc_layout.png, written by layout/png.py) and simulated from Magic's extraction in
 every bench that holds them: the dtc bench, the loop bench's settling and core runs and the model
@@ -81,37 +81,38 @@ mismatch sample leaves out the static current sweep, natiq.toml's dtc bench meas
 alone, the model and loop benches' DTC runs hold the codes at the middle trim, and the whole-core
 run shares the align run's warm-up (doc/notes/ci-time.md section 8).
 
-A clean-clone run of `.ci/run` at 9198e9d on this host's 8 cores took 67.1 minutes of wall
-time and 510.8 CPU minutes by its own `times` (503.7 user, 7.2 system), exit 0, with nothing
+A clean-clone run of `.ci/run` at 2f49426 on this host's 8 cores took 56.4 minutes of wall
+time and 426.4 CPU minutes by its own `times` (420.7 user, 5.6 system), exit 0, with nothing
 beside it; natiq.toml ended in SIGNOFF OPEN with the rows of `signoff/pending` and dtc.toml in
 SIGNOFF PASS, and the 595 unit tests passed beside the sign-off runs. Its figures are those of the
-run of 18c42aa, whose circuits and benches it shares, but the host was slower: the benches took
-2.81 times the CPU of that run (504.4 against 179.4 CPU minutes; 2.26 to 3.27 by bench), close
-to the 2.93 by which CI's host exceeded an earlier host of this project on 0064191 (445.4 against
-152.2 CPU minutes; doc/notes/ci-time.md section 8). The plan's budgets were set on a host of CI's
-speed, so this run's figures stand beside them directly. Each bench prints its own wall and CPU
-time (`bench_wall_s`, `bench_cpu_s`) and the time its runs waited for a core (`bench_wait_s`);
-the table below adds them up over the corners and mismatch samples of the 9198e9d run, in the
-rows of the plan's budget table, with the 18c42aa run on the faster host beside them. A bench's
-longest run counts from sign-off's start of all runs, so it holds its waits.
+run of 18c42aa, whose circuits and benches it shares, but this session's host was slower: the
+benches took 2.35 times the CPU of that run (420.9 against 179.4 CPU minutes), and two runs of the
+same benches on it earlier the same day took 504.4 and 451.2, so the host's speed varied by a fifth
+between runs. That is near the 2.93 by which CI's host exceeded an earlier host of this project on
+0064191 (445.4 against 152.2 CPU minutes; doc/notes/ci-time.md section 8), and the plan's budgets
+were set on a host of CI's speed, so this run's figures stand beside them directly. Each bench
+prints its own wall and CPU time (`bench_wall_s`, `bench_cpu_s`) and the time its runs waited for
+a core (`bench_wait_s`); the table below adds them up over the corners and mismatch samples of the
+2f49426 run, in the rows of the plan's budget table, with the 18c42aa run on the faster host beside
+them. A bench's longest run counts from sign-off's start of all runs, so it holds its waits.
 
-| Bench or fault | Runs | CPU minutes, 9198e9d run | 18c42aa run, faster host | Plan's budget | Longest run, minutes |
+| Bench or fault | Runs | CPU minutes, 2f49426 run | 18c42aa run, faster host | Plan's budget | Longest run, minutes |
 |---|---|---|---|---|---|
-| vco | 3 corners, 5 mismatch samples | 43.1 | 18.1 | 37 | 51.5 |
-| pump | 3 corners, 10 mismatch samples | 31.8 | 11.5 | 20 | 52.0 |
-| divider (bias cell included) | 3 corners | 14.3 | 4.4 | 12 | 49.2 |
-| dtc, natiq.toml (range alone) and dtc.toml (whole curve, schematic beside) | 3 corners each | 2.9 + 46.0 = 48.9 | 17.9 | 40 | 42.4, 50.8 |
-| model (with the jitter estimate) | 3 corners | 80.1 | 30.4 | 60 | 38.6 |
-| loop (band choice, DTC code runs, settling run, pump transfer, one core run) | 3 corners | 169.3 | 51.7 | 140 | 32.8 |
-| logic | once | 16.3 | 7.2 | 13 | 51.4 |
+| vco | 3 corners, 5 mismatch samples | 37.8 | 18.1 | 37 | 43.2 |
+| pump | 3 corners, 10 mismatch samples | 29.4 | 11.5 | 20 | 43.5 |
+| divider (bias cell included) | 3 corners | 11.6 | 4.4 | 12 | 44.9 |
+| dtc, natiq.toml (range alone) and dtc.toml (whole curve, schematic beside) | 3 corners each | 2.3 + 40.8 = 43.1 | 17.9 | 40 | 36.6, 43.7 |
+| model (with the jitter estimate) | 3 corners | 65.4 | 30.4 | 60 | 32.5 |
+| loop (band choice, DTC code runs, settling run, pump transfer, one core run) | 3 corners | 141.7 | 51.7 | 140 | 28.7 |
+| logic | once | 15.0 | 7.2 | 13 | 36.5 |
 | flow | not in CI | | | 15 | |
-| faults: DTC bits 5 and 6 (model bench), PFD reset (pump bench), LMS sign (logic bench) | 3, 3 corners, once | 76.6 + 7.7 + 16.3 = 100.6 | 38.0 | 87 | 14.6, 12.4, 12.9 |
-| total of the benches | | 504.4 | 179.4 | 424 | |
+| faults: DTC bits 5 and 6 (model bench), PFD reset (pump bench), LMS sign (logic bench) | 3, 3 corners, once | 58.8 + 6.0 + 12.2 = 77.0 | 38.0 | 87 | 11.0, 9.1, 10.0 |
+| total of the benches | | 420.9 | 179.4 | 424 | |
 
 The count-point bench of `make crossing-counts` (49.6 CPU minutes, 8.1 minutes of wall time on the faster
-host) runs outside CI. The 9198e9d run's total stands 19% over the
-plan's budget, every bench over its own, and doc/notes/ci-time.md section 8 gives each bench its
-next cut. The landed commit differs from the
+host) runs outside CI. The 2f49426 run's total stands within the
+plan's budget, but the pump (47% over), logic (15%), dtc (8%), model (9%), vco (2%) and loop (1%)
+stand over their own, and doc/notes/ci-time.md section 8 gives each bench its next cut. The landed commit differs from the
 run's in its documents and the pending list.
 
 ## 2. Sign-off

@@ -422,3 +422,11 @@ stands over its budget: vco 43.1 against 37, pump 31.8 against 20, divider 14.3 
 100.6 against 87, 504.4 in all against 424 (19% over). The loop bench, at 3.27, is over where the
 estimate of 121 above had it under, as the core run's factor of 3.67 foretold. The cuts listed
 above stand, and none was made for this run.
+
+The clean-clone run of 2f49426 on the same host, later the same day and with the same benches,
+took 56.4 minutes of wall time and 426.4 CPU minutes, its benches 420.9 (and a run of 6b7aeba
+between the two 58.4 minutes and 451.2), so that host's speed varied by a fifth between runs. In
+the 2f49426 run the total stands within the plan's 424, the divider (11.6 against 12) and the
+faults (77.0 against 87) within their own, and the pump (29.4 against 20), logic (15.0 against
+13), model (65.4 against 60), dtc (43.1 against 40), vco (37.8 against 37) and loop (141.7 against
+140) over theirs.
