@@ -58,7 +58,8 @@ dtc-joins: $(STAMP)
 	NATIQ_DTC_NETLIST=$(DTC_NETLIST) $(PYTHON) -m natiq.benches.dtc --joins
 
 # CAL's count points on transistors and the logic's cold start around the model, at slow
-# transistors, 1.71 V and -40 C; about 45 CPU minutes, outside CI
+# transistors, 1.71 V and -40 C, with CAL's beat count on transistors against the plant's; about
+# 100 CPU minutes, outside CI
 crossing-counts: rtl dtc
 	signoff run crossings/crossing_ss_cold.toml
 

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from natiq import divider_measure, kit, measure, ngspice
-from natiq.benches import crossing_start
+from natiq import divider_measure, edge_model, kit, measure, ngspice
+from natiq.benches import beat_counts, crossing_start
 from natiq.benches.bias import DIODES
 from natiq.benches.divider import DIVIDER
 from natiq.benches.vco import BAND_RESISTOR, MIXER_LOAD, SOURCE_RESISTOR
@@ -265,9 +265,30 @@ def main(argv=None):
         raise MeasureError("no count point is right")
     ngspice.emit("counted_max_mhz", max(right) / 1e6, "MHz, highest tank frequency of a right point")
 
-    # the logic's cold start around the model, with the divider's counted range from these points
-    record = crossing_start.run(folder / "cold_start", points, arguments.crossing or kit.corner_name())
+    # CAL's beat count at the upper count points on transistors, beside the logic's cold start
+    # around the model with the divider's counted range from these points; then the plant's count
+    # at the same points with the cold start's block figures
+    upper = beat_counts.upper_points(points)
+    counted, record = ngspice.side_by_side(
+        (beat_counts.transistor_counts, folder / "beats", upper, supply),
+        (crossing_start.run, folder / "cold_start", points, arguments.crossing or kit.corner_name()))
+    blocks = edge_model.Blocks.load(folder / "cold_start" / "blocks.json")
+    report_beats(beat_counts.rows(upper, counted, blocks))
     crossing_start.report(record)
+
+
+def report_beats(rows):
+    print(f"CAL's beat count over {beat_counts.CYCLES} reference cycles at code {beat_counts.CODE}, "
+          f"trim {beat_counts.TRIM} and ratio {RATIO}", file=sys.stderr)
+    print(f"{'band':>4} {'vctrl':>6} {'MHz':>8} {'beats':>6} {'rising':>6} {'falling':>7} {'plant':>5}",
+          file=sys.stderr)
+    for row in rows:
+        print(f"{row['band']:4d} {row['vctrl']:6.3f} {row['frequency_hz'] / 1e6:8.1f} {row['expected']:6.1f} "
+              f"{row['transistor_rise']:6d} {row['transistor_fall']:7d} {row['plant']:5d}", file=sys.stderr)
+    gap, worst = beat_counts.largest_gap(rows)
+    ngspice.emit("beat_gap", gap, f"beats, transistors read at clk's rising edge against the plant, largest at "
+                                  f"band {worst['band']} and {worst['frequency_hz'] / 1e6:.1f} MHz")
+    ngspice.emit("beat_cpu_s", sum(row["cpu_s"] for row in rows), "s, transistor runs of the beat count")
 
 
 if __name__ == "__main__":
@@ -275,5 +296,5 @@ if __name__ == "__main__":
     atexit.register(ngspice.emit_cpu)
     try:
         main()
-    except (ngspice.SimulationError, MeasureError, crossing_start.BenchError) as error:
+    except (ngspice.SimulationError, MeasureError, crossing_start.BenchError, edge_model.ModelError) as error:
         sys.exit(f"cal_counts: {error}")
