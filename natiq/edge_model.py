@@ -606,8 +606,9 @@ class _Network:
 
 @dataclass
 class Cycle:
-    sign: int             # flop after the window, 1 when the divider edge lagged
-    wide: int             # window flop after the last reset
+    sign: int             # flop at the rising edge after the window, where the logic registers
+                          # it; 1 when the divider edge lagged
+    wide: int             # window flop after the last reset, at that rising edge
     error: float          # divider edge minus delayed reference edge of this cycle (s), nan without one
     vctrl: float          # at the end of the window (V)
     frequency: float      # VCO at the end of the window (Hz)
@@ -622,7 +623,8 @@ class Plant:
 
     Cycle j spans the logic's falling edges around rising edge j, at (j - 1/2) T to (j + 1/2) T,
     so that the code and ratio bits stay constant over it. The source's rising edge j sits at
-    j T and the DTC output follows by the curve's delay.
+    j T and the DTC output follows by the curve's delay. The cycle's sign and window flops are
+    their states at rising edge j + 1, where the logic registers them.
     """
 
     def __init__(self, blocks, vctrl=None, seed=1, band=8):
@@ -748,13 +750,27 @@ class Plant:
             reference += blocks.dtc_jitter * float(self.random.standard_normal())
         # offset adds to the time error that the flop sees, as a skew of its inputs would
         threshold = blocks.flop_offset + blocks.trim_step * (trim - TRIM_MID) - offset
+        charge, divided = self._run(stop, reference, ratio, icode, threshold, restart)
+        vctrl = self.vctrl()
+        frequency, _ = blocks.frequency(self.band, vctrl)
+        phase, time = self.phase, self.time
+        sign, wide = self._at_rise(ratio, icode, threshold)
+        self.cycle_index += 1
+        return Cycle(sign=sign, wide=wide, error=divided - reference, vctrl=vctrl, frequency=frequency,
+                     phase=phase, time=time, charge=charge, reference=reference)
+
+    def _run(self, stop, reference, ratio, icode, threshold, restart=False):
+        """Edges and pump charge from now to stop: the pump charge into the filter and the time of
+        the first divider edge (nan without one). reference is the delayed reference edge, None
+        where none falls before stop."""
+        blocks = self.blocks
         up_current = blocks.pump_up[icode]
         down_current = blocks.pump_down[icode]
         headroom = 0.15
         longest = 2e-9
         charge = 0.0
         divided = math.nan
-        referenced = False
+        referenced = reference is None
 
         while True:
             events = [stop, self.reset_at]
@@ -800,19 +816,44 @@ class Plant:
             else:
                 referenced = True
                 self.last_rise = self.time
-                self.last_fall = start + period + blocks.dtc_curve[0]
+                # the output falls a code-0 delay after the source's falling edge, at stop
+                self.last_fall = stop + blocks.dtc_curve[0]
                 if restart:
                     self.up = self.down = False
                     self.reset_at = math.inf
                     self.target = self.phase + RATIO_BASE + ratio
                 else:
                     self._reference_edge()
-
         self.time = stop
-        self.cycle_index += 1
-        frequency, _ = blocks.frequency(self.band, self.vctrl())
-        return Cycle(sign=self.sign, wide=self.wide, error=divided - reference, vctrl=self.vctrl(), frequency=frequency,
-                     phase=self.phase, time=self.time, charge=charge, reference=reference)
+        return charge, divided
+
+    def _at_rise(self, ratio, icode, threshold):
+        """The sign and window flops at the next rising edge, half a period on, where the logic
+        registers them. The edges up to it are run ahead and then undone, for the next cycle runs
+        them again with its own inputs. The next delayed reference edge comes after the rising
+        edge, and the ratio loaded at an edge in this half period sets only later edges, so this
+        cycle's inputs give the same edges in it, but for the next cycle's trim, a step of the
+        threshold, and a band, pump code or preset that the logic changes at the rising edge,
+        which the next cycle takes over its whole span."""
+        if (not icode or not (self.up or self.down)) and self.reset_at == math.inf:
+            # no pump current and no reset before the rising edge: the flops move only if the
+            # divider's next edge comes before it. Without current every mode decays or holds,
+            # so vctrl stays within the sum of their sizes about the base, which bounds the rate.
+            network = self.network
+            spread = sum(abs(c * z) for c, z in zip(network.out, self.state))
+            fastest = self.free + self.gain * network.base + abs(self.gain) * spread
+            if self.target - self.phase > fastest * self.period / 2:
+                return self.sign, self.wide
+            _, phase = self._look(self.period / 2, 0.0)
+            if phase < self.target:
+                return self.sign, self.wide
+        saved = (self.state, self.phase, self.time, self.target, self.up, self.down, self.up_since,
+                 self.down_since, self.reset_at, self.sign, self.wide, self.last_rise, self.last_fall)
+        self._run(self.time + self.period / 2, None, ratio, icode, threshold)
+        sign, wide = self.sign, self.wide
+        (self.state, self.phase, self.time, self.target, self.up, self.down, self.up_since,
+         self.down_since, self.reset_at, self.sign, self.wide, self.last_rise, self.last_fall) = saved
+        return sign, wide
 
     # ---------------------------------------------------------------- edges
     def _reference_edge(self):
@@ -968,6 +1009,19 @@ def close_loop(blocks, logic, channel, band, icode, cycles, vctrl, seed=1, offse
             columns[name][cycle] = value
         logic.fall()
     return Trace(cpu=(time.process_time() - began) / cycles, **columns)
+
+
+def largest_mean_error(phase, target, last, window=96):
+    """Largest error (Hz) against target of the mean frequency over window reference cycles, for
+    every window that ends in the last cycles of an output phase record (cycles) sampled once a
+    reference cycle."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or last < 1 or window < 1 or phase.size < last + window:
+        raise ModelError(f"the last {last} windows of {window} cycles need {last + window} samples")
+    phase = phase[-(last + window):]
+    if not np.all(np.isfinite(phase)):
+        raise ModelError("the phase record must be finite")
+    return float(np.max(np.abs((phase[window:] - phase[:-window]) * (F_REF / window) - target)))
 
 
 def settling_time(phase, period, target, start, window=1e-6, tolerance=1e3, hold=10e-6):

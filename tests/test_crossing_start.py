@@ -91,3 +91,28 @@ def test_logic_bench_leaves_the_crossing_case_out():
     name = f"{logic.CASES_MODULE}.{crossing_start.CASE}"
     assert not any(re.search(pattern, name) for pattern in logic.GROUPS)
     assert re.search(crossing_start.CASE, name)
+
+
+def case_record(**figures):
+    record = {"case": "crossing_ss_cold_2441", "passed": True, "misses": [], "cause_code": 0, "cause": "none",
+              "divider_limit_mhz": None, "lock_us": 802.7, "characterise_cpu_s": 467.0, "case_cpu_s": 41.0}
+    record.update(figures)
+    return record
+
+
+def test_the_loops_figures_are_printed_where_the_case_reached_them(capsys):
+    crossing_start.report(case_record(trim=63, gain_error_pct=120.5, spur_2402_dbc=-14.8, hop_2480_khz=5.02,
+                                      hop_2480_us=None))
+    printed = capsys.readouterr().out
+    for line in ("trim = 63", "gain_error_pct = 120.5", "spur_2402_dbc = -14.8", "hop_2480_khz = 5.02",
+                 "cold_start_locked = 1", "lock_us = 802.7"):
+        assert re.search(rf"(?m)^{re.escape(line)}\b", printed)
+    assert "hop_2480_us" not in printed and "gain_drift_pct" not in printed
+
+
+def test_a_failed_start_prints_no_loops_figures(capsys):
+    crossing_start.report(case_record(passed=False, misses=["ended in FAIL"], cause_code=1, cause="entry",
+                                      lock_us=None))
+    printed = capsys.readouterr().out
+    assert re.search(r"(?m)^cold_start_locked = 0\b", printed) and re.search(r"(?m)^fail_cause = 1\b", printed)
+    assert not re.search(r"(?m)^(trim|spur_2402_dbc|hop_2480_khz) =", printed)

@@ -173,6 +173,45 @@ def test_sign_beats_at_the_offset_from_21_references(band):
     assert abs(beats(signs) - expected) <= 1
 
 
+def held(table, band, frequency):
+    """The table with one band's oscillator held at frequency whatever vctrl."""
+    tuning = list(table.tuning)
+    tuning[band] = [frequency]
+    return em.Blocks(**{**table.__dict__, "tuning": tuning})
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.3e-9, 0.4e-9, 0.5e-9, 2e-9])
+def test_sign_is_taken_at_the_rising_edge_and_keeps_every_beat(delay):
+    # CAL's count at slow transistors (stored block figures), band 14 held at 2642 MHz, code 53:
+    # div a third faster than the reference holds a lone high sample for one div period, and with
+    # the DTC's curve moved later such a sample can lie between two falling edges, but never
+    # misses the rising edge where the logic registers the sign. Read at the falling edge, the
+    # plant counted 586, 564 and 562 of 596 beats at 0.3, 0.4 and 0.5 ns.
+    table = em.Blocks.load(CASES / "blocks_ss.json")
+    table = held(em.Blocks(**{**table.__dict__, "dtc_curve": [value + delay for value in table.dtc_curve]}),
+                 14, 2642e6)
+    plant = em.Plant(table, band=14)
+    signs = [plant.cycle(14, 5, 53, 0, 3, 32).sign for _ in range(1921)]
+    assert abs(beats(signs) - (2642e6 / 21 - 96e6) * 1920 * PERIOD) <= 1
+
+
+@pytest.mark.parametrize("period, sign", [(0.6 * PERIOD, 0), (11e-9, 1)])
+def test_a_divider_edge_between_the_falling_and_rising_edge_sets_the_sign(period, sign):
+    # div edges at 0.6 ns + k period; cycle 1 runs from T/2 to 3T/2 and its DTC output is high
+    # from T + 0.6 ns (code 0) to 3T/2 + 0.6 ns. At 0.6 T the edge at 13.1 ns samples high and the
+    # one at 19.35 ns, after the output fell and before the rising edge at 2T (20.83 ns), low: the
+    # logic registers the low. At 11 ns the edge at 11.6 ns samples high and the next (22.6 ns)
+    # comes after 2T.
+    plant = em.Plant(held(blocks(), 3, 21 / period), vctrl=0.9, band=3)
+    cycles = [plant.cycle(3, 5, 0, 0, 0, 32) for _ in range(3)]
+    assert cycles[1].sign == sign
+    assert cycles[1].time == pytest.approx(1.5 * PERIOD)
+    # the edges run ahead are run again, once, by the next cycle: its first edge is 0.6 ns +
+    # 3 periods at 0.6 T (19.35 ns) and 0.6 ns + 2 periods at 11 ns
+    first = 0.6e-9 + (3 if sign == 0 else 2) * period
+    assert cycles[2].error == pytest.approx(first - (2 * PERIOD + 0.6e-9), abs=1e-15)
+
+
 def test_preset_holds_vctrl_and_lets_go():
     table = blocks()
     plant = em.Plant(table, vctrl=0.9, band=3)

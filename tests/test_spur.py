@@ -195,6 +195,27 @@ def test_settling_refuses_a_short_or_garbled_record():
         em.settling_time(decaying(1e6), 1 / 95.5e6, 2480e6, 300)
 
 
+@pytest.mark.parametrize("offset", [1e6, -1e6])
+def test_largest_mean_error_over_the_last_windows(offset):
+    # The 1 us mean from t on is offset (tau / 1 us) (1 - e^(-1 us / tau)) e^(-t / tau); with
+    # 2508 samples the last 1920 windows start 2 us after the step, where it is 289.50 kHz
+    record = decaying(offset, length=300 + 192 + 1920 + 96)
+    assert em.largest_mean_error(record, 2480e6, 1920) == pytest.approx(289.4986e3, rel=1e-4)
+    # the last 96 windows start 21 us after the step: e^(-10.5) of the mean at the step
+    assert em.largest_mean_error(record, 2480e6, 96) == pytest.approx(21.67, rel=1e-3)
+    # against a target 5 kHz off, a steady record is 5 kHz off
+    assert em.largest_mean_error(2480.005e6 * np.arange(3000) / 96e6, 2480e6, 1920) == pytest.approx(5e3, rel=1e-6)
+
+
+def test_largest_mean_error_refuses_a_short_or_garbled_record():
+    with pytest.raises(em.ModelError):
+        em.largest_mean_error(decaying(1e6, length=2000), 2480e6, 1920)
+    with pytest.raises(em.ModelError):
+        em.largest_mean_error(np.append(decaying(1e6), np.nan), 2480e6, 1920)
+    with pytest.raises(em.ModelError):
+        em.largest_mean_error(decaying(1e6), 2480e6, 0)
+
+
 def test_filter_fit_below_a_leak():
     frequency = np.logspace(3, 9, 121)
     s = 2j * np.pi * frequency

@@ -128,6 +128,15 @@ def report(record):
         ngspice.emit("divider_limit_mhz", record["divider_limit_mhz"], "MHz, from the count points")
     if record["lock_us"] is not None:
         ngspice.emit("lock_us", record["lock_us"], "us from reset to LOCKED, RTL around the model plant")
+    # the loops' figures after the lock, where the case reached them
+    for name, unit in (("trim", "offset loop's trim code at 2402 MHz"),
+                       ("gain_error_pct", "%, gain register against the DTC's own gain at 2402 MHz"),
+                       ("gain_drift_pct", "%, its move over the spur's record"),
+                       ("spur_2402_dbc", "dBc, fractional spur at 2402 MHz, RTL around the model plant"),
+                       ("hop_2480_us", "us from the write to LOCKED at 2480 MHz"),
+                       ("hop_2480_khz", "kHz, largest 1 us mean error over the last 20 us of 60 us")):
+        if record.get(name) is not None:
+            ngspice.emit(name, record[name], unit)
     ngspice.emit("characterise_cpu_s", record["characterise_cpu_s"], "s, block benches")
     ngspice.emit("case_cpu_s", record["case_cpu_s"], "s, RTL build and the case in Icarus")
 

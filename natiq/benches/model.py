@@ -479,8 +479,7 @@ def hop(run, channel):
 
 def frequency_floor(run, channel, cycles=96 * 20):
     """Largest 1 us mean frequency error (Hz) over the last cycles."""
-    phase = np.asarray(run.record["phase"][-(cycles + 96):])
-    return float(np.max(np.abs((phase[96:] - phase[:-96]) * 1e6 - channel * 1e6)))
+    return edge_model.largest_mean_error(run.record["phase"], channel * 1e6, cycles)
 
 
 # ---------------------------------------------------------------- fractional spur

@@ -29,6 +29,12 @@ PRODUCT_ERROR = 0.15              # Kvco 8%, supply 5%, rounding 3%
 SEARCH_MARGIN = 5e6               # one 5 us count resolves 4.2 MHz
 CROSSING_BLOCKS = "NATIQ_CROSSING_BLOCKS"
 CROSSING_CHANNEL = 2441
+CROSSING_SPUR = 2402              # the fractional spur's channel, 1/48 above 25 references
+SPUR_PERIOD = 48
+SPUR_PERIODS = 64
+CROSSING_HOP = 2480
+HOP_RUN = 5760                    # 60 us after the channel write, as the model bench's hop run
+FLOOR_CYCLES = 1920               # the last 20 us of it
 
 
 # ---------------------------------------------------------------- results
@@ -304,12 +310,52 @@ async def crossing_cold_start(dut):
     checks.check(state == model.LOCKED, f"ended in {model.STATES[state]} with cause {model.CAUSES[cause]}, "
                                         "not LOCKED")
 
-    # held
+    # held, then the loops' figures at a hop to the spur's channel and a hop on
     if state == model.LOCKED:
         checks.figure("band", bench.outputs["band"])
         await bench.run(LOCKED_RUN)
         checks.check(bench.state == model.LOCKED, f"left LOCKED for {model.STATES[bench.state]}")
+        if bench.state == model.LOCKED:
+            await crossing_loops(bench, checks)
     checks.close(bench)
+
+
+async def crossing_loops(bench, checks):
+    """Figures alone, judged by no check of the case: a hop to CROSSING_SPUR with the offset loop's
+    trim, the gain register against the DTC's own gain and the fractional spur once the loops have
+    run SETTLED_RUN cycles, then a hop to CROSSING_HOP with the largest 1 us mean frequency error
+    over the last 20 us of a 60 us run from the write."""
+    bench.write(model.CHANNEL, CROSSING_SPUR)
+    await bench.settle_writes()
+    cycles = await bench.run(20_000, until=lambda b: b.state in (model.LOCKED, model.FAIL))
+    checks.figure(f"hop_{CROSSING_SPUR}_us", None if cycles is None else round(cycles / 96, 1))
+    if bench.state != model.LOCKED:
+        checks.figure(f"state_{CROSSING_SPUR}", model.STATES[bench.state])
+        return
+    await bench.run(SETTLED_RUN)
+    before = await bench.gain_error(CROSSING_SPUR)
+    deviation = []
+    for _ in range(SPUR_PERIOD * (SPUR_PERIODS + 1)):
+        await bench.step()
+        deviation.append(bench.result.phase - CROSSING_SPUR * 1e6 * bench.result.time)
+    after = await bench.gain_error(CROSSING_SPUR)
+    checks.figure("trim", bench.outputs["trim"])
+    checks.figure("gain_error_pct", round(100 * after, 2))
+    checks.figure("gain_drift_pct", round(100 * (after - before), 2))
+    checks.figure(f"spur_{CROSSING_SPUR}_dbc", round(edge_model.spur_dbc(deviation, SPUR_PERIOD, SPUR_PERIODS), 1))
+
+    bench.write(model.CHANNEL, CROSSING_HOP)
+    phase, left, locked = [], False, None
+    for cycle in range(HOP_RUN):
+        await bench.step()
+        phase.append(bench.result.phase)
+        left = left or bench.state != model.LOCKED
+        if left and locked is None and bench.state == model.LOCKED:
+            locked = cycle + 1
+    checks.figure(f"hop_{CROSSING_HOP}_us", None if locked is None else round(locked / 96, 1))
+    checks.figure(f"state_{CROSSING_HOP}", model.STATES[bench.state])
+    floor = edge_model.largest_mean_error(phase, CROSSING_HOP * 1e6, FLOOR_CYCLES)
+    checks.figure(f"hop_{CROSSING_HOP}_khz", round(floor / 1e3, 2))
 
 
 # ---------------------------------------------------------------- hop

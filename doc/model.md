@@ -33,14 +33,21 @@ of `Plant.cycle` are listed below.
 | trim | in | flop trim 0 to 63, each code above 32 delays the flop's reference side by one trim step |
 | offset | in | time added to the error that the flop sees (s) |
 | restart | in | the divider starts afresh at this cycle's delayed reference edge (CLOSE), its first edge a whole period later and the detector cleared, an ideal restart (doc/logic.md section 4) |
-| sign | out | 1 when the divider edge lagged the delayed reference edge beyond the flop's threshold |
-| wide | out | window flop after the last detector reset |
+| sign | out | the sampling flop at rising edge j + 1, where the logic registers it: 1 when the last divider edge lagged the delayed reference edge beyond the flop's threshold |
+| wide | out | window flop after the last detector reset, at rising edge j + 1 |
 | error | out | divider edge minus delayed reference edge of this cycle (s) |
 | vctrl, frequency, phase | out | control voltage, VCO frequency and VCO cycles at the end of the cycle |
 
-The flop output is the one at the end of the cycle. The logic reads it half a cycle later, so
-a divider edge that falls in that half cycle, which happens only out of lock, is read one
-cycle late. The pump gives no current in a direction whose output lies within 0.15 V of its
+The sign and window flops are given as they stand at rising edge j + 1, half a cycle after
+the end of the cycle, where natiq_logic registers them. The plant runs the edges of that half
+cycle ahead with this cycle's inputs and then undoes them, and the next cycle runs them again
+with its own; the next delayed reference edge comes after the rising edge and a ratio loaded
+there sets only later edges, so the two runs differ only where the next cycle's trim moves the
+threshold by a step, or where the logic changes band, pump code or preset at that rising edge,
+which the plant takes over the whole of the next cycle. A divider edge in that half cycle comes only out of lock, as in CAL's counts, where div
+runs up to a third faster than the reference and a lone high sample of the flop, held for one
+div period, can lie between two falling edges (doc/notes/model-sign-at-rising-edge.md). The
+pump gives no current in a direction whose output lies within 0.15 V of its
 rail, and an interval with the pump on is cut at 2 ns so that this is checked.
 
 A block table may give the highest VCO frequency that the divider counts (divider_limit). A
