@@ -265,13 +265,13 @@ def main(argv=None):
         raise MeasureError("no count point is right")
     ngspice.emit("counted_max_mhz", max(right) / 1e6, "MHz, highest tank frequency of a right point")
 
-    # CAL's beat count at the upper count points on transistors, beside the logic's cold start
-    # around the model with the divider's counted range from these points; then the plant's count
-    # at the same points with the cold start's block figures
+    # the logic's cold start around the model, with the divider's counted range from these points;
+    # then CAL's beat count at the upper count points on transistors and the plant's count at the
+    # same points with the cold start's block figures. They run one after the other, because the
+    # cold start's CPU figures are the process's own and its children's.
     upper = beat_counts.upper_points(points)
-    counted, record = ngspice.side_by_side(
-        (beat_counts.transistor_counts, folder / "beats", upper, supply),
-        (crossing_start.run, folder / "cold_start", points, arguments.crossing or kit.corner_name()))
+    record = crossing_start.run(folder / "cold_start", points, arguments.crossing or kit.corner_name())
+    counted = beat_counts.transistor_counts(folder / "beats", upper, supply)
     blocks = edge_model.Blocks.load(folder / "cold_start" / "blocks.json")
     report_beats(beat_counts.rows(upper, counted, blocks))
     crossing_start.report(record)
