@@ -102,9 +102,10 @@ def case_record(**figures):
 
 def test_the_loops_figures_are_printed_where_the_case_reached_them(capsys):
     crossing_start.report(case_record(trim=63, gain_error_pct=120.5, spur_2402_dbc=-14.8, hop_2480_khz=5.02,
-                                      hop_2480_us=None))
+                                      hop_2480_us=None, error_ps=150.3, one_sided=1))
     printed = capsys.readouterr().out
     for line in ("trim = 63", "gain_error_pct = 120.5", "spur_2402_dbc = -14.8", "hop_2480_khz = 5.02",
+                 "error_ps = 150.3", "one_sided = 1",
                  "cold_start_locked = 1", "lock_us = 802.7"):
         assert re.search(rf"(?m)^{re.escape(line)}\b", printed)
     assert "hop_2480_us" not in printed and "gain_drift_pct" not in printed

@@ -130,6 +130,8 @@ def report(record):
         ngspice.emit("lock_us", record["lock_us"], "us from reset to LOCKED, RTL around the model plant")
     # the loops' figures after the lock, where the case reached them
     for name, unit in (("trim", "offset loop's trim code at 2402 MHz"),
+                       ("error_ps", "ps, mean divider edge minus delayed reference edge over the spur's record"),
+                       ("one_sided", "STATUS.one_sided at the end of the spur's record"),
                        ("gain_error_pct", "%, gain register against the DTC's own gain at 2402 MHz"),
                        ("gain_drift_pct", "%, its move over the spur's record"),
                        ("spur_2402_dbc", "dBc, fractional spur at 2402 MHz, RTL around the model plant"),

@@ -322,8 +322,9 @@ async def crossing_cold_start(dut):
 
 async def crossing_loops(bench, checks):
     """Figures alone, judged by no check of the case: a hop to CROSSING_SPUR with the offset loop's
-    trim, the gain register against the DTC's own gain and the fractional spur once the loops have
-    run SETTLED_RUN cycles, then a hop to CROSSING_HOP with the largest 1 us mean frequency error
+    trim, the mean divider-to-reference error, STATUS.one_sided, the gain register against the
+    DTC's own gain and the fractional spur once the loops have run SETTLED_RUN cycles, then a hop
+    to CROSSING_HOP with the largest 1 us mean frequency error
     over the last 20 us of a 60 us run from the write."""
     bench.write(model.CHANNEL, CROSSING_SPUR)
     await bench.settle_writes()
@@ -339,7 +340,11 @@ async def crossing_loops(bench, checks):
         await bench.step()
         deviation.append(bench.result.phase - CROSSING_SPUR * 1e6 * bench.result.time)
     after = await bench.gain_error(CROSSING_SPUR)
+    status = await bench.read(model.STATUS)
+    errors = np.asarray(bench.errors[-SPUR_PERIOD * SPUR_PERIODS:])
     checks.figure("trim", bench.outputs["trim"])
+    checks.figure("error_ps", round(float(np.mean(errors)) * 1e12, 1))
+    checks.figure("one_sided", status >> 13 & 1)
     checks.figure("gain_error_pct", round(100 * after, 2))
     checks.figure("gain_drift_pct", round(100 * (after - before), 2))
     checks.figure(f"spur_{CROSSING_SPUR}_dbc", round(edge_model.spur_dbc(deviation, SPUR_PERIOD, SPUR_PERIODS), 1))
