@@ -59,7 +59,7 @@ dtc-joins: $(STAMP)
 
 # CAL's count points on transistors and the logic's cold start around the model, at slow
 # transistors, 1.71 V and -40 C, with CAL's beat count on transistors against the plant's; about
-# 100 CPU minutes, outside CI
+# 190 CPU minutes, outside CI
 crossing-counts: rtl dtc
 	signoff run crossings/crossing_ss_cold.toml
 

@@ -288,7 +288,15 @@ Status column come from the runs that it names.
      - serious
      - Cell 3 clocked on fo2's falling edge (doc/notes/divider-cal-count-ss-cold.md).
      - ``make crossing-counts``, rows cal_counts and cold_start.
-     - run: 0 of 32 points wrong; cold start still fails on beats (listed)
+     - run: 0 of 32 points wrong; cold start LOCKED once the plant read the flop at the rising
+       edge (R16)
+   * - R16
+     - At ss, 1.71 V and -40 C the plant read the flop at falling reference edges and lost
+       CAL's beats.
+     - serious
+     - Read at the rising edge (doc/notes/model-sign-at-rising-edge.md).
+     - ``make crossing-counts``, row beat_counts.
+     - run: 1 beat apart; cold start LOCKED (10a2564)
    * - 13
      - The beat count folds below 2208 MHz with the divider at 23.
      - serious

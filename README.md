@@ -45,8 +45,9 @@ gives every row at every corner.
 | Pump gain at 5 ps over 100 ps | at least 0.8 | 1.12 | ss | pump bench | schematic |
 | Divider count errors, 24 to 26 at 2.75 GHz | 0 | 0 | all | divider bench | schematic, bias cell's references |
 | Divider latency, d to new period | 2 edges | 2 edges | all | divider bench | schematic, bias cell's references |
-| CAL's count points at ss, 1.71 V, -40 C, ratio 21 (project row) | 0 wrong | 0 of 32, 2125.1 to 2689.2 MHz | ss, 1.71 V, -40 C | make crossing-counts on the code of 18c42aa, outside CI | schematic, oscillator into the divider |
-| Cold start at ss, 1.71 V, -40 C (project row) | LOCKED | FAIL with cause entry at band 15 (missed) | ss, 1.71 V, -40 C | make crossing-counts, outside CI | RTL around the model of that condition |
+| CAL's count points at ss, 1.71 V, -40 C, ratio 21 (project row) | 0 wrong | 0 of 32, 2125.1 to 2689.2 MHz | ss, 1.71 V, -40 C | make crossing-counts on the code of 10a2564, outside CI | schematic, oscillator into the divider |
+| CAL's beat count at ss, 1.71 V, -40 C, transistors against the plant (project row) | at most 1 beat apart | 1 beat (band 15 at 2689.2 MHz: 67 and 66 in 200 cycles) | ss, 1.71 V, -40 C | make crossing-counts on the code of 10a2564, outside CI | schematic with the drawn DTC's extraction, and model |
+| Cold start at ss, 1.71 V, -40 C (project row) | LOCKED | LOCKED 802.7 us after reset | ss, 1.71 V, -40 C | make crossing-counts on the code of 10a2564, outside CI | RTL around the model of that condition |
 | Bandwidth, lowest, with CAL's codes at the corner's temperature | at least 0.6 MHz | 0.70 MHz | ss | model bench | model |
 | Bandwidth, highest, with CAL's codes at the corner's temperature | at most 1.5 MHz | 1.22 MHz | ss | model bench | model |
 | Phase margin, with CAL's codes, worst count and one code high | at least 50 deg | 51.2 deg | ss | model bench | model |
@@ -109,8 +110,8 @@ them. A bench's longest run counts from sign-off's start of all runs, so it hold
 | faults: DTC bits 5 and 6 (model bench), PFD reset (pump bench), LMS sign (logic bench) | 3, 3 corners, once | 58.8 + 6.0 + 12.2 = 77.0 | 38.0 | 87 | 11.0, 9.1, 10.0 |
 | total of the benches | | 420.9 | 179.4 | 424 | |
 
-The count-point bench of `make crossing-counts` (49.6 CPU minutes, 8.1 minutes of wall time on the faster
-host) runs outside CI. The 2f49426 run's total stands within the
+The count-point bench of `make crossing-counts` (192.0 CPU minutes and 38.2 minutes of wall time in
+its run of 10a2564 on the project's host) runs outside CI. The 2f49426 run's total stands within the
 plan's budget, but the pump (47% over), logic (15%), dtc (8%), model (9%), vco (2%) and loop (1%)
 stand over their own, and doc/notes/ci-time.md section 8 gives each bench its next cut. The landed commit differs from the
 run's in its documents and the pending list.
@@ -138,7 +139,7 @@ and a release is the list in `signoff/pending` together with the one stretch row
 | LMS sign fault | not judged | the logic bench fails without it |
 | logic through the stock flow | setup -13.44 ns at slow on the routed layout (make flow on 4da96b6) | the platform's adders ripple at about 0.9 ns a bit, so the products and the adds of more than about 10 bits need carry-save or look-ahead forms (doc/notes/logic-datapath-96mhz.md) |
 | hop with the DTC's jitter | 1.09 kHz at tt and 1.96 kHz at ss over the 1 kHz (0.79 at ff) | the DTC's edge noise through the loop |
-| CAL at ss, 1.71 V, -40 C | the cold start around the model of that condition ends in FAIL with cause entry (make crossing-counts) | CAL's beat count loses beats above about 2.6 GHz at the DTC code it counts with; the divider counts every count point (doc/notes/crossings.md section 3.7) |
+| loops at ss, 1.71 V, -40 C | the cold start locks (make crossing-counts on 10a2564); after a hop to 2402 MHz the offset loop ends at trim 63 with the divider 149.7 ps behind and the sign one-sided, so the gain loop does not converge | the pump's static offset there beyond the flop trim, listed under crossings (doc/notes/crossings.md section 3.7) |
 | quadrature error with mismatch (stretch) | 2.21 deg at tt, five seeds | lag resistors, varactors and LO buffers; three attempts in doc/notes/qvco-quadrature-mismatch.md |
 
 ## 3. Getting started
@@ -170,7 +171,7 @@ that it takes.
 | `make dtc-layout` | the layout alone |
 | `make dtc-netlist` | Magic's extraction of the drawn DTC (`signoff extract`), merged into one instance a device (natiq/netlist.py) |
 | `make dtc-joins CORNER=ss` | the DTC's curve in one run through every code against the code segments that the benches make, code by code, outside CI (after `make dtc`) |
-| `make crossing-counts` | CAL's count points on transistors (the oscillator into the divider at ratio 21, every band at one and two thirds of vdd) and the logic's cold start around the model, at ss, 1.71 V and -40 C, by `signoff run crossings/crossing_ss_cold.toml`, outside CI (about 50 CPU minutes) |
+| `make crossing-counts` | CAL's count points on transistors (the oscillator into the divider at ratio 21, every band at one and two thirds of vdd), the logic's cold start around the model, and CAL's beat count on transistors against the plant's at the count points of bands 14 and 15, at ss, 1.71 V and -40 C, by `signoff run crossings/crossing_ss_cold.toml`, outside CI (about 190 CPU minutes) |
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd (flow/run.sh), read by `python3 -m natiq.benches.flow` |
 | `make datasheet` | doc/datasheet.md and its plots from the last sign-off report |
 | `make release` | the release check of both configurations |
@@ -182,7 +183,7 @@ The repository is laid out as shown below.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a cell, plus `oscillator.spice` and `divider.spice` above them |
-| `natiq/benches/` | the command benches (`vco`, `dtc`, `pump`, `divider`, `loop` and its `model` part, `jitter`, `logic`, and `cal_counts` with its cold start `crossing_start`) |
+| `natiq/benches/` | the command benches (`vco`, `dtc`, `pump`, `divider`, `loop` and its `model` part, `jitter`, `logic`, and `cal_counts` with its cold start `crossing_start` and beat count `beat_counts`) |
 | `natiq/` | measurements, the kit header, the linear loop model, the edge-by-edge model and the logic's golden model |
 | `rtl/` | the logic in SystemVerilog (sequencer, calibration, search, LMS loops, registers), its d_cosim wrapper and testbenches |
 | `layout/` | the DTC's layout script for Magic and its picture |

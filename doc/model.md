@@ -102,7 +102,12 @@ condition. It characterises the blocks there with the model bench's `corner_bloc
 DTC's edge jitter, sets the divider's counted range from its own count points, writes the table
 to blocks.json in its run folder, and runs the cocotb case crossing_cold_start of
 tests/logic/logic_cases.py around it in Icarus. The case cold-starts the RTL at 2441 MHz and
-passes at LOCKED only. The logic bench's groups leave the case out. The limit lies midway between
+passes at LOCKED only. After LOCKED the case goes on, for figures that no check judges: a hop
+to 2402 MHz, 9000 cycles of the offset and LMS loops, the offset loop's trim and the gain
+register against the DTC's own gain, the mean lock error, STATUS.one_sided, the fractional spur
+over 65 periods of 48 cycles, and a hop
+to 2480 MHz with the largest 1 us mean frequency error over the last 20 us of 60 us. The logic
+bench's groups leave the case out. The limit lies midway between
 the lowest wrong point and the highest right point below it, and a set in which no point below the
 lowest wrong one counted right is refused. `python3 -m natiq.benches.crossing_start --crossing
 NAME --points FILE` runs the cold start alone from a file of points. The figures are listed below.
@@ -116,5 +121,23 @@ NAME --points FILE` runs the cold start alone from a file of points. The figures
 | divider_limit_mhz | the divider's counted range, not printed when every point counted right |
 | lock_us | time from reset to LOCKED, printed at LOCKED only |
 | characterise_cpu_s, case_cpu_s | CPU of the block benches, and of the RTL build and the case |
+| trim, gain_error_pct, gain_drift_pct | after the hop to 2402 MHz and the loops' 9000 cycles: the offset loop's trim code, the gain register against the DTC's own gain, and its move over the spur's record |
+| error_ps, one_sided | the mean divider edge minus delayed reference edge over the spur's record, and STATUS.one_sided at its end |
+| spur_2402_dbc | fractional spur at 2402 MHz, RTL around the model plant |
+| hop_2480_us, hop_2480_khz | time from the write of 2480 MHz to LOCKED, and the largest 1 us mean frequency error over the last 20 us of 60 us |
+| beat_gap | the largest difference between CAL's beat count on transistors and the plant's (below) |
+| beat_cpu_s | CPU of the beat count's transistor runs |
 
 The case's record also gives the last band that CAL counted and its two counts.
+
+After the cold start the bench compares CAL's beat count on transistors with the plant's, at
+both count points of the two highest bands (natiq/benches/beat_counts.py). The transistor run
+holds the reference path (a 96 MHz sine of 0.8 V peak to peak through 50 Ohm and 0.5 pF of pad
+into ref_buffer), the drawn DTC with its sampling flop at code 53, CAL's code at that condition,
+and trim 32, its output loaded by the PFD, and div from a pulse source at the count point's
+frequency over 21 through two sky130_fd_sc_hd__inv_2 cells. After 8 reference cycles it counts
+the rising signs over 200 cycles at the rising edges of ref_buffer's clk, where natiq_logic
+registers the sign, and for comparison at its falling edges. The plant counts the same window
+with its oscillator held at the point's frequency, the pump off, and the same code, trim and
+ratio, on the cold start's block figures; a count may differ by one beat with the window's
+phase.

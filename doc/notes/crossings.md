@@ -173,29 +173,57 @@ The cell starts from every state at every crossing. Its own check of the current
 of nominal fails at ss_cold and ff_hot, as in the note on the bias current at the temperature
 crossings, whose figures (17.2 and 35.6 uA) these runs repeat on the unchanged cell.
 
-### 3.7 CAL's count points and cold start
+### 3.7 CAL's count points, beat count and cold start
 
 `make crossing-counts` runs crossings/crossing_ss_cold.toml, whose bench
 (natiq/benches/cal_counts.py) drives the divider from the oscillator at ratio 21 with the bias
 cell feeding the oscillator's tail and both CML references, every band at one and two thirds of
 the supply (0.57 and 1.14 V), each point over eight or more div periods after the tank and vctrl
 have settled. It then characterises the blocks at the same condition with the drawn DTC, sets the
-plant's divider limit from the points (doc/model.md section 5), and cold-starts the RTL at
-2441 MHz around that model in Icarus. Its figures are shown below (transistors; the extracted DTC
-enters the cold start's block figures only).
+plant's divider limit from the points (doc/model.md section 5), cold-starts the RTL at 2441 MHz
+around that model in Icarus, and compares CAL's beat count on transistors with the plant's at the
+count points of bands 14 and 15: the reference path, the drawn DTC's extraction with its flop at
+code 53 and trim 32 and the PFD on its output, and div from a pulse source at the point's
+frequency over 21 through two standard-cell inverters, 200 reference cycles after 8. Its figures
+from the run on the code of 10a2564 are shown below (transistors; model and RTL for the cold
+start, on block figures from the extracted DTC).
 
 | Figure | ss_cold |
 |---|---|
 | count_errors | 0 of 32 points, 2125.1 to 2689.2 MHz, every period 21 cycles |
 | counted_max_mhz | 2689.2 |
-| cold_start_locked | 0, FAIL with cause entry, CAL's last band 15 counted 552 and 562 |
-| bench_cpu_s | 2978 (16 transistor runs of 144 to 177 s, block figures 467 s, case 18 s) |
+| beat_gap | 1 beat, at most 1 (band 15 at 2689.2 MHz) |
+| cold_start_locked | 1, LOCKED 802.7 us after reset; CAL's last band 15 counted 552 and 597 |
+| bench_cpu_s | 11523 (16 transistor runs of 411 to 551 s, block figures 780 s, case 39 s, four beat-count runs 2968 s), 38.2 minutes of wall time |
 
-The cold start fails on the beat count, not on the divider. CAL counts with the DTC at code 53
-(410 ps at ss_cold), and with div about a third faster than the reference the delayed window
-leaves some of the flop's high spans between two 96 MHz edges, so beats are lost from about
-2.6 GHz up. The plant alone, held at band 14 and 2 vdd/3, counts 563 beats in 1920 cycles with
-that code and 596 with code 0. The upper bands' slopes then fall under the entry check's 16.
+| Band | vctrl | MHz | Beats due | Transistors, clk rising | Transistors, clk falling | Plant |
+|---|---|---|---|---|---|---|
+| 15 | 0.57 | 2635.1 | 61.4 | 62 | 60 | 62 |
+| 15 | 1.14 | 2689.2 | 66.8 | 67 | 54 | 66 |
+| 14 | 0.57 | 2591.3 | 57.1 | 57 | 57 | 57 |
+| 14 | 1.14 | 2644.6 | 62.4 | 63 | 61 | 63 |
+
+Read at the rising edge of ref_buffer's clk, where natiq_logic registers the sign, the
+transistors count every beat, and the plant, which now gives the logic the flop's state at that
+edge, counts the same within the window's one. The plant read at the falling edge before (the
+same bench on the code of 624a8ab counted 58, 67, 57 and 59, beat_gap 4, and the cold start ended
+in FAIL with cause entry, band 15 counting 552 and 562); the cause and the fix are in the note on
+the plant's sign at the rising edge. Read at the falling edges the transistors lose beats too, up
+to 13 at 2689.2 MHz: the flop's output follows div by 1.27 ns as it rises (median), and there 38 of
+the 65 rising signs come within 0.3 ns of a falling edge of clk. The plant takes the flop's output as
+immediate and the source's edge as the logic's clock edge: on transistors the DTC output at code 53
+rises 1.57 ns after clk does, and the plant places it 2.94 ns after the source edge.
+
+With the cold start locked, the case goes on (doc/model.md section 5). The hop to 2402 MHz reaches
+LOCKED in 16.4 us. There the offset loop ends at trim 63, its top, with the divider edge 149.7 ps
+behind the delayed reference edge on average over the spur's record, the pump's static offset of
+item 3 in section 5 beyond the trim's reach, and the sign is one-sided (STATUS.one_sided). The gain
+loop then does not converge: its register moves by 0.00% over the spur's record and stays 0.08%
+under the DTC's own gain, where the rescale of the 2441 MHz preset, written from the block
+figures' own curve, put it at the hop. On that preset the fractional spur at 2402 MHz is
+-68.0 dBc. The hop to 2480 MHz reaches LOCKED 17.3 us after the write, and the largest 1 us mean
+frequency error over the last 20 us of 60 us is 0.16 kHz. The model carries no DTC edge jitter
+here.
 
 ## 4. CPU time
 
@@ -219,7 +247,8 @@ second lock run, made only at ss_cold, takes 17 s.
 ## 5. Misses and failures
 
 The crossings are not corners of the specification, so the misses below are recorded and fail
-no CI run. Only the divider (item 2) has been changed since.
+no CI run. Only the divider (item 2) and the plant's reading of the flop (item 6) have been
+changed since.
 
 1. **ss_cold, VCO start-up.** The bias cell gives the oscillator 68.6 uA instead of 100 uA
    (-31%), and band 0 at 0.35 V, started from rest, decays to 0.61 V of differential tank
@@ -245,9 +274,10 @@ no CI run. Only the divider (item 2) has been changed since.
    with CAL's codes at a random count phase (0.625 MHz with every code one step high). The pump
    gives 138 uA at code 16 (-31%) because its reference follows the bias, while CAL chooses the
    code from the counted Kvco alone. The phase margin (58.0 degrees) has room.
-6. **ss_cold, cold start.** The logic's cold start around the model of this condition ends in
-   FAIL with cause entry, because CAL's beat count loses beats above about 2.6 GHz (section
-   3.7), so the synthesizer does not lock here.
+6. **ss_cold, cold start.** Mended in the model: the plant gave the logic the flop's state at
+   the falling reference edge and so lost CAL's beats above about 2.6 GHz, which the circuit
+   counts (the note on the plant's sign at the rising edge). The cold start now locks, with the
+   offset loop at its end and the sign one-sided, as item 3 leads to (section 3.7).
 7. **ss_cold and ff_hot, bias range.** The bias bench's own 30% check fails (ib_pump 17.2 and
    35.6 uA). This is the cause of items 1 and 5.
 
