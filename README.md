@@ -21,7 +21,7 @@ bias: pump, CML and VCO tail references
 
 The figures below are the worst over the corners tt (1.8 V, 27 C), ss (1.71 V, 85 C, passives high)
 and ff (1.89 V, -40 C, passives low), from the clean-clone CI run of `signoff run` on both
-configurations at 2f49426, the same figures as the run of 18c42aa. Every block figure comes from
+configurations at 17bb1f1, the same figures as the run of 18c42aa but for the model's hop at tt. Every block figure comes from
 the schematic with junction areas, and with wire loads estimated in the benches where a net is
 long, except the DTC and its sampling flop, which are drawn (doc/dtc_layout.png, written by layout/png.py) and simulated from Magic's extraction in
 every bench that holds them: the dtc bench, the loop bench's settling and core runs and the model
@@ -51,7 +51,7 @@ gives every row at every corner.
 | Bandwidth, lowest, with CAL's codes at the corner's temperature | at least 0.6 MHz | 0.70 MHz | ss | model bench | model |
 | Bandwidth, highest, with CAL's codes at the corner's temperature | at most 1.5 MHz | 1.22 MHz | ss | model bench | model |
 | Phase margin, with CAL's codes, worst count and one code high | at least 50 deg | 51.2 deg | ss | model bench | model |
-| Hop 2402 to 2480 MHz, within 1 kHz | at most 40 us | missed at tt and ss with the DTC's jitter, whose 1 us mean error over the last 20 us of the 60 us hop run stays above 1 kHz (1.09 kHz at tt, 1.96 at ss; 0.79 at ff); the noiseless model's hop takes 19.5 us at tt, 21.9 at ss and 18.9 at ff | tt, ss | model bench | model, noiseless and with the DTC's jitter; ideal divider restart |
+| Hop 2402 to 2480 MHz, within 1 kHz | at most 40 us | missed at tt and ss with the DTC's jitter, whose 1 us mean error over the last 20 us of the 60 us hop run stays above 1 kHz (1.13 kHz at tt, 1.96 at ss; 0.79 at ff); the noiseless model's hop takes 25.0 us at tt, 21.9 at ss and 18.9 at ff | tt, ss | model bench | model, noiseless and with the DTC's jitter; ideal divider restart |
 | Fractional spur at 2402 MHz | at most -40 dBc | -48.7 dBc | ff | model bench | model, extracted DTC curve |
 | Fractional spur (stretch) | at most -45 dBc | -50.8 dBc at tt, -50.3 at ss, -48.7 at ff | ff | model bench | model, extracted DTC curve |
 | Jitter, 10 kHz to 10 MHz at 2441 MHz | at most 2.0 ps | 2.40 at tt, 1.84 at ss, 3.16 at ff (missed) | ff | model bench | model estimate |
@@ -82,39 +82,41 @@ mismatch sample leaves out the static current sweep, natiq.toml's dtc bench meas
 alone, the model and loop benches' DTC runs hold the codes at the middle trim, and the whole-core
 run shares the align run's warm-up (doc/notes/ci-time.md section 8).
 
-A clean-clone run of `.ci/run` at 2f49426 on this host's 8 cores took 56.4 minutes of wall
-time and 426.4 CPU minutes by its own `times` (420.7 user, 5.6 system), exit 0, with nothing
+A clean-clone run of `.ci/run` at 17bb1f1 on this host's 8 cores took 56.8 minutes of wall
+time and 428.0 CPU minutes by its own `times` (422.4 user, 5.6 system), exit 0, with nothing
 beside it; natiq.toml ended in SIGNOFF OPEN with the rows of `signoff/pending` and dtc.toml in
-SIGNOFF PASS, and the 595 unit tests passed beside the sign-off runs. Its figures are those of the
-run of 18c42aa, whose circuits and benches it shares, but this session's host was slower: the
-benches took 2.35 times the CPU of that run (420.9 against 179.4 CPU minutes), and two runs of the
-same benches on it earlier the same day took 504.4 and 451.2, so the host's speed varied by a fifth
-between runs. That is near the 2.93 by which CI's host exceeded an earlier host of this project on
-0064191 (445.4 against 152.2 CPU minutes; doc/notes/ci-time.md section 8), and the plan's budgets
-were set on a host of CI's speed, so this run's figures stand beside them directly. Each bench
-prints its own wall and CPU time (`bench_wall_s`, `bench_cpu_s`) and the time its runs waited for
-a core (`bench_wait_s`); the table below adds them up over the corners and mismatch samples of the
-2f49426 run, in the rows of the plan's budget table, with the 18c42aa run on the faster host beside
-them. A bench's longest run counts from sign-off's start of all runs, so it holds its waits.
+SIGNOFF PASS, and the 622 unit tests passed beside the sign-off runs. Its figures are those of the
+runs of 2f49426 and 18c42aa but for the model bench's hop at tt, which changed when the plant came
+to read the sampling flop at the rising reference edge (doc/notes/model-sign-at-rising-edge.md).
+This host is slower than the one of the 18c42aa run: the benches took 2.35 times its CPU (422.1
+against 179.4 CPU minutes), and three earlier runs of the same benches on it took 504.4, 451.2
+and 420.9, so its speed varies by a fifth between runs. That is near the 2.93 by which CI's host
+exceeded an earlier host of this project on 0064191 (445.4 against 152.2 CPU minutes;
+doc/notes/ci-time.md section 8), and the plan's budgets were set on a host of CI's speed, so this
+run's figures stand beside them directly. Each bench prints its own wall and CPU time
+(`bench_wall_s`, `bench_cpu_s`) and the time its runs waited for a core (`bench_wait_s`); the table
+below adds them up over the corners and mismatch samples of the 17bb1f1 run, in the rows of the
+plan's budget table, with the 18c42aa run on the faster host beside them. A bench's longest run
+counts from sign-off's start of all runs, so it holds its waits.
 
-| Bench or fault | Runs | CPU minutes, 2f49426 run | 18c42aa run, faster host | Plan's budget | Longest run, minutes |
+| Bench or fault | Runs | CPU minutes, 17bb1f1 run | 18c42aa run, faster host | Plan's budget | Longest run, minutes |
 |---|---|---|---|---|---|
-| vco | 3 corners, 5 mismatch samples | 37.8 | 18.1 | 37 | 43.2 |
-| pump | 3 corners, 10 mismatch samples | 29.4 | 11.5 | 20 | 43.5 |
-| divider (bias cell included) | 3 corners | 11.6 | 4.4 | 12 | 44.9 |
-| dtc, natiq.toml (range alone) and dtc.toml (whole curve, schematic beside) | 3 corners each | 2.3 + 40.8 = 43.1 | 17.9 | 40 | 36.6, 43.7 |
-| model (with the jitter estimate) | 3 corners | 65.4 | 30.4 | 60 | 32.5 |
-| loop (band choice, DTC code runs, settling run, pump transfer, one core run) | 3 corners | 141.7 | 51.7 | 140 | 28.7 |
-| logic | once | 15.0 | 7.2 | 13 | 36.5 |
+| vco | 3 corners, 5 mismatch samples | 32.4 | 18.1 | 37 | 44.8 |
+| pump | 3 corners, 10 mismatch samples | 26.3 | 11.5 | 20 | 43.5 |
+| divider (bias cell included) | 3 corners | 11.2 | 4.4 | 12 | 45.0 |
+| dtc, natiq.toml (range alone) and dtc.toml (whole curve, schematic beside) | 3 corners each | 2.2 + 33.0 = 35.2 | 17.9 | 40 | 40.9, 43.2 |
+| model (with the jitter estimate) | 3 corners | 71.6 | 30.4 | 60 | 33.3 |
+| loop (band choice, DTC code runs, settling run, pump transfer, one core run) | 3 corners | 155.3 | 51.7 | 140 | 31.4 |
+| logic | once | 13.4 | 7.2 | 13 | 37.7 |
 | flow | not in CI | | | 15 | |
-| faults: DTC bits 5 and 6 (model bench), PFD reset (pump bench), LMS sign (logic bench) | 3, 3 corners, once | 58.8 + 6.0 + 12.2 = 77.0 | 38.0 | 87 | 11.0, 9.1, 10.0 |
-| total of the benches | | 420.9 | 179.4 | 424 | |
+| faults: DTC bits 5 and 6 (model bench), PFD reset (pump bench), LMS sign (logic bench) | 3, 3 corners, once | 57.2 + 6.4 + 13.1 = 76.7 | 38.0 | 87 | 11.3, 9.2, 9.6 |
+| total of the benches | | 422.1 | 179.4 | 424 | |
 
 The count-point bench of `make crossing-counts` (192.0 CPU minutes and 38.2 minutes of wall time in
-its run of 10a2564 on the project's host) runs outside CI. The 2f49426 run's total stands within the
-plan's budget, but the pump (47% over), logic (15%), dtc (8%), model (9%), vco (2%) and loop (1%)
-stand over their own, and doc/notes/ci-time.md section 8 gives each bench its next cut. The landed commit differs from the
-run's in its documents and the pending list.
+its run of 10a2564 on the project's host) runs outside CI. The 17bb1f1 run's total stands within
+the plan's budget, but the pump (32% over), model (19%), loop (11%) and logic (3%) stand over their
+own, and doc/notes/ci-time.md section 8 gives each bench its next cut. The landed commit differs
+from the run's in its documents and the pending list.
 
 ## 2. Sign-off
 
@@ -138,7 +140,7 @@ and a release is the list in `signoff/pending` together with the one stretch row
 | logic bench | 3 of 21 cases | Kvco x Icp at ff up to 1.158 of the design product, over the case's 15% |
 | LMS sign fault | not judged | the logic bench fails without it |
 | logic through the stock flow | setup -13.44 ns at slow on the routed layout (make flow on 4da96b6) | the platform's adders ripple at about 0.9 ns a bit, so the products and the adds of more than about 10 bits need carry-save or look-ahead forms (doc/notes/logic-datapath-96mhz.md) |
-| hop with the DTC's jitter | 1.09 kHz at tt and 1.96 kHz at ss over the 1 kHz (0.79 at ff) | the DTC's edge noise through the loop |
+| hop with the DTC's jitter | 1.13 kHz at tt and 1.96 kHz at ss over the 1 kHz (0.79 at ff) | the DTC's edge noise through the loop |
 | loops at ss, 1.71 V, -40 C | the cold start locks (make crossing-counts on 10a2564); after a hop to 2402 MHz the offset loop ends at trim 63 with the divider 149.7 ps behind and the sign one-sided, so the gain loop does not converge | the pump's static offset there beyond the flop trim, listed under crossings (doc/notes/crossings.md section 3.7) |
 | quadrature error with mismatch (stretch) | 2.21 deg at tt, five seeds | lag resistors, varactors and LO buffers; three attempts in doc/notes/qvco-quadrature-mismatch.md |
 

@@ -434,8 +434,8 @@ whose net tally is under a quarter of its length moves the gain loop to the GEAR
 gain step of 2^-11, up to 7/4 of it for a sign against its step, keeps the gain's dither small
 enough that the hop's 1 us mean holds within 1 kHz in the noiseless model. With the DTC's edge
 jitter in the model it does not at tt and ss: the largest 1 us mean error over the last 20 us of
-the 60 us hop run is 1.09 kHz at tt, 1.96 kHz at ss and 0.79 kHz at ff (model bench hop_noise_khz,
-clean-clone CI run of 18c42aa), so the hop row is missed there for a chip (signoff/pending,
+the 60 us hop run is 1.13 kHz at tt, 1.96 kHz at ss and 0.79 kHz at ff (model bench hop_noise_khz,
+clean-clone CI run of 17bb1f1), so the hop row is missed there for a chip (signoff/pending,
 hop_with_jitter). A gain far off its
 target keeps one direction and the coarse step.
 

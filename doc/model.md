@@ -105,9 +105,9 @@ tests/logic/logic_cases.py around it in Icarus. The case cold-starts the RTL at 
 passes at LOCKED only. After LOCKED the case goes on, for figures that no check judges: a hop
 to 2402 MHz, 9000 cycles of the offset and LMS loops, the offset loop's trim and the gain
 register against the DTC's own gain, the mean lock error, STATUS.one_sided, the fractional spur
-over 65 periods of 48 cycles, and a hop
-to 2480 MHz with the largest 1 us mean frequency error over the last 20 us of 60 us. The logic
-bench's groups leave the case out. The limit lies midway between
+over 65 periods of 48 cycles, and a hop to 2480 MHz with the largest 1 us mean frequency error
+over the last 20 us of 60 us. The logic bench's groups leave the case out. The limit lies
+midway between
 the lowest wrong point and the highest right point below it, and a set in which no point below the
 lowest wrong one counted right is refused. `python3 -m natiq.benches.crossing_start --crossing
 NAME --points FILE` runs the cold start alone from a file of points. The figures are listed below.

@@ -430,3 +430,15 @@ the 2f49426 run the total stands within the plan's 424, the divider (11.6 agains
 faults (77.0 against 87) within their own, and the pump (29.4 against 20), logic (15.0 against
 13), model (65.4 against 60), dtc (43.1 against 40), vco (37.8 against 37) and loop (141.7 against
 140) over theirs.
+
+The clean-clone run of 17bb1f1 on the same host, whose plant reads the sampling flop at the rising
+reference edge (a lookahead of half a cycle whenever a divider edge can come in it), took 56.8
+minutes of wall time and 428.0 CPU minutes, its benches 422.1: the vco (32.4 against 37), divider
+(11.2 against 12), dtc (35.2 against 40) and faults (76.7 against 87) within their budgets, and
+the pump (26.3 against 20), model (71.6 against 60), loop (155.3 against 140) and logic (13.4
+against 13) over theirs. The model bench took 6.2 CPU minutes more than in the 2f49426 run and
+the loop bench, which does not run the plant, 13.6 more, both within the host's variation of a
+fifth, so the run does not tell the lookahead's own cost. Timed beside other runs on the same
+host, a cold start through CAL in the plant took 15 to 18 s against 12 to 14 s before, and 6000
+locked cycles of the loop core 1.1 s either way, since a locked cycle skips the lookahead on a
+bound of the oscillator's phase.

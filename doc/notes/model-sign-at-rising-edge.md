@@ -49,6 +49,16 @@ stored block figures give the same states, bands, pump codes, presets, phases, e
 flops and control voltages, cycle for cycle, as the plant before the fix; only sign records in
 BIAS to ACQUIRE moved, and the bands and pump codes that CAL and SEARCH chose came out the same.
 
+The model bench's own hop, from 2402 to 2480 MHz, changed at tt (clean-clone CI run of 17bb1f1
+against that of 2f49426; the same with the stored tt figures in LogicRun). 2480 MHz lies between
+band 9 (2464.0 MHz at mid-rail) and band 10 (2495.7 MHz), 0.3 MHz nearer band 10. SEARCH's count
+at band 10 changed with the signs read at the rising edge, and SEARCH took band 9 on a second try
+where it had kept band 10, which adds a count of about 5.4 us: the hop now reaches LOCKED 22.9 us
+after the write (17.0 before) and a 1 us mean within 1 kHz at 25.0 us (19.5), within the 40 us
+row. The noiseless floor over the last 20 us went from 0.29 to 0.30 kHz and the floor with the
+DTC's edge jitter from 1.09 to 1.13 kHz, over the 1 kHz as before (pending, hop_with_jitter). The
+figures at ss and ff and every other row of the datasheet came out as before.
+
 ## Runs
 
 `make crossing-counts` now compares CAL's beat count on transistors, read at the rising edge of
