@@ -20,10 +20,9 @@ def clock_and_sign(high_at_rise, high_at_fall, cycles=beat_counts.SETTLE + beat_
     and high_at_fall(k) around the falling edge after it."""
     time = np.arange(0, cycles * PERIOD, PERIOD / 100)
     phase = (time / PERIOD) % 1
+    # a step sampled every T/100, so that each crossing lies within T/100 after k T or (k + 1/2) T
     clk = np.where(phase < 0.5, SUPPLY, 0.0)
-    # 20 ps edges, so that the crossings lie at k T and (k + 1/2) T
-    clk = np.interp(time, time, clk)
-    index = np.floor(time / PERIOD + 0.25).astype(int)      # the clock edge nearest each time
+    index = np.floor(time / PERIOD + 0.25).astype(int)      # the rising edge nearest each time
     near_fall = (phase >= 0.25) & (phase < 0.75)
     sign = np.where(near_fall, [high_at_fall(k) for k in np.floor(time / PERIOD).astype(int)],
                     [high_at_rise(k) for k in index]) * SUPPLY

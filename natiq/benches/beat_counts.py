@@ -30,7 +30,6 @@ TRIM = 32
 SETTLE = 8                 # reference cycles before the count, as CAL's settling leaves the path
 CYCLES = 200               # reference cycles counted
 BANDS = 2                  # the upper count points: both points of the two highest bands
-TOLERANCE = 1              # a count can differ by one beat with the window's phase
 
 # ---------------------------------------------------------------- stimulus
 SOURCE_AMPLITUDE = 0.4     # 0.8 V peak to peak

@@ -30,7 +30,7 @@ SEARCH_MARGIN = 5e6               # one 5 us count resolves 4.2 MHz
 CROSSING_BLOCKS = "NATIQ_CROSSING_BLOCKS"
 CROSSING_CHANNEL = 2441
 CROSSING_SPUR = 2402              # the fractional spur's channel, 1/48 above 25 references
-SPUR_PERIOD = 48
+SPUR_PERIOD = 48                  # the model bench's spur record (natiq/benches/model.py)
 SPUR_PERIODS = 64
 CROSSING_HOP = 2480
 HOP_RUN = 5760                    # 60 us after the channel write, as the model bench's hop run
@@ -324,8 +324,8 @@ async def crossing_loops(bench, checks):
     """Figures alone, judged by no check of the case: a hop to CROSSING_SPUR with the offset loop's
     trim, the mean divider-to-reference error, STATUS.one_sided, the gain register against the
     DTC's own gain and the fractional spur once the loops have run SETTLED_RUN cycles, then a hop
-    to CROSSING_HOP with the largest 1 us mean frequency error
-    over the last 20 us of a 60 us run from the write."""
+    to CROSSING_HOP with the largest 1 us mean frequency error over the last 20 us of a 60 us run
+    from the write."""
     bench.write(model.CHANNEL, CROSSING_SPUR)
     await bench.settle_writes()
     cycles = await bench.run(20_000, until=lambda b: b.state in (model.LOCKED, model.FAIL))
