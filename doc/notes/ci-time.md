@@ -442,3 +442,8 @@ fifth, so the run does not tell the lookahead's own cost. Timed beside other run
 host, a cold start through CAL in the plant took 15 to 18 s against 12 to 14 s before, and 6000
 locked cycles of the loop core 1.1 s either way, since a locked cycle skips the lookahead on a
 bound of the oscillator's phase.
+
+The clean-clone run of 7538934, with the same benches, took 52.7 minutes of wall time and 401.4
+CPU minutes, its benches 395.6: every bench within its budget but the pump (25.9 against 20) and
+logic (15.2 against 13), the model at 59.1 and the loop at 129.6, so the 17bb1f1 run's model and
+loop figures were the host's variation.
