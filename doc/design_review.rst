@@ -297,6 +297,13 @@ Status column come from the runs that it names.
      - Read at the rising edge (doc/notes/model-sign-at-rising-edge.md).
      - ``make crossing-counts``, row beat_counts.
      - run: 1 beat apart; cold start LOCKED (10a2564)
+   * - R17
+     - At ss, 1.71 V, -40 C the gain loop stops; the case's GAIN, written from that condition's
+       curve, held the spur.
+     - serious
+     - none; spur stated against GAIN.
+     - Crossings section 3.7.
+     - open: listed under crossings
    * - 13
      - The beat count folds below 2208 MHz with the divider at 23.
      - serious

@@ -140,7 +140,7 @@ and a release is the list in `signoff/pending` together with the one stretch row
 | LMS sign fault | not judged | the logic bench fails without it |
 | logic through the stock flow | setup -13.44 ns at slow on the routed layout (make flow on 4da96b6) | the platform's adders ripple at about 0.9 ns a bit, so the products and the adds of more than about 10 bits need carry-save or look-ahead forms (doc/notes/logic-datapath-96mhz.md) |
 | hop with the DTC's jitter | 1.13 kHz at tt and 1.96 kHz at ss over the 1 kHz (0.79 at ff) | the DTC's edge noise through the loop |
-| loops at ss, 1.71 V, -40 C | the cold start locks (make crossing-counts on 10a2564); after a hop to 2402 MHz the offset loop ends at trim 63 with the divider 149.7 ps behind and the sign one-sided, so the gain loop does not converge | the pump's static offset there beyond the flop trim, listed under crossings (doc/notes/crossings.md section 3.7) |
+| loops at ss, 1.71 V, -40 C | the cold start locks (make crossing-counts on 10a2564); after a hop to 2402 MHz the offset loop ends at trim 63 with the divider 149.7 ps behind and the sign one-sided, so the gain loop does not converge and the gain keeps the preset that it held at lock; the fractional spur at 2402 MHz is -68.0 dBc and the hop to 2480 MHz within 0.16 kHz with GAIN written from that condition's own DTC curve, which a chip's host does not have, and from GAIN's reset value the spur misses the specification's -40 dBc (RTL around the model; no run starts from the reset value) | the pump's static offset there beyond the flop trim, listed under crossings (doc/notes/crossings.md section 3.7) |
 | quadrature error with mismatch (stretch) | 2.21 deg at tt, five seeds | lag resistors, varactors and LO buffers; three attempts in doc/notes/qvco-quadrature-mismatch.md |
 
 ## 3. Getting started

@@ -218,12 +218,20 @@ With the cold start locked, the case goes on (doc/model.md section 5). The hop t
 LOCKED in 16.4 us. There the offset loop ends at trim 63, its top, with the divider edge 149.7 ps
 behind the delayed reference edge on average over the spur's record, the pump's static offset of
 item 3 in section 5 beyond the trim's reach, and the sign is one-sided (STATUS.one_sided). The gain
-loop then does not converge: its register moves by 0.00% over the spur's record and stays 0.08%
-under the DTC's own gain, where the rescale of the 2441 MHz preset, written from the block
-figures' own curve, put it at the hop. On that preset the fractional spur at 2402 MHz is
--68.0 dBc. The hop to 2480 MHz reaches LOCKED 17.3 us after the write, and the largest 1 us mean
-frequency error over the last 20 us of 60 us is 0.16 kHz. The model carries no DTC edge jitter
-here.
+loop then does not converge, and the gain keeps the preset that it held at lock: its register
+moves by 0.00% over the spur's record. So at this condition the fractional spur and the hop depend
+on what GAIN held.
+
+The case writes GAIN before enable from that condition's own DTC curve, the block figures', which a
+chip's host does not have. The rescale of that 2441 MHz preset at the hop puts the register 0.08%
+under the DTC's own gain, and on that preset the fractional spur at 2402 MHz is -68.0 dBc. The hop
+to 2480 MHz reaches LOCKED 17.3 us after the write, and the largest 1 us mean frequency error over
+the last 20 us of 60 us is 0.16 kHz. The model carries no DTC edge jitter here.
+
+From GAIN's reset value the fractional spur at 2402 MHz misses the specification's -40 dBc. The
+reset value is 108 LSBs a VCO period, about twice the 56 LSBs a period of the schematic DTC's
+7.43 ps step at 2402 MHz at this condition (section 3.3), so the DTC puts back about as much error
+as it takes away. No run of this project starts the case from the reset value.
 
 ## 4. CPU time
 
@@ -277,7 +285,8 @@ changed since.
 6. **ss_cold, cold start.** Mended in the model: the plant gave the logic the flop's state at
    the falling reference edge and so lost CAL's beats above about 2.6 GHz, which the circuit
    counts (the note on the plant's sign at the rising edge). The cold start now locks, with the
-   offset loop at its end and the sign one-sided, as item 3 leads to (section 3.7).
+   offset loop at its end and the sign one-sided, as item 3 leads to, so the fractional spur
+   there follows what GAIN held at lock (section 3.7).
 7. **ss_cold and ff_hot, bias range.** The bias bench's own 30% check fails (ib_pump 17.2 and
    35.6 uA). This is the cause of items 1 and 5.
 
