@@ -447,3 +447,7 @@ The clean-clone run of 7538934, with the same benches, took 52.7 minutes of wall
 CPU minutes, its benches 395.6: every bench within its budget but the pump (25.9 against 20) and
 logic (15.2 against 13), the model at 59.1 and the loop at 129.6, so the 17bb1f1 run's model and
 loop figures were the host's variation.
+
+The clean-clone run of 9af1ae1, with the same benches, took 51.4 minutes of wall time and 386.2
+CPU minutes, its benches 380.3: the pump at 26.0 against 20, the divider at 12.3 against 12 and
+logic at 15.1 against 13, every other bench within its budget (model 55.0, loop 121.1).
