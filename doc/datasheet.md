@@ -331,7 +331,7 @@ The parts and figures below stand on the pending list beside the run's items.
 | `hop_with_jitter` | the hop row's figure is the noiseless model's; with the DTC's edge jitter in the plant the largest 1 us mean error over the last 20 us is 1.13 kHz at tt, 1.96 kHz at ss and 0.79 kHz at ff (model bench on the extracted DTC, hop_noise_khz, clean-clone CI run of 17bb1f1; 1.09 kHz at tt before the plant read the flop at the rising edge, when SEARCH ended at tt in band 10 instead of 9), so the 1 kHz does not hold at tt and ss; the noiseless floor is 0.30 kHz at tt, 0.75 at ss and 0.29 at ff, and at ss the floor stayed near 1.6 kHz with every LMS loop off in an earlier run, set by the DTC's edge noise through the loop (doc/notes/logic-lms-gear.md, doc/notes/model-hop-settling.md, doc/notes/logic-datapath-96mhz.md) |
 | `settling_tolerance` | the settling run (reltol 2.5e-4, 40 ps steps, KLU) differs from the same run at reltol/4 by 0.49 ps rms and 1.54 ps at most at tt (make loop-tolerance), over the 1 ps aim (doc/notes/loop-settling-tolerance.md) |
 | `lock_phase_margin` | lock_phase is met at every corner in the clean-clone CI run of 146dde9 (24.8 ps at ss, 7.7 at tt, 16.3 at ff, loop bench settling run with the drawn DTC), only 0.2 ps inside the 25 ps row at ss; there the divider lags the DTC output by 16.4 ps on average over the last 20 cycles, because the drawn DTC's output inverter drives 12.3 fF of extracted wiring with an edge twice the schematic's and is not yet resized (doc/notes/loop-lock-phase-drawn-dtc.md), and the code sequence adds 8.4 ps at its peak, a pattern that the model shows as well (16.7 ps peak to peak over those cycles) and that moves with the preset gain word: the new gain word's steps of 3/1024 LSB give another pattern than the earlier 1/256 (21.1 ps at ss in the run of 24ad5da) |
-| `crossings` | run on the schematic DTC, before it was drawn, for every cell at ss -40 C, ff 85 C at 1.71 V and tt with high and low passives (doc/notes/crossings.md); not mended: at ss -40 C the VCO's band 0 dies at 0.35 V, the pump's static offset is +106 ps against the trim's +30 ps and the lowest bandwidth 0.588 MHz, and at ff 85 C the offset is -23.5 ps against -18.1 ps; the bias moves by -31% and +42% there and nothing follows it; at ss -40 C the logic's cold start around the model now locks (make crossing-counts on 10a2564, RTL around the model on the drawn DTC's block figures, 802.7 us to LOCKED), and after a hop to 2402 MHz the offset loop ends at trim 63, its top, with the divider edge 149.7 ps behind the delayed reference edge and the sign one-sided (STATUS.one_sided), so the gain loop does not converge and the gain keeps the preset that it held at lock (its register moves by 0.00% over the spur's record), and the fractional spur and the hop there depend on GAIN: with GAIN written before enable from that condition's own DTC curve, which a chip's host does not have, as the case writes it, the register stays 0.08% under the DTC's own gain, the fractional spur at 2402 MHz is -68.0 dBc and the hop to 2480 MHz reaches LOCKED in 17.3 us with the 1 us mean frequency within 0.16 kHz over the last 20 us of 60 us (model without the DTC's edge jitter); from GAIN's reset value, 108 LSBs a VCO period, about twice the 56 LSBs a period of the schematic DTC's 7.43 ps step at 2402 MHz there, the DTC puts back about as much error as it takes away and the fractional spur at 2402 MHz misses the specification's -40 dBc; no run of this project starts the case from that value (doc/notes/crossings.md section 3.7) |
+| `crossings` | run on the schematic DTC, before it was drawn, for every cell at ss -40 C, ff 85 C at 1.71 V and tt with high and low passives (doc/notes/crossings.md); not mended: at ss -40 C the VCO's band 0 dies at 0.35 V, the pump's static offset is +106 ps against the trim's +30 ps and the lowest bandwidth 0.588 MHz, and at ff 85 C the offset is -23.5 ps against -18.1 ps; the bias moves by -31% and +42% there and nothing follows it; at ss -40 C the logic's cold start around the model now locks (make crossing-counts on 10a2564, RTL around the model on the drawn DTC's block figures, 802.7 us to LOCKED), and after a hop to 2402 MHz the offset loop ends at trim 63, its top, with the divider edge 149.7 ps behind the delayed reference edge and the sign one-sided (STATUS.one_sided), so the gain loop does not converge and the gain keeps the preset that it held at lock (its register moves by 0.00% over the spur's record), and the fractional spur and the hop there depend on GAIN: with GAIN written before enable from that condition's own DTC curve, as the case writes it and as a chip's host cannot, the register stays 0.08% under the DTC's own gain, the fractional spur at 2402 MHz is -68.0 dBc and the hop to 2480 MHz reaches LOCKED in 17.3 us with the 1 us mean frequency within 0.16 kHz over the last 20 us of 60 us (model without the DTC's edge jitter); from GAIN's reset value, 108 LSBs a VCO period, about twice the 56 LSBs a period of the schematic DTC's 7.43 ps step at 2402 MHz there, the DTC puts back about as much error as it takes away and the fractional spur at 2402 MHz misses the specification's -40 dBc; no run of this project starts the case from that value (doc/notes/crossings.md section 3.7) |
 | `pump_window_mismatch` | the pump's up and down currents still differ by 6.8 to 9.4% at the ends of the control window; the static offset there is -33.4 ps at ss (pump bench window_offset_ps), beyond the trim's -27.3 ps, while within 0.15 V of mid-rail, where SEARCH puts the lock, it is -6.4 to +6.9 ps; a replica bias that follows vctrl is not built |
 | `release_check` | make release runs signoff run --release on dtc.toml and natiq.toml outside CI: the release run repeats every bench, which would double CI's CPU (192 bench CPU minutes in the clean-clone run of 146dde9 on this host), over 90 minutes of wall time on CI's 8 cores against the 60-minute aim; its open items are listed in README section 2 |
 | `ci_time` | the benches stand over the plan's CPU budgets on this project's 8-core host of about CI's speed, whose speed varied by a fifth between runs: the clean-clone CI run of 9af1ae1 took 51.4 minutes of wall time and 386.2 CPU minutes by its own times, its benches 380.3 against the plan's 424, with the pump 26.0 against 20, the divider 12.3 against 12 and logic 15.1 against 13; the runs of 9198e9d, 6b7aeba, 2f49426, 17bb1f1 and 7538934 took 67.1, 58.4, 56.4, 56.8 and 52.7 minutes (504.4, 451.2, 420.9, 422.1 and 395.6 bench CPU minutes, 17bb1f1's with model 71.6 against 60 and loop 155.3 against 140), the first over the 60-minute aim, and the specification aims at 30; the next cut of each bench is listed in doc/notes/ci-time.md section 8 and none is made |
