@@ -21,7 +21,7 @@ bias: pump, CML and VCO tail references
 
 The figures below are the worst over the corners tt (1.8 V, 27 C), ss (1.71 V, 85 C, passives high)
 and ff (1.89 V, -40 C, passives low), from the clean-clone CI run of `signoff run` on both
-configurations at 9af1ae1, the same figures as the run of 18c42aa but for the model's hop at tt. Every block figure comes from
+configurations at 1f60285, the same figures as the run of 18c42aa but for the model's hop at tt. Every block figure comes from
 the schematic with junction areas, and with wire loads estimated in the benches where a net is
 long, except the DTC and its sampling flop, which are drawn (doc/dtc_layout.png, written by layout/png.py) and simulated from Magic's extraction in
 every bench that holds them: the dtc bench, the loop bench's settling and core runs and the model
@@ -82,39 +82,39 @@ mismatch sample leaves out the static current sweep, natiq.toml's dtc bench meas
 alone, the model and loop benches' DTC runs hold the codes at the middle trim, and the whole-core
 run shares the align run's warm-up (doc/notes/ci-time.md section 8).
 
-A clean-clone run of `.ci/run` at 9af1ae1 on this host's 8 cores took 51.4 minutes of wall
-time and 386.2 CPU minutes by its own `times` (380.7 user, 5.5 system), exit 0, with nothing
+A clean-clone run of `.ci/run` at 1f60285 on this host's 8 cores took 49.6 minutes of wall
+time and 376.5 CPU minutes by its own `times` (371.3 user, 5.2 system), exit 0, with nothing
 beside it; natiq.toml ended in SIGNOFF OPEN with the rows of `signoff/pending` and dtc.toml in
 SIGNOFF PASS, and the 622 unit tests passed beside the sign-off runs. Its figures are those of the
-runs of 7538934, 2f49426 and 18c42aa but for the model bench's hop at tt, which changed when the plant came
+runs of 9af1ae1, 7538934, 2f49426 and 18c42aa but for the model bench's hop at tt, which changed when the plant came
 to read the sampling flop at the rising reference edge (doc/notes/model-sign-at-rising-edge.md).
-This host is slower than the one of the 18c42aa run: the benches took 2.12 times its CPU (380.3
-against 179.4 CPU minutes), and five earlier runs of the same benches on it took 504.4, 451.2,
-420.9, 422.1 and 395.6, so its speed varies by a fifth between runs. That is near the 2.93 by which CI's host
+This host is slower than the one of the 18c42aa run: the benches took 2.07 times its CPU (370.9
+against 179.4 CPU minutes), and six earlier runs of the same benches on it took 504.4, 451.2,
+420.9, 422.1, 395.6 and 380.3, so its speed varies by a fifth between runs. That is near the 2.93 by which CI's host
 exceeded an earlier host of this project on 0064191 (445.4 against 152.2 CPU minutes;
 doc/notes/ci-time.md section 8), and the plan's budgets were set on a host of CI's speed, so this
 run's figures stand beside them directly. Each bench prints its own wall and CPU time
 (`bench_wall_s`, `bench_cpu_s`) and the time its runs waited for a core (`bench_wait_s`); the table
-below adds them up over the corners and mismatch samples of the 9af1ae1 run, in the rows of the
+below adds them up over the corners and mismatch samples of the 1f60285 run, in the rows of the
 plan's budget table, with the 18c42aa run on the faster host beside them. A bench's longest run
 counts from sign-off's start of all runs, so it holds its waits.
 
-| Bench or fault | Runs | CPU minutes, 9af1ae1 run | 18c42aa run, faster host | Plan's budget | Longest run, minutes |
+| Bench or fault | Runs | CPU minutes, 1f60285 run | 18c42aa run, faster host | Plan's budget | Longest run, minutes |
 |---|---|---|---|---|---|
-| vco | 3 corners, 5 mismatch samples | 34.7 | 18.1 | 37 | 39.3 |
-| pump | 3 corners, 10 mismatch samples | 26.0 | 11.5 | 20 | 38.3 |
-| divider (bias cell included) | 3 corners | 12.3 | 4.4 | 12 | 38.1 |
-| dtc, natiq.toml (range alone) and dtc.toml (whole curve, schematic beside) | 3 corners each | 1.9 + 35.4 = 37.3 | 17.9 | 40 | 32.8, 38.6 |
-| model (with the jitter estimate) | 3 corners | 55.0 | 30.4 | 60 | 28.7 |
-| loop (band choice, DTC code runs, settling run, pump transfer, one core run) | 3 corners | 121.1 | 51.7 | 140 | 27.2 |
-| logic | once | 15.1 | 7.2 | 13 | 35.2 |
+| vco | 3 corners, 5 mismatch samples | 31.1 | 18.1 | 37 | 37.7 |
+| pump | 3 corners, 10 mismatch samples | 22.1 | 11.5 | 20 | 38.9 |
+| divider (bias cell included) | 3 corners | 10.3 | 4.4 | 12 | 39.4 |
+| dtc, natiq.toml (range alone) and dtc.toml (whole curve, schematic beside) | 3 corners each | 1.7 + 30.7 = 32.4 | 17.9 | 40 | 37.4, 38.3 |
+| model (with the jitter estimate) | 3 corners | 56.1 | 30.4 | 60 | 29.3 |
+| loop (band choice, DTC code runs, settling run, pump transfer, one core run) | 3 corners | 134.1 | 51.7 | 140 | 28.1 |
+| logic | once | 12.8 | 7.2 | 13 | 37.4 |
 | flow | not in CI | | | 15 | |
-| faults: DTC bits 5 and 6 (model bench), PFD reset (pump bench), LMS sign (logic bench) | 3, 3 corners, once | 58.8 + 7.4 + 12.5 = 78.7 | 38.0 | 87 | 11.8, 10.4, 10.0 |
-| total of the benches | | 380.3 | 179.4 | 424 | |
+| faults: DTC bits 5 and 6 (model bench), PFD reset (pump bench), LMS sign (logic bench) | 3, 3 corners, once | 52.8 + 5.8 + 13.4 = 72.0 | 38.0 | 87 | 9.9, 8.3, 9.4 |
+| total of the benches | | 370.9 | 179.4 | 424 | |
 
 The count-point bench of `make crossing-counts` (192.0 CPU minutes and 38.2 minutes of wall time in
-its run of 10a2564 on the project's host) runs outside CI. The 9af1ae1 run's total stands within
-the plan's budget, but the pump (30% over), the divider (3%) and logic (16%) stand over their own, and doc/notes/ci-time.md section 8 gives each bench its next cut. The landed commit differs
+its run of 10a2564 on the project's host) runs outside CI. The 1f60285 run's total stands within
+the plan's budget, but the pump (11% over) stands over its own, and doc/notes/ci-time.md section 8 gives each bench its next cut. The landed commit differs
 from the run's in its documents and the pending list.
 
 ## 2. Sign-off
