@@ -451,6 +451,7 @@ loop figures were the host's variation.
 The clean-clone run of 9af1ae1, with the same benches, took 51.4 minutes of wall time and 386.2
 CPU minutes, its benches 380.3: the pump at 26.0 against 20, the divider at 12.3 against 12 and
 logic at 15.1 against 13, every other bench within its budget (model 55.0, loop 121.1).
+
 The run of 1f60285, whose benches differ from 9af1ae1's in nothing, took 49.6 minutes and
 376.5 CPU minutes, its benches 370.9: the pump at 22.1 against 20, every other bench within its
 budget (divider 10.3, logic 12.8, model 56.1, loop 134.1), so the divider's and logic's excess
